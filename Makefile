@@ -1,0 +1,56 @@
+# euclase-fabric: build and run.
+#   make lock   the loop locking at the typical corner: figures and a plot of the lock transient
+#   make test   unit tests, then signoff on each configuration, then the pending list
+SHELL := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+# xschem keeps state under $HOME; CI runs with an empty HOME, so give it a folder of the build.
+XHOME := $(CURDIR)/build/home
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlist lock test unit loop-full clean
+all: netlist
+
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist $(XHOME)/.xschem
+	HOME=$(XHOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no subcircuit $* (see build/netlist/$*.log)"; exit 1; }
+
+# One unit deck at one corner: make unit DECK=benches/unit/ring_tb.sp CORNER=tt
+CORNER ?= tt
+unit: netlist
+	$(PYTHON) benches/rundeck.py $(DECK) --corner $(CORNER)
+
+# The main job: the loop at the typical corner, its figures, and a plot of its lock transient.
+lock: netlist
+	signoff sim signoff/euclase.toml loop --corner tt
+	cd benches && $(PYTHON) plot_lock.py ../build/signoff/euclase.sim.loop/spec/loop/tt ../build/plots/lock_tt.png
+
+# Unit tests, then sign-off on every configuration, then the pending list.
+# Each bench prints its wall time; they are gathered after the run.
+test: netlist
+	$(PYTHON) -m pytest -q tests
+	@set -e; for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); start=$$(date +%s); \
+	  signoff run $$c | tee build/signoff-$$n.log; \
+	  echo "signoff run $$c: $$(( $$(date +%s) - start )) s"; \
+	  grep -h "wall time" build/signoff/$$n/spec/*/*/command.log 2>/dev/null | sort || true; \
+	  tail -1 build/signoff-$$n.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' ; \
+	done
+	@echo "--- signoff/pending: what is not met or not built yet"; cat signoff/pending
+
+# The all-transistor loop at tt, settling from preset codes: too long for CI; its
+# result (a failure too) and CPU time go to doc/runs/loop_full_tt.txt.
+loop-full: netlist
+	cd benches && $(PYTHON) loopfull.py --corner tt
+
+clean:
+	rm -rf build

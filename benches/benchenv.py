@@ -1,0 +1,65 @@
+"""Where a command bench finds its corner, models and cells, and how it runs decks.
+
+Under `signoff`, the corner's header and the cells come from $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST and the work goes in $SIGNOFF_DIR. By hand (`--corner tt`),
+the header is the locked corner's and the cells are build/netlist/*.spice.
+Each deck runs in its own folder with one ngspice thread; several decks run
+side by side, one a worker.
+"""
+import concurrent.futures
+import os
+import pathlib
+import sys
+
+import spicerun
+
+ROOT = spicerun.ROOT
+LEVELS = ROOT / "spice"
+
+
+class Context:
+    def __init__(self, corner=None):
+        if os.environ.get("SIGNOFF_HEADER"):
+            self.corner = os.environ["SIGNOFF_CORNER"]
+            self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.vddl = float(os.environ["SIGNOFF_VDDL"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+        else:
+            if corner is None:
+                raise SystemExit("outside signoff, name a corner: --corner tt")
+            c = spicerun.corners()[corner]
+            self.corner = corner
+            self.folder = ROOT / "build" / "hand" / pathlib.Path(sys.argv[0]).stem / corner
+            self.folder.mkdir(parents=True, exist_ok=True)
+            self.header = self.folder / "header.spice"
+            self.header.write_text(spicerun.header_for(corner))
+            self.netlist = self.folder / "cells.spice"
+            self.netlist.write_text("".join(p.read_text() for p in
+                                            sorted((ROOT / "build" / "netlist").glob("*.spice"))))
+            self.vdd = float(c["vdd"])
+            self.vddl = float(c["params"]["vddl"])
+            self.temp = float(c["temp"])
+
+    def deck(self, name, body, levels=()):
+        """Write deck NAME in a folder of its own: header, cells, levels, body."""
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        parts = [f"* euclase-fabric {name} at {self.corner}",
+                 f".include {self.header}", f".include {self.netlist}"]
+        parts += [f".include {LEVELS / (lv + '.spice')}" for lv in levels]
+        parts.append(body)
+        path = folder / f"{name}.sp"
+        path.write_text("\n".join(parts) + "\n.end\n")
+        return path
+
+    def run(self, path, timeout=1800):
+        return spicerun.run(path, path.parent, timeout)
+
+    def run_many(self, paths, timeout=1800):
+        """Run decks side by side, one ngspice thread each; outputs in order."""
+        workers = max(1, min(len(paths), (os.cpu_count() or 2)))
+        with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+            return list(pool.map(lambda p: self.run(p, timeout), paths))

@@ -1,0 +1,173 @@
+"""Deck bodies shared by the command benches (vco, blocks, loop).
+
+Each returns the body of a plain ngspice deck; benchenv adds the corner's
+header and the cells. Supplies come from {vdd} and {vddl}; control inputs come
+from sources through a resistance, with real edges, as the logic would drive
+them; each block is loaded by its next stage."""
+
+VCTRL_POINTS = (0.9, 1.25, 1.65, 2.05, 2.4)   # window ends, and vlo, vmid, vhi nominal
+
+
+def bits(name, value, width, vddl="vddl"):
+    """Sources for a code at 1.2 V levels, through 1 kOhm (a logic output)."""
+    lines = []
+    for k in range(width):
+        level = f"{{{vddl}}}" if (value >> k) & 1 else "0"
+        lines.append(f"v{name}{k} {name}{k}_s 0 {level}")
+        lines.append(f"r{name}{k} {name}{k}_s {name}{k} 1k")
+    return "\n".join(lines)
+
+
+SETTLE = 2.0e-9   # the ring's start-up (two periods at band 0), left out of each reading
+
+
+def band_guess(band):
+    """A rough frequency of a band (Hz), only to size a run's length and step."""
+    return 1.15e9 * (3.8 / 1.15) ** (band / 31)
+
+
+def oscillator(band, vcs=VCTRL_POINTS):
+    """The ring with v2i, the bias and its three real loads, at one band, over
+    several control voltages; each point writes osc_<k>.txt (time, op - on) and
+    prints the supply currents and tuning-diode voltages. A run lasts the
+    start-up and about six periods, in steps of a fiftieth of the shortest
+    period the band can have, and never over 7 ps (longer steps stopped the
+    VBIC devices with 'timestep too small' at tt)."""
+    f_max = 1.3 * band_guess(band)
+    tstop = f"{(SETTLE + 6 / band_guess(band)) * 1e9:.3f}n"
+    tmax = f"{min(7.0, 1e12 / (50 * f_max)):.2f}p"
+    tmeas = f"{SETTLE * 1e9:.2f}n"
+    pts = " ".join(f"{v}" for v in vcs)
+    return f"""
+.param vc={vcs[0]}
+vdd vdd 0 {{vdd}}
+vddl vddl 0 {{vddl}}
+vsb sb_s 0 0
+rsb sb_s sb 1k
+xbias vdd vddl 0 sb ib_cp ib_v2i ib_ring ib_div ib_buf ib_c2c1 ib_c2c2 vlo vmid vhi bias
+* bias outputs that this bench doesn't use end in a diode like their receivers'
+xdcp ib_cp ib_cp 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+xdrg ib_ring ib_ring 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+* control voltage through 1 kOhm, as from the filter
+vctl vcs 0 {{vc}}
+rctl vcs vctrl 1k
+{bits("b", band, 5)}
+xv2i vdd 0 vctrl vmid ib_v2i ita itb v2i
+xring vdd vddl 0 ita itb b0 b1 b2 b3 b4 op on ring
+* the ring's three real loads
+xdiv vdd 0 ib_div op on d4p d4n cml_div4
+xc2c1 vdd vddl 0 ib_c2c1 d4p d4n dclk cml2cmos
+cdclk dclk 0 15f
+xbuf vdd 0 ib_buf op on clkp clkn cml_buf
+* the clock net: 200 um of wire (0.2 fF/um, 0.1 ohm/um) and 100 fF, each side
+rwp clkp clkp1 10
+cwp1 clkp 0 20f
+cwp2 clkp1 0 20f
+clp clkp1 0 100f
+rwn clkn clkn1 10
+cwn1 clkn 0 20f
+cwn2 clkn1 0 20f
+cln clkn1 0 100f
+xc2c2 vdd vddl 0 ib_c2c2 op on clkcmos cml2cmos
+ccmos clkcmos 0 20f
+* start-up kick: 100 uA for 100 ps into op
+ikick 0 op pwl(0 0 10p 100u 110p 100u 120p 0)
+.options method=trap rshunt=1e12
+.control
+set num_threads=1
+{_points(vcs, tstop, tmeas, tmax)}
+.endc
+"""
+
+
+def _points(vcs, tstop, tmeas, tmax):
+    """One transient a control voltage, unrolled (ngspice's loops can't name files)."""
+    out = []
+    for k, v in enumerate(vcs):
+        out += [f"alterparam vc={v}", "reset", f"tran {tmax} {tstop} 0 {tmax}",
+                f"wrdata osc_{k}.txt v(op)-v(on)",
+                f"meas tran idd avg i(vdd) from={tmeas} to={tstop}",
+                f"meas tran iddl avg i(vddl) from={tmeas} to={tstop}",
+                f"meas tran va avg v(ita) from={tmeas} to={tstop}",
+                f"meas tran vb avg v(itb) from={tmeas} to={tstop}",
+                f'echo "point {k} vc {v} idd $&idd iddl $&iddl va $&va vb $&vb"']
+    return "\n".join(out)
+
+
+
+def presets():
+    """The bias alone, loaded as in the loop: its presets and the pump's current."""
+    return """
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+vsb sb_s 0 0
+rsb sb_s sb 1k
+xbias vdd vddl 0 sb ib_cp ib_v2i ib_ring ib_div ib_buf ib_c2c1 ib_c2c2 vlo vmid vhi bias
+xd1 ib_cp ib_cp 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+xd2 ib_v2i ib_v2i 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+xd3 ib_ring ib_ring 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+xd4 ib_div ib_div 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+xd5 ib_buf ib_buf 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+xd6 ib_c2c1 ib_c2c1 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+xd7 ib_c2c2 ib_c2c2 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+.control
+set num_threads=1
+op
+echo "presets $&v(vlo) $&v(vmid) $&v(vhi)"
+.endc
+"""
+
+
+def pump_codes(vout):
+    """The pump's current at every trim code, UP alone and DN alone, with out held
+    at vout by a source through 100 Ohm (the bias feeds ib)."""
+    lines = [f"""
+.param code=0 upon=1
+vdd vdd 0 {{vdd}}
+vddl vddl 0 {{vddl}}
+vsb sb_s 0 0
+rsb sb_s sb 1k
+xbias vdd vddl 0 sb ib_cp ib_v2i ib_ring ib_div ib_buf ib_c2c1 ib_c2c2 vlo vmid vhi bias
+vup up_s 0 {{vddl*upon}}
+rup up_s up 1k
+vdn dn_s 0 {{vddl*(1-upon)}}
+rdn dn_s dn 1k
+"""]
+    for k in range(4):
+        lines.append(f"vt{k} t{k}_s 0 {{vddl*(floor(code/{2**k})-2*floor(code/{2**(k+1)}))}}")
+        lines.append(f"rt{k} t{k}_s t{k} 1k")
+    lines.append(f"""vcpoff cpoff_s 0 0
+rcpoff cpoff_s cpoff 1k
+vsbh sbh_s 0 0
+rsbh sbh_s sbh 1k
+vvc vctrl 0 {vout}
+vout outs 0 {vout}
+rout outs out 100
+xcp vdd vddl 0 ib_cp up dn t0 t1 t2 t3 cpoff sbh vctrl out cp
+.control
+set num_threads=1""")
+    for upon in (1, 0):
+        for code in range(16):
+            lines += [f"alterparam code={code}", f"alterparam upon={upon}", "reset", "op",
+                      f'echo "pump {code} {upon} $&i(vout)"']
+    lines.append(".endc")
+    return "\n".join(lines) + "\n"
+
+
+def filter_ac(vbias):
+    """The loop filter's admittance at 1 kHz and 1 GHz, from vctrl."""
+    return f"""
+vac vctrl 0 dc {vbias} ac 1
+xlpf vctrl c1n 0 lpf
+.control
+set num_threads=1
+ac lin 1 1k 1k
+let yr = real(i(vac))
+let yi = imag(i(vac))
+echo "yac 1e3 $&yr $&yi"
+ac lin 1 1g 1g
+let yr = real(i(vac))
+let yi = imag(i(vac))
+echo "yac 1e9 $&yr $&yi"
+.endc
+"""

@@ -1,0 +1,152 @@
+#!/usr/bin/env python3
+"""Benches blocks and loop: every block measured at the corner, then the loop.
+
+    python3 benches/pll.py blocks   the blocks, then the loop's equations over every band and N
+    python3 benches/pll.py loop     the same measurements, then the settling run and ten
+                                    reference cycles on transistors alone
+
+Run by signoff (which sets $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR),
+or by hand with --corner. Every figure printed names the run that made it.
+"""
+import argparse
+import math
+import sys
+import time
+
+import numpy as np
+
+import benchenv
+import decks
+import oscbench
+import tuning
+
+sys.path.insert(0, str(benchenv.ROOT / "model"))
+import loop as loopmodel  # noqa: E402
+
+ICP_NOMINAL = 48e-6
+KVCO_N_NOMINAL = 13.3e6
+TARGET_GAIN = ICP_NOMINAL * KVCO_N_NOMINAL     # Icp Kvco/N the trim aims at (A Hz/V)
+C2_NOMINAL = 0.7e-12
+CS_NOMINAL = 0.6e-12
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def measure_presets(ctx):
+    out = ctx.run(ctx.deck("presets", decks.presets()))
+    for line in out.splitlines():
+        w = line.split()
+        if len(w) == 4 and w[0] == "presets":
+            return tuple(float(x) for x in w[1:])
+    raise BenchError("the presets run printed no presets")
+
+
+def measure_pump(ctx, vout):
+    """Icp (A) at every code: the mean of UP's and DN's magnitudes, and both."""
+    out = ctx.run(ctx.deck("pump", decks.pump_codes(vout)))
+    up, dn = {}, {}
+    for line in out.splitlines():
+        w = line.split()
+        if len(w) == 4 and w[0] == "pump":
+            code, upon, cur = int(w[1]), int(w[2]), float(w[3])
+            (up if upon else dn)[code] = cur
+    if len(up) != 16 or len(dn) != 16:
+        raise BenchError("the pump run did not give all 16 codes both ways")
+    # ngspice's i(vout) flows from the source's + node (out's side) through it:
+    # UP pushes current into out and so through the source (positive), DN pulls
+    # it back (negative)
+    iup = np.array([up[k] for k in range(16)])
+    idn = np.array([-dn[k] for k in range(16)])
+    if np.any(iup <= 0) or np.any(idn <= 0):
+        raise BenchError("a pump code gave current of the wrong sign")
+    return (iup + idn) / 2, iup, idn
+
+
+def measure_filter(ctx, vbias):
+    out = ctx.run(ctx.deck("filter", decks.filter_ac(vbias)))
+    y = {}
+    for line in out.splitlines():
+        w = line.split()
+        if len(w) == 4 and w[0] == "yac":
+            y[float(w[1])] = complex(float(w[2]), float(w[3]))
+    if set(y) != {1e3, 1e9}:
+        raise BenchError("the filter run did not give both frequencies")
+    # admittance into the filter is -i(vac) (current out of the source's + node)
+    ylo, yhi = -y[1e3], -y[1e9]
+    c2 = yhi.imag / (2 * math.pi * 1e9)
+    r = 1 / yhi.real
+    c1 = ylo.imag / (2 * math.pi * 1e3) - c2
+    return r, c1, c2
+
+
+def loop_over_bands(curves, vcs, icp, r, c1, c2, cs, log):
+    """Every band and N whose target lies between vlo and vhi on that band: the
+    trim the rule picks (from the slope between vlo and vhi, as the counts
+    measure it) and the loop figures at the local slope where it locks."""
+    rows = []
+    for b in sorted(curves):
+        fs = curves[b]
+        for n, target in tuning.targets():
+            if not fs[1] <= target <= fs[3]:
+                continue
+            v, slope = tuning.lock_point(vcs, fs, target)
+            chord = (fs[3] - fs[1]) / (vcs[3] - vcs[1])
+            code = tuning.trim_code(icp, chord / n, TARGET_GAIN)
+            lp = loopmodel.Loop(icp=icp[code], kvco_n=slope / n, r=r, c1=c1, c2=c2, cs=cs)
+            fc, pm, bw = lp.figures()
+            rows.append((b, n, v, slope / n, code, icp[code], fc, pm, bw))
+            log(f"  band {b:2d} N {n}: lock {v:.3f} V, Kvco/N {slope/n/1e6:6.2f} MHz/V, trim {code:2d} "
+                f"({icp[code]*1e6:5.1f} uA), fc {fc/1e6:.2f} MHz, PM {pm:.1f} deg, bw {bw/1e6:.2f} MHz")
+    if not rows:
+        raise BenchError("no band reaches any target between vlo and vhi")
+    return rows
+
+
+def blocks(ctx, log):
+    vlo, vmid, vhi = measure_presets(ctx)
+    log(f"presets at {ctx.corner}: vlo {vlo:.3f} V, vmid {vmid:.3f} V, vhi {vhi:.3f} V (bias, schematic)")
+    vcs = (0.9, vlo, vmid, vhi, 2.4)
+    icp, iup, idn = measure_pump(ctx, vmid)
+    log("pump codes (uA, mean of UP and DN at vmid): " + " ".join(f"{x*1e6:.1f}" for x in icp))
+    log(f"pump UP/DN mismatch worst {100*np.max(np.abs(iup-idn)/icp):.2f} % (cp, schematic)")
+    r, c1, c2 = measure_filter(ctx, vmid)
+    cs = CS_NOMINAL * c2 / C2_NOMINAL     # the same cap_cmim: scaled with the measured C2
+    log(f"filter: R {r/1e3:.2f} kOhm, C1 {c1*1e12:.2f} pF, C2 {c2*1e12:.3f} pF; Cs taken as {cs*1e12:.3f} pF (lpf, schematic)")
+    curves, _ = oscbench.measure_bands(ctx, list(range(32)), vcs, tag="blk")
+    rows = loop_over_bands(curves, vcs, icp, r, c1, c2, cs, log)
+    codes = [row[4] for row in rows]
+    if 0 in codes or 15 in codes:
+        log("  note: a trim code sits at an end of its range")
+    return dict(presets=(vlo, vmid, vhi), vcs=vcs, icp=icp, filter=(r, c1, c2, cs), curves=curves, rows=rows)
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("stage", choices=["blocks", "loop"])
+    ap.add_argument("--corner", help="outside signoff: the locked corner to run")
+    args = ap.parse_args()
+    start = time.time()
+    ctx = benchenv.Context(args.corner)
+    log = print
+    if args.stage == "blocks":
+        res = blocks(ctx, log)
+        rows = res["rows"]
+        print("run: blocks at " + ctx.corner + " (gains from the block benches, schematic; loop figures from model/loop.py)")
+        print(f"bw_min_mhz = {min(r[8] for r in rows)/1e6:.3f}")
+        print(f"bw_max_mhz = {max(r[8] for r in rows)/1e6:.3f}")
+        print(f"pm_min_deg = {min(r[7] for r in rows):.2f}")
+    else:
+        import pllloop
+        pllloop.run(ctx, log)
+    print(f"wall time: {args.stage} {ctx.corner} {time.time() - start:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except Exception as exc:      # a bench that can't finish must fail, never print a partial pass
+        print(f"bench failed: {type(exc).__name__}: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,42 @@
+#!/usr/bin/env python3
+"""Draw the lock transient of a settling run: phase error per reference cycle and vctrl.
+
+    python3 benches/plot_lock.py RUN_FOLDER OUT.png
+
+RUN_FOLDER is the loop bench's folder for one corner (it holds settle/settle.txt)."""
+import pathlib
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+import measure  # noqa: E402
+import pllloop  # noqa: E402
+
+
+def main():
+    folder, out = pathlib.Path(sys.argv[1]), pathlib.Path(sys.argv[2])
+    cols, ref_e, div_e = pllloop.read_settling(folder / "settle" / "settle.txt")
+    t_err, err = measure.phase_errors(ref_e, div_e, pllloop.T_REF)
+    keep = t_err > pllloop.T_START
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True, dpi=90)
+    a1.plot(t_err[keep] * 1e6, err[keep] * 1e12, ".", ms=2)
+    a1.set_ylabel("feedback - ref (ps)")
+    a1.axhline(100, color="grey", lw=0.5)
+    a1.axhline(-100, color="grey", lw=0.5)
+    a1.set_title("settling run at tt: ping-pong from 1 ns late, 500 ps step at 3.2 us", fontsize=9)
+    t = cols["time"]
+    step = max(1, t.size // 20000)
+    a2.plot(t[::step] * 1e6, cols["vctrl"][::step], lw=0.6)
+    a2.set_ylabel("vctrl (V)")
+    a2.set_xlabel("time (us)")
+    fig.tight_layout()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(out)
+    print(f"wrote {out}")
+
+
+if __name__ == "__main__":
+    main()

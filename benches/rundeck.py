@@ -1,0 +1,49 @@
+#!/usr/bin/env python3
+"""Run a unit deck by hand at one locked corner.
+
+    python3 benches/rundeck.py benches/unit/ring_tb.sp --corner tt
+
+The deck is the body only (sources, instances, analyses, .control); this adds
+the corner's header and the netlisted leaves (build/netlist/*.spice) and
+hand-written levels (spice/*.spice) that it uses, and runs it in build/unit/DECK/CORNER/
+with one ngspice thread. Only the cells that the deck instantiates (and
+theirs, down to the kit's devices) are included."""
+import argparse
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import spicerun  # noqa: E402
+
+
+def compose(body, corner):
+    text = body.read_text()
+    parts = [f"* {body.stem} at {corner}", spicerun.header_for(corner)]
+    parts += [f".include {path}" for path in spicerun.cells_used(text)]
+    parts.append(text)
+    return "\n".join(parts) + "\n"
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("deck")
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--timeout", type=int, default=1800)
+    args = ap.parse_args()
+    body = pathlib.Path(args.deck)
+    folder = spicerun.ROOT / "build" / "unit" / body.stem / args.corner
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / (body.stem + ".sp")
+    deck.write_text(compose(body, args.corner))
+    try:
+        out = spicerun.run(deck, folder, args.timeout)
+    except spicerun.SimError as exc:
+        print(exc, file=sys.stderr)
+        print(f"log: {folder / (body.stem + '.log')}", file=sys.stderr)
+        return 1
+    print(out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,152 @@
+"""Running ngspice decks for this project: corner headers, run folders, errors.
+
+The corners are read from the locked limits file (signoff/euclase.limits.toml),
+so a deck run by hand sees the same models, supplies and temperature as the
+sign-off runs. Sign-off's own command benches get their header from
+$SIGNOFF_HEADER instead; `header_for()` only serves hand runs and `make` jobs.
+"""
+import os
+import re
+import pathlib
+import shutil
+import subprocess
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "euclase.limits.toml"
+PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / "ihp-sg13g2"
+MODELS = KIT / "libs.tech" / "ngspice" / "models"
+
+
+class SimError(RuntimeError):
+    """An ngspice run that failed: a crash, an error line, a time-out or a missing figure."""
+
+
+def corners():
+    """The locked corners, by name."""
+    data = tomllib.loads(LIMITS.read_text())
+    return {c["name"]: c for c in data["corner"]}
+
+
+def header_for(name):
+    """The model and supply lines of one locked corner, as sign-off writes them."""
+    c = corners()[name]
+    proc = c["process"]
+    res = c.get("res", "typ")
+    cap = c.get("cap", "typ")
+    hbt = c.get("hbt", "typ")
+    dio = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff"}[proc]
+    lines = [
+        f"* corner {name}",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{proc}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{proc}",
+        f".lib {MODELS}/cornerRES.lib res_{res}",
+        f".lib {MODELS}/cornerCAP.lib cap_{cap}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{hbt}",
+        f".lib {MODELS}/cornerDIO.lib {dio}",
+        f".temp {c['temp']}",
+        f".param vdd={c['vdd']}",
+    ]
+    for key, value in c.get("params", {}).items():
+        lines.append(f".param {key}={value}")
+    return "\n".join(lines) + "\n"
+
+
+def prepare(folder):
+    """A run folder with the kit's .spiceinit beside the deck (OSDI models)."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    return folder
+
+
+def environment():
+    env = dict(os.environ)
+    env["PDK"] = "ihp-sg13g2"
+    env["PDK_ROOT"] = str(PDK_ROOT)
+    return env
+
+
+def run(deck, folder, timeout=1800):
+    """Run one deck (a path) in its folder with one thread; return its output.
+
+    Raises SimError on a non-zero exit, a time-out or an error line, so that a
+    run that can't finish is never read as a result."""
+    folder = prepare(folder)
+    deck = pathlib.Path(deck)
+    try:
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment(),
+                              capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as exc:
+        raise SimError(f"{deck}: time-out after {timeout} s") from exc
+    out = proc.stdout + proc.stderr
+    (folder / (deck.stem + ".log")).write_text(out)
+    bad = [line for line in out.splitlines()
+           if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line
+           or "timestep too small" in line.lower()]
+    if proc.returncode != 0 or bad:
+        raise SimError(f"{deck}: ngspice exit {proc.returncode}; " + "; ".join(bad[:5]))
+    return out
+
+
+def measures(text):
+    """The 'name = value' lines of ngspice's meas and print output, as floats.
+
+    A measure that failed prints 'failed' and is left out, so that a caller
+    that needs it sees it missing rather than reading a stale value."""
+    found = {}
+    for line in text.splitlines():
+        if "=" not in line or "failed" in line.lower():
+            continue
+        left, _, right = line.partition("=")
+        name = left.strip().lower()
+        token = right.strip().split()
+        if not name or not token or " " in name:
+            continue
+        try:
+            found[name] = float(token[0])
+        except ValueError:
+            continue
+    return found
+
+
+def _instances(text):
+    """Names of the subcircuits that X lines of a netlist instantiate."""
+    names = []
+    joined = re.sub(r"\n\+", " ", text)
+    for line in joined.splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        plain = [w for w in words[1:] if "=" not in w]
+        if plain:
+            names.append(plain[-1].lower())
+    return names
+
+
+def cell_files():
+    """Every netlisted leaf and hand-written level, by subcircuit name."""
+    found = {}
+    for folder in (ROOT / "build" / "netlist", ROOT / "spice"):
+        for path in sorted(folder.glob("*.spice")):
+            found[path.stem.lower()] = path
+    return found
+
+
+def cells_used(text):
+    """The project's netlist files that a deck needs, leaves first."""
+    files = cell_files()
+    order, seen = [], set()
+
+    def visit(name):
+        if name in seen or name not in files:
+            return
+        seen.add(name)
+        for inner in _instances(files[name].read_text()):
+            visit(inner)
+        order.append(files[name])
+
+    for name in _instances(text):
+        visit(name)
+    return order

@@ -1,0 +1,93 @@
+"""The oscillator's tuning curves, read the way the loop and its calibration use them.
+
+A band's curve is its frequency at a few control voltages. From it come the
+lock voltage for a target frequency and the local slope there, the overlap of
+adjacent bands, the band that the calibration's search picks and the pump
+trim code that brings the loop gain nearest its target (euclase-fabric:
+architecture, Sequences, steps 2 and 3)."""
+import math
+
+import numpy as np
+
+F_REF = 100e6
+
+
+class TuningError(ValueError):
+    """A tuning curve that can't answer: too few points, not rising, target outside."""
+
+
+def _curve(vs, fs):
+    vs = np.asarray(vs, dtype=float)
+    fs = np.asarray(fs, dtype=float)
+    if vs.size < 3 or vs.shape != fs.shape or not np.all(np.isfinite(fs)):
+        raise TuningError("a curve needs three or more finite points")
+    if np.any(np.diff(vs) <= 0):
+        raise TuningError("control voltages must rise")
+    if np.any(np.diff(fs) <= 0):
+        raise TuningError("the frequency does not rise with the control voltage")
+    return vs, fs
+
+
+def lock_point(vs, fs, target):
+    """Control voltage where the curve meets target, and the local slope there (Hz/V).
+
+    The curve is interpolated by a quadratic through the three points nearest
+    the lock voltage; the slope is that quadratic's derivative."""
+    vs, fs = _curve(vs, fs)
+    if not fs[0] <= target <= fs[-1]:
+        raise TuningError(f"target {target/1e9:.4f} GHz lies outside {fs[0]/1e9:.4f}-{fs[-1]/1e9:.4f} GHz")
+    v_lin = float(np.interp(target, fs, vs))
+    i = int(np.clip(np.searchsorted(vs, v_lin) - 1, 0, vs.size - 3))
+    a, b, c = np.polyfit(vs[i:i + 3], fs[i:i + 3], 2)
+    roots = np.roots([a, b, c - target]) if a != 0 else np.array([(target - c) / b])
+    real = [float(r.real) for r in np.atleast_1d(roots) if abs(r.imag) < 1e-9]
+    lo, hi = vs[i], vs[i + 2]
+    inside = [r for r in real if lo - 1e-9 <= r <= hi + 1e-9]
+    v = min(inside, key=lambda r: abs(r - v_lin)) if inside else v_lin
+    return v, 2 * a * v + b
+
+
+def overlap_pct(lows, highs):
+    """Overlap of each adjacent pair of bands, in percent of the upper band's
+    bottom: (top of band b - bottom of band b+1) / bottom of band b+1. A gap is
+    negative."""
+    lows = np.asarray(lows, dtype=float)
+    highs = np.asarray(highs, dtype=float)
+    if lows.size < 2 or lows.shape != highs.shape:
+        raise TuningError("needs two or more bands with a low and a high each")
+    return 100.0 * (highs[:-1] - lows[1:]) / lows[1:]
+
+
+def band_search(f_at_vmid, target):
+    """The calibration's search: binary over five bits from the top, keeping a
+    bit while the frequency (the count) is still at or below target; then band
+    b+1 is tried and the nearer kept. f_at_vmid(b) gives a band's frequency at
+    vmid; returns (band, frequencies asked)."""
+    asked = {}
+
+    def f(b):
+        if b not in asked:
+            asked[b] = f_at_vmid(b)
+        return asked[b]
+
+    band = 0
+    for bit in (16, 8, 4, 2, 1):
+        if f(band | bit) <= target:
+            band |= bit
+    if band < 31 and abs(f(band + 1) - target) < abs(f(band) - target):
+        band += 1
+    return band, asked
+
+
+def trim_code(icp_codes, kvco_n, target_gain):
+    """The pump code whose Icp * Kvco/N is nearest target_gain (A Hz/V),
+    nearest in ratio since the codes are log-spaced."""
+    icp_codes = np.asarray(icp_codes, dtype=float)
+    if icp_codes.size == 0 or np.any(icp_codes <= 0) or not kvco_n > 0:
+        raise TuningError("needs positive pump currents and a rising curve")
+    err = np.abs(np.log(icp_codes * kvco_n / target_gain))
+    return int(np.argmin(err))
+
+
+def targets(n_values=(16, 20, 24, 28, 32), f_ref=F_REF):
+    return [(n, n * f_ref) for n in n_values]

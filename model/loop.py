@@ -1,0 +1,161 @@
+"""The loop's equations: the ping-pong sampled loop in its exact discrete form.
+
+State at the instant just before reference edge k:
+    v2  vctrl (C2's node)           vs  the sharing capacitor, on v2 through Ron
+    v1  C1's node, behind R         e   feedback edge minus reference edge (s)
+    vp  the pumping capacitor, charged by the pump at the edge
+
+Over one reference period T:
+    vp += q_k / Cs                        (the pump's charge, q_k = Icp e_k)
+    [v2, vs, v1, e] evolve for swap*T     (the other capacitor shares)
+    swap: the sharing capacitor leaves with vs and pumps next; vp joins
+    [v2, vs, v1, e] evolve for (1-swap)*T
+with, between swaps,
+    C2 dv2/dt = (vs - v2)/Ron - (v2 - v1)/R
+    Cs dvs/dt = (v2 - vs)/Ron
+    C1 dv1/dt = (v2 - v1)/R
+       de/dt  = -(Kvco/N) T v2            (Kvco in Hz/V: a faster divider edge comes earlier)
+
+Loop gain convention: G = Icp Kvco Z / (N s) with Kvco in Hz/V; the detector's
+1/(2 pi) and the oscillator's 2 pi cancel (euclase-fabric: architecture, Loop
+and its budgets). Open loop L(z) = Icp * (e response to a unit pump charge),
+evaluated on the unit circle; closed loop L/(1+L).
+"""
+import dataclasses
+import math
+
+import numpy as np
+
+T_REF = 10e-9
+
+
+def expm(a):
+    """Matrix exponential by scaling and squaring of a Taylor series."""
+    norm = np.linalg.norm(a, ord=np.inf)
+    s = max(0, int(math.ceil(math.log2(norm))) + 1) if norm > 0 else 0
+    b = a / (2 ** s)
+    term = np.eye(a.shape[0])
+    out = term.copy()
+    for k in range(1, 30):
+        term = term @ b / k
+        out = out + term
+    for _ in range(s):
+        out = out @ out
+    return out
+
+
+@dataclasses.dataclass
+class Loop:
+    icp: float            # pump current, A
+    kvco_n: float         # Kvco / N, Hz/V
+    r: float = 14e3       # filter resistor, ohm
+    c1: float = 30e-12    # filter's integrating capacitor, F
+    c2: float = 0.7e-12   # capacitor on vctrl, F
+    cs: float = 0.6e-12   # each sampling capacitor, F
+    ron: float = 1e3      # share-side switch, ohm
+    t_ref: float = T_REF  # reference period, s
+    swap: float = 0.5     # share starts this share of T after the pump's edge
+
+    def matrices(self):
+        """A (5x5) and B (5x1) of x = [v2, vs, v1, e, vp], with input q (C)."""
+        c2, cs, c1, r, ron = self.c2, self.cs, self.c1, self.r, self.ron
+        k = self.kvco_n * self.t_ref
+        ac = np.array([
+            [-1 / (ron * c2) - 1 / (r * c2), 1 / (ron * c2), 1 / (r * c2), 0.0],
+            [1 / (ron * cs), -1 / (ron * cs), 0.0, 0.0],
+            [1 / (r * c1), 0.0, -1 / (r * c1), 0.0],
+            [-k, 0.0, 0.0, 0.0],
+        ])
+        first = np.eye(5)
+        first[:4, :4] = expm(ac * self.swap * self.t_ref)
+        second = np.eye(5)
+        second[:4, :4] = expm(ac * (1 - self.swap) * self.t_ref)
+        swap = np.zeros((5, 5))
+        swap[0, 0] = swap[2, 2] = swap[3, 3] = 1.0
+        swap[1, 4] = 1.0      # vp joins as the sharing capacitor
+        swap[4, 1] = 1.0      # the sharing capacitor leaves to pump next
+        a = second @ swap @ first
+        b = second @ swap @ first @ np.array([0, 0, 0, 0, 1 / cs])
+        return a, b.reshape(5, 1)
+
+    def open_loop(self, f):
+        """L at frequencies f (Hz): the loop gain, positive real at low f."""
+        a, b = self.matrices()
+        c = np.zeros((1, 5))
+        c[0, 3] = 1.0
+        out = []
+        for fi in np.atleast_1d(f):
+            z = np.exp(1j * 2 * math.pi * fi * self.t_ref)
+            h = (c @ np.linalg.solve(z * np.eye(5) - a, b))[0, 0]
+            out.append(-self.icp * h)
+        return np.array(out)
+
+    def poles(self):
+        a, b = self.matrices()
+        c = np.zeros((1, 5))
+        c[0, 3] = 1.0
+        return np.linalg.eigvals(a + b @ c * self.icp)
+
+    def figures(self):
+        """Crossover fc (Hz), phase margin (deg) and closed-loop -3 dB bandwidth (Hz).
+
+        Raises ValueError for a loop that is unstable or has no crossover
+        below half the reference frequency."""
+        if np.max(np.abs(self.poles())) >= 1.0:
+            raise ValueError("the sampled loop is unstable")
+        fmax = 0.5 / self.t_ref
+        f = np.logspace(3, math.log10(fmax * 0.999), 4000)
+        l = self.open_loop(f)
+        mag = np.abs(l)
+        below = np.nonzero(mag < 1.0)[0]
+        if below.size == 0 or below[0] == 0:
+            raise ValueError("no unity-gain crossover below half the reference frequency")
+        i = below[0]
+        fc = _interp_log(f[i - 1], f[i], mag[i - 1], mag[i], 1.0)
+        ph = np.unwrap(np.angle(l))
+        pm = 180.0 + math.degrees(np.interp(math.log(fc), np.log(f), ph))
+        h = np.abs(l / (1 + l))
+        low = np.nonzero(h < 1 / math.sqrt(2))[0]
+        if low.size == 0:
+            raise ValueError("the closed loop never falls 3 dB below half the reference frequency")
+        j = low[0]
+        bw = _interp_log(f[j - 1], f[j], h[j - 1], h[j], 1 / math.sqrt(2))
+        return fc, pm, bw
+
+
+def _interp_log(f0, f1, m0, m1, target):
+    """Frequency where a magnitude crosses target, interpolated in log-log."""
+    x0, x1 = math.log(f0), math.log(f1)
+    y0, y1 = math.log(m0), math.log(m1)
+    if y1 == y0:
+        return f0
+    return math.exp(x0 + (math.log(target) - y0) * (x1 - x0) / (y1 - y0))
+
+
+def continuous_fc(icp, r, kvco_n):
+    """The hand formula fc = Icp R (Kvco/N) / 2 pi (Z ≈ R at crossover)."""
+    return icp * r * kvco_n / (2 * math.pi)
+
+
+if __name__ == "__main__":
+    for icp in (40e-6, 48e-6):
+        fc, pm, bw = Loop(icp=icp, kvco_n=13.3e6).figures()
+        print(f"Icp {icp*1e6:.0f} uA: fc {fc/1e6:.3f} MHz, PM {pm:.1f} deg, "
+              f"bw {bw/1e6:.3f} MHz, hand fc {continuous_fc(icp, 14e3, 13.3e6)/1e6:.3f} MHz")
+    for g in (0.5, 1.0, 1.7):
+        fc, pm, bw = Loop(icp=48e-6 * g, kvco_n=13.3e6).figures()
+        print(f"gain x{g}: fc {fc/1e6:.3f} MHz, PM {pm:.1f}, bw {bw/1e6:.3f} MHz")
+
+
+def step_response(loop, e0, cycles):
+    """Phase error at each reference edge after a phase error e0 (s) at edge 0,
+    the loop otherwise at rest: the sampled loop's own time response."""
+    a, b = loop.matrices()
+    x = np.zeros((5, 1))
+    x[3, 0] = e0
+    out = []
+    for _ in range(cycles):
+        e = x[3, 0]
+        out.append(e)
+        x = a @ x + b * (loop.icp * e)
+    return np.array(out)
