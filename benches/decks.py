@@ -30,11 +30,12 @@ def oscillator(band, vcs=VCTRL_POINTS):
     """The ring with v2i, the bias and its three real loads, at one band, over
     several control voltages; each point writes osc_<k>.txt (time, op - on) and
     prints the supply currents and tuning-diode voltages. A run lasts the
-    start-up and about six periods, in steps of a fiftieth of the shortest
+    start-up and six periods at the slow corner (which runs about 0.8 of
+    typical; eight at typical), in steps of a fiftieth of the shortest
     period the band can have, and never over 7 ps (longer steps stopped the
     VBIC devices with 'timestep too small' at tt)."""
     f_max = 1.3 * band_guess(band)
-    tstop = f"{(SETTLE + 6 / band_guess(band)) * 1e9:.3f}n"
+    tstop = f"{(SETTLE + 6 / (0.78 * band_guess(band))) * 1e9:.3f}n"
     tmax = f"{min(7.0, 1e12 / (50 * f_max)):.2f}p"
     tmeas = f"{SETTLE * 1e9:.2f}n"
     pts = " ".join(f"{v}" for v in vcs)
@@ -171,3 +172,38 @@ let yi = imag(i(vac))
 echo "yac 1e9 $&yr $&yi"
 .endc
 """
+
+
+LATE_CASES = (   # (name, fdiv after refin (s), rst release (s), late expected)
+    ("lag4", 4e-9, 9e-9, 1), ("lag0.5", 0.5e-9, 9e-9, 0), ("zero", 0.0, 9e-9, 0),
+    ("lead0.5", 9.5e-9, 9e-9, 0), ("lead4", 6e-9, 4e-9, 1))
+
+
+def late_flag():
+    """The detector's late flag for errors of either sign: five detectors, each
+    with refin and fdiv at 100 MHz through 50 Ohm with 100 ps edges, fdiv
+    4 ns late, 0.5 ns late, aligned, 0.5 ns early and 4 ns early; rst falls
+    just before the edge pair that is to come first, which sets the sign. The
+    flag is read at 49 ns, after the reference's fall at 46 ns."""
+    lines = ["""
+.subckt latecase late vdl params: dt=0 trel=9n
+vrst rst 0 pwl(0 {vddl} {trel} {vddl} {trel+100p} 0)
+vr rs 0 pulse(0 {vddl} 0.95n 100p 100p 4.9n 10n)
+rr rs refi 50
+vf fs 0 pulse(0 {vddl} {0.95n+dt} 100p 100p 4.9n 10n)
+rf fs fdi 50
+xp vdl 0 refi fdi rst ref up dn late pfd
+cref ref 0 20f
+cup up 0 25f
+cdn dn 0 25f
+clate late 0 5f
+.ends
+vdl vdl 0 {vddl}"""]
+    for k, (name, dt, trel, _) in enumerate(LATE_CASES):
+        lines.append(f"x{k} late{k} vdl latecase dt={dt:g} trel={trel:g}")
+    lines += [".options method=trap", ".control", "set num_threads=1", "tran 5p 52n 0 5p"]
+    for k, _ in enumerate(LATE_CASES):
+        lines.append(f"meas tran l{k} find v(late{k}) at=49n")
+        lines.append(f'echo "late {k} $&l{k}"')
+    lines.append(".endc")
+    return "\n".join(lines) + "\n"

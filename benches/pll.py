@@ -81,6 +81,25 @@ def measure_filter(ctx, vbias):
     return r, c1, c2
 
 
+def late_flag_misses(ctx, log):
+    """Cases of the late flag read wrong: it must be set for an error of either
+    sign over about 1 ns and clear for 0.5 ns either way and in lock."""
+    out = ctx.run(ctx.deck("late", decks.late_flag()))
+    seen = {}
+    for line in out.splitlines():
+        w = line.split()
+        if len(w) == 3 and w[0] == "late":
+            seen[int(w[1])] = float(w[2])
+    if len(seen) != len(decks.LATE_CASES):
+        raise BenchError("the late-flag run did not give every case")
+    misses = 0
+    for k, (name, _, _, want) in enumerate(decks.LATE_CASES):
+        got = 1 if seen[k] > ctx.vddl / 2 else 0
+        misses += got != want
+        log(f"  late flag, fdiv {name}: {got} (want {want})")
+    return misses
+
+
 def loop_over_bands(curves, vcs, icp, r, c1, c2, cs, log):
     """Every band and N whose target lies between vlo and vhi on that band: the
     trim the rule picks (from the slope between vlo and vhi, as the counts
@@ -119,7 +138,9 @@ def blocks(ctx, log):
     codes = [row[4] for row in rows]
     if 0 in codes or 15 in codes:
         log("  note: a trim code sits at an end of its range")
-    return dict(presets=(vlo, vmid, vhi), vcs=vcs, icp=icp, filter=(r, c1, c2, cs), curves=curves, rows=rows)
+    misses = late_flag_misses(ctx, log)
+    return dict(presets=(vlo, vmid, vhi), vcs=vcs, icp=icp, filter=(r, c1, c2, cs), curves=curves, rows=rows,
+                late_misses=misses)
 
 
 def main():
@@ -137,6 +158,8 @@ def main():
         print(f"bw_min_mhz = {min(r[8] for r in rows)/1e6:.3f}")
         print(f"bw_max_mhz = {max(r[8] for r in rows)/1e6:.3f}")
         print(f"pm_min_deg = {min(r[7] for r in rows):.2f}")
+        print("run: late flag at " + ctx.corner + " (pfd, schematic)")
+        print(f"late_flag_misses = {res['late_misses']}")
     else:
         import pllloop
         pllloop.run(ctx, log)

@@ -10,6 +10,7 @@
     dividers too), started in lock with the feedback about 0.5 ns late.
     Figures: count_error, correction_sign, power_mw.
 """
+import concurrent.futures
 import re
 
 import numpy as np
@@ -109,19 +110,22 @@ cdiv fdiv 0 15f
 vstep kick 0 pwl(0 0 {T_STEP*1e9:.3f}n 0 {T_STEP*1e9+0.1:.3f}n -0.05 {T_STEP*1e9+1.1:.3f}n -0.05 {T_STEP*1e9+1.2:.3f}n 0)
 .include {benchenv.ROOT / 'benches' / 'models' / 'ring_div_phase.spice'}
 * rshunt: 1 Tohm from every node to ground, which the HBT models need for an operating point
-.options method=trap rshunt=1e12
+.options method=trap rshunt=1e12 itl4=100
 .control
 set num_threads=1
-save v(ref) v(fdiv) v(vctrl) v(c1n) v(xosc.phi) i(vdd) i(vddl)
-* steps up to 1 ns between edges; the edges themselves set shorter ones
-tran 20p {T_STOP*1e9:.0f}n 0 1n
+save v(refin) v(fdiv) v(vctrl) v(c1n) v(xosc.phi) i(vdd) i(vddl)
+* steps up to 0.2 ns between edges (with 1 ns steps, Newton failed on the phase-domain
+* divider's edges at tt: 'timestep too small'); the edges themselves set shorter ones
+tran 20p {T_STOP*1e9:.0f}n 0 0.2n
 rusage totiter traniter tranpoints
-wrdata settle.txt v(ref) v(fdiv) v(vctrl) v(xosc.phi)
+wrdata settle.txt v(refin) v(fdiv) v(vctrl) v(xosc.phi)
 .endc
 """
 
 
 def read_settling(path):
+    """The settling run's waveforms and the edges of the detector's two inputs:
+    the reference as it arrives (refin) and the feedback (fdiv)."""
     cols = measure.read_columns(path, ["ref", "fdiv", "vctrl", "phi"])
     t = cols["time"]
     ref_e = measure.edges(t, cols["ref"], 0.5 * cols["ref"].max(), rising=True)
@@ -157,8 +161,16 @@ def run(ctx, log):
     coef, dlo, dhi, resid = fit_tuning([p["va"] for p in points[band]], [p["vb"] for p in points[band]], fs)
     log(f"phase-domain ring fitted on {len(fs)} points, worst error {100*resid:.3f} %")
     diodes = ring_inputs(ctx.netlist.read_text())
+    r, c1, c2 = pll.measure_filter(ctx, vmid)
+    cs = pll.CS_NOMINAL * c2 / pll.C2_NOMINAL
     deck = ctx.deck("settle", settling_deck(ctx, band, code, coef, dlo, dhi, fs[2], diodes), levels=("cp_sampler",))
-    ctx.run(deck, timeout=1700)
+    # The two runs are independent: the transistor run starts at the lock voltage
+    # that the fitted curve predicts, so both run side by side, one thread each.
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        settle_job = pool.submit(ctx.run, deck, 3000)
+        ten_job = pool.submit(ten_cycles, ctx, log, band, code, v_lock, c1, c2, cs)
+        settle_job.result()
+        ten_figures = ten_job.result()
     cols, ref_e, div_e = read_settling(deck.parent / "settle.txt")
     t_err, err = measure.phase_errors(ref_e, div_e, T_REF)
     first = err[t_err > T_START][0]
@@ -174,9 +186,11 @@ def run(ctx, log):
     print(f"run: settling at {ctx.corner} (pfd, cp_sampler, lpf, v2i, bias as transistors; ring and dividers in the phase domain, fitted at this corner; band {band}, trim {code})")
     print(f"lock_phase_ps = {lock_ps:.2f}")
     print(f"spur_100m_dbc = {spur100:.2f}")
-    r, c1, c2 = pll.measure_filter(ctx, vmid)
-    cs = pll.CS_NOMINAL * c2 / pll.C2_NOMINAL
-    ten_cycles(ctx, log, band, code, v_end, c1, c2, cs)
+    count_error, sign, power = ten_figures
+    print(f"run: ten reference cycles at {ctx.corner}, every block on transistors (schematic), band {band}, trim {code}")
+    print(f"count_error = {count_error}")
+    print(f"correction_sign = {sign}")
+    print(f"power_mw = {power:.3f}")
 
 
 def sampler_instance():
@@ -242,13 +256,17 @@ cfdiv fdiv 0 10f
 clate late 0 5f
 * the ring starts from a 100 uA, 100 ps kick
 ikick 0 op pwl(0 0 10p 100u 110p 100u 120p 0)
-.ic v(vctrl)={v_lock:.5f} v(xpll.c1n)={v_lock:.5f} v(xpll.xcps.{xs}.csa)={v_lock:.5f} v(xpll.xcps.{xs}.csb)={v_lock:.5f}
-.options method=trap rshunt=1e12
+.ic v(vctrl)={v_lock:.5f} v(xpll.c1n)={v_lock:.5f} v(xpll.xcps.out)={v_lock:.5f}
++ v(xpll.xcps.{xs}.csa)={v_lock:.5f} v(xpll.xcps.{xs}.csb)={v_lock:.5f}
+* rshunt: 1 Gohm from every node to ground. With 1 Tohm the whole synthesizer found no
+* operating point at tt (gmin and source stepping failed at the bias's HBT); 1 nS
+* takes at most 3 nA from any node, under a thousandth of the pump's charge a cycle.
+.options method=trap rshunt=1e9
 .control
 set num_threads=1
 save v(refin) v(ref) v(fdiv) v(op) v(on) v(vctrl) v(xpll.c1n) v(xpll.xcps.{xs}.csa) v(xpll.xcps.{xs}.csb) i(vdd) i(vddl)
 tran 5p {t_stop*1e9:.3f}n 0 6p
-wrdata tenc.txt v(ref) v(fdiv) v(op)-v(on) v(vctrl) v(xpll.c1n) v(xpll.xcps.{xs}.csa) v(xpll.xcps.{xs}.csb) i(vdd) i(vddl)
+wrdata tenc.txt v(refin) v(fdiv) v(op)-v(on) v(vctrl) v(xpll.c1n) v(xpll.xcps.{xs}.csa) v(xpll.xcps.{xs}.csb) i(vdd) i(vddl)
 .endc
 """
 
@@ -294,7 +312,4 @@ def ten_cycles(ctx, log, band, code, v_lock, c1, c2, cs):
     log(f"ten cycles on transistors: start error {start_err*1e12:.0f} ps, errors (ps) "
         + " ".join(f"{e*1e12:.0f}" for e in er[tr >= t1 - 1e-9][:11]))
     log(f"ten cycles: {count} oscillator cycles between feedback edges 1 and 11; net filter charge {dq*1e15:.1f} fC")
-    print(f"run: ten reference cycles at {ctx.corner}, every block on transistors (schematic), band {band}, trim {code}")
-    print(f"count_error = {count_error}")
-    print(f"correction_sign = {sign}")
-    print(f"power_mw = {p*1e3:.3f}")
+    return count_error, sign, p * 1e3

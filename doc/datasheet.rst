@@ -1,0 +1,79 @@
+euclase-fabric: datasheet
+=========================
+
+A 1.6 to 3.2 GHz integer-N clock synthesizer on IHP SG13G2: 100 MHz in, N = 4M
+with M = 4..8, a differential CML clock and a CMOS copy out, with the ping-pong
+sampled loop filter. First cut: every block is a schematic of kit devices with
+estimated wire loads; nothing is drawn yet. Every figure names the run that made
+it and whether it comes from the model, the schematic or an extracted layout.
+Figures of the sign-off configuration are in the README's table (signoff run of
+signoff/euclase.toml); those below are the blocks' own benches.
+
+Supplies and conditions
+-----------------------
+vdd 3.3 V, vddl 1.2 V, each within 5 %; -40 to 105 C. Corners (locked): tt
+(3.3 V, 1.2 V, 27 C), ss (wcs passives and HBT, 3.135 V, 1.14 V, 105 C), ff
+(bcs, 3.465 V, 1.26 V, -40 C).
+
+Ports of the synthesizer (spice/pll_core.spice)
+-----------------------------------------------
+Inputs: refin (100 MHz, 0 to vddl), and from the logic rst, b4..b0 (band),
+t3..t0 (pump trim), s2..s0 (M - 4), hold, m1 m0 (mode), ps1 ps0 (preset), sb
+(standby). Outputs: clkp clkn (CML), clkcmos, and to the logic ref, fdiv, late.
+Every block's ports and levels: doc/blocks.rst.
+
+Blocks at the typical corner (schematic, unit benches in benches/unit/)
+-------------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - figure (tt unless named)
+     - bench
+   * - bias
+     - ib 20.1 uA a branch (20.0 +- 0.5 % over 0.4-1.6 V); vlo, vmid, vhi 1.249,
+       1.649, 2.049 V (ss 1.241, 1.639, 2.029; ff 1.283, 1.694, 2.105); 0.76 mW
+     - bias_dc, bias_preset
+   * - pfd
+     - reset pulse 246 ps (ss 339, ff 181); no dead zone in 10 ps steps at
+       tt, ss, ff; static offset -7 ps; late set for errors of either sign
+       over 0.8-1.1 ns (ss 1.2-1.5, ff 0.5-0.8); 54 uW
+     - pfd_dz, pfd_late
+   * - cp
+     - Icp 23.6 to 97.9 uA over codes 0-15, 8.9-10.3 % a step; UP/DN within
+       1.7 %; within 3.4 % over out 0.6-2.7 V (code 0 DN; ss code 15 UP
+       sags 14 %); 0.85 mW in lock
+     - cp_dc, cp_tran
+   * - sampler, nonoverlap
+     - swap 1.4-1.6 ns after ref's falling edge; gap 250 ps (ss 346, ff 188);
+       switch at most 0.77 kOhm (ss 1.14); injection -0.08 to +0.07 fC a
+       cycle; 0.69 mW
+     - nov_modes, samp_pingpong, samp_ron
+   * - lpf
+     - R 13.7 kOhm, C1 30.0 pF, C2 0.71 pF (bench blocks' AC run, tt)
+     - blocks
+   * - ring, v2i
+     - bands 0-31 at tt: 1.15 GHz (band 0, 0.9 V) to 4.44 GHz (band 31,
+       2.4 V); fine range 15-23 %; Kvco/N at N = 32 about 16-17 MHz/V; ring
+       19 mW, v2i 0.63 mW
+     - vco (sign-off bench), vco_tb
+   * - cml_div4
+     - divides by 4 from 0.5 to 10 GHz at tt, ss, ff; 10.5 mW
+     - cml_div4_tb
+   * - cml2cmos
+     - duty 51.3 % at 1.35 GHz, 53.9 % at 3.2 GHz (ss at 3.2 GHz: 29 %, a
+       miss); 3.1-3.3 mW
+     - cml2cmos_tb
+   * - tspc_div
+     - M = 4..8 exact at 1.35 GHz at tt, ss, ff; counts to 2.2 GHz (ss
+       1.6); release to first edge 342 ps after the clock edge; 0.3 mW
+     - tspc_div_m, tspc_div_fmax
+   * - cml_buf
+     - 389 mV a side at 3.2 GHz into 200 um of wire and 100 fF; 7.4 mW
+     - cml_buf_tb
+
+Not built yet
+-------------
+The logic, the real-number model, the layout of cp_sampler, the jitter and
+spur benches and the standby bench: signoff/pending lists each, with what its
+rows wait for.
