@@ -6,6 +6,7 @@ from sources through a resistance, with real edges, as the logic would drive
 them; each block is loaded by its next stage."""
 
 VCTRL_POINTS = (0.9, 1.25, 1.65, 2.05, 2.4)   # window ends, and vlo, vmid, vhi nominal
+WINDOW_POINTS = (0.9, 1.65, 2.4)              # window ends and its middle
 
 
 def bits(name, value, width, vddl="vddl"):

@@ -106,12 +106,12 @@ def loop_over_bands(curves, vcs, icp, r, c1, c2, cs, log):
     measure it) and the loop figures at the local slope where it locks."""
     rows = []
     for b in sorted(curves):
-        fs = curves[b]
+        fs = curves[b]           # at vlo, vmid, vhi
         for n, target in tuning.targets():
-            if not fs[1] <= target <= fs[3]:
+            if not fs[0] <= target <= fs[-1]:
                 continue
             v, slope = tuning.lock_point(vcs, fs, target)
-            chord = (fs[3] - fs[1]) / (vcs[3] - vcs[1])
+            chord = (fs[-1] - fs[0]) / (vcs[-1] - vcs[0])
             code = tuning.trim_code(icp, chord / n, TARGET_GAIN)
             lp = loopmodel.Loop(icp=icp[code], kvco_n=slope / n, r=r, c1=c1, c2=c2, cs=cs)
             fc, pm, bw = lp.figures()
@@ -126,7 +126,7 @@ def loop_over_bands(curves, vcs, icp, r, c1, c2, cs, log):
 def blocks(ctx, log):
     vlo, vmid, vhi = measure_presets(ctx)
     log(f"presets at {ctx.corner}: vlo {vlo:.3f} V, vmid {vmid:.3f} V, vhi {vhi:.3f} V (bias, schematic)")
-    vcs = (0.9, vlo, vmid, vhi, 2.4)
+    vcs = (vlo, vmid, vhi)     # the lock range the calibration allows
     icp, iup, idn = measure_pump(ctx, vmid)
     log("pump codes (uA, mean of UP and DN at vmid): " + " ".join(f"{x*1e6:.1f}" for x in icp))
     log(f"pump UP/DN mismatch worst {100*np.max(np.abs(iup-idn)/icp):.2f} % (cp, schematic)")

@@ -4,8 +4,9 @@
     and its dividers in the phase domain (benches/models/ring_div_phase.spice),
     their frequency fitted here to the transistor ring at this corner, on the
     band that the calibration's search picks and at the pump code its trim
-    picks. Preset to vmid, then ping-pong with the feedback 1 ns late, then a
-    500 ps phase step. Figures: lock_phase_ps, spur_100m_dbc.
+    picks. Preset to vmid, then ping-pong with the feedback 1 ns late, for
+    2.3 us. Figures: lock_phase_ps, spur_100m_dbc. (The 500 ps phase step
+    that the model's comparison needs comes with the real-number model.)
 (b) Ten reference cycles on transistors alone (every block, the ring and its
     dividers too), started in lock with the feedback about 0.5 ns late.
     Figures: count_error, correction_sign, power_mw.
@@ -28,8 +29,7 @@ T_REF = 1 / F_REF
 T_START = 195.05e-9            # falling reference edge at which ping-pong starts
 T_FIRST = 200.05e-9            # first reference rising edge after it
 E_START = 1e-9                 # the feedback starts this late
-T_STEP = 2602e-9               # a 500 ps phase step, mid-cycle
-T_STOP = 4000e-9
+T_STOP = 2500e-9
 LAST = 30                      # cycles judged for lock
 
 
@@ -106,8 +106,7 @@ xosc fghz fdivb vddl 0 runs kick ring_div_phase nmod={N_LOOP} phi0={phi0:.6f}
 * the divider's output stage drives the detector as tspc_div would: 15 fF
 rdiv fdivb fdiv 200
 cdiv fdiv 0 15f
-* a 500 ps phase step: the feedback made late by 0.05 of its cycle
-vstep kick 0 pwl(0 0 {T_STEP*1e9:.3f}n 0 {T_STEP*1e9+0.1:.3f}n -0.05 {T_STEP*1e9+1.1:.3f}n -0.05 {T_STEP*1e9+1.2:.3f}n 0)
+vkick kick 0 0
 .include {benchenv.ROOT / 'benches' / 'models' / 'ring_div_phase.spice'}
 * rshunt: 1 Tohm from every node to ground, which the HBT models need for an operating point
 .options method=trap rshunt=1e12 itl4=100
@@ -274,11 +273,11 @@ wrdata tenc.txt v(refin) v(fdiv) v(op)-v(on) v(vctrl) v(xpll.c1n) v(xpll.xcps.{x
 def ten_cycles(ctx, log, band, code, v_lock, c1, c2, cs):
     """Ten reference cycles on transistors alone, started in lock with the feedback late."""
     names = ["ref", "fdiv", "osc", "vctrl", "c1n", "csa", "csb", "idd", "iddl"]
-    a = ctx.deck("tenc_free", transistor_deck(band, code, v_lock, 0.0, 45e-9, False), levels=("cp_sampler", "pll_core"))
+    a = ctx.deck("tenc_free", transistor_deck(band, code, v_lock, 0.0, 30e-9, False), levels=("cp_sampler", "pll_core"))
     ctx.run(a, timeout=1700)
     cols = measure.read_columns(a.parent / "tenc.txt", names)
     div_e = measure.edges(cols["time"], cols["fdiv"], ctx.vddl / 2, rising=True)
-    later = div_e[div_e > 25e-9]
+    later = div_e[div_e > 20e-9]
     if later.size == 0:
         raise pll.BenchError("the divider gave no edge after its release")
     e0 = 0.5e-9

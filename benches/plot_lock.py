@@ -26,7 +26,7 @@ def main():
     a1.set_ylabel("feedback - ref (ps)")
     a1.axhline(100, color="grey", lw=0.5)
     a1.axhline(-100, color="grey", lw=0.5)
-    a1.set_title("settling run at tt: ping-pong from 1 ns late, 500 ps step at 3.2 us", fontsize=9)
+    a1.set_title("settling run at tt: ping-pong from preset codes, feedback 1 ns late", fontsize=9)
     t = cols["time"]
     step = max(1, t.size // 20000)
     a2.plot(t[::step] * 1e6, cols["vctrl"][::step], lw=0.6)

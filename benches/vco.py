@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Bench vco: the ring with v2i, the bias and its real loads (cml_div4, cml_buf,
-cml2cmos), all 32 bands at both ends of the control window and at vlo, vmid,
-vhi. Prints f_low_ghz, f_high_ghz, overlap_min_pct, and Kvco/N at each band's
-lock voltage for every N whose target the band reaches between vlo and vhi.
-Schematic with estimated wire loads; transistors throughout."""
+cml2cmos), all 32 bands at both ends of the control window and at its middle.
+Prints f_low_ghz, f_high_ghz, overlap_min_pct, and Kvco/N at each band's lock
+voltage for every N whose target the band reaches inside the window (the
+quadratic through the three points). Schematic with estimated wire loads;
+transistors throughout."""
 import argparse
 import sys
 import time
@@ -28,7 +29,7 @@ def main():
         bands = list(range(lo, hi + 1))
     else:
         bands = [int(b) for b in args.bands.split(",")]
-    vcs = decks.VCTRL_POINTS
+    vcs = decks.WINDOW_POINTS
     curves, currents = oscbench.measure_bands(ctx, bands, vcs)
     print(f"vco at {ctx.corner}: frequency (GHz) at vctrl " + " ".join(f"{v:.2f}" for v in vcs) + " V (schematic)")
     for b in bands:
@@ -36,7 +37,7 @@ def main():
     for b in bands:
         for n, target in tuning.targets():
             fs = curves[b]
-            if fs[1] <= target <= fs[3]:   # the lock range the calibration allows: vlo to vhi
+            if fs[0] <= target <= fs[-1]:
                 v, k = tuning.lock_point(vcs, fs, target)
                 print(f"  band {b:2d} N {n}: lock at {v:.3f} V, Kvco/N {k/n/1e6:.2f} MHz/V")
     if 0 in bands:
