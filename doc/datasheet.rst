@@ -72,6 +72,26 @@ Blocks at the typical corner (schematic, unit benches in benches/unit/)
      - 389 mV a side at 3.2 GHz into 200 um of wire and 100 fF; 7.4 mW
      - cml_buf_tb
 
+The loop (bench loop of the sign-off run, schematic)
+-----------------------------------------------------
+At 3.2 GHz (N = 32), from preset codes with the feedback 1 ns late; ring and
+dividers in the phase domain fitted to the transistor ring at the corner:
+
+========  =====  ==========  ============  ==============  ===========  ==========
+corner    band   trim (uA)   lock (ps)     spur 100 MHz    power (mW)   count, sign
+========  =====  ==========  ============  ==============  ===========  ==========
+tt        25     5 (37.7)    7.8           -70.2 dBc       46.97        0, 1
+ss        29     9 (58.2)    66.3          -70.5 dBc       48.89        0, 1
+ff        21     4 (33.9)    25.4          -65.0 dBc       47.56        0, 1
+========  =====  ==========  ============  ==============  ===========  ==========
+
+Lock is the largest offset between the detector's inputs (refin as it arrives,
+fdiv) over the last 30 of 230 cycles. At ss that offset is mostly static, about
+-55 ps (feedback early): a net charge of about 3 fC a cycle at 58 uA. Power and
+the count and sign come from ten reference cycles with every block on
+transistors, started in lock with the feedback 0.5 ns late. None of these is
+an extracted-layout figure, and no random jitter or phase noise is given yet.
+
 Not built yet
 -------------
 The logic, the real-number model, the layout of cp_sampler, the jitter and

@@ -11,7 +11,31 @@ fc 1.35 MHz, PM 60.6 deg, closed-loop bandwidth 2.11 MHz. The behavioural
 loop's residual offset, -8.8 ps over its last 30 cycles, comes from the
 XSPICE bridges' thresholds, not from the loop.
 
-Swapping the transistor blocks in (benches/pll.py, benches/pllloop.py, tt)
+Swapping the transistor blocks in (tt)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Step 1, the filter (benches/swap/step1_lpf.sp): the lpf cell in place of the
+ideal R, C1 and C2. The first run, started with uic as the behavioural deck is,
+slipped cycles for 2 us (errors up to 4.9 ns): with uic the cap_cmim's inner
+node (behind its 55 mOhm) starts at 0 V, so vctrl fell to ground at t = 0.
+Fix, in the deck: an operating point with the .ic values, the phase-domain
+divider's run input stepping up 1 ps after it. Then 1000, 982, 939, 756, 422,
+-7 and -166 ps at edges 0, 1, 2, 5, 10, 20 and 50, as the ideal filter;
+last 30 cycles within 9.0 ps.
+
+Step 2, the detector (benches/swap/step2_pfd.sp): the pfd cell driving the
+ideal pump, its reset input tied low from the start. The loop slipped one
+cycle before it locked (1000, 1105, 1416, 3081, -3825 ps at edges 0, 1, 2, 5,
+10), then held within 11.7 ps over its last 30 cycles. The detector's
+flip-flops start in whatever state the operating point leaves them, with no
+reset sequence; the likely cause, not confirmed by a further run, is a held
+DN at the start. Fix: the loop benches hold the detector in reset (rst) until
+a falling reference edge before the first aligned pair, as the standby wake
+does; the settling run does so and starts at +910 ps with no slip.
+
+Steps 3 and 4, cp_sampler with the bias, then v2i: taken together as the
+settling run of bench loop (benches/pllloop.py), since the pump needs the
+bias's current and the sampler its presets; not run as separate steps.
 
 Pump read with the wrong sign (bench blocks, tt)
   The pump bench holds ``out`` with a source and reads its current; ngspice's
@@ -53,3 +77,16 @@ Lock read 120 ps off (bench loop, tt, first run)
   compares its two inputs. Fix: the offset is read between the detector's two
   inputs, refin as it arrives and fdiv, where the detector's own static offset
   is -7 ps (pfd_dz, tt).
+
+Open, seen in the sign-off run
+  * At the switch from preset to ping-pong vctrl steps down about 70 mV
+    (doc/img/lock_tt.png, 0.2 us): the pump's output node floats during
+    preset (0.45 V at tt) and shares its charge with the first capacitor it
+    joins. The loop recovers within the acquisition; the plan's rule that no
+    Cs joins the filter more than 20 mV away (review R6) is not met at that
+    instant. To look at: hold the pump's output at vctrl during preset.
+  * At ss the loop settles to a static offset near -55 ps (feedback early),
+    against -7 ps of the detector alone: about 3 fC a cycle of net charge at
+    58 uA from the pump and sampler at ss. The pump's net charge for equal
+    pulses at ss is +0.95 fC at 1.65 V (cp_tran), and it has a dead zone
+    between 150 and 250 ps there; the rest is not yet traced.

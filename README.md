@@ -26,7 +26,39 @@ bias (beta multiplier): 20 uA to cp, v2i, cml blocks; buffered presets vlo / vmi
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from one run of `make test` (CI's `.ci/run`) on a clean
+clone: `signoff run signoff/euclase.toml`, which ended **SIGNOFF OPEN** (not
+signed off: the rows marked pending stand in signoff/pending). "Schematic" means
+transistors of the kit with estimated wire loads, nothing drawn or extracted;
+"model" means model/loop.py's exact discrete loop with gains measured from the
+schematic blocks at that corner.
+
+| row | limit | tt | ss | ff | run (bench) and source |
+|---|---|---|---|---|---|
+| band_low, band 0 at 0.9 V | ≤ 1.6 GHz | 1.150 | 1.000 | 1.403 | vco: ring, v2i, bias and the three real loads; schematic |
+| band_high, band 31 at 2.4 V | ≥ 3.2 GHz | 4.443 | 3.631 | 5.511 | vco; schematic |
+| band_overlap, least of 31 pairs | ≥ 3 % | 13.54 | 12.23 | 13.18 | vco; schematic |
+| bandwidth_min, every band and N | ≥ 1 MHz | 1.823 | 1.956 | 1.713 | blocks; model, gains from the schematic blocks |
+| bandwidth_max | ≤ 4 MHz | 2.312 | 2.545 | 2.148 | blocks; model |
+| phase_margin, sampling delay included | ≥ 45 deg | 60.0 | 60.0 | 57.5 | blocks; model |
+| lock_typical and lock: last 30 cycles, from preset codes and 1 ns | ≤ 100 ps | 7.8 | 66.3 | 25.4 | loop, settling run: pfd, cp_sampler, lpf, v2i, bias on transistors, ring and dividers in the phase domain fitted at the corner; schematic |
+| spur_ref, 100 MHz, 3.2 GHz | ≤ -35 dBc | -70.2 | -70.5 | -65.0 | loop, settling run at the calibrated pump code; schematic (the row asks for the extracted pump and sampler: not drawn yet) |
+| lock_count, cycles between feedback edges 1 and 11, less 10 N | 0 | 0 | 0 | 0 | loop, ten reference cycles, every block on transistors; schematic |
+| lock_sign | 1 | 1 | 1 | 1 | loop, ten reference cycles; schematic |
+| power at 3.2 GHz, both supplies | ≤ 65 mW (tt) | 46.97 | 48.89 | 47.56 | loop, ten reference cycles; schematic |
+| late_either_sign (the project's row) | 0 cases | 0 | 0 | 0 | blocks: pfd with feedback 4 ns and 0.5 ns late and early; schematic |
+| spur_half, jitter, standby_relock, cold_start, model_agreement | | pending | | | their benches, the model and the logic are not built yet (signoff/pending) |
+| logic_bench, logic_reset, flow_route, flow_setup, flow_hold | | pending | | | the logic is not built yet |
+
+Wall time on 8 cores: vco 14-16 min a corner, blocks 13-23 min, loop 37-43 min
+(the settling run and the ten transistor cycles side by side); 44 minutes for the
+whole run, over the 30 minutes CI aims at.
+
+![tuning curves at tt](doc/img/tuning_tt.png) ![lock transient at tt](doc/img/lock_tt.png)
+
+The plots are drawn by benches/plot_tuning.py and benches/plot_lock.py from
+that run's bench outputs (vco at tt; loop's settling run at tt). Block figures
+from each cell's own benches are in doc/datasheet.rst.
 
 ## Running it
 
