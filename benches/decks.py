@@ -19,6 +19,18 @@ def bits(name, value, width, vddl="vddl"):
     return "\n".join(lines)
 
 
+# The load of cml_buf's outputs: the clock net, 200 um of wire and 100 fF a side.
+CLOCK_NET = """* the clock net: 200 um of wire (0.2 fF/um, 0.1 ohm/um) and 100 fF, each side
+rwp clkp clkp1 10
+cwp1 clkp 0 20f
+cwp2 clkp1 0 20f
+clp clkp1 0 100f
+rwn clkn clkn1 10
+cwn1 clkn 0 20f
+cwn2 clkn1 0 20f
+cln clkn1 0 100f
+"""
+
 SETTLE = 2.0e-9   # the ring's start-up (two periods at band 0), left out of each reading
 
 
@@ -61,16 +73,7 @@ xdiv vdd 0 ib_div op on d4p d4n cml_div4
 xc2c1 vdd vddl 0 ib_c2c1 d4p d4n dclk cml2cmos
 cdclk dclk 0 15f
 xbuf vdd 0 ib_buf op on clkp clkn cml_buf
-* the clock net: 200 um of wire (0.2 fF/um, 0.1 ohm/um) and 100 fF, each side
-rwp clkp clkp1 10
-cwp1 clkp 0 20f
-cwp2 clkp1 0 20f
-clp clkp1 0 100f
-rwn clkn clkn1 10
-cwn1 clkn 0 20f
-cwn2 clkn1 0 20f
-cln clkn1 0 100f
-xc2c2 vdd vddl 0 ib_c2c2 op on clkcmos cml2cmos
+{CLOCK_NET}xc2c2 vdd vddl 0 ib_c2c2 op on clkcmos cml2cmos
 ccmos clkcmos 0 20f
 * start-up kick: 100 uA for 100 ps into op
 ikick 0 op pwl(0 0 10p 100u 110p 100u 120p 0)

@@ -239,17 +239,8 @@ rsb sbs sb 1k
 {decks.bits("s", s, 3)}
 xpll vdd vddl 0 refin rst b0 b1 b2 b3 b4 t0 t1 t2 t3 s0 s1 s2 hold m1 m0 ps1 ps0 sb ref fdiv late
 + vctrl op on clkp clkn clkcmos pll_core
-* loads: the clock net (200 um of wire and 100 fF a side), the CMOS copy's 20 fF,
-* and the logic's inputs on ref, fdiv and late
-rwp clkp clkp1 10
-cwp1 clkp 0 20f
-cwp2 clkp1 0 20f
-clp clkp1 0 100f
-rwn clkn clkn1 10
-cwn1 clkn 0 20f
-cwn2 clkn1 0 20f
-cln clkn1 0 100f
-ccmos clkcmos 0 20f
+* loads: the clock net, the CMOS copy's 20 fF, and the logic's inputs on ref, fdiv and late
+{decks.CLOCK_NET}ccmos clkcmos 0 20f
 cref ref 0 10f
 cfdiv fdiv 0 10f
 clate late 0 5f
