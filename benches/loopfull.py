@@ -46,7 +46,8 @@ def main():
         icp, _, _ = pll.measure_pump(ctx, vmid)
         fs = curves[band]
         code = tuning.trim_code(icp, (fs[3] - fs[1]) / (vcs[3] - vcs[1]) / pllloop.N_LOOP, pll.TARGET_GAIN)
-        log(f"loop-full at {args.corner}: band {band}, trim {code}, start at vmid {vmid:.3f} V, feedback 1 ns late")
+        log(f"loop-full at {args.corner}: band {band}, trim {code}, start at vmid {vmid:.3f} V, feedback 1 ns late, "
+            f"{args.us:g} us after the first edge")
         levels = ("cp_sampler", "pll_core")
         a = ctx.deck("full_free", pllloop.transistor_deck(band, code, vmid, 0.0, 45e-9, False), levels=levels)
         ctx.run(a, timeout=3600)

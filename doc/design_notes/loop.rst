@@ -90,3 +90,8 @@ Open, seen in the sign-off run
     58 uA from the pump and sampler at ss. The pump's net charge for equal
     pulses at ss is +0.95 fC at 1.65 V (cp_tran), and it has a dead zone
     between 150 and 250 ps there; the rest is not yet traced.
+
+All-transistor loop (make loop-full, tt)
+  Run once with a 0.25 us span (doc/runs/README.rst): it follows the
+  settling run's course for its 25 cycles and is too short to judge lock; the
+  whole settling would take about 5.5 hours of CPU. Not run to the end.
