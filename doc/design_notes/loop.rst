@@ -94,4 +94,4 @@ Open, seen in the sign-off run
 All-transistor loop (make loop-full, tt)
   Run once with a 0.25 us span (doc/runs/README.rst): it follows the
   settling run's course for its 25 cycles and is too short to judge lock; the
-  whole settling would take about 5.5 hours of CPU. Not run to the end.
+  whole settling would take about 5 hours of CPU. Not run to the end.

@@ -14,5 +14,5 @@ loop_full_tt.txt
   the course of the settling run (+1009 and -502 ps there, with the ring and
   dividers in the phase domain); with 25 cycles the run is too short to judge
   lock over 30, so it is recorded as failed. At that rate the 2.5 us that the
-  settling run needs would take about 5.5 hours of CPU at tt: the reason the
+  settling run needs would take about 5 hours of CPU at tt (about 1900 s for the 0.28 us): the reason the
   loop rows use the specification's two-run form (design review, R9).
