@@ -13,7 +13,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist lock test unit loop-full clean
+.PHONY: all netlist lock test unit loop-full clean lint cosim cosim-demo model
 all: netlist
 
 netlist: $(NETLISTS)
@@ -43,6 +43,8 @@ test: netlist
 	  signoff run $$c | tee build/signoff-$$n.log; \
 	  echo "signoff run $$c: $$(( $$(date +%s) - start )) s"; \
 	  grep -h "wall time" build/signoff/$$n/spec/*/*/command.log 2>/dev/null | sort || true; \
+	  grep -h "wall time" build/signoff/$$n/spec/*/*/command.log 2>/dev/null | \
+	    awk '{for (i = 1; i < NF; i++) if ($$i == "cpu") cpu += $$(i + 1)} END {printf "cpu time of the benches: %.1f min\n", cpu / 60}'; \
 	  tail -1 build/signoff-$$n.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' ; \
 	done
 	@echo "--- signoff/pending: what is not met or not built yet"; cat signoff/pending
@@ -51,6 +53,23 @@ test: netlist
 # result (a failure too) and CPU time go to doc/runs/loop_full_tt.txt.
 loop-full: netlist
 	cd benches && $(PYTHON) loopfull.py --corner tt
+
+# The logic: Verilator's lint, and the d_cosim image that the settling run loads.
+lint:
+	verilator --lint-only -Wall --top-module euclase_logic $(sort $(wildcard rtl/*.sv))
+
+cosim: build/cosim/euclase_cosim.vvp
+
+build/cosim/euclase_cosim.vvp: benches/cosim/euclase_cosim.sv $(wildcard rtl/*.sv)
+	@mkdir -p build/cosim
+	iverilog -g2012 -s euclase_cosim -o $@ benches/cosim/euclase_cosim.sv $(sort $(wildcard rtl/*.sv))
+
+cosim-demo: build/cosim/euclase_cosim.vvp
+	cd build/cosim && ngspice -b ../../benches/cosim/demo.sp
+
+# The real-number model's figures with the nominal parameters
+model:
+	$(PYTHON) benches/modelrun.py tests/cases/model_nominal.params --folder build/model --workers 4
 
 clean:
 	rm -rf build

@@ -1,0 +1,364 @@
+"""The real-number model around the logic: parameters in, figures out.
+
+Each function compiles model/*.sv with rtl/*.sv once in its folder, runs the
+cases of euclase_run as separate vvp processes (at most `workers` at a time)
+and reads their lines. A failed compile, a run that ends without its result
+line, a failed assertion or a time-out raises ModelError.
+"""
+import concurrent.futures
+import math
+import pathlib
+import resource
+import subprocess
+
+import numpy as np
+
+import spicerun
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+M_VALUES = (4, 5, 6, 7, 8)
+START_PHASES = (0, 1, 2, 3)
+PPM_LIMIT = 100.0
+HOLD_S = 1.0e-6            # a settled figure needs this long in band before the run ends
+BASELINE_EDGES = 20
+TIMEOUT_S = 600
+
+SCALARS = ("ref_period_s", "ref_skew_s", "ref_jitter_s", "seed", "pfd_reset_s", "late_after_s",
+           "tspc_delay_s", "r", "c1", "c2", "cs", "ron", "r_preset", "vlo", "vmid", "vhi",
+           "q_offset_vlo", "q_offset_vmid", "q_offset_vhi", "leak_a", "ring_scale",
+           "ring_start_s", "time_step_s", "lock_bound_s", "m", "start_phase")
+TABLES = (("icp_", 16), ("f_vlo_", 32), ("f_vmid_", 32), ("f_vhi_", 32))
+
+# values no block bench measures yet: the plan's, or the cell's own unit bench at tt
+PLAN_VALUES = dict(ref_period_s=10e-9, ref_skew_s=113e-12, ref_jitter_s=0.0, seed=1,
+                   pfd_reset_s=246e-12, late_after_s=1e-9, tspc_delay_s=342e-12, ron=1e3,
+                   r_preset=1e3, q_offset_vlo=0.0, q_offset_vmid=0.0, q_offset_vhi=0.0,
+                   leak_a=100e-12, ring_scale=1.0, ring_start_s=2e-9, time_step_s=0.25e-9,
+                   lock_bound_s=1.5e-9, m=8, start_phase=0)
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def parameter_names():
+    names = list(SCALARS)
+    for prefix, size in TABLES:
+        names += [f"{prefix}{k}" for k in range(size)]
+    return names
+
+
+def params_from_blocks(presets, icp, filter_values, curves, **measured):
+    """A parameter set from bench blocks' measurements (pll.blocks): presets
+    (vlo, vmid, vhi), Icp per code, (R, C1, C2, Cs) and {band: f at vlo, vmid,
+    vhi}; any other measured value by name, the plan's value otherwise."""
+    params = dict(PLAN_VALUES)
+    params["vlo"], params["vmid"], params["vhi"] = (float(v) for v in presets)
+    params["r"], params["c1"], params["c2"], params["cs"] = (float(v) for v in filter_values)
+    if len(icp) != 16:
+        raise ModelError(f"{len(icp)} pump codes, 16 needed")
+    for k, value in enumerate(icp):
+        params[f"icp_{k}"] = float(value)
+    if sorted(curves) != list(range(32)):
+        raise ModelError("the tuning curves must cover bands 0 to 31")
+    for b, fs in curves.items():
+        if len(fs) != 3:
+            raise ModelError(f"band {b}: three frequencies needed (vlo, vmid, vhi)")
+        params[f"f_vlo_{b}"], params[f"f_vmid_{b}"], params[f"f_vhi_{b}"] = (float(f) for f in fs)
+    params.update(measured)
+    return params
+
+
+def write_params(params, path):
+    names = parameter_names()
+    missing = [n for n in names if n not in params]
+    if missing:
+        raise ModelError("parameters missing: " + " ".join(missing))
+    unknown = sorted(set(params) - set(names))
+    if unknown:
+        raise ModelError("unknown parameters: " + " ".join(unknown))
+    lines = []
+    for name in names:
+        try:
+            value = float(params[name])
+        except (TypeError, ValueError):
+            raise ModelError(f"parameter {name} is not a number: {params[name]!r}") from None
+        if not math.isfinite(value):
+            raise ModelError(f"parameter {name} is not finite: {value}")
+        lines.append(f"{name} {value!r}")
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_params(path):
+    params = {}
+    for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if len(words) != 2:
+            raise ModelError(f"{path} line {number}: expected 'name value': {line!r}")
+        name, text = words
+        try:
+            value = float(text)
+        except ValueError:
+            raise ModelError(f"{path} line {number}: {text!r} is not a number") from None
+        if not math.isfinite(value):
+            raise ModelError(f"{path} line {number}: {text!r} is not finite")
+        if name in params:
+            raise ModelError(f"{path} line {number}: {name} given twice")
+        params[name] = value
+    return params
+
+
+def compile_model(folder):
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = sorted((ROOT / "model").glob("*.sv")) + sorted((ROOT / "rtl").glob("*.sv"))
+    if not any(p.name == "euclase_logic.sv" for p in sources):
+        raise ModelError("rtl/euclase_logic.sv is missing")
+    target = folder / "model.vvp"
+    cmd = ["iverilog", "-g2012", "-s", "euclase_run", "-o", str(target)] + [str(p) for p in sources]
+    try:
+        done = subprocess.run(cmd, capture_output=True, text=True, timeout=TIMEOUT_S)
+    except (OSError, subprocess.TimeoutExpired) as exc:
+        raise ModelError(f"iverilog did not run: {exc}") from None
+    if done.returncode != 0 or not target.exists():
+        raise ModelError("the model did not compile:\n" + done.stdout + done.stderr)
+    return target
+
+
+class Run:
+    """One run's lines: events, detector compares, cycles, codes at lock."""
+
+    def __init__(self, text):
+        self.events = []
+        edges, cycles = [], []
+        self.codes = []
+        self.failed = []
+        self.assertions = None
+        self.end_s = None
+        for number, line in enumerate(text.splitlines(), 1):
+            words = line.split()
+            if not words:
+                continue
+            try:
+                if words[0] == "edge" and len(words) == 3:
+                    edges.append((float(words[1]) * 1e-9, float(words[2]) * 1e-12))
+                elif words[0] == "cycle" and len(words) == 5:
+                    cycles.append((float(words[1]) * 1e-9, float(words[2]), float(words[3]), int(words[4])))
+                elif words[0] == "event" and len(words) == 3:
+                    self.events.append((words[1], float(words[2]) * 1e-9))
+                elif words[0] == "codes" and len(words) == 6:
+                    self.codes.append(dict(t=float(words[1]) * 1e-9, band=int(words[2]), trim=int(words[3]),
+                                           m=int(words[4]), vctrl=float(words[5])))
+                elif words[0] == "assertion" and words[1:2] == ["failed:"]:
+                    self.failed.append(line)
+                elif words[0] == "assertions" and len(words) == 2:
+                    self.assertions = int(words[1])
+                elif words[0] == "result" and len(words) == 3:
+                    self.end_s = float(words[2]) * 1e-9
+                elif "$finish called" in line:
+                    pass
+                else:
+                    raise ValueError
+            except ValueError:
+                raise ModelError(f"model output line {number} not understood: {line!r}") from None
+        if self.end_s is None:
+            raise ModelError("the model printed no result line")
+        if self.assertions is None:
+            raise ModelError("the model printed no assertion count")
+        if self.failed or self.assertions:
+            raise ModelError(f"{max(self.assertions, len(self.failed))} model assertions failed: "
+                             + "; ".join(self.failed[:5]))
+        self.edges = np.array(edges).reshape(-1, 2)
+        self.cycles = np.array([c[:3] for c in cycles]).reshape(-1, 3)
+        self.lock = np.array([c[3] for c in cycles], dtype=int)
+
+    def event(self, name, last=False):
+        times = [t for n, t in self.events if n == name]
+        if not times:
+            raise ModelError(f"the run has no event {name}")
+        return times[-1] if last else times[0]
+
+    def has(self, name):
+        return any(n == name for n, _ in self.events)
+
+
+def settle_time(t, ppm, limit=PPM_LIMIT, after=0.0, hold=HOLD_S):
+    """Time of the first sample after `after` from which |ppm| stays within
+    limit to the end; the run must end with at least `hold` seconds in band."""
+    t = np.asarray(t, dtype=float)
+    ppm = np.asarray(ppm, dtype=float)
+    if t.shape != ppm.shape or t.size == 0 or not np.all(np.isfinite(ppm)):
+        raise ModelError("no frequency samples to judge")
+    keep = t > after
+    t, ppm = t[keep], ppm[keep]
+    if t.size == 0:
+        raise ModelError("no frequency samples after the start")
+    outside = np.nonzero(np.abs(ppm) > limit)[0]
+    first = 0 if outside.size == 0 else outside[-1] + 1
+    if first >= t.size or t[-1] - t[first] < hold:
+        raise ModelError(f"the frequency does not stay within {limit:g} ppm for {hold*1e6:g} us before the run ends")
+    return float(t[first])
+
+
+def step_difference_pct(a, b, step_s):
+    """Largest difference of two phase-error sequences after the same step, in
+    percent of the step."""
+    a = np.asarray(a, dtype=float)
+    b = np.asarray(b, dtype=float)
+    if a.ndim != 1 or a.shape != b.shape or a.size == 0 or not step_s:
+        raise ModelError("two phase-error sequences of equal length and a step are needed")
+    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
+        raise ModelError("a phase-error sequence is not finite")
+    return float(np.max(np.abs(a - b)) / abs(step_s) * 100.0)
+
+
+def run_case(vvp, folder, name, args, timeout=None):
+    """Run the compiled model on folder/NAME.params; returns its Run."""
+    folder = pathlib.Path(folder).resolve()
+    cmd = ["vvp", "-n", str(vvp), f"+params={name}.params"] + list(args)
+    try:
+        with spicerun.core_slot() as slot:
+            done = subprocess.run(cmd, cwd=folder, capture_output=True, text=True, pass_fds=(slot,),
+                                  timeout=TIMEOUT_S if timeout is None else timeout)
+    except subprocess.TimeoutExpired:
+        raise ModelError(f"case {name} timed out") from None
+    except OSError as exc:
+        raise ModelError(f"vvp did not run: {exc}") from None
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        tail = (done.stdout + done.stderr).strip().splitlines()[-3:]
+        raise ModelError(f"case {name} failed: " + " / ".join(tail))
+    return Run(done.stdout)
+
+
+def _run_cases(folder, cases, workers):
+    """Each case is (name, params, plusargs); returns {name: Run} and the CPU seconds taken."""
+    folder = pathlib.Path(folder).resolve()
+    vvp = compile_model(folder)
+
+    def one(case):
+        name, params, args = case
+        write_params(params, folder / f"{name}.params")
+        return name, run_case(vvp, folder, name, args)
+
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with concurrent.futures.ThreadPoolExecutor(max(1, int(workers))) as pool:
+        runs = dict(pool.map(one, cases))
+    end = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (end.ru_utime + end.ru_stime) - (start.ru_utime + start.ru_stime)
+    return runs, cpu
+
+
+def _lock_time(run):
+    """The last rise of lock, which must still be held at the end."""
+    rise = run.event("lock_rise", last=True)
+    if any(n == "lock_fall" and t > rise for n, t in run.events):
+        raise ModelError("lock falls again before the run ends")
+    if run.has("cal_fail"):
+        raise ModelError("the calibration failed")
+    return rise
+
+
+def coldstart_us(params, folder, workers=1, run_us=60.0):
+    """Cold start from reset, worst over M = 4..8: time from the reset's release
+    to the logic's lock, and to within 100 ppm in frequency."""
+    cases = [(f"cold_m{m}", dict(params, m=m), ["+scenario=coldstart", f"+run_us={run_us:g}"])
+             for m in M_VALUES]
+    runs, cpu = _run_cases(folder, cases, workers)
+    rows = []
+    for m in M_VALUES:
+        run = runs[f"cold_m{m}"]
+        t0 = run.event("reset_release")
+        lock = _lock_time(run) - t0
+        ppm = settle_time(run.cycles[:, 0], run.cycles[:, 1], after=t0) - t0
+        codes = run.codes[-1]
+        rows.append(dict(m=m, lock_us=lock * 1e6, ppm_us=ppm * 1e6, band=codes["band"], trim=codes["trim"],
+                         vctrl=codes["vctrl"]))
+    return dict(coldstart_us=max(r["lock_us"] for r in rows), ppm_us=max(r["ppm_us"] for r in rows),
+                cases=rows, cpu_s=cpu)
+
+
+def relock_us(params, folder, leak_a, workers=1, standby_us=10000.0, after_us=8.0, full_reference=False):
+    """Standby of standby_us with the filter leaking leak_a, then the time from
+    the wake write to within 100 ppm in frequency, worst over M = 4..8 and
+    over cml_div4's four start phases. Each case is a cold start first."""
+    cases = []
+    for m in M_VALUES:
+        for phase in START_PHASES:
+            args = ["+scenario=relock", f"+standby_us={standby_us:g}", f"+after_us={after_us:g}"]
+            if full_reference:
+                args.append("+full_standby")
+            cases.append((f"relock_m{m}_p{phase}", dict(params, m=m, start_phase=phase, leak_a=leak_a), args))
+    runs, cpu = _run_cases(folder, cases, workers)
+    rows = []
+    for m in M_VALUES:
+        for phase in START_PHASES:
+            run = runs[f"relock_m{m}_p{phase}"]
+            wake = run.event("wake")
+            relock = settle_time(run.cycles[:, 0], run.cycles[:, 1], after=wake) - wake
+            before = run.cycles[run.cycles[:, 0] < run.event("standby")]
+            after = run.cycles[run.cycles[:, 0] > wake]
+            if before.size == 0 or after.size == 0:
+                raise ModelError(f"case m {m} phase {phase}: no cycles on one side of the standby")
+            first = run.edges[run.edges[:, 0] > wake]
+            if first.size == 0:
+                raise ModelError(f"case m {m} phase {phase}: no detector compare after the wake")
+            rows.append(dict(m=m, phase=phase, relock_us=relock * 1e6, first_error_ps=first[0, 1] * 1e12,
+                             droop_mv=(before[-1, 2] - after[0, 2]) * 1e3))
+    return dict(relock_us=max(r["relock_us"] for r in rows), cases=rows, cpu_s=cpu)
+
+
+def phase_step(params, folder, step_s, cycles, band=None, trim=None, settle_us=3.0):
+    """From lock in ping-pong, the feedback stepped by step_s (positive: later);
+    the phase error at each of the next `cycles` detector compares, less the
+    mean error of the compares before the step. With band and trim given the
+    logic skips its calibration and uses them."""
+    args = ["+scenario=step", f"+step_ps={step_s * 1e12:.6f}", f"+cycles={int(cycles)}",
+            f"+settle_us={settle_us:g}"]
+    if band is not None and trim is not None:
+        args += [f"+band={int(band)}", f"+trim={int(trim)}"]
+    runs, cpu = _run_cases(folder, [("step", dict(params), args)], 1)
+    run = runs["step"]
+    t_step = run.event("step")
+    before = run.edges[run.edges[:, 0] < t_step][-BASELINE_EDGES:]
+    after = run.edges[run.edges[:, 0] > t_step][:cycles]
+    if len(before) < BASELINE_EDGES or len(after) < cycles:
+        raise ModelError(f"{len(before)} compares before and {len(after)} after the step")
+    offset = float(np.mean(before[:, 1]))
+    return dict(error_s=after[:, 1] - offset, offset_s=offset, time_s=after[:, 0],
+                codes=run.codes[-1] if run.codes else None, cpu_s=cpu)
+
+
+def main():
+    import argparse
+    ap = argparse.ArgumentParser(description="the model's figures for one parameter file")
+    ap.add_argument("params", help="parameter file, one 'name value' a line")
+    ap.add_argument("--folder", default=str(ROOT / "build" / "model"), help="run folder")
+    ap.add_argument("--leak", type=float, default=100e-12, help="standby leakage (A)")
+    ap.add_argument("--workers", type=int, default=1)
+    args = ap.parse_args()
+    params = read_params(args.params)
+    folder = pathlib.Path(args.folder)
+    cold = coldstart_us(params, folder / "cold", args.workers)
+    for row in cold["cases"]:
+        print(f"  M {row['m']}: band {row['band']}, trim {row['trim']}, lock {row['lock_us']:.2f} us, "
+              f"100 ppm {row['ppm_us']:.2f} us, vctrl {row['vctrl']:.3f} V")
+    print(f"coldstart_us = {cold['coldstart_us']:.3f}")
+    print(f"coldstart_ppm_us = {cold['ppm_us']:.3f}")
+    relock = relock_us(params, folder / "relock", args.leak, args.workers)
+    worst = max(relock["cases"], key=lambda r: r["relock_us"])
+    print(f"  worst relock at M {worst['m']}, start phase {worst['phase']}: first error "
+          f"{worst['first_error_ps']:.0f} ps, droop {worst['droop_mv']:.1f} mV")
+    print(f"relock_us = {relock['relock_us']:.3f}")
+    print(f"cpu: cold start {cold['cpu_s']:.1f} s, relock {relock['cpu_s']:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        raise SystemExit(main())
+    except ModelError as exc:
+        print(f"model failed: {exc}")
+        raise SystemExit(1)

@@ -1,0 +1,234 @@
+Real-number model
+=================
+
+The model is the synthesizer in real-number SystemVerilog around the logic
+itself. ``model/euclase_model.sv`` instantiates ``euclase_logic`` from ``rtl/``
+and one module for each analog block, each in its own file under ``model/``.
+It reads its parameters from a text file, runs in Icarus
+(``iverilog -g2012``) and prints a line for every detector compare, every
+reference cycle and every event, which ``benches/modelrun.py`` reads.
+``model/euclase_run.sv`` is the testbench that plays the cold start, standby and
+phase-step runs.
+
+Blocks and equations
+--------------------
+
+Reference (``ref_source``)
+  Rising edge *k* at *kT* + *j*\ :sub:`k` and falling edge at (*k* + ½)\ *T* +
+  *j'*\ :sub:`k`, each *j* drawn from a normal distribution of rms
+  ``ref_jitter_s`` with ``seed``, so the jitter does not accumulate. The
+  reference can be paused (``ref_pause``) and resumes on its own grid.
+
+Detector (``pfd``)
+  Tri-state: ``up`` rises on the reference as it arrives (``refin``), ``dn``
+  on ``fdiv``, and both clear ``pfd_reset_s`` after the second of the two.
+  The error of a compare is *e* = *t*\ :sub:`fdiv` − *t*\ :sub:`ref`
+  (positive for late feedback). ``late`` is taken at each falling ``refin``
+  edge and is 1 when ``up`` or ``dn`` was still high ``late_after_s`` after
+  its own edge in that cycle. ``rst`` holds both outputs low. The logic and
+  nonoverlap are clocked by ``ref``, which is ``refin`` delayed by
+  ``ref_skew_s``.
+
+Pump (``charge_pump``)
+  *i* = *I*\ :sub:`cp`\ (trim) (up − dn). While both switches are on the
+  current is *Q*\ :sub:`0`\ (*v*\ :sub:`ctrl`)/``pfd_reset_s``, so every
+  compare delivers *I*\ :sub:`cp` *e* + *Q*\ :sub:`0`, with *Q*\ :sub:`0`
+  piecewise linear through ``q_offset_vlo``, ``q_offset_vmid`` and
+  ``q_offset_vhi``.
+
+Phase generator (``nonoverlap``)
+  Mode, preset select and a free-running toggle are taken at each falling
+  ``ref`` edge.
+
+Sampler and filter (``loop_filter``)
+  Four nodes, *x* = (*v*\ :sub:`ctrl`, *v*\ :sub:`C1`, *v*\ :sub:`A`,
+  *v*\ :sub:`B`) on (*C*\ :sub:`2`, *C*\ :sub:`1`, *C*\ :sub:`s`,
+  *C*\ :sub:`s`), obey *C* d\ *x*/d\ *t* = −\ *G x* + *u*. *R* joins
+  *v*\ :sub:`ctrl` and *v*\ :sub:`C1`, a closed share switch joins a sampling
+  capacitor to *v*\ :sub:`ctrl` through *R*\ :sub:`on`, and in preset both
+  *v*\ :sub:`ctrl` and *v*\ :sub:`C1` are tied to the preset through
+  ``r_preset``. The pump current enters *u* at the pumping capacitor.
+
+  ============ ================ ========================= ==============
+  mode         share A / B      pump into                 preset
+  ============ ================ ========================= ==============
+  preset       closed / closed  dummy                     both nodes
+  transparent  closed / closed  A                         no
+  ping-pong    toggle / !toggle the capacitor not sharing no
+  standby      open / open      dummy                     no
+  ============ ================ ========================= ==============
+
+  With inputs held, each topology is solved exactly from the
+  eigen-decomposition of *S* = *C*\ :sup:`-1/2` *G C*\ :sup:`-1/2` (Jacobi
+  rotations, once per topology): in modal coordinates
+  *z*' = e\ :sup:`-λΔt` *z* + *w* (1 − e\ :sup:`-λΔt`)/λ. A capacitor isolated
+  for pumping integrates the pump current alone, so a ping-pong cycle is
+  exactly the discrete form of ``model/loop.py``. In standby both filter nodes
+  droop by *I*\ :sub:`leak` Δ\ *t* / (*C*\ :sub:`1` + *C*\ :sub:`2`) and each
+  sampling capacitor follows *v*\ :sub:`ctrl`, as the pump's buffer holds it.
+
+V-to-I converter and ring (``ring_vco``)
+  Per band, *f*\ (*v*) is the quadratic through (vlo, ``f_vlo_b``), (vmid,
+  ``f_vmid_b``) and (vhi, ``f_vhi_b``), continued in a straight line with the
+  end slope outside vlo..vhi, with *v* clamped to 0.9-2.4 V, and multiplied by
+  ``ring_scale``. The ring's phase advances by *f* Δ\ *t* with *f* held from
+  one filter update to the next. Each ring cycle is an edge at its
+  interpolated time *t* + (*k* − φ)/*f*, given out a constant
+  ``time_step_s`` later. The ring stops while ``sb`` is high and starts from
+  phase zero ``ring_start_s`` after ``sb`` falls.
+
+Dividers (``cml_div4``, ``tspc_div``)
+  ``cml_div4`` counts ring cycles modulo 4 from ``start_phase`` at power-up and
+  at every wake. ``tspc_div`` divides by *M* = 4 + ``msel`` (codes 5 to 7 give
+  8), with ``fdiv`` high for two input edges and ``tspc_delay_s`` from clock
+  to output. While ``div_hold`` is high it sits in its all-zero state, and the
+  first input edge that sees the hold low gives an ``fdiv`` edge, as the
+  transistor cell does.
+
+Time steps
+  The filter is updated at every event (pump edge, switch change) and every
+  ``time_step_s`` between them. While *v*\ :sub:`ctrl` moves less than
+  1 µV a step, the step stretches up to a quarter of the reference period.
+  The ring keeps its own ``time_step_s`` step so its edges never come late.
+  In standby nothing is stepped, so a long standby costs only the logic's
+  reference cycles.
+
+Assertions
+----------
+
+A failed assertion prints ``assertion failed: NAME TIME ...`` and counts
+towards the ``assertions`` line at the end of a run. The driver raises an
+error on any.
+
+================== ==============================================================
+name               rule
+================== ==============================================================
+lock_with_cal_fail ``lock`` and ``cal_fail`` are never high together
+lock_with_error    while ``lock`` is high, \|*e*\| stays under ``lock_bound_s``
+                   (two compares are allowed for the logic to drop lock)
+pfd_release_edge   ``pfd_rst`` falls only while ``ref`` is low
+standby_codes      band, trim and ``msel`` do not change while ``sb`` is high
+standby_mode       the sampler is in standby one cycle after ``sb`` rises
+standby_lock       ``lock`` is low in standby
+standby_hold       at wake, *v*\ :sub:`ctrl` is within 2 mV of its value at entry
+                   less the leakage droop
+stale_cs           a sampling capacitor that joins the filter within two swaps of
+                   a mode change is within 20 mV of *v*\ :sub:`ctrl`
+================== ==============================================================
+
+Parameters
+----------
+
+The file gives one ``name value`` pair a line, ``#`` starting a comment. A
+missing, repeated, unknown or unreadable parameter stops the run
+(``model error``). ``tests/cases/model_nominal.params`` holds the plan's
+values, with bands spaced 3.7 % apart from 1.25 GHz (band 0 at vlo) to 4.3 GHz
+(band 31 at vhi) and a gain of 13.3 %/V at vmid.
+``modelrun.params_from_blocks`` builds a set from bench blocks' measurements
+and takes the plan's value for the rest.
+
+====================================== ==================== =============================================
+parameter                              nominal              source
+====================================== ==================== =============================================
+``f_vlo_b``, ``f_vmid_b``, ``f_vhi_b`` plan (Hz)            bench blocks, bands 0 to 31 at the presets
+``icp_k``, k = 0 to 15                 24 µA × 1.097^k      bench blocks, mean of UP and DN at vmid
+``vlo``, ``vmid``, ``vhi``             1.25, 1.65, 2.05 V   bench blocks (presets)
+``r``, ``c1``, ``c2``                  14 kΩ, 30 pF, 0.7 pF bench blocks (filter)
+``cs``                                 0.6 pF               bench blocks, scaled from C2 (not measured)
+``ron``                                1 kΩ                 unit bench samp_ron
+``r_preset``                           1 kΩ                 unit bench samp_preset
+``q_offset_vlo``, ``_vmid``, ``_vhi``  0 C                  unit bench cp_tran (equal pulses, code 7)
+``leak_a``                             100 pA               bench standby at 105 C (extracted cp_sampler)
+``pfd_reset_s``                        246 ps               unit bench pfd_late
+``late_after_s``                       1 ns                 unit bench pfd_late
+``ref_skew_s``                         113 ps               unit bench pfd_late (refin to ref)
+``tspc_delay_s``                       342 ps               unit bench tspc_div_m
+``ring_start_s``                       2 ns                 bench vco (start-up)
+``ref_period_s``                       10 ns                fixed
+``ref_jitter_s``, ``seed``             0, 1                 logic bench
+``ring_scale``                         1                    logic bench (0.80, 1.23 and 0.70)
+``m``, ``start_phase``                 8, 0                 set by each run
+``time_step_s``                        0.25 ns              run setting, at most T/20
+``lock_bound_s``                       1.5 ns               run setting
+====================================== ==================== =============================================
+
+Runs and figures
+----------------
+
+``euclase_run`` takes ``+params=FILE`` and ``+scenario=NAME``. Every run
+releases the reset at 30 ns, writes *M* four reference edges later (after the
+logic's own reset synchroniser) and then enables the sequence.
+
+========= ======================================================================
+scenario  sequence
+========= ======================================================================
+coldstart enable with auto re-calibrate, run to ``+run_us``
+relock    cold start, lock, ``+settle_us``, standby for ``+standby_us``, wake,
+          run ``+after_us``
+step      lock (on ``+band`` and ``+trim`` with skip_cal when given), wait
+          ``+settle_us``, then move the feedback by ``+step_ps`` (positive is
+          later) 3 ns after a reference edge and run ``+cycles``
+========= ======================================================================
+
+In a relock run the reference pauses from 1 µs after standby entry to 1 µs
+before the wake write. Nothing but the filter's leakage acts in that time, and
+the droop is taken over the whole standby. ``+full_standby`` keeps the
+reference running. At M = 4, start phase 1, nominal parameters, both gave
+the same relock time and first error at wake, for 22 CPU-seconds against
+1.8.
+
+The driver's functions, each with a ``workers`` count for cases side by side:
+
+================================================ ===============================================
+function                                         figure
+================================================ ===============================================
+``coldstart_us(params, folder)``                 worst over M = 4..8 of the time from the
+                                                 reset's release to the logic's last lock rise
+                                                 (``coldstart_us``), and to within 100 ppm
+                                                 (``ppm_us``)
+``relock_us(params, folder, leak_a)``            worst over M = 4..8 and start phases 0..3 of
+                                                 the time from the wake write to within 100 ppm
+``phase_step(params, folder, step_s, cycles)``   the error at each of the next compares after
+                                                 the step, less the mean of 20 before it
+================================================ ===============================================
+
+A frequency is the ring's mean over each reference cycle, against
+*N* × 100 MHz. "Within 100 ppm" holds from the first such cycle after which
+every cycle stays in band to the end of the run, which must leave at least
+1 µs in band.
+
+Figures with the nominal parameters (model, ``tests/cases/model_nominal.params``,
+plan values, no block measured), from ``python3 benches/modelrun.py
+tests/cases/model_nominal.params --workers 4`` and, for the step,
+``tests/test_modelrun.py``. CPU times were read with ``getrusage`` on a shared
+machine.
+
+============================================ ======== ====================
+figure                                       value    CPU (one core)
+============================================ ======== ====================
+cold start to lock, worst (M = 4 and 5)      18.98 µs 18 s for 5 cases
+cold start to 100 ppm, worst (M = 5)         18.80 µs
+relock after 10 ms at 100 pA, worst          1.47 µs  35 s for 20 cases
+200 ps step, worst difference from loop.py   0.39 %   0.6 s
+============================================ ======== ====================
+
+The worst relock is at M = 4 with start phase 1, where the first compare after
+the wake shows the feedback 2.99 ns late.
+
+Not modelled
+------------
+
+* Noise of any block. The reference jitter is the only random input.
+* Charge injection and clock feedthrough of the sampler's switches, the
+  mismatch of the two paths (the 50 MHz spur), and the pump buffer's offset
+  while it holds the sampling capacitors in standby.
+* The pump's UP to DN current mismatch, its output compliance, and its own
+  settling after a trim change. Only the net charge of equal pulses
+  (*Q*\ :sub:`0`) is modelled.
+* The ring's start-up beyond a fixed delay, the dependence of its
+  frequency on supply and temperature within a run, and the bias settling
+  after reset (the logic's BIAS_WAIT is trusted).
+* Leakage outside standby, and the preset followers' own dynamics (each
+  preset is an ideal voltage behind ``r_preset``).
+* The detector's dead zone and the late flag's spread over corners (a fixed
+  ``late_after_s``).
