@@ -13,7 +13,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist lock test unit loop-full clean lint cosim cosim-demo model
+.PHONY: all netlist lock test unit loop-full clean lint cosim cosim-demo model crossings drift
 all: netlist
 
 netlist: $(NETLISTS)
@@ -53,6 +53,16 @@ test: netlist
 # result (a failure too) and CPU time go to doc/runs/loop_full_tt.txt.
 loop-full: netlist
 	cd benches && $(PYTHON) loopfull.py --corner tt
+
+# Each block's shortest unit bench at the crossings of the ranges, outside CI.
+# The record, failures too, goes to doc/runs/crossings.rst.
+crossings: netlist
+	$(PYTHON) benches/crossings.py
+
+# The band searched at one temperature extreme, read at the other (tt, ss, ff,
+# M = 4..8), outside CI. The record goes to doc/runs/drift.rst.
+drift: netlist
+	$(PYTHON) benches/drift.py
 
 # The logic: Verilator's lint, and the d_cosim image that the settling run loads.
 lint:

@@ -16,3 +16,11 @@ loop_full_tt.txt
   lock over 30, so it is recorded as failed. At that rate the 2.5 us that the
   settling run needs would take about 5 hours of CPU at tt (about 1900 s for the 0.28 us): the reason the
   loop rows use the specification's two-run form (design review, R9).
+
+crossings.rst
+  ``python3 benches/crossings.py`` (``make crossings``): each block's shortest
+  unit bench at the four crossings, with its criterion, result and CPU time.
+
+drift.rst
+  ``python3 benches/drift.py`` (``make drift``): the band searched at -40 C or
+  105 C and the lock voltage it needs at the other end, tt, ss, ff, M = 4..8.

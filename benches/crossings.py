@@ -1,0 +1,493 @@
+#!/usr/bin/env python3
+"""Each block's shortest unit bench at the crossings of the specification's ranges.
+
+    python3 benches/crossings.py                 every deck at every crossing, then the record
+    python3 benches/crossings.py --judge-only    the record again from the logs of the last run
+
+The crossings mix the corners the way the ranges allow: slow and cold, fast
+and hot at the low supply, and passives against transistors at nominal supply
+and 27 C. Decks run one at a time, on a copy of the netlisted cells taken at
+the start, and the record (doc/runs/crossings.rst) names the state of the tree
+they ran on."""
+import argparse
+import json
+import pathlib
+import resource
+import shutil
+import subprocess
+import sys
+import textwrap
+import time
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import spicerun  # noqa: E402
+
+ROOT = spicerun.ROOT
+UNIT = ROOT / "benches" / "unit"
+WORK = ROOT / "build" / "crossings"
+RECORD = ROOT / "doc" / "runs" / "crossings.rst"
+
+# hbt follows the transistors, res and cap are the passives
+CROSSINGS = {
+    "slow_cold": dict(process="ss", hbt="wcs", res="wcs", cap="wcs", temp=-40, vdd=3.135, vddl=1.14),
+    "fast_hot": dict(process="ff", hbt="bcs", res="bcs", cap="bcs", temp=105, vdd=3.135, vddl=1.14),
+    "ss_bcs": dict(process="ss", hbt="wcs", res="bcs", cap="bcs", temp=27, vdd=3.3, vddl=1.2),
+    "ff_wcs": dict(process="ff", hbt="bcs", res="wcs", cap="wcs", temp=27, vdd=3.3, vddl=1.2),
+}
+
+
+
+def about(crossing):
+    return (f"{crossing['process']} devices (hbt {crossing['hbt']}), {crossing['res']} passives, "
+            f"{crossing['temp']} C, {crossing['vdd']} / {crossing['vddl']} V")
+
+
+class JudgeError(ValueError):
+    """A log that does not hold the lines its deck prints."""
+
+
+def header(name, crossing):
+    """Model and supply lines of one crossing, written as spicerun.header_for
+    writes those of a locked corner."""
+    proc = crossing["process"]
+    dio = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff"}[proc]
+    models = spicerun.MODELS
+    lines = [
+        f"* corner {name}",
+        f".lib {models}/cornerMOSlv.lib mos_{proc}",
+        f".lib {models}/cornerMOShv.lib mos_{proc}",
+        f".lib {models}/cornerRES.lib res_{crossing['res']}",
+        f".lib {models}/cornerCAP.lib cap_{crossing['cap']}",
+        f".lib {models}/cornerHBT.lib hbt_{crossing['hbt']}",
+        f".lib {models}/cornerDIO.lib {dio}",
+        f".temp {crossing['temp']}",
+        f".param vdd={crossing['vdd']}",
+        f".param vddl={crossing['vddl']}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def tree_state():
+    """The commit and the uncommitted changes of the cells and decks."""
+    def git(*args):
+        out = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
+        if out.returncode != 0:
+            raise RuntimeError(f"git {' '.join(args)}: {out.stderr.strip()}")
+        return out.stdout.rstrip("\n")
+    return dict(head=git("rev-parse", "HEAD"),
+                cells=git("status", "--short", "cells/", "spice/", "benches/unit/"))
+
+
+def snapshot(folder):
+    """Copy the netlisted leaves and hand-written levels, so that a cell
+    netlisted again while the run goes on does not change it halfway."""
+    folder.mkdir(parents=True, exist_ok=True)
+    files = spicerun.cell_files()
+    if not files:
+        raise RuntimeError("no netlisted cells in build/netlist: run make netlist")
+    for path in files.values():
+        shutil.copy(path, folder / path.name)
+    return {name: folder / path.name for name, path in files.items()}
+
+
+def compose(deck, crossing_name, copies):
+    text = (UNIT / f"{deck}.sp").read_text()
+    parts = [f"* {deck} at {crossing_name}", header(crossing_name, CROSSINGS[crossing_name])]
+    parts += [f".include {copies[path.stem.lower()]}" for path in spicerun.cells_used(text)]
+    parts.append(text)
+    return "\n".join(parts) + "\n"
+
+
+def simulate(deck, crossing_name, copies):
+    """Run one deck; its log, CPU seconds of ngspice and any failure."""
+    folder = WORK / crossing_name / deck
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    path = folder / f"{deck}.sp"
+    path.write_text(compose(deck, crossing_name, copies))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    error = None
+    try:
+        spicerun.run(path, folder, timeout=3600)
+    except spicerun.SimError as exc:
+        error = str(exc)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return dict(cpu=cpu, error=error)
+
+
+# reading the logs
+
+def values(text):
+    """Every 'name = value' line, in order, as (name, value)."""
+    found = []
+    for line in text.splitlines():
+        if "=" not in line or "failed" in line.lower():
+            continue
+        left, _, right = line.partition("=")
+        name = left.strip().lower()
+        words = right.split()
+        if not name or " " in name or not words:
+            continue
+        try:
+            found.append((name, float(words[0])))
+        except ValueError:
+            continue
+    return found
+
+
+def last(text, name):
+    hits = [v for n, v in values(text) if n == name]
+    if not hits:
+        raise JudgeError(f"no value of {name}")
+    return hits[-1]
+
+
+def each(text, name, count):
+    hits = [v for n, v in values(text) if n == name]
+    if len(hits) != count:
+        raise JudgeError(f"{len(hits)} values of {name}, {count} expected")
+    return hits
+
+
+def echo_rows(text, first, count):
+    """Lines that start with the word first, split into words."""
+    rows = [line.split() for line in text.splitlines() if line.split()[:1] == [first]]
+    if len(rows) != count:
+        raise JudgeError(f"{len(rows)} lines starting '{first}', {count} expected")
+    return rows
+
+
+def keyed(words):
+    """name=value words of one echo line."""
+    out = {}
+    for w in words:
+        if "=" in w:
+            k, _, v = w.partition("=")
+            out[k] = float(v)
+    return out
+
+
+# each block's criterion, giving (figure, passed)
+
+def judge_bias(text, crossing):
+    row = [line.split() for line in text.splitlines() if line.startswith("ib_* (uA)")]
+    if len(row) != 1:
+        raise JudgeError("no ib_* line")
+    currents = [float(row[0][k]) for k in range(3, 17, 2)]
+    vlo, vmid, vhi = (each(text, n, 1)[0] for n in ("v(vlo)", "v(vmid)", "v(vhi)"))
+    steps = (vmid - vlo, vhi - vmid)
+    ok = (all(16.0 <= i <= 24.0 for i in currents) and all(0.36 <= s <= 0.44 for s in steps)
+          and 1.60 <= vmid <= 1.70)
+    figure = (f"ib {min(currents):.2f}-{max(currents):.2f} uA, vlo/vmid/vhi "
+              f"{vlo:.3f}/{vmid:.3f}/{vhi:.3f} V")
+    return figure, ok
+
+
+def judge_pfd(text, crossing):
+    vddl = crossing["vddl"]
+    late = {k: last(text, f"late_{k}") for k in "abcde"}
+    want = dict(a=1, b=0, c=0, d=0, e=1)
+    got = {k: int(v > vddl / 2) for k, v in late.items()}
+    held = all(last(text, f"lmin_{k}") > vddl / 2 if want[k] else last(text, f"lmax_{k}") < vddl / 2
+               for k in "abcde")
+    pulse = (last(text, "rstpulse_up") * 1e12, last(text, "rstpulse_dn") * 1e12)
+    ok = got == want and held and all(150 <= p <= 400 for p in pulse)
+    figure = (f"late a..e {''.join(str(got[k]) for k in 'abcde')}, reset pulse "
+              f"{pulse[0]:.0f}/{pulse[1]:.0f} ps")
+    return figure, ok
+
+
+def judge_cp(text, crossing):
+    starts = [float(line.split()[3]) for line in text.splitlines() if line.startswith("out starts at")]
+    if starts != [1.65, 0.9, 2.4]:
+        raise JudgeError(f"start voltages {starts}")
+    q = {n: each(text, n, 3) for n in ("q_up_fc", "q_dn_fc", "q_lock_fc", "q_up250_fc", "q_dn250_fc")}
+    ok = True
+    for k in range(3):
+        ok &= 36.0 <= q["q_up_fc"][k] <= 60.0 and 36.0 <= -q["q_dn_fc"][k] <= 60.0
+        ok &= q["q_up250_fc"][k] > 5.0 and -q["q_dn250_fc"][k] > 5.0
+        ok &= abs(q["q_lock_fc"][k]) <= 4.8
+    figure = ("1 ns UP/DN " + ", ".join(f"{u:.1f}/{-d:.1f}" for u, d in zip(q["q_up_fc"], q["q_dn_fc"]))
+              + " fC, lock net " + "/".join(f"{x:+.2f}" for x in q["q_lock_fc"]) + " fC (out 1.65/0.9/2.4 V)")
+    return figure, ok
+
+
+def judge_leak(text, crossing):
+    a = each(text, "i_vctrl_pa", 2)
+    b = each(text, "i_c1n_pa", 2)
+    total = [x + y for x, y in zip(a, b)]
+    ok = all(abs(t) < 100.0 for t in total)
+    return f"vctrl + C1 lose {total[0]:.3g} pA at 0.9 V, {total[1]:.3g} pA at 2.4 V", ok
+
+
+# switch states (high = on) that the mode table fixes, read late in each mode
+MODE_STATES = {
+    35: ("preset vmid", dict(pre=1, pmid=1, plo=0, phi=0, sha=1, shb=1, cpoff=1)),
+    118: ("transparent", dict(pma=1, sha=1, shb=1, pmb=0, pre=0, cpoff=0)),
+    168: ("standby", dict(pma=1, pmb=1, sha=0, shb=0, pre=0, cpoff=1, sbh=1)),
+    198: ("preset vhi", dict(pre=1, phi=1, pmid=0, plo=0, sha=1, shb=1, cpoff=1)),
+}
+
+
+def judge_nov(text, crossing):
+    vdd = crossing["vdd"]
+    states, current = {}, None
+    for line in text.splitlines():
+        if line.startswith("t=") and line.strip().endswith("n"):
+            current = states.setdefault(int(float(line.strip()[2:-1])), {})
+        elif current is not None:
+            for name, value in values(line):
+                if name.endswith("_s"):
+                    current[name[:-2]] = value
+    wrong = []
+    for at, (mode, want) in MODE_STATES.items():
+        if at not in states:
+            raise JudgeError(f"no states at {at} ns")
+        for switch, level in want.items():
+            if switch not in states[at]:
+                raise JudgeError(f"no {switch} at {at} ns")
+            if int(states[at][switch] > vdd / 2) != level:
+                wrong.append(f"{switch} in {mode}")
+    gaps = [last(text, f"gap_{s}") * 1e12 for s in ("a1", "b1", "a2", "b2")]
+    overlap = max(last(text, "ov_a"), last(text, "ov_b"))
+    ok = not wrong and all(150 <= g <= 300 for g in gaps) and overlap < 0.5
+    figure = f"gap {min(gaps):.0f}-{max(gaps):.0f} ps, overlap {overlap*1e3:.0f} mV"
+    if wrong:
+        figure += ", wrong: " + ", ".join(wrong)
+    return figure, ok
+
+
+def judge_vco(text, crossing):
+    rows = [keyed(w) for w in echo_rows(text, "point", 4)]
+    f = {(int(r["band"]), r["vc"]): r["f_ghz"] for r in rows}
+    if set(f) != {(0, 0.9), (0, 2.4), (31, 0.9), (31, 2.4)}:
+        raise JudgeError(f"points {sorted(f)}")
+    vce = max(r["vce_max"] for r in rows)
+    swing = min(r["vpp_diff"] for r in rows)
+    ok = f[(0, 0.9)] <= 1.6 and f[(31, 2.4)] >= 3.2 and vce <= 1.5 and swing > 0.2
+    figure = f"band 0 at 0.9 V {f[(0, 0.9)]:.3f} GHz, band 31 at 2.4 V {f[(31, 2.4)]:.3f} GHz, V_CE {vce:.2f} V"
+    return figure, ok
+
+
+def judge_div4(text, crossing):
+    rows = echo_rows(text, "fin_ghz", 9)
+    # ratio is 4 when it divides right (the deck divides the period ratio by 4 again); a
+    # transient that stopped prints none
+    ratio = {float(w[1]): float(w[3]) if len(w) > 3 else float("nan") for w in rows}
+    needed = [fin for fin in ratio if fin <= 5.6e9]
+    right = [fin for fin in ratio if abs(ratio[fin] - 4) <= 0.04]
+    bad = [fin for fin in needed if fin not in right]
+    vce = max(last(text, n) for n in ("vcemax_ef", "vcemax_ck", "vcemax_d", "vcemax_h", "vcemax_d2"))
+    ok = not bad and vce <= 1.5
+    figure = f"divides by 4 at {len(right)} of {len(ratio)} inputs, 0.5-10 GHz"
+    wrong = [fin for fin in bad if ratio[fin] == ratio[fin]]
+    missing = [fin for fin in bad if ratio[fin] != ratio[fin]]
+    if wrong:
+        figure += ", wrong at " + ", ".join(f"{fin/1e9:g}" for fin in wrong) + " GHz"
+    if missing:
+        figure += ", no result at " + ", ".join(f"{fin/1e9:g}" for fin in missing) + " GHz"
+    return figure + f", V_CE {vce:.2f} V", ok
+
+
+def judge_c2c(text, crossing):
+    rows = echo_rows(text, "fin_ghz", 4)
+    duty = {}
+    for w in rows:
+        try:
+            duty[float(w[1])] = float(w[3]) * 100
+        except ValueError:
+            duty[float(w[1])] = float("nan")
+    ok = all(45.0 <= d <= 55.0 for d in duty.values())
+    figure = ("duty at 0.3/1.35/1.6/3.2 GHz " + " / ".join("no output" if d != d else f"{d:.0f} %"
+                                                          for d in duty.values()))
+    return figure, ok
+
+
+def judge_tspc(text, crossing):
+    counts = [last(text, f"m{k}") for k in range(4, 9)]
+    held = max(last(text, f"held{k}") for k in range(4, 9))
+    ok = all(abs(c - k) < 0.01 for c, k in zip(counts, range(4, 9))) and held < 0.1 * crossing["vddl"]
+    figure = "M 4..8 counts " + "/".join(f"{c:.2f}" for c in counts) + f", fdiv in hold {held*1e3:.0f} mV"
+    return figure, ok
+
+
+def judge_buf(text, crossing):
+    rows = echo_rows(text, "fin_ghz", 3)
+    swing = {float(w[1]): min(float(w[3]), float(w[4])) for w in rows}
+    if 3.2e9 not in swing:
+        raise JudgeError("no 3.2 GHz row")
+    vce = max(each(text, "vcemax_o", 3) + each(text, "vcemax_e", 3))
+    ok = swing[3.2e9] >= 0.3 and vce <= 1.5
+    return f"swing at 3.2 GHz {swing[3.2e9]*1e3:.0f} mV a side, V_CE {vce:.2f} V", ok
+
+
+# block, deck, criterion as the record states it, judge
+DECKS = (
+    ("bias", "bias_dc", "Both preset steps are within 0.36-0.44 V (the bias notes' 10 %), every ib_* "
+     "within 16-24 uA and vmid within 1.60-1.70 V (the spread of the locked corners, set for this run)", judge_bias),
+    ("pfd", "pfd_late", "The late flag is set for 4 ns of either sign and held through the cycle, and clear "
+     "for 0.5 ns and in lock, as the deck reads it. The reset pulse is 150-400 ps (the plan's)", judge_pfd),
+    ("cp", "cp_tran", "With out at 1.65, 0.9 and 2.4 V, 1 ns UP and DN pulses give 36-60 fC, lone 250 ps "
+     "pulses give over 5 fC, and equal 250 ps pulses leave a net charge within 4.8 fC (100 ps at 48 uA, "
+     "the lock row's bound on static phase). The 36-60 fC band is set for this run",
+     judge_cp),
+    ("sampler", "samp_leak", "vctrl and C1's node together lose under 100 pA in standby at 0.9 and 2.4 V (the "
+     "leakage budget)",
+     judge_leak),
+    ("nonoverlap", "nov_modes", "The switches are in the mode table's states in preset, transparent, "
+     "standby and preset to vhi, the gap is 150-300 ps (the plan's), and the lower gate of each Cs stays "
+     "under 0.5 V through the swaps (the deck's)", judge_nov),
+    ("ring, v2i", "vco_ends", "Band 0 at 0.9 V runs at most at 1.6 GHz and band 31 at 2.4 V at least at "
+     "3.2 GHz (the band rows), each oscillating with over 0.2 V differential, and V_CE is at most 1.5 V", judge_vco),
+    ("cml_div4", "cml_div4_tb", "It divides by 4 (within 1 %) at every input of the deck up to 5.4 GHz "
+     "(the plan's top at ff), with V_CE at most 1.5 V", judge_div4),
+    ("cml2cmos", "cml2cmos_tb", "The duty read after 45 ns is 45-55 % (the plan's) at 0.3, 1.35, 1.6 and "
+     "3.2 GHz",
+     judge_c2c),
+    ("tspc_div", "tspc_div_m", "Each of M = 4..8 counts within 0.01 cycle at 1.35 GHz, and fdiv stays under "
+     "a tenth of vddl in hold", judge_tspc),
+    ("cml_buf", "cml_buf_tb", "The far end of the clock net swings at least 300 mV a side at 3.2 GHz (the "
+     "cml_buf notes' limit), with V_CE at most 1.5 V", judge_buf),
+)
+
+
+def judge(deck, crossing_name, run):
+    """Figure and verdict of one run. A deck whose meas lines failed (ngspice
+    prints them as errors) is still read, since a block that stops toggling
+    shows up that way; the run then never passes."""
+    block, _, _, rule = next(d for d in DECKS if d[1] == deck)
+    log = WORK / crossing_name / deck / f"{deck}.log"
+    try:
+        figure, ok = rule(log.read_text(), CROSSINGS[crossing_name])
+    except (JudgeError, OSError, ValueError, IndexError, KeyError) as exc:
+        if run["error"]:
+            return "simulation failed: " + run["error"].split(";", 1)[-1].strip()[:100], False
+        return f"log not readable: {exc}", False
+    if run["error"]:
+        return figure + " (ngspice reported errors)", False
+    return figure, ok
+
+
+# the record
+
+def table(rows):
+    widths = [max(len(r[k]) for r in rows) for k in range(len(rows[0]))]
+    rule = "  ".join("=" * w for w in widths)
+    lines = [rule, "  ".join(c.ljust(w) for c, w in zip(rows[0], widths)).rstrip(), rule]
+    lines += ["  ".join(c.ljust(w) for c, w in zip(r, widths)).rstrip() for r in rows[1:]]
+    return "\n".join(lines + [rule])
+
+
+def write_record(state, runs, order):
+    results = [("block", "deck", "crossing", "figure", "result")]
+    failed = []
+    for crossing_name in order:
+        for block, deck, _, _ in DECKS:
+            if deck not in runs.get(crossing_name, {}):
+                continue
+            figure, ok = judge(deck, crossing_name, runs[crossing_name][deck])
+            results.append((block, deck, crossing_name, figure, "pass" if ok else "FAIL"))
+            if not ok:
+                failed.append(f"{block} ({deck}) at {crossing_name}")
+    crossings = [("crossing", "models and supplies")] + [(c, about(CROSSINGS[c])) for c in order]
+    rules = "\n".join(f"{deck}\n" + textwrap.fill(rule + ".", 96, initial_indent="  ", subsequent_indent="  ")
+                      for _, deck, rule, _ in DECKS)
+    cpu = [("crossing", "ngspice CPU (s)")]
+    total = 0.0
+    for c in order:
+        seconds = sum(r["cpu"] for r in runs.get(c, {}).values())
+        total += seconds
+        cpu.append((c, f"{seconds:.0f}"))
+    cpu.append(("all", f"{total:.0f}"))
+    changed = state["cells"] or "none"
+    text = f"""Crossings
+=========
+
+Each block's shortest unit bench was run once at the crossings of the
+specification's ranges, outside CI, by ``python3 benches/crossings.py``
+(``make crossings``). The decks are the unit decks in benches/unit/ as they
+stood, with a corner header of the crossing in place of a locked corner's and
+the netlisted cells copied at the start of the run. Every figure is from the
+schematic with estimated wire loads (no extracted layout).
+
+The run was made at commit {state['head']}. Uncommitted changes to cells/,
+spice/ and benches/unit/ at the time (``git status --short``)::
+
+{chr(10).join('  ' + line for line in changed.splitlines())}
+
+{table(crossings)}
+
+The criterion of each deck is the one its own deck or the block's design notes
+give, or a limit of the project where the notes give none. A deck whose
+transient stopped, or whose measures found no edge, fails and shows what it
+printed.
+
+{rules}
+
+Note that the decks of the pump, the ring and the CML blocks feed ib from an
+ideal 20 uA source, so a shift of the bias's own currents at a crossing
+(bias_dc) is not carried into their figures.
+
+Results
+-------
+
+{table(results)}
+
+"""
+    if failed:
+        text += f"{len(failed)} of {len(results) - 1} cases fail.\n\n"
+    else:
+        text += "No block broke or missed at any crossing.\n\n"
+    if state.get("note"):
+        text += state["note"].strip() + "\n\n"
+    text += f"""CPU time
+--------
+
+ngspice's CPU time, one deck at a time with one thread.
+
+{table(cpu)}
+"""
+    RECORD.write_text(text)
+    return failed
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--crossing", action="append", choices=list(CROSSINGS),
+                    help="one crossing (repeat for more); all by default")
+    ap.add_argument("--deck", action="append", choices=[d[1] for d in DECKS],
+                    help="one deck (repeat for more); all by default")
+    ap.add_argument("--judge-only", action="store_true", help="read the logs of the last run again")
+    args = ap.parse_args()
+    order = args.crossing or list(CROSSINGS)
+    decks = args.deck or [d[1] for d in DECKS]
+    state_file = WORK / "runs.json"
+
+    if args.judge_only:
+        saved = json.loads(state_file.read_text())
+        state, runs = saved["state"], saved["runs"]
+        order = [c for c in CROSSINGS if c in runs]
+    else:
+        state = tree_state()
+        copies = snapshot(WORK / "cells")
+        runs = {}
+        for crossing_name in order:
+            for deck in decks:
+                start = time.time()
+                runs.setdefault(crossing_name, {})[deck] = simulate(deck, crossing_name, copies)
+                run = runs[crossing_name][deck]
+                print(f"{deck} at {crossing_name}: {'failed' if run['error'] else 'ran'}, "
+                      f"{run['cpu']:.0f} s CPU, {time.time() - start:.0f} s wall", flush=True)
+                state_file.write_text(json.dumps(dict(state=state, runs=runs), indent=1))
+
+    failed = write_record(state, runs, order)
+    for line in RECORD.read_text().split("Results\n-------\n", 1)[1].split("CPU time")[0].splitlines():
+        print(line)
+    print(f"{len(failed)} block-crossing cases failed; record in {RECORD.relative_to(ROOT)}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
