@@ -1,13 +1,30 @@
-* cml_buf: output swing at the far end of the clock net, power, input capacitance, V_CE.
-* Input: the ring's CML as sources (cm vdd-0.25 V, 350 mV per side, 40 ps edges) through 50 ohm.
-* Load a side: 200 um of wire (0.2 fF/um, 0.1 ohm/um) as a 4-section RC ladder, then 100 fF.
-.param fin=3.2g tin={1/fin} tr=40p
+* cml_buf: swing at the far end of the clock net, power, input capacitance and V_CE, driven by ring-like CML
+.param fin=3.2g
+
+* ring-like CML: one HBT stage on the ring's 190 ohm loads with the ring's node
+* capacitance, 0.4 mA standing in each load (0.40 V p-p differential at 3.2 GHz)
+.subckt ringcml vdd op on tref params: f=3.2g
+vb1 b1s 0 sin({vdd-0.8} 0.1 {f})
+vb2 b2s 0 sin({vdd-0.8} -0.1 {f})
+rb1 b1s b1 50
+rb2 b2s b2 50
+xq1 on b1 t 0 npn13G2 Nx=2
+xq2 op b2 t 0 npn13G2 Nx=2
+xrl1 vdd op 0 rppd w=4u l=2.7u m=1 b=0
+xrl2 vdd on 0 rppd w=4u l=2.7u m=1 b=0
+xc1 op 0 cap_cmim w=13u l=13u m=1
+xc2 on 0 cap_cmim w=13u l=13u m=1
+xmr tref tref 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+xmt t tref 0 0 sg13_hv_nmos w=140u l=1u ng=14 m=1
+xms1 op tref 0 0 sg13_hv_nmos w=40u l=1u ng=4 m=1
+xms2 on tref 0 0 sg13_hv_nmos w=40u l=1u ng=4 m=1
+.ends
+
 Vdd vdd 0 {vdd}
+Vdrv vdrv 0 {vdd}
 Iib vdd ib 20u
-Vp sp 0 PULSE({vdd-0.425} {vdd-0.075} 0 {tr} {tr} {tin/2-tr} {tin}) ac 1
-Vn sn 0 PULSE({vdd-0.075} {vdd-0.425} 0 {tr} {tr} {tin/2-tr} {tin})
-Rp sp inp 50
-Rn sn inn 50
+Iref vdrv tref 20u
+Xring vdrv inp inn tref ringcml f={fin}
 X1 vdd 0 ib inp inn op on cml_buf
 .subckt wire200 a b
 C0 a 0 5f
@@ -29,15 +46,12 @@ Cfn fn 0 100f
 .control
 set num_threads=1
 option method=trap
-ac lin 3 1g 5g
-let cin = imag(i(vp))/(2*3.14159265*frequency*vm(inp))
-print abs(cin)
 foreach f 1.6e9 3.2e9 4.3e9
   alterparam fin=$f
   reset
   let tstop = 3n + 20/$f
   let tstep = 1/(50*$f)
-  * the VBIC models need steps of at most a quarter of the 40 ps input edge
+  * the VBIC models need steps of at most 10 ps
   let tmax = tstep
   if tmax > 10e-12
     let tmax = 10e-12
@@ -52,10 +66,15 @@ foreach f 1.6e9 3.2e9 4.3e9
   let ivd = -i(vdd)
   meas tran ivdd avg ivd from=$&t1 to=$&t2
   let pmw = ivdd*v(vdd)[0]*1e3
-  let vce_o = v(x1.vtop)-v(x1.t)
-  let vce_e = v(x1.vce)-v(x1.bp)
-  meas tran vcemax_o max vce_o from=$&t1 to=$&t2
-  meas tran vcemax_e max vce_e from=$&t1 to=$&t2
+  * every npn13G2's V_CE
+  let vce_qo1 = v(on)-v(x1.t)
+  let vce_qo2 = v(op)-v(x1.t)
+  let vce_qe1 = v(x1.vce)-v(x1.bp)
+  let vce_qe2 = v(x1.vce)-v(x1.bn)
+  meas tran vce_qo1_max max vce_qo1 from=1n
+  meas tran vce_qo2_max max vce_qo2 from=1n
+  meas tran vce_qe1_max max vce_qe1 from=1n
+  meas tran vce_qe2_max max vce_qe2 from=1n
   meas tran vcm avg v(fp) from=$&t1 to=$&t2
   echo "fin_ghz $f swing_se_v $&swp $&swn pmw $&pmw"
 end

@@ -28,57 +28,90 @@ cml_div4
 
 cml2cmos
 --------
-The design: an HBT pre-amplifier on vdd (emitter followers, a pair with
-1 kohm loads), then each side AC-coupled (cap_cmim, 25 fF) into an sg13_lv
-inverter self-biased at its trip point through a 20 ns low-pass from its own
-output, then two more inverters. The lv gates see only 0..vddl; the caps take
-the 1.8 V between the pre-amplifier's level and the gates.
+The HBT pre-amplifier runs on vdd. Emitter followers (0.1 mA each) are
+followed by a 0.32 V resistive level shift, bypassed by a cap_cmim, and a pair
+with a 0.5 mA tail whose 1.5 kohm loads hang from a diode-connected npn13G2
+(QD), so each side swings 0.76 V. Because the load top sits one VBE under vdd,
+the off transistor's V_CE is about VBE plus the level shift at every corner
+instead of tracking vdd and temperature. The ib mirror gates are fed through
+50 kohm (RG), so the tails ramp over about 15 ns when ib comes and goes.
 
-* **Too slow, first cut** (cml2cmos_tb, tt): the ring's swing coupled
-  straight in (0.31 V p-p at the gate), INV1 (1u/2u) held at trip by a
-  replica, driving a 2u/4u INV2: 365 ps at 1.35 GHz, duty 40 %, no output at
-  3.2 GHz. Cause: at vddl = 1.2 V an inverter at its trip point has both
-  devices barely above threshold; with 0.15 V of drive its net output current
-  is about 40 uA. A fan-out-of-4 inverter alone takes 46-50 ps in this kit
-  (measured, tt). A series header on INV1 (for standby) cut its pull-up
-  further. Fix: headers off INV1, INV2 the size of INV1, and the HBT
-  pre-amplifier (gate swing 0.43 V p-p; the ring's load falls from 8-11 fF to
-  1.9 fF a side).
-* **Duty lost with frequency** (cml2cmos_tb, tt): with the replica bias the
-  mean of INV1's output sank to 0.49 V against a 0.6 V trip point at 3.2 GHz
-  (INV1 pulls down faster than up under small drive); duty 34 % when settled.
-  Fix: INV1 biased by a low-pass (100 kohm, 200 fF) from its own output, so
-  the mean of its output equals its trip point, which INV2 shares. Settled
-  duty 50-54 % from 0.3 to 3.2 GHz at tt. Closing the same loop around the
-  whole chain (output to gp) wandered, and a weak global term added to the
-  local one (100 or 400 kohm from the output to fp) stopped the output at
-  3.2 GHz even at tt; both dropped.
-* **Measured before it settled** (cml2cmos_tb, tt): the first benches read
-  duty 4-6 ns after the input started; the coupling (1.5 ns) and then the
-  self-bias (about 40 ns) were still moving, which made two variants look
-  worse than they were. Fix: the bench measures after 45 ns.
-* **Weak cross-coupled pair between the two chains** (scratch variants, tt):
-  did not even the duty; the pair latched and the chains could not flip it at
-  3.2 GHz, and in standby (both chains in the same state) it drew 208 uA from
-  vddl. Removed.
-* **Standby current through the replica** (cml2cmos_tb, tt, standby op):
-  388 uA with vm pulled to vddl against the replica's NMOS. The replica is
-  gone; standby pulls fp, fn to vss and draws 20-28 uA (the feedback
-  resistors across a railed INV1).
-* **Pre-amplifier V_CE** (cml2cmos_tb): 1.44 V at tt with the loads on vdd,
-  1.56 V at ff with a 0.6 V common drop. The pair's emitters sit two VBE under
-  the input, so the off side sees almost 2 VBE. Fix: a 1.45 kohm common
-  resistor (0.72 V); 1.26 V tt, 1.48 V ff.
-* **Open: ss at 3.2 GHz** (cml2cmos_tb, ss): the output toggles but its duty
-  wanders between 21 % and 55 % even after 55 ns (INV1 at 1.14 V and 105 C
-  has too little current for 0.4 V of drive). Larger INV1s with larger
-  coupling caps (2u/4u with 48 fF, 3u/6u with 75 fF) did not fix it. The next
-  step is a differential lv stage with its own tail current from ib, or
-  running the chain's first stage from a higher current. Not done.
-  A probe (the pre-amplifier replaced by ideal 1.0 V p-p sources, ss,
-  3.2 GHz) settles at 43 % duty, and at 32 % with 0.8 V p-p: more swing alone
-  is not enough; the inverters after INV1 are also short of speed and
-  balance at 1.14 V, 105 C.
+Each side is coupled through about 100 fF into an sg13_lv inverter (INV1)
+whose gate is biased through 50 kohm from fp or fn, both tied through
+50 kohm to vrep, the trip point of a quarter-size replica of INV1. INV2 and
+INV3 follow on the clkcmos side. The other side stops after INV2 and only
+gives the pre-amplifier and INV1 equal loads.
+
+A duty loop holds clkcmos at 50 %. out is low-passed (25 kohm, 55 fF) and
+compared with vddl/2 in a small lv amplifier with a 1 uA tail from ib, whose
+output current moves fp by up to 50 mV. CFP (0.8 pF) behind RZ (12.5 kohm)
+gives the loop a pole at 3 MHz and a zero at 16 MHz. The loop settles within
+about 30 ns of the first edge. Over the first periods the duty is 51-53 % at
+every corner, but at ss the loop's first swing takes it to 44 % near 10 ns
+(hand run of the same circuit, 3 ns windows), so duty is read after 30 ns.
+
+In standby ib stops, en_b rises and MGS takes the mirror gates to vss, so the
+pre-amplifier and the duty amplifier are off. The replica stays on, so the
+gates stay near the trip point, and the coupled kicks at standby entry and
+wake have about 0.5 V of room to either rail. The cost is a standby current
+from vddl of 33 uA (ss) to 170 uA (ff), because the inverters then sit near
+their trip points.
+
+Results, cml2cmos_tb (schematic, ring-like CML at 3.2 GHz, clkcmos loaded by
+20 fF and two clock-tree buffers the size of sg13g2_buf_8, real bias with sb
+for standby):
+
+======================================= ============ ============ ============
+figure                                  tt           ss           ff
+======================================= ============ ============ ============
+duty, 8 periods from 2 ns (%)           51.3         52.7         51.3
+duty, 8 periods from 30 ns (%)          48.9         48.1         49.4
+rise 20-80 % (ps)                       30.6         43.9         23.2
+fall 80-20 % (ps)                       28.2         40.2         21.5
+power, vdd and vddl (mW)                2.79         2.83         2.83
+largest V_CE, running and standby (V)   1.21         1.23         1.21
+INV1 gates through standby and wake (V) 0.30 to 0.89 0.18 to 0.91 0.41 to 0.87
+largest gate to drain across INV1 (V)   0.88         0.95         0.84
+standby current from vddl (uA)          76           33           169
+duty 100 ns after wake (%)              48.9         47.7         49.5
+======================================= ============ ============ ============
+
+Failures met:
+
+* **Duty 29 % at ss, 3.2 GHz** (the former cml2cmos_tb, ss). The former cell
+  (pre-amplifier into self-biased inverters, no common tail) left a high time
+  of 66-91 ps. INV1's bias came from a 20 ns low-pass of its own output and
+  kept moving long after start, and the single-ended chain had no
+  correction. Fix: the cell above.
+* **The ring's swing is smaller than the benches assumed** (the oscillator
+  deck at tt, band 26, 1.65 V, 3.37 GHz). The ring gives 0.21 V a side
+  (0.42 V p-p differential, 66 ps 20-80 %) at vdd - 0.19 V, against the
+  350 mV a side of the former unit benches. The benches of cml2cmos, cml_buf
+  and the divider chain now drive with one HBT stage on the ring's loads and
+  node capacitance (0.40 V p-p differential, 57 ps).
+* **An lv differential stage with its own tail had no headroom at 1.14 V**
+  (hand runs, tt and ss). With the tail, the pair and 0.6 V of output swing
+  stacked on vddl, the tail sat at 0.1-0.2 V in triode and the outputs swung
+  0.39 V instead of 0.6 V, too little to switch the next inverter. Dropped
+  for the replica-biased inverters and the duty loop.
+* **Cross-coupled keepers latched** (hand runs, tt and ss). Between bp and bn
+  they held the chains against INV2, and between out and its complement they
+  did not improve the duty but kept out stuck for 80 ns after wake. Both were
+  removed, and the complementary chain was cut after INV2.
+* **The duty loop rang at ss** (hand runs, ss, 40 ns). With a 5 uA tail it
+  oscillated at about 40 MHz between 38 % and 64 %, because the chain at ss is
+  slow enough that a few millivolts at fp move the duty by percent. Fix: the
+  tail cut to 1 uA and RZ added in series with CFP. The first 15 ns now stay
+  within 44-54 % at ss.
+* **Footer on INV1 for standby current** (hand run, ss). It slowed INV1 enough
+  that the start at ss swung 41-65 % before the loop caught it. Dropped.
+* **Standby pull-down of fp** (hand runs, tt and ss). Pulling fp below the
+  trip point in standby left CFP 80 mV off at wake, and clkcmos started only
+  100 ns after wake. Dropped.
+* **Transient stops at wake with a 100 ps sb edge** (cml2cmos_tb, tt:
+  "timestep too small", vddl branch of the cell, at the wake edge, with trap
+  and with gear). The bench drives sb through 1 kohm with 1 ns edges, as a
+  logic output on a long wire would.
 
 cml_buf
 -------
@@ -93,20 +126,51 @@ cml_buf
   At ss (105 C) the on transistor's base-collector junction is forward by
   about 0.45 V at the peaks (low VBE hot, 0.44 V swing); the swing is still
   440 mV, but the margin is thin.
+* **V_CE read from ideal drivers** (cml_buf_tb, ff). The 1.44 V above came from
+  input sources of 350 mV a side and bounded the collectors by the load top.
+  Driven by the ring-like stage and read at each collector, the output pair
+  reaches 1.32 V at ff (1.14 V tt, 0.93 V ss) and the followers 1.03 V, so
+  no change was needed. The far-end swing at 3.2 GHz is 370 mV at tt, 396 mV
+  at ss and 324 mV at ff.
+
+Divider chain at its top clock
+------------------------------
+At ff the ring reaches about 5.5 GHz, so dclk from cml_div4 and the first
+cml2cmos reaches 1.38 GHz. tspc_div_ff drives that chain from the ring-like
+stage at 5.52 and 5.8 GHz and loads dclk with two dividers at M = 4 and
+M = 8. At ff and at ss, both count exactly 4 and 8 dclk cycles at 1.38 and
+1.45 GHz.
+
+* **M = 8 ran in a 3-3-2 cycle** (hand run at ss, ring-like stage at 1.0 GHz,
+  dclk 250 MHz, hold released after one dclk edge). The shift counter does not
+  correct itself, so a register that is not flushed can stay in a wrong cycle
+  until the next hold. With hold covering at least four dclk edges the same
+  run counts 4 and 8, and dclk keeps 49.8 % duty at 250 MHz. The logic holds
+  tspc_div for 0.2 us at every wake, which covers this.
 
 What was run
 ------------
-All at tt, ss and ff, schematic with the cells' wire loads, ideal ib of 20 uA,
-inputs from CML sources (cm vdd - 0.25 V, 350 mV a side, 40 ps edges, 50 ohm):
+Schematic with the cells' wire loads, by benches/rundeck.py:
 
-* cml_div4_tb: divides by 4 from 0.5 to 10 GHz at every corner (the ends of
-  the sweep, not limits found); 10.5 mW tt, 10.6 ss, 10.2 ff; V_CE at most
-  1.24 V (ff); input 1.9-2.2 fF a side.
-* cml2cmos_tb (measured after 45 ns): duty 50-54 % at 0.3, 1.35, 1.6 and
-  3.2 GHz at tt and ff; at ss 50-52 % to 1.6 GHz, and 29 % (wandering) at
-  3.2 GHz. 2.9-3.4 mW; 1.9 fF a side; standby 20-28 uA from vddl.
-* cml_buf_tb: 389 mV a side at the far end of 200 um + 100 fF at 3.2 GHz
-  (tt), 440 mV (ss), 332 mV (ff); 7.4 mW; V_CE at most 1.44 V (ff).
+* cml_div4_tb at tt, ss, ff (ideal ib of 20 uA, CML sources of 350 mV a side
+  with 40 ps edges through 50 ohm): divides by 4 from 0.5 to 10 GHz at every
+  corner (the ends of the sweep, not limits found); 10.5 mW tt, 10.6 ss,
+  10.2 ff; V_CE at most 1.24 V (ff); input 1.9-2.2 fF a side. Not rerun with
+  the ring-like stage.
+* cml2cmos_tb at tt, ss, ff: the table above. 190, 176 and 224 CPU-seconds.
+* The oscillator deck at tt (band 25, vctrl 1.65 V, 3.22 GHz, one point run
+  for 40 ns, clkcmos on 20 fF): clkcmos duty 49.6 % from 2 ns and 48.8 %
+  after 30 ns, rise 25.8 ps, fall 23.8 ps. The ring's frequency there is as
+  before the change (3.22 GHz), so the new input loads the ring as the old one
+  did. 72 CPU-seconds. With the former cell the same deck showed no full
+  clkcmos swing in its first 4.4 ns.
+* cml_buf_tb at tt, ss, ff, driven by the ring-like stage: 370 mV a side at
+  the far end of 200 um + 100 fF at 3.2 GHz (tt), 396 mV (ss), 324 mV (ff);
+  7.2-7.5 mW; V_CE at most 1.32 V (ff). About 2 CPU-seconds a corner.
+* tspc_div_ff at ff and ss: counts above. 125 and 91 CPU-seconds.
+* tspc_div_fmax at ff (clock from a 50 ohm source): M = 4 and 5 exact from
+  1.35 to 2.4 GHz. 112 CPU-seconds.
 
-Not run: mismatch, supply noise, the cells with the real bias and ring, the
-divider's self-oscillation with no input, and any layout.
+Not run: mismatch (the duty loop's range is 50 mV at fp), supply noise, the
+divider's self-oscillation with no input, the crossings of the corners, and
+any layout.
