@@ -29,6 +29,8 @@ C {ipin.sym} 40 100 0 0 {name=p21 lab=pmid}
 C {ipin.sym} 40 120 0 0 {name=p22 lab=pmidb}
 C {ipin.sym} 40 140 0 0 {name=p23 lab=phi}
 C {ipin.sym} 40 160 0 0 {name=p24 lab=phib}
+C {ipin.sym} 40 180 0 0 {name=p25 lab=sbh}
+C {ipin.sym} 40 200 0 0 {name=p26 lab=sbhb}
 C {sg13g2_pr/cap_cmim.sym} 200 300 0 0 {name=CSA model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 270 0 0 {name=l1 sig_type=std_logic lab=csa}
 C {lab_pin.sym} 200 330 0 0 {name=l2 sig_type=std_logic lab=vss}
@@ -83,7 +85,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1880 560 0 0 {name=MPSA l=0.4u w=10u ng=2 m=1 mod
 C {lab_pin.sym} 1900 530 0 0 {name=l33 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 1900 590 0 0 {name=l34 sig_type=std_logic lab=csa}
 C {lab_pin.sym} 1860 560 0 0 {name=l35 sig_type=std_logic lab=shab}
-C {lab_pin.sym} 1900 560 0 0 {name=l36 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1900 560 0 0 {name=l36 sig_type=std_logic lab=nwh}
 T {share side of A: p half; 10/0.4 um (2 fingers) because the hv pmos is weak and carries the gate alone above 2.2 V} 1940 510 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2440 560 0 0 {name=MNDSAcsa l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2460 530 0 0 {name=l37 sig_type=std_logic lab=csa}
@@ -107,7 +109,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 760 820 0 0 {name=MPDSAvctrl l=0.4u w=5u ng=1 m=1
 C {lab_pin.sym} 780 790 0 0 {name=l49 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 780 850 0 0 {name=l50 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 740 820 0 0 {name=l51 sig_type=std_logic lab=sha}
-C {lab_pin.sym} 780 820 0 0 {name=l52 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 820 0 0 {name=l52 sig_type=std_logic lab=nwh}
 T {dummy on vctrl: half the p width, opposite gate} 820 770 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1320 820 0 0 {name=MNPB l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1340 790 0 0 {name=l53 sig_type=std_logic lab=out}
@@ -155,7 +157,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1880 1080 0 0 {name=MPSB l=0.4u w=10u ng=2 m=1 mo
 C {lab_pin.sym} 1900 1050 0 0 {name=l81 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 1900 1110 0 0 {name=l82 sig_type=std_logic lab=csb}
 C {lab_pin.sym} 1860 1080 0 0 {name=l83 sig_type=std_logic lab=shbb}
-C {lab_pin.sym} 1900 1080 0 0 {name=l84 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1900 1080 0 0 {name=l84 sig_type=std_logic lab=nwh}
 T {share side of B: p half; 10/0.4 um (2 fingers) because the hv pmos is weak and carries the gate alone above 2.2 V} 1940 1030 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2440 1080 0 0 {name=MNDSBcsb l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2460 1050 0 0 {name=l85 sig_type=std_logic lab=csb}
@@ -179,7 +181,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 760 1340 0 0 {name=MPDSBvctrl l=0.4u w=5u ng=1 m=
 C {lab_pin.sym} 780 1310 0 0 {name=l97 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 780 1370 0 0 {name=l98 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 740 1340 0 0 {name=l99 sig_type=std_logic lab=shb}
-C {lab_pin.sym} 780 1340 0 0 {name=l100 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 1340 0 0 {name=l100 sig_type=std_logic lab=nwh}
 T {dummy on vctrl: half the p width, opposite gate} 820 1290 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1320 1340 0 0 {name=MNLO l=0.45u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1340 1310 0 0 {name=l101 sig_type=std_logic lab=vlo}
@@ -227,7 +229,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1880 1600 0 0 {name=MPPV l=0.4u w=40u ng=8 m=1 mo
 C {lab_pin.sym} 1900 1570 0 0 {name=l129 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 1900 1630 0 0 {name=l130 sig_type=std_logic lab=pin}
 C {lab_pin.sym} 1860 1600 0 0 {name=l131 sig_type=std_logic lab=preb}
-C {lab_pin.sym} 1900 1600 0 0 {name=l132 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1900 1600 0 0 {name=l132 sig_type=std_logic lab=nwh}
 T {preset to vctrl: p half 40/0.4 um (8 fingers); with the n half about 150-200 Ohm at 1.25-2.05 V so that 30 pF settles in about 35 ns behind a 1 kOhm follower} 1940 1550 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2440 1600 0 0 {name=MNPC l=0.45u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2460 1570 0 0 {name=l133 sig_type=std_logic lab=pin}
@@ -239,7 +241,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 3000 1600 0 0 {name=MPPC l=0.4u w=40u ng=8 m=1 mo
 C {lab_pin.sym} 3020 1570 0 0 {name=l137 sig_type=std_logic lab=c1n}
 C {lab_pin.sym} 3020 1630 0 0 {name=l138 sig_type=std_logic lab=pin}
 C {lab_pin.sym} 2980 1600 0 0 {name=l139 sig_type=std_logic lab=preb}
-C {lab_pin.sym} 3020 1600 0 0 {name=l140 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3020 1600 0 0 {name=l140 sig_type=std_logic lab=nwh}
 T {preset to C1's node: p half 40/0.4 um (8 fingers); with the n half about 150-200 Ohm at 1.25-2.05 V so that 30 pF settles in about 35 ns behind a 1 kOhm follower} 3060 1550 0 0 0.18 0.18 {}
 C {capa.sym} 200 1860 0 0 {name=cw_out m=1 value=15f footprint=1206 device="wire load"}
 C {lab_pin.sym} 200 1830 0 0 {name=l141 sig_type=std_logic lab=out}
@@ -341,3 +343,43 @@ C {capa.sym} 200 2900 0 0 {name=cw_phib m=1 value=8f footprint=1206 device="wire
 C {lab_pin.sym} 200 2870 0 0 {name=l189 sig_type=std_logic lab=phib}
 C {lab_pin.sym} 200 2930 0 0 {name=l190 sig_type=std_logic lab=vss}
 T {preset control line, 50 um} 260 2850 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 3190 0 0 {name=MPWV l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 3160 0 0 {name=l191 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 3220 0 0 {name=l192 sig_type=std_logic lab=nwh}
+C {lab_pin.sym} 180 3190 0 0 {name=l193 sig_type=std_logic lab=sbh}
+C {lab_pin.sym} 220 3190 0 0 {name=l194 sig_type=std_logic lab=vdd}
+T {well nwh to vdd outside standby; weak, so that its overlap with MNWH at a mode change moves only a few fC} 260 3140 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 760 3190 0 0 {name=MNWH l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 3160 0 0 {name=l195 sig_type=std_logic lab=out}
+C {lab_pin.sym} 780 3220 0 0 {name=l196 sig_type=std_logic lab=nwh}
+C {lab_pin.sym} 740 3190 0 0 {name=l197 sig_type=std_logic lab=sbh}
+C {lab_pin.sym} 780 3190 0 0 {name=l198 sig_type=std_logic lab=vss}
+T {well nwh to out (held at vctrl) in standby, so the p+ junctions on vctrl and c1n see only the buffer offset} 820 3140 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1320 3190 0 0 {name=MPWH l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1340 3160 0 0 {name=l199 sig_type=std_logic lab=nwh}
+C {lab_pin.sym} 1340 3220 0 0 {name=l200 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1300 3190 0 0 {name=l201 sig_type=std_logic lab=sbhb}
+C {lab_pin.sym} 1340 3190 0 0 {name=l202 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1880 3190 0 0 {name=MNHP l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1900 3160 0 0 {name=l203 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1900 3220 0 0 {name=l204 sig_type=std_logic lab=pin}
+C {lab_pin.sym} 1860 3190 0 0 {name=l205 sig_type=std_logic lab=sbh}
+C {lab_pin.sym} 1900 3190 0 0 {name=l206 sig_type=std_logic lab=vss}
+T {middle node of the preset T, held at out in standby; it carries only the selects' leakage} 1940 3140 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2440 3190 0 0 {name=MPHP l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2460 3160 0 0 {name=l207 sig_type=std_logic lab=pin}
+C {lab_pin.sym} 2460 3220 0 0 {name=l208 sig_type=std_logic lab=out}
+C {lab_pin.sym} 2420 3190 0 0 {name=l209 sig_type=std_logic lab=sbhb}
+C {lab_pin.sym} 2460 3190 0 0 {name=l210 sig_type=std_logic lab=vdd}
+C {capa.sym} 3000 3190 0 0 {name=cw_nwh m=1 value=100f footprint=1206 device="wire load"}
+C {lab_pin.sym} 3000 3160 0 0 {name=l211 sig_type=std_logic lab=nwh}
+C {lab_pin.sym} 3000 3220 0 0 {name=l212 sig_type=std_logic lab=vss}
+T {n-well of the six held-side pmos to substrate (about 300 um2, 120 um of edge) and its wire} 3060 3140 0 0 0.18 0.18 {}
+C {capa.sym} 200 3450 0 0 {name=cw_sbh m=1 value=8f footprint=1206 device="wire load"}
+C {lab_pin.sym} 200 3420 0 0 {name=l213 sig_type=std_logic lab=sbh}
+C {lab_pin.sym} 200 3480 0 0 {name=l214 sig_type=std_logic lab=vss}
+T {standby control line, 50 um} 260 3400 0 0 0.18 0.18 {}
+C {capa.sym} 760 3450 0 0 {name=cw_sbhb m=1 value=8f footprint=1206 device="wire load"}
+C {lab_pin.sym} 760 3420 0 0 {name=l215 sig_type=std_logic lab=sbhb}
+C {lab_pin.sym} 760 3480 0 0 {name=l216 sig_type=std_logic lab=vss}
+T {standby control line, 50 um} 820 3400 0 0 0.18 0.18 {}

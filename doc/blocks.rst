@@ -58,14 +58,18 @@ cp
   at out by a unity-gain buffer; with sbh the buffer takes vctrl as its input
   and drives out, holding both Cs at vctrl.
 sampler
-  ``vdd vss out vctrl c1n vlo vmid vhi pma pmab pmb pmbb sha shab shb shbb pre preb plo plob pmid pmidb phi phib``
+  ``vdd vss out vctrl c1n vlo vmid vhi pma pmab pmb pmbb sha shab shb shbb pre preb plo plob pmid pmidb phi phib sbh sbhb``
   CsA, CsB (cap_cmim), each with a pump-side (pm*) and a share-side (sh*)
   transmission gate and dummies; preset gates (pre) from an inner node chosen
   by plo/pmid/phi to vctrl and to c1n. Every control is *H* with its
-  complement (``...b``).
+  complement (``...b``). sbh and sbhb (standby) tie the n-well of the PMOS
+  devices on vctrl and c1n (``nwh``) and the preset T's middle node to out,
+  which the pump's buffer holds at vctrl, so no junction leaks from vdd into
+  the held filter.
 nonoverlap
-  ``vdd vddl vss ref m1 m0 ps1 ps0 pma pmab pmb pmbb sha shab shb shbb pre preb plo plob pmid pmidb phi phib cpoff sbh``
-  ref, m1, m0, ps1, ps0 *L*; all outputs *H*.
+  ``vdd vddl vss ref m1 m0 ps1 ps0 pma pmab pmb pmbb sha shab shb shbb pre preb plo plob pmid pmidb phi phib cpoff sbh sbhb``
+  ref, m1, m0, ps1, ps0 *L*; all outputs *H*. Every preset select is off in
+  standby.
 lpf
   ``vctrl c1n vss``: R (rppd) vctrl to c1n, C1 (cap_cmim) c1n to vss, C2
   (cap_cmim) vctrl to vss.

@@ -9,8 +9,8 @@
 xcp vdd vddl vss ib up dn t0 t1 t2 t3 cpoff sbh vctrl out cp
 * phases: mode, preset select and the path toggle taken at ref's falling edge; break before make
 xnov vdd vddl vss ref m1 m0 ps1 ps0 pma pmab pmb pmbb sha shab shb shbb pre preb plo plob
-+ pmid pmidb phi phib cpoff sbh nonoverlap
++ pmid pmidb phi phib cpoff sbh sbhb nonoverlap
 * sampler: CsA and CsB swap between out (pump) and vctrl (share) at each falling edge; preset gates
 xsamp vdd vss out vctrl c1n vlo vmid vhi pma pmab pmb pmbb sha shab shb shbb pre preb plo plob
-+ pmid pmidb phi phib sampler
++ pmid pmidb phi phib sbh sbhb sampler
 .ends cp_sampler

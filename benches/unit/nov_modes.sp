@@ -16,9 +16,9 @@ Rm1 m1s m1 50
 Rm0 m0s m0 50
 Rp1 p1s ps1 50
 Rp0 p0s ps0 50
-Xnov vdd vddl 0 ref m1 m0 ps1 ps0 pma pmab pmb pmbb sha shab shb shbb pre preb plo plob pmid pmidb phi phib cpoff sbh nonoverlap
+Xnov vdd vddl 0 ref m1 m0 ps1 ps0 pma pmab pmb pmbb sha shab shb shbb pre preb plo plob pmid pmidb phi phib cpoff sbh sbhb nonoverlap
 * its load: the sampler, analog nodes held by sources; the pump's cpoff and sbh inputs estimated at 20 fF each
-Xs vdd 0 out vctrl c1n vlo vmid vhi pma pmab pmb pmbb sha shab shb shbb pre preb plo plob pmid pmidb phi phib sampler
+Xs vdd 0 out vctrl c1n vlo vmid vhi pma pmab pmb pmbb sha shab shb shbb pre preb plo plob pmid pmidb phi phib sbh sbhb sampler
 Vout out 0 1.65
 Vvc vctrl 0 1.65
 Vc1 c1n 0 1.65

@@ -1,6 +1,6 @@
 * sampler in standby, DC: the current that vctrl and C1's node lose (the filter's hold). Controls
-* as nonoverlap sets them in standby (pma, pmb on; sha, shb, pre off; the last preset select, vmid,
-* still on); out held at vctrl as the pump's buffer holds it. vctrl = c1n at the window's ends.
+* as nonoverlap sets them in standby (pma, pmb, sbh on; sha, shb, pre and the preset selects off);
+* out held at vctrl as the pump's buffer holds it. vctrl = c1n at the window's ends.
 * Run at ss (105 C) for the budget: 100 pA on 31 pF.
 .param vc=2.4
 Vdd vdd 0 {vdd}
@@ -11,7 +11,7 @@ Vlo vlo 0 1.25
 Vmid vmid 0 1.65
 Vhi vhi 0 2.05
 Von on 0 {vdd}
-Xs vdd 0 out vctrl c1n vlo vmid vhi on 0 on 0 0 on 0 on 0 on 0 on on 0 0 on sampler
+Xs vdd 0 out vctrl c1n vlo vmid vhi on 0 on 0 0 on 0 on 0 on 0 on 0 on 0 on on 0 sampler
 .control
 set num_threads=1
 foreach v 0.9 2.4

@@ -30,15 +30,16 @@ Rhi vhis vhi 1k
 * when qon = 1; 1 GOhm to vpre only sets out's start point (7.5 aC a cycle at most)
 Ipump 0 out pulse(0 {48u*qon} 20.3n 50p 50p 0.45n 10n)
 Rout out vmids 1G
-Xnov vdd vddl 0 ref m1 m0 ps1 ps0 pma pmab pmb pmbb sha shab shb shbb pre preb plo plob pmid pmidb phi phib cpoff sbh nonoverlap
-Xs vdd 0 out vctrl c1n vlo vmid vhi pma pmab pmb pmbb sha shab shb shbb pre preb plo plob pmid pmidb phi phib sampler
+Xnov vdd vddl 0 ref m1 m0 ps1 ps0 pma pmab pmb pmbb sha shab shb shbb pre preb plo plob pmid pmidb phi phib cpoff sbh sbhb nonoverlap
+Xs vdd 0 out vctrl c1n vlo vmid vhi pma pmab pmb pmbb sha shab shb shbb pre preb plo plob pmid pmidb phi phib sbh sbhb sampler
 Xf vctrl c1n 0 lpf
 * the v2i's MOS input on vctrl, about 20 fF; the pump's cpoff and sbh inputs, about 20 fF each
 Cv2i vctrl 0 20f
 Ccp cpoff 0 20f
 Csb sbh 0 20f
 .ic v(vctrl)={vpre} v(c1n)={vpre} v(out)={vpre} v(xs.csa)={vpre} v(xs.csb)={vpre}
-.options method=trap reltol=1e-4 abstol=1e-12 vntol=1e-7
+* 1 TOhm from every node to ground, for the operating point (0.02 fC a cycle on C1 at 2.4 V)
+.options method=trap rshunt=1e12 reltol=1e-4 abstol=1e-12 vntol=1e-7
 .save v(vctrl) v(c1n) v(xs.csa) v(xs.csb) v(out) @ipump[current]
 .tran 50p 133n
 .control

@@ -1,7 +1,9 @@
 * preset mode with the filter: vctrl and C1's node start at 0.9 V (the window's low end) and are
 * preset to vhi (2.05 V, from the bias follower's worst 1 kOhm). m1 m0 = 00 and ps = 10 from the
 * start; the mode is taken at the first falling reference edge (5 ns). Figures: when c1n and vctrl
-* come within 10 mV of vhi, and c1n at 300 ns, from the preset gates' turn-on.
+* come within 10 mV of vhi, and c1n at 300 ns, from the preset gates' turn-on. The mode register
+* starts in standby (.ic on its latches), so that the preset begins at that edge whatever state
+* the DC point would pick.
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vddl}
 Vref refs 0 pulse(0 {vddl} 0 100p 100p 4.9n 10n)
@@ -18,13 +20,14 @@ Rlo vlos vlo 1k
 Rmid vmids vmid 1k
 Rhi vhis vhi 1k
 Rout out vmids 1G
-Xnov vdd vddl 0 ref m1 m0 ps1 ps0 pma pmab pmb pmbb sha shab shb shbb pre preb plo plob pmid pmidb phi phib cpoff sbh nonoverlap
-Xs vdd 0 out vctrl c1n vlo vmid vhi pma pmab pmb pmbb sha shab shb shbb pre preb plo plob pmid pmidb phi phib sampler
+Xnov vdd vddl 0 ref m1 m0 ps1 ps0 pma pmab pmb pmbb sha shab shb shbb pre preb plo plob pmid pmidb phi phib cpoff sbh sbhb nonoverlap
+Xs vdd 0 out vctrl c1n vlo vmid vhi pma pmab pmb pmbb sha shab shb shbb pre preb plo plob pmid pmidb phi phib sbh sbhb sampler
 Xf vctrl c1n 0 lpf
 Cv2i vctrl 0 20f
 Ccp cpoff 0 20f
 Csb sbh 0 20f
 .ic v(vctrl)=0.9 v(c1n)=0.9 v(xs.csa)=0.9 v(xs.csb)=0.9
+.ic v(xnov.fm1_a)=0 v(xnov.fm0_a)=0 v(xnov.qm1)={vdd} v(xnov.qm0)={vdd}
 .options method=trap
 .save v(vctrl) v(c1n) v(pre) v(phi)
 .tran 50p 300n

@@ -6,7 +6,7 @@ Vdd vdd 0 {vdd}
 Von on 0 {vdd}
 Vs out 0 1.65
 Vt vctrl out 10m
-Xs vdd 0 out vctrl c1n vlo vmid vhi on 0 0 on on 0 0 on 0 on 0 on 0 on 0 on sampler
+Xs vdd 0 out vctrl c1n vlo vmid vhi on 0 0 on on 0 0 on 0 on 0 on 0 on 0 on 0 on sampler
 Vc1 c1n 0 1.65
 Vlo vlo 0 1.25
 Vmid vmid 0 1.65

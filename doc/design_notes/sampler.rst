@@ -3,7 +3,9 @@ Sampler, phase generator and loop filter
 
 Cells: ``cells/sampler.sch``, ``cells/nonoverlap.sch``, ``cells/lpf.sch``; level
 ``spice/cp_sampler.spice``. Benches: ``benches/unit/nov_modes.sp``,
-``benches/unit/samp_pingpong.sp``. Technique: the two-path sampled loop filter
+``benches/unit/samp_pingpong.sp``, ``benches/unit/samp_standby.sp``, the
+standby leakage and the sampling capacitors in ``benches/leakmeas.py``, and
+the command bench ``sampler`` (``benches/sampler.py``). Technique: the two-path sampled loop filter
 (Liang, Chen and Liu, "Spur-Suppression Techniques for Frequency Synthesizers",
 IEEE TCAS-II, Aug. 2007, section II.B): the pump dumps onto one sampling
 capacitor while the filter is isolated; in the next reference cycle that
@@ -52,21 +54,154 @@ standby hold (the pump's buffer on both Cs) are checked only as switch states.
   sampler and phases with the stand-in hold to 0.1 fC a cycle, so the current
   comes from the pump's output while idle; not investigated here.
 * ``samp_leak.sp``: in standby vctrl and C1's node lose 120 pA together at
-  0.9 V and 50 pA at 2.4 V at ss (105 C); under 1 pA at tt.
+  0.9 V and 50 pA at 2.4 V at ss (105 C); under 1 pA at tt. (First cut; see
+  Standby hold below.)
+
+Standby hold
+------------
+In standby the filter floats for up to 10 ms, so every junction on vctrl and
+C1's node counts. At 105 C the p+ junctions of the pmos halves into their
+n-well at vdd dominate: a 40 um hv pmos with both sides on one node gives
+80 pA at 0.9 V (ss), a 16 um hv nmos 0.16 pA. Channel leakage through the
+preset gates is small in comparison (the leakage at vmid, where the preset
+gate has no voltage across it, was still 93 pA).
+
+The six pmos whose diffusions touch vctrl or c1n (the preset gates MPPV and
+MPPC, the share switches MPSA and MPSB, the vctrl dummies MPDSAvctrl and
+MPDSBvctrl) therefore sit in their own n-well, ``nwh``. Outside standby
+``nwh`` is tied to vdd through MPWV, a weak pmos. In standby it is tied to
+``out`` (MNWH and MPWH), which the pump's buffer holds at vctrl, so those
+junctions see only the buffer's offset (about 7 mV). The preset path is a
+T: the selects feed the inner node ``pin``, which MNHP and MPHP tie to
+``out`` in standby, and nonoverlap turns every preset select off in standby
+(``plo``, ``pmid`` and ``phi`` gated by ``sbhn``), so the buffer, not the
+filter, supplies the selects' leakage. The sampler takes ``sbh`` and its
+complement ``sbhb`` (new ports at the end of both cells' lists). The preset
+gates keep their sizes, so the presets settle as before.
+
+The drawn cell must give ``nwh`` a well of its own, apart from the pmos in
+the vdd well, with MPWV, MPWH and MPHP in the vdd well.
+
+Filter leakage in standby (``leakmeas.standby_leak_pa``: cp_sampler fed by
+the bias, filter nodes forced, read at DC; schematic; current into vctrl and
+c1n together, positive charging the filter):
+
+============================= ======== ======== ======== ======== ========
+case (105 C)                  0.9 V    vlo      vmid     vhi      2.4 V
+============================= ======== ======== ======== ======== ========
+ss, first cut                 126.5    111.5    93.0     73.5     53.2
+ss                            7.1      5.1      3.4      1.9      0.5
+ff at 3.465 V, first cut      415.9    241.1    147.6    102.7    83.0
+ff at 3.465 V                 13.6     8.5      5.2      2.9      1.6
+ff at 3.135 V, first cut      262.0    163.4    111.0    81.2     61.6
+ff at 3.135 V (crossing)      9.6      6.2      3.7      1.7      0.0
+============================= ======== ======== ======== ======== ========
+
+All in pA. What is left is mostly on vctrl and charges it. Likely sources
+are the pump's standby input switch (its pmos, in the pump, sits in the vdd
+well) and the buffer's offset across the held junctions; it was not split
+further. ``samp_preset.sp`` (tt) still settles in 203 ns to 10 mV,
+and ``nov_modes.sp`` (tt) gives the same phases and 0.69 mW.
+``samp_pingpong.sp`` (tt, now with 1 TOhm from every node to ground for its
+operating point) gives a drift of -0.12, +0.14 and +0.64 fC a cycle at 0.9,
+1.65 and 2.4 V, an alternating step under 0.05 mV, and 23.3 of 24 fC of pump
+charge into the filter (C1's node 0.710 mV a cycle).
+
+Sampling capacitors and switches
+--------------------------------
+``leakmeas.sampling_caps`` reads each capacitor and switch from the
+sampler's admittance at vmid (1 MHz for the capacitance, 200 MHz for the
+resistance, the switch closed less the switch open). Each capacitance is the
+whole node as charge sharing sees it: the plate, the switches' junctions and
+dummies and the wire. Schematic, by hand, no mismatch:
+
+====== ====== ====== ================ ===============
+corner CsA    CsB    Ron, share side  Ron, pump side
+====== ====== ====== ================ ===============
+tt     659 fF 659 fF 622 Ohm          621 Ohm
+ss     719 fF 719 fF 1029 Ohm         1028 Ohm
+ff     600 fF 600 fF 386 Ohm          386 Ohm
+====== ====== ====== ================ ===============
+
+These stand in the loop's equations in place of Cs scaled from C2 and a
+fixed 1 kOhm. The 1 kOhm of the plan is exceeded at ss.
+
+Half-rate spur
+--------------
+Bench ``sampler`` (``benches/sampler.py``) runs cp_sampler in ping-pong
+with the pulses of a locked loop: refin and fdiv aligned, through the real
+detector, trim at its reset code 7, with the filter, v2i and the ring's tail
+devices as its load, all fed by the bias. The 50 MHz component of vctrl is
+taken over two periods from 45 ns, after the straight line through the
+window's ends is removed (the net charge of equal pulses ramps the filter).
+Its peak dV gives the spur by narrow-band FM,
+spur = 20 log10(Kvco dV / (2 x 50 MHz)), where Kvco is the ring's gain at
+its output at the lock voltage on the band that the search picks for
+3.2 GHz (a square wave of half step a has a fundamental of 4a/pi). The band
+is found by walking from a first guess with the search's own rule, which
+picks the same band on a monotonic bank and asks two or three bands.
+
+The reading over the window also holds what is left of the start-up
+transient, so it is an upper bound: at tt without mismatch it gave 5.8 uV
+over 65-145 ns, 7.0 uV over 65-105 ns and 11.7 uV over 45-85 ns.
+
+Runs of ``benches/sampler.py`` (schematic; the mismatch samples by hand with
+the kit's mismatch libraries and the seed given, as sign-off writes its
+header):
+
+======================== ====== ======== ============ ======== ==========
+run                      band   lock     Kvco         dV       spur
+======================== ====== ======== ============ ======== ==========
+tt, no mismatch          25     1.612 V  523.5 MHz/V  11.7 uV  -84.3 dBc
+tt, seed 1               25     1.616 V  513.2 MHz/V  25.6 uV  -77.6 dBc
+tt, seed 2               25     1.641 V  526.6 MHz/V  7.5 uV   -88.1 dBc
+ss, seed 1               29     1.626 V  348.9 MHz/V  7.8 uV   -91.3 dBc
+ff, seed 1               21     1.702 V  588.1 MHz/V  32.9 uV  -74.3 dBc
+======================== ====== ======== ============ ======== ==========
+
+The bench costs 120 to 160 s of CPU a sample (the oscillator points about
+35 s, the ripple run the rest), over the 90 s it was meant to take.
 
 Open
 ----
 * Gap over 300 ps at ss (346 ps); power 0.69 mW against 0.5 mW.
-* Standby leakage at 105 C (sampler alone) over the 100 pA budget at the low
-  end of the window: the preset gates' junctions and channels on vctrl and
-  C1's node. To look at: smaller preset gates, or a T-gate whose middle node
-  is held at vctrl in standby.
 * Switch resistance 1.14 kOhm at ss (1 kOhm asked).
+* The well ``nwh`` moves from vdd to vctrl at standby entry and back at
+  wake and couples charge into the filter through the p+ junctions.
+  ``samp_standby.sp`` (tt, filter at 1.25 V, no pump pulses) gives
+  -1.9 mV on c1n and vctrl at entry and +1.7 mV on c1n at wake (net
+  -0.2 mV), inside the 20 mV that a joining capacitor may be off. It was
+  not run at ss or ff, nor with the filter at 0.9 V, where the swing is
+  larger by about a sixth.
 * Charge injection of the preset gates at the end of a preset is not
   cancelled (no dummies there); the loop acquires in transparent mode after.
 
 Failures on the way
 -------------------
+Sampler: standby leakage over 100 pA at 105 C (``leakmeas``, ss and ff).
+  126 pA at 0.9 V and 112 pA at vlo at ss, 416 pA and 241 pA at ff, from the
+  pmos p+ junctions to the vdd well on vctrl and c1n (found by removing the
+  preset and share devices one group at a time). Smaller gates alone could
+  not reach the budget with margin and would slow the presets. Fix: the
+  switched well and the held T described above.
+
+Sampler bench: no operating point for the ripple run (``sampler``, tt).
+  With the bias, cp_sampler and v2i together the operating point failed on
+  the bias's HBT at every stepping method. Fix (bench): an operating point
+  alone with 1 GOhm from every node to ground writes the guess, and the run
+  starts from it with 1 TOhm (2 pA on vctrl at 1.6 V).
+
+Leakage bench: a DC run alone loses standby (``leakmeas``, ss).
+  An operating point of cp_sampler lands in whatever state the mode
+  register's latches pick (preset or ping-pong was seen), and from the end of
+  a transient it falls back on gmin stepping and loses the state again. The
+  bias's HBT also finds no operating point with sb high, nor with the filter
+  forced to 0.9 V at the start. Fix (bench): nodesets on the mode register,
+  the bias awake, the run started with the filter at the middle voltage, and
+  the forced voltage stepped with 1 us at each, read at its end; the state is
+  checked at each point. The readings agree with single DC points within
+  0.1 pA where those converged.
+
 Nonoverlap: break-before-make gap too long (``nov_modes.sp``, tt).
   The first phase driver ran request NAND, gap NAND, two inverters and the
   output inverter, all near minimum width: gap 471 ps, and the complement led

@@ -1,0 +1,264 @@
+#!/usr/bin/env python3
+"""Bench sampler: the spur at half the reference from the two paths' mismatch.
+
+cp_sampler runs in ping-pong with the pulses of a locked loop, driving the
+filter and the V-to-I converter; the 50 MHz part of vctrl is read once it has
+settled and scaled by the oscillator's gain at the band that the search picks
+for 3.2 GHz, measured in the same run:
+
+    spur_50m_dbc = 20 log10(Kvco * dV / (2 * 50 MHz))
+
+Kvco is the ring's gain at its output (Hz/V) at the lock voltage, and dV the
+peak of vctrl's 50 MHz component (narrow-band FM: a sideband is half the
+modulation index). The trim is left at its reset code. Run by signoff once for
+each corner and mismatch sample, or by hand with --corner.
+"""
+import argparse
+import math
+import resource
+import sys
+import time
+
+import numpy as np
+
+import benchenv
+import decks
+import measure
+import oscbench
+import pll
+import tuning
+
+F_REF = 100e6
+F_HALF = F_REF / 2
+TARGET = 3.2e9
+RESET_CODE = 7            # the trim before calibration (about 48 uA)
+WINDOW = (45e-9, 85e-9)   # two periods of 50 MHz, after the share has settled
+BAND_STEP = (3.8 / 1.15) ** (1 / 31)   # the bank's mean ratio between bands, for a first guess
+
+
+def half_rate_peak(t, v, f_half, start, stop):
+    """Peak of the component of v at f_half over [start, stop], a whole number
+    of its periods, after the straight line through the window's two ends is
+    taken off (a drift then leaves nothing at f_half). A square wave of half
+    step a gives 4a/pi."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise measure.MeasureError("time and value must be equal arrays of two or more points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) < 0):
+        raise measure.MeasureError("the waveform is garbled")
+    if not (f_half > 0 and stop > start):
+        raise measure.MeasureError("needs a positive frequency and a window")
+    periods = (stop - start) * f_half
+    if periods < 1 - 1e-9 or abs(periods - round(periods)) > 1e-6:
+        raise measure.MeasureError(f"the window holds {periods:.4f} periods, not a whole number")
+    if t[0] > start or t[-1] < stop:
+        raise measure.MeasureError("the waveform does not cover the window")
+    n = int(round(periods)) * 400
+    tu = start + (stop - start) * np.arange(n) / n
+    vu = np.interp(tu, t, v)
+    v_start, v_stop = np.interp([start, stop], t, v)
+    vu = vu - (v_start + (v_stop - v_start) * (tu - start) / (stop - start))
+    w = 2 * math.pi * f_half * (tu - start)
+    return 2 * math.hypot(np.mean(vu * np.cos(w)), np.mean(vu * np.sin(w)))
+
+
+def spur_dbc(kvco, dv_peak, f_offset):
+    """Sideband of a sinusoidal control ripple of peak dv_peak on an
+    oscillator of gain kvco (Hz/V), in dBc (narrow band)."""
+    if not (kvco > 0 and f_offset > 0) or not dv_peak >= 0 or not math.isfinite(dv_peak):
+        raise measure.MeasureError("needs a positive gain and offset and a finite ripple")
+    if dv_peak == 0:
+        return -400.0
+    return 20 * math.log10(kvco * dv_peak / (2 * f_offset))
+
+
+def pick_band(f_at_vmid, target, guess):
+    """The band that the calibration's binary search picks (the highest band
+    at or below target at vmid, or the next one up where that is nearer),
+    found by walking from guess: on a bank whose frequency rises with the code
+    both give the same band, and the walk asks two or three bands instead of
+    six. f_at_vmid(b) gives a band's frequency at vmid."""
+    asked = {}
+
+    def f(b):
+        if b not in asked:
+            asked[b] = f_at_vmid(b)
+        return asked[b]
+
+    band = min(max(guess, 0), 31)
+    while band > 0 and f(band) > target:
+        band -= 1
+    while band < 31 and f(band + 1) <= target:
+        band += 1
+    if band < 31 and abs(f(band + 1) - target) < abs(f(band) - target):
+        band += 1
+    return band, asked
+
+
+def oscillator_gain(ctx, vlo, vmid, vhi, log):
+    """The band the calibration's search picks for TARGET, the lock voltage on
+    it and the local gain there (Hz/V): the search at vmid, then vlo and vhi on
+    the chosen band."""
+    seen = {}
+
+    def at_vmid(band):
+        path = oscbench.band_deck(ctx, band, (vmid,), tag="search")
+        ctx.run(path)
+        seen[band] = oscbench.read_band(path, (vmid,))[0]
+        return seen[band]
+
+    first = 24
+    guess = first + round(math.log(TARGET / at_vmid(first)) / math.log(BAND_STEP))
+    band, _ = pick_band(at_vmid, TARGET, guess)
+    log("band search at vmid: " + ", ".join(f"band {b} {f/1e9:.4f} GHz" for b, f in sorted(seen.items())))
+    vcs = (vlo, vhi)
+    path = oscbench.band_deck(ctx, band, vcs, tag="gain")
+    ctx.run(path)
+    ends = oscbench.read_band(path, vcs)
+    fs = np.array([ends[0], seen[band], ends[1]])
+    v_lock, kvco = tuning.lock_point((vlo, vmid, vhi), fs, TARGET)
+    log(f"band {band}: {fs[0]/1e9:.4f}, {fs[1]/1e9:.4f}, {fs[2]/1e9:.4f} GHz at {vlo:.3f}, {vmid:.3f}, {vhi:.3f} V")
+    return band, v_lock, kvco
+
+
+def ripple_deck(v_lock, vddl, nodeset=None):
+    """pfd, cp_sampler, lpf and v2i with the ring's tail devices as its load,
+    fed by the bias. refin and fdiv are aligned (a locked loop), each through
+    50 Ohm with 100 ps edges, so the detector gives equal short UP and DN
+    pulses. Ping-pong from the start (the first swap at 5 ns); every filter
+    node starts at v_lock.
+
+    Without nodeset the deck is the operating point alone, with 1 GOhm from
+    every node to ground, and writes it to nodeset.txt: the bias's HBT finds
+    no operating point in the whole deck otherwise. The run itself has
+    1 TOhm, 2 pA on vctrl, nothing at 50 MHz."""
+    code = decks.bits("t", RESET_CODE, 4)
+    if nodeset is None:
+        shunt, control = "1e9", ".control\nset num_threads=1\nop\nwrnodev nodeset.txt"
+    else:
+        half = vddl / 2
+        shunt, control = "1e12", f""".include {nodeset}
+.control
+set num_threads=1
+tran 20p {WINDOW[1] * 1e9:.1f}n 0 100p
+wrdata ripple.txt v(vctrl) v(c1n)
+meas tran up_width trig v(up) val={half:.4f} td={WINDOW[0]:g} rise=1 targ v(up) val={half:.4f} td={WINDOW[0]:g} fall=1
+meas tran dn_width trig v(dn) val={half:.4f} td={WINDOW[0]:g} rise=1 targ v(dn) val={half:.4f} td={WINDOW[0]:g} fall=1"""
+    return f"""
+vdd vdd 0 {{vdd}}
+vddl vddl 0 {{vddl}}
+vsb sb_s 0 0
+rsb sb_s sb 1k
+xbias vdd vddl 0 sb ib_cp ib_v2i ib_ring ib_div ib_buf ib_c2c1 ib_c2c2 vlo vmid vhi bias
+xd3 ib_ring ib_ring 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+xd4 ib_div ib_div 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+xd5 ib_buf ib_buf 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+xd6 ib_c2c1 ib_c2c1 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+xd7 ib_c2c2 ib_c2c2 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+vrefin refin_s 0 pulse(0 {{vddl}} 1n 100p 100p 4.9n 10n)
+rrefin refin_s refin 50
+vfdiv fdiv_s 0 pulse(0 {{vddl}} 1n 100p 100p 4.9n 10n)
+rfdiv fdiv_s fdiv 50
+rrst rst 0 1k
+xpfd vddl 0 refin fdiv rst ref up dn late pfd
+clate late 0 5f
+cref ref 0 20f
+{code}
+vm1 m1_s 0 {{vddl}}
+rm1 m1_s m1 1k
+rm0 m0 0 1k
+vps0 ps0_s 0 {{vddl}}
+rps0 ps0_s ps0 1k
+rps1 ps1 0 1k
+xcps vdd vddl 0 ib_cp up dn t0 t1 t2 t3 ref m1 m0 ps1 ps0 vlo vmid vhi vctrl c1n cp_sampler
+xlpf vctrl c1n 0 lpf
+xv2i vdd 0 vctrl vmid ib_v2i ita itb v2i
+* the ring's tail diodes and the gates of its three tail pairs
+xta ita ita 0 0 sg13_hv_nmos w=8u l=1u ng=1 m=1
+xtb itb itb 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+xta1 vdd ita 0 0 sg13_hv_nmos w=96u l=1u ng=24 m=1
+xta2 vdd ita 0 0 sg13_hv_nmos w=96u l=1u ng=24 m=1
+xta3 vdd ita 0 0 sg13_hv_nmos w=96u l=1u ng=24 m=1
+xtb1 vdd itb 0 0 sg13_hv_nmos w=24u l=1u ng=6 m=1
+xtb2 vdd itb 0 0 sg13_hv_nmos w=24u l=1u ng=6 m=1
+xtb3 vdd itb 0 0 sg13_hv_nmos w=24u l=1u ng=6 m=1
+.ic v(vctrl)={v_lock:.4f} v(c1n)={v_lock:.4f} v(xcps.out)={v_lock:.4f} v(xcps.xsamp.csa)={v_lock:.4f} v(xcps.xsamp.csb)={v_lock:.4f}
+* the mode register starts in ping-pong, whatever state the DC point would pick
+.ic v(xcps.xnov.fm1_a)=0 v(xcps.xnov.fm0_a)={{vdd}} v(xcps.xnov.qm1)={{vdd}} v(xcps.xnov.qm0)=0
+.options method=trap rshunt={shunt} reltol=1e-4 abstol=1e-12 vntol=1e-7
+.save v(vctrl) v(c1n) v(up) v(dn)
+{control}
+.endc
+"""
+
+
+def nodeset_lines(folder):
+    """The node voltages that wrnodev wrote to folder/nodeset.txt, as .nodeset
+    lines in folder/nodeset.spice."""
+    try:
+        text = (folder / "nodeset.txt").read_text()
+    except OSError as exc:
+        raise measure.MeasureError(f"{folder}: no node voltages written: {exc}") from exc
+    lines = [line.replace(".ic ", ".nodeset ", 1) for line in text.splitlines() if line.startswith(".ic ")]
+    if not lines:
+        raise measure.MeasureError(f"{folder}: the operating point wrote no node voltages")
+    out = folder / "nodeset.spice"
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+def ripple(ctx, v_lock):
+    """The peak of vctrl's 50 MHz component (V), its drift over the window
+    (V/s), and the detector's UP and DN pulse widths (s)."""
+    guess = ctx.deck("ripple_op", ripple_deck(v_lock, ctx.vddl), levels=("cp_sampler",))
+    ctx.run(guess)
+    path = ctx.deck("ripple", ripple_deck(v_lock, ctx.vddl, nodeset_lines(guess.parent)), levels=("cp_sampler",))
+    out = ctx.run(path)
+    found = {}
+    for line in out.splitlines():
+        w = line.replace("=", " = ").split()
+        if len(w) >= 3 and w[0] in ("up_width", "dn_width") and w[1] == "=":
+            found[w[0]] = float(w[2])
+    if set(found) != {"up_width", "dn_width"}:
+        raise measure.MeasureError("the ripple run did not measure both pulse widths")
+    cols = measure.read_columns(path.parent / "ripple.txt", ["vctrl", "c1n"])
+    t, v = cols["time"], cols["vctrl"]
+    peak = half_rate_peak(t, v, F_HALF, *WINDOW)
+    ends = np.interp(WINDOW, t, v)
+    drift = (ends[1] - ends[0]) / (WINDOW[1] - WINDOW[0])
+    return peak, drift, found["up_width"], found["dn_width"]
+
+
+def run(ctx, log):
+    """The bench at ctx's corner and sample: prints its figures."""
+    vlo, vmid, vhi = pll.measure_presets(ctx)
+    log(f"presets at {ctx.corner}: vlo {vlo:.3f} V, vmid {vmid:.3f} V, vhi {vhi:.3f} V (bias, schematic)")
+    band, v_lock, kvco = oscillator_gain(ctx, vlo, vmid, vhi, log)
+    log(f"run: oscillator at {ctx.corner} (ring, v2i, bias and the ring's three loads, schematic): "
+        f"band {band}, lock at {v_lock:.3f} V, Kvco {kvco/1e6:.1f} MHz/V")
+    peak, drift, up_w, dn_w = ripple(ctx, v_lock)
+    log(f"run: ripple at {ctx.corner} (pfd, cp_sampler, lpf, v2i and bias, schematic; trim {RESET_CODE}): "
+        f"UP {up_w*1e12:.0f} ps, DN {dn_w*1e12:.0f} ps, vctrl drift {drift*1e-3:.2f} mV/us")
+    print(f"kvco_mhz_per_v = {kvco/1e6:.2f}")
+    print(f"dv_half_uv = {peak*1e6:.3f}")
+    print(f"spur_50m_dbc = {spur_dbc(kvco, peak, F_HALF):.2f}")
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--corner", help="outside signoff: the locked corner to run")
+    args = ap.parse_args()
+    start = time.time()
+    ctx = benchenv.Context(args.corner)
+    run(ctx, print)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"wall time: sampler {ctx.corner} {time.time() - start:.0f} s, ngspice cpu {cpu:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except Exception as exc:      # a bench that can't finish must fail, never print a partial pass
+        print(f"sampler bench failed: {type(exc).__name__}: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,97 @@
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
+import sampler  # noqa: E402
+
+F = 50e6
+WINDOW = (60e-9, 140e-9)
+
+
+def square(t, half_step, phase=0.0):
+    return half_step * np.sign(np.sin(2 * math.pi * F * t + phase) + 1e-12)
+
+
+def test_square_wave_gives_four_over_pi_of_its_half_step():
+    t = np.linspace(0, 160e-9, 16001)
+    peak = sampler.half_rate_peak(t, 1.65 + square(t, 1e-3), F, *WINDOW)
+    assert peak == pytest.approx(4e-3 / math.pi, rel=0.01)
+
+
+def test_sine_known_answer_any_phase():
+    t = np.linspace(0, 160e-9, 4001)
+    for phase in (0.0, 1.0, 2.5):
+        v = 2.0 + 0.5e-3 * np.cos(2 * math.pi * F * t + phase)
+        assert sampler.half_rate_peak(t, v, F, *WINDOW) == pytest.approx(0.5e-3, rel=1e-3)
+
+
+def test_drift_and_reference_rate_leave_nothing():
+    t = np.linspace(0, 160e-9, 8001)
+    v = 1.2 + 2e3 * t + 1e-3 * np.sin(2 * math.pi * 2 * F * t)
+    assert sampler.half_rate_peak(t, v, F, *WINDOW) < 1e-7
+
+
+def test_drift_does_not_hide_the_ripple():
+    t = np.linspace(0, 160e-9, 16001)
+    v = 1.2 - 5e4 * t + 0.2e-3 * np.cos(2 * math.pi * F * t)
+    assert sampler.half_rate_peak(t, v, F, *WINDOW) == pytest.approx(0.2e-3, rel=0.01)
+
+
+def test_uneven_time_steps():
+    t = np.sort(np.concatenate([np.linspace(0, 160e-9, 900), np.random.default_rng(1).uniform(0, 160e-9, 900)]))
+    v = 0.3e-3 * np.sin(2 * math.pi * F * t)
+    assert sampler.half_rate_peak(t, v, F, *WINDOW) == pytest.approx(0.3e-3, rel=0.01)
+
+
+def test_window_must_be_whole_periods_and_covered():
+    t = np.linspace(0, 160e-9, 1601)
+    v = np.zeros_like(t)
+    with pytest.raises(measure.MeasureError):
+        sampler.half_rate_peak(t, v, F, 60e-9, 130e-9)
+    with pytest.raises(measure.MeasureError):
+        sampler.half_rate_peak(t, v, F, 100e-9, 180e-9)
+
+
+def test_garbled_waveform_fails():
+    t = np.linspace(0, 160e-9, 1601)
+    v = np.zeros_like(t)
+    v[10] = np.nan
+    with pytest.raises(measure.MeasureError):
+        sampler.half_rate_peak(t, v, F, *WINDOW)
+    with pytest.raises(measure.MeasureError):
+        sampler.half_rate_peak(t[:-1], np.zeros(t.size), F, *WINDOW)
+    with pytest.raises(measure.MeasureError):
+        sampler.half_rate_peak(t[::-1], v, F, *WINDOW)
+
+
+def test_spur_known_answer():
+    # 400 MHz/V and 25 mV peak: beta = 0.2, sideband 0.1, -20 dBc
+    assert sampler.spur_dbc(400e6, 25e-3, 50e6) == pytest.approx(-20.0, abs=1e-9)
+    # twice the ripple, 6 dB more
+    assert sampler.spur_dbc(400e6, 50e-6, 50e6) - sampler.spur_dbc(400e6, 25e-6, 50e6) == pytest.approx(6.0206, abs=1e-3)
+
+
+def test_spur_rejects_bad_input():
+    for args in ((0, 1e-6, 50e6), (400e6, -1e-6, 50e6), (400e6, float("nan"), 50e6), (400e6, 1e-6, 0)):
+        with pytest.raises(measure.MeasureError):
+            sampler.spur_dbc(*args)
+
+
+def test_walk_picks_what_the_binary_search_picks():
+    import tuning
+    rng = np.random.default_rng(7)
+    for trial in range(40):
+        steps = rng.uniform(1.02, 1.07, 31)
+        bank = 1.2e9 * np.concatenate([[1.0], np.cumprod(steps)])
+        target = rng.uniform(bank[0] * 0.98, bank[-1] * 1.02)
+        want, _ = tuning.band_search(lambda b: bank[b], target)
+        for guess in (0, 12, 24, 31):
+            got, asked = sampler.pick_band(lambda b: bank[b], target, guess)
+            assert got == want
+        got, asked = sampler.pick_band(lambda b: bank[b], target, want)
+        assert len(asked) <= 3
