@@ -1,13 +1,17 @@
 * pfd: late flag for phase errors of either sign, clean release of rst, reset pulse width,
 * refin-to-ref delay and power.
-* Five detectors, each with refin and fdiv at 100 MHz from 50 ohm sources with 100 ps edges;
-* fdiv lags refin by 4, 0.5, 0, -0.5, -4 ns (instances a to e). Loads: ref 20 fF (nonoverlap
-* and logic), up and dn 10 fF each (pump level shifters), late 5 fF (logic).
+* Nine detectors, each with refin and fdiv at 100 MHz from 50 ohm sources with 100 ps edges;
+* fdiv lags refin by 4, 0.5, 0, -0.5, -4 ns (instances a to e), and by 0.7, 1.3, -0.7, -1.3 ns
+* (f to i: the flag must stay clear at 0.7 ns and set at 1.3 ns, either sign).
+* Loads: ref 20 fF (nonoverlap and logic), up and dn 10 fF each (pump level shifters),
+* late 5 fF (logic).
 * ref edges (mid-swing) rise at 1 + 10k ns and fall at 6 + 10k ns. rst = 1 (standby) from the
 * start; it falls just before the pair of edges that is to come first, which sets the sign:
-* at 9 ns for a to d (fdiv high in a, the next edge is ref at 11 ns, or fdiv at 10.5 ns in d)
+* at 9 ns for a to d and f to i (fdiv high in a, the next edge is ref at 11 ns, or fdiv
+* first in d, h and i)
 * and at 4 ns for e (ref high; the next edge is fdiv at 7 ns).
-* late is read at 49 ns, after the fall of ref at 46 ns, and must hold from 46.5 to 55.5 ns.
+* late is read at 49 ns, after the fall of ref at 46 ns, and must hold from 46.5 to 55.5 ns:
+* 1 for a, e, g, i; 0 for b, c, d, f, h.
 .subckt tbpfd ref up dn late vdl refi fdi params: dt=0 trel=9n
 vrst rst 0 pwl(0 {vddl} {trel} {vddl} {trel+100p} 0)
 vr rs 0 pulse(0 {vddl} 0.95n 100p 100p 4.9n 10n)
@@ -25,17 +29,25 @@ vdb vb 0 {vddl}
 vdc vc 0 {vddl}
 vdd vd 0 {vddl}
 vde ve 0 {vddl}
+vdf vf 0 {vddl}
+vdg vg 0 {vddl}
+vdh vh 0 {vddl}
+vdi vi 0 {vddl}
 xa refa upa dna latea va rina fdia tbpfd dt=4n trel=9n
 xb refb upb dnb lateb vb rinb fdib tbpfd dt=0.5n trel=9n
 xc refc upc dnc latec vc rinc fdic tbpfd dt=0 trel=9n
 xd refd upd dnd lated vd rind fdid tbpfd dt=9.5n trel=9n
 xe refe upe dne latee ve rine fdie tbpfd dt=6n trel=4n
+xf reff upf dnf latef vf rinf fdif tbpfd dt=0.7n trel=9n
+xg refg upg dng lateg vg ring fdig tbpfd dt=1.3n trel=9n
+xh refh uph dnh lateh vh rinh fdih tbpfd dt=9.3n trel=9n
+xi refi upi dni latei vi rini fdii tbpfd dt=8.7n trel=9n
 .control
 set num_threads=1
 option method=trap
 tran 5p 60n 0 5p
-* late for the cycle after the fall at 46 ns: a (lag 4 ns) and e (lead 4 ns) must read 1
-foreach k a b c d e
+* late for the cycle after the fall at 46 ns
+foreach k a b c d e f g h i
   meas tran late_$k find v(late$k) at=49n
   meas tran lmin_$k min v(late$k) from=46.5n to=55.5n
   meas tran lmax_$k max v(late$k) from=46.5n to=55.5n

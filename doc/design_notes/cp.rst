@@ -3,7 +3,8 @@ cp
 
 Design notes of cells/cp.sch: what failed on the way, why, and the fix.
 Decks are under benches/unit/ (cp_dc, cp_tran, cp_sbh) and run with
-``python3 benches/rundeck.py DECK --corner C``.
+``python3 benches/rundeck.py DECK --corner C``. The offset and linearity runs are
+``python3 benches/pumpmeas.py offsets|linearity --corner C`` (benches/pumpmeas.py).
 
 A net named gnd is ngspice's ground
 -----------------------------------
@@ -79,22 +80,104 @@ Standby bench too long
 cp_sbh with 20 ps steps over 1 us, five vctrl values: 5.5 minutes. Fix: 100 ps steps
 over 300 ns (17 s); the hold has settled by 120 ns except at 2.4 V.
 
+Lock charge followed out
+------------------------
+pumpmeas offsets, code 7, equal 250 ps UP and DN pulses: -2.16, -1.13, -0.15, +1.78 and
++3.70 fC at out = 0.9, 1.25, 1.65, 2.05 and 2.4 V (tt), a static offset of -48 to +81 ps at
+45.6 uA. Cause: each switch pair was driven by a nand and an inverter after it, so the out
+switch turned on before its dummy twin turned off and turned off before the twin turned
+on. An on-time that starts on a falling gate edge and ends on a rising one is lengthened
+at both ends when the switching level (out less the PMOS threshold, or out plus the NMOS threshold)
+moves one way, and shortened at both ends when it moves the other, by about 30 ps per volt
+for each switch type. Fix: each pair is driven by two cross-coupled nands of equal size and
+load (gup_o = !(upe gup_d), gup_d = !(upn gup_o)), so a switch turns on only after its twin
+is off. In the short gap the cascode current charges cu (or cd) and goes on to whichever
+switch turns on next, so the out charge runs from the rising edge of the twin's gate to the
+rising edge of the out gate. Both are edges of equal nands through the same level, so a
+shift of the level moves both ends alike. DN uses the same nands and two equal inverters
+(hdn_o, hdn_d to gdn_o, gdn_d), which keeps its on-time equal to UP's. The old d3
+(slow rise, fast fall) is a plain inverter again.
+
+==================== ========= ========= ========= ================
+worst abs(Q0/Icp)    tt        ss        ff        run
+==================== ========= ========= ========= ================
+before               81.1 ps   115.2 ps  69.9 ps   pumpmeas offsets
+after                7.5 ps    13.1 ps   11.6 ps   pumpmeas offsets
+==================== ========= ========= ========= ================
+
+The before runs at ss and ff put the three inner points at 1.25, 1.65 and 2.05 V instead of
+the bias's presets. After the fix (schematic, code 7, presets from the bias at each corner):
+
+===================== ======== ======== ======== ======== ========
+out (V)                0.9      vlo      vmid     vhi      2.4
+===================== ======== ======== ======== ======== ========
+Q0/Icp at tt (ps)      +1.3     -6.3     -7.5     -0.4     +4.9
+Q0/Icp at ss (ps)      +8.9     +2.7     +3.5     +13.1    +9.2
+Q0/Icp at ff (ps)      -3.8     -10.2    -11.6    -9.5     -3.3
+===================== ======== ======== ======== ======== ========
+
+The residue is mostly an UP/DN difference whose sign changes between ss and ff, so no
+single size trims it out.
+
+cp_tran (code 7, 250 ps pulses through 50 Ohm, third lock cycle) agrees:
+
+============ ================== ==================
+corner       before (fC)        after (fC)
+============ ================== ==================
+tt           -2.11 -0.07 +3.82  +0.09 -0.24 +0.34
+ss           -1.39 +0.95 +5.45  +0.53 +0.34 +0.86
+ff           -3.15 -0.78 +2.49  -0.13 -0.55 -0.09
+============ ================== ==================
+
+(out at 0.9, 1.65 and 2.4 V.) The latch gates cost power: cp_tran's lock power is now
+1.03 mW at tt, 0.91 mW at ss and 1.19 mW at ff (0.85 mW at tt before), which widens the
+overrun of the 0.8 mW budget. A 150 ps pulse now gives 12.6 fC at tt and 12.1 fC at ff,
+and still none at ss.
+
+The detector driving the pump (pumpmeas linearity: the real pfd into the real pump at code 7,
+out at vmid, fdiv 5, 10, 20 and 50 ps early and late; net charge of the second cycle) gives:
+
+============================================ ========= ========= ========= ==========
+figure                                       tt        ss        ff        pump
+============================================ ========= ========= ========= ==========
+worst deviation from the line, of 50 ps      1.9 %     0.9 %     not run   before
+points of the wrong sign (dead zone)         0         0         not run   before
+zero-error charge over the slope             -0.5 ps   +25.3 ps  not run   before
+worst deviation from the line, of 50 ps      4.0 %     0.9 %     4.9 %     after
+points of the wrong sign (dead zone)         0         0         0         after
+zero-error charge over the slope             -4.6 ps   +12.1 ps  -13.1 ps  after
+slope (charge per second of error)           49.3 uA   55.7 uA   48.6 uA   after
+============================================ ========= ========= ========= ==========
+
+The before runs held out at 1.65 V. The zero-error charge adds the detector's own offset (its UP is wider at zero error) to the
+pump's. The slope is 5 to 15 % above the DC Icp (45.6, 48.3 and 46.4 uA at vmid), which the
+loop's equations do not yet include.
+
+Filter loss in samp_level is not the pump's
+--------------------------------------------
+samp_level (tt, cp_sampler idle at code 7, up = dn = 0) still reads a loss of 46.6 uA
+(c1n 1.5816 V at 59 ns), about the whole pump current as first found. Over 20 to 59 ns the
+pump's out gates sit at gup_o = 3.3 V and gdn_o = 0 V and its dummy gates at gup_d = 0 V and
+gdn_d = 3.3 V, with cpoff and sbh low, so both currents run to the dummy and out sees only
+the off switches' leakage. out averages 1.604 V against dum at 1.614 V. The loss has to be
+looked for in the sampler and its phases.
+
 Still open
 ----------
 * A 150 ps pulse (the PFD's shortest) gives no charge at ss (both sides alike): a
   dead zone between 150 and 250 ps there. The 3.3 V switch drive needs faster edges
   (a faster shifter, or switches driven at lower swing) before this closes.
-* The lock net charge follows out: -2.1 fC at 0.9 V, -0.07 fC at 1.65 V, +3.8 fC at 2.4 V
-  (cp_tran, tt). Cause: the PMOS switch turns on at gate < out - |Vtp|, the NMOS at
-  gate > out + Vtn, so with 100 ps gate edges their on-times shift with out in
-  opposite directions (about 30 ps per volt).
 * The buffer is a 5-transistor OTA with a PMOS input pair (bodies at the tail): it
   sources or sinks only its tail (Icp/2), so a lone UP or DN pulse moves dum by
   about 60 mV (1 pF) and it recovers within the cycle; its input range ends near
   2.3 V (hold error -8 mV at vctrl = 2.4 V after 300 ns, -21 mV after 100 ns, tt;
   -64 mV after 100 ns at ss).
-* Power at tt: 0.58 mW idle (code 7, both currents in the dummy), 0.85 mW with the
-  lock pulses (cp_tran), from vdd; ib's 20 uA is counted in the bias. Budget 0.8 mW.
+* Power at tt: 0.58 mW idle (code 7, both currents in the dummy), 1.03 mW with the lock
+  pulses (cp_tran), from vdd; ib's 20 uA is counted in the bias. Budget 0.8 mW. The latch
+  nands (4u/3u) were not shrunk for power.
+* After the latch gates, cp_dc (tt) still gives 23.6, 45.3 and 97.0 uA UP at codes 0, 7 and
+  15, steps of 8.9 to 10.3 %, and UP and DN within 3.4 % over 0.6 to 2.7 V; cp_sbh (tt) holds
+  out within 8.2 mV of vctrl (at 2.4 V, as before). Neither was rerun at ss or ff.
 * cp_sbh at ss, vctrl = 2.4 V: 0.32 nA drawn from vctrl over 250-300 ns, while the
   buffer is still slewing (displacement current of the input pair's gate); the DC
   value after settling was not run.

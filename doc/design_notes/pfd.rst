@@ -24,8 +24,9 @@ refin passes two inverters to the detector (ri1, ri3) and fdiv two equal ones (f
 the other blocks comes from ri1 through ri2. Dummy inverters on fdb and fp give the fdiv path the
 same loads as the ref path.
 
-late: each output goes through a minimum inverter into five inverters of L = 0.6 um (the 1 ns
-line); s = (up and up delayed) or (dn and dn delayed) sets a NOR latch. A falling-edge
+late: each output goes through a minimum inverter into the late line, an inverter that drives
+about 35 kOhm of rppd into 21 fF of cap_cmim, then four minimum inverters; s = (up and up
+delayed) or (dn and dn delayed) sets a NOR latch. A falling-edge
 master-slave flip-flop clocked by the detector's ref takes the latch at the next falling edge of
 ref and holds late for that reference cycle; a pulse from two to five inverter delays after that
 edge (clr = !c2 !c5) then clears the latch. The flag is undefined until the first falling ref
@@ -63,8 +64,8 @@ UP-DN slope, -2 to +2 ns                     1.00      1.00      1.00      pfd_d
 zero of UP-DN (static offset)                -7 ps     -10 ps    -5 ps     pfd_dz
 late: lag 4 ns / lead 4 ns                   1 / 1     1 / 1     1 / 1     pfd_late
 late: lag 0.5 / 0 / lead 0.5 ns              0 / 0 / 0 0 / 0 / 0 0 / 0 / 0 pfd_late
-late sets for an error over                  0.8-0.9ns 1.2-1.5ns 0.5-0.8ns pfd_dz (lag side)
-late sets for a lead over                    0.9-1.0ns 1.2-1.5ns 0.5-0.8ns pfd_dz
+late clear / set, fdiv late (error, ns)      0.9 / 1.0 1.1 / 1.2 0.7 / 0.8 pumpmeas late
+late clear / set, fdiv early (error, ns)     0.9 / 1.0 1.2 / 1.3 0.7 / 0.8 pumpmeas late
 up, dn during rst and after its release      < 2 mV    < 2 mV    < 2 mV    pfd_late
 refin to ref, rise / fall (0.6 V)            113/116ps 151/154ps  90/88ps  pfd_late
 ref 10-90 % rise (20 fF)                     66 ps     107 ps    43 ps     pfd_late
@@ -76,12 +77,12 @@ tspc_div power, M = 4 / M = 8                300/260uW 267/231uW 339/295uW tspc_
 tspc_div highest clk that counts right       2.2 GHz   1.6 GHz   not run   tspc_div_fmax
 ============================================ ========= ========= ========= ======================
 
-The late threshold is the error at which UP (or DN) is still high 1 ns after its edge: UP is high
-for the error plus the reset pulse, so at tt late sets for UP wider than 1.04 to 1.14 ns (bounded
-by the sweep's points), at ss 1.5 to 1.8 ns (+50 to +80 %, outside the +/-30 % asked) and at ff
-0.7 to 1.0 ns. The line is five plain inverters and follows the corner. Up and
-dn overshoot vddl by about 60 mV for some 50 ps as y rises at reset (gate-drain coupling of the
-output inverter).
+The late threshold is the error at which UP (or DN) is still high a line delay after its edge.
+UP is high for the error plus the reset pulse, and the reset pulse grows at ss as the line does,
+so the two partly cancel. The figures above come from ``python3 benches/pumpmeas.py late``
+(errors of 0.6 to 1.6 ns in steps of 0.1 ns, both signs, one detector a point); pfd_late checks
+0.7 ns (clear) and 1.3 ns (set) for both signs. Up and dn overshoot vddl by about 60 mV for
+some 50 ps as y rises at reset (gate-drain coupling of the output inverter).
 
 Failures on the way
 -------------------
@@ -122,6 +123,19 @@ Static offset of 35 ps (tuning deck, tt)
   ri1 drives ri2 (6 um) as well as ri3, and rp carries the late flip-flop's clocks, so the ref
   path was slower than fdiv's. Fix: dummy inverters on fdb (as ri2) and on fp; the zero of
   UP minus DN is now at dt = -7 ps (pfd_dz, tt).
+
+Late threshold followed the corner (pumpmeas late)
+  With five inverters of L = 0.6 um as the line, the flag stayed clear up to 0.8 ns and set
+  at 0.9 ns at tt, set at 1.3 ns at ss (1.2 ns still clear) and at 0.7 ns at ff (0.6 ns
+  clear), alike for both signs. The ss corner sat on the top of 0.7 to 1.3 ns and the ff
+  corner set the flag at its bottom. Cause: a chain of long gates scales with the MOS corner
+  (about +40 % at ss, -25 % at ff). Fix: most of the delay now comes from an RC of rppd
+  (10 % either way over the corners, 170 ppm/K) and cap_cmim (10 % either way), and the
+  inverters are of minimum length. 67 um of rppd was picked from a sweep of 60, 67 and 75 um
+  on one detector at each corner (flag set at 0.9/1.1/0.7, 1.0/1.2/0.8 and 1.1/1.4/0.8 ns at
+  tt/ss/ff for fdiv late). The fdiv early side at ss still sets at 1.3 ns, so the ss corner
+  keeps no margin on that side. pfd_late at tt reads every case right, with the reset pulse
+  (246/239 ps) and the power (54/63 uW) as before. pfd_late at ss and ff was not rerun.
 
 Widths in pfd_dz at ss and ff were first divided by 1.2 V instead of the corner's vddl (slopes
 0.95 and 1.05, powers 5 % off); the decks now divide by the measured supply, and the slopes above
