@@ -20,6 +20,11 @@ Loop gain convention: G = Icp Kvco Z / (N s) with Kvco in Hz/V; the detector's
 1/(2 pi) and the oscillator's 2 pi cancel (euclase-fabric: architecture, Loop
 and its budgets). Open loop L(z) = Icp * (e response to a unit pump charge),
 evaluated on the unit circle; closed loop L/(1+L).
+
+Noise budget: the oscillator's and the filter resistor's noise are shaped by
+1/(1+L), the pump's and the detector-referred timing noise by L/(1+L); the
+pump's current i reads as e = i T / Icp at the detector, and e as phase
+2 pi f_out e at the carrier.
 """
 import dataclasses
 import math
@@ -137,16 +142,6 @@ def continuous_fc(icp, r, kvco_n):
     return icp * r * kvco_n / (2 * math.pi)
 
 
-if __name__ == "__main__":
-    for icp in (40e-6, 48e-6):
-        fc, pm, bw = Loop(icp=icp, kvco_n=13.3e6).figures()
-        print(f"Icp {icp*1e6:.0f} uA: fc {fc/1e6:.3f} MHz, PM {pm:.1f} deg, "
-              f"bw {bw/1e6:.3f} MHz, hand fc {continuous_fc(icp, 14e3, 13.3e6)/1e6:.3f} MHz")
-    for g in (0.5, 1.0, 1.7):
-        fc, pm, bw = Loop(icp=48e-6 * g, kvco_n=13.3e6).figures()
-        print(f"gain x{g}: fc {fc/1e6:.3f} MHz, PM {pm:.1f}, bw {bw/1e6:.3f} MHz")
-
-
 def step_response(loop, e0, cycles):
     """Phase error at each reference edge after a phase error e0 (s) at edge 0,
     the loop otherwise at rest: the sampled loop's own time response."""
@@ -159,3 +154,87 @@ def step_response(loop, e0, cycles):
         out.append(e)
         x = a @ x + b * (loop.icp * e)
     return np.array(out)
+
+
+# Noise budget. Every density is single-sided; phase noise is in rad^2/Hz at
+# the carrier (twice L(f)), timing noise in s^2/Hz at the detector's input.
+
+def closed_loop(loop, f):
+    """The loop's low-pass (L/(1+L)) and high-pass (1/(1+L)) transfers at f."""
+    l = loop.open_loop(f)
+    return l / (1 + l), 1 / (1 + l)
+
+
+def filter_transfer(loop, f):
+    """vctrl over a voltage in series with R: C2 with both sampling capacitors
+    against R and C1, the continuous form of the filter."""
+    w = 2 * math.pi * np.asarray(f, dtype=float)
+    z2 = 1 / (1j * w * (loop.c2 + 2 * loop.cs))
+    z1 = 1 / (1j * w * loop.c1)
+    return z2 / (z2 + z1 + loop.r)
+
+
+def output_phase_noise(loop, f, n, vco=None, pump=None, resistor=None, timing=None):
+    """Output phase noise by source (rad^2/Hz at the carrier) at offsets f.
+
+    vco       the free oscillator's phase noise, a dict of parts or one array
+    pump      the pump's output current noise, averaged over the cycle (A^2/Hz)
+    resistor  the filter resistor's voltage noise (V^2/Hz)
+    timing    timing noise at the detector's input, a dict by name (s^2/Hz)
+    The oscillator's and the resistor's noise are high-passed by the loop;
+    the pump's charge and the timing noise are low-passed and scaled by
+    2 pi f_out, the pump's through e = q / Icp, one period's charge a period."""
+    f = np.asarray(f, dtype=float)
+    f_out = n / loop.t_ref
+    low, high = closed_loop(loop, f)
+    out = {}
+    if vco is not None:
+        parts = vco if isinstance(vco, dict) else {"oscillator": vco}
+        for name, s in parts.items():
+            out[name] = np.asarray(s, dtype=float) * np.abs(high) ** 2
+    if pump is not None:
+        s_e = np.asarray(pump, dtype=float) * (loop.t_ref / loop.icp) ** 2
+        out["pump"] = (2 * math.pi * f_out) ** 2 * s_e * np.abs(low) ** 2
+    if resistor is not None:
+        kvco = loop.kvco_n * n
+        s_v = np.asarray(resistor, dtype=float) * np.abs(filter_transfer(loop, f)) ** 2
+        out["filter resistor"] = (kvco / f) ** 2 * s_v * np.abs(high) ** 2
+    for name, s in (timing or {}).items():
+        out[name] = (2 * math.pi * f_out) ** 2 * np.asarray(s, dtype=float) * np.abs(low) ** 2
+    return out
+
+
+def integrate(f, s):
+    """Integral of s over f, trapezoids in log f (s f d ln f)."""
+    f = np.asarray(f, dtype=float)
+    s = np.asarray(s, dtype=float)
+    if f.size < 2 or f.shape != s.shape or np.any(np.diff(f) <= 0):
+        raise ValueError("needs rising frequencies and a density of the same length")
+    if not np.all(np.isfinite(s)) or np.any(s < 0):
+        raise ValueError("a phase noise density is negative or not a number")
+    y = s * f
+    return float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(np.log(f))))
+
+
+def jitter(f, s, f_out, f_low=100e3, f_high=50e6):
+    """Rms jitter (s) from phase noise s (rad^2/Hz) integrated f_low to f_high."""
+    f = np.asarray(f, dtype=float)
+    if f[0] > f_low * 1.0001 or f[-1] < f_high * 0.9999:
+        raise ValueError("the phase noise does not cover the integration band")
+    keep = (f >= f_low * 0.9999) & (f <= f_high * 1.0001)
+    return math.sqrt(integrate(f[keep], np.asarray(s, dtype=float)[keep])) / (2 * math.pi * f_out)
+
+
+def offsets(f_low=100e3, f_high=50e6, points_per_decade=40):
+    decades = math.log10(f_high / f_low)
+    return np.logspace(math.log10(f_low), math.log10(f_high), int(round(decades * points_per_decade)) + 1)
+
+
+if __name__ == "__main__":
+    for icp in (40e-6, 48e-6):
+        fc, pm, bw = Loop(icp=icp, kvco_n=13.3e6).figures()
+        print(f"Icp {icp*1e6:.0f} uA: fc {fc/1e6:.3f} MHz, PM {pm:.1f} deg, "
+              f"bw {bw/1e6:.3f} MHz, hand fc {continuous_fc(icp, 14e3, 13.3e6)/1e6:.3f} MHz")
+    for g in (0.5, 1.0, 1.7):
+        fc, pm, bw = Loop(icp=48e-6 * g, kvco_n=13.3e6).figures()
+        print(f"gain x{g}: fc {fc/1e6:.3f} MHz, PM {pm:.1f}, bw {bw/1e6:.3f} MHz")
