@@ -4,7 +4,9 @@ Under `signoff`, the corner's header and the cells come from $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST and the work goes in $SIGNOFF_DIR. By hand (`--corner tt`),
 the header is the locked corner's and the cells are build/netlist/*.spice.
 Each deck runs in its own folder with one ngspice thread; several decks run
-side by side, one a worker.
+side by side, one a worker, and every run waits for a free core slot
+(spicerun.core_slot), so benches run together never overload the machine.
+$EUCLASE_JOBS caps the decks a bench runs at once (default: one a core).
 """
 import concurrent.futures
 import os
@@ -15,6 +17,16 @@ import spicerun
 
 ROOT = spicerun.ROOT
 LEVELS = ROOT / "spice"
+
+
+def jobs():
+    """Decks one bench may run at once."""
+    text = os.environ.get("EUCLASE_JOBS", "")
+    if not text:
+        return os.cpu_count() or 1
+    if not text.isdigit() or int(text) < 1:
+        raise SystemExit(f"EUCLASE_JOBS must be a positive whole number, not {text!r}")
+    return int(text)
 
 
 class Context:
@@ -55,11 +67,11 @@ class Context:
         path.write_text("\n".join(parts) + "\n.end\n")
         return path
 
-    def run(self, path, timeout=1800):
-        return spicerun.run(path, path.parent, timeout)
+    def run(self, path, timeout=1800, allow=()):
+        return spicerun.run(path, path.parent, timeout, allow)
 
     def run_many(self, paths, timeout=1800):
         """Run decks side by side, one ngspice thread each; outputs in order."""
-        workers = max(1, min(len(paths), (os.cpu_count() or 2)))
+        workers = max(1, min(len(paths), jobs()))
         with concurrent.futures.ThreadPoolExecutor(workers) as pool:
             return list(pool.map(lambda p: self.run(p, timeout), paths))

@@ -19,6 +19,20 @@ def bits(name, value, width, vddl="vddl"):
     return "\n".join(lines)
 
 
+# The fabric's load on clkcmos: 20 fF of wire and two clock-tree buffers of the
+# size of sg13g2_buf_8, each driving 30 fF.
+TREE_LOAD = """.subckt treebuf a vdl
+xn0 m a 0 0 sg13_lv_nmos w=2.22u l=0.13u ng=3 m=1
+xp0 m a vdl vdl sg13_lv_pmos w=3.36u l=0.13u ng=3 m=1
+xn1 y m 0 0 sg13_lv_nmos w=5.92u l=0.13u ng=8 m=1
+xp1 y m vdl vdl sg13_lv_pmos w=8.96u l=0.13u ng=8 m=1
+cy y 0 30f
+.ends
+ccmos clkcmos 0 20f
+xt1 clkcmos vddl treebuf
+xt2 clkcmos vddl treebuf
+"""
+
 # The load of cml_buf's outputs: the clock net, 200 um of wire and 100 fF a side.
 CLOCK_NET = """* the clock net: 200 um of wire (0.2 fF/um, 0.1 ohm/um) and 100 fF, each side
 rwp clkp clkp1 10
@@ -31,7 +45,13 @@ cwn2 clkn1 0 20f
 cln clkn1 0 100f
 """
 
-SETTLE = 2.0e-9   # the ring's start-up (two periods at band 0), left out of each reading
+SETTLE = 2.0e-9   # the ring's start-up from a kick (two periods at band 0)
+
+START_PERIODS = 3       # periods left out after the kick
+READ_PERIODS = 3        # periods read at each control voltage
+SLOWEST = 0.62          # lowest frequency over band_guess at any corner and control voltage
+KICK = "400u"
+SPARE = 2.4             # periods run after the time a level's predecessor took to the end of its reading
 
 
 def band_guess(band):
@@ -39,19 +59,29 @@ def band_guess(band):
     return 1.15e9 * (3.8 / 1.15) ** (band / 31)
 
 
-def oscillator(band, vcs=VCTRL_POINTS):
+def oscillator(band, vcs=VCTRL_POINTS, nodeset=None, span=None):
     """The ring with v2i, the bias and its three real loads, at one band, over
-    several control voltages; each point writes osc_<k>.txt (time, op - on) and
-    prints the supply currents and tuning-diode voltages. A run lasts the
-    start-up and six periods at the slow corner (which runs about 0.8 of
-    typical; eight at typical), in steps of a fiftieth of the shortest
-    period the band can have, and never over 7 ps (longer steps stopped the
-    VBIC devices with 'timestep too small' at tt)."""
+    several control voltages; each point writes osc_<k>.txt (time, op - on,
+    clkcmos) and prints the supply currents and tuning-diode voltages.
+
+    Each point has its own operating point and a kicked start, because the
+    ring's tail currents settle with a time constant near 3 ns after a step of
+    vctrl, longer than a whole point. A run lasts the start-up and the reading
+    (START_PERIODS + READ_PERIODS periods and one more). The first is sized for
+    the slowest corner; with rising control voltages, every later one runs as
+    long as its predecessor took and SPARE of its periods more, since its
+    frequency is no lower (the spare covers a start-up that takes longer: at
+    tt, band 0 started 0.66 ns later at vmid than at vlo). Steps
+    are a fiftieth of the shortest period the band can have, never over 7 ps
+    (longer steps stopped the VBIC devices with 'timestep too small' at tt).
+    nodeset names a file of .nodeset lines that lets each operating point
+    converge without gmin stepping. span, if given, sets the first run's
+    length (s) in place of the start-up and reading."""
     f_max = 1.3 * band_guess(band)
-    tstop = f"{(SETTLE + 6 / (0.78 * band_guess(band))) * 1e9:.3f}n"
     tmax = f"{min(7.0, 1e12 / (50 * f_max)):.2f}p"
-    tmeas = f"{SETTLE * 1e9:.2f}n"
-    pts = " ".join(f"{v}" for v in vcs)
+    first = span or (START_PERIODS + READ_PERIODS + 1) / (SLOWEST * band_guess(band))
+    rising = all(b > a for a, b in zip(vcs, vcs[1:]))
+    guess = f".include {nodeset}\n" if nodeset else ""
     return f"""
 .param vc={vcs[0]}
 vdd vdd 0 {{vdd}}
@@ -74,30 +104,51 @@ xc2c1 vdd vddl 0 ib_c2c1 d4p d4n dclk cml2cmos
 cdclk dclk 0 15f
 xbuf vdd 0 ib_buf op on clkp clkn cml_buf
 {CLOCK_NET}xc2c2 vdd vddl 0 ib_c2c2 op on clkcmos cml2cmos
-ccmos clkcmos 0 20f
-* start-up kick: 100 uA for 100 ps into op
-ikick 0 op pwl(0 0 10p 100u 110p 100u 120p 0)
-.options method=trap rshunt=1e12
+{TREE_LOAD}* start-up kick: {KICK} for 100 ps into op
+ikick 0 op pwl(0 0 10p {KICK} 110p {KICK} 120p 0)
+{guess}.options method=trap rshunt=1e12
 .control
 set num_threads=1
-{_points(vcs, tstop, tmeas, tmax)}
+{_points(vcs, first, tmax, rising)}
 .endc
 """
 
 
-def _points(vcs, tstop, tmeas, tmax):
+def _points(vcs, first, tmax, rising):
     """One transient a control voltage, unrolled (ngspice's loops can't name files)."""
+    begin = START_PERIODS + 1
+    end = START_PERIODS + READ_PERIODS + 1
     out = []
     for k, v in enumerate(vcs):
-        out += [f"alterparam vc={v}", "reset", f"tran {tmax} {tstop} 0 {tmax}",
-                f"wrdata osc_{k}.txt v(op)-v(on)",
-                f"meas tran idd avg i(vdd) from={tmeas} to={tstop}",
-                f"meas tran iddl avg i(vddl) from={tmeas} to={tstop}",
-                f"meas tran va avg v(ita) from={tmeas} to={tstop}",
-                f"meas tran vb avg v(itb) from={tmeas} to={tstop}",
+        if k == 0 or not rising:
+            out.append(f"let tstop = {first:.4e}")
+        out += [f"alterparam vc={v}", "reset", f"tran {tmax} $&tstop 0 {tmax}",
+                f"wrdata osc_{k}.txt v(op)-v(on) v(clkcmos)",
+                "let vd = v(op)-v(on)",
+                f"meas tran tread when vd=0 rise={begin}",
+                f"meas tran tdone when vd=0 rise={end}",
+                "meas tran idd avg i(vdd) from=$&tread to=$&tstop",
+                "meas tran iddl avg i(vddl) from=$&tread to=$&tstop",
+                "meas tran va avg v(ita) from=$&tread to=$&tstop",
+                "meas tran vb avg v(itb) from=$&tread to=$&tstop",
                 f'echo "point {k} vc {v} idd $&idd iddl $&iddl va $&va vb $&vb"']
+        if rising and k + 1 < len(vcs):
+            out.append(f"let tstop = tdone + {SPARE / READ_PERIODS:.4f} * (tdone - tread)")
     return "\n".join(out)
 
+
+def oscillator_op(band=16, vc=VCTRL_POINTS[2]):
+    """The oscillator deck's operating point alone, written as .nodeset lines
+    to nodeset.txt, a starting guess for every band and control voltage."""
+    body = oscillator(band, (vc,))
+    control = body.index(".control")
+    return body[:control] + f"""
+.control
+set num_threads=1
+op
+wrnodev nodeset.txt
+.endc
+"""
 
 
 def presets():
@@ -179,16 +230,18 @@ echo "yac 1e9 $&yr $&yi"
 
 
 LATE_CASES = (   # (name, fdiv after refin (s), rst release (s), late expected)
-    ("lag4", 4e-9, 9e-9, 1), ("lag0.5", 0.5e-9, 9e-9, 0), ("zero", 0.0, 9e-9, 0),
-    ("lead0.5", 9.5e-9, 9e-9, 0), ("lead4", 6e-9, 4e-9, 1))
+    ("lag4", 4e-9, 9e-9, 1), ("lag1.3", 1.3e-9, 9e-9, 1), ("lag0.7", 0.7e-9, 9e-9, 0),
+    ("lag0.5", 0.5e-9, 9e-9, 0), ("zero", 0.0, 9e-9, 0), ("lead0.5", 9.5e-9, 9e-9, 0),
+    ("lead0.7", 9.3e-9, 9e-9, 0), ("lead1.3", 8.7e-9, 9e-9, 1), ("lead4", 6e-9, 4e-9, 1))
 
 
 def late_flag():
-    """The detector's late flag for errors of either sign: five detectors, each
-    with refin and fdiv at 100 MHz through 50 Ohm with 100 ps edges, fdiv
-    4 ns late, 0.5 ns late, aligned, 0.5 ns early and 4 ns early; rst falls
-    just before the edge pair that is to come first, which sets the sign. The
-    flag is read at 49 ns, after the reference's fall at 46 ns."""
+    """The detector's late flag for errors of either sign: one detector a case
+    of LATE_CASES, each with refin and fdiv at 100 MHz through 50 Ohm with
+    100 ps edges, fdiv 4, 1.3, 0.7 and 0.5 ns late, aligned, and 0.5, 0.7, 1.3
+    and 4 ns early; rst falls just before the edge pair that is to come first,
+    which sets the sign. The flag must set beyond 1.3 ns and stay clear within
+    0.7 ns. It is read at 49 ns, after the reference's fall at 46 ns."""
     lines = ["""
 .subckt latecase late vdl params: dt=0 trel=9n
 vrst rst 0 pwl(0 {vddl} {trel} {vddl} {trel+100p} 0)

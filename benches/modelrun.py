@@ -52,6 +52,24 @@ def params_from_blocks(presets, icp, filter_values, curves, **measured):
     """A parameter set from bench blocks' measurements (pll.blocks): presets
     (vlo, vmid, vhi), Icp per code, (R, C1, C2, Cs) and {band: f at vlo, vmid,
     vhi}; any other measured value by name, the plan's value otherwise."""
+    if sorted(curves) != list(range(32)):
+        raise ModelError("the tuning curves must cover bands 0 to 31")
+    return _with_curves(_base(presets, icp, filter_values), curves, measured)
+
+
+def params_for_bands(presets, icp, filter_values, curves, **measured):
+    """As params_from_blocks for a run that keeps to the bands measured (the
+    logic skips its calibration): other bands' tables hold zeros, and the model
+    stops with an error if it ever selects one."""
+    if not curves or not set(curves) <= set(range(32)):
+        raise ModelError("the tuning curves must name bands within 0 to 31")
+    params = _base(presets, icp, filter_values)
+    for b in range(32):
+        params[f"f_vlo_{b}"] = params[f"f_vmid_{b}"] = params[f"f_vhi_{b}"] = 0.0
+    return _with_curves(params, curves, measured)
+
+
+def _base(presets, icp, filter_values):
     params = dict(PLAN_VALUES)
     params["vlo"], params["vmid"], params["vhi"] = (float(v) for v in presets)
     params["r"], params["c1"], params["c2"], params["cs"] = (float(v) for v in filter_values)
@@ -59,8 +77,10 @@ def params_from_blocks(presets, icp, filter_values, curves, **measured):
         raise ModelError(f"{len(icp)} pump codes, 16 needed")
     for k, value in enumerate(icp):
         params[f"icp_{k}"] = float(value)
-    if sorted(curves) != list(range(32)):
-        raise ModelError("the tuning curves must cover bands 0 to 31")
+    return params
+
+
+def _with_curves(params, curves, measured):
     for b, fs in curves.items():
         if len(fs) != 3:
             raise ModelError(f"band {b}: three frequencies needed (vlo, vmid, vhi)")
@@ -280,16 +300,21 @@ def coldstart_us(params, folder, workers=1, run_us=60.0):
                 cases=rows, cpu_s=cpu)
 
 
-def relock_us(params, folder, leak_a, workers=1, standby_us=10000.0, after_us=8.0, full_reference=False):
+def relock_us(params, folder, leak_a, workers=1, standby_us=10000.0, after_us=8.0, full_reference=False,
+              codes=None):
     """Standby of standby_us with the filter leaking leak_a, then the time from
     the wake write to within 100 ppm in frequency, worst over M = 4..8 and
-    over cml_div4's four start phases. Each case is a cold start first."""
+    over cml_div4's four start phases. Each case is a cold start first, or,
+    with codes ({M: (band, trim)}), an acquisition on those held codes."""
     cases = []
     for m in M_VALUES:
         for phase in START_PHASES:
             args = ["+scenario=relock", f"+standby_us={standby_us:g}", f"+after_us={after_us:g}"]
             if full_reference:
                 args.append("+full_standby")
+            if codes is not None:
+                band, trim = codes[m]
+                args += [f"+band={int(band)}", f"+trim={int(trim)}"]
             cases.append((f"relock_m{m}_p{phase}", dict(params, m=m, start_phase=phase, leak_a=leak_a), args))
     runs, cpu = _run_cases(folder, cases, workers)
     rows = []

@@ -3,25 +3,60 @@ import numpy as np
 
 import decks
 import measure
+import spicerun
 
 SETTLE = decks.SETTLE
+# Largest spread of the periods read, as a share of the period. It refuses a
+# ring that stalls or chirps. At 105 C the tail currents still settle (3-4.5 ns)
+# through the reading and spread the periods by up to about 2 %, which moves the
+# mean frequency by less than that; waiting them out would double each point.
+SETTLED = 0.03
 
 
-def band_deck(ctx, band, vcs=decks.VCTRL_POINTS, tag="osc"):
-    return ctx.deck(f"{tag}_b{band:02d}", decks.oscillator(band, vcs))
+def band_deck(ctx, band, vcs=decks.VCTRL_POINTS, tag="osc", nodeset=None):
+    return ctx.deck(f"{tag}_b{band:02d}", decks.oscillator(band, vcs, nodeset))
+
+
+def nodeset(ctx):
+    """A file of .nodeset lines from the oscillator's operating point at this
+    corner, made once for the context and used by its oscillator decks."""
+    found = getattr(ctx, "oscillator_nodeset", None)
+    if found is not None:
+        return found
+    path = ctx.deck("osc_op", decks.oscillator_op())
+    ctx.run(path)
+    found = spicerun.nodeset_file(path.parent)
+    ctx.oscillator_nodeset = found
+    return found
+
+
+def read_levels(path, vcs):
+    """Each control voltage's waveforms from one band's run: a list of dicts
+    with time, vd (op - on), clkcmos and start, the time from which the ring
+    is read as settled (its (START_PERIODS + 1)th rising edge)."""
+    out = []
+    for k, _ in enumerate(vcs):
+        cols = measure.read_columns(path.parent / f"osc_{k}.txt", ["vd", "clkcmos"])
+        rising = measure.edges(cols["time"], cols["vd"], 0.0, rising=True)
+        if rising.size < decks.START_PERIODS + decks.READ_PERIODS + 1:
+            raise measure.MeasureError(f"{path.name} point {k}: {rising.size} rising edges, "
+                                       f"needs {decks.START_PERIODS + decks.READ_PERIODS + 1}; the ring did not oscillate long enough")
+        cols["start"] = float(rising[decks.START_PERIODS])
+        cols["rising"] = rising[decks.START_PERIODS:]
+        out.append(cols)
+    return out
 
 
 def read_band(path, vcs):
-    """Frequencies (Hz) at each control voltage of one band's run, from its files."""
+    """Frequencies (Hz) at each control voltage of one band's run, from its
+    files: every whole period after the start-up, which must have settled."""
     fs = []
-    for k, _ in enumerate(vcs):
-        cols = measure.read_columns(path.parent / f"osc_{k}.txt", ["vd"])
-        t, vd = cols["time"], cols["vd"]
-        keep = t >= SETTLE
-        rising = measure.edges(t[keep], vd[keep], 0.0, rising=True)
-        if rising.size < 5:
-            raise measure.MeasureError(f"{path.name} point {k}: {rising.size} periods after start-up; the ring did not oscillate")
-        fs.append(measure.frequency(rising))
+    for k, level in enumerate(read_levels(path, vcs)):
+        periods = np.diff(level["rising"])
+        spread = (periods.max() - periods.min()) / periods.mean()
+        if spread > SETTLED:
+            raise measure.MeasureError(f"{path.name} point {k}: periods spread {100*spread:.2f} %; the ring had not settled")
+        fs.append(measure.frequency(level["rising"]))
     return np.array(fs)
 
 
@@ -38,7 +73,8 @@ def point_lines(text):
 
 def measure_bands(ctx, bands, vcs=decks.VCTRL_POINTS, tag="osc"):
     """{band: frequencies at vcs}, every band run side by side."""
-    paths = [band_deck(ctx, b, vcs, tag) for b in bands]
+    guess = nodeset(ctx)
+    paths = [band_deck(ctx, b, vcs, tag, guess) for b in bands]
     texts = ctx.run_many(paths)
     result = {b: read_band(p, vcs) for b, p in zip(bands, paths)}
     points = {b: point_lines(t) for b, t in zip(bands, texts)}

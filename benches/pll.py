@@ -17,7 +17,10 @@ import numpy as np
 
 import benchenv
 import decks
+import leakmeas
+import modelrun
 import oscbench
+import spicerun
 import tuning
 
 sys.path.insert(0, str(benchenv.ROOT / "model"))
@@ -100,7 +103,7 @@ def late_flag_misses(ctx, log):
     return misses
 
 
-def loop_over_bands(curves, vcs, icp, r, c1, c2, cs, log):
+def loop_over_bands(curves, vcs, icp, r, c1, c2, cs, ron, log):
     """Every band and N whose target lies between vlo and vhi on that band: the
     trim the rule picks (from the slope between vlo and vhi, as the counts
     measure it) and the loop figures at the local slope where it locks."""
@@ -113,7 +116,7 @@ def loop_over_bands(curves, vcs, icp, r, c1, c2, cs, log):
             v, slope = tuning.lock_point(vcs, fs, target)
             chord = (fs[-1] - fs[0]) / (vcs[-1] - vcs[0])
             code = tuning.trim_code(icp, chord / n, TARGET_GAIN)
-            lp = loopmodel.Loop(icp=icp[code], kvco_n=slope / n, r=r, c1=c1, c2=c2, cs=cs)
+            lp = loopmodel.Loop(icp=icp[code], kvco_n=slope / n, r=r, c1=c1, c2=c2, cs=cs, ron=ron)
             fc, pm, bw = lp.figures()
             rows.append((b, n, v, slope / n, code, icp[code], fc, pm, bw))
             log(f"  band {b:2d} N {n}: lock {v:.3f} V, Kvco/N {slope/n/1e6:6.2f} MHz/V, trim {code:2d} "
@@ -131,21 +134,97 @@ def blocks(ctx, log):
     log("pump codes (uA, mean of UP and DN at vmid): " + " ".join(f"{x*1e6:.1f}" for x in icp))
     log(f"pump UP/DN mismatch worst {100*np.max(np.abs(iup-idn)/icp):.2f} % (cp, schematic)")
     r, c1, c2 = measure_filter(ctx, vmid)
-    cs = CS_NOMINAL * c2 / C2_NOMINAL     # the same cap_cmim: scaled with the measured C2
-    log(f"filter: R {r/1e3:.2f} kOhm, C1 {c1*1e12:.2f} pF, C2 {c2*1e12:.3f} pF; Cs taken as {cs*1e12:.3f} pF (lpf, schematic)")
+    csa, csb, ron, ron_pump = leakmeas.sampling_caps(ctx, vmid)
+    cs = (csa + csb) / 2
+    log(f"sampler: CsA {csa*1e15:.1f} fF, CsB {csb*1e15:.1f} fF, Ron share side {ron:.0f} Ohm, "
+        f"pump side {ron_pump:.0f} Ohm (cp_sampler, schematic)")
+    log(f"filter: R {r/1e3:.2f} kOhm, C1 {c1*1e12:.2f} pF, C2 {c2*1e12:.3f} pF (lpf, schematic)")
     curves, _ = oscbench.measure_bands(ctx, list(range(32)), vcs, tag="blk")
-    rows = loop_over_bands(curves, vcs, icp, r, c1, c2, cs, log)
+    rows = loop_over_bands(curves, vcs, icp, r, c1, c2, cs, ron, log)
     codes = [row[4] for row in rows]
     if 0 in codes or 15 in codes:
         log("  note: a trim code sits at an end of its range")
     misses = late_flag_misses(ctx, log)
-    return dict(presets=(vlo, vmid, vhi), vcs=vcs, icp=icp, filter=(r, c1, c2, cs), curves=curves, rows=rows,
+    return dict(presets=(vlo, vmid, vhi), vcs=vcs, icp=icp, filter=(r, c1, c2, cs), ron=ron, curves=curves, rows=rows,
                 late_misses=misses)
+
+
+def standby(ctx, log):
+    """At the bench's temperature (105 C under signoff): the held filter's
+    leakage with cp_sampler in standby, then the model's wake after 10 ms of it."""
+    vlo, vmid, vhi = measure_presets(ctx)
+    worst, table = leakmeas.standby_leak_pa(ctx, vlo, vmid, vhi)
+    for v, (into_vctrl, into_c1n, total) in sorted(table.items()):
+        log(f"  standby leakage at {v:.3f} V: {into_vctrl:.2f} pA into vctrl, {into_c1n:.2f} pA into c1n, {total:.2f} pA in all")
+    print(f"run: standby leakage at {ctx.corner}, {ctx.temp:g} C (cp_sampler in standby, filter nodes forced, DC; schematic)")
+    print(f"leak_pa = {worst:.3f}")
+    params, codes = held_codes(ctx, log, (vlo, vmid, vhi))
+    wake = modelrun.relock_us(params, ctx.folder / "model_relock", worst * 1e-12, workers=benchenv.jobs(), codes=codes)
+    for row in wake["cases"]:
+        log(f"  model wake, M {row['m']}, cml_div4 phase {row['phase']}: first error {row['first_error_ps']:.0f} ps, "
+            f"droop {row['droop_mv']:.1f} mV, within 100 ppm after {row['relock_us']:.3f} us")
+    print(f"run: wake at {ctx.corner}, {ctx.temp:g} C after 10 ms of standby with that leakage "
+          "(real-number model around the RTL, parameters from the block benches, schematic)")
+    # the row reads leakage from the extracted cell; until it is drawn the schematic figure goes by another name
+    print(f"relock_schematic_us = {wake['relock_us']:.3f}")
+
+
+def held_codes(ctx, log, presets):
+    """The codes the calibration holds at this bench's temperature, for every M:
+    the band search on the transistor ring at vmid, then that band at vlo and vhi
+    for the trim. Each oscillator point is run once. Returns the model's
+    parameters (tables of the measured bands only) and {M: (band, trim)}."""
+    vlo, vmid, vhi = presets
+    icp, _, _ = measure_pump(ctx, vmid)
+    r, c1, c2 = measure_filter(ctx, vmid)
+    csa, csb, ron, _ = leakmeas.sampling_caps(ctx, vmid)
+    at_vmid = {}
+
+    def f_at_vmid(b):
+        if b not in at_vmid:
+            curves, _ = oscbench.measure_bands(ctx, [b], (vmid,), tag="sby_search")
+            at_vmid[b] = curves[b][0]
+        return at_vmid[b]
+
+    chosen = {m: tuning.band_search(f_at_vmid, 4 * m * tuning.F_REF)[0] for m in modelrun.M_VALUES}
+    curves = {}
+
+    def measure_ends(bands):
+        ends, _ = oscbench.measure_bands(ctx, bands, (vlo, vhi), tag="sby_ends")
+        for b in bands:
+            curves[b] = (ends[b][0], f_at_vmid(b), ends[b][1])
+
+    measure_ends(sorted(set(chosen.values())))
+    # as the trim does: a target outside the band's vlo-vhi span moves the band by one
+    for m, b in chosen.items():
+        target = 4 * m * tuning.F_REF
+        if not curves[b][0] <= target <= curves[b][2]:
+            moved = b + 1 if target > curves[b][2] else b - 1
+            if not 0 <= moved <= 31:
+                raise BenchError(f"M {m}: no band reaches {target/1e9:.1f} GHz between vlo and vhi")
+            if moved not in curves:
+                measure_ends([moved])
+            chosen[m] = moved
+    codes = {}
+    for m, b in chosen.items():
+        n = 4 * m
+        chord = (curves[b][2] - curves[b][0]) / (vhi - vlo)
+        codes[m] = (b, tuning.trim_code(icp, chord / n, TARGET_GAIN))
+        log(f"  held codes at {ctx.temp:g} C, M {m}: band {b} ({curves[b][1]/1e9:.3f} GHz at vmid), trim {codes[m][1]}")
+    log(f"blocks at {ctx.temp:g} C: Icp at code 7 {icp[7]*1e6:.1f} uA, R {r/1e3:.2f} kOhm, C1 {c1*1e12:.2f} pF, "
+        f"Cs {(csa+csb)/2*1e15:.0f} fF, Ron {ron:.0f} Ohm; {len(at_vmid)} bands searched at vmid")
+    params = modelrun.params_for_bands(presets, icp, (r, c1, c2, (csa + csb) / 2), curves, ron=ron)
+    return params, codes
+
+
+def model_params(res):
+    """The real-number model's parameters from the blocks measured at this corner."""
+    return modelrun.params_from_blocks(res["presets"], res["icp"], res["filter"], res["curves"], ron=res["ron"])
 
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__)
-    ap.add_argument("stage", choices=["blocks", "loop"])
+    ap.add_argument("stage", choices=["blocks", "loop", "standby"])
     ap.add_argument("--corner", help="outside signoff: the locked corner to run")
     args = ap.parse_args()
     start = time.time()
@@ -160,10 +239,19 @@ def main():
         print(f"pm_min_deg = {min(r[7] for r in rows):.2f}")
         print("run: late flag at " + ctx.corner + " (pfd, schematic)")
         print(f"late_flag_misses = {res['late_misses']}")
+        cold = modelrun.coldstart_us(model_params(res), ctx.folder / "model_cold", workers=benchenv.jobs())
+        for row in cold["cases"]:
+            log(f"  model cold start, M {row['m']}: band {row['band']}, trim {row['trim']}, "
+                f"lock {row['lock_us']:.2f} us, 100 ppm {row['ppm_us']:.2f} us")
+        print("run: cold start at " + ctx.corner + " (real-number model around the RTL, parameters from the block benches, schematic)")
+        print(f"coldstart_us = {cold['coldstart_us']:.3f}")
+        print(f"coldstart_ppm_us = {cold['ppm_us']:.3f}")
+    elif args.stage == "standby":
+        standby(ctx, log)
     else:
         import pllloop
         pllloop.run(ctx, log)
-    print(f"wall time: {args.stage} {ctx.corner} {time.time() - start:.0f} s")
+    print(spicerun.cost_line(args.stage, ctx.corner, time.time() - start))
     return 0
 
 

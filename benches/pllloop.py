@@ -4,15 +4,21 @@
     and its dividers in the phase domain (benches/models/ring_div_phase.spice),
     their frequency fitted here to the transistor ring at this corner, on the
     band that the calibration's search picks and at the pump code its trim
-    picks. Preset to vmid, then ping-pong with the feedback 1 ns late, for
-    2.3 us. Figures: lock_phase_ps, spur_100m_dbc. (The 500 ps phase step
-    that the model's comparison needs comes with the real-number model.)
+    picks; the logic (rtl/) through d_cosim. Preset to vmid, acquisition in
+    transparent mode, ping-pong from the logic's lock; once the acquisition
+    has settled, the feedback steps 500 ps later, and the run ends once the
+    step's response has settled. Both lengths come from the loop's equations
+    at the gains measured here. Figures: lock_phase_ps, spur_100m_schematic_dbc,
+    handover_step_mv; the phase error after the step goes to step_errors.txt.
 (b) Ten reference cycles on transistors alone (every block, the ring and its
     dividers too), started in lock with the feedback about 0.5 ns late.
     Figures: count_error, correction_sign, power_mw.
 """
 import concurrent.futures
+import math
 import re
+import subprocess
+import sys
 
 import numpy as np
 
@@ -22,15 +28,25 @@ import measure
 import oscbench
 import tuning
 import pll
+import leakmeas
+import modelrun
+import spicerun
+
+sys.path.insert(0, str(benchenv.ROOT / "model"))
+import loop as loopmodel  # noqa: E402
 
 N_LOOP = 32                    # 3.2 GHz: the specification's spur and power point
 F_REF = 100e6
 T_REF = 1 / F_REF
-T_START = 195.05e-9            # falling reference edge at which ping-pong starts
-T_FIRST = 200.05e-9            # first reference rising edge after it
-E_START = 1e-9                 # the feedback starts this late
-T_STOP = 2500e-9
+E_START = 4 / N_LOOP * T_REF   # the feedback's first edge comes one cml_div4 period late
+STEP = 500e-12                 # then steps this much later
+STEP_AT = 3e-9                 # after a reference edge, clear of both of its edges
+SETTLED = 0.05                 # a response has settled within this share of the step
+MARGIN = 1.2                   # run length over the equations' settling time
 LAST = 30                      # cycles judged for lock
+T_RELEASE = 12e-9              # the divider's release in the transistor runs
+ACQUIRE_CAP = 400              # cycles within which the logic must declare lock
+HANDOVER_SHARES = 4            # swaps of the sampling capacitors read after the handover
 
 
 def ring_inputs(netlist_text):
@@ -60,33 +76,151 @@ def fit_tuning(vas, vbs, fs):
     return coef, d[0], d[-1], resid
 
 
-def settling_deck(ctx, band, code, coef, dlo, dhi, f_vmid, diodes):
+def settle_cycles(lp, state, tolerance):
+    """Reference cycles until the loop's phase error, started from state
+    ([v2, vs, v1, e, vp] of model/loop.py), stays within tolerance (s), by the
+    loop's equations."""
+    a, b = lp.matrices()
+    x = np.asarray(state, dtype=float).reshape(5, 1)
+    errors = []
+    for _ in range(2000):
+        errors.append(x[3, 0])
+        x = a @ x + b * (lp.icp * x[3, 0])
+    late = np.nonzero(np.abs(errors) > tolerance)[0]
+    if late.size and late[-1] == len(errors) - 1:
+        raise pll.BenchError("the loop's equations did not settle within 2000 cycles")
+    return int(late[-1]) + 1 if late.size else 0
+
+
+def run_lengths(lp, v_offset):
+    """Cycles of ping-pong before the phase step and after it: each until the
+    equations' error stays within SETTLED of the step, with MARGIN, and at
+    least LAST + 10. The first starts from E_START with vctrl and C1 v_offset
+    from the lock voltage."""
+    tolerance = SETTLED * STEP
+    before = settle_cycles(lp, [v_offset, v_offset, v_offset, E_START, v_offset], tolerance)
+    after = settle_cycles(lp, [0, 0, 0, STEP, 0], tolerance)
+    return tuple(max(LAST + 10, math.ceil(MARGIN * n)) for n in (before, after))
+
+
+# The logic in the settling run: bridges of 10 ps, so that its clock and outputs
+# keep the reference's timing, and each output through 1 kOhm with 100 ps edges.
+LOGIC = """* the logic, through d_cosim and Icarus
+abridge [ref fdiv late] [dref dfdiv dlate] to_digital
+.model to_digital adc_bridge in_low={{vddl/2}} in_high={{vddl/2}} rise_delay=10p fall_delay=10p
+alogic [dref dfdiv dlate] [dm1 dm0 dps1 dps0 drst dhold dsb dlock dcal_done dcal_fail dlol
++ ds2 ds1 ds0 dt3 dt2 dt1 dt0 db4 db3 db2 db1 db0] euclase
+.model euclase d_cosim simulation="ivlng" sim_args=["euclase_cosim.vvp" "+band={band}" "+trim={code}" "+m={m}"] delay=10p
+* the phase-domain divider runs while div_hold is low
+ainv dhold drun inverter
+.model inverter d_inverter rise_delay=10p fall_delay=10p
+adac [dm1 dm0 dps1 dps0 drst dsb dt3 dt2 dt1 dt0 drun dlock] [{outputs}] to_analog
+.model to_analog dac_bridge out_low=0 out_high={{vddl}} t_rise=100p t_fall=100p
+"""
+
+CONTROL = """.control
+set num_threads=1
+save v(refin) v(ref) v(fdiv) v(late) v(vctrl) v(c1n) v(xosc.phi) v(m1) v(lock) v(runs) i(vdd) i(vddl)
+* steps up to 0.2 ns between edges (with 1 ns steps, Newton failed on the phase-domain
+* divider's edges at tt: 'timestep too small'); the edges themselves set shorter ones
+stop when v(lock) > {half:.4f}
+stop when time > {t_cap:.1f}n
+tran 20p {t_stop:.1f}n 0 0.2n
+delete all
+let last = length(time) - 1
+if v(lock)[last] > {half:.4f}
+  let tlock = time[last]
+  meas tran trelease when v(runs)={half:.4f} rise=last
+  let wait = {before} - floor((tlock - trelease) / {period:.1f}n)
+  if wait < {least}
+    let wait = {least}
+  end
+  let tstep = tlock + wait * {period:.1f}n + {step_at:.1f}n
+  let k1 = tstep + 0.1n
+  let k2 = tstep + 0.9n
+  let k3 = tstep + 1.0n
+  alter @vkick[pwl] = [ 0 0 $&tstep 0 $&k1 {kick:.6f} $&k2 {kick:.6f} $&k3 0 ]
+  let tend = tstep + {span:.1f}n
+  echo "lock $&tlock"
+  echo "step $&tstep"
+  stop when time > $&tend
+  resume
+else
+  echo "no lock within {cap} cycles"
+end
+rusage time totiter traniter tranpoints accept rejected
+wrdata settle.txt v(refin) v(fdiv) v(vctrl) v(xosc.phi) v(m1) v(lock) v(ref) v(late)
+"""
+
+
+def build_logic(folder):
+    """The logic and its cosimulation wrapper, compiled by Icarus into folder."""
+    out = folder / "euclase_cosim.vvp"
+    sources = [benchenv.ROOT / "benches" / "cosim" / "euclase_cosim.sv"] + sorted((benchenv.ROOT / "rtl").glob("*.sv"))
+    with spicerun.core_slot():
+        proc = subprocess.run(["iverilog", "-g2012", "-s", "euclase_cosim", "-o", str(out)] + [str(x) for x in sources],
+                              capture_output=True, text=True)
+    if proc.returncode != 0 or not out.exists():
+        raise pll.BenchError("iverilog failed on the logic: " + (proc.stdout + proc.stderr).strip()[:500])
+    return out
+
+
+def settling_deck(ctx, band, code, coef, dlo, dhi, diodes, before, after, nodeset=None):
+    """The settling run under the logic: preset to vmid, acquisition in
+    transparent mode, ping-pong from the logic's lock, a phase step of STEP on
+    the feedback once the acquisition's error has had `before` cycles to settle
+    (counted from the divider's release, at least LAST + 10 of them after
+    lock), then `after` cycles. The logic (rtl/, through d_cosim and Icarus)
+    takes the band and trim as written registers (skip_cal) and drives the
+    modes, presets, trim, detector reset, standby and the divider's hold.
+
+    Without nodeset, the deck is the operating point alone, with the logic's
+    outputs low as d_cosim leaves them there, and writes it to nodeset.txt:
+    the run with the logic finds its operating point only from that guess
+    (every stepping method failed at tt with the bridges in). That deck has
+    1 Gohm from each node to ground, with which gmin stepping converges at
+    tt where it did not with 1 Tohm; a guess needs no more."""
     dd = f"min(max(v(ita)-v(itb),{dlo:.6f}),{dhi:.6f})"
     poly = "+".join(f"({c:.9e})*pow({dd},{len(coef) - 1 - i})" for i, c in enumerate(coef))
-    t_rel = T_FIRST + E_START - 4e-9
-    phi0 = -(T_FIRST + E_START - t_rel) * f_vmid / N_LOOP
-    s_bits = decks.bits("t", code, 4)
+    half = ctx.vddl / 2
+    # the kick port integrates 1e9 cycles of fdiv a second per volt: a trapezoid
+    # of 0.9 ns area moves the feedback STEP later
+    kick = -STEP * F_REF / 0.9e-9 / 1e9
+    t_cap = ACQUIRE_CAP * T_REF
+    t_stop = t_cap + (before + after) * T_REF
+    outputs = "m1o m0o ps1o ps0o rsto sbo t3o t2o t1o t0o runo locko".split()
+    shunt = "1e12"
+    if nodeset is None:
+        shunt = "1e9"
+        logic = "\n".join(f"v{name} {name} 0 0" for name in outputs) + "\n"
+        control = ".control\nset num_threads=1\nop\nwrnodev nodeset.txt\n"
+    else:
+        logic = LOGIC.format(band=band, code=code, m=N_LOOP // 4, outputs=" ".join(outputs)) + f".include {nodeset}\n"
+        control = CONTROL.format(half=half, t_cap=t_cap * 1e9, t_stop=t_stop * 1e9, before=before, least=LAST + 10,
+                                 period=T_REF * 1e9, step_at=STEP_AT * 1e9, kick=kick, cap=ACQUIRE_CAP,
+                                 span=(after - 1) * T_REF * 1e9 + 2 - STEP_AT * 1e9)
     return f"""
 vdd vdd 0 {{vdd}}
 vddl vddl 0 {{vddl}}
 * reference: 100 MHz, 0 to vddl through 50 Ohm with 100 ps edges
 vref refs 0 pulse(0 {{vddl}} 0 100p 100p 4.9n 10n)
 rref refs refin 50
-* the logic's outputs, from sources through 1 kOhm with 100 ps edges:
-* preset to vmid with the detector held until {T_START*1e9-2:.2f} ns, then ping-pong
-vm1 m1s 0 pwl(0 0 {T_START*1e9-2:.2f}n 0 {T_START*1e9-1.9:.2f}n {{vddl}})
-rm1 m1s m1 1k
-vm0 m0s 0 0
-rm0 m0s m0 1k
-vps1 ps1s 0 0
-rps1 ps1s ps1 1k
-vps0 ps0s 0 {{vddl}}
-rps0 ps0s ps0 1k
-vrst rsts 0 pwl(0 {{vddl}} {T_START*1e9-2:.2f}n {{vddl}} {T_START*1e9-1.9:.2f}n 0)
-rrst rsts rst 1k
-vsb sbs 0 0
-rsb sbs sb 1k
-{s_bits}
+{logic}rm1 m1o m1 1k
+rm0 m0o m0 1k
+rps1 ps1o ps1 1k
+rps0 ps0o ps0 1k
+rrst rsto rst 1k
+rsb sbo sb 1k
+rt3 t3o t3 1k
+rt2 t2o t2 1k
+rt1 t1o t1 1k
+rt0 t0o t0 1k
+rrun runo runl 1k
+* The logic's outputs are all low at the operating point, where a running phase
+* integrator has no DC solution: the divider is held until the transient starts.
+brun runs 0 v='v(runl) * u(time - 1p)'
+rlock locko lock 1k
+clock lock 0 10f
 xbias vdd vddl 0 sb ib_cp ib_v2i ib_ring ib_div ib_buf ib_c2c1 ib_c2c2 vlo vmid vhi bias
 xdrg ib_ring ib_ring 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
 xddv ib_div ib_div 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
@@ -94,6 +228,10 @@ xdbf ib_buf ib_buf 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
 xdc1 ib_c2c1 ib_c2c1 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
 xdc2 ib_c2c2 ib_c2c2 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
 xpfd vddl 0 refin fdiv rst ref up dn late pfd
+* the logic's inputs on ref, fdiv and late
+cref ref 0 10f
+cfdiv fdiv 0 10f
+clate late 0 5f
 xcps vdd vddl 0 ib_cp up dn t0 t1 t2 t3 ref m1 m0 ps1 ps0 vlo vmid vhi vctrl c1n cp_sampler
 xlpf vctrl c1n 0 lpf
 xv2i vdd 0 vctrl vmid ib_v2i ita itb v2i
@@ -101,90 +239,225 @@ xv2i vdd 0 vctrl vmid ib_v2i ita itb v2i
 * and its frequency fitted to the transistor ring at this corner
 {diodes}
 bf fghz 0 v='{poly}'
-vrun runs 0 pwl(0 0 {t_rel*1e9:.3f}n 0 {t_rel*1e9+0.001:.3f}n 1)
-xosc fghz fdivb vddl 0 runs kick ring_div_phase nmod={N_LOOP} phi0={phi0:.6f}
+* released, the divider gives its first edge one cml_div4 period later, as tspc_div does
+xosc fghz fdivb vddl 0 runs kick ring_div_phase nmod={N_LOOP} phi0={-4 / N_LOOP:.6f}
 * the divider's output stage drives the detector as tspc_div would: 15 fF
 rdiv fdivb fdiv 200
 cdiv fdiv 0 15f
-vkick kick 0 0
+* the phase step, placed once lock is known
+vkick kick 0 pwl(0 0 1 0)
 .include {benchenv.ROOT / 'benches' / 'models' / 'ring_div_phase.spice'}
-* rshunt: 1 Tohm from every node to ground, which the HBT models need for an operating point
-.options method=trap rshunt=1e12 itl4=100
-.control
-set num_threads=1
-save v(refin) v(fdiv) v(vctrl) v(c1n) v(xosc.phi) i(vdd) i(vddl)
-* steps up to 0.2 ns between edges (with 1 ns steps, Newton failed on the phase-domain
-* divider's edges at tt: 'timestep too small'); the edges themselves set shorter ones
-tran 20p {T_STOP*1e9:.0f}n 0 0.2n
-rusage totiter traniter tranpoints
-wrdata settle.txt v(refin) v(fdiv) v(vctrl) v(xosc.phi)
-.endc
+* rshunt: from every node to ground, which the HBT models need for an operating point
+.options method=trap rshunt={shunt} itl4=100
+{control}.endc
 """
+
+
+def model_error_pct(response, offset, model, step=STEP):
+    """Largest difference between the transistors' phase error after the step
+    (less their offset before it) and the model's, edge by edge over the
+    shorter of the two, as a share of the step in percent."""
+    response = np.asarray(response, dtype=float)
+    model = np.asarray(model, dtype=float)
+    n = min(response.size, model.size)
+    if n < LAST or not step > 0:
+        raise measure.MeasureError(f"needs {LAST} edges of both responses and a positive step, has {n}")
+    return float(100 * np.max(np.abs(response[:n] - offset - model[:n])) / step)
+
+
+def run_events(text):
+    """The settling run's lock and step times, as it printed them."""
+    found = {}
+    for line in text.splitlines():
+        w = line.split()
+        if len(w) == 2 and w[0] in ("lock", "step"):
+            found[w[0]] = float(w[1])
+    if set(found) != {"lock", "step"}:
+        raise pll.BenchError("the settling run printed no lock and step times: the logic did not declare lock")
+    return found["lock"], found["step"]
+
+
+REVERSAL = re.compile(r"time reversal \(([-+.0-9eE]+)->([-+.0-9eE]+)\) in Icarus Shim VPI")
+EDGE_GUARD = 20e-12            # the input bridges' delay and more
+
+
+def reversals(text):
+    """The spans (from, to) over which ngspice stepped back after Icarus had
+    gone on, from the shim's error lines."""
+    return [(float(a), float(b)) for a, b in REVERSAL.findall(text)]
+
+
+def check_reversals(spans, input_edges):
+    """Refuse a run in which ngspice stepped back over an edge of one of the
+    logic's inputs, which Icarus would then have seen at the wrong time. A step
+    back with no input edge in it leaves the logic as it was."""
+    edges = np.sort(np.asarray(input_edges, dtype=float))
+    for later, earlier in spans:
+        if not later > earlier:
+            raise measure.MeasureError(f"a step back from {later:.6e} to {earlier:.6e} s goes forward")
+        inside = edges[(edges >= earlier - EDGE_GUARD) & (edges <= later + EDGE_GUARD)]
+        if inside.size:
+            raise pll.BenchError(f"the run stepped back from {later*1e9:.4f} to {earlier*1e9:.4f} ns over an edge of "
+                                 f"the logic's inputs at {inside[0]*1e9:.4f} ns")
+    return len(spans)
+
+
+def handover_step(t, vctrl, ref_falls, t_handover, shares=HANDOVER_SHARES):
+    """Largest change of vctrl (V) across each of the first `shares` falling
+    reference edges after t_handover, where the sampling capacitors swap: from
+    0.5 ns before the edge to 4.5 ns after it, before the next pump pulse."""
+    t = np.asarray(t, dtype=float)
+    vctrl = np.asarray(vctrl, dtype=float)
+    falls = np.asarray(ref_falls, dtype=float)
+    falls = falls[falls > t_handover][:shares]
+    if falls.size < shares or falls[-1] + 4.5e-9 > t[-1]:
+        raise measure.MeasureError(f"{falls.size} of {shares} capacitor swaps after the handover in the run")
+    return float(max(abs(np.interp(f + 4.5e-9, t, vctrl) - np.interp(f - 0.5e-9, t, vctrl)) for f in falls))
 
 
 def read_settling(path):
     """The settling run's waveforms and the edges of the detector's two inputs:
     the reference as it arrives (refin) and the feedback (fdiv)."""
-    cols = measure.read_columns(path, ["ref", "fdiv", "vctrl", "phi"])
+    cols = measure.read_columns(path, ["ref", "fdiv", "vctrl", "phi", "m1", "lock", "logic_ref", "late"])
     t = cols["time"]
     ref_e = measure.edges(t, cols["ref"], 0.5 * cols["ref"].max(), rising=True)
     div_e = measure.edges(t, cols["fdiv"], 0.5 * cols["fdiv"].max(), rising=True)
     return cols, ref_e, div_e
 
 
-def run(ctx, log):
-    vlo, vmid, vhi = pll.measure_presets(ctx)
-    log(f"presets at {ctx.corner}: vlo {vlo:.3f} V, vmid {vmid:.3f} V, vhi {vhi:.3f} V (bias, schematic)")
+def step_errors(t_err, err, t_step, before=10):
+    """The phase error at each reference edge after a step at t_step, and the
+    mean error over the `before` edges ahead of it (the loop's own offset)."""
+    t_err = np.asarray(t_err, dtype=float)
+    err = np.asarray(err, dtype=float)
+    ahead = err[t_err < t_step]
+    after = err[t_err > t_step]
+    if ahead.size < before or after.size < 2:
+        raise measure.MeasureError(f"{ahead.size} edges before the step and {after.size} after it")
+    return after, float(np.mean(ahead[-before:]))
+
+
+def write_step(path, t_err, err, t_step):
+    after, offset = step_errors(t_err, err, t_step)
+    lines = [f"# phase error (s) at each reference edge after a {STEP*1e12:.0f} ps step of the feedback",
+             f"# offset before the step {offset:.6e}"]
+    lines += [f"{k} {e:.6e}" for k, e in enumerate(after)]
+    path.write_text("\n".join(lines) + "\n")
+    return after, offset
+
+
+def read_step(path):
+    """The step response that write_step wrote: errors after the step (s) and
+    the offset before it."""
+    offset = None
+    rows = []
+    for line in path.read_text().splitlines():
+        if line.startswith("# offset before the step "):
+            offset = float(line.split()[-1])
+        elif line and not line.startswith("#"):
+            k, e = line.split()
+            if int(k) != len(rows):
+                raise measure.MeasureError(f"{path}: edge {k} out of order")
+            rows.append(float(e))
+    if offset is None or len(rows) < 2:
+        raise measure.MeasureError(f"{path}: no offset or too few edges")
+    return np.array(rows), offset
+
+
+def choose_band(ctx, vlo, vmid, vhi, log):
+    """The band that the calibration's search picks for N_LOOP, and its curve at
+    0.9 V, vlo, vmid, vhi and 2.4 V with each point's tuning-diode voltages.
+    Each oscillator point is run once: the fit adds four points to the
+    search's own at vmid."""
     target = N_LOOP * F_REF
-    cache = {}
+    searched = {}
 
     def f_at_vmid(b):
-        curves, _ = oscbench.measure_bands(ctx, [b], (vmid,), tag="search")
-        cache[b] = curves[b][0]
-        return cache[b]
+        curves, points = oscbench.measure_bands(ctx, [b], (vmid,), tag="search")
+        searched[b] = (curves[b][0], points[b][0])
+        return searched[b][0]
 
     band, asked = tuning.band_search(f_at_vmid, target)
     log("band search at vmid (transistor ring): " + ", ".join(f"{b}: {f/1e9:.3f} GHz" for b, f in sorted(asked.items())))
     vcs = (0.9, vlo, vmid, vhi, 2.4)
-    curves, points = oscbench.measure_bands(ctx, [band], vcs, tag="fit")
-    fs = curves[band]
+    curves, found = oscbench.measure_bands(ctx, [band], (0.9, vlo, vhi, 2.4), tag="fit")
+    fs = np.insert(curves[band], 2, searched[band][0])
+    points = found[band][:2] + [searched[band][1]] + found[band][2:]
     log(f"band {band} at vctrl " + " ".join(f"{v:.3f}" for v in vcs) + " V: " + " ".join(f"{f/1e9:.4f}" for f in fs) + " GHz")
     if not fs[1] <= target <= fs[3]:
         raise pll.BenchError(f"band {band} does not reach {target/1e9} GHz between vlo and vhi")
+    return band, vcs, fs, points
+
+
+def run(ctx, log):
+    vlo, vmid, vhi = pll.measure_presets(ctx)
+    log(f"presets at {ctx.corner}: vlo {vlo:.3f} V, vmid {vmid:.3f} V, vhi {vhi:.3f} V (bias, schematic)")
+    band, vcs, fs, points = choose_band(ctx, vlo, vmid, vhi, log)
     icp, iup, idn = pll.measure_pump(ctx, vmid)
     chord = (fs[3] - fs[1]) / (vcs[3] - vcs[1])
     code = tuning.trim_code(icp, chord / N_LOOP, pll.TARGET_GAIN)
-    v_lock, slope = tuning.lock_point(vcs, fs, target)
+    v_lock, slope = tuning.lock_point(vcs, fs, N_LOOP * F_REF)
     log(f"trim code {code}: Icp {icp[code]*1e6:.1f} uA (UP {iup[code]*1e6:.1f}, DN {idn[code]*1e6:.1f}); "
         f"lock expected at {v_lock:.3f} V, Kvco/N {slope/N_LOOP/1e6:.2f} MHz/V")
-    coef, dlo, dhi, resid = fit_tuning([p["va"] for p in points[band]], [p["vb"] for p in points[band]], fs)
+    coef, dlo, dhi, resid = fit_tuning([p["va"] for p in points], [p["vb"] for p in points], fs)
     log(f"phase-domain ring fitted on {len(fs)} points, worst error {100*resid:.3f} %")
     diodes = ring_inputs(ctx.netlist.read_text())
     r, c1, c2 = pll.measure_filter(ctx, vmid)
-    cs = pll.CS_NOMINAL * c2 / pll.C2_NOMINAL
-    deck = ctx.deck("settle", settling_deck(ctx, band, code, coef, dlo, dhi, fs[2], diodes), levels=("cp_sampler",))
+    csa, csb, ron, _ = leakmeas.sampling_caps(ctx, vmid)
+    cs = (csa + csb) / 2
+    lp = loopmodel.Loop(icp=icp[code], kvco_n=slope / N_LOOP, r=r, c1=c1, c2=c2, cs=cs, ron=ron)
+    before, after = run_lengths(lp, vmid - v_lock)
+    log(f"settling run: the {STEP*1e12:.0f} ps step {before} cycles after the divider's release (at least {LAST + 10} "
+        f"after lock), then {after} cycles (the loop's equations settle within {SETTLED*STEP*1e12:.0f} ps in "
+        f"{before/MARGIN:.0f} and {after/MARGIN:.0f})")
+    args = (ctx, band, code, coef, dlo, dhi, diodes, before, after)
+    guess = ctx.deck("settle_op", settling_deck(*args), levels=("cp_sampler",))
+    ctx.run(guess)
+    deck = ctx.deck("settle", settling_deck(*args, nodeset=spicerun.nodeset_file(guess.parent)), levels=("cp_sampler",))
+    build_logic(deck.parent)
     # The two runs are independent: the transistor run starts at the lock voltage
     # that the fitted curve predicts, so both run side by side, one thread each.
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        settle_job = pool.submit(ctx.run, deck, 3000)
+        settle_job = pool.submit(ctx.run, deck, 3600, (REVERSAL,))
         ten_job = pool.submit(ten_cycles, ctx, log, band, code, v_lock, c1, c2, cs)
-        settle_job.result()
+        settle_out = settle_job.result()
         ten_figures = ten_job.result()
+    t_lock, t_step = run_events(settle_out)
     cols, ref_e, div_e = read_settling(deck.parent / "settle.txt")
-    t_err, err = measure.phase_errors(ref_e, div_e, T_REF)
-    first = err[t_err > T_START][0]
-    log(f"settling run: first error {first*1e12:.0f} ps; error every 20 cycles (ps): "
-        + " ".join(f"{e*1e12:.0f}" for e in err[t_err > T_START][::20]))
-    lock_ps = measure.worst_offset(err, LAST) * 1e12
     t = cols["time"]
-    span = (t >= T_STOP - 20 * T_REF)
+    t_err, err = measure.phase_errors(ref_e, div_e, T_REF)
+    inputs = np.concatenate([measure.edges(t, cols[name], ctx.vddl / 2, rising=rising)
+                             for name in ("logic_ref", "fdiv", "late") for rising in (True, False)])
+    steps_back = check_reversals(reversals(settle_out), inputs)
+    handover = measure.edges(t, cols["m1"], ctx.vddl / 2, rising=True)
+    if handover.size != 1:
+        raise pll.BenchError(f"the logic went to ping-pong {handover.size} times")
+    ref_falls = measure.edges(t, cols["ref"], 0.5 * cols["ref"].max(), rising=False)
+    step_mv = handover_step(t, cols["vctrl"], ref_falls, handover[0]) * 1e3
+    log(f"settling run: {steps_back} steps back after Icarus had gone on, none over an edge of the logic's inputs")
+    log(f"settling run: lock at {t_lock*1e6:.3f} us, ping-pong from {handover[0]*1e6:.3f} us, step at {t_step*1e6:.3f} us; "
+        f"error every 20 cycles (ps): " + " ".join(f"{e*1e12:.0f}" for e in err[::20]))
+    response, offset = write_step(deck.parent / "step_errors.txt", t_err, err, t_step)
+    log(f"settling run: offset before the step {offset*1e12:.1f} ps; after it (ps): "
+        + " ".join(f"{e*1e12:.0f}" for e in response[:60:5]))
+    params = modelrun.params_for_bands((vlo, vmid, vhi), icp, (r, c1, c2, cs), {band: fs[1:4]}, ron=ron)
+    model = modelrun.phase_step(params, ctx.folder / "model_step", STEP, response.size, band=band, trim=code)
+    model_pct = model_error_pct(response, offset, model["error_s"])
+    log(f"model after the step (ps): " + " ".join(f"{e*1e12:.0f}" for e in model["error_s"][:60:5]))
+    lock_ps = measure.worst_offset(err, LAST) * 1e12
+    t_stop = t[-1]
+    span = (t >= t_stop - 20 * T_REF)
     spur100 = measure.spur_from_phase(t[span], N_LOOP * cols["phi"][span], 100e6)
     spur50 = measure.spur_from_phase(t[span], N_LOOP * cols["phi"][span], 50e6)
     v_end = float(np.mean(cols["vctrl"][span]))
     log(f"settling run: vctrl at the end {v_end:.4f} V; 50 MHz spur there {spur50:.1f} dBc (not the row's source)")
-    print(f"run: settling at {ctx.corner} (pfd, cp_sampler, lpf, v2i, bias as transistors; ring and dividers in the phase domain, fitted at this corner; band {band}, trim {code})")
+    print(f"run: settling at {ctx.corner} (pfd, cp_sampler, lpf, v2i, bias as transistors; ring and dividers in the phase domain, fitted at this corner; modes from the logic; band {band}, trim {code})")
     print(f"lock_phase_ps = {lock_ps:.2f}")
-    print(f"spur_100m_dbc = {spur100:.2f}")
+    # the row reads the extracted pump and sampler; until the cell is drawn the schematic figure goes by another name
+    print(f"spur_100m_schematic_dbc = {spur100:.2f}")
+    print(f"handover_step_mv = {step_mv:.2f}")
+    print(f"run: the same {STEP*1e12:.0f} ps step in the real-number model around the RTL, with the blocks measured in this bench")
+    print(f"model_error_pct = {model_pct:.2f}")
     count_error, sign, power = ten_figures
     print(f"run: ten reference cycles at {ctx.corner}, every block on transistors (schematic), band {band}, trim {code}")
     print(f"count_error = {count_error}")
@@ -202,27 +475,28 @@ def sampler_instance():
     raise pll.BenchError("cp_sampler has no sampler instance")
 
 
-def transistor_deck(band, code, v_lock, t1, t_stop, with_ref):
+def transistor_deck(band, code, v_lock, vddl, lead, span, release=T_RELEASE):
     """The whole synthesizer on transistors, its filter and sampling capacitors
-    started at v_lock; with_ref, the reference's first rising edge comes at t1
-    (the detector held until 4 ns before it), else the reference stays low."""
+    started at v_lock, in one run. The divider is released at `release`; the
+    run stops at the feedback's first rising edge after that (printed as
+    'first'), places the reference's first rising edge `lead` before the next
+    feedback edge and the detector's release 4 ns before that edge, and resumes
+    for `span` after it. The reference and rst are sources through 50 Ohm and
+    1 kOhm with 100 ps edges; only their start is set during the run. vddl is
+    the corner's supply, used as the level at which fdiv is read. A divider
+    that gives no edge within 40 ns of its release leaves too few edges, which
+    the reader refuses."""
     xs = sampler_instance()
     s = 8 - 4                                    # M = 8: N = 32
-    if with_ref:
-        td = t1 - T_REF - 0.05e-9
-        ref = f"vref refs 0 pulse(0 {{vddl}} {td*1e9:.4f}n 100p 100p 4.9n 10n)"
-        rst = f"vrst rsts 0 pwl(0 {{vddl}} {(t1-4e-9)*1e9:.4f}n {{vddl}} {(t1-3.9e-9)*1e9:.4f}n 0)"
-    else:
-        ref = "vref refs 0 0"
-        rst = "vrst rsts 0 {vddl}"
+    half = vddl / 2
     return f"""
 vdd vdd 0 {{vdd}}
 vddl vddl 0 {{vddl}}
-{ref}
+vref refs 0 pulse(0 {{vddl}} 1 100p 100p 4.9n 10n)
 rref refs refin 50
-{rst}
+vrst rsts 0 pwl(0 {{vddl}} 1 {{vddl}} 1.0001 0)
 rrst rsts rst 1k
-vhold holds 0 pwl(0 {{vddl}} 12n {{vddl}} 12.1n 0)
+vhold holds 0 pwl(0 {{vddl}} {release*1e9:.3f}n {{vddl}} {release*1e9+0.1:.3f}n 0)
 rhold holds hold 1k
 vm1 m1s 0 {{vddl}}
 rm1 m1s m1 1k
@@ -255,28 +529,54 @@ ikick 0 op pwl(0 0 10p 100u 110p 100u 120p 0)
 .control
 set num_threads=1
 save v(refin) v(ref) v(fdiv) v(op) v(on) v(vctrl) v(xpll.c1n) v(xpll.xcps.{xs}.csa) v(xpll.xcps.{xs}.csb) i(vdd) i(vddl)
-tran 5p {t_stop*1e9:.3f}n 0 6p
+* the reference and the detector's release are placed once the divider's first edge is known
+stop when time > {release*1e9+0.2:.3f}n
+tran 5p {(release + 40e-9 + T_REF + span) * 1e9:.3f}n 0 6p
+delete all
+let last = length(time) - 1
+if v(fdiv)[last] > {half:.4f}
+  stop when v(fdiv) < {half:.4f}
+  resume
+  delete all
+end
+stop when v(fdiv) > {half:.4f}
+resume
+delete all
+let last = length(time) - 1
+let tfirst = time[last]
+echo "first $&tfirst"
+let tref = tfirst + {(T_REF - lead) * 1e9 - 0.05:.4f}n
+let trst = tref - 3.95n
+let trst2 = trst + 0.1n
+alter @vref[pulse] = [ 0 {vddl:.4f} $&tref 100p 100p 4.9n 10n ]
+alter @vrst[pwl] = [ 0 {vddl:.4f} $&trst {vddl:.4f} $&trst2 0 ]
+let tend = tref + {span*1e9:.3f}n
+stop when time > $&tend
+resume
+rusage time totiter traniter tranpoints accept rejected
 wrdata tenc.txt v(refin) v(fdiv) v(op)-v(on) v(vctrl) v(xpll.c1n) v(xpll.xcps.{xs}.csa) v(xpll.xcps.{xs}.csb) i(vdd) i(vddl)
 .endc
 """
 
 
+def first_edge(text):
+    """The time of the divider's first edge after its release, as the run printed it."""
+    for line in text.splitlines():
+        w = line.split()
+        if len(w) == 2 and w[0] == "first":
+            return float(w[1])
+    raise pll.BenchError("the transistor run printed no first feedback edge")
+
+
 def ten_cycles(ctx, log, band, code, v_lock, c1, c2, cs):
     """Ten reference cycles on transistors alone, started in lock with the feedback late."""
     names = ["ref", "fdiv", "osc", "vctrl", "c1n", "csa", "csb", "idd", "iddl"]
-    a = ctx.deck("tenc_free", transistor_deck(band, code, v_lock, 0.0, 30e-9, False), levels=("cp_sampler", "pll_core"))
-    ctx.run(a, timeout=1700)
-    cols = measure.read_columns(a.parent / "tenc.txt", names)
-    div_e = measure.edges(cols["time"], cols["fdiv"], ctx.vddl / 2, rising=True)
-    later = div_e[div_e > 20e-9]
-    if later.size == 0:
-        raise pll.BenchError("the divider gave no edge after its release")
     e0 = 0.5e-9
-    t1 = float(later[0]) - e0
-    t_stop = t1 + 10 * T_REF + 3e-9
-    b = ctx.deck("tenc", transistor_deck(band, code, v_lock, t1, t_stop, True), levels=("cp_sampler", "pll_core"))
-    ctx.run(b, timeout=1700)
-    cols = measure.read_columns(b.parent / "tenc.txt", names)
+    deck = ctx.deck("tenc", transistor_deck(band, code, v_lock, ctx.vddl, e0, 10 * T_REF + 1.5e-9),
+                    levels=("cp_sampler", "pll_core"))
+    out = ctx.run(deck, timeout=2400)
+    t1 = first_edge(out) + T_REF - e0
+    cols = measure.read_columns(deck.parent / "tenc.txt", names)
     t = cols["time"]
     ref_e = measure.edges(t, cols["ref"], ctx.vddl / 2, rising=True)
     div_e = measure.edges(t, cols["fdiv"], ctx.vddl / 2, rising=True)

@@ -20,13 +20,12 @@ def main():
     folder, out = pathlib.Path(sys.argv[1]), pathlib.Path(sys.argv[2])
     cols, ref_e, div_e = pllloop.read_settling(folder / "settle" / "settle.txt")
     t_err, err = measure.phase_errors(ref_e, div_e, pllloop.T_REF)
-    keep = t_err > pllloop.T_START
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True, dpi=90)
-    a1.plot(t_err[keep] * 1e6, err[keep] * 1e12, ".", ms=2)
+    a1.plot(t_err * 1e6, err * 1e12, ".", ms=2)
     a1.set_ylabel("feedback - ref (ps)")
     a1.axhline(100, color="grey", lw=0.5)
     a1.axhline(-100, color="grey", lw=0.5)
-    a1.set_title("settling run at tt: ping-pong from preset codes, feedback 1 ns late", fontsize=9)
+    a1.set_title("settling run at tt: preset, transparent acquisition under the logic, ping-pong, 500 ps step", fontsize=9)
     t = cols["time"]
     step = max(1, t.size // 20000)
     a2.plot(t[::step] * 1e6, cols["vctrl"][::step], lw=0.6)

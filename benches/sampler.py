@@ -8,14 +8,13 @@ for 3.2 GHz, measured in the same run:
 
     spur_50m_dbc = 20 log10(Kvco * dV / (2 * 50 MHz))
 
-Kvco is the ring's gain at its output (Hz/V) at the lock voltage, and dV the
+Kvco is the ring's gain at its output (Hz/V) near the lock voltage, and dV the
 peak of vctrl's 50 MHz component (narrow-band FM: a sideband is half the
 modulation index). The trim is left at its reset code. Run by signoff once for
 each corner and mismatch sample, or by hand with --corner.
 """
 import argparse
 import math
-import resource
 import sys
 import time
 
@@ -26,7 +25,7 @@ import decks
 import measure
 import oscbench
 import pll
-import tuning
+import spicerun
 
 F_REF = 100e6
 F_HALF = F_REF / 2
@@ -34,6 +33,12 @@ TARGET = 3.2e9
 RESET_CODE = 7            # the trim before calibration (about 48 uA)
 WINDOW = (45e-9, 85e-9)   # two periods of 50 MHz, after the share has settled
 BAND_STEP = (3.8 / 1.15) ** (1 / 31)   # the bank's mean ratio between bands, for a first guess
+FIRST_BAND = 24
+FIRST_RATIO = 0.9         # lowest frequency over band_guess at vmid at any corner, sizes the first run
+BAND_SPREAD = 1.1         # how far a band's frequency may fall below the first band's ratio to its guess
+K_GUESS = 500e6           # Hz/V, places the second point on the chosen band
+CHORD_MIN = 0.1           # V
+SHORT = 0.85
 
 
 def half_rate_peak(t, v, f_half, start, stop):
@@ -95,30 +100,87 @@ def pick_band(f_at_vmid, target, guess):
     return band, asked
 
 
-def oscillator_gain(ctx, vlo, vmid, vhi, log):
+def point_deck(band, vc, f_expected=None):
+    """The oscillator deck at one band and control voltage. With f_expected
+    (Hz) the run lasts the start-up and the reading at SHORT of that
+    frequency, not at the slowest corner's."""
+    span = None
+    if f_expected is not None:
+        span = (decks.START_PERIODS + decks.READ_PERIODS + 1) / (SHORT * f_expected)
+    return decks.oscillator(band, (vc,), span=span)
+
+
+def chord(f_lo, f_hi, v_lo, v_hi, target):
+    """Lock voltage and gain (Hz/V) on the chord through two points of a band,
+    which must bracket target."""
+    if not v_hi > v_lo:
+        raise measure.MeasureError("the chord needs two distinct control voltages in order")
+    kvco = (f_hi - f_lo) / (v_hi - v_lo)
+    if not kvco > 0:
+        raise measure.MeasureError(f"the band's frequency does not rise with vctrl ({kvco/1e6:.1f} MHz/V)")
+    if not min(f_lo, f_hi) <= target <= max(f_lo, f_hi):
+        raise measure.MeasureError(f"{target/1e9:.4f} GHz lies outside {f_lo/1e9:.4f}-{f_hi/1e9:.4f} GHz")
+    return v_lo + (target - f_lo) / kvco, kvco
+
+
+def lock_and_gain(frequency, vmid, log):
     """The band the calibration's search picks for TARGET, the lock voltage on
-    it and the local gain there (Hz/V): the search at vmid, then vlo and vhi on
-    the chosen band."""
+    it and the gain there (Hz/V): the search at vmid, then one more point on
+    the chosen band, placed so that the chord's middle falls near the lock
+    voltage (on a quadratic curve the chord's slope is the slope at its
+    middle). frequency(band, vc, tag, f_expected) gives the ring's frequency;
+    f_expected sizes its run."""
     seen = {}
 
     def at_vmid(band):
-        path = oscbench.band_deck(ctx, band, (vmid,), tag="search")
-        ctx.run(path)
-        seen[band] = oscbench.read_band(path, (vmid,))[0]
+        if band not in seen:
+            expected = FIRST_RATIO * decks.band_guess(band)
+            if seen:
+                ratio = min(f / decks.band_guess(b) for b, f in seen.items())
+                expected = ratio * decks.band_guess(band) / BAND_SPREAD
+            seen[band] = frequency(band, vmid, "search", expected)
         return seen[band]
 
-    first = 24
-    guess = first + round(math.log(TARGET / at_vmid(first)) / math.log(BAND_STEP))
+    guess = FIRST_BAND + round(math.log(TARGET / at_vmid(FIRST_BAND)) / math.log(BAND_STEP))
     band, _ = pick_band(at_vmid, TARGET, guess)
     log("band search at vmid: " + ", ".join(f"band {b} {f/1e9:.4f} GHz" for b, f in sorted(seen.items())))
-    vcs = (vlo, vhi)
-    path = oscbench.band_deck(ctx, band, vcs, tag="gain")
-    ctx.run(path)
-    ends = oscbench.read_band(path, vcs)
-    fs = np.array([ends[0], seen[band], ends[1]])
-    v_lock, kvco = tuning.lock_point((vlo, vmid, vhi), fs, TARGET)
-    log(f"band {band}: {fs[0]/1e9:.4f}, {fs[1]/1e9:.4f}, {fs[2]/1e9:.4f} GHz at {vlo:.3f}, {vmid:.3f}, {vhi:.3f} V")
+
+    f_mid = seen[band]
+    k_guess = K_GUESS
+    for tag in ("gain", "regain"):
+        step = 2 * (TARGET - f_mid) / k_guess
+        if abs(step) < CHORD_MIN:
+            step = CHORD_MIN if TARGET >= f_mid else -CHORD_MIN
+        v_other = vmid + step
+        expected = f_mid + min(0.0, BAND_SPREAD * k_guess * step)
+        f_other = frequency(band, v_other, tag, expected)
+        (v_lo, f_lo), (v_hi, f_hi) = sorted([(vmid, f_mid), (v_other, f_other)])
+        try:
+            v_lock, kvco = chord(f_lo, f_hi, v_lo, v_hi, TARGET)
+            break
+        except measure.MeasureError:
+            k_guess = max((f_other - f_mid) / step, K_GUESS / 4)
+    else:
+        raise measure.MeasureError(f"band {band}: no two points bracket {TARGET/1e9:.1f} GHz")
+    log(f"band {band}: {f_mid/1e9:.4f} GHz at {vmid:.3f} V, {f_other/1e9:.4f} GHz at {v_other:.3f} V")
     return band, v_lock, kvco
+
+
+def oscillator_gain(ctx, vmid, log):
+    """lock_and_gain on the ring's transistors at ctx's corner."""
+
+    def frequency(band, vc, tag, f_expected):
+        path = ctx.deck(f"{tag}_b{band:02d}", point_deck(band, vc, f_expected))
+        ctx.run(path)
+        try:
+            return float(oscbench.read_band(path, (vc,))[0])
+        except measure.MeasureError as exc:
+            # a short run that ended before the ring settled is run again at full length
+            log(f"{path.name}: {exc}; run again at full length")
+            ctx.run(ctx.deck(path.stem, point_deck(band, vc)))
+            return float(oscbench.read_band(path, (vc,))[0])
+
+    return lock_and_gain(frequency, vmid, log)
 
 
 def ripple_deck(v_lock, vddl, nodeset=None):
@@ -140,7 +202,7 @@ def ripple_deck(v_lock, vddl, nodeset=None):
         shunt, control = "1e12", f""".include {nodeset}
 .control
 set num_threads=1
-tran 20p {WINDOW[1] * 1e9:.1f}n 0 100p
+tran 20p {WINDOW[1] * 1e9:.1f}n 0 500p
 wrdata ripple.txt v(vctrl) v(c1n)
 meas tran up_width trig v(up) val={half:.4f} td={WINDOW[0]:g} rise=1 targ v(up) val={half:.4f} td={WINDOW[0]:g} fall=1
 meas tran dn_width trig v(dn) val={half:.4f} td={WINDOW[0]:g} rise=1 targ v(dn) val={half:.4f} td={WINDOW[0]:g} fall=1"""
@@ -185,7 +247,9 @@ xtb3 vdd itb 0 0 sg13_hv_nmos w=24u l=1u ng=6 m=1
 .ic v(vctrl)={v_lock:.4f} v(c1n)={v_lock:.4f} v(xcps.out)={v_lock:.4f} v(xcps.xsamp.csa)={v_lock:.4f} v(xcps.xsamp.csb)={v_lock:.4f}
 * the mode register starts in ping-pong, whatever state the DC point would pick
 .ic v(xcps.xnov.fm1_a)=0 v(xcps.xnov.fm0_a)={{vdd}} v(xcps.xnov.qm1)={{vdd}} v(xcps.xnov.qm0)=0
-.options method=trap rshunt={shunt} reltol=1e-4 abstol=1e-12 vntol=1e-7
+* trtol 20 and 500 ps steps between edges cut the run's cost by a quarter to a
+* half; the 50 MHz reading moved no more than it does between other step limits
+.options method=trap rshunt={shunt} reltol=1e-4 abstol=1e-12 vntol=1e-7 trtol=20
 .save v(vctrl) v(c1n) v(up) v(dn)
 {control}
 .endc
@@ -233,7 +297,7 @@ def run(ctx, log):
     """The bench at ctx's corner and sample: prints its figures."""
     vlo, vmid, vhi = pll.measure_presets(ctx)
     log(f"presets at {ctx.corner}: vlo {vlo:.3f} V, vmid {vmid:.3f} V, vhi {vhi:.3f} V (bias, schematic)")
-    band, v_lock, kvco = oscillator_gain(ctx, vlo, vmid, vhi, log)
+    band, v_lock, kvco = oscillator_gain(ctx, vmid, log)
     log(f"run: oscillator at {ctx.corner} (ring, v2i, bias and the ring's three loads, schematic): "
         f"band {band}, lock at {v_lock:.3f} V, Kvco {kvco/1e6:.1f} MHz/V")
     peak, drift, up_w, dn_w = ripple(ctx, v_lock)
@@ -251,8 +315,7 @@ def main():
     start = time.time()
     ctx = benchenv.Context(args.corner)
     run(ctx, print)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    print(f"wall time: sampler {ctx.corner} {time.time() - start:.0f} s, ngspice cpu {cpu:.0f} s")
+    print(spicerun.cost_line("sampler", ctx.corner, time.time() - start))
     return 0
 
 

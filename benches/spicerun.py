@@ -5,11 +5,15 @@ so a deck run by hand sees the same models, supplies and temperature as the
 sign-off runs. Sign-off's own command benches get their header from
 $SIGNOFF_HEADER instead; `header_for()` only serves hand runs and `make` jobs.
 """
+import contextlib
+import fcntl
 import os
 import re
 import pathlib
+import resource
 import shutil
 import subprocess
+import time
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -17,6 +21,11 @@ LIMITS = ROOT / "signoff" / "euclase.limits.toml"
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "ihp-sg13g2"
 MODELS = KIT / "libs.tech" / "ngspice" / "models"
+
+# One lock file a core, shared by every simulator launch on the machine, so that
+# benches run side by side never put more simulators than cores on it.
+SLOT_FOLDER = pathlib.Path("/tmp/euclase-fabric-slots")
+SLOT_POLL = 0.2
 
 
 class SimError(RuntimeError):
@@ -68,23 +77,95 @@ def environment():
     return env
 
 
-def run(deck, folder, timeout=1800):
+def _try_slots(folder, count):
+    for k in range(count):
+        fd = os.open(folder / f"slot{k}", os.O_RDWR | os.O_CREAT, 0o666)
+        try:
+            fcntl.flock(fd, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            os.close(fd)
+            continue
+        return k, fd
+    return None, None
+
+
+@contextlib.contextmanager
+def core_slot(count=None, folder=None):
+    """Hold one of the machine's core slots for the length of the block; yields
+    the open lock file's descriptor.
+
+    Waits until a slot is free. The lock is an flock on the slot's file, so it
+    ends with the last process holding the descriptor: pass it to the child
+    (subprocess pass_fds) to keep the slot taken until the child ends, even if
+    the caller dies first."""
+    count = count or os.cpu_count() or 1
+    folder = pathlib.Path(folder or SLOT_FOLDER)
+    folder.mkdir(parents=True, exist_ok=True)
+    with contextlib.suppress(PermissionError):
+        folder.chmod(0o777)
+    while True:
+        _, fd = _try_slots(folder, count)
+        if fd is not None:
+            break
+        time.sleep(SLOT_POLL)
+    try:
+        yield fd
+    finally:
+        os.close(fd)
+
+
+def nodeset_file(folder):
+    """The node voltages that ngspice's wrnodev wrote to folder/nodeset.txt, as
+    .nodeset lines in folder/nodeset.spice, a starting guess for another
+    run's operating point."""
+    folder = pathlib.Path(folder)
+    try:
+        text = (folder / "nodeset.txt").read_text()
+    except OSError as exc:
+        raise SimError(f"{folder}: no node voltages written: {exc}") from exc
+    lines = [line.replace(".ic ", ".nodeset ", 1) for line in text.splitlines() if line.startswith(".ic ")]
+    if not lines:
+        raise SimError(f"{folder}: the operating point wrote no node voltages")
+    out = folder / "nodeset.spice"
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+def cpu_seconds():
+    """CPU time of this process and every child it has waited for, in seconds."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def cost_line(bench, corner, wall):
+    """The line every bench prints at its end: wall time and the CPU time of
+    the bench and every simulation it ran."""
+    return f"wall time: {bench} {corner} {wall:.0f} s, cpu {cpu_seconds():.0f} s"
+
+
+def run(deck, folder, timeout=1800, allow=()):
     """Run one deck (a path) in its folder with one thread; return its output.
 
-    Raises SimError on a non-zero exit, a time-out or an error line, so that a
-    run that can't finish is never read as a result."""
+    The run first takes a core slot (core_slot), waiting for one if every core
+    is busy; the time-out counts from the start of the simulation. Raises
+    SimError on a non-zero exit, a time-out or an error line, so that a run
+    that can't finish is never read as a result. Error lines that match a
+    pattern of allow (compiled regular expressions) are left to the caller,
+    which must judge each of them."""
     folder = prepare(folder)
     deck = pathlib.Path(deck)
-    try:
-        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment(),
-                              capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as exc:
-        raise SimError(f"{deck}: time-out after {timeout} s") from exc
+    with core_slot() as slot:
+        try:
+            proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment(),
+                                  capture_output=True, text=True, timeout=timeout, pass_fds=(slot,))
+        except subprocess.TimeoutExpired as exc:
+            raise SimError(f"{deck}: time-out after {timeout} s") from exc
     out = proc.stdout + proc.stderr
     (folder / (deck.stem + ".log")).write_text(out)
     bad = [line for line in out.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line
-           or "timestep too small" in line.lower()]
+           if (line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line
+               or "timestep too small" in line.lower()) and not any(p.search(line) for p in allow)]
     if proc.returncode != 0 or bad:
         raise SimError(f"{deck}: ngspice exit {proc.returncode}; " + "; ".join(bad[:5]))
     return out

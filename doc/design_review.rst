@@ -5,8 +5,8 @@ The plan was reviewed before any design work, by reading the specification and
 the plan and working concrete cases through them by hand calculation; no circuit
 was simulated in the review. A second reading of the plan added cases S1 to S5.
 Each finding is kept here with the test or run that covers it. Where that test
-comes with a part not built yet (the logic, the real-number model, the corners,
-the layout), the row says so, and the part stands in signoff/pending.
+comes with a part not built yet (the layout), the row says so, and the part
+stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -25,9 +25,9 @@ the layout), the row says so, and the part stands in signoff/pending.
      - typical span 1.25-4.3 GHz measured with the three real loads on the
        ring (bank ratio about 3)
      - bench vco (rows band_low, band_high, band_overlap) at tt, ss and ff,
-       with cml_div4, cml_buf and cml2cmos on the ring. The crossings
-       (slow-cold, fast-hot-low-supply) are not run yet: they come with the
-       corners.
+       with cml_div4, cml_buf and cml2cmos on the ring; make crossings
+       (vco_ends at band 0 and 31, doc/runs/crossings.rst): 0.97-1.38 GHz and
+       3.98-4.98 GHz at the four crossings.
    * - R2
      - ss, M = 8: band 31 reaches 3.2 GHz only above vmid, so a search that
        decides at vmid ends in cal_fail; keeping the bit on a low count can
@@ -37,9 +37,10 @@ the layout), the row says so, and the part stands in signoff/pending.
        search and keep the nearer; the trim's counts check that the target
        lies in the band, else move one band; acquisition timeout 16 us with
        one retry
-     - logic bench (model ring scaled 0.80, 1.23 and 0.70; every band edge in
-       0.1 % steps; M changed while locked): comes with the logic. The loop
-       bench's band search follows the same rule on the transistor ring.
+     - logic bench (model ring scaled 0.80, 1.23 and 0.70; targets across
+       band edges in 0.1 % steps; M changed while locked), row logic_bench.
+       The loop and standby benches' band search follows the same rule on the
+       transistor ring.
    * - R3
      - tt, 3.2 GHz, replica-loaded ring tuned over 0.5-1.5 times its current:
        Kvco/N is five times the design value and the bandwidth exceeds 4 MHz
@@ -66,16 +67,18 @@ the layout), the row says so, and the part stands in signoff/pending.
      - costs margin on bandwidth_max
      - presets through unity-gain followers (<= 1 kOhm) in the bias, and preset
        switches on both vctrl and C1's node
-     - bias unit bench (settling into 30 pF behind 200 Ohm); the count windows'
-       log of vctrl comes with the logic and the model
+     - bias unit bench (settling into 30 pF behind 200 Ohm); the model's
+       count windows start from the measured presets (bench blocks, cold
+       start)
    * - R6
      - tt, M = 8, cold start: CsB still holds vmid when ping-pong starts, so
        its first share steps vctrl by 0.24 V and the late flag fires
      - risks cold_start, standby_relock
      - in transparent mode both share switches are closed; in standby each Cs
        is held at vctrl by the pump's buffer
-     - sampler unit bench (modes); the handover and wake runs (phase within
-       100 ps, no flag) come with the model and the logic
+     - sampler unit bench (modes); the model's assertion that no Cs joins
+       more than 20 mV away (every model run); the settling run's handover
+       under the logic, row handover_step
    * - R7
      - fdiv stops in standby, the 64-cycle test declares loss of lock, and
        re-calibration runs with the ring off
@@ -83,8 +86,10 @@ the layout), the row says so, and the part stands in signoff/pending.
      - standby clears lock and disarms loss of lock; nothing re-calibrates
        from standby or wake; tspc_div released in the state that cancels its
        latency
-     - logic bench (standby and wake, M = 4 and 8, 16 ring phases) and row
-       standby_relock: come with the logic and the model
+     - logic bench (standby and wake with auto re-calibrate on, M = 4 and 8,
+       the four cml_div4 phases the model offers, not 16) and bench standby
+       (relock worst over M = 4..8 and the four phases; row standby_relock
+       pending on the extracted leakage)
    * - R8
      - near lock, a reference-clocked counter aliases fdiv; a 1 ns pulse can't
        be seen at 10 ns resolution; fdiv flops with synchronous reset stay
@@ -93,8 +98,9 @@ the layout), the row says so, and the part stands in signoff/pending.
      - fdiv-clocked counter with asynchronous reset, read through a
        handshake; the late flag made in the pfd and taken at the falling
        reference edge; ref and fdiv timed as asynchronous clocks
-     - pfd unit bench (late flag); the Icarus reset test and the count cases
-       come with the logic
+     - pfd unit bench (late flag); bench logic: the Icarus reset test with
+       fdiv stopped (row logic_reset) and known-answer counts at 50, 98.4,
+       300 and 350 MHz
    * - R9
      - the all-transistor loop at 3.2 GHz needs 6-8x10^5 steps: about an hour a
        corner
@@ -117,33 +123,33 @@ the layout), the row says so, and the part stands in signoff/pending.
      - blocks lock detection
      - the flag is set when UP or DN is still high 1 ns after its own rising
        edge, so an error of either sign over about 1 ns is seen
-     - pfd unit bench and the blocks bench's flag cases (fdiv 4 ns late and
-       early, 0.5 ns either way, in lock); lock and loss of lock with leading
-       and lagging errors come with the logic
+     - pfd unit bench and the blocks bench's flag cases (fdiv 4 ns, 1.3 ns,
+       0.7 ns and 0.5 ns late and early, and in lock); logic bench case S1,
+       lock and loss of lock with leading and lagging errors
    * - S2
      - M written during standby: frozen codes wake in the 3.2 GHz band, which
        can't reach 1.6 GHz; lock is never declared and nothing times out
      - blocks a normal use (speed change while gated)
-     - not built yet: an M write in standby is remembered and runs steps 2 to
-       4 after the ring restarts; every wake has a timeout that sets loss of
-       lock and re-calibrates when enabled
-     - logic bench case: comes with the logic (pending)
+     - an M write in standby is remembered and the wake runs steps 2 to 4
+       after the ring restarts
+     - logic bench case S2 (row logic_bench)
    * - S3
      - the lock window opens and closes on ref edges that coincide with fdiv
        edges in lock, so the fdiv count can read 63, 64 or 65
      - risks false loss of lock
-     - not built yet: open and close the window on the reference's falling
-       edge, half a cycle from locked fdiv edges
-     - logic bench sweep of ref-to-fdiv skew with jitter: comes with the logic
-       (pending)
+     - the window opens and closes on the reference's falling edge, half a
+       cycle from locked fdiv edges
+     - logic bench sweep of ref-to-fdiv skew with jitter (row logic_bench);
+       the fault logic_sync_rising_edge breaks it
    * - S4
      - calibrated at -40 C, used at 105 C: nothing budgets the ring's drift
        against the control range left after calibration
      - risks lock in service
-     - not built yet: budget the drift (about 240 ppm/K at the planned fine
-       range) and a bench that keeps each extreme's codes and checks vctrl at
-       the other
-     - a drift bench over M and corners: comes with the corners (pending)
+     - the ring runs 4-5 % faster hot than cold; a band chosen hot locks
+       high when cold, and the fine range must hold that
+     - make drift (doc/runs/drift.rst): every lock voltage inside 0.9-2.4 V,
+       least margin 0.087 V (ss, chosen at 105 C, used at -40 C); seven cold
+       locks sit above 2.1 V; two ff cases at 105 C could not be simulated
    * - S5
      - the detector sits in standby with UP latched, so an early first edge
        after wake becomes a whole-cycle error
@@ -151,5 +157,98 @@ the layout), the row says so, and the part stands in signoff/pending.
      - the pfd has a reset input (rst) that holds it through standby; the
        logic releases it on the reference's falling edge before the first
        aligned edge pair
-     - pfd unit bench (rst holds UP and DN low); relock worst over cml_div4's
-       starting phases comes with the model and the logic (pending)
+     - pfd unit bench (rst holds UP and DN low); logic bench case S5; bench
+       standby, relock worst over cml_div4's four starting phases
+
+Review of the first loop
+------------------------
+
+The landed first loop was read as a design review (netlists, design notes,
+bench code, the sign-off run's logs), with no new simulation in the review
+itself. Its cases are kept here as L1 to L6, each with the fix and the test or
+run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - L1
+     - the pump's net charge for equal UP and DN pulses follows its output
+       (-2.1 to +3.8 fC over 0.9-2.4 V at tt, +5.5 fC at ss), a static offset
+       of up to 121 ps near vhi
+     - lock at ss near the window's top; spur_ref margin
+     - each switch pair is driven by two cross-coupled nands of equal size, so
+       both ends of a switch's on-time are rising edges of equal gates,
+       whatever the output; the worst offset fell to 7.5 ps (tt), 13.1 ps
+       (ss), 11.6 ps (ff) in hand runs of the pump bench
+     - bench pump, row pump_offset (at most 20 ps over 0.9 V, vlo, vmid, vhi
+       and 2.4 V) at every corner; the fault cp_twin_nand_weak moves it to
+       112 ps
+   * - L2
+     - clkcmos at 3.2 GHz: duty 21-55 %, 29 % at ss, and no row reads it
+     - a specified output fails
+     - cml2cmos rebuilt: an HBT pre-amplifier with a level shift, AC-coupled
+       sg13_lv inverters biased at a replica's trip point, and a duty loop on
+       the output's average; 48-49 % in its unit bench at tt, ss, ff
+     - bench vco, rows clkcmos_duty (within 5 % of 50 %) and clkcmos_edge
+       (20-80 % at most 60 ps), read 30 ns into one long point at the band
+       nearest 3.2 GHz with the fabric's load (20 fF and two clock-tree
+       buffers)
+   * - L3
+     - the sign-off run oversubscribes the machine (43 ngspice processes on
+       8 cores) and repeats the oscillator sweep: 54 minutes and 345
+       CPU-minutes with three benches
+     - CI time; no room for the benches still to come
+     - every simulator launch takes one of the machine's core slots (a file
+       lock each), so benches side by side never run more simulators than
+       cores; each oscillator point starts from a nodeset and reads every
+       whole period after three; one ten-cycle run; the settling run ends once
+       the step's response has settled (length from the loop's equations)
+     - .ci/run prints wall and CPU time by bench and for the whole run. The
+       budget of 200 CPU-minutes is not met yet (signoff/pending, run_cost)
+   * - L4
+     - standby leakage into the held filter at ss, 105 C: 120 pA at 0.9 V,
+       104 pA at vlo, before extraction
+     - the drawn cell's leakage row; standby_relock margin
+     - the leakage was the PMOS junctions on vctrl and c1n into the vdd well:
+       those devices sit in their own n-well, tied to out (held at vctrl by the
+       pump's buffer) in standby, and the preset T's middle node is held at
+       out; 5.1 pA at vlo at ss, 8.5 pA at ff and 105 C in hand runs
+     - bench standby (105 C at every corner), row standby_leak (at most
+       100 pA over vlo, vmid, vhi); the fast-hot crossing by hand
+       (doc/design_notes/sampler.rst)
+   * - L5
+     - spur_ref scored as met from the schematic pump and sampler
+     - a binding row reported met that was not measured as specified
+     - the loop bench prints the schematic figure as
+       spur_100m_schematic_dbc; spur_ref stays pending until the extracted
+       cell stands in the loop run. standby_relock is held the same way
+       (relock_schematic_us), since its row reads the extracted leakage
+     - signoff/pending rows spur_ref and standby_relock
+   * - L6
+     - (a) detector and pump never run together at ff; (b) samp_level lost the
+       pump's current while idle; (c) the transparent to ping-pong handover
+       never ran in a loop; (d) Cs and Ron assumed; (e) HBT V_CE near 1.5 V
+       and AC-coupled 1.2 V gates kicked at standby entry; (f) late flag
+       slow at ss, tspc_div's top clock not run at ff
+     - margin
+     - (a) the real pfd drives the real pump, errors of +-5 to +-50 ps;
+       (b) rerun with the new pump: the loss is not the pump's (its currents
+       go to the dummy while idle) and is listed in doc/design_notes/cp.rst;
+       (c) the settling run takes its modes from the RTL through d_cosim;
+       (d) measured from the cell (leakmeas.sampling_caps) and used by the
+       loop's equations and the model; (e) V_CE at most 1.23 V in cml2cmos
+       and 1.32 V in cml_buf with ring-like drive at ff, gates within
+       0.18-0.91 V through standby and wake; (f) the late flag's delay line is
+       an rppd-cap_cmim RC, setting at 0.8-1.3 ns; tspc_div exact at
+       1.38-1.45 GHz at ff and ss
+     - (a) bench pump rows pump_linearity, pump_dead_zone,
+       pump_detector_offset; (c) bench loop row handover_step (at most
+       20 mV); (d) benches blocks and loop; (e) cml2cmos_tb, cml_buf_tb;
+       (f) row late_either_sign (0.7 ns clear, 1.3 ns set, both signs),
+       tspc_div_ff

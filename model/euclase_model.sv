@@ -174,7 +174,8 @@ module euclase_model (
       if (!was_given(names[k])) fail($sformatf("parameter %s missing from %s", names[k], path));
     foreach (icp_table[k]) positive($sformatf("icp_%0d", k), icp_table[k]);
     for (int k = 0; k < 32; k++)
-      if (!(f_vlo_table[k] > 0.0 && f_vlo_table[k] < f_vmid_table[k] && f_vmid_table[k] < f_vhi_table[k]))
+      if (!(f_vlo_table[k] == 0.0 && f_vmid_table[k] == 0.0 && f_vhi_table[k] == 0.0)
+          && !(f_vlo_table[k] > 0.0 && f_vlo_table[k] < f_vmid_table[k] && f_vmid_table[k] < f_vhi_table[k]))
         fail($sformatf("band %0d: f_vlo < f_vmid < f_vhi does not hold", k));
     positive("ref_period_s", ref_period_s);
     positive("pfd_reset_s", pfd_reset_s);
@@ -245,6 +246,11 @@ module euclase_model (
   endfunction
 
   always @(compared) if (lines && ready) $display("edge %.4f %.3f", $realtime, error_s * 1.0e12);
+
+  // a band whose table holds zeros was not measured at this corner: no compare may rest on it
+  always @(compared)
+    if (ready && !$isunknown(band) && f_vmid_table[band] == 0.0)
+      fail($sformatf("band %0d was not measured", band));
 
   // the ring's mean frequency over each reference cycle, in ppm of N f_ref
   always @(posedge refin)

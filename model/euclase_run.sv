@@ -13,6 +13,7 @@ module euclase_run;
                        .cal_fail(cal_fail), .lol(lol));
 
   localparam logic [7:0] ENABLE = 8'h01, STANDBY = 8'h02, AUTO_RECAL = 8'h04, SKIP_CAL = 8'h20;
+  logic [7:0] base;
 
   string scenario;
   real   run_us, settle_us, standby_us, after_us, step_ps;
@@ -95,11 +96,18 @@ module euclase_run;
       hold_until(t_start + run_us * 1.0e3);
 
     end else if (scenario == "relock") begin
-      write(3'd0, ENABLE | AUTO_RECAL, "enable");
+      // held codes given: the logic skips its calibration and holds them
+      if (given_codes) begin
+        write(3'd2, band[7:0]);
+        write(3'd3, trim[7:0]);
+        base = ENABLE | AUTO_RECAL | SKIP_CAL;
+      end else
+        base = ENABLE | AUTO_RECAL;
+      write(3'd0, base, "enable");
       wait_lock(t_start + run_us * 1.0e3);
       if (lock !== 1'b1) $fatal(1, "model error: no lock before standby");
       #(settle_us * 1.0e3);
-      write(3'd0, ENABLE | AUTO_RECAL | STANDBY, "standby");
+      write(3'd0, base | STANDBY, "standby");
 
       // the reference pauses inside a long standby, where nothing but the
       // filter's droop moves; the droop is taken over the whole time
@@ -111,7 +119,7 @@ module euclase_run;
         #(1.0e3);
       end else
         #(standby_us * 1.0e3);
-      write(3'd0, ENABLE | AUTO_RECAL, "wake");
+      write(3'd0, base, "wake");
       #(after_us * 1.0e3);
 
     end else if (scenario == "step") begin

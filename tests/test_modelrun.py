@@ -124,6 +124,24 @@ def test_offset_charge_sets_the_static_phase(tmp_path):
     assert got["offset_s"] == pytest.approx(-q / params[f"icp_{TRIM}"], abs=1e-12)
 
 
+def test_a_run_kept_to_measured_bands(tmp_path):
+    params = nominal()
+    presets = (params["vlo"], params["vmid"], params["vhi"])
+    icp = [params[f"icp_{k}"] for k in range(16)]
+    filt = (params["r"], params["c1"], params["c2"], params["cs"])
+    curves = {BAND: tuple(params[f"f_{v}_{BAND}"] for v in ("vlo", "vmid", "vhi"))}
+    few = modelrun.params_for_bands(presets, icp, filt, curves, ron=params["ron"])
+    assert few["f_vmid_3"] == 0.0 and few[f"f_vmid_{BAND}"] == params[f"f_vmid_{BAND}"]
+    got = modelrun.phase_step(few, tmp_path / "kept", 200e-12, 40, band=BAND, trim=TRIM)
+    full = modelrun.phase_step(params, tmp_path / "full", 200e-12, 40, band=BAND, trim=TRIM)
+    assert np.allclose(got["error_s"], full["error_s"], atol=1e-13)
+    # a band left out of the tables must stop the model, never run at 0 Hz
+    with pytest.raises(modelrun.ModelError):
+        modelrun.phase_step(few, tmp_path / "other", 200e-12, 40, band=BAND - 1, trim=TRIM)
+    with pytest.raises(modelrun.ModelError):
+        modelrun.params_for_bands(presets, icp, filt, {40: curves[BAND]})
+
+
 # measurements
 
 def test_settle_time_known_answer():

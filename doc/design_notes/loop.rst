@@ -79,12 +79,11 @@ Lock read 120 ps off (bench loop, tt, first run)
   is -7 ps (pfd_dz, tt).
 
 Open, seen in the sign-off run
-  * At the switch from preset to ping-pong vctrl steps down about 70 mV
-    (doc/img/lock_tt.png, 0.2 us): the pump's output node floats during
-    preset (0.45 V at tt) and shares its charge with the first capacitor it
-    joins. The loop recovers within the acquisition; the plan's rule that no
-    Cs joins the filter more than 20 mV away (review R6) is not met at that
-    instant. To look at: hold the pump's output at vctrl during preset.
+  * With the settling run driven by sources, vctrl stepped down about 70 mV
+    at the switch from preset to ping-pong (doc/img/lock_tt.png, 0.2 us):
+    the pump's output node floats during preset and shares its charge with
+    the first capacitor it joins. The run now takes its modes from the logic,
+    which acquires in transparent mode before the handover (see below).
   * At ss the loop settles to a static offset near -55 ps (feedback early),
     against -7 ps of the detector alone: about 3 fC a cycle of net charge at
     58 uA from the pump and sampler at ss. The pump's net charge for equal
@@ -95,3 +94,133 @@ All-transistor loop (make loop-full, tt)
   Run once with a 0.25 us span (doc/runs/README.rst): it follows the
   settling run's course for its 25 cycles and is too short to judge lock; the
   whole settling would take about 5 hours of CPU. Not run to the end.
+
+Run time of the loop's benches
+------------------------------
+
+Each ngspice run takes one of the machine's core slots first
+(``spicerun.core_slot``: an flock on one of ``os.cpu_count()`` files in
+/tmp/euclase-fabric-slots), so the benches that ``signoff run`` starts side
+by side never run more simulators than there are cores. Every bench ends with
+``wall time: BENCH CORNER W s, cpu C s``, C being the CPU time of the bench
+and of every simulation it waited for.
+
+Oscillator points
+  The first idea was one transient a band with a staircase of control
+  voltages. It does not pay: after a step of vctrl the ring's frequency
+  settles with a time constant near 3 ns (band 31 at tt was still 1 % short
+  6 ns after the step), so each level would need about 15 ns against the
+  2 ns that a start-up from the operating point needs. Each point keeps its
+  own operating point and kicked start, and is cheaper in three ways. The
+  operating point starts from a .nodeset written once a bench by an
+  operating point of band 16 (55 Newton iterations in place of 654, which
+  gmin stepping needed from zero). The first three periods after the kick
+  are left out and the frequency is read from every whole period after them
+  (three or more), the reading refused if those periods spread by over
+  0.5 %. The first point of a band runs long enough for the slowest corner,
+  and each later point (at a higher vctrl) runs as long as its predecessor
+  took to its seventh rising edge and 2.4 of its periods more. Against the
+  earlier runs
+  (2 ns of start-up and six periods of the slow corner) at tt, bands 0, 12,
+  25 and 31 at 0.9, 1.65 and 2.4 V agree within 0.021 % (band 0 at 2.4 V:
+  1.41466 against 1.41496 GHz), and a point costs about 5.6 CPU-seconds
+  against 8.9 (both measured on the shared machine, so loaded alike only
+  roughly).
+
+Start-up kick (oscillator runs, tt)
+  With the 100 uA kick of the earlier runs, points at 1.65 and 2.4 V began
+  with two or three small crossings of op - on before the ring took off,
+  which the edge count read as periods. Fix: the kick is 400 uA for 100 ps,
+  after which the fourth period is within 0.07 % of the settled one at every
+  band tried.
+
+Oscillator point too short (bench blocks, tt, band 0)
+  With each later point run 1.1 times as long as its predecessor took, band 0
+  at vmid ended before its seventh rising edge: its start-up took 0.66 ns
+  longer than at vlo. Fix: the later point runs 2.4 periods of its
+  predecessor beyond that time.
+
+Start-up from .ic (oscillator runs, tt)
+  An .ic that unbalanced the ring's first stage by 0.2 V (in place of the
+  kick) left no operating point: the transient's operating point failed at
+  the bias's HBT. Not used.
+
+Ten reference cycles
+  The divider's first edge after its release is not known before the run,
+  and an earlier form ran 30 ns to find it and then ran again. The run now
+  stops at that edge (ngspice ``stop when``), sets the reference's first
+  rising edge 0.5 ns before the next feedback edge and the detector's
+  release 4 ns before it (``alter`` of the two sources), and resumes for ten
+  cycles and 1.5 ns. At tt it simulates 124 ns for 613 CPU-seconds and gave
+  a start error of 488 ps, 320 ring cycles between feedback edges 1 and 11,
+  a correction of the right sign and 47.1 mW.
+
+Profile of the settling run (tt)
+  400 ns with the sources driving the modes: 4,053 time points and 862
+  rejected, 21,304 Newton iterations at about 6 ms each, and 2,640 for the
+  operating point. Steps are short (30 to 40 ps) for about 1 ns after each
+  reference edge, where the pump, the phase generator and the charge sharing
+  switch, and 0.2 ns elsewhere. Each iteration solves about 650 MOSFETs, 274
+  of them in nonoverlap. itl4 = 10 in place of 100 changed little (50
+  against 53 iterations a ns). Maximum steps of 0.1 and 0.5 ns gave the same
+  course as each other and a course about 30 ps away from the 0.2 ns run,
+  and rshunt = 1e9 moved it as much: the trajectory hangs on the pump's
+  output node, which floats in preset, not on the step. Nothing cheaper was
+  found that keeps the accuracy; the saving is in the length. The run now
+  lasts until the acquisition and then the phase step have settled within
+  25 ps (5 % of the step) by the loop's equations at the gains measured at
+  the corner, each with a margin of 1.2, instead of a fixed 2.5 us.
+
+The settling run under the logic
+  The logic (rtl/, through d_cosim and Icarus, benches/cosim/euclase_cosim.sv)
+  takes the band and trim as written registers and drives the modes, the
+  presets, the trim, the detector's reset, sb and the divider's hold. The
+  phase-domain divider gives its first edge one cml_div4 period after its
+  release, as tspc_div does. Lock is found with ``stop when``, and the phase
+  step (500 ps, feedback later) is placed the remaining cycles of the
+  acquisition's settling time after it, and never under 40 cycles. The phase
+  error at each reference edge after the step, with the mean error of the 10
+  edges before it, goes to step_errors.txt in the run's folder.
+
+No operating point with the logic in (settling run, tt)
+  d_cosim leaves the logic's outputs low at the operating point, so the
+  phase-domain divider ran there: its integrator has no DC solution with a
+  current into 1 Tohm, and every node came out NaN. Fix: the divider is held
+  until the transient starts (its run input is gated by time). Gmin and
+  source stepping still failed with the bridges in (source stepping does not
+  scale the bridges' outputs). Fix: the operating point of the same deck with
+  the logic's outputs as sources at 0 V is run first and written as a
+  .nodeset, from which the run with the logic converges in 14 to 30
+  iterations. That first deck failed too in the sign-off run's netlist with
+  1 Tohm to ground (gmin and source stepping both), and converges with
+  1 Gohm, which is good enough for a guess. With every output low the
+  sampler is in no preset, and vctrl starts near 0.4 V; the logic's preset
+  brings it to vmid before the divider's release.
+
+Time reversal in the Icarus shim (settling run, tt)
+  The shim prints ``time reversal`` when ngspice rejects a step after Icarus
+  has gone on. It came 4 times in a run, each a few ps back right after an
+  output of the logic changed or at the stop at lock, where no input of the
+  logic changes. Such a step back leaves the logic as it was; one over an
+  input edge would not. The bench accepts these lines only after checking
+  that no edge of ref, fdiv or late lies within 20 ps of a span stepped back
+  over, and fails the run otherwise.
+
+XSPICE devices lower trtol (settling run, tt)
+  ngspice sets trtol to 1 wherever there are XSPICE devices, against 7 in
+  the runs driven by sources. With trtol set back to 7 (``set xtrtol=7``)
+  the run under the logic, on the cells of the sign-off run, stopped at
+  0.93 us with 'timestep too small' in the bias's HBT (xbias.xq2), during
+  the acquisition; the same cells driven by sources ran past 1 us. With
+  ngspice's trtol of 1 it ran to the end, at about 0.73 CPU-seconds a
+  simulated ns against 0.34 (2,126 s for 2.92 us, 87,845 time points of
+  which 21,561 rejected, on a shared machine). Kept at 1: the settling run
+  costs about twice as much as with sources.
+
+Settling run under the logic, first full run (bench loop, tt)
+  ``signoff sim signoff/euclase.toml loop --corner tt``, schematic, band 25,
+  trim 5: lock declared at 1.440 us (128 cycles after the divider's
+  release), the step at 1.843 us, the offset before it -18.7 ps, and after it
+  485, 384, 211, 63, -39, -92, -113 and -116 ps at every fifth edge.
+  lock_phase_ps 39.59, spur_100m_dbc -67.58, handover_step_mv 0.69, and no
+  step back in the Icarus shim. The whole bench took 3,036 CPU-seconds.

@@ -1,0 +1,324 @@
+"""Known answers for the sign-off run's cost: core slots, CPU time, the
+oscillator's reading and the settling run's length and step response."""
+import math
+import pathlib
+import subprocess
+import sys
+import time
+
+import numpy as np
+import pytest
+
+BENCHES = pathlib.Path(__file__).resolve().parent.parent / "benches"
+sys.path.insert(0, str(BENCHES))
+sys.path.insert(0, str(BENCHES.parent / "model"))
+import decks  # noqa: E402
+import loop  # noqa: E402
+import measure  # noqa: E402
+import oscbench  # noqa: E402
+import pllloop  # noqa: E402
+import spicerun  # noqa: E402
+
+HOLDER = """
+import sys
+sys.path.insert(0, {benches!r})
+import spicerun
+with spicerun.core_slot(count=1, folder={folder!r}):
+    print("held", flush=True)
+    sys.stdin.readline()
+"""
+
+
+def _holder(folder):
+    code = HOLDER.format(benches=str(BENCHES), folder=str(folder))
+    proc = subprocess.Popen([sys.executable, "-c", code], stdin=subprocess.PIPE, stdout=subprocess.PIPE, text=True)
+    assert proc.stdout.readline().strip() == "held"
+    return proc
+
+
+# core slots
+
+def test_two_processes_cannot_hold_one_slot(tmp_path):
+    first = _holder(tmp_path)
+    try:
+        k, fd = spicerun._try_slots(tmp_path, 1)
+        assert fd is None and k is None
+    finally:
+        first.stdin.close()
+        first.wait(timeout=30)
+    k, fd = spicerun._try_slots(tmp_path, 1)
+    assert k == 0 and fd is not None
+
+
+def test_a_killed_holder_frees_its_slot(tmp_path):
+    first = _holder(tmp_path)
+    first.kill()
+    first.wait(timeout=30)
+    with spicerun.core_slot(count=1, folder=tmp_path) as fd:
+        assert fd >= 0
+
+
+def test_a_second_slot_is_taken_while_the_first_is_held(tmp_path):
+    first = _holder(tmp_path)
+    try:
+        k, fd = spicerun._try_slots(tmp_path, 2)
+        assert k == 1
+    finally:
+        first.stdin.close()
+        first.wait(timeout=30)
+
+
+def test_threads_of_one_process_meter_each_other(tmp_path):
+    with spicerun.core_slot(count=1, folder=tmp_path):
+        k, fd = spicerun._try_slots(tmp_path, 1)
+        assert fd is None
+
+
+def test_a_waiter_gets_the_slot_once_it_is_freed(tmp_path):
+    first = _holder(tmp_path)
+    waiter = subprocess.Popen([sys.executable, "-c", HOLDER.format(benches=str(BENCHES), folder=str(tmp_path))],
+                              stdin=subprocess.PIPE, stdout=subprocess.PIPE, text=True)
+    time.sleep(1.0)
+    assert waiter.poll() is None
+    first.stdin.close()
+    first.wait(timeout=30)
+    assert waiter.stdout.readline().strip() == "held"
+    waiter.stdin.close()
+    waiter.wait(timeout=30)
+
+
+# CPU time
+
+def test_cpu_seconds_counts_a_child_that_was_waited_for():
+    before = spicerun.cpu_seconds()
+    subprocess.run([sys.executable, "-c", "import time\nt = time.process_time()\nwhile time.process_time() - t < 0.5: pass"],
+                   check=True)
+    spent = spicerun.cpu_seconds() - before
+    assert 0.4 < spent < 2.0
+
+
+def test_cost_line_names_bench_corner_wall_and_cpu():
+    line = spicerun.cost_line("loop", "ss", 12.4)
+    words = line.split()
+    assert words[:5] == ["wall", "time:", "loop", "ss", "12"]
+    assert words[5:7] == ["s,", "cpu"] and words[-1] == "s"
+    assert float(words[7]) >= 0
+
+
+# oscillator reading
+
+def _write_level(folder, k, f, tstop, start=0.0, chirp=0.0, step=5e-12):
+    t = np.arange(0.0, tstop, step)
+    phase = f * t + 0.5 * chirp * t * t
+    vd = 0.2 * np.sin(2 * math.pi * (phase - f * start))
+    cmos = 0.6 * (1 + np.sign(vd))
+    rows = np.column_stack([t, vd, t, cmos])
+    np.savetxt(folder / f"osc_{k}.txt", rows)
+
+
+def test_read_band_known_frequencies_in_order(tmp_path):
+    deck = tmp_path / "osc_b07.sp"
+    _write_level(tmp_path, 0, 1.5e9, 8e-9)
+    _write_level(tmp_path, 1, 3.0e9, 4e-9)
+    fs = oscbench.read_band(deck, (0.9, 2.4))
+    assert fs[0] == pytest.approx(1.5e9, rel=1e-4)
+    assert fs[1] == pytest.approx(3.0e9, rel=1e-4)
+
+
+def test_read_levels_starts_after_the_start_up(tmp_path):
+    _write_level(tmp_path, 0, 1e9, 8e-9)
+    level = oscbench.read_levels(tmp_path / "osc_b00.sp", (1.0,))[0]
+    # the sine's first rising crossing after t = 0 is at 1 ns
+    assert level["start"] == pytest.approx((1 + decks.START_PERIODS) * 1e-9, abs=5e-12)
+    assert set(level) >= {"time", "vd", "clkcmos", "start"}
+
+
+def test_read_band_refuses_a_ring_still_settling(tmp_path):
+    _write_level(tmp_path, 0, 1e9, 8e-9, chirp=0.05e9 / 1e-9)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        oscbench.read_band(tmp_path / "osc_b00.sp", (1.0,))
+
+
+def test_read_band_refuses_a_short_run(tmp_path):
+    _write_level(tmp_path, 0, 1e9, 5.5e-9)
+    with pytest.raises(measure.MeasureError, match="rising edges"):
+        oscbench.read_band(tmp_path / "osc_b00.sp", (1.0,))
+
+
+def test_read_band_refuses_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        oscbench.read_band(tmp_path / "osc_b00.sp", (1.0,))
+    (tmp_path / "osc_0.txt").write_text("0 0.1 0\n1e-12 garbled 1e-12\n")
+    with pytest.raises(measure.MeasureError):
+        oscbench.read_band(tmp_path / "osc_b00.sp", (1.0,))
+
+
+def test_oscillator_sizes_later_levels_from_earlier_ones():
+    body = decks.oscillator(10, (0.9, 1.65, 2.4))
+    first = (decks.START_PERIODS + decks.READ_PERIODS + 1) / (decks.SLOWEST * decks.band_guess(10))
+    assert body.count(f"let tstop = {first:.4e}") == 1
+    later = f"let tstop = tdone + {decks.SPARE / decks.READ_PERIODS:.4f} * (tdone - tread)"
+    assert body.count(later) == 2
+    falling = decks.oscillator(10, (2.4, 0.9))
+    assert falling.count(f"let tstop = {first:.4e}") == 2
+    assert "tdone" in falling and later not in falling
+
+
+def test_oscillator_writes_the_cmos_copy_and_reads_its_nodeset():
+    body = decks.oscillator(3, (1.0,), nodeset="/x/nodeset.spice")
+    assert "wrdata osc_0.txt v(op)-v(on) v(clkcmos)" in body
+    assert ".include /x/nodeset.spice" in body
+    assert "wrnodev nodeset.txt" in decks.oscillator_op()
+
+
+# settling run
+
+LOOP = loop.Loop(icp=48e-6, kvco_n=13.3e6)
+
+
+def test_settle_cycles_agrees_with_the_step_response():
+    tolerance = 25e-12
+    response = loop.step_response(LOOP, 500e-12, 400)
+    late = np.nonzero(np.abs(response) > tolerance)[0]
+    assert pllloop.settle_cycles(LOOP, [0, 0, 0, 500e-12, 0], tolerance) == late[-1] + 1
+
+
+def test_a_faster_loop_settles_sooner_and_a_larger_step_later():
+    fast = loop.Loop(icp=96e-6, kvco_n=13.3e6)
+    base = pllloop.settle_cycles(LOOP, [0, 0, 0, 500e-12, 0], 25e-12)
+    assert pllloop.settle_cycles(fast, [0, 0, 0, 500e-12, 0], 25e-12) < base
+    assert pllloop.settle_cycles(LOOP, [0, 0, 0, 1e-9, 0], 25e-12) > base
+    assert pllloop.settle_cycles(LOOP, [0, 0, 0, -500e-12, 0], 25e-12) == base
+
+
+def test_run_lengths_carry_the_margin():
+    before, after = pllloop.run_lengths(LOOP, 0.0)
+    raw = pllloop.settle_cycles(LOOP, [0, 0, 0, pllloop.STEP, 0], pllloop.SETTLED * pllloop.STEP)
+    assert after == max(pllloop.LAST + 10, math.ceil(pllloop.MARGIN * raw))
+    assert before > after
+
+
+def test_step_errors_known_answer_and_round_trip(tmp_path):
+    t = np.arange(40) * 10e-9
+    err = np.where(t < 203e-9, -7e-12, 493e-12 * np.exp(-(t - 205e-9) / 50e-9) - 7e-12)
+    after, offset = pllloop.step_errors(t, err, 203e-9)
+    assert offset == pytest.approx(-7e-12)
+    assert after.size == 19 and after[0] == pytest.approx(err[21])
+    path = tmp_path / "step_errors.txt"
+    pllloop.write_step(path, t, err, 203e-9)
+    back, back_offset = pllloop.read_step(path)
+    assert back_offset == pytest.approx(offset, rel=1e-6)
+    assert np.allclose(back, after, rtol=1e-6)
+
+
+def test_step_errors_refuse_too_few_edges():
+    t = np.arange(5) * 10e-9
+    with pytest.raises(measure.MeasureError):
+        pllloop.step_errors(t, np.zeros(5), 30e-9)
+
+
+def test_read_step_refuses_a_garbled_or_short_file(tmp_path):
+    path = tmp_path / "step_errors.txt"
+    path.write_text("# offset before the step 1e-12\n0 5e-10\n2 4e-10\n")
+    with pytest.raises(measure.MeasureError):
+        pllloop.read_step(path)
+    path.write_text("0 5e-10\n1 4e-10\n")
+    with pytest.raises(measure.MeasureError):
+        pllloop.read_step(path)
+    path.write_text("# offset before the step 1e-12\n0 5e-10\n1 garbled\n")
+    with pytest.raises(ValueError):
+        pllloop.read_step(path)
+
+
+def test_first_edge_is_read_or_refused():
+    assert pllloop.first_edge("x\nfirst 1.3421E-08\n") == pytest.approx(13.421e-9)
+    with pytest.raises(Exception, match="first"):
+        pllloop.first_edge("no such line\n")
+
+
+class _Corner:
+    vddl = 1.2
+
+
+def test_the_phase_step_moves_the_feedback_later_by_the_step():
+    deck = pllloop.settling_deck(_Corner(), 5, 7, [0.0, 3.2], 0.0, 0.1, "", 50, 50, nodeset="ns.spice")
+    lines = deck.splitlines()
+    offsets = {w[1]: float(w[5].rstrip("n")) * 1e-9 for w in (l.split() for l in lines)
+               if len(w) == 6 and w[0] == "let" and w[1] in ("k1", "k2", "k3") and w[3] == "tstep"}
+    alter = next(l for l in lines if l.strip().startswith("alter @vkick[pwl]")).split()
+    kick = float(alter[alter.index("$&k1") + 1])
+    assert alter[alter.index("$&k2") + 1] == alter[alter.index("$&k1") + 1]
+    times = np.array([0.0, offsets["k1"], offsets["k2"], offsets["k3"]])
+    cycles = np.trapezoid([0.0, kick, kick, 0.0], times) * 1e9
+    assert cycles * pllloop.T_REF == pytest.approx(-pllloop.STEP, rel=1e-3)
+
+
+def test_the_operating_point_deck_holds_the_logic_outputs_low():
+    deck = pllloop.settling_deck(_Corner(), 5, 7, [0.0, 3.2], 0.0, 0.1, "", 50, 50)
+    assert "d_cosim" not in deck and "wrnodev nodeset.txt" in deck
+    for name in ("m1o", "rsto", "runo", "t0o"):
+        assert f"v{name} {name} 0 0" in deck
+    full = pllloop.settling_deck(_Corner(), 5, 7, [0.0, 3.2], 0.0, 0.1, "", 50, 50, nodeset="ns.spice")
+    assert "d_cosim" in full and ".include ns.spice" in full and "+band=5" in full and "+trim=7" in full
+
+
+def test_run_events_read_or_refused():
+    assert pllloop.run_events("lock 8.0015e-07\nstep 2.0e-06\n") == (pytest.approx(800.15e-9), pytest.approx(2e-6))
+    with pytest.raises(Exception, match="lock"):
+        pllloop.run_events("no lock within 400 cycles\n")
+
+
+def _swaps(first, second, before=0.030):
+    t = np.arange(0, 100e-9, 50e-12)
+    falls = 5.05e-9 + 10e-9 * np.arange(10)
+    v = np.full_like(t, 1.6)
+    v += before * (t > falls[1])
+    v += first * (t > falls[3] + 0.3e-9)
+    v += second * (t > falls[4] + 0.3e-9)
+    return t, v, falls
+
+
+@pytest.mark.parametrize("first, second", [(0.012, -0.005), (-0.005, 0.012)])
+def test_handover_step_takes_the_largest_swap_after_the_handover(first, second):
+    t, v, falls = _swaps(first, second)
+    assert pllloop.handover_step(t, v, falls, 30e-9, shares=4) == pytest.approx(0.012, abs=1e-6)
+
+
+def test_handover_step_refuses_too_few_swaps():
+    t, v, falls = _swaps(0.01, 0.0)
+    with pytest.raises(measure.MeasureError):
+        pllloop.handover_step(t, v, falls, 80e-9, shares=4)
+
+
+def test_reversals_are_read_from_the_shim_lines():
+    text = ("Error: time reversal (1.30192e-07->1.301874251e-07) in Icarus Shim VPI!\n"
+            " Reference value :  1.6e-07Error: time reversal (1.60192e-07->1.601874254e-07) in Icarus Shim VPI!\n")
+    assert pllloop.reversals(text) == [(1.30192e-07, 1.301874251e-07), (1.60192e-07, 1.601874254e-07)]
+    assert pllloop.reversals("no such line\n") == []
+
+
+def test_a_step_back_clear_of_the_inputs_passes_and_one_over_an_edge_fails():
+    edges = [100.05e-9, 105.05e-9, 110.05e-9]
+    spans = [(100.192e-9, 100.1874e-9), (105.4e-9, 105.3e-9)]
+    assert pllloop.check_reversals(spans, edges) == 2
+    with pytest.raises(Exception, match="over an edge"):
+        pllloop.check_reversals(spans + [(110.06e-9, 110.04e-9)], edges)
+    with pytest.raises(Exception, match="over an edge"):
+        pllloop.check_reversals([(100.06e-9, 100.055e-9)], edges)
+    with pytest.raises(measure.MeasureError):
+        pllloop.check_reversals([(100.0e-9, 100.1e-9)], edges)
+
+
+def test_model_error_known_answer_in_both_orders():
+    model = loop.step_response(LOOP, 500e-12, 100)
+    shifted = model.copy()
+    shifted[10] += 60e-12
+    shifted[20] -= 25e-12
+    assert pllloop.model_error_pct(shifted - 7e-12, -7e-12, model) == pytest.approx(12.0)
+    assert pllloop.model_error_pct(model - 7e-12, -7e-12, shifted) == pytest.approx(12.0)
+    assert pllloop.model_error_pct(model[:60], 0.0, model) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_model_error_refuses_short_responses():
+    with pytest.raises(measure.MeasureError):
+        pllloop.model_error_pct(np.zeros(10), 0.0, np.zeros(100))

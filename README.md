@@ -83,7 +83,10 @@ CI; its result goes to doc/runs/).
 | cells/ | leaf cells, xschem schematics with estimated wire loads (cw_*) |
 | spice/ | hand-written levels: cp_sampler (pump, sampler, phase generator), pll_core (the synthesizer below its logic) |
 | benches/ | the sign-off benches (vco.py, pll.py for blocks and loop), their decks and measurements, unit benches in benches/unit/, the behavioural reference loop |
-| model/loop.py | the loop's equations in their exact discrete ping-pong form |
+| rtl/ | the logic in synthesisable SystemVerilog (top euclase_logic): sequencer, band search, pump trim, lock and loss of lock, registers, standby; manual in doc/logic.rst |
+| model/ | the real-number SystemVerilog model around the logic (euclase_model.sv, one block a file, and its testbench euclase_run.sv; doc/model.rst) and loop.py, the loop's equations in their exact discrete ping-pong form with the noise budget |
+| benches/logic/, benches/logic.py | the logic's Icarus reset test and its self-checking bench around the model (bench logic) |
+| benches/cosim/ | the d_cosim wrapper of the logic that drives the settling run, and its demo deck |
 | signoff/ | euclase.toml (the configuration), euclase.limits.toml (the locked limits, unchanged), pending |
 | doc/ | blocks.rst (ports and levels), datasheet.rst, design_notes.rst, design_review.rst, runs/, attempts/ |
-| tests/ | unit tests of the measurements, the tuning rules and the loop's equations |
+| tests/ | unit tests of the measurements, the tuning rules, the loop's equations, the model's driver and the logic bench's parsing; tests/cases/ holds the model's nominal parameters, tests/faults/ the planted faults |
