@@ -13,7 +13,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist lock test unit loop-full clean lint cosim cosim-demo model crossings drift
+.PHONY: all netlist lock test unit loop-full clean lint cosim cosim-demo model crossings drift noise
 all: netlist
 
 netlist: $(NETLISTS)
@@ -53,6 +53,11 @@ test: netlist
 # result (a failure too) and CPU time go to doc/runs/loop_full_tt.txt.
 loop-full: netlist
 	cd benches && $(PYTHON) loopfull.py --corner tt
+
+# The noise estimate at tt and its plot, doc/img/phase_noise_tt.png (a generated file)
+noise: netlist
+	signoff sim signoff/euclase.toml noise --corner tt
+	cd benches && $(PYTHON) plot_noise.py ../build/signoff/euclase.sim.noise/spec/noise/tt ../doc/img/phase_noise_tt.png
 
 # Each block's shortest unit bench at the crossings of the ranges, outside CI.
 # The record, failures too, goes to doc/runs/crossings.rst.
