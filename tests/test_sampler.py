@@ -95,3 +95,60 @@ def test_walk_picks_what_the_binary_search_picks():
             assert got == want
         got, asked = sampler.pick_band(lambda b: bank[b], target, want)
         assert len(asked) <= 3
+
+
+def ring(scale, k1=0.16, k2=0.02):
+    """A bank near band_guess times scale, rising with vctrl on a parabola."""
+    import decks
+
+    def f(band, vc, vmid=1.65):
+        x = vc - vmid
+        return scale * decks.band_guess(band) * (1 + 0.003 * math.sin(band) + k1 * x + k2 * x * x)
+    return f
+
+
+@pytest.mark.parametrize("scale", [0.93, 1.07, 1.25])
+def test_lock_and_gain_known_answer(scale):
+    import tuning
+    f = ring(scale)
+    calls = []
+
+    def frequency(band, vc, tag, f_expected):
+        calls.append((band, round(vc, 6)))
+        assert f_expected <= f(band, vc)
+        return f(band, vc)
+
+    band, v_lock, kvco = sampler.lock_and_gain(frequency, 1.65, lambda text: None)
+    want, _ = tuning.band_search(lambda b: f(b, 1.65), sampler.TARGET)
+    assert band == want
+    vs = np.linspace(0.9, 2.4, 15001)
+    true_lock = float(np.interp(sampler.TARGET, f(band, vs), vs))
+    true_gain = (f(band, true_lock + 1e-4) - f(band, true_lock - 1e-4)) / 2e-4
+    assert v_lock == pytest.approx(true_lock, abs=2e-3)
+    assert kvco == pytest.approx(true_gain, rel=0.01)
+    assert len(calls) == len(set(calls)) and len(calls) <= 5
+
+
+def test_lock_and_gain_fails_on_a_falling_band():
+    f = ring(1.07, k1=-0.16)
+    with pytest.raises(measure.MeasureError):
+        sampler.lock_and_gain(lambda b, v, tag, e: f(b, v), 1.65, lambda text: None)
+
+
+def test_chord_known_answer_and_bad_input():
+    v, k = sampler.chord(3.0e9, 3.4e9, 1.2, 2.0, 3.2e9)
+    assert (v, k) == (pytest.approx(1.6), pytest.approx(500e6))
+    with pytest.raises(measure.MeasureError):
+        sampler.chord(3.4e9, 3.0e9, 1.2, 2.0, 3.2e9)
+    with pytest.raises(measure.MeasureError):
+        sampler.chord(3.0e9, 3.4e9, 2.0, 1.2, 3.2e9)
+    with pytest.raises(measure.MeasureError):
+        sampler.chord(3.0e9, 3.1e9, 1.2, 2.0, 3.2e9)
+
+
+def test_point_deck_sizes_its_run_from_the_expected_frequency():
+    import decks
+    periods = decks.START_PERIODS + decks.READ_PERIODS + 1
+    short = sampler.point_deck(25, 1.6, 3.2e9)
+    assert f"let tstop = {periods / (sampler.SHORT * 3.2e9):.4e}" in short
+    assert f"let tstop = {periods / (decks.SLOWEST * decks.band_guess(25)):.4e}" in sampler.point_deck(25, 1.6)

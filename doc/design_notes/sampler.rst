@@ -135,35 +135,79 @@ devices as its load, all fed by the bias. The 50 MHz component of vctrl is
 taken over two periods from 45 ns, after the straight line through the
 window's ends is removed (the net charge of equal pulses ramps the filter).
 Its peak dV gives the spur by narrow-band FM,
-spur = 20 log10(Kvco dV / (2 x 50 MHz)), where Kvco is the ring's gain at
-its output at the lock voltage on the band that the search picks for
-3.2 GHz (a square wave of half step a has a fundamental of 4a/pi). The band
-is found by walking from a first guess with the search's own rule, which
-picks the same band on a monotonic bank and asks two or three bands.
+spur = 20 log10(Kvco dV / (2 x 50 MHz)) (a square wave of half step a has a
+fundamental of 4a/pi). Kvco is the ring's gain at its output near the lock
+voltage, on the band that the search picks for 3.2 GHz. The band is found by
+walking from a first guess with the search's own rule, which picks the same
+band on a monotonic bank and asks two or three bands at vmid. One more point
+on that band is placed at twice the distance from vmid to the lock voltage
+estimated with 500 MHz/V (at least 0.1 V away). Kvco is the slope of the chord
+from vmid to that point and the lock voltage is read on the same chord. On a
+quadratic curve the chord's slope is the slope at its middle, which falls
+near the lock voltage. Each point runs only as long as its start-up and
+reading take at 0.85 of the frequency expected from the points before it, and
+a point that ends before its ring settles is run again at full length.
 
 The reading over the window also holds what is left of the start-up
-transient, so it is an upper bound: at tt without mismatch it gave 5.8 uV
-over 65-145 ns, 7.0 uV over 65-105 ns and 11.7 uV over 45-85 ns.
+transient. At tt without mismatch it gave 5.8 uV over 65-145 ns, 7.0 uV over
+65-105 ns and 11.7 uV over 45-85 ns. vctrl settles onto C1's node with a time
+constant near 35 ns after the first share step pulls it down by about
+2.5 mV. A run to 205 ns (tt, no mismatch) read 5.7 to 6.0 uV over two periods
+from 125 ns on, while single periods anywhere after 45 ns read 4 to 14 uV, so
+a few uV is the spread of the reading itself. Starting vctrl, out and both Cs
+2 mV above C1's node cut that settling to a quarter (6.3 uV over 45-85 ns
+against 9.4 uV, tt, both with trtol 20). The bench does not use it, because
+the offset that cancels the settling follows the share step of each corner
+and sample.
 
 Runs of ``benches/sampler.py`` (schematic; the mismatch samples by hand with
 the kit's mismatch libraries and the seed given, as sign-off writes its
-header):
+header). Each pair was run with the same cells, the bench as it was before
+its cost was cut (Kvco from a quadratic through vlo, vmid and vhi, the ripple
+run in steps of at most 100 ps) and as it is now. The CPU times were taken on
+a shared machine whose load changed between runs by up to a factor of 1.5:
 
-======================== ====== ======== ============ ======== ==========
-run                      band   lock     Kvco         dV       spur
-======================== ====== ======== ============ ======== ==========
-tt, no mismatch          25     1.612 V  523.5 MHz/V  11.7 uV  -84.3 dBc
-tt, seed 1               25     1.616 V  513.2 MHz/V  25.6 uV  -77.6 dBc
-tt, seed 2               25     1.641 V  526.6 MHz/V  7.5 uV   -88.1 dBc
-ss, seed 1               29     1.626 V  348.9 MHz/V  7.8 uV   -91.3 dBc
-ff, seed 1               21     1.702 V  588.1 MHz/V  32.9 uV  -74.3 dBc
-======================== ====== ======== ============ ======== ==========
+=============== ====== ======= ======== ============ ======== ========== ========
+run             bench  band    lock     Kvco         dV       spur       CPU
+=============== ====== ======= ======== ============ ======== ========== ========
+tt, no mismatch before 25      1.616 V  523.1 MHz/V  10.9 uV  -84.9 dBc  114 s
+tt, no mismatch now    25      1.617 V  532.9 MHz/V  10.2 uV  -85.3 dBc  87 s
+tt, seed 1      before 25      1.623 V  510.7 MHz/V  24.7 uV  -78.0 dBc  119 s
+tt, seed 1      now    25      1.624 V  521.4 MHz/V  24.6 uV  -77.9 dBc  102 s
+ss, seed 1      before 29      1.649 V  351.5 MHz/V  8.2 uV   -90.8 dBc  141 s
+ss, seed 1      now    29      1.649 V  357.5 MHz/V  7.4 uV   -91.6 dBc  158 s
+ff, seed 1      before 21      1.690 V  581.6 MHz/V  32.9 uV  -74.4 dBc  173 s
+ff, seed 1      now    21      1.691 V  595.3 MHz/V  33.3 uV  -74.1 dBc  120 s
+=============== ====== ======= ======== ============ ======== ========== ========
 
-The bench costs 120 to 160 s of CPU a sample (the oscillator points about
-35 s, the ripple run the rest), over the 90 s it was meant to take.
+The two benches agree within 0.8 dB. Kvco from the chord near the lock
+voltage is 1 to 2 % above the quadratic through three points 0.4 V apart.
+
+The CPU time of a run at tt without mismatch, by step:
+
+====================== ======== ======
+step                   before   now
+====================== ======== ======
+presets                1.0 s    1.0 s
+band search at vmid    25.9 s   13.3 s
+gain on the band       15.8 s   6.4 s
+ripple operating point 6.6 s    4.0 s
+ripple run             64.3 s   61.4 s
+whole bench            114 s    87 s
+====================== ======== ======
+
+The search asked band 24 twice before, and every point ran for the slowest
+corner. The ripple run (85 ns) now takes steps of up to 500 ps between edges.
+With trtol 20 as well it cost 49 s at tt, but the reading at ff with seed 1
+rose from 33 to 53 uV, so trtol is left at its default. At ss and ff the
+search asks three bands. The 45 s that fifteen runs in every sign-off run
+need is not met, because the ripple run must still cover the 45 ns of
+start-up.
 
 Open
 ----
+* Bench ``sampler`` costs 85 to 160 s of CPU a run. A start that cancels the
+  settling of vctrl onto C1's node would let the ripple run end earlier.
 * Gap over 300 ps at ss (346 ps); power 0.69 mW against 0.5 mW.
 * Switch resistance 1.14 kOhm at ss (1 kOhm asked).
 * The well ``nwh`` moves from vdd to vctrl at standby entry and back at
@@ -238,6 +282,13 @@ Nonoverlap: registered mode nets named like the inputs.
   ``M1`` (registered) and the input pin ``m1`` are one net in SPICE, which is
   case-blind. Renamed the registered nets ``qm1``, ``qm0``, ``qp1``, ``qp0``
   before the first run.
+
+Sampler bench: the ripple run started in another state (``sampler``, tt).
+  With reltol 1e-3 in place of 1e-4, or with 1 GOhm from every node in the
+  run itself and no node voltages from the separate operating point, vctrl
+  rose by 85 mV in the first cycle and the reading was near 0.6 mV. The run keeps
+  reltol 1e-4 and its operating point from the separate one; only the
+  truncation tolerance and the largest step were relaxed.
 
 Sampler bench: the first deck ran over ten minutes (``samp_pingpong.sp``, tt).
   Four runs of 323 ns with reltol 1e-5 and every node saved (1.3 GB). Stopped
