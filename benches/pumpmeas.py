@@ -1,21 +1,21 @@
 #!/usr/bin/env python3
-"""Pump and detector figures for the blocks bench: the pump's net charge for
-equal UP and DN pulses across the control window, the detector and pump
-together against small phase errors, and the late flag's threshold.
+"""Pump and detector figures (bench pump): the pump's net charge for equal UP
+and DN pulses across the control window, and the detector and pump together
+against small phase errors.
 
-    python3 benches/pumpmeas.py offsets --corner tt
-    python3 benches/pumpmeas.py linearity --corner ss
-    python3 benches/pumpmeas.py late --corner ff
-    python3 benches/pumpmeas.py all          (under signoff)
+    python3 benches/pumpmeas.py --corner tt      (by hand; under signoff, no argument)
 """
 import argparse
+import concurrent.futures
 import math
 import sys
+import time
 
 import numpy as np
 
 import benchenv
 import decks
+import spicerun
 
 
 class PumpMeasureError(RuntimeError):
@@ -24,8 +24,11 @@ class PumpMeasureError(RuntimeError):
 
 WINDOW_ENDS = (0.9, 2.4)
 PULSE_WIDTH = 250e-12
-LINEARITY_ERRORS = (-50e-12, -20e-12, -10e-12, -5e-12, 0.0, 5e-12, 10e-12, 20e-12, 50e-12)
-LATE_ERRORS = tuple(round(0.6e-9 + 0.1e-9 * k, 12) for k in range(11))    # 0.6 to 1.6 ns
+LINEARITY_ERRORS = (-50e-12, -20e-12, -5e-12, 0.0, 5e-12, 20e-12, 50e-12)
+
+PERIOD = 10e-9
+FIRST_EDGE = 1e-9
+QUIET_STEP = 100e-12
 
 
 def _rows(text, tag, width):
@@ -62,49 +65,77 @@ def _controls(code):
                       "vsbh sbh_s 0 0", "rsbh sbh_s sbh 1k"])
 
 
-# equal pulses
-
-def offset_deck(points, code, width=PULSE_WIDTH):
-    """One pump (with its own bias) a point, out held at the point's voltage.
-    Two operating points give UP's and DN's current (out held through 100 Ohm),
-    then a transient with equal UP and DN pulses every 10 ns through 50 Ohm with
-    100 ps edges; the second cycle's net charge is read."""
-    lines = [f"""
-.param upon=0 dnon=0 rhold=100
-vdd vdd 0 {{vdd}}
-vddl vddl 0 {{vddl}}
-vsb sb_s 0 0
-rsb sb_s sb 1k
-vup upp 0 pulse(0 {{vddl}} 4.95n 100p 100p {width - 100e-12:.4g} 10n)
-vupdc ups upp {{vddl*upon}}
-vdn dnp 0 pulse(0 {{vddl}} 4.95n 100p 100p {width - 100e-12:.4g} 10n)
-vdndc dns dnp {{vddl*dnon}}
-rup ups up 50
-rdn dns dn 50
-{_controls(code)}
-.subckt offsetpoint vdd vddl sb up dn t0 t1 t2 t3 cpoff sbh out params: vout=1.65
-xbias vdd vddl 0 sb ib_cp ib_v2i ib_ring ib_div ib_buf ib_c2c1 ib_c2c2 vlo vmid vhi bias
+def _bias():
+    return """xbias vdd vddl 0 sb ib_cp ib_v2i ib_ring ib_div ib_buf ib_c2c1 ib_c2c2 vlo vmid vhi bias
 xl1 ib_v2i ib_v2i 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
 xl2 ib_ring ib_ring 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
 xl3 ib_div ib_div 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
 xl4 ib_buf ib_buf 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
 xl5 ib_c2c1 ib_c2c1 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
-xl6 ib_c2c2 ib_c2c2 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+xl6 ib_c2c2 ib_c2c2 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1"""
+
+
+def _guide():
+    """A decaying 40 GHz sine on a lone capacitor, from 0.2 ns before the first
+    edge: its truncation error holds the time step to a few ps through the
+    pulses and the charge sharing after them, and lets it grow to QUIET_STEP
+    over the quiet rest of the cycle. Every copy in a deck shares these steps,
+    so a deck of one copy needs a finer guide (at 80 GHz a lone copy still
+    missed by 0.26 fC at ff)."""
+    return (f"vguide guide 0 sin(0 1 40g {FIRST_EDGE - 0.2e-9:.4g} 4e9)\n"
+            "cguide guide 0 1p")
+
+
+def _window():
+    return FIRST_EDGE - 0.5e-9, FIRST_EDGE + PERIOD - 0.5e-9
+
+
+def _tran():
+    return f"tran {QUIET_STEP:.4g} {_window()[1]:.4g} 0 {QUIET_STEP:.4g}"
+
+
+# equal pulses
+
+def offset_deck(points, code, width=PULSE_WIDTH):
+    """One pump (with its own bias) a point, out held at the point's voltage.
+    Two operating points give UP's and DN's current (out held through 100 Ohm),
+    then a transient with equal UP and DN pulses through 50 Ohm with 100 ps
+    edges reads the net charge of the first cycle."""
+    lines = [f"""
+vdd vdd 0 {{vdd}}
+vddl vddl 0 {{vddl}}
+vsb sb_s 0 0
+rsb sb_s sb 1k
+vup upp 0 pulse(0 {{vddl}} {FIRST_EDGE:.4g} 100p 100p {width - 100e-12:.4g} {PERIOD:.4g})
+vupdc ups upp {{vddl}}
+vdn dnp 0 pulse(0 {{vddl}} {FIRST_EDGE:.4g} 100p 100p {width - 100e-12:.4g} {PERIOD:.4g})
+vdndc dns dnp 0
+rup ups up 50
+rdn dns dn 50
+{_controls(code)}
+.subckt offsetpoint vdd vddl sb up dn t0 t1 t2 t3 cpoff sbh out params: vout=1.65
+{_bias()}
 vhold hold 0 {{vout}}
 xcp vdd vddl 0 ib_cp up dn t0 t1 t2 t3 cpoff sbh hold out cp
-rh outq hold {{rhold}}
+rh outq hold 100
 {_pump_load('out')}
 .ends"""]
     for k, v in enumerate(points):
         lines.append(f"xp{k} vdd vddl sb up dn t0 t1 t2 t3 cpoff sbh o{k} offsetpoint vout={v:.4f}")
-    lines += [".options method=trap", ".control", "set num_threads=1",
-              "alterparam upon=1", "reset", "op"]
+    lines += [_guide(), ".options method=trap", ".control", "set num_threads=1"]
+
+    # static currents
+    lines.append("op")
     lines += [f'echo "iup {k} $&i(v.xp{k}.vqout)"' for k in range(len(points))]
-    lines += ["alterparam upon=0", "alterparam dnon=1", "reset", "op"]
+    lines += ["let level = v(vddl)", "alter vupdc dc = 0", "alter vdndc dc = $&level", "op"]
     lines += [f'echo "idn {k} $&i(v.xp{k}.vqout)"' for k in range(len(points))]
-    lines += ["alterparam dnon=0", "alterparam rhold=1g", "reset", "tran 5p 20.5n 0 5p"]
+
+    # equal pulses, out floating on its load
+    lines += ["alter vdndc dc = 0"] + [f"alter r.xp{k}.rh = 1e9" for k in range(len(points))]
+    lines.append(_tran())
+    begin, end = _window()
     for k, v in enumerate(points):
-        lines.append(f"meas tran q{k} integ i(v.xp{k}.vqout) from=10n to=20n")
+        lines.append(f"meas tran q{k} integ i(v.xp{k}.vqout) from={begin:.4g} to={end:.4g}")
         lines.append(f'echo "charge {k} {v:.4f} $&q{k}"')
     lines.append(".endc")
     return "\n".join(lines) + "\n"
@@ -152,42 +183,40 @@ def static_offsets(ctx, vlo, vmid, vhi, code, log=print):
 # detector and pump
 
 def linearity_deck(errors, vout, code):
-    """The real detector driving the real pump, one pair a phase error, refin and
-    fdiv at 100 MHz through 50 Ohm with 100 ps edges; fdiv lags refin by the
-    error (negative: it leads). The second cycle's net charge is read."""
+    """The real detector driving the real pump, one pair a phase error, each with
+    its own refin and fdiv at 100 MHz through 50 Ohm with 100 ps edges (a shared
+    refin carried every detector's input and came late); fdiv lags refin by the
+    error (negative: it leads). The first cycle's net charge is read, from just
+    after rst falls."""
+    release = FIRST_EDGE - 0.45e-9
     lines = [f"""
 vdd vdd 0 {{vdd}}
 vddl vddl 0 {{vddl}}
 vsb sb_s 0 0
 rsb sb_s sb 1k
-vrst rst_s 0 pwl(0 {{vddl}} 0.5n {{vddl}} 0.6n 0)
+vrst rst_s 0 pwl(0 {{vddl}} {release:.4g} {{vddl}} {release + 0.1e-9:.4g} 0)
 rrst rst_s rst 1k
-vr rs 0 pulse(0 {{vddl}} 0.95n 100p 100p 4.9n 10n)
-rr rs refin 50
 {_controls(code)}
-.subckt linpoint vdd vddl sb refin rst t0 t1 t2 t3 cpoff sbh out params: dt=0
-vf fs 0 pulse(0 {{vddl}} {{0.95n+dt}} 100p 100p 4.9n 10n)
+.subckt linpoint vdd vddl sb rst t0 t1 t2 t3 cpoff sbh out params: dt=0
+vr rs 0 pulse(0 {{vddl}} {FIRST_EDGE:.4g} 100p 100p 4.9n {PERIOD:.4g})
+rr rs refin 50
+vf fs 0 pulse(0 {{vddl}} {{{FIRST_EDGE:.4g}+dt}} 100p 100p 4.9n {PERIOD:.4g})
 rf fs fdiv 50
 xpfd vddl 0 refin fdiv rst ref up dn late pfd
 cref ref 0 20f
 clate late 0 5f
-xbias vdd vddl 0 sb ib_cp ib_v2i ib_ring ib_div ib_buf ib_c2c1 ib_c2c2 vlo vmid vhi bias
-xl1 ib_v2i ib_v2i 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
-xl2 ib_ring ib_ring 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
-xl3 ib_div ib_div 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
-xl4 ib_buf ib_buf 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
-xl5 ib_c2c1 ib_c2c1 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
-xl6 ib_c2c2 ib_c2c2 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+{_bias()}
 vhold hold 0 {vout:.4f}
 xcp vdd vddl 0 ib_cp up dn t0 t1 t2 t3 cpoff sbh hold out cp
 rh outq hold 1g
 {_pump_load('out')}
 .ends"""]
     for k, dt in enumerate(errors):
-        lines.append(f"xe{k} vdd vddl sb refin rst t0 t1 t2 t3 cpoff sbh o{k} linpoint dt={dt:.4g}")
-    lines += [".options method=trap", ".control", "set num_threads=1", "tran 5p 16n 0 5p"]
+        lines.append(f"xe{k} vdd vddl sb rst t0 t1 t2 t3 cpoff sbh o{k} linpoint dt={dt:.4g}")
+    lines += [_guide(), ".options method=trap", ".control", "set num_threads=1", _tran()]
+    begin, end = release + 0.15e-9, _window()[1]
     for k, dt in enumerate(errors):
-        lines.append(f"meas tran q{k} integ i(v.xe{k}.vqout) from=6n to=16n")
+        lines.append(f"meas tran q{k} integ i(v.xe{k}.vqout) from={begin:.4g} to={end:.4g}")
         lines.append(f'echo "netcharge {k} {dt:.4g} $&q{k}"')
     lines.append(".endc")
     return "\n".join(lines) + "\n"
@@ -247,118 +276,32 @@ def detector_pump_linearity(ctx, vmid, code, log=print):
     return dict(slope_ua=slope * 1e6, deviation_pct=100 * deviation, wrong_sign=wrong, zero_ps=zero * 1e12)
 
 
-# late flag
-
-def late_deck(errors):
-    """One detector an error and sign, refin and fdiv at 100 MHz through 50 Ohm
-    with 100 ps edges; rst falls at 8.5 ns with both inputs low, so the first
-    edge pair (near 11 ns) sets the sign. The flag is read at 28 ns, after the
-    reference's fall at 25.85 ns has taken the second cycle's result."""
-    lines = ["""
-.subckt latepoint vdl late params: dt=0
-vrst rst 0 pwl(0 {vddl} 8.5n {vddl} 8.6n 0)
-vr rs 0 pulse(0 {vddl} 0.95n 100p 100p 4.9n 10n)
-rr rs refin 50
-vf fs 0 pulse(0 {vddl} {0.95n+dt} 100p 100p 4.9n 10n)
-rf fs fdiv 50
-xp vdl 0 refin fdiv rst ref up dn late pfd
-cref ref 0 20f
-cup up 0 25f
-cdn dn 0 25f
-clate late 0 5f
-.ends
-vdl vdl 0 {vddl}"""]
-    for k, e in enumerate(errors):
-        lines.append(f"xg{k} vdl lag{k} latepoint dt={e:.4g}")
-        lines.append(f"xl{k} vdl lead{k} latepoint dt={10e-9 - e:.4g}")
-    lines += [".options method=trap", ".control", "set num_threads=1",
-              "save " + " ".join(f"v(lag{k}) v(lead{k})" for k in range(len(errors))),
-              "tran 20p 28.5n 0 20p"]
-    for k, e in enumerate(errors):
-        for side in ("lag", "lead"):
-            lines.append(f"meas tran {side}{k} find v({side}{k}) at=28n")
-            lines.append(f'echo "late {side} {e:.4g} $&{side}{k}"')
-    lines.append(".endc")
-    return "\n".join(lines) + "\n"
-
-
-def late_flags_from_output(text, errors, vddl):
-    """{(side, error): 0 or 1} of a late run, the flag read against half of vddl."""
-    found = {}
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0] != "late":
-            continue
-        if len(words) != 4 or words[1] not in ("lag", "lead"):
-            raise PumpMeasureError(f"garbled line: {line.strip()!r}")
-        try:
-            e, v = float(words[2]), float(words[3])
-        except ValueError as exc:
-            raise PumpMeasureError(f"garbled line: {line.strip()!r}") from exc
-        if not (math.isfinite(e) and math.isfinite(v)):
-            raise PumpMeasureError(f"a figure is not a number: {line.strip()!r}")
-        found[(words[1], round(e, 12))] = 1 if v > vddl / 2 else 0
-    want = {(side, round(e, 12)) for side in ("lag", "lead") for e in errors}
-    if set(found) != want:
-        raise PumpMeasureError("the late run did not give every error on both sides")
-    return found
-
-
-def late_thresholds(flags, errors):
-    """Per side, the largest error that left the flag clear and the smallest
-    that set it (s). The flag must be clear below and set above one step;
-    a side that never sets, is set at the smallest error, or sets and clears
-    again fails."""
-    errors = sorted(errors)
-    result = {}
-    for side in ("lag", "lead"):
-        seen = [flags[(side, round(e, 12))] for e in errors]
-        if 1 not in seen:
-            raise PumpMeasureError(f"{side}: the flag never set up to {errors[-1]*1e9:.2f} ns")
-        first = seen.index(1)
-        if first == 0:
-            raise PumpMeasureError(f"{side}: the flag is already set at {errors[0]*1e9:.2f} ns")
-        if 0 in seen[first:]:
-            raise PumpMeasureError(f"{side}: the flag clears again above {errors[first]*1e9:.2f} ns")
-        result[side] = (errors[first - 1], errors[first])
-    return result
-
-
-def late_threshold_ns(ctx, log=print):
-    """The late flag's threshold for feedback late and early, worst over both
-    signs: the least error that still left it clear and the greatest error it
-    needed to set (ns)."""
-    out = ctx.run(ctx.deck("late_threshold", late_deck(LATE_ERRORS)))
-    sides = late_thresholds(late_flags_from_output(out, LATE_ERRORS, ctx.vddl), LATE_ERRORS)
-    for side, (clear, set_) in sides.items():
-        log(f"  late flag, fdiv {side}: clear at {clear*1e9:.1f} ns, set at {set_*1e9:.1f} ns")
-    return min(s[0] for s in sides.values()) * 1e9, max(s[1] for s in sides.values()) * 1e9
-
-
 def main():
-    ap = argparse.ArgumentParser(description=__doc__)
-    ap.add_argument("what", choices=["offsets", "linearity", "late", "all"])
+    ap = argparse.ArgumentParser(description="Pump offset and detector-pump linearity at one corner.")
     ap.add_argument("--corner", help="outside signoff: the locked corner to run")
     ap.add_argument("--code", type=int, default=7)
     args = ap.parse_args()
     import pll
+    began = time.monotonic()
     ctx = benchenv.Context(args.corner)
-    if args.what in ("offsets", "linearity", "all"):
-        vlo, vmid, vhi = pll.measure_presets(ctx)
-    if args.what in ("offsets", "all"):
-        print(f"run: pump offset at {ctx.corner}, code {args.code} (bias and cp, schematic)")
-        print(f"pump_offset_ps = {static_offsets(ctx, vlo, vmid, vhi, args.code):.2f}")
-    if args.what in ("linearity", "all"):
-        print(f"run: detector and pump at {ctx.corner}, code {args.code} (bias, pfd and cp, schematic)")
-        figures = detector_pump_linearity(ctx, vmid, args.code)
-        print(f"pump_deviation_pct = {figures['deviation_pct']:.2f}")
-        print(f"pump_wrong_sign = {figures['wrong_sign']}")
-        print(f"pump_zero_ps = {figures['zero_ps']:.2f}")
-    if args.what in ("late", "all"):
-        print(f"run: late flag threshold at {ctx.corner} (pfd, schematic)")
-        clear, set_ = late_threshold_ns(ctx)
-        print(f"late_clear_ns = {clear:.2f}")
-        print(f"late_set_ns = {set_:.2f}")
+    vlo, vmid, vhi = pll.measure_presets(ctx)
+
+    # both decks side by side
+    offset_log, linearity_log = [], []
+    with concurrent.futures.ThreadPoolExecutor(min(2, benchenv.jobs())) as pool:
+        offset = pool.submit(static_offsets, ctx, vlo, vmid, vhi, args.code, offset_log.append)
+        linearity = pool.submit(detector_pump_linearity, ctx, vmid, args.code, linearity_log.append)
+        offset_ps, figures = offset.result(), linearity.result()
+
+    print(f"run: pump offset at {ctx.corner}, code {args.code} (bias and cp, schematic)")
+    print("\n".join(offset_log))
+    print(f"pump_offset_ps = {offset_ps:.2f}")
+    print(f"run: detector and pump at {ctx.corner}, code {args.code}, out at vmid (bias, pfd and cp, schematic)")
+    print("\n".join(linearity_log))
+    print(f"pump_deviation_pct = {figures['deviation_pct']:.2f}")
+    print(f"pump_wrong_sign = {figures['wrong_sign']}")
+    print(f"pump_zero_ps = {figures['zero_ps']:.2f}")
+    print(spicerun.cost_line("pump", ctx.corner, time.monotonic() - began))
     return 0
 
 

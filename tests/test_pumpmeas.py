@@ -5,6 +5,7 @@ import sys
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import decks  # noqa: E402
 import pumpmeas  # noqa: E402
 
 ICP = 46e-6
@@ -89,7 +90,20 @@ def test_offset_deck_has_every_point():
         assert f"xp{k} " in deck and f"vout={v:.4f}" in deck
         assert f'echo "charge {k} {v:.4f} $&q{k}"' in deck
     assert "{vdd}" in deck and "{vddl}" in deck
-    assert "pulse(0 {vddl} 4.95n 100p 100p 1.5e-10 10n)" in deck
+    assert "pulse(0 {vddl} 1e-09 100p 100p 1.5e-10 1e-08)" in deck
+
+
+def test_offset_reads_one_whole_cycle_around_a_pulse():
+    deck = pumpmeas.offset_deck((1.65,), 7)
+    read = [line for line in deck.splitlines() if line.startswith("meas tran q0 ")]
+    assert len(read) == 1
+    begin = float(read[0].split("from=")[1].split()[0])
+    end = float(read[0].split("to=")[1].split()[0])
+    assert end - begin == pytest.approx(pumpmeas.PERIOD)
+    pulses = [pumpmeas.FIRST_EDGE + k * pumpmeas.PERIOD for k in range(4)]
+    assert sum(begin < t < end for t in pulses) == 1
+    stop = float(next(line for line in deck.splitlines() if line.startswith("tran ")).split()[2])
+    assert stop >= end
 
 
 # detector and pump
@@ -120,7 +134,7 @@ def test_linearity_dead_zone_counts_wrong_points():
 def test_linearity_worst_deviation_either_order():
     pairs = line(ICP, 0.0)
     pairs[1] = (pairs[1][0], pairs[1][1] + 0.2 * ICP * 50e-12)
-    pairs[7] = (pairs[7][0], pairs[7][1] - 0.1 * ICP * 50e-12)
+    pairs[5] = (pairs[5][0], pairs[5][1] - 0.1 * ICP * 50e-12)
     forward = pumpmeas.linearity_figures(pairs)
     backward = pumpmeas.linearity_figures(pairs[::-1])
     assert forward[1] == pytest.approx(backward[1])
@@ -152,29 +166,21 @@ def test_charges_known_answer_and_garbled():
     with pytest.raises(pumpmeas.PumpMeasureError):
         pumpmeas.charges_from_output(charge_text(pairs[:-1]), pumpmeas.LINEARITY_ERRORS)
     with pytest.raises(pumpmeas.PumpMeasureError):
-        pumpmeas.charges_from_output(charge_text(pairs).replace("netcharge 4 0", "netcharge 4 x"),
+        pumpmeas.charges_from_output(charge_text(pairs).replace("netcharge 3 0", "netcharge 3 x"),
                                      pumpmeas.LINEARITY_ERRORS)
     swapped = [(-dt, q) for dt, q in pairs]
     with pytest.raises(pumpmeas.PumpMeasureError):
         pumpmeas.charges_from_output(charge_text(swapped), pumpmeas.LINEARITY_ERRORS)
 
 
-# late flag
-
-def late_text(lag_set, lead_set, vddl=1.2, errors=pumpmeas.LATE_ERRORS):
-    lines = []
-    for e in errors:
-        lines.append(f"late lag {e:.4g} {vddl if e >= lag_set - 1e-13 else 0.001:.4g}")
-        lines.append(f"late lead {e:.4g} {vddl if e >= lead_set - 1e-13 else 0.001:.4g}")
-    return "\n".join(lines) + "\n"
-
-
 class FakeContext:
-    """Stands in for benchenv.Context: hands back a canned ngspice output."""
+    """Stands in for benchenv.Context: hands back canned ngspice output by deck name."""
+    corner = "tt"
     vddl = 1.2
 
-    def __init__(self, text):
+    def __init__(self, text, by_name=None):
         self.text = text
+        self.by_name = by_name or {}
         self.decks = []
 
     def deck(self, name, body):
@@ -182,59 +188,7 @@ class FakeContext:
         return name
 
     def run(self, path):
-        return self.text
-
-
-def test_late_thresholds_known_answer():
-    flags = pumpmeas.late_flags_from_output(late_text(0.9e-9, 1.2e-9), pumpmeas.LATE_ERRORS, 1.2)
-    sides = pumpmeas.late_thresholds(flags, pumpmeas.LATE_ERRORS)
-    assert sides["lag"] == pytest.approx((0.8e-9, 0.9e-9))
-    assert sides["lead"] == pytest.approx((1.1e-9, 1.2e-9))
-
-
-def test_late_threshold_worst_either_side():
-    clear, set_ = pumpmeas.late_threshold_ns(FakeContext(late_text(0.9e-9, 1.2e-9)), log=lambda s: None)
-    assert (clear, set_) == pytest.approx((0.8, 1.2))
-    clear, set_ = pumpmeas.late_threshold_ns(FakeContext(late_text(1.2e-9, 0.9e-9)), log=lambda s: None)
-    assert (clear, set_) == pytest.approx((0.8, 1.2))
-
-
-def test_late_flag_read_against_the_supply():
-    text = late_text(1.0e-9, 1.0e-9, vddl=0.7)
-    flags = pumpmeas.late_flags_from_output(text, pumpmeas.LATE_ERRORS, 1.2)
-    assert pumpmeas.late_thresholds(flags, pumpmeas.LATE_ERRORS)["lag"] == pytest.approx((0.9e-9, 1.0e-9))
-    flags = pumpmeas.late_flags_from_output(text, pumpmeas.LATE_ERRORS, 1.6)
-    assert set(flags.values()) == {0}
-
-
-def test_late_never_set_or_set_again_fails():
-    never = pumpmeas.late_flags_from_output(late_text(5e-9, 1e-9), pumpmeas.LATE_ERRORS, 1.2)
-    with pytest.raises(pumpmeas.PumpMeasureError):
-        pumpmeas.late_thresholds(never, pumpmeas.LATE_ERRORS)
-    bumpy = pumpmeas.late_flags_from_output(late_text(0.8e-9, 0.8e-9), pumpmeas.LATE_ERRORS, 1.2)
-    bumpy[("lead", round(1.4e-9, 12))] = 0
-    with pytest.raises(pumpmeas.PumpMeasureError):
-        pumpmeas.late_thresholds(bumpy, pumpmeas.LATE_ERRORS)
-
-
-def test_late_missing_or_garbled_fails():
-    text = late_text(1e-9, 1e-9)
-    short = "\n".join(text.splitlines()[:-1])
-    with pytest.raises(pumpmeas.PumpMeasureError):
-        pumpmeas.late_flags_from_output(short, pumpmeas.LATE_ERRORS, 1.2)
-    with pytest.raises(pumpmeas.PumpMeasureError):
-        pumpmeas.late_flags_from_output(text.replace("late lag 1e-09 1.2", "late lag 1e-09 high"),
-                                        pumpmeas.LATE_ERRORS, 1.2)
-    with pytest.raises(pumpmeas.PumpMeasureError):
-        pumpmeas.late_flags_from_output(text.replace("late lead 1e-09", "late side 1e-09"),
-                                        pumpmeas.LATE_ERRORS, 1.2)
-
-
-def test_late_deck_has_both_signs():
-    deck = pumpmeas.late_deck(pumpmeas.LATE_ERRORS)
-    assert deck.count("latepoint dt=") == 2 * len(pumpmeas.LATE_ERRORS)
-    assert "xl0 vdl lead0 latepoint dt=9.4e-09" in deck
-    assert "xg0 vdl lag0 latepoint dt=6e-10" in deck
+        return self.by_name.get(path, self.text)
 
 
 # whole functions on canned output
@@ -252,3 +206,76 @@ def test_linearity_end_to_end():
     assert figures["slope_ua"] == pytest.approx(46, rel=1e-4)
     assert figures["zero_ps"] == pytest.approx(4, rel=1e-3)
     assert figures["wrong_sign"] == 0
+
+
+# the command bench
+
+def bench_outputs():
+    return {"presets": "presets 1.25 1.65 2.05\n",
+            "pump_offset": offset_text(POINTS),
+            "pump_linearity": charge_text(line(ICP, -4e-12))}
+
+
+def run_main(monkeypatch, capsys, ctx):
+    monkeypatch.setattr(pumpmeas.benchenv, "Context", lambda corner=None: ctx)
+    monkeypatch.setattr(sys, "argv", ["pumpmeas.py"])
+    code = pumpmeas.main()
+    return code, capsys.readouterr().out
+
+
+def test_main_prints_every_figure_after_its_run_line(monkeypatch, capsys):
+    code, out = run_main(monkeypatch, capsys, FakeContext("", bench_outputs()))
+    assert code == 0
+    lines = out.splitlines()
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines if " = " in line}
+    assert figures["pump_offset_ps"] == pytest.approx(2.16e-15 / ICP * 1e12, abs=0.01)
+    assert figures["pump_deviation_pct"] == pytest.approx(0, abs=0.01)
+    assert figures["pump_wrong_sign"] == 0
+    assert figures["pump_zero_ps"] == pytest.approx(4, abs=0.01)
+    for name in ("pump_offset_ps", "pump_deviation_pct"):
+        index = next(k for k, line in enumerate(lines) if line.startswith(name))
+        assert any(line.startswith("run: ") for line in lines[:index])
+    assert lines[-1].startswith("wall time: pump tt ")
+
+
+def test_main_fails_when_a_run_gives_nothing(monkeypatch, capsys):
+    outputs = bench_outputs()
+    outputs["pump_linearity"] = "Error: simulation interrupted\n"
+    with pytest.raises(pumpmeas.PumpMeasureError):
+        run_main(monkeypatch, capsys, FakeContext("", outputs))
+
+
+def test_main_fails_when_a_simulation_fails(monkeypatch, capsys):
+    class Failing(FakeContext):
+        def run(self, path):
+            if path == "pump_offset":
+                raise pumpmeas.spicerun.SimError("ngspice exit 1")
+            return super().run(path)
+
+    with pytest.raises(pumpmeas.spicerun.SimError):
+        run_main(monkeypatch, capsys, Failing("", bench_outputs()))
+
+
+# late-flag cases of the blocks bench
+
+def test_late_cases_bound_the_threshold_on_both_sides():
+    cases = {name: (dt, release, want) for name, dt, release, want in decks.LATE_CASES}
+    for name, error, want in (("lag1.3", 1.3e-9, 1), ("lag0.7", 0.7e-9, 0),
+                              ("lead1.3", 1.3e-9, 1), ("lead0.7", 0.7e-9, 0)):
+        dt, release, got = cases[name]
+        early = name.startswith("lead")
+        assert (10e-9 - dt if early else dt) == pytest.approx(error)
+        assert got == want
+        # rst must be released before the edge pair's first edge: fdiv's when early, refin's when late
+        first = 0.95e-9 + dt if early else 10.95e-9
+        assert release + 100e-12 < first
+    assert decks.late_flag().count("latecase dt=") == len(decks.LATE_CASES)
+
+
+
+def test_every_detector_has_its_own_refin():
+    deck = pumpmeas.linearity_deck(pumpmeas.LINEARITY_ERRORS, 1.65, 7)
+    body = deck[deck.index(".subckt linpoint"):deck.index(".ends")]
+    assert "rr rs refin 50" in body and "rf fs fdiv 50" in body
+    outside = deck.replace(body, "")
+    assert "refin" not in outside

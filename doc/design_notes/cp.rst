@@ -4,7 +4,7 @@ cp
 Design notes of cells/cp.sch: what failed on the way, why, and the fix.
 Decks are under benches/unit/ (cp_dc, cp_tran, cp_sbh) and run with
 ``python3 benches/rundeck.py DECK --corner C``. The offset and linearity runs are
-``python3 benches/pumpmeas.py offsets|linearity --corner C`` (benches/pumpmeas.py).
+``python3 benches/pumpmeas.py --corner C`` (bench pump).
 
 A net named gnd is ngspice's ground
 -----------------------------------
@@ -161,6 +161,97 @@ pump's out gates sit at gup_o = 3.3 V and gdn_o = 0 V and its dummy gates at gup
 gdn_d = 3.3 V, with cpoff and sbh low, so both currents run to the dummy and out sees only
 the off switches' leakage. out averages 1.604 V against dum at 1.614 V. The loss has to be
 looked for in the sampler and its phases.
+
+Pump bench too slow for sign-off
+--------------------------------
+pumpmeas with a 5 ps maximum step everywhere cost 142 to 228 CPU-s a corner for the offsets,
+280 to 1085 s for the linearity and about 200 s for a late-flag threshold scan, most of it
+spent stepping 5 ps at a time through quiet time. Raising the step to 25 ps moved the tt
+offset from 7.5 to 16.9 ps. Tighter tolerances did not replace the small step: at 25 ps with
+reltol=1e-4 the worst tt offset read 10.8 ps, and with trtol=1 it read 8.3 ps.
+
+Fix: each deck reads only the first cycle after its operating point. A decaying 40 GHz sine
+on a lone capacitor keeps the step at a few ps from 0.2 ns before the edges to about 1 ns
+after them, and the step may grow to 100 ps over the rest of the cycle. The offset deck takes
+UP's and DN's currents with ``alter`` instead of a reset and re-parse. The linearity points are
+fdiv 0, 5, 20 and 50 ps early and late. The late flag's threshold is no longer scanned here.
+The blocks bench's late-flag run has four more cases instead (fdiv 0.7 ns late and early must
+leave the flag clear, 1.3 ns late and early must set it).
+
+The old linearity deck shared one refin source (through 50 Ohm) among all its detectors while
+each had its own fdiv source, so refin's edge carried every copy's input load and came late
+against fdiv. Its zero-error figure depended on the number of copies (-3.4 ps with nine,
+-4.0 ps with seven, tt). Every detector now has its own refin source.
+
+Step convergence of the shared-refin decks (schematic, code 7, seven linearity points read
+from the nine-point runs):
+
+======================== ============ ============ ============ ============ ===========
+run                      offset tt    dev. tt      zero tt      dev. ss      zero ss
+======================== ============ ============ ============ ============ ===========
+5 ps, second cycle       7.6 ps       2.3 %        -4.6 ps      not run      not run
+2.5 ps, second cycle     7.4 ps       not run      not run      not run      not run
+5 ps, first cycle        8.0 ps       1.9 %        -3.1 ps      not run      not run
+guide 20 GHz             7.8 ps       1.7 %        -3.3 ps      4.8 %        +10.8 ps
+guide 40 GHz             7.7 ps       1.7 %        -3.4 ps      6.0 %        +11.4 ps
+guide 80 GHz             not run      not run      not run      4.9 %        +11.5 ps
+======================== ============ ============ ============ ============ ===========
+
+Between 40 and 80 GHz the ss charges agree within 0.035 fC. The deviation is the least settled
+figure, because at ss the +20 ps point stands 0.14 to 0.17 fC above the line and 0.03 fC moves
+the deviation by about a point. The check was not repeated after refin was split.
+
+Every copy in a deck shares the time steps, so a deck of one copy needs a finer guide. A deck
+a point was tried and dropped. A lone detector and pump at zero error read:
+
+==================================== ============ ============
+time step                            tt           ff
+==================================== ============ ============
+guide 40 GHz, 100 ps elsewhere       -0.306 fC    not run
+guide 80 GHz, 100 ps elsewhere       -0.090 fC    -0.22 fC
+guide 160 GHz, 100 ps elsewhere      -0.085 fC    -0.419 fC
+2 ps everywhere                      -0.083 fC    -0.478 fC
+==================================== ============ ============
+
+At 80 GHz the lone-point decks gave a point of the wrong sign at ss and at ff.
+
+Only the first cycle is read, because a 100 ps step is not usable over a second one. A guided
+deck read a second cycle with a 21 % deviation and a point of the wrong sign (tt), so some
+internal state ends the quiet time wrong. The first cycle starts from the operating point
+rather than from an earlier lock pulse. With 5 ps steps everywhere (tt, nine copies) the
+first and second cycles differed by 0.4 ps in the worst offset, 0.4 points in the deviation
+and 1.5 ps in the zero-error offset.
+
+The old linearity figure at tt (4.2 %) was partly a window artifact. Its read began at 6.0 ns,
+inside the falling edges of refin and fdiv (5.95 ns plus the error), so the share of each
+fall's charge that was read depended on the error. The same 5 ps run with both falls inside
+the window gave 2.3 %.
+
+Figures and cost of bench pump (``python3 benches/pumpmeas.py --corner C``, schematic, code 7,
+one deck at a time, CPU of the bench and every simulation it ran):
+
+==================== ========== ========== ========== ========== ========== ==========
+figure               tt before  tt after   ss before  ss after   ff before  ff after
+==================== ========== ========== ========== ========== ========== ==========
+pump_offset_ps       7.5        7.68       13.1       13.04      11.6       11.75
+pump_deviation_pct   4.0        1.51       0.9        22.7       4.9        37.9
+pump_wrong_sign      0          0          0          2          0          1
+pump_zero_ps         -4.6       -1.86      +12.1      +13.3      -13.1      -21.9
+CPU-s                647        137        601        134        1510       324
+==================== ========== ========== ========== ========== ========== ==========
+
+The before column is the old deck (5 ps everywhere, nine shared-refin copies, second cycle,
+and the late scan in its CPU). Only the tt figures after the change are known to be converged.
+At tt the seven-copy deck's zero-error point (-0.09 fC) agrees with a lone copy run at 2 ps
+everywhere (-0.083 fC). At ff the same point reads -0.88 fC against -0.478 fC for the lone copy
+at 2 ps, so the ff linearity figures (and the wrong-sign point) come from too coarse a step.
+The ss linearity with refin split was not checked for convergence. Its two wrong-sign points
+may be a real dead zone near zero error (a lone copy at 80 GHz also gave one) or the step.
+The target of 100 CPU-s a corner is not met.
+
+The late-flag run of the blocks bench with nine cases (5 ps step over 52 ns) set the flag at
+4 and 1.3 ns either way and left it clear at 0.7 and 0.5 ns either way and aligned at tt, ss
+and ff. It costs 281, 273 and 306 CPU-s a corner.
 
 Still open
 ----------
