@@ -21,6 +21,7 @@ import time
 import numpy as np
 
 import benchenv
+import decks
 import noisemeas
 import pll
 import tuning
@@ -33,6 +34,8 @@ F_REF = 100e6
 KVCO_SPAN = 0.1         # V either side of the lock voltage
 DIVIDER_JITTER = 0.5e-12  # s rms an edge, divider and detector together: assumed, not simulated
 REPORT_AT = (100e3, 300e3, 1e6, 3e6, 10e6, 50e6)
+FIRST_BAND = 16         # where the calibration's search starts
+SEARCH_MARGIN = 0.8     # band to band spread of the ratio to decks.band_guess
 
 
 def run_all(ctx, paths, serial):
@@ -62,8 +65,17 @@ class BandSearch:
             lock = self.locks[band]
         with lock:
             if band not in self.found:
-                self.found[band] = frequencies(self.ctx, f"search_b{band:02d}", band, (self.vmid,))[0]
+                self.found[band] = frequencies(self.ctx, f"search_b{band:02d}", band, (self.vmid,),
+                                               self.slowest(band))[0]
         return self.found[band]
+
+    def slowest(self, band):
+        """Band 16 runs at the default length; every later band is sized from
+        how far band 16 ran from its guess at this corner."""
+        if FIRST_BAND not in self.found:
+            return None
+        scale = self.found[FIRST_BAND] / decks.band_guess(FIRST_BAND)
+        return SEARCH_MARGIN * scale * decks.band_guess(band)
 
 
 def lock_band(ctx, n, presets, icp, search, log):
@@ -207,7 +219,7 @@ def main():
 
     # every search starts at band 16: run it before the targets part
     search = BandSearch(ctx, vmid)
-    search(16)
+    search(FIRST_BAND)
 
     def one(n):
         band, code, v_lock, kvco, f_lock = lock_band(ctx, n, presets, icp, search, log)

@@ -28,15 +28,17 @@ KICK_PHASES = 16            # phases of one cycle kicked at the small size
 KICK_REPEATS = (0, 4, 8, 12)  # phases kicked again at the large size
 KICK_SMALL = 1e-15          # C
 KICK_LARGE = 2.5e-15        # C
-KICK_SPACING = 5            # cycles from one kick to the next
+KICK_SPACING = 4            # cycles from one kick to the next, before the step in phase
 KICK_SETTLE = 2.5           # cycles left out after a kick
-START_CYCLES = 10           # start-up before the first reading
+START_CYCLES = 6            # start-up before the first reading
 TUNE_STEP = 3e-6            # A, into ita and then into itb
 TUNE_SETTLE = 2.5e-9        # s after a tuning step
-TUNE_CYCLES = 8             # cycles after TUNE_SETTLE
+TUNE_CYCLES = 6             # cycles after TUNE_SETTLE
 STEPS_PER_CYCLE = 80
-FREQ_SKIP = 3               # periods left out after the start-up kick
-FREQ_PERIODS = 10           # periods a frequency point lasts, at the slowest corner
+FREQ_SETTLE = 1.2e-9        # s, start-up of a frequency point from its kick
+FREQ_SKIP = 2               # periods left out after the start-up
+FREQ_READ = 5               # periods read, at least
+FREQ_PERIODS = 8            # periods a frequency point lasts at its slowest
 
 TANK_NODES = ("xring.n1p", "xring.n1n", "xring.n2p", "xring.n2n", "op", "on")
 KICK_NODE = "xring.n1p"
@@ -79,7 +81,7 @@ def frequency_deck(band, vcs, slowest=None):
     slowest (Hz), by default 0.62 of decks.band_guess, the slowest the band
     runs at any corner."""
     slowest = slowest or 0.62 * decks.band_guess(band)
-    tstop = decks.SETTLE + FREQ_PERIODS / slowest
+    tstop = FREQ_SETTLE + FREQ_PERIODS / slowest
     tmax = min(7e-12, 1 / (50 * 1.3 * decks.band_guess(band)))
     lines = [_ring_common(band, vcs[0]).replace(f"vctl vcs 0 {vcs[0]:.5f}", "vctl vcs 0 {vc}"),
              f".param vc={vcs[0]:.5f}",
@@ -100,8 +102,8 @@ def read_frequencies(folder, vcs):
     for k, _ in enumerate(vcs):
         cols = measure.read_columns(folder / f"freq_{k}.txt", ["vd"])
         rising = measure.edges(cols["time"], cols["vd"], 0.0, rising=True)
-        rising = rising[rising > decks.SETTLE]
-        if rising.size < FREQ_SKIP + 7:
+        rising = rising[rising > FREQ_SETTLE]
+        if rising.size < FREQ_SKIP + FREQ_READ + 1:
             raise NoiseError(f"{folder.name} point {k}: {rising.size} periods; the ring did not oscillate long enough")
         out.append(1 / settled_period(rising[FREQ_SKIP:], rising[FREQ_SKIP], rising[-1]))
     return np.array(out)
@@ -113,21 +115,31 @@ def kick_plan(f0):
     Returns a dict: kicks, a list of (time, charge); windows, a list of
     (start, end) with window 0 before the first kick and window k+1 after
     kick k; tune, the two (step time, start, end) of the current steps into
-    ita and itb; tstop."""
+    ita and itb; tstop.
+
+    The phases are kicked in rising order, so one kick follows the last by
+    KICK_SPACING cycles plus the step in phase, and a phase that wraps takes
+    one more cycle. Every window then lasts at least one cycle."""
     period = 1 / f0
     start = decks.SETTLE + START_CYCLES * period
     phases = [(k / KICK_PHASES, KICK_SMALL) for k in range(KICK_PHASES)]
     phases += [(k / KICK_PHASES, KICK_LARGE) for k in KICK_REPEATS]
     kicks, windows = [], []
-    t = start + 3 * period
-    windows.append((start, t - 0.5 * period))
-    for k, (frac, q) in enumerate(phases):
-        tk = t + frac * period
-        kicks.append((tk, q))
-        t += KICK_SPACING * period
-        windows.append((tk + KICK_SETTLE * period, t - 0.5 * period))
+    base = start + 3 * period
+    last = None
+    for frac, q in phases:
+        if last is not None:
+            base += KICK_SPACING * period
+            if frac <= last:
+                base += period
+        kicks.append((base + frac * period, q))
+        last = frac
+    windows.append((start, kicks[0][0] - 0.5 * period))
+    for (tk, _), (tn, _) in zip(kicks, kicks[1:]):
+        windows.append((tk + KICK_SETTLE * period, tn - 0.5 * period))
+    step = kicks[-1][0] + (KICK_SETTLE + 1.5) * period
+    windows.append((kicks[-1][0] + KICK_SETTLE * period, step - 0.5 * period))
     tune = []
-    step = t
     for _ in range(2):
         begin = step + TUNE_SETTLE
         end = begin + TUNE_CYCLES * period

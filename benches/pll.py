@@ -86,7 +86,7 @@ def measure_filter(ctx, vbias):
 
 def late_flag_misses(ctx, log):
     """Cases of the late flag read wrong: it must be set for an error of either
-    sign over about 1 ns and clear for 0.5 ns either way and in lock."""
+    sign of 1.3 ns and 4 ns, and clear for 0.7 ns and 0.5 ns either way and in lock."""
     out = ctx.run(ctx.deck("late", decks.late_flag()))
     seen = {}
     for line in out.splitlines():

@@ -24,13 +24,13 @@ C {lab_pin.sym} 20 260 0 0 {name=l4 lab=vss}
 T {ib diode: 20 uA at Vgs ~0.9 V (inside 0.4-1.6 V); L=2u for matching} 40 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 260 0 0 {name=MN1 w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 230 0 0 {name=l5 lab=t}
-C {lab_pin.sym} 400 260 0 1 {name=l6 lab=ib}
+C {lab_pin.sym} 400 260 0 1 {name=l6 lab=ibf}
 C {lab_pin.sym} 440 290 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 440 260 0 0 {name=l8 lab=vss}
 T {pair tail I0 = 20 uA (1:1); Vdsat ~0.15 V, node t >= 0.35 V at vctrl 0.9 V} 460 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 260 0 0 {name=MN2 w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 230 0 0 {name=l9 lab=pd0}
-C {lab_pin.sym} 820 260 0 1 {name=l10 lab=ib}
+C {lab_pin.sym} 820 260 0 1 {name=l10 lab=ibf}
 C {lab_pin.sym} 860 290 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 860 260 0 0 {name=l12 lab=vss}
 T {20 uA into the fixed-share PMOS diode} 880 200 0 0 0.2 0.2 {}
@@ -67,46 +67,46 @@ C {capa.sym} 2100 520 0 0 {name=cw_vctrl value=5f m=1}
 C {lab_pin.sym} 2100 490 0 0 {name=l29 lab=vctrl}
 C {lab_pin.sym} 2100 550 0 0 {name=l30 lab=vss}
 T {wire: vctrl, ~30 um} 2140 460 0 0 0.2 0.2 {}
-T {PMOS mirrors (vdd): split x k plus fixed shares} 0 660 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 780 0 0 {name=MP1 w=4u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {PMOS mirrors (vdd): split x k plus fixed shares; long for flicker} 0 660 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 780 0 0 {name=MP1 w=8u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 810 0 0 {name=l31 lab=pd1}
 C {lab_pin.sym} -20 780 0 1 {name=l32 lab=pd1}
 C {lab_pin.sym} 20 750 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 20 780 0 0 {name=l34 lab=vdd}
 T {diode of I1 (vctrl side), 0-20 uA} 40 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 780 0 0 {name=MP2 w=4u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 780 0 0 {name=MP2 w=8u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 810 0 0 {name=l35 lab=pd2}
 C {lab_pin.sym} 400 780 0 1 {name=l36 lab=pd2}
 C {lab_pin.sym} 440 750 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 440 780 0 0 {name=l38 lab=vdd}
 T {diode of I2 (vref side), 0-20 uA} 460 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 780 0 0 {name=MP0 w=4u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 780 0 0 {name=MP0 w=4u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 810 0 0 {name=l39 lab=pd0}
 C {lab_pin.sym} 820 780 0 1 {name=l40 lab=pd0}
 C {lab_pin.sym} 860 750 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 860 780 0 0 {name=l42 lab=vdd}
-T {diode of the fixed 20 uA} 880 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 780 0 0 {name=MP3 w=2.6u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {diode of the fixed 20 uA; L=4u at W/L 1 for low gm and flicker} 880 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 780 0 0 {name=MP3 w=5.2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 810 0 0 {name=l43 lab=ita}
 C {lab_pin.sym} 1240 780 0 1 {name=l44 lab=pd1}
 C {lab_pin.sym} 1280 750 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 1280 780 0 0 {name=l46 lab=vdd}
 T {ita share k I1: k = W ratio, sets the fine range} 1300 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 780 0 0 {name=MP4 w=2.6u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 780 0 0 {name=MP4 w=5.2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 810 0 0 {name=l47 lab=itb}
 C {lab_pin.sym} 1660 780 0 1 {name=l48 lab=pd2}
 C {lab_pin.sym} 1700 750 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 1700 780 0 0 {name=l50 lab=vdd}
 T {itb share k I2, same k so ita + itb is constant} 1720 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 780 0 0 {name=MP5 w=24.5u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 780 0 0 {name=MP5 w=24.5u l=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 810 0 0 {name=l51 lab=ita}
-C {lab_pin.sym} 2080 780 0 1 {name=l52 lab=pd0}
+C {lab_pin.sym} 2080 780 0 1 {name=l52 lab=pf0}
 C {lab_pin.sym} 2120 750 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 2120 780 0 0 {name=l54 lab=vdd}
 T {fixed ita share A: keeps the main pair gain >= 2 hot} 2140 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=MP6 w=3.05u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=MP6 w=3.05u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1030 0 0 {name=l55 lab=itb}
-C {lab_pin.sym} -20 1000 0 1 {name=l56 lab=pd0}
+C {lab_pin.sym} -20 1000 0 1 {name=l56 lab=pf0}
 C {lab_pin.sym} 20 970 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 20 1000 0 0 {name=l58 lab=vdd}
 T {fixed itb share B: the least cross current, top of the fine range} 40 940 0 0 0.2 0.2 {}
@@ -142,3 +142,28 @@ C {capa.sym} 840 1220 0 0 {name=cw_itb value=10f m=1}
 C {lab_pin.sym} 840 1190 0 0 {name=l73 lab=itb}
 C {lab_pin.sym} 840 1250 0 0 {name=l74 lab=vss}
 T {wire: itb to the ring, ~70 um} 880 1160 0 0 0.2 0.2 {}
+T {Gate filters of the bias mirrors} 0 1360 0 0 0.35 0.35 {}
+C {sg13g2_pr/rppd.sym} 0 1480 0 0 {name=RF1 w=0.5u l=95u model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {lab_pin.sym} 0 1450 0 0 {name=l75 lab=ib}
+C {lab_pin.sym} 0 1510 0 0 {name=l76 lab=ibf}
+T {~50 kOhm: ib and the bias block's own noise reach MN1, MN2 through a pole near 2 MHz} 40 1420 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 1480 0 0 {name=CF1 w=30u l=30u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 420 1450 0 0 {name=l77 lab=ibf}
+C {lab_pin.sym} 420 1510 0 0 {name=l78 lab=vss}
+T {~1.35 pF; a larger C slows the wake from standby (6 pF took 4.8 us to 0.1 %)} 460 1420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 1480 0 0 {name=RF2 w=0.5u l=95u model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {lab_pin.sym} 840 1450 0 0 {name=l79 lab=pd0}
+C {lab_pin.sym} 840 1510 0 0 {name=l80 lab=pf0}
+T {same pole for MN2 and MP0 into the fixed shares MP5, MP6} 880 1420 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 1480 0 0 {name=CF2 w=30u l=30u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 1260 1450 0 0 {name=l81 lab=vdd}
+C {lab_pin.sym} 1260 1510 0 0 {name=l82 lab=pf0}
+T {to vdd, so the PMOS gate follows the supply} 1300 1420 0 0 0.2 0.2 {}
+C {capa.sym} 1680 1480 0 0 {name=cw_ibf value=2f m=1}
+C {lab_pin.sym} 1680 1450 0 0 {name=l83 lab=ibf}
+C {lab_pin.sym} 1680 1510 0 0 {name=l84 lab=vss}
+T {wire: short local net (2 fF least)} 1720 1420 0 0 0.2 0.2 {}
+C {capa.sym} 2100 1480 0 0 {name=cw_pf0 value=2f m=1}
+C {lab_pin.sym} 2100 1450 0 0 {name=l85 lab=pf0}
+C {lab_pin.sym} 2100 1510 0 0 {name=l86 lab=vss}
+T {wire: short local net (2 fF least)} 2140 1420 0 0 0.2 0.2 {}

@@ -339,3 +339,31 @@ def test_read_frequencies_known_answer_and_short_run(tmp_path):
     np.savetxt(tmp_path / "freq_0.txt", np.column_stack([grid[short], np.sin(2 * math.pi * phase[short])]))
     with pytest.raises(noisemeas.NoiseError):
         noisemeas.read_frequencies(tmp_path, (1.6,))
+
+
+@pytest.mark.parametrize("f0", [1.0e9, 1.6e9, 3.2e9, 5.5e9])
+def test_kick_plan_windows_hold_a_cycle(f0):
+    plan = noisemeas.kick_plan(f0)
+    period = 1 / f0
+    times = np.array([tk for tk, _ in plan["kicks"]])
+    charges = [q for _, q in plan["kicks"]]
+    assert charges.count(noisemeas.KICK_SMALL) == noisemeas.KICK_PHASES
+    assert charges.count(noisemeas.KICK_LARGE) == len(noisemeas.KICK_REPEATS)
+    assert np.all(np.diff(times) > 0)
+    windows = plan["windows"]
+    assert len(windows) == len(times) + 1
+    assert windows[0][1] < times[0]
+    for k, (lo, hi) in enumerate(windows[1:]):
+        assert hi - lo >= period * (1 - 1e-9)
+        assert lo >= times[k] + noisemeas.KICK_SETTLE * period * (1 - 1e-9)
+        if k + 1 < times.size:
+            assert hi < times[k + 1]
+    assert windows[-1][1] < plan["tune"][0][0]
+
+
+def test_search_sizes_later_bands_from_the_first():
+    search = noise.BandSearch(None, 1.65)
+    assert search.slowest(20) is None
+    search.found[noise.FIRST_BAND] = 0.9 * noise.decks.band_guess(noise.FIRST_BAND)
+    assert search.slowest(20) == pytest.approx(noise.SEARCH_MARGIN * 0.9 * noise.decks.band_guess(20))
+    assert search.slowest(4) < search.slowest(28)

@@ -19,6 +19,7 @@ dc vctl 0.6 2.7 0.05
 let ia = i(vma)*1e6
 let ibb = i(vmb)*1e6
 let fb = ibb/(ia+ibb)
-print v(vctrl) ia ibb fb v(ita) v(itb) v(xv2i.t)
+let isupply = -i(vddv)*1e6
+print v(vctrl) ia ibb fb isupply v(ita) v(itb) v(xv2i.t)
 .endc
 .end

@@ -16,18 +16,30 @@ The ring runs as the vco bench runs it (v2i, bias, cml_div4, cml_buf and the
 second cml2cmos on op/on) at the band that the calibration's search picks for
 the target and at the lock voltage. One transient carries 16 kicks of 1 fC
 into ``xring.n1p`` at phases spread over the cycle, 4 more of 2.5 fC at
-repeated phases, then a 3 uA step into ita and another into itb. Each kick is
-a gaussian of 8 ps (1/e half width). Its phase shift is the change in the
-offset of the rising zero crossings of op - on between the windows before and
-after it (2.5 cycles after the kick are left out). The windows share one period, and an exponential term takes up what is
-left of the start-up drift. The impulse sensitivity s(x) = Δφ/Δq is fitted
-with five harmonics. Gamma is s times qmax, where qmax is the node's
-capacitance (from the voltage jump each kick makes against the cycle before)
-times its amplitude. The tuning sensitivities (Hz/A into ita and itb) come
-from the periods that each step settles to. The band is the one that the
-calibration's binary search picks at vmid, the trim code the one its rule
-picks from the slope between vlo and vhi, and Kvco/N is read between the lock
-voltage less and plus 0.1 V.
+repeated phases, then a 3 uA step into ita and another into itb. The kicks are
+placed in rising order of phase, four cycles apart plus the step in phase (one
+cycle more where the phase wraps), so every reading window holds at least one
+full cycle. Each kick is a gaussian of 8 ps (1/e half width). Its phase shift
+is the change in the offset of the rising zero crossings of op - on between
+the windows before and after it (2.5 cycles after the kick are left out). The
+windows share one period, and an exponential term takes up what is left of the
+start-up drift. The impulse sensitivity s(x) = Δφ/Δq is fitted with five
+harmonics. Gamma is s times qmax, where qmax is the node's capacitance (from
+the voltage jump each kick makes against the cycle before) times its
+amplitude. The tuning sensitivities (Hz/A into ita and itb) come from the
+periods that each step settles to, read over six cycles from 2.5 ns after the
+step. The band is the one that the calibration's binary search picks at vmid,
+the trim code the one its rule picks from the slope between vlo and vhi, and
+Kvco/N is read between the lock voltage less and plus 0.1 V. Each frequency
+point has its own operating point and kicked start. It lasts 1.2 ns of start-
+up and 8 periods at its slowest expected frequency, with a time step of 1/50
+of a cycle at 1.3 times the band's guess (decks.band_guess) and at most 7 ps.
+The settled period is fitted from the third rising crossing on. Band 16, where
+the search starts, is sized from 0.62 of its guess. Every later band of the
+search is sized from 0.8 of its guess times band 16's measured ratio to its
+own guess, and the points of the chosen band from 0.8 of its frequency at
+vmid. The chosen band's point at vmid is used again as the middle of the three
+points that set the lock voltage.
 
 The noise sources are read from .noise at the ring's switching point. The free
 ring's operating point is the balanced one. Each tank node, ita and itb is tied
@@ -94,37 +106,37 @@ Results
 ~~~~~~~
 
 Bench noise by hand (``python3 benches/noise.py --corner C --serial``),
-schematic, estimate. Jitter from 100 kHz to 50 MHz:
+schematic, estimate, with the final cells (v2i with 1.35 pF gate filters).
+Jitter from 100 kHz to 50 MHz:
 
 ====== ======== ======== =============== ============= ==================
 corner 1.6 GHz  3.2 GHz  bands, trim     Gamma_rms     tuning Fb (MHz/uA)
 ====== ======== ======== =============== ============= ==================
-tt     12.00 ps 12.42 ps 8 and 25; 5, 5  0.47 and 0.54 -21.6 and -41.2
-ss     14.73 ps 10.35 ps 12 and 29; 5, 9 0.47 and 0.46 -23.4 and -32.8
-ff     9.73 ps  11.16 ps 1 and 21; 5, 4  0.51 and 0.60 -20.0 and -42.2
+tt     10.57 ps 10.89 ps 8 and 25; 5, 5  0.47 and 0.54 -21.7 and -42.7
+ss     12.19 ps 8.33 ps  12 and 29; 5, 9 0.48 and 0.46 -24.2 and -34.2
+ff     9.12 ps  10.10 ps 1 and 21; 5, 4  0.51 and 0.59 -20.1 and -43.6
 ====== ======== ======== =============== ============= ==================
 
-The tt run is the final code. The ss and ff runs came before its last two
-changes: their frequency points after the search were sized from
-decks.band_guess rather than from the band's measured frequency (longer runs,
-the same decks), and their Gamma and qmax were read again from their kick runs
-with the final reading of the node's jump. Neither change touches the jitter.
-Gamma_dc is at most 0.003 everywhere, and the large kicks lie within 2 % to
-9 % (rms of the four) of the small ones at the same phase.
+Gamma_dc is at most 0.008 everywhere, and the large kicks lie within 2.1 % to
+6.8 % (rms of the four) of the small ones at the same phase. Before the
+changes to v2i the same bench gave 12.00 and 12.42 ps at tt, 14.73 and 10.35
+ps at ss and 9.73 and 11.16 ps at ff, with the same bands and trim codes. With
+6 pF gate filters, which slowed the wake from standby too much, it gave 10.01
+and 10.15 ps at tt, 11.49 and 7.76 ps at ss and 8.91 and 9.74 ps at ff.
 
 At tt, each source's part and its share of the variance:
 
 ================================ ================== ==================
 source                           1.6 GHz            3.2 GHz
 ================================ ================== ==================
-ring tuning (v2i, ita, itb)      10.01 ps (69.7 %)  10.69 ps (74.1 %)
-ring tank nodes                  6.46 ps (29.0 %)   6.16 ps (24.6 %)
-ring tails                       1.02 ps (0.7 %)    1.01 ps (0.7 %)
-pump                             0.79 ps (0.4 %)    0.79 ps (0.4 %)
-filter resistor                  0.44 ps (0.1 %)    0.44 ps (0.1 %)
-sampler kT/C                     0.32 ps (0.1 %)    0.32 ps (0.1 %)
+ring tuning (v2i, ita, itb)      8.23 ps (60.6 %)   8.75 ps (64.6 %)
+ring tank nodes                  6.48 ps (37.6 %)   6.33 ps (33.7 %)
+ring tails                       1.02 ps (0.9 %)    1.06 ps (0.9 %)
+pump                             0.79 ps (0.6 %)    0.77 ps (0.5 %)
+filter resistor                  0.44 ps (0.2 %)    0.43 ps (0.2 %)
+sampler kT/C                     0.32 ps (0.1 %)    0.31 ps (0.1 %)
 divider and detector (assumed)   0.12 ps (0.0 %)    0.12 ps (0.0 %)
-total                            12.00 ps           12.42 ps
+total                            10.57 ps           10.89 ps
 ================================ ================== ==================
 
 .. figure:: img/phase_noise_tt.png
@@ -133,17 +145,43 @@ total                            12.00 ps           12.42 ps
    benches/plot_noise.py from the tt run above (phase_noise_16.csv and
    phase_noise_32.csv in the bench's folder).
 
-The estimate misses the specification's 8 ps at every corner. The tuning path
-dominates (63 % to 77 % of the variance). A 1 uA change of itb moves the ring
-by 20 to 42 MHz, and the noise of v2i's output mirrors and of the itb diode
-(about 6 pA/√Hz at 1 MHz at tt, mostly flicker) goes straight into frequency.
-The tank nodes alone give 4.8 to 7.5 ps. The free ring's L(1 MHz) is -83 dBc/Hz
-at 1.6 GHz and -77 dBc/Hz at 3.2 GHz (tt). Most of the integral lies between
-0.5 and 5 MHz, around the loop's bandwidth (about 2.1 MHz), where the loop
-removes little. Either part alone is near or over the plan's 5 ps for the
-ring, so a ring that meets the row needs a quieter tuning path (less gain from
-itb, larger and longer mirror devices) and more swing or charge on the tank
-nodes.
+The estimate misses the specification's 8 ps at every corner. The ring's
+tuning path still carries 55 % to 65 % of the variance, and the tank nodes
+most of the rest (4.9 to 7.7 ps alone). The free ring's L(1 MHz) at tt is
+-84.0 dBc/Hz at 1.6 GHz and -77.9 dBc/Hz at 3.2 GHz. Most of the integral lies
+between 0.5 and 5 MHz, around the loop's bandwidth (about 2.1 MHz), where the
+loop removes little.
+
+A .noise run of the ring with v2i at band 8, tt, with ita and itb weighted by
+their measured sensitivities into one frequency-noise output, shows where the
+tuning noise now comes from. With 6 pF gate filters, the ring's own tail
+diodes xmdb and xmda carried about 64 % of its power at 1 MHz and v2i's
+mirrors most of the rest. At 100 kHz the diodes carried about the same share,
+almost all of it flicker. The diodes' noise enters as a current at ita and
+itb, so it cannot be filtered in v2i without a pole in the tuning path, which
+must stay far above the loop's bandwidth. Even with a silent v2i, the estimate
+at tt would be near 9 ps. A ring that meets the row needs larger and longer
+tail diodes and tails (flicker falls with gate area, and a lower gm lowers the
+white part) and more swing or charge on the tank nodes. With the 1.35 pF
+filters more of the bias block's noise passes below 2 MHz, which costs 0.2 to 0.7 ps.
+
+Run time
+~~~~~~~~
+
+One corner at tt costs 448 to 506 CPU-seconds of ngspice with the final code
+in two runs (ss 579 and 607 s, ff 493 and 579 s, on a loaded machine), against
+about 660 s before the runs were shortened. The two kick transients (about
+10,000 time steps each) and the 17 frequency points (about 17,000 time steps
+in all, each point with its own operating point) take some 80 % of it. The
+rest goes to the presets, the pump codes and the .noise runs. The method was
+not changed. With the old cells, the shortened bench (before the 7 ps limit of
+the note below was put back) gave 11.98 and 12.40 ps at tt against 12.00 and
+12.42 ps, with the same bands and trim codes, Kvco/N within 0.4 % and every
+frequency point within 600 ppm. The aim of 4 CPU-minutes a corner is not met.
+The kicks need 80 steps a cycle (at most 7 ps) to resolve their 8 ps width,
+and 20 kicks with their windows take about 100 cycles, so the kick runs alone
+are near 3 minutes. Starting each operating point from a nodeset was not
+tried.
 
 Failures on the way
 ~~~~~~~~~~~~~~~~~~~
@@ -196,9 +234,14 @@ Frequency points short or refused (kvco16 at tt, ends16 at ss)
   point (1.734 V) started slower and its seventh crossing fell outside the
   run, and at ss the vhi point of band 12 was refused with its periods spread
   by 1.1 %. Fix: the bench runs its own frequency points (each its own
-  operating point and kicked start, 2 ns and ten periods of the slowest corner)
-  and reads the settled period with the same exponential fit as the tuning
-  steps.
+  operating point and kicked start) and reads the settled period with the
+  same exponential fit as the tuning steps.
+
+Time step too small at band 1 (ends16, ff)
+  With the frequency points' time step set by 1/50 of a cycle at 1.3 times
+  the band's guess alone (12.9 ps at band 1), cml_div4's VBIC devices stopped
+  the run at 0.25 ns, within the start-up kick. Fix: the step is held to at
+  most 7 ps again, as it was before the runs were shortened.
 
 Not done
 ~~~~~~~~

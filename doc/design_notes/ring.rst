@@ -53,6 +53,47 @@ Real loads run faster than the stand-in (vco_ends, tt)
   the ff top near 5.6 GHz, above what cml_div4 is planned to count (about 5.4 GHz). Fix: fixed
   cap 11.45 um to 11.6 um square. The load cells were still changing; rerun when they settle.
 
+Tuning-path noise in v2i
+------------------------
+Most of the estimated jitter came through ita and itb (bench noise). Two changes in v2i lower it
+without moving its DC split.
+
+* The gates of MN1 and MN2 sit on ibf, and those of MP5 and MP6 on pf0, each behind an rppd of
+  about 50 kOhm with a cap_cmim of about 1.35 pF (poles near 2 MHz). The bias block's ib_v2i and
+  the noise of MN0, MN2 and MP0 reach the ring filtered. Note that itb now settles to 0.1 % in
+  about 1.3 us when ib returns from standby (22 ns without the filters).
+* The fixed-share mirror (MP0, MP5, MP6) runs at W/L of about 1 and L = 4 um, and the signal
+  mirrors (MP1 to MP4) at L = 2 um with their old W/L.
+
+A weighted .noise of ita and itb (their measured Hz/A, band 8, tt) fell from 84.5 to 71.1 Hz/√Hz
+at 1 MHz and from 72.4 to 51.0 Hz/√Hz at 3 MHz. The rest is now mostly the ring's tail diodes
+xmdb and xmda. The attempts and the jitter they gave are recorded apart (jitter, attempts 1 to
+3).
+
+Filter resistor too large (ringnoise weighted, tt, band 8)
+  With 150 kOhm and 2.1 pF the resistors' own noise reached MP5 and MP6 through their gm and
+  added 14 % of the frequency noise at 100 kHz. Fix: 50 kOhm and 6 pF for the same pole.
+
+Slow wake with 6 pF filters (v2i alone, ib stepped 0 to 20 uA, tt)
+  The two filters in a row held itb 0.1 % off its final value until 4.75 us after the step,
+  longer than the 3 us allowed for relock after standby. Fix: 1.35 pF (poles near 2 MHz), 1.28 us
+  to 0.1 %, for 62.6 to 71.1 Hz/√Hz of weighted noise at 1 MHz.
+
+vco_ends with bands 0, 15, 16 and 31 at vctrl 0.9 and 2.4 V, real loads, final v2i (run with
+the 6 pF filters, which do not move the DC point):
+
+====== =============== ================ ================= ============== ========
+corner band 0 at 0.9 V band 31 at 2.4 V overlap 15 and 16 fine range     v2i
+====== =============== ================ ================= ============== ========
+tt     1.149 GHz       4.436 GHz        18.6 %            16.4 to 23.0 % 0.62 mW
+ss     0.978 GHz       3.593 GHz        19.5 %            14.9 to 23.2 % 0.58 mW
+ff     1.408 GHz       5.519 GHz        17.5 %            16.6 to 22.2 % 0.66 mW
+====== =============== ================ ================= ============== ========
+
+The fine range is the rise from 0.9 to 2.4 V over the frequency at 0.9 V, for bands 31 and 0.
+The overlap is band 15 at 2.4 V over band 16 at 0.9 V. Band 31 at ss gave 14.8 % with the v2i
+before these changes (3.134 to 3.598 GHz), and v2i drew 0.59 to 0.60 mW there.
+
 What was run (final cells)
 --------------------------
 * vco_tb at tt (real loads): bands 0, 1, 15, 16, 23, 24, 30, 31 at vctrl 0.9, 1.25, 1.65, 2.05,
