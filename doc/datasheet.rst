@@ -3,11 +3,14 @@ euclase-fabric: datasheet
 
 A 1.6 to 3.2 GHz integer-N clock synthesizer on IHP SG13G2: 100 MHz in, N = 4M
 with M = 4..8, a differential CML clock and a CMOS copy out, with the ping-pong
-sampled loop filter. First cut: every block is a schematic of kit devices with
-estimated wire loads; nothing is drawn yet. Every figure names the run that made
-it and whether it comes from the model, the schematic or an extracted layout.
+sampled loop filter. Every analog block is a schematic of kit devices with
+estimated wire loads; nothing is drawn yet. The logic (rtl/, doc/logic.rst)
+calibrates the band and the pump, declares lock and runs standby; the
+real-number model (model/, doc/model.rst) wraps it for cold start, standby and
+the comparison with the transistors. Every figure names the run that made it
+and whether it comes from the model, the schematic or an extracted layout.
 Figures of the sign-off configuration are in the README's table (signoff run of
-signoff/euclase.toml); those below are the blocks' own benches.
+signoff/euclase.toml); those below are the blocks' own benches, run by hand.
 
 Supplies and conditions
 -----------------------
@@ -35,20 +38,25 @@ Blocks at the typical corner (schematic, unit benches in benches/unit/)
        1.649, 2.049 V (ss 1.241, 1.639, 2.029; ff 1.283, 1.694, 2.105); 0.76 mW
      - bias_dc, bias_preset
    * - pfd
-     - reset pulse 246 ps (ss 339, ff 181); no dead zone in 10 ps steps at
-       tt, ss, ff; static offset -7 ps; late set for errors of either sign
-       over 0.8-1.1 ns (ss 1.2-1.5, ff 0.5-0.8); 54 uW
-     - pfd_dz, pfd_late
+     - reset pulse 246 ps (ss 339, ff 181); late flag clear at 0.9 ns and set
+       at 1.0 ns, either sign (ss 1.2 and 1.3, ff 0.7 and 0.8), from an rppd
+       and cap_cmim delay line; 63 uW
+     - pfd_late, pumpmeas (late scan, before the flag's cases moved into
+       bench blocks)
    * - cp
-     - Icp 23.6 to 97.9 uA over codes 0-15, 8.9-10.3 % a step; UP/DN within
-       1.7 %; within 3.4 % over out 0.6-2.7 V (code 0 DN; ss code 15 UP
-       sags 14 %); 0.85 mW in lock
-     - cp_dc, cp_tran
+     - Icp 23.6 to 97.0 uA over codes 0-15, 8.9-10.3 % a step; within 3.4 %
+       over out 0.6-2.7 V (tt); net charge of equal 250 ps pulses at 0.9,
+       1.65, 2.4 V: +0.09, -0.24, +0.34 fC (ss +0.53, +0.34, +0.86; ff -0.13,
+       -0.55, -0.09); worst static offset Q0/Icp over the window 7.5 ps (ss
+       13.1, ff 11.6); with the pfd driving it, no dead zone for errors of
+       +-5 to +-50 ps; 1.03 mW in lock
+     - cp_dc, cp_tran, pumpmeas
    * - sampler, nonoverlap
      - swap 1.4-1.6 ns after ref's falling edge; gap 250 ps (ss 346, ff 188);
-       switch at most 0.77 kOhm (ss 1.14); injection -0.08 to +0.07 fC a
-       cycle; 0.69 mW
-     - nov_modes, samp_pingpong, samp_ron
+       CsA = CsB 659 fF (ss 719, ff 600), share switch 622 Ohm (ss 1029, ff
+       386) measured on the cell; standby leakage into the held filter at
+       105 C over vlo-vhi at most 5.9 pA (ss 5.1, ff 8.5); 0.69 mW
+     - nov_modes, samp_pingpong, leakmeas
    * - lpf
      - R 13.7 kOhm, C1 30.0 pF, C2 0.71 pF (bench blocks' AC run, tt)
      - blocks
@@ -61,15 +69,18 @@ Blocks at the typical corner (schematic, unit benches in benches/unit/)
      - divides by 4 from 0.5 to 10 GHz at tt, ss, ff; 10.5 mW
      - cml_div4_tb
    * - cml2cmos
-     - duty 51.3 % at 1.35 GHz, 53.9 % at 3.2 GHz (ss at 3.2 GHz: 29 %, a
-       miss); 3.1-3.3 mW
+     - duty 48.9 % at 3.2 GHz after 30 ns (ss 48.1, ff 49.4) into 20 fF and
+       two clock-tree buffers; rise 31 ps (ss 44, ff 23), 20-80 %; V_CE at
+       most 1.23 V; 2.8 mW; standby 33-169 uA from vddl
      - cml2cmos_tb
    * - tspc_div
-     - M = 4..8 exact at 1.35 GHz at tt, ss, ff; counts to 2.2 GHz (ss
-       1.6); release to first edge 342 ps after the clock edge; 0.3 mW
-     - tspc_div_m, tspc_div_fmax
+     - M = 4..8 exact at 1.35 GHz at tt, ss, ff; M = 4 and 8 exact at 1.38
+       and 1.45 GHz from cml_div4 and cml2cmos at ff and ss; release to first
+       edge 342 ps after the clock edge; 0.3 mW
+     - tspc_div_m, tspc_div_ff
    * - cml_buf
-     - 389 mV a side at 3.2 GHz into 200 um of wire and 100 fF; 7.4 mW
+     - 370 mV a side at 3.2 GHz into 200 um of wire and 100 fF (ss 396, ff
+       324) with ring-like drive; V_CE at most 1.32 V (ff); 7.4 mW
      - cml_buf_tb
 
 The loop (bench loop of the sign-off run, schematic)
