@@ -13,7 +13,6 @@ import argparse
 import collections
 import concurrent.futures
 import math
-import resource
 import sys
 import threading
 import time
@@ -24,6 +23,7 @@ import benchenv
 import decks
 import noisemeas
 import pll
+import spicerun
 import tuning
 
 sys.path.insert(0, str(benchenv.ROOT / "model"))
@@ -234,14 +234,13 @@ def main():
 
     blocks = (icp, (r, c1, c2, cs), t_on, (ff, s_res_i))
     jitters = {n: budget(ctx, n, m, blocks, log) for n, m in zip(TARGETS, measured)}
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"run: noise at {ctx.corner}, an estimate from the ring's impulse sensitivity and .noise of ring, "
           f"pump and filter (schematic), closed through model/loop.py; divider and detector jitter "
           f"assumed {DIVIDER_JITTER*1e12:.1f} ps an edge, not simulated; reference taken as clean")
     for n in TARGETS:
         print(f"  jitter 100 kHz-50 MHz at {n * F_REF / 1e9:.1f} GHz: {jitters[n]*1e12:.3f} ps")
     print(f"jitter_ps = {worst(jitters)[1]*1e12:.4f}")
-    print(f"wall time: noise {ctx.corner} {time.time() - start:.0f} s, ngspice CPU {cpu.ru_utime + cpu.ru_stime:.0f} s")
+    print(spicerun.cost_line("noise", ctx.corner, time.time() - start))
     return 0
 
 

@@ -85,26 +85,46 @@ Blocks at the typical corner (schematic, unit benches in benches/unit/)
 
 The loop (bench loop of the sign-off run, schematic)
 -----------------------------------------------------
-At 3.2 GHz (N = 32), from preset codes with the feedback 1 ns late; ring and
-dividers in the phase domain fitted to the transistor ring at the corner:
+At 3.2 GHz (N = 32) the settling run starts from preset codes and vmid with the
+ring and dividers in the phase domain, fitted to the transistor ring at the
+corner, and the pfd, cp_sampler, lpf, v2i and bias on transistors. The logic
+(rtl/) runs in the same simulation through ngspice's d_cosim: it holds the
+detector, releases the divider, acquires in transparent mode, declares lock and
+hands over to ping-pong. Once settled the feedback steps 500 ps later, and the
+real-number model makes the same step with the blocks measured in the same
+bench. Ten reference cycles with every block on transistors, started in lock,
+give the count, the sign of the correction and the power. The figures of the
+sign-off run are in the README's table.
 
-========  =====  ==========  ============  ==============  ===========  ==========
-corner    band   trim (uA)   lock (ps)     spur 100 MHz    power (mW)   count, sign
-========  =====  ==========  ============  ==============  ===========  ==========
-tt        25     5 (37.7)    7.8           -70.2 dBc       46.97        0, 1
-ss        29     9 (58.2)    66.3          -70.5 dBc       48.89        0, 1
-ff        21     4 (33.9)    25.4          -65.0 dBc       47.56        0, 1
-========  =====  ==========  ============  ==============  ===========  ==========
+Logic, model and standby
+------------------------
+The logic's ports, registers and sequences are in doc/logic.rst, and the
+model's equations and parameters in doc/model.rst. Cold start (band search,
+pump trim and acquisition) takes 17.4 us at tt, worst over M = 4..8 (model,
+blocks measured by bench blocks at tt, a hand run of the bench). After 10 ms of
+standby at 105 C with the schematic's 5.9 pA of leakage the loop is back
+within 100 ppm in 1.55 us at tt (model, bench standby by hand); the
+specification reads this row with the extracted cell's leakage, which comes
+with the layout. The model does not include v2i's own settling after wake
+(1.28 us to 0.1 % in a v2i-alone transient), which overlaps the relock.
 
-Lock is the largest offset between the detector's inputs (refin as it arrives,
-fdiv) over the last 30 of 230 cycles. At ss that offset is mostly static, about
--55 ps (feedback early): a net charge of about 3 fC a cycle at 58 uA. Power and
-the count and sign come from ten reference cycles with every block on
-transistors, started in lock with the feedback 0.5 ns late. None of these is
-an extracted-layout figure, and no random jitter or phase noise is given yet.
+Jitter and spurs
+----------------
+Integrated jitter from 100 kHz to 50 MHz is an estimate from the ring's impulse
+sensitivity (charge kicks in one transient) and .noise of ring, v2i, pump and
+filter, closed through model/loop.py: 10.89 ps at tt, 12.19 ps at ss and
+10.10 ps at ff (hand runs of bench noise, schematic), over the 8 ps row after
+three recorded attempts (doc/attempts/). The ring's tank nodes alone give
+6.3-6.5 ps at tt. The 50 MHz spur before trim, from the sampler bench's
+mismatch samples scaled by the ring's gain at the 3.2 GHz band, was -74 to
+-92 dBc in hand runs (one seed a corner).
+
+.. image:: img/phase_noise_tt.png
+   :alt: phase noise by source at tt, drawn by benches/plot_noise.py from the
+         tt run of bench noise (a generated file)
 
 Not built yet
 -------------
-The logic, the real-number model, the layout of cp_sampler, the jitter and
-spur benches and the standby bench: signoff/pending lists each, with what its
-rows wait for.
+The layout of cp_sampler and its extracted netlist in the loop, and the logic
+through the kit's OpenROAD flow: signoff/pending lists each, with what its rows
+wait for.
