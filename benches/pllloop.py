@@ -572,7 +572,8 @@ def ten_cycles(ctx, log, band, code, v_lock, c1, c2, cs):
     """Ten reference cycles on transistors alone, started in lock with the feedback late."""
     names = ["ref", "fdiv", "osc", "vctrl", "c1n", "csa", "csb", "idd", "iddl"]
     e0 = 0.5e-9
-    deck = ctx.deck("tenc", transistor_deck(band, code, v_lock, ctx.vddl, e0, 10 * T_REF + 1.5e-9),
+    # eleven feedback edges after the reference starts: the run goes one period past the tenth
+    deck = ctx.deck("tenc", transistor_deck(band, code, v_lock, ctx.vddl, e0, 11 * T_REF + 1.5e-9),
                     levels=("cp_sampler", "pll_core"))
     out = ctx.run(deck, timeout=2400)
     t1 = first_edge(out) + T_REF - e0
