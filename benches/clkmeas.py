@@ -5,21 +5,10 @@ happens to reach, so a clock that stops short of the rails fails rather than
 reads well."""
 import numpy as np
 
-from measure import MeasureError, _arrays
+from measure import MeasureError, _arrays, edges as _crossings
 
 MIN_PERIODS = 3
 PERIOD_SPREAD = 0.2
-
-
-def _crossings(t, v, level, rising):
-    above = v >= level
-    if rising:
-        idx = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        idx = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1 = t[idx], t[idx + 1]
-    v0, v1 = v[idx], v[idx + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
 def _edge_time(t, v, start, stop, low, high, rising):
