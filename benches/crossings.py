@@ -6,12 +6,17 @@
 
 The crossings mix the corners the way the ranges allow: slow and cold, fast
 and hot at the low supply, and passives against transistors at nominal supply
-and 27 C. Decks run one at a time, on a copy of the netlisted cells taken at
-the start, and the record (doc/runs/crossings.rst) names the state of the tree
-they ran on."""
+and 27 C. Two crossings run side by side, each with its decks one at a time
+on a copy of the netlisted cells taken at the start, and the record
+(doc/runs/crossings.rst) names the state of the tree they ran on. bias_dc runs
+first at each crossing, because the decks with an ideal ib or vmid source take
+its figures there in place of their nominal values."""
 import argparse
+import concurrent.futures
 import json
+import multiprocessing
 import pathlib
+import re
 import resource
 import shutil
 import subprocess
@@ -35,6 +40,17 @@ CROSSINGS = {
     "ff_wcs": dict(process="ff", hbt="bcs", res="wcs", cap="wcs", temp=27, vdd=3.3, vddl=1.2),
 }
 
+
+# ideal sources of the decks that stand for the bias's outputs: source, value in the deck,
+# and the bias_dc figure (A or V) that takes its place at a crossing
+CARRIED = {
+    "cp_tran": (("iib", "20u", "ib_cp"),),
+    "vco_ends": (("iib", "20u", "ib_v2i"), ("iibd", "20u", "ib_div"), ("iibb", "20u", "ib_buf"),
+                 ("iibc", "20u", "ib_c2c2"), ("vref", "1.65", "vmid")),
+    "cml_div4_tb": (("iib", "20u", "ib_div"),),
+    "cml_buf_tb": (("iib", "20u", "ib_buf"),),
+}
+OUTPUTS = ("cp", "v2i", "ring", "div", "buf", "c2c1", "c2c2")
 
 
 def about(crossing):
@@ -90,22 +106,40 @@ def snapshot(folder):
     return {name: folder / path.name for name, path in files.items()}
 
 
-def compose(deck, crossing_name, copies):
+def carry(text, deck, figures):
+    """The deck with each ideal source of CARRIED set to the bias's figure."""
+    for source, nominal, key in CARRIED.get(deck, ()):
+        pattern = re.compile(rf"^({source}\s+\S+\s+\S+\s+){re.escape(nominal)}[ \t]*$",
+                             re.IGNORECASE | re.MULTILINE)
+        if len(pattern.findall(text)) != 1:
+            raise ValueError(f"{deck}: no single line '{source} ... {nominal}'")
+        text = pattern.sub(lambda m: f"{m.group(1)}{figures[key]:.6g}", text)
+    return text
+
+
+def compose(deck, crossing_name, copies, figures=None):
     text = (UNIT / f"{deck}.sp").read_text()
+    if deck in CARRIED:
+        if figures is None:
+            raise ValueError(f"{deck}: no bias figures at {crossing_name}")
+        text = carry(text, deck, figures)
     parts = [f"* {deck} at {crossing_name}", header(crossing_name, CROSSINGS[crossing_name])]
     parts += [f".include {copies[path.stem.lower()]}" for path in spicerun.cells_used(text)]
     parts.append(text)
     return "\n".join(parts) + "\n"
 
 
-def simulate(deck, crossing_name, copies):
+def simulate(deck, crossing_name, copies, figures=None):
     """Run one deck; its log, CPU seconds of ngspice and any failure."""
     folder = WORK / crossing_name / deck
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     path = folder / f"{deck}.sp"
-    path.write_text(compose(deck, crossing_name, copies))
+    try:
+        path.write_text(compose(deck, crossing_name, copies, figures))
+    except ValueError as exc:
+        return dict(cpu=0.0, error=f"not run; {exc}")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     error = None
     try:
@@ -171,17 +205,31 @@ def keyed(words):
 
 # each block's criterion, giving (figure, passed)
 
+def bias_figures(text):
+    """ib_* (A) and the presets (V) of a bias_dc log, by name."""
+    rows = [line.split() for line in text.splitlines() if line.startswith("ib_* (uA)")]
+    if len(rows) != 1:
+        raise JudgeError(f"{len(rows)} ib_* lines, 1 expected")
+    words = rows[0][2:]
+    if tuple(words[0::2]) != OUTPUTS or len(words) != 2 * len(OUTPUTS):
+        raise JudgeError(f"ib_* line names {words[0::2]}")
+    try:
+        figures = {f"ib_{name}": float(value) * 1e-6 for name, value in zip(words[0::2], words[1::2])}
+    except ValueError as exc:
+        raise JudgeError(f"ib_* line: {exc}") from exc
+    for name in ("vlo", "vmid", "vhi"):
+        figures[name] = each(text, f"v({name})", 1)[0]
+    return figures
+
+
 def judge_bias(text, crossing):
-    row = [line.split() for line in text.splitlines() if line.startswith("ib_* (uA)")]
-    if len(row) != 1:
-        raise JudgeError("no ib_* line")
-    currents = [float(row[0][k]) for k in range(3, 17, 2)]
-    vlo, vmid, vhi = (each(text, n, 1)[0] for n in ("v(vlo)", "v(vmid)", "v(vhi)"))
+    figures = bias_figures(text)
+    currents = [figures[f"ib_{name}"] * 1e6 for name in OUTPUTS]
+    vlo, vmid, vhi = figures["vlo"], figures["vmid"], figures["vhi"]
     steps = (vmid - vlo, vhi - vmid)
-    ok = (all(16.0 <= i <= 24.0 for i in currents) and all(0.36 <= s <= 0.44 for s in steps)
-          and 1.60 <= vmid <= 1.70)
+    ok = all(0.36 <= s <= 0.44 for s in steps) and vlo >= 0.9 and vhi <= 2.4
     figure = (f"ib {min(currents):.2f}-{max(currents):.2f} uA, vlo/vmid/vhi "
-              f"{vlo:.3f}/{vmid:.3f}/{vhi:.3f} V")
+              f"{vlo:.3f}/{vmid:.3f}/{vhi:.3f} V, steps {steps[0]:.3f}/{steps[1]:.3f} V")
     return figure, ok
 
 
@@ -292,16 +340,18 @@ def judge_div4(text, crossing):
 
 
 def judge_c2c(text, crossing):
-    rows = echo_rows(text, "fin_ghz", 4)
     duty = {}
-    for w in rows:
-        try:
-            duty[float(w[1])] = float(w[3]) * 100
-        except ValueError:
-            duty[float(w[1])] = float("nan")
-    ok = all(45.0 <= d <= 55.0 for d in duty.values())
-    figure = ("duty at 0.3/1.35/1.6/3.2 GHz " + " / ".join("no output" if d != d else f"{d:.0f} %"
-                                                          for d in duty.values()))
+    for label, first in (("30 ns", "from 30n:"), ("wake", "wake + 100 ns:")):
+        rows = [line[len(first):].split() for line in text.splitlines() if line.startswith(first)]
+        if len(rows) != 1 or rows[0][:1] != ["duty_pct"]:
+            raise JudgeError(f"{len(rows)} lines '{first} duty_pct', 1 expected")
+        duty[label] = float(rows[0][1])
+    vce = max(last(text, n) for n in ("vce_qe1_max", "vce_qe2_max", "vce_qa1_max", "vce_qa2_max",
+                                      "vce_qd_max", "vce_qa1_sb", "vce_qa2_sb"))
+    ok = all(45.0 <= d <= 55.0 for d in duty.values()) and vce <= 1.5
+    # a duty outside 0-100 % comes from edges that the deck's measures did not find
+    shown = {k: f"{d:.1f} %" if 0.0 <= d <= 100.0 else "no duty (edges missing)" for k, d in duty.items()}
+    figure = f"duty at 3.2 GHz {shown['30 ns']} after 30 ns, {shown['wake']} 100 ns after wake, V_CE {vce:.2f} V"
     return figure, ok
 
 
@@ -318,20 +368,23 @@ def judge_buf(text, crossing):
     swing = {float(w[1]): min(float(w[3]), float(w[4])) for w in rows}
     if 3.2e9 not in swing:
         raise JudgeError("no 3.2 GHz row")
-    vce = max(each(text, "vcemax_o", 3) + each(text, "vcemax_e", 3))
+    vce = max(v for n in ("vce_qo1_max", "vce_qo2_max", "vce_qe1_max", "vce_qe2_max") for v in each(text, n, 3))
     ok = swing[3.2e9] >= 0.3 and vce <= 1.5
     return f"swing at 3.2 GHz {swing[3.2e9]*1e3:.0f} mV a side, V_CE {vce:.2f} V", ok
 
 
 # block, deck, criterion as the record states it, judge
 DECKS = (
-    ("bias", "bias_dc", "Both preset steps are within 0.36-0.44 V (the bias notes' 10 %), every ib_* "
-     "within 16-24 uA and vmid within 1.60-1.70 V (the spread of the locked corners, set for this run)", judge_bias),
+    ("bias", "bias_dc", "Both preset steps are within 0.36-0.44 V (the bias notes' 10 %), and vlo and "
+     "vhi lie inside the control window of 0.9-2.4 V. The bias notes set no tolerance on ib_*. Its "
+     "figures are carried into the decks named above, so a shift of the current is judged by the "
+     "blocks that receive it", judge_bias),
     ("pfd", "pfd_late", "The late flag is set for 4 ns of either sign and held through the cycle, and clear "
      "for 0.5 ns and in lock, as the deck reads it. The reset pulse is 150-400 ps (the plan's)", judge_pfd),
     ("cp", "cp_tran", "With out at 1.65, 0.9 and 2.4 V, 1 ns UP and DN pulses give 36-60 fC, lone 250 ps "
      "pulses give over 5 fC, and equal 250 ps pulses leave a net charge within 4.8 fC (100 ps at 48 uA, "
-     "the lock row's bound on static phase). The 36-60 fC band is set for this run",
+     "the lock row's bound on static phase). The 36-60 fC band is set for this run and holds whatever "
+     "ib the bias gives, since the trim was planned around 48 uA at code 7",
      judge_cp),
     ("sampler", "samp_leak", "vctrl and C1's node together lose under 100 pA in standby at 0.9 and 2.4 V (the "
      "leakage budget)",
@@ -343,8 +396,8 @@ DECKS = (
      "3.2 GHz (the band rows), each oscillating with over 0.2 V differential, and V_CE is at most 1.5 V", judge_vco),
     ("cml_div4", "cml_div4_tb", "It divides by 4 (within 1 %) at every input of the deck up to 5.4 GHz "
      "(the plan's top at ff), with V_CE at most 1.5 V", judge_div4),
-    ("cml2cmos", "cml2cmos_tb", "The duty read after 45 ns is 45-55 % (the plan's) at 0.3, 1.35, 1.6 and "
-     "3.2 GHz",
+    ("cml2cmos", "cml2cmos_tb", "Driven at 3.2 GHz, the duty over eight periods is 45-55 % (the plan's) "
+     "from 30 ns on and 100 ns after a wake from standby, and V_CE is at most 1.5 V in use and in standby",
      judge_c2c),
     ("tspc_div", "tspc_div_m", "Each of M = 4..8 counts within 0.01 cycle at 1.35 GHz, and fdiv stays under "
      "a tenth of vddl in hold", judge_tspc),
@@ -365,9 +418,54 @@ def judge(deck, crossing_name, run):
         if run["error"]:
             return "simulation failed: " + run["error"].split(";", 1)[-1].strip()[:100], False
         return f"log not readable: {exc}", False
+    if run.get("carried"):
+        figure += ", fed " + carried_text(run["carried"])
     if run["error"]:
         return figure + " (ngspice reported errors)", False
     return figure, ok
+
+
+def carried_text(carried):
+    """The bias figures a deck ran with, in short."""
+    currents = [v * 1e6 for k, v in carried.items() if k.startswith("ib_")]
+    parts = []
+    if currents:
+        low, high = min(currents), max(currents)
+        parts.append(f"ib {low:.1f} uA" if f"{low:.1f}" == f"{high:.1f}" else f"ib {low:.1f}-{high:.1f} uA")
+    if "vmid" in carried:
+        parts.append(f"vref {carried['vmid']:.3f} V")
+    return ", ".join(parts)
+
+
+# running one crossing
+
+def state_file(crossing_name):
+    return WORK / crossing_name / "run.json"
+
+
+def run_crossing(crossing_name, decks, copies, state):
+    """Every deck at one crossing, one at a time, bias_dc first; the runs by deck.
+    A deck that takes the bias's figures is not run when bias_dc gave none."""
+    runs, figures, reason = {}, None, "bias_dc not run"
+    for deck in decks:
+        start = time.time()
+        if deck in CARRIED and figures is None:
+            run = dict(cpu=0.0, error=f"not run; {reason}")
+        else:
+            run = simulate(deck, crossing_name, copies, figures)
+            if deck in CARRIED:
+                run["carried"] = {key: figures[key] for _, _, key in CARRIED[deck]}
+        if deck == "bias_dc":
+            try:
+                figures = bias_figures((WORK / crossing_name / deck / f"{deck}.log").read_text())
+            except (JudgeError, OSError) as exc:
+                reason = f"no bias figures ({exc})"
+        run["wall"] = time.time() - start
+        runs[deck] = run
+        print(f"{deck} at {crossing_name}: {'failed' if run['error'] else 'ran'}, "
+              f"{run['cpu']:.0f} s CPU, {run['wall']:.0f} s wall", flush=True)
+        state_file(crossing_name).write_text(json.dumps(dict(state=state, runs=runs), indent=1))
+    return runs
 
 
 # the record
@@ -380,7 +478,21 @@ def table(rows):
     return "\n".join(lines + [rule])
 
 
-def write_record(state, runs, order):
+def tree_text(states, order):
+    """The commit and changed files the crossings ran on, once if they agree."""
+    distinct = {json.dumps(states[c], sort_keys=True) for c in order}
+    groups = [(order, states[order[0]])] if len(distinct) == 1 else [([c], states[c]) for c in order]
+    parts = []
+    for names, state in groups:
+        changed = state["cells"] or "none"
+        where = "The run was made" if len(groups) == 1 else f"{names[0]} ran"
+        parts.append(f"{where} at commit {state['head']}. Uncommitted changes to cells/,\n"
+                     "spice/ and benches/unit/ at the time (``git status --short``)::\n\n"
+                     + "\n".join("  " + line for line in changed.splitlines()))
+    return "\n\n".join(parts)
+
+
+def write_record(states, runs, order, note=""):
     results = [("block", "deck", "crossing", "figure", "result")]
     failed = []
     for crossing_name in order:
@@ -394,14 +506,13 @@ def write_record(state, runs, order):
     crossings = [("crossing", "models and supplies")] + [(c, about(CROSSINGS[c])) for c in order]
     rules = "\n".join(f"{deck}\n" + textwrap.fill(rule + ".", 96, initial_indent="  ", subsequent_indent="  ")
                       for _, deck, rule, _ in DECKS)
-    cpu = [("crossing", "ngspice CPU (s)")]
-    total = 0.0
-    for c in order:
-        seconds = sum(r["cpu"] for r in runs.get(c, {}).values())
-        total += seconds
-        cpu.append((c, f"{seconds:.0f}"))
-    cpu.append(("all", f"{total:.0f}"))
-    changed = state["cells"] or "none"
+    cpu = [("deck",) + tuple(order)]
+    for _, deck, _, _ in DECKS:
+        if any(deck in runs.get(c, {}) for c in order):
+            cpu.append((deck,) + tuple(f"{runs[c][deck]['cpu']:.0f}" if deck in runs.get(c, {}) else "-"
+                                       for c in order))
+    cpu.append(("all",) + tuple(f"{sum(r['cpu'] for r in runs.get(c, {}).values()):.0f}" for c in order))
+    total = sum(r["cpu"] for c in order for r in runs.get(c, {}).values())
     text = f"""Crossings
 =========
 
@@ -412,12 +523,16 @@ stood, with a corner header of the crossing in place of a locked corner's and
 the netlisted cells copied at the start of the run. Every figure is from the
 schematic with estimated wire loads (no extracted layout).
 
-The run was made at commit {state['head']}. Uncommitted changes to cells/,
-spice/ and benches/unit/ at the time (``git status --short``)::
-
-{chr(10).join('  ' + line for line in changed.splitlines())}
+{tree_text(states, order)}
 
 {table(crossings)}
+
+The decks of the pump, the ring with its loads, cml_div4 and cml_buf feed ib
+from an ideal source, and vco_ends feeds v2i's vref (vmid) from one. At a
+crossing each of these takes the figure that bias_dc gave at the same crossing
+(the output that feeds that block) in place of the deck's 20 uA or 1.65 V, so
+a shift of the bias reaches the blocks that receive it. cml2cmos_tb carries
+the bias itself. The other decks take no bias.
 
 The criterion of each deck is the one its own deck or the block's design notes
 give, or a limit of the project where the notes give none. A deck whose
@@ -425,10 +540,6 @@ transient stopped, or whose measures found no edge, fails and shows what it
 printed.
 
 {rules}
-
-Note that the decks of the pump, the ring and the CML blocks feed ib from an
-ideal 20 uA source, so a shift of the bias's own currents at a crossing
-(bias_dc) is not carried into their figures.
 
 Results
 -------
@@ -440,12 +551,13 @@ Results
         text += f"{len(failed)} of {len(results) - 1} cases fail.\n\n"
     else:
         text += "No block broke or missed at any crossing.\n\n"
-    if state.get("note"):
-        text += state["note"].strip() + "\n\n"
+    if note.strip():
+        text += note.strip() + "\n\n"
     text += f"""CPU time
 --------
 
-ngspice's CPU time, one deck at a time with one thread.
+ngspice's CPU time in seconds, one deck at a time with one thread (two
+crossings side by side), {total / 60:.1f} CPU-minutes in all.
 
 {table(cpu)}
 """
@@ -460,29 +572,36 @@ def main():
     ap.add_argument("--deck", action="append", choices=[d[1] for d in DECKS],
                     help="one deck (repeat for more); all by default")
     ap.add_argument("--judge-only", action="store_true", help="read the logs of the last run again")
+    ap.add_argument("--note", type=pathlib.Path,
+                    help="text on the failures' causes, kept with the run and written into the record")
     args = ap.parse_args()
-    order = args.crossing or list(CROSSINGS)
-    decks = args.deck or [d[1] for d in DECKS]
-    state_file = WORK / "runs.json"
+    note_file = WORK / "note.rst"
 
     if args.judge_only:
-        saved = json.loads(state_file.read_text())
-        state, runs = saved["state"], saved["runs"]
-        order = [c for c in CROSSINGS if c in runs]
+        order = [c for c in (args.crossing or CROSSINGS) if state_file(c).exists()]
+        if not order:
+            raise SystemExit(f"no runs under {WORK}")
+        saved = {c: json.loads(state_file(c).read_text()) for c in order}
+        states = {c: saved[c]["state"] for c in order}
+        runs = {c: saved[c]["runs"] for c in order}
     else:
+        order = args.crossing or list(CROSSINGS)
+        decks = [d[1] for d in DECKS if d[1] in (args.deck or [d[1] for d in DECKS])]
+        if any(d in CARRIED for d in decks) and "bias_dc" not in decks:
+            decks.insert(0, "bias_dc")
         state = tree_state()
         copies = snapshot(WORK / "cells")
-        runs = {}
-        for crossing_name in order:
-            for deck in decks:
-                start = time.time()
-                runs.setdefault(crossing_name, {})[deck] = simulate(deck, crossing_name, copies)
-                run = runs[crossing_name][deck]
-                print(f"{deck} at {crossing_name}: {'failed' if run['error'] else 'ran'}, "
-                      f"{run['cpu']:.0f} s CPU, {time.time() - start:.0f} s wall", flush=True)
-                state_file.write_text(json.dumps(dict(state=state, runs=runs), indent=1))
+        note_file.unlink(missing_ok=True)
+        states = {c: state for c in order}
+        context = multiprocessing.get_context("fork")
+        with concurrent.futures.ProcessPoolExecutor(max_workers=2, mp_context=context) as pool:
+            jobs = {c: pool.submit(run_crossing, c, decks, copies, state) for c in order}
+            runs = {c: job.result() for c, job in jobs.items()}
+    if args.note:
+        note_file.write_text(args.note.read_text())
+    note = note_file.read_text() if note_file.exists() else ""
 
-    failed = write_record(state, runs, order)
+    failed = write_record(states, runs, order, note)
     for line in RECORD.read_text().split("Results\n-------\n", 1)[1].split("CPU time")[0].splitlines():
         print(line)
     print(f"{len(failed)} block-crossing cases failed; record in {RECORD.relative_to(ROOT)}")

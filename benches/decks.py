@@ -174,23 +174,23 @@ echo "presets $&v(vlo) $&v(vmid) $&v(vhi)"
 """
 
 
-def pump_codes(vout):
+def pump_codes(vout, vddl):
     """The pump's current at every trim code, UP alone and DN alone, with out held
-    at vout by a source through 100 Ohm (the bias feeds ib)."""
-    lines = [f"""
-.param code=0 upon=1
-vdd vdd 0 {{vdd}}
-vddl vddl 0 {{vddl}}
+    at vout by a source through 100 Ohm (the bias feeds ib). vddl is the
+    corner's logic supply, the level of UP, DN and the trim bits."""
+    lines = ["""
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
 vsb sb_s 0 0
 rsb sb_s sb 1k
 xbias vdd vddl 0 sb ib_cp ib_v2i ib_ring ib_div ib_buf ib_c2c1 ib_c2c2 vlo vmid vhi bias
-vup up_s 0 {{vddl*upon}}
+vup up_s 0 0
 rup up_s up 1k
-vdn dn_s 0 {{vddl*(1-upon)}}
+vdn dn_s 0 0
 rdn dn_s dn 1k
 """]
     for k in range(4):
-        lines.append(f"vt{k} t{k}_s 0 {{vddl*(floor(code/{2**k})-2*floor(code/{2**(k+1)}))}}")
+        lines.append(f"vt{k} t{k}_s 0 0")
         lines.append(f"rt{k} t{k}_s t{k} 1k")
     lines.append(f"""vcpoff cpoff_s 0 0
 rcpoff cpoff_s cpoff 1k
@@ -202,10 +202,13 @@ rout outs out 100
 xcp vdd vddl 0 ib_cp up dn t0 t1 t2 t3 cpoff sbh vctrl out cp
 .control
 set num_threads=1""")
+    # the codes by alter of the sources: a reset for each would reparse the
+    # deck and cost twice the CPU for the same currents
     for upon in (1, 0):
         for code in range(16):
-            lines += [f"alterparam code={code}", f"alterparam upon={upon}", "reset", "op",
-                      f'echo "pump {code} {upon} $&i(vout)"']
+            lines += [f"alter vup dc={vddl * upon:.4f}", f"alter vdn dc={vddl * (1 - upon):.4f}"]
+            lines += [f"alter vt{k} dc={vddl * ((code >> k) & 1):.4f}" for k in range(4)]
+            lines += ["op", f'echo "pump {code} {upon} $&i(vout)"']
     lines.append(".endc")
     return "\n".join(lines) + "\n"
 
@@ -241,7 +244,10 @@ def late_flag():
     100 ps edges, fdiv 4, 1.3, 0.7 and 0.5 ns late, aligned, and 0.5, 0.7, 1.3
     and 4 ns early; rst falls just before the edge pair that is to come first,
     which sets the sign. The flag must set beyond 1.3 ns and stay clear within
-    0.7 ns. It is read at 49 ns, after the reference's fall at 46 ns."""
+    0.7 ns. It is read at 39 ns, after the reference's fall at 36 ns, three
+    cycles after the first edge pair. The largest step is 20 ps: the cases sit
+    0.3 ns or more from the flag's threshold, and 5 ps steps to 52 ns gave
+    the same flags at tt for 3.3 times the CPU."""
     lines = ["""
 .subckt latecase late vdl params: dt=0 trel=9n
 vrst rst 0 pwl(0 {vddl} {trel} {vddl} {trel+100p} 0)
@@ -258,9 +264,9 @@ clate late 0 5f
 vdl vdl 0 {vddl}"""]
     for k, (name, dt, trel, _) in enumerate(LATE_CASES):
         lines.append(f"x{k} late{k} vdl latecase dt={dt:g} trel={trel:g}")
-    lines += [".options method=trap", ".control", "set num_threads=1", "tran 5p 52n 0 5p"]
+    lines += [".options method=trap", ".control", "set num_threads=1", "tran 5p 42n 0 20p"]
     for k, _ in enumerate(LATE_CASES):
-        lines.append(f"meas tran l{k} find v(late{k}) at=49n")
+        lines.append(f"meas tran l{k} find v(late{k}) at=39n")
         lines.append(f'echo "late {k} $&l{k}"')
     lines.append(".endc")
     return "\n".join(lines) + "\n"

@@ -48,7 +48,7 @@ def measure_presets(ctx):
 
 def measure_pump(ctx, vout):
     """Icp (A) at every code: the mean of UP's and DN's magnitudes, and both."""
-    out = ctx.run(ctx.deck("pump", decks.pump_codes(vout)))
+    out = ctx.run(ctx.deck("pump", decks.pump_codes(vout, ctx.vddl)))
     up, dn = {}, {}
     for line in out.splitlines():
         w = line.split()

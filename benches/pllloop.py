@@ -120,6 +120,9 @@ adac [dm1 dm0 dps1 dps0 drst dsb dt3 dt2 dt1 dt0 drun dlock] [{outputs}] to_anal
 
 CONTROL = """.control
 set num_threads=1
+* with XSPICE devices in, ngspice sets trtol to 1; 3 costs a third less and keeps
+* the course within 31 ps of it at tt, where 7 stopped on the bias's HBT
+set xtrtol=3
 save v(refin) v(ref) v(fdiv) v(late) v(vctrl) v(c1n) v(xosc.phi) v(m1) v(lock) v(runs) i(vdd) i(vddl)
 * steps up to 0.2 ns between edges (with 1 ns steps, Newton failed on the phase-domain
 * divider's edges at tt: 'timestep too small'); the edges themselves set shorter ones
@@ -278,7 +281,13 @@ def run_events(text):
 
 
 REVERSAL = re.compile(r"time reversal \(([-+.0-9eE]+)->([-+.0-9eE]+)\) in Icarus Shim VPI")
-EDGE_GUARD = 20e-12            # the input bridges' delay and more
+SEEN = re.compile(r"logic_in\s+(\S+)\s+(\S+)")
+INPUTS = ("ref", "fdiv", "late")   # the order of the logic's input vector, leftmost first
+BRIDGE_DELAY = 10e-12              # the input bridges' delay
+# The bridges switch at the first time point past the threshold, and the time
+# points around an edge lie 30 to 40 ps apart. The logic's windows are
+# nanoseconds wide, so an edge seen this late is still read right.
+SEEN_TOLERANCE = 50e-12
 
 
 def reversals(text):
@@ -287,19 +296,63 @@ def reversals(text):
     return [(float(a), float(b)) for a, b in REVERSAL.findall(text)]
 
 
-def check_reversals(spans, input_edges):
-    """Refuse a run in which ngspice stepped back over an edge of one of the
-    logic's inputs, which Icarus would then have seen at the wrong time. A step
-    back with no input edge in it leaves the logic as it was."""
-    edges = np.sort(np.asarray(input_edges, dtype=float))
-    for later, earlier in spans:
-        if not later > earlier:
-            raise measure.MeasureError(f"a step back from {later:.6e} to {earlier:.6e} s goes forward")
-        inside = edges[(edges >= earlier - EDGE_GUARD) & (edges <= later + EDGE_GUARD)]
-        if inside.size:
-            raise pll.BenchError(f"the run stepped back from {later*1e9:.4f} to {earlier*1e9:.4f} ns over an edge of "
-                                 f"the logic's inputs at {inside[0]*1e9:.4f} ns")
-    return len(spans)
+def inputs_seen(text):
+    """Each change of the logic's inputs as Icarus printed it (cosim wrapper's
+    logic_in lines): {(input, rising): times in s}. The inputs start low, as
+    they do in the settling run; an unknown level within the first ns is left
+    out, and one later is refused."""
+    seen = {(name, rising): [] for name in INPUTS for rising in (True, False)}
+    before = "0" * len(INPUTS)
+    lines = SEEN.findall(text)
+    if not lines:
+        raise measure.MeasureError("the logic printed no logic_in lines")
+    for time_text, bits in lines:
+        try:
+            t = float(time_text) * 1e-9
+        except ValueError as exc:
+            raise measure.MeasureError(f"unreadable logic_in time {time_text!r}") from exc
+        bits = bits.lower()
+        if len(bits) != len(INPUTS) or set(bits) - set("01xz"):
+            raise measure.MeasureError(f"unreadable logic_in bits {bits!r} at {t:.4e} s")
+        for k, name in enumerate(INPUTS):
+            a, b = before[k], bits[k]
+            if a == b:
+                continue
+            if a in "xz" or b in "xz":
+                if t > 1e-9:
+                    raise measure.MeasureError(f"the logic saw {name} unknown at {t*1e9:.4f} ns")
+                continue
+            seen[(name, b == "1")].append(t)
+        before = bits
+    return {key: np.array(times) for key, times in seen.items()}
+
+
+def check_inputs_seen(seen, analog, t_end, delay=BRIDGE_DELAY, tolerance=SEEN_TOLERANCE):
+    """Refuse a run in which the logic saw an edge of its inputs that the analog
+    run does not have, missed one, or saw one more than tolerance after its
+    bridge's delay (as after a step back of ngspice over that edge). seen and
+    analog map (input, rising) to edge times; edges too near t_end to have
+    reached the logic are left out. Returns the largest lag (s) of an edge seen."""
+    worst = 0.0
+    last = t_end - delay - tolerance
+    for key in sorted(analog):
+        want = np.sort(np.asarray(analog[key], dtype=float))
+        want = want[want <= last]
+        got = np.sort(np.asarray(seen.get(key, []), dtype=float))
+        got = got[got <= last + delay]
+        name, rising = key
+        edge = "rising" if rising else "falling"
+        if got.size != want.size:
+            raise pll.BenchError(f"the logic saw {got.size} {edge} edges of {name}, the analog run has {want.size}")
+        if not want.size:
+            continue
+        lag = got - (want + delay)
+        k = int(np.argmax(np.abs(lag)))
+        if abs(lag[k]) > tolerance:
+            raise pll.BenchError(f"the logic saw the {edge} edge of {name} at {want[k]*1e9:.4f} ns "
+                                 f"{lag[k]*1e12:+.1f} ps from its bridge's delay")
+        worst = max(worst, float(abs(lag[k])))
+    return worst
 
 
 def handover_step(t, vctrl, ref_falls, t_handover, shares=HANDOVER_SHARES):
@@ -313,6 +366,18 @@ def handover_step(t, vctrl, ref_falls, t_handover, shares=HANDOVER_SHARES):
     if falls.size < shares or falls[-1] + 4.5e-9 > t[-1]:
         raise measure.MeasureError(f"{falls.size} of {shares} capacitor swaps after the handover in the run")
     return float(max(abs(np.interp(f + 4.5e-9, t, vctrl) - np.interp(f - 0.5e-9, t, vctrl)) for f in falls))
+
+
+def last_periods(t, y, span):
+    """The samples of y over exactly the last span of the run, the first one
+    interpolated at its start, so that a spur is read over whole periods."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    start = t[-1] - span
+    if not span > 0 or start < t[0]:
+        raise measure.MeasureError(f"the run is shorter than the {span*1e9:.1f} ns read at its end")
+    inside = t > start
+    return np.concatenate([[start], t[inside]]), np.concatenate([[np.interp(start, t, y)], y[inside]])
 
 
 def read_settling(path):
@@ -426,15 +491,17 @@ def run(ctx, log):
     cols, ref_e, div_e = read_settling(deck.parent / "settle.txt")
     t = cols["time"]
     t_err, err = measure.phase_errors(ref_e, div_e, T_REF)
-    inputs = np.concatenate([measure.edges(t, cols[name], ctx.vddl / 2, rising=rising)
-                             for name in ("logic_ref", "fdiv", "late") for rising in (True, False)])
-    steps_back = check_reversals(reversals(settle_out), inputs)
+    analog = {(name, rising): measure.edges(t, cols[column], ctx.vddl / 2, rising=rising)
+              for name, column in zip(INPUTS, ("logic_ref", "fdiv", "late")) for rising in (True, False)}
+    lag = check_inputs_seen(inputs_seen(settle_out), analog, t[-1])
+    steps_back = len(reversals(settle_out))
     handover = measure.edges(t, cols["m1"], ctx.vddl / 2, rising=True)
     if handover.size != 1:
         raise pll.BenchError(f"the logic went to ping-pong {handover.size} times")
     ref_falls = measure.edges(t, cols["ref"], 0.5 * cols["ref"].max(), rising=False)
     step_mv = handover_step(t, cols["vctrl"], ref_falls, handover[0]) * 1e3
-    log(f"settling run: {steps_back} steps back after Icarus had gone on, none over an edge of the logic's inputs")
+    log(f"settling run: {steps_back} steps back after Icarus had gone on; the logic saw every edge of its inputs, "
+        f"at most {lag*1e12:.1f} ps from its bridge's delay")
     log(f"settling run: lock at {t_lock*1e6:.3f} us, ping-pong from {handover[0]*1e6:.3f} us, step at {t_step*1e6:.3f} us; "
         f"error every 20 cycles (ps): " + " ".join(f"{e*1e12:.0f}" for e in err[::20]))
     response, offset = write_step(deck.parent / "step_errors.txt", t_err, err, t_step)
@@ -445,11 +512,10 @@ def run(ctx, log):
     model_pct = model_error_pct(response, offset, model["error_s"])
     log(f"model after the step (ps): " + " ".join(f"{e*1e12:.0f}" for e in model["error_s"][:60:5]))
     lock_ps = measure.worst_offset(err, LAST) * 1e12
-    t_stop = t[-1]
-    span = (t >= t_stop - 20 * T_REF)
-    spur100 = measure.spur_from_phase(t[span], N_LOOP * cols["phi"][span], 100e6)
-    spur50 = measure.spur_from_phase(t[span], N_LOOP * cols["phi"][span], 50e6)
-    v_end = float(np.mean(cols["vctrl"][span]))
+    t_win, phi_win = last_periods(t, cols["phi"], 20 * T_REF)
+    spur100 = measure.spur_from_phase(t_win, N_LOOP * phi_win, 100e6)
+    spur50 = measure.spur_from_phase(t_win, N_LOOP * phi_win, 50e6)
+    v_end = float(np.mean(cols["vctrl"][t >= t_win[0]]))
     log(f"settling run: vctrl at the end {v_end:.4f} V; 50 MHz spur there {spur50:.1f} dBc (not the row's source)")
     print(f"run: settling at {ctx.corner} (pfd, cp_sampler, lpf, v2i, bias as transistors; ring and dividers in the phase domain, fitted at this corner; modes from the logic; band {band}, trim {code})")
     print(f"lock_phase_ps = {lock_ps:.2f}")
@@ -482,7 +548,9 @@ def transistor_deck(band, code, v_lock, vddl, lead, span, release=T_RELEASE):
     'first'), places the reference's first rising edge `lead` before the next
     feedback edge and the detector's release 4 ns before that edge, and resumes
     for `span` after it. The reference and rst are sources through 50 Ohm and
-    1 kOhm with 100 ps edges; only their start is set during the run. vddl is
+    1 kOhm with 100 ps edges; only their start is set during the run, after two
+    early reference pulses that load the sampler's mode flops while the detector
+    is held in reset. vddl is
     the corner's supply, used as the level at which fdiv is read. A divider
     that gives no edge within 40 ns of its release leaves too few edges, which
     the reader refuses."""
@@ -492,7 +560,10 @@ def transistor_deck(band, code, v_lock, vddl, lead, span, release=T_RELEASE):
     return f"""
 vdd vdd 0 {{vdd}}
 vddl vddl 0 {{vddl}}
-vref refs 0 pulse(0 {{vddl}} 1 100p 100p 4.9n 10n)
+* two reference pulses load the sampler's mode flops, which the operating point
+* leaves in either state (at tt it came up presetting the filter toward vlo)
+vrefa refs refm pwl(0 0 0.2n 0 0.3n {{vddl}} 1.3n {{vddl}} 1.4n 0 2.2n 0 2.3n {{vddl}} 3.3n {{vddl}} 3.4n 0)
+vref refm 0 pulse(0 {{vddl}} 1 100p 100p 4.9n 10n)
 rref refs refin 50
 vrst rsts 0 pwl(0 {{vddl}} 1 {{vddl}} 1.0001 0)
 rrst rsts rst 1k

@@ -26,8 +26,8 @@ stands in signoff/pending.
        ring (bank ratio about 3)
      - bench vco (rows band_low, band_high, band_overlap) at tt, ss and ff,
        with cml_div4, cml_buf and cml2cmos on the ring; make crossings
-       (vco_ends at band 0 and 31, doc/runs/crossings.rst): 0.97-1.38 GHz and
-       3.98-4.98 GHz at the four crossings.
+       (vco_ends at band 0 and 31, doc/runs/crossings.rst): 0.96-1.46 GHz and
+       3.86-5.14 GHz at the four crossings, each fed the bias's own current.
    * - R2
      - ss, M = 8: band 31 reaches 3.2 GHz only above vmid, so a search that
        decides at vmid ends in cal_fail; keeping the bit on a low count can

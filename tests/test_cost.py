@@ -297,16 +297,64 @@ def test_reversals_are_read_from_the_shim_lines():
     assert pllloop.reversals("no such line\n") == []
 
 
-def test_a_step_back_clear_of_the_inputs_passes_and_one_over_an_edge_fails():
-    edges = [100.05e-9, 105.05e-9, 110.05e-9]
-    spans = [(100.192e-9, 100.1874e-9), (105.4e-9, 105.3e-9)]
-    assert pllloop.check_reversals(spans, edges) == 2
-    with pytest.raises(Exception, match="over an edge"):
-        pllloop.check_reversals(spans + [(110.06e-9, 110.04e-9)], edges)
-    with pytest.raises(Exception, match="over an edge"):
-        pllloop.check_reversals([(100.06e-9, 100.055e-9)], edges)
+def _seen_text(changes):
+    return "".join(f"logic_in {t*1e9:.4f} {bits}\n" for t, bits in changes)
+
+
+def test_inputs_seen_reads_each_edge_with_its_direction():
+    text = _seen_text([(0.0, "xxx"), (0.0, "000"), (100.06e-9, "100"), (101.0e-9, "110"),
+                       (105.06e-9, "010"), (106.0e-9, "011"), (107.0e-9, "001")])
+    seen = pllloop.inputs_seen("noise " + text)
+    assert list(seen[("ref", True)]) == pytest.approx([100.06e-9])
+    assert list(seen[("ref", False)]) == pytest.approx([105.06e-9])
+    assert list(seen[("fdiv", True)]) == pytest.approx([101.0e-9])
+    assert list(seen[("fdiv", False)]) == pytest.approx([107.0e-9])
+    assert list(seen[("late", True)]) == pytest.approx([106.0e-9])
+    assert seen[("late", False)].size == 0
+    # the inputs start low: a first line with ref high is its rising edge
+    first = pllloop.inputs_seen(_seen_text([(0.06e-9, "100"), (5.06e-9, "000")]))
+    assert list(first[("ref", True)]) == pytest.approx([0.06e-9])
+    assert list(first[("ref", False)]) == pytest.approx([5.06e-9])
+
+
+def test_inputs_seen_refuses_missing_garbled_and_unknown_lines():
     with pytest.raises(measure.MeasureError):
-        pllloop.check_reversals([(100.0e-9, 100.1e-9)], edges)
+        pllloop.inputs_seen("no such line\n")
+    with pytest.raises(measure.MeasureError):
+        pllloop.inputs_seen("logic_in 1.0 0000\n")
+    with pytest.raises(measure.MeasureError):
+        pllloop.inputs_seen("logic_in 1.0 000\nlogic_in 2.0 0x0\n")
+    with pytest.raises(measure.MeasureError):
+        pllloop.inputs_seen("logic_in 1.0 000\nlogic_in abc 100\n")
+
+
+def _analog(ref_rises):
+    keys = [(n, r) for n in pllloop.INPUTS for r in (True, False)]
+    out = {k: np.array([]) for k in keys}
+    out[("ref", True)] = np.array(ref_rises)
+    return out
+
+
+def test_an_edge_seen_on_time_passes_and_late_missing_or_extra_fails():
+    analog = _analog([100.0e-9, 110.0e-9, 120.0e-9])
+    on_time = _analog([100.0e-9 + 12e-12, 110.0e-9 + 40e-12, 120.0e-9 + 10e-12])
+    assert pllloop.check_inputs_seen(on_time, analog, 200e-9) == pytest.approx(30e-12)
+    late = _analog([100.0e-9 + 10e-12, 110.0e-9 + 75e-12, 120.0e-9 + 10e-12])
+    with pytest.raises(Exception, match="rising edge of ref"):
+        pllloop.check_inputs_seen(late, analog, 200e-9)
+    early = _analog([100.0e-9 + 10e-12, 110.0e-9 - 45e-12, 120.0e-9 + 10e-12])
+    with pytest.raises(Exception, match="rising edge of ref"):
+        pllloop.check_inputs_seen(early, analog, 200e-9)
+    with pytest.raises(Exception, match="saw 2 rising edges of ref"):
+        pllloop.check_inputs_seen(_analog([100.01e-9, 120.01e-9]), analog, 200e-9)
+    with pytest.raises(Exception, match="saw 4 rising edges of ref"):
+        pllloop.check_inputs_seen(_analog([100.01e-9, 105e-9, 110.01e-9, 120.01e-9]), analog, 200e-9)
+
+
+def test_an_edge_at_the_end_of_the_run_need_not_be_seen():
+    analog = _analog([100.0e-9, 199.98e-9])
+    seen = _analog([100.0e-9 + 10e-12])
+    assert pllloop.check_inputs_seen(seen, analog, 200e-9) == pytest.approx(0.0)
 
 
 def test_model_error_known_answer_in_both_orders():
@@ -322,3 +370,15 @@ def test_model_error_known_answer_in_both_orders():
 def test_model_error_refuses_short_responses():
     with pytest.raises(measure.MeasureError):
         pllloop.model_error_pct(np.zeros(10), 0.0, np.zeros(100))
+
+
+def test_last_periods_spans_exactly_the_window():
+    t = np.array([0.0, 0.3, 1.1, 1.7, 2.6, 3.0])
+    y = 2 * t
+    tw, yw = pllloop.last_periods(t, y, 2.0)
+    assert tw[0] == pytest.approx(1.0) and tw[-1] == pytest.approx(3.0)
+    assert list(yw) == pytest.approx(list(2 * tw))
+    assert measure.spur_from_phase(*pllloop.last_periods(np.linspace(0, 25e-9, 1001) + 0.013e-9,
+                                                         np.zeros(1001), 20e-9), 100e6) == -400.0
+    with pytest.raises(measure.MeasureError):
+        pllloop.last_periods(t, y, 5.0)

@@ -39,6 +39,10 @@ module euclase_cosim #(
   assign digital_out = {mode, preset_sel, pfd_rst, div_hold, sb, lock, cal_done, cal_fail, lol,
                         msel, trim, band};
 
+  // the inputs as the logic sees them; the bench checks these times against
+  // the analog edges, since ngspice may step back after Icarus has gone on
+  always @(digital_in) $display("logic_in %.4f %b", $realtime, digital_in);
+
   euclase_logic #(
     .BIAS_WAIT    (BIAS_WAIT),
     .STEP_WAIT    (STEP_WAIT),

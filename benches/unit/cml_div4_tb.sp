@@ -25,10 +25,11 @@ foreach f 0.5e9 1.0e9 2.0e9 3.2e9 4.3e9 5.4e9 6.5e9 8.0e9 10e9
   reset
   let tstop = 4n + 48/$f
   let tstep = 1/(50*$f)
-  * the VBIC models need steps of at most a quarter of the 40 ps input edge
+  * the VBIC models need steps of at most 2 ps: with 10 ps (a quarter of the 40 ps input
+  * edge) the transient stops with 'timestep too small' at 0.5-2 GHz with ff devices
   let tmax = tstep
-  if tmax > 10e-12
-    let tmax = 10e-12
+  if tmax > 2e-12
+    let tmax = 2e-12
   end
   tran $&tstep $&tstop 0 $&tmax
   let vd = v(op)-v(on)

@@ -28,6 +28,9 @@ Vhi vhi 0 2.05
 Ccp cpoff 0 20f
 Csb sbh 0 20f
 .options method=trap
+* rshunt: 1 Tohm on every node; without it the operating point fails at ss devices with
+* bcs passives and 27 C ('timestep too small' in the transient op)
+.options rshunt=1e12
 .tran 20p 200n
 .control
 set num_threads=1

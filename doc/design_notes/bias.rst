@@ -80,6 +80,22 @@ bias_startup, tt, 10 ns ramp, with CPC (1 pF) from vpc to vdd: Iref within 1 % o
 start-up's vn of 0.65 V, discharged it in microseconds. Fix: CPC back to 150 fF to vss
 (vpc starts low, the cascodes conduct at once); 0.17 us.
 
+Currents far from 20 uA at the crossings
+----------------------------------------
+bias_dc at the crossings of the corners (``make crossings``, see the Crossings record): ib_cp
+14.94 uA at slow_cold (ss, wcs passives, -40 C), 29.02 uA at fast_hot (ff, bcs passives,
+105 C, 3.135 V), 24.73 uA at ss_bcs and 16.70 uA at ff_wcs, against 19.70 to 21.88 uA at the
+locked corners. Cause: the current goes as 1/(u Cox R^2), and the locked corners pair slow
+devices with high rppd (wcs) and fast devices with low rppd (bcs), so the two partly cancel
+there. The crossings take them apart, and the resistor's spread dominates. The presets hold
+(steps 0.383 to 0.420 V, vlo 1.198 to 1.311 V, vhi 1.965 to 2.145 V). With this current in
+place of an ideal 20 uA, the ring and cml_div4 work at every crossing. The pump's 1 ns charge
+at code 7 reaches 65 to 77 fC at ss_bcs and fast_hot (cp notes), and cml_buf swings 266 mV a
+side at slow_cold, under its 300 mV (cml notes). cml2cmos fails at slow_cold with 20 uA too
+(cml notes). Not fixed. A reference that does not follow rppd, or a pump trim with a wider
+span, would be needed. Whether the present trim still reaches its target at these crossings
+has not been run, because the loop model runs at the locked corners only.
+
 What was run
 ------------
 All four decks at tt, ss and ff on the final schematic (hand runs through rundeck.py):

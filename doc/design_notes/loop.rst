@@ -105,6 +105,15 @@ by side never run more simulators than there are cores. Every bench ends with
 ``wall time: BENCH CORNER W s, cpu C s``, C being the CPU time of the bench
 and of every simulation it waited for.
 
+Pump codes and the late flag (bench blocks, every corner)
+  The pump's 32 operating points (16 codes, UP and DN) were set with
+  ``alterparam`` and a ``reset`` each, which reparses the deck: 37 CPU-seconds
+  at tt. The sources are now set with ``alter`` and the points are the same
+  to the printed digit, for 20 CPU-seconds. The late flag's nine detectors ran
+  52 ns with 5 ps steps, 330 CPU-seconds at tt. They now run 42 ns with a
+  20 ps largest step and are read after the third edge pair (39 ns): the same
+  flags at tt for 100 CPU-seconds.
+
 Oscillator points
   The first idea was one transient a band with a staircase of control
   voltages. It does not pay: after a step of vctrl the ring's frequency
@@ -197,14 +206,21 @@ No operating point with the logic in (settling run, tt)
   sampler is in no preset, and vctrl starts near 0.4 V; the logic's preset
   brings it to vmid before the divider's release.
 
-Time reversal in the Icarus shim (settling run, tt)
+Time reversal in the Icarus shim (settling run, tt and ss)
   The shim prints ``time reversal`` when ngspice rejects a step after Icarus
-  has gone on. It came 4 times in a run, each a few ps back right after an
-  output of the logic changed or at the stop at lock, where no input of the
-  logic changes. Such a step back leaves the logic as it was; one over an
-  input edge would not. The bench accepts these lines only after checking
-  that no edge of ref, fdiv or late lies within 20 ps of a span stepped back
-  over, and fails the run otherwise.
+  has gone on. It came 4 times in a run at tt, each a few ps back right after
+  an output of the logic changed or at the stop at lock. The first check
+  refused any step back within 20 ps of an edge of ref, fdiv or late, and at
+  ss it refused the run over a step back from 130.211 to 130.204 ns with a
+  fdiv edge at 130.194 ns: with the input bridge's 10 ps, that edge reached
+  the logic at the very time ngspice stepped back to, which takes nothing
+  back. The guard judged the analog edge, not what the logic saw. Fix: the
+  cosimulation wrapper prints every change of the logic's inputs with
+  Icarus's time (``logic_in``), and the bench pairs each with the analog
+  edge: every edge must reach the logic once, within 50 ps of the bridge's
+  delay, and the logic must see no other. The bridges switch at the first
+  time point past the threshold, 30 to 40 ps apart near an edge, and the
+  logic's windows are nanoseconds wide.
 
 XSPICE devices lower trtol (settling run, tt)
   ngspice sets trtol to 1 wherever there are XSPICE devices, against 7 in
@@ -216,6 +232,33 @@ XSPICE devices lower trtol (settling run, tt)
   simulated ns against 0.34 (2,126 s for 2.92 us, 87,845 time points of
   which 21,561 rejected, on a shared machine). Kept at 1: the settling run
   costs about twice as much as with sources.
+  Later runs on the cells of commit 6d35781 at tt: with ``set xtrtol=3``
+  the run went to its end in 1,572 CPU-seconds against 2,354 with trtol 1
+  (231,256 Newton iterations against 328,102), with lock declared at the
+  same 1.440 us and the phase error at every reference edge within 31 ps of
+  the trtol 1 run (6.9 ps rms; 39.5 against 41.1 ps over the last 30
+  cycles), about the spread that the maximum step and rshunt give. Gear with
+  trtol 7 also ran to the end, 55 ps from it, for the same CPU. trtol 3 is
+  kept.
+
+Ten cycles started with the filter sliding toward vlo (bench loop, tt)
+  In the sign-off run at 6d35781 the ten-cycle run at tt began 829 ps late
+  and fell further behind each cycle, with a net filter charge against the
+  error (-387 fC): vctrl and C1's node fell from the .ic's 1.617 V toward
+  vlo, to 1.34 V, in the 30 ns before the reference started, while the
+  detector's reset kept the pump off. At ss and ff the same nodes held their
+  .ic values. The sampler's mode flip-flops are clocked by the reference,
+  which the deck placed only after the first feedback edge, so they kept
+  whatever state the operating point gave them, at tt one that presets the
+  filter. Fix: two reference pulses at 0.3 and 2.3 ns, while the detector is
+  still held in reset, load the flip-flops with the deck's modes.
+
+Spur window one step short (bench loop, tt)
+  The 100 MHz spur was read from the samples of the last 200 ns, whose first
+  sample lies up to one step (0.2 ns) after the window's start, so the span
+  was 19.981 periods and the reading (which needs whole periods within 1 %)
+  refused it. Fix: the window starts with a sample interpolated at its exact
+  start (pllloop.last_periods).
 
 Settling run under the logic, first full run (bench loop, tt)
   ``signoff sim signoff/euclase.toml loop --corner tt``, schematic, band 25,

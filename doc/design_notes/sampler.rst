@@ -246,6 +246,14 @@ Leakage bench: a DC run alone loses standby (``leakmeas``, ss).
   checked at each point. The readings agree with single DC points within
   0.1 pA where those converged.
 
+Nonoverlap: no operating point at the ss_bcs crossing (``nov_modes.sp``).
+  On the cells before the last changes to nonoverlap and the sampler, the
+  deck stopped in its operating point ("timestep too small") with ss devices
+  and bcs passives at 27 C. Fix (bench): ``.options rshunt=1e12``, 1 TOhm from
+  every node to ground, as the CML decks carry. The present cells find the
+  point without it, but only by source stepping after gmin stepping fails
+  (hand run, 75 CPU-seconds), so the option stays.
+
 Nonoverlap: break-before-make gap too long (``nov_modes.sp``, tt).
   The first phase driver ran request NAND, gap NAND, two inverters and the
   output inverter, all near minimum width: gap 471 ps, and the complement led
