@@ -12,6 +12,17 @@ SETTLE = decks.SETTLE
 # mean frequency by less than that; waiting them out would double each point.
 SETTLED = 0.03
 
+# From about 95 C up, ngspice starts the kit's VBIC transistors at a vcrit taken
+# from their saturation current at tnom, which carries amperes there, so every
+# operating point ends in gmin stepping. A nodeset then saves nothing and makes
+# each iteration about four times as long, so it is only made below this (C).
+NODESET_BELOW = 90.0
+
+# A rising crossing counts only once vd has fallen below -SWING (V). The ring's
+# operating point leaves vd a few pV from zero, and when that residue is negative
+# the kick crosses zero at t = 0, which would start the count a period early.
+SWING = 0.05
+
 
 def band_deck(ctx, band, vcs=decks.VCTRL_POINTS, tag="osc", nodeset=None):
     return ctx.deck(f"{tag}_b{band:02d}", decks.oscillator(band, vcs, nodeset))
@@ -19,7 +30,10 @@ def band_deck(ctx, band, vcs=decks.VCTRL_POINTS, tag="osc", nodeset=None):
 
 def nodeset(ctx):
     """A file of .nodeset lines from the oscillator's operating point at this
-    corner, made once for the context and used by its oscillator decks."""
+    corner, made once for the context and used by its oscillator decks, or
+    None at NODESET_BELOW and above."""
+    if ctx.temp >= NODESET_BELOW:
+        return None
     found = getattr(ctx, "oscillator_nodeset", None)
     if found is not None:
         return found
@@ -37,7 +51,11 @@ def read_levels(path, vcs):
     out = []
     for k, _ in enumerate(vcs):
         cols = measure.read_columns(path.parent / f"osc_{k}.txt", ["vd", "clkcmos"])
+        swung = cols["vd"] < -SWING
+        if not swung.any():
+            raise measure.MeasureError(f"{path.name} point {k}: vd never fell below -{SWING} V; the ring did not oscillate")
         rising = measure.edges(cols["time"], cols["vd"], 0.0, rising=True)
+        rising = rising[rising > cols["time"][np.argmax(swung)]]
         if rising.size < decks.START_PERIODS + decks.READ_PERIODS + 1:
             raise measure.MeasureError(f"{path.name} point {k}: {rising.size} rising edges, "
                                        f"needs {decks.START_PERIODS + decks.READ_PERIODS + 1}; the ring did not oscillate long enough")

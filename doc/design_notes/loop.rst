@@ -136,6 +136,29 @@ Oscillator points
   against 8.9 (both measured on the shared machine, so loaded alike only
   roughly).
 
+Operating points at 105 C (oscillator runs, ss and the standby bench)
+  At ss a point cost about three times tt's: each operating point went to
+  dynamic gmin stepping (about 1,260 Newton iterations against 55 at tt),
+  printing "temperature limiting function received NaN". The cause is the
+  temperature, not the band or vctrl of the nodeset: ngspice starts each VBIC
+  junction of the kit's npn13G2 at a voltage taken from its saturation current
+  at 27 C, which at 105 C carries amperes, and one npn13G2 on sources fails
+  direct Newton from 95 C up while it converges in 7 iterations at 27 C. No
+  option tried helped (noopiter, gminsteps, source stepping, itl1, reltol,
+  vntol, optran), and at these temperatures the nodeset only made each
+  iteration about four times longer. Fix: from 90 C up the oscillator decks
+  carry no nodeset; the ss operating point fell from 10.4 to 2.9 CPU-seconds
+  with the same node voltages to six digits, and the tt and ff decks are
+  unchanged.
+
+Spurious first edge (oscillator runs, every corner)
+  The operating point leaves op - on a few pV from zero; when that residue is
+  negative, the kick crosses zero upward at t = 0 and the reading counted it,
+  so the three periods left out began one period early and the read periods
+  held some of the ring's settling (up to 0.3 % high at ss and 2.4 V, 0.06 %
+  at tt). Fix: rising crossings count only after op - on has first fallen
+  below -50 mV.
+
 Start-up kick (oscillator runs, tt)
   With the 100 uA kick of the earlier runs, points at 1.65 and 2.4 V began
   with two or three small crossings of op - on before the ring took off,
