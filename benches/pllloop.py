@@ -284,10 +284,12 @@ REVERSAL = re.compile(r"time reversal \(([-+.0-9eE]+)->([-+.0-9eE]+)\) in Icarus
 SEEN = re.compile(r"logic_in\s+(\S+)\s+(\S+)")
 INPUTS = ("ref", "fdiv", "late")   # the order of the logic's input vector, leftmost first
 BRIDGE_DELAY = 10e-12              # the input bridges' delay
-# The bridges switch at the first time point past the threshold, and the time
-# points around an edge lie 30 to 40 ps apart. The logic's windows are
-# nanoseconds wide, so an edge seen this late is still read right.
-SEEN_TOLERANCE = 50e-12
+# The bridges switch at the first time point past the threshold, and away from
+# the reference's edges the points lie up to 0.2 ns apart (fdiv's edges were
+# seen up to 105 ps late at ss). The logic counts fdiv's rising edges and reads
+# late and the count at ref's falling edge, 3.7 ns or more from any fdiv edge
+# through acquisition, so an edge seen this late is read the same.
+SEEN_TOLERANCE = 250e-12
 
 
 def reversals(text):
@@ -296,13 +298,16 @@ def reversals(text):
     return [(float(a), float(b)) for a, b in REVERSAL.findall(text)]
 
 
-def inputs_seen(text):
+def inputs_seen(text, initial="000"):
     """Each change of the logic's inputs as Icarus printed it (cosim wrapper's
-    logic_in lines): {(input, rising): times in s}. The inputs start low, as
-    they do in the settling run; an unknown level within the first ns is left
-    out, and one later is refused."""
+    logic_in lines): {(input, rising): times in s}. initial gives the inputs'
+    levels at the operating point, as the analog run starts them (late may
+    start high); an unknown level within the first ns is left out, and one
+    later is refused."""
     seen = {(name, rising): [] for name in INPUTS for rising in (True, False)}
-    before = "0" * len(INPUTS)
+    if len(initial) != len(INPUTS) or set(initial) - set("01"):
+        raise measure.MeasureError(f"initial levels {initial!r} are not one bit an input")
+    before = initial
     lines = SEEN.findall(text)
     if not lines:
         raise measure.MeasureError("the logic printed no logic_in lines")
@@ -493,7 +498,8 @@ def run(ctx, log):
     t_err, err = measure.phase_errors(ref_e, div_e, T_REF)
     analog = {(name, rising): measure.edges(t, cols[column], ctx.vddl / 2, rising=rising)
               for name, column in zip(INPUTS, ("logic_ref", "fdiv", "late")) for rising in (True, False)}
-    lag = check_inputs_seen(inputs_seen(settle_out), analog, t[-1])
+    initial = "".join("1" if cols[column][0] > ctx.vddl / 2 else "0" for column in ("logic_ref", "fdiv", "late"))
+    lag = check_inputs_seen(inputs_seen(settle_out, initial), analog, t[-1])
     steps_back = len(reversals(settle_out))
     handover = measure.edges(t, cols["m1"], ctx.vddl / 2, rising=True)
     if handover.size != 1:

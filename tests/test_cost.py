@@ -315,6 +315,13 @@ def test_inputs_seen_reads_each_edge_with_its_direction():
     first = pllloop.inputs_seen(_seen_text([(0.06e-9, "100"), (5.06e-9, "000")]))
     assert list(first[("ref", True)]) == pytest.approx([0.06e-9])
     assert list(first[("ref", False)]) == pytest.approx([5.06e-9])
+    # late high at the operating point: its first fall is an edge, its start is not
+    started = pllloop.inputs_seen(_seen_text([(0.18e-9, "101"), (15.4e-9, "000")]), initial="001")
+    assert list(started[("ref", True)]) == pytest.approx([0.18e-9])
+    assert started[("late", True)].size == 0
+    assert list(started[("late", False)]) == pytest.approx([15.4e-9])
+    with pytest.raises(measure.MeasureError):
+        pllloop.inputs_seen(_seen_text([(1e-9, "100")]), initial="0x0")
 
 
 def test_inputs_seen_refuses_missing_garbled_and_unknown_lines():
@@ -339,10 +346,10 @@ def test_an_edge_seen_on_time_passes_and_late_missing_or_extra_fails():
     analog = _analog([100.0e-9, 110.0e-9, 120.0e-9])
     on_time = _analog([100.0e-9 + 12e-12, 110.0e-9 + 40e-12, 120.0e-9 + 10e-12])
     assert pllloop.check_inputs_seen(on_time, analog, 200e-9) == pytest.approx(30e-12)
-    late = _analog([100.0e-9 + 10e-12, 110.0e-9 + 75e-12, 120.0e-9 + 10e-12])
+    late = _analog([100.0e-9 + 10e-12, 110.0e-9 + 275e-12, 120.0e-9 + 10e-12])
     with pytest.raises(Exception, match="rising edge of ref"):
         pllloop.check_inputs_seen(late, analog, 200e-9)
-    early = _analog([100.0e-9 + 10e-12, 110.0e-9 - 45e-12, 120.0e-9 + 10e-12])
+    early = _analog([100.0e-9 + 10e-12, 110.0e-9 - 245e-12, 120.0e-9 + 10e-12])
     with pytest.raises(Exception, match="rising edge of ref"):
         pllloop.check_inputs_seen(early, analog, 200e-9)
     with pytest.raises(Exception, match="saw 2 rising edges of ref"):
@@ -352,7 +359,7 @@ def test_an_edge_seen_on_time_passes_and_late_missing_or_extra_fails():
 
 
 def test_an_edge_at_the_end_of_the_run_need_not_be_seen():
-    analog = _analog([100.0e-9, 199.98e-9])
+    analog = _analog([100.0e-9, 199.8e-9])
     seen = _analog([100.0e-9 + 10e-12])
     assert pllloop.check_inputs_seen(seen, analog, 200e-9) == pytest.approx(0.0)
 
