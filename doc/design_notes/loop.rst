@@ -240,10 +240,17 @@ Time reversal in the Icarus shim (settling run, tt and ss)
   back. The guard judged the analog edge, not what the logic saw. Fix: the
   cosimulation wrapper prints every change of the logic's inputs with
   Icarus's time (``logic_in``), and the bench pairs each with the analog
-  edge: every edge must reach the logic once, within 50 ps of the bridge's
+  edge: every edge must reach the logic once, within 250 ps of the bridge's
   delay, and the logic must see no other. The bridges switch at the first
-  time point past the threshold, 30 to 40 ps apart near an edge, and the
-  logic's windows are nanoseconds wide.
+  time point past the threshold, and away from the reference's edges the
+  points lie up to 0.2 ns apart: in full runs at tt and ss (6d35781 with
+  this check) the reference's edges reached the logic at most 35 ps late and
+  fdiv's at most 105 ps, with 5 and 4 steps back in the shim. The logic
+  counts fdiv's rising edges and reads late and the count at ref's falling
+  edge, 3.7 ns or more from any fdiv edge through acquisition. A first form
+  of the check took every input as low at the start and failed at tt, where
+  late comes out of the operating point high; the levels now come from the
+  analog run's first sample.
 
 XSPICE devices lower trtol (settling run, tt)
   ngspice sets trtol to 1 wherever there are XSPICE devices, against 7 in
