@@ -28,7 +28,7 @@ LINEARITY_ERRORS = (-50e-12, -20e-12, -5e-12, 0.0, 5e-12, 20e-12, 50e-12)
 
 PERIOD = 10e-9
 FIRST_EDGE = 1e-9
-QUIET_STEP = 100e-12
+METER = 1e-12
 
 
 def _rows(text, tag, width):
@@ -52,11 +52,15 @@ def _rows(text, tag, width):
 
 def _pump_load(node):
     """The sampler's pump-side path as a load: 1 kOhm of switch and a 0.6 pF
-    capacitor, 50 fF of wire, and a measuring source in series."""
+    capacitor, 50 fF of wire, and a measuring source in series. A copy of the
+    load current charges the meter m{node}, an ideal METER capacitor."""
     return f"""vq{node} {node} {node}q 0
 cw{node} {node}q 0 50f
 xrl{node} {node}q {node}s 0 rppd w=1e-6 l=3.4e-6 m=1 b=0
-xcs{node} {node}s 0 cap_cmim w=20e-6 l=20e-6 m=1"""
+xcs{node} {node}s 0 cap_cmim w=20e-6 l=20e-6 m=1
+fm{node} 0 m{node} vq{node} 1
+cm{node} m{node} 0 {METER:.4g}
+rm{node} m{node} 0 1g"""
 
 
 def _controls(code):
@@ -75,28 +79,58 @@ xl5 ib_c2c1 ib_c2c1 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
 xl6 ib_c2c2 ib_c2c2 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1"""
 
 
-def _guide():
-    """A decaying 40 GHz sine on a lone capacitor, from 0.2 ns before the first
-    edge: its truncation error holds the time step to a few ps through the
-    pulses and the charge sharing after them, and lets it grow to QUIET_STEP
-    over the quiet rest of the cycle. Every copy in a deck shares these steps,
-    so a deck of one copy needs a finer guide (at 80 GHz a lone copy still
-    missed by 0.26 fC at ff)."""
-    return (f"vguide guide 0 sin(0 1 40g {FIRST_EDGE - 0.2e-9:.4g} 4e9)\n"
-            "cguide guide 0 1p")
+class Stepping:
+    """Time-step settings of a deck. The guide, a decaying sine on a lone
+    capacitor from 0.2 ns before the first edge, holds the step to a few ps
+    through the pulses; its truncation error fades within about 1 ns and the
+    step may then grow to quiet_step. Every copy in a deck shares these steps."""
+
+    def __init__(self, guide_hz=40e9, quiet_step=100e-12, reltol=1e-3):
+        self.guide_hz = guide_hz
+        self.quiet_step = quiet_step
+        self.reltol = reltol
+
+    def finer(self):
+        """Half the step everywhere and a tenth of reltol: the check that a figure has converged."""
+        return Stepping(2 * self.guide_hz, self.quiet_step / 2, self.reltol / 10)
+
+    def __str__(self):
+        return (f"guide {self.guide_hz / 1e9:.0f} GHz, quiet step {self.quiet_step * 1e12:.0f} ps, "
+                f"reltol {self.reltol:.3g}")
+
+    def guide(self):
+        return (f"vguide guide 0 sin(0 1 {self.guide_hz:.4g} {FIRST_EDGE - 0.2e-9:.4g} 4e9)\n"
+                "cguide guide 0 1p")
+
+    def options(self):
+        return f".options method=trap reltol={self.reltol:.3g}"
+
+    def tran(self):
+        return f"tran {self.quiet_step:.4g} {_window()[1] + 0.1e-9:.4g} 0 {self.quiet_step:.4g}"
+
+
+OFFSET_STEPPING = Stepping()
+
+# at ss, 100 ps steps after the pulses moved the inner linearity points by up to 0.2 fC
+LINEARITY_STEPPING = Stepping(quiet_step=25e-12)
 
 
 def _window():
     return FIRST_EDGE - 0.5e-9, FIRST_EDGE + PERIOD - 0.5e-9
 
 
-def _tran():
-    return f"tran {QUIET_STEP:.4g} {_window()[1]:.4g} 0 {QUIET_STEP:.4g}"
+def _read_charge(tag, k, label, meter, begin, end):
+    """The meter's voltage at both ends of the window. Its capacitor is integrated
+    step by step as the load's are. meas integ on i(vq) at the same steps misread
+    the net charge by up to 0.9 fC at ff."""
+    return [f"meas tran qa{k} find v({meter}) at={begin:.4g}",
+            f"meas tran qb{k} find v({meter}) at={end:.4g}",
+            f'echo "{tag} {k} {label} $&qa{k} $&qb{k}"']
 
 
 # equal pulses
 
-def offset_deck(points, code, width=PULSE_WIDTH):
+def offset_deck(points, code, width=PULSE_WIDTH, stepping=None):
     """One pump (with its own bias) a point, out held at the point's voltage.
     Two operating points give UP's and DN's current (out held through 100 Ohm),
     then a transient with equal UP and DN pulses through 50 Ohm with 100 ps
@@ -122,7 +156,8 @@ rh outq hold 100
 .ends"""]
     for k, v in enumerate(points):
         lines.append(f"xp{k} vdd vddl sb up dn t0 t1 t2 t3 cpoff sbh o{k} offsetpoint vout={v:.4f}")
-    lines += [_guide(), ".options method=trap", ".control", "set num_threads=1"]
+    stepping = stepping or OFFSET_STEPPING
+    lines += [stepping.guide(), stepping.options(), ".control", "set num_threads=1"]
 
     # static currents
     lines.append("op")
@@ -132,11 +167,10 @@ rh outq hold 100
 
     # equal pulses, out floating on its load
     lines += ["alter vdndc dc = 0"] + [f"alter r.xp{k}.rh = 1e9" for k in range(len(points))]
-    lines.append(_tran())
+    lines.append(stepping.tran())
     begin, end = _window()
     for k, v in enumerate(points):
-        lines.append(f"meas tran q{k} integ i(v.xp{k}.vqout) from={begin:.4g} to={end:.4g}")
-        lines.append(f'echo "charge {k} {v:.4f} $&q{k}"')
+        lines += _read_charge("charge", k, f"{v:.4f}", f"xp{k}.mout", begin, end)
     lines.append(".endc")
     return "\n".join(lines) + "\n"
 
@@ -146,7 +180,7 @@ def offsets_from_output(text, count):
     the mean of UP's and DN's magnitudes at that point."""
     iup = {int(r[0]): r[1] for r in _rows(text, "iup", 2)}
     idn = {int(r[0]): r[1] for r in _rows(text, "idn", 2)}
-    charge = {int(r[0]): (r[1], r[2]) for r in _rows(text, "charge", 3)}
+    charge = {int(r[0]): (r[1], (r[3] - r[2]) * METER) for r in _rows(text, "charge", 4)}
     want = set(range(count))
     if set(iup) != want or set(idn) != want or set(charge) != want:
         raise PumpMeasureError("the offset run did not give every point its currents and charge")
@@ -168,11 +202,11 @@ def worst_offset(rows):
     return max(abs(r[3]) for r in rows)
 
 
-def static_offsets(ctx, vlo, vmid, vhi, code, log=print):
+def static_offsets(ctx, vlo, vmid, vhi, code, log=print, stepping=None):
     """Worst |Q0/Icp| (ps) for equal UP and DN pulses with out at 0.9 V, vlo,
     vmid, vhi and 2.4 V: the pump's share of the static phase offset."""
     points = (WINDOW_ENDS[0], vlo, vmid, vhi, WINDOW_ENDS[1])
-    out = ctx.run(ctx.deck("pump_offset", offset_deck(points, code)))
+    out = ctx.run(ctx.deck("pump_offset", offset_deck(points, code, stepping=stepping)))
     rows = offsets_from_output(out, len(points))
     for vout, q0, icp, t in rows:
         log(f"  equal pulses at out {vout:.3f} V: Q0 {q0*1e15:+.2f} fC, Icp {icp*1e6:.1f} uA, "
@@ -182,7 +216,7 @@ def static_offsets(ctx, vlo, vmid, vhi, code, log=print):
 
 # detector and pump
 
-def linearity_deck(errors, vout, code):
+def linearity_deck(errors, vout, code, stepping=None):
     """The real detector driving the real pump, one pair a phase error, each with
     its own refin and fdiv at 100 MHz through 50 Ohm with 100 ps edges (a shared
     refin carried every detector's input and came late); fdiv lags refin by the
@@ -213,18 +247,18 @@ rh outq hold 1g
 .ends"""]
     for k, dt in enumerate(errors):
         lines.append(f"xe{k} vdd vddl sb rst t0 t1 t2 t3 cpoff sbh o{k} linpoint dt={dt:.4g}")
-    lines += [_guide(), ".options method=trap", ".control", "set num_threads=1", _tran()]
+    stepping = stepping or LINEARITY_STEPPING
+    lines += [stepping.guide(), stepping.options(), ".control", "set num_threads=1", stepping.tran()]
     begin, end = release + 0.15e-9, _window()[1]
     for k, dt in enumerate(errors):
-        lines.append(f"meas tran q{k} integ i(v.xe{k}.vqout) from={begin:.4g} to={end:.4g}")
-        lines.append(f'echo "netcharge {k} {dt:.4g} $&q{k}"')
+        lines += _read_charge("netcharge", k, f"{dt:.4g}", f"xe{k}.mout", begin, end)
     lines.append(".endc")
     return "\n".join(lines) + "\n"
 
 
 def charges_from_output(text, errors):
     """(error, net charge) pairs of a linearity run, in the order of errors."""
-    found = {int(r[0]): (r[1], r[2]) for r in _rows(text, "netcharge", 3)}
+    found = {int(r[0]): (r[1], (r[3] - r[2]) * METER) for r in _rows(text, "netcharge", 4)}
     if set(found) != set(range(len(errors))):
         raise PumpMeasureError("the linearity run did not give every phase error its charge")
     pairs = []
@@ -263,10 +297,10 @@ def linearity_figures(pairs):
     return float(slope), deviation, wrong, float(q0 / slope)
 
 
-def detector_pump_linearity(ctx, vmid, code, log=print):
+def detector_pump_linearity(ctx, vmid, code, log=print, stepping=None):
     """The detector and pump against fdiv early and late by 5 to 50 ps: a dict
     of slope_ua, deviation_pct, wrong_sign and zero_ps."""
-    out = ctx.run(ctx.deck("pump_linearity", linearity_deck(LINEARITY_ERRORS, vmid, code)))
+    out = ctx.run(ctx.deck("pump_linearity", linearity_deck(LINEARITY_ERRORS, vmid, code, stepping)))
     pairs = charges_from_output(out, LINEARITY_ERRORS)
     for dt, q in pairs:
         log(f"  fdiv {dt*1e12:+5.0f} ps: net charge {q*1e15:+.2f} fC")
@@ -280,7 +314,12 @@ def main():
     ap = argparse.ArgumentParser(description="Pump offset and detector-pump linearity at one corner.")
     ap.add_argument("--corner", help="outside signoff: the locked corner to run")
     ap.add_argument("--code", type=int, default=7)
+    ap.add_argument("--finer", action="store_true",
+                    help="half the time step and a tenth of reltol, to check that the figures have converged")
     args = ap.parse_args()
+    offset_stepping, linearity_stepping = OFFSET_STEPPING, LINEARITY_STEPPING
+    if args.finer:
+        offset_stepping, linearity_stepping = OFFSET_STEPPING.finer(), LINEARITY_STEPPING.finer()
     import pll
     began = time.monotonic()
     ctx = benchenv.Context(args.corner)
@@ -289,14 +328,16 @@ def main():
     # both decks side by side
     offset_log, linearity_log = [], []
     with concurrent.futures.ThreadPoolExecutor(min(2, benchenv.jobs())) as pool:
-        offset = pool.submit(static_offsets, ctx, vlo, vmid, vhi, args.code, offset_log.append)
-        linearity = pool.submit(detector_pump_linearity, ctx, vmid, args.code, linearity_log.append)
+        offset = pool.submit(static_offsets, ctx, vlo, vmid, vhi, args.code, offset_log.append, offset_stepping)
+        linearity = pool.submit(detector_pump_linearity, ctx, vmid, args.code, linearity_log.append,
+                                linearity_stepping)
         offset_ps, figures = offset.result(), linearity.result()
 
-    print(f"run: pump offset at {ctx.corner}, code {args.code} (bias and cp, schematic)")
+    print(f"run: pump offset at {ctx.corner}, code {args.code} (bias and cp, schematic), {offset_stepping}")
     print("\n".join(offset_log))
     print(f"pump_offset_ps = {offset_ps:.2f}")
-    print(f"run: detector and pump at {ctx.corner}, code {args.code}, out at vmid (bias, pfd and cp, schematic)")
+    print(f"run: detector and pump at {ctx.corner}, code {args.code}, out at vmid (bias, pfd and cp, schematic), "
+          f"{linearity_stepping}")
     print("\n".join(linearity_log))
     print(f"pump_deviation_pct = {figures['deviation_pct']:.2f}")
     print(f"pump_wrong_sign = {figures['wrong_sign']}")

@@ -9,15 +9,21 @@ import decks  # noqa: E402
 import pumpmeas  # noqa: E402
 
 ICP = 46e-6
+START = 0.0352   # the meter's voltage at the window's start, whatever the operating point left
+
+
+def meter(q, start=START):
+    """The meter's voltages at both ends of the window for a net charge q."""
+    return f"{start:.7e} {start + q / pumpmeas.METER:.7e}"
 
 
 def offset_text(charges, up=ICP, dn=-ICP):
     lines = ["Circuit: euclase-fabric pump_offset at tt", "Doing analysis at TEMP = 27"]
     lines += [f"iup {k} {up:.6e}" for k in range(len(charges))]
     lines += [f"idn {k} {dn:.6e}" for k in range(len(charges))]
-    lines += [f"q{k}                  =  {q:.6e} from=  1.00000e-08 to=  2.00000e-08"
+    lines += [f"qb{k}                 =  {START + q / pumpmeas.METER:.6e} at=  1.05000e-08"
               for k, (_, q) in enumerate(charges)]
-    lines += [f"charge {k} {v:.4f} {q:.6e}" for k, (v, q) in enumerate(charges)]
+    lines += [f"charge {k} {v:.4f} {meter(q)}" for k, (v, q) in enumerate(charges)]
     return "\n".join(lines) + "\n"
 
 
@@ -61,13 +67,13 @@ def test_offset_missing_point_fails():
 
 
 def test_offset_failed_measure_fails():
-    text = offset_text(POINTS).replace("charge 2 1.6500 -1.500000e-16", "charge 2 1.6500 failed")
+    text = offset_text(POINTS).replace(f"charge 2 1.6500 {meter(-0.15e-15)}", f"charge 2 1.6500 {START:.7e} failed")
     with pytest.raises(pumpmeas.PumpMeasureError):
         pumpmeas.offsets_from_output(text, 5)
 
 
 def test_offset_not_a_number_fails():
-    text = offset_text(POINTS).replace("charge 1 1.2500 -1.130000e-15", "charge 1 1.2500 nan")
+    text = offset_text(POINTS).replace(f"charge 1 1.2500 {meter(-1.13e-15)}", f"charge 1 1.2500 {START:.7e} nan")
     with pytest.raises(pumpmeas.PumpMeasureError):
         pumpmeas.offsets_from_output(text, 5)
 
@@ -88,22 +94,86 @@ def test_offset_deck_has_every_point():
     deck = pumpmeas.offset_deck((0.9, 1.25, 1.65, 2.05, 2.4), 7)
     for k, v in enumerate((0.9, 1.25, 1.65, 2.05, 2.4)):
         assert f"xp{k} " in deck and f"vout={v:.4f}" in deck
-        assert f'echo "charge {k} {v:.4f} $&q{k}"' in deck
+        assert f'echo "charge {k} {v:.4f} $&qa{k} $&qb{k}"' in deck
     assert "{vdd}" in deck and "{vddl}" in deck
     assert "pulse(0 {vddl} 1e-09 100p 100p 1.5e-10 1e-08)" in deck
 
 
+def window_of(deck, k=0):
+    """The read's start and end times and the transient's stop time."""
+    lines = deck.splitlines()
+    begin = float(next(line for line in lines if line.startswith(f"meas tran qa{k} ")).split("at=")[1])
+    end = float(next(line for line in lines if line.startswith(f"meas tran qb{k} ")).split("at=")[1])
+    stop = float(next(line for line in lines if line.startswith("tran ")).split()[2])
+    return begin, end, stop
+
+
 def test_offset_reads_one_whole_cycle_around_a_pulse():
     deck = pumpmeas.offset_deck((1.65,), 7)
-    read = [line for line in deck.splitlines() if line.startswith("meas tran q0 ")]
-    assert len(read) == 1
-    begin = float(read[0].split("from=")[1].split()[0])
-    end = float(read[0].split("to=")[1].split()[0])
+    begin, end, stop = window_of(deck)
     assert end - begin == pytest.approx(pumpmeas.PERIOD)
     pulses = [pumpmeas.FIRST_EDGE + k * pumpmeas.PERIOD for k in range(4)]
     assert sum(begin < t < end for t in pulses) == 1
-    stop = float(next(line for line in deck.splitlines() if line.startswith("tran ")).split()[2])
-    assert stop >= end
+    # a find at the stop time itself is out of its interval
+    assert stop > end
+
+
+def test_offset_meter_known_answer_and_sign():
+    rows = pumpmeas.offsets_from_output(offset_text([(1.65, 0.46e-15)] * 5), 5)
+    assert rows[0][1] == pytest.approx(0.46e-15, rel=1e-5)
+    assert rows[0][3] * 1e12 == pytest.approx(10.0, rel=1e-4)
+    swapped = offset_text([(1.65, 0.46e-15)] * 5).replace(meter(0.46e-15), f"{START + 0.46e-3:.7e} {START:.7e}")
+    rows = pumpmeas.offsets_from_output(swapped, 5)
+    assert rows[0][1] == pytest.approx(-0.46e-15, rel=1e-5)
+
+
+def test_offset_meter_reads_a_difference():
+    low = pumpmeas.offsets_from_output(offset_text([(1.65, 0.46e-15)] * 5), 5)
+    text = "\n".join(line.replace(meter(0.46e-15), meter(0.46e-15, start=-2.5))
+                     for line in offset_text([(1.65, 0.46e-15)] * 5).splitlines())
+    high = pumpmeas.offsets_from_output(text, 5)
+    assert high[0][1] == pytest.approx(low[0][1], rel=1e-4)
+
+
+def test_offset_short_charge_line_fails():
+    text = offset_text(POINTS).replace(f"charge 3 2.0500 {meter(1.78e-15)}", "charge 3 2.0500 1.78e-15")
+    with pytest.raises(pumpmeas.PumpMeasureError):
+        pumpmeas.offsets_from_output(text, 5)
+
+
+def test_every_copy_has_its_meter():
+    points = (0.9, 1.25, 1.65, 2.05, 2.4)
+    deck = pumpmeas.offset_deck(points, 7)
+    assert "fmout 0 mout vqout 1" in deck and "cmout mout 0 1e-12" in deck
+    for k in range(len(points)):
+        assert f"meas tran qa{k} find v(xp{k}.mout) at=" in deck
+    deck = pumpmeas.linearity_deck(pumpmeas.LINEARITY_ERRORS, 1.65, 7)
+    assert "fmout 0 mout vqout 1" in deck
+    for k in range(len(pumpmeas.LINEARITY_ERRORS)):
+        assert f"meas tran qb{k} find v(xe{k}.mout) at=" in deck
+    assert "integ" not in deck
+
+
+def test_each_deck_takes_its_own_stepping():
+    offset = pumpmeas.offset_deck((1.65,), 7)
+    linearity = pumpmeas.linearity_deck(pumpmeas.LINEARITY_ERRORS, 1.65, 7)
+    assert pumpmeas.OFFSET_STEPPING.tran() in offset
+    assert pumpmeas.LINEARITY_STEPPING.tran() in linearity
+    assert pumpmeas.LINEARITY_STEPPING.quiet_step == pytest.approx(25e-12)
+
+
+def test_finer_stepping_halves_the_step_and_tightens_reltol():
+    base = pumpmeas.Stepping()
+    fine = base.finer()
+    assert fine.quiet_step == pytest.approx(base.quiet_step / 2)
+    assert fine.guide_hz == pytest.approx(2 * base.guide_hz)
+    assert fine.reltol == pytest.approx(base.reltol / 10)
+    deck = pumpmeas.linearity_deck(pumpmeas.LINEARITY_ERRORS, 1.65, 7, fine)
+    assert f"reltol={fine.reltol:.3g}" in deck
+    assert f"sin(0 1 {fine.guide_hz:.4g} " in deck
+    assert window_of(deck)[2] > window_of(deck)[1]
+    step = next(line for line in deck.splitlines() if line.startswith("tran ")).split()
+    assert float(step[1]) == pytest.approx(base.quiet_step / 2) and float(step[4]) == pytest.approx(base.quiet_step / 2)
 
 
 # detector and pump
@@ -113,7 +183,7 @@ def line(slope, zero, errors=pumpmeas.LINEARITY_ERRORS):
 
 
 def charge_text(pairs):
-    return "\n".join(f"netcharge {k} {dt:.4g} {q:.6e}" for k, (dt, q) in enumerate(pairs)) + "\n"
+    return "\n".join(f"netcharge {k} {dt:.4g} {meter(q)}" for k, (dt, q) in enumerate(pairs)) + "\n"
 
 
 def test_linearity_straight_line():
@@ -167,6 +237,9 @@ def test_charges_known_answer_and_garbled():
         pumpmeas.charges_from_output(charge_text(pairs[:-1]), pumpmeas.LINEARITY_ERRORS)
     with pytest.raises(pumpmeas.PumpMeasureError):
         pumpmeas.charges_from_output(charge_text(pairs).replace("netcharge 3 0", "netcharge 3 x"),
+                                     pumpmeas.LINEARITY_ERRORS)
+    with pytest.raises(pumpmeas.PumpMeasureError):
+        pumpmeas.charges_from_output(charge_text(pairs).replace(meter(pairs[2][1]), f"{pairs[2][1]:.6e}"),
                                      pumpmeas.LINEARITY_ERRORS)
     swapped = [(-dt, q) for dt, q in pairs]
     with pytest.raises(pumpmeas.PumpMeasureError):

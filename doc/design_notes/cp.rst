@@ -253,6 +253,76 @@ The late-flag run of the blocks bench with nine cases (5 ps step over 52 ns) set
 4 and 1.3 ns either way and left it clear at 0.7 and 0.5 ns either way and aligned at tt, ss
 and ff. It costs 281, 273 and 306 CPU-s a corner.
 
+Linearity at ss and ff was a misread charge
+-------------------------------------------
+Bench pump at ss and ff gave deviations of 22.7 % and 37.9 %, points of the wrong sign
+(two at ss, one at ff) and a zero-error offset of -21.9 ps at ff, while tt gave 1.5 %.
+Cause: the reading, not the pump. ``meas integ`` on i(vq) applies the trapezoid rule to
+every saved step, while ngspice takes first-order steps after every source corner, and
+seven copies' edges put many of them inside the pulses (the likely mechanism, not traced
+step by step). At ff, with the same steps (guide 40 GHz, 100 ps elsewhere), ``meas integ``
+read the zero-error point as -0.88 fC and the +50 ps point as +0.99 fC. A meter on the same copies read -0.53 and +1.89 fC, and ``meas
+integ`` with 2 ps steps everywhere read -0.54 and +1.90 fC (849 CPU-s for the deck).
+Tighter tolerances alone (reltol=1e-4, chgtol=1e-17, no guide) read 3.5 % and -12.1 ps at
+ff for 424 CPU-s.
+
+Fix: a current-controlled source copies each load current onto an ideal 1 pF capacitor,
+which the simulator integrates with the same steps and order as the load, and the net
+charge is its voltage change over the window times 1 pF. With the meter, the ss linearity
+still moved with the step. The 100 ps steps after the pulses were the cause: a guide of 80
+GHz left it at 3.9 % and +10.9 ps. reltol=1e-4 (1.02 %, +14.9 ps) matched the finer runs,
+and a 25 ps step after the pulses (1.9 %, +15.6 ps) came within a tenth of the limits at
+about half the CPU of reltol=1e-4 at ff (256 against 495 CPU-s for the deck). Which settling
+process needs the smaller step was not found. The linearity deck now steps at most 25 ps after the guide
+fades; the offset deck keeps 100 ps. ``--finer`` halves every step (guide at twice the
+frequency, half the quiet step) and takes a tenth of reltol.
+
+Bench pump (schematic, code 7, ``python3 benches/pumpmeas.py --corner C``, fine with
+``--finer``; CPU of the bench and every simulation it ran, on a loaded machine):
+
+==================== ======= ======= ======= ======= ======= ======= ======= =======
+figure               tt old  tt new  ss old  ss new  ss fine ff old  ff new  ff fine
+==================== ======= ======= ======= ======= ======= ======= ======= =======
+pump_offset_ps       7.68    7.68    13.04   13.03   13.05   11.75   11.74   11.74
+pump_deviation_pct   1.51    1.52    22.7    1.90    1.02    37.9    2.46    2.42
+pump_wrong_sign      0       0       2       0       0       1       0       0
+pump_zero_ps         -1.86   -1.72   +13.3   +15.63  +14.93  -21.9   -11.24  -11.25
+CPU-s                137     152     134     156     below   324     368     below
+==================== ======= ======= ======= ======= ======= ======= ======= =======
+
+Old is ``meas integ`` with 100 ps quiet steps in both decks. Halving the step and taking a
+tenth of reltol moved the deviation by 0.88 points at ss and 0.04 at ff (limit 10 %), the
+zero-error offset by 0.70 and 0.01 ps (limit 20 ps) and the offset by 0.02 and 0.00 ps
+(limit 20 ps). The finer linearity deck cost 282 CPU-s at ss and 682 at ff. The finer offset
+figures come from an earlier ``--finer`` run, made while the linearity deck still stepped
+100 ps, whose two decks cost 406 and 1059 CPU-s together. tt new and ss new ran their decks
+one after the other. Other linearity runs with the meter:
+
+=============================== ================== ==================
+stepping of the linearity deck  ss                 ff
+=============================== ================== ==================
+40 GHz, 100 ps, reltol 1e-3     5.76 %, +13.49 ps  2.47 %, -11.23 ps
+80 GHz, 100 ps, reltol 1e-3     3.89 %, +10.85 ps  not run
+40 GHz, 100 ps, reltol 1e-4     1.02 %, +14.92 ps  2.37 %, -11.24 ps
+80 GHz, 50 ps, reltol 1e-4      1.02 %, +14.93 ps  2.42 %, -11.25 ps
+=============================== ================== ==================
+
+No point has the wrong sign in any of them. At ss the points at 5 ps early and late lie 0.30
+and 0.28 fC either side of the zero-error charge (slope 56.8 uA), so there is no dead zone at
+5 ps. The wrong-sign point of the earlier lone copy at ss was read by ``meas integ`` as well.
+No cell was changed. The zero-error offset at ss (+15.6 ps) leaves 4.4 ps to its limit. The
+bench at ff costs 368 CPU-s, above the 300 CPU-s a corner it was meant to stay under.
+
+Charge above the band at two crossings
+--------------------------------------
+cp_tran at the crossings (``make crossings``), with ib set to the current that bias_dc gives
+at the same crossing: a 1 ns UP or DN pulse at code 7 gives 65.0 to 71.4 fC at ss_bcs (ib
+24.7 uA) and 69.3 to 77.2 fC at fast_hot (29.0 uA), above the 36-60 fC band of the run. The
+net charge of equal 250 ps pulses stays within 0.7 fC. Cause: the pump's current follows
+ib, which the bias lets rise by up to 45 % at these crossings (bias notes). Not fixed. Scaled
+by the trim steps of cp_dc at tt, code 0 would give about 38 uA at fast_hot, where 24 uA was
+planned for the lowest code.
+
 Still open
 ----------
 * A 150 ps pulse (the PFD's shortest) gives no charge at ss (both sides alike): a
