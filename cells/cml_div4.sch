@@ -322,3 +322,35 @@ C {capa.sym} 800 4160 0 0 {name=cw_qbs2 m=1 value=20f footprint=1206 device="wir
 C {lab_pin.sym} 800 4130 0 0 {name=l191 lab=on}
 C {lab_pin.sym} 800 4190 0 0 {name=l192 lab=vss}
 T {wire, divider node minimum} 850 4120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 4420 0 0 {name=RKAm1 w=0.5u l=18.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 4390 0 0 {name=l193 lab=eam1}
+C {lab_pin.sym} 0 4450 0 0 {name=l194 lab=tm1}
+T {keep-alive, 50 kohm across the clock transistor: about 16 uA, 2 to 4 % of the tail, keeps the off pair conducting so its emitters stay near their on level. Left floating they charged toward the data peak (0.3 V up at ff, 105 C) and the next clock edge slammed them back, which stopped transients} 50 4380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 400 4420 0 0 {name=RKBm1 w=0.5u l=18.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 4390 0 0 {name=l195 lab=ebm1}
+C {lab_pin.sym} 400 4450 0 0 {name=l196 lab=tm1}
+T {keep-alive} 450 4380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 800 4420 0 0 {name=RKAs1 w=0.5u l=18.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 4390 0 0 {name=l197 lab=eas1}
+C {lab_pin.sym} 800 4450 0 0 {name=l198 lab=ts1}
+T {keep-alive} 850 4380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1200 4420 0 0 {name=RKBs1 w=0.5u l=18.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 4390 0 0 {name=l199 lab=ebs1}
+C {lab_pin.sym} 1200 4450 0 0 {name=l200 lab=ts1}
+T {keep-alive} 1250 4380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 4680 0 0 {name=RKAm2 w=0.5u l=18.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 4650 0 0 {name=l201 lab=eam2}
+C {lab_pin.sym} 0 4710 0 0 {name=l202 lab=tm2}
+T {keep-alive} 50 4640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 400 4680 0 0 {name=RKBm2 w=0.5u l=18.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 4650 0 0 {name=l203 lab=ebm2}
+C {lab_pin.sym} 400 4710 0 0 {name=l204 lab=tm2}
+T {keep-alive} 450 4640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 800 4680 0 0 {name=RKAs2 w=0.5u l=18.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 4650 0 0 {name=l205 lab=eas2}
+C {lab_pin.sym} 800 4710 0 0 {name=l206 lab=ts2}
+T {keep-alive} 850 4640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1200 4680 0 0 {name=RKBs2 w=0.5u l=18.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 4650 0 0 {name=l207 lab=ebs2}
+C {lab_pin.sym} 1200 4710 0 0 {name=l208 lab=ts2}
+T {keep-alive} 1250 4640 0 0 0.2 0.2 {}

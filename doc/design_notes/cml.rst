@@ -25,6 +25,36 @@ cml_div4
   than the 40 ps input edge; the VBIC charge model does not recover from the
   step it then rejects. Fix: the benches cap the step at 10 ps (a quarter of
   the edge), below Tin/50 at every frequency above 2 GHz anyway.
+* **Oscillator decks stop at ff and 105 C** (the oscillator deck of benches
+  vco and standby, ff at 105 C, 7 ps largest step: "timestep too small" at
+  29 of 50 points of bands 0 to 20, none at bands 24 to 31). The instance
+  that ngspice named changed from point to point (xc2c2.xqd, xdiv.xqe11,
+  xbias.xq1, xring.xqa1p). Each stop came with ngspice's note that its
+  temperature limiting had received a NaN, and the step fell to 1e-23 s
+  without converging, so the named device only showed where the NaN was
+  found. The cause was in the latches. With its clock transistor off, a
+  track or hold pair had no path from its emitters (eam, ebm, eas, ebs) but
+  junctions that were off, so the node followed the peak of the pair's bases
+  like a peak detector. At 105 C it rose 0.2 to 0.3 V above its level when
+  on, and the next clock edge pulled it back with the whole tail current into
+  a few fF. In band 8 at 1.65 V, eam2 fell 0.2 V within one 7 ps step at
+  4.22 ns, and the following step failed. The lower bands leave the pairs off
+  for longer, so their nodes rise further. Fix: a 50 kohm rhigh across each
+  clock transistor, from the pair's emitters to the tail, so about 16 uA
+  keeps the off pair conducting and its emitters stay within about 0.1 V of
+  their level when on. The current is taken from the tail, so the power does
+  not change. All 50 points at ff and 105 C now run with the 7 ps step, and
+  at tt, ss and ff (-40 C) the ring's periods in bands 0, 16 and 31 are those
+  of the former cell to within 0.01 ps.
+* **Transient stops at low input frequencies with ff devices**
+  (cml_div4_tb at the fast_hot and ff_wcs crossings, ``make crossings``:
+  "timestep too small" at 0.5, 1 and 2 GHz with the step capped at 10 ps).
+  Fix, in the bench: the step is capped at 2 ps at every input frequency. The
+  deck then divides by 4 at all nine inputs at the crossings, at 70 to 100
+  CPU-seconds a crossing in place of 20 to 30. This was seen on the cell
+  before the keep-alive resistors above. With them, hand runs at fast_hot and
+  ff_wcs divide by 4 at all nine inputs with the 10 ps cap as well (43 to 47
+  CPU-seconds), so the cap can go back to 10 ps once that cell is in.
 
 cml2cmos
 --------
@@ -112,6 +142,17 @@ Failures met:
   "timestep too small", vddl branch of the cell, at the wake edge, with trap
   and with gear). The bench drives sb through 1 kohm with 1 ns edges, as a
   logic output on a long wire would.
+* **clkcmos does not follow 3.2 GHz at slow_cold** (cml2cmos_tb at the
+  slow_cold crossing, ss, -40 C, 3.135 / 1.14 V, ``make crossings``; not
+  fixed). Over 30-40 ns out toggles only now and then, and the duty reads
+  come back meaningless. In hand runs of the same deck the pre-amplifier
+  gives 0.42 V p-p at xp with the bias's 14.98 uA and 0.54 V with ib topped up
+  to 20 uA. INV1's gate swings 0.39 and 0.50 V p-p around its trip point
+  (0.58 V, held there by the duty loop), and INV1's output only 0.53 and
+  0.69 V p-p of 1.14 V, so the chain loses edges with either current. The
+  lv inverters at ss and -40 C on 1.14 V are too slow for a gate swing this
+  small. A larger coupled swing, a faster INV1 or a pre-amplifier whose
+  swing does not follow ib would be needed.
 
 cml_buf
 -------
@@ -132,6 +173,12 @@ cml_buf
   reaches 1.32 V at ff (1.14 V tt, 0.93 V ss) and the followers 1.03 V, so
   no change was needed. The far-end swing at 3.2 GHz is 370 mV at tt, 396 mV
   at ss and 324 mV at ff.
+* **Swing 266 mV at slow_cold** (cml_buf_tb at the slow_cold crossing, ib
+  set to the bias's 14.98 uA, ``make crossings``; not fixed). The tail follows
+  ib, and the bias gives 25 % less than 20 uA at ss, wcs passives and -40 C
+  (bias notes). With an ideal 20 uA the former run at the same crossing gave
+  374 mV. The swing needs a tail that does not follow the bias's spread, or
+  more margin above 300 mV at 20 uA.
 
 Divider chain at its top clock
 ------------------------------
@@ -170,6 +217,35 @@ Schematic with the cells' wire loads, by benches/rundeck.py:
 * tspc_div_ff at ff and ss: counts above. 125 and 91 CPU-seconds.
 * tspc_div_fmax at ff (clock from a 50 ohm source): M = 4 and 5 exact from
   1.35 to 2.4 GHz. 112 CPU-seconds.
+
+With the keep-alive in cml_div4:
+
+* cml_div4_tb at tt: divides by 4 from 0.5 to 10 GHz, 10.5 mW, 0.31 to
+  0.35 V swing at op, V_CE at most 1.14 V. 83 CPU-seconds. The same deck with
+  its former largest step of 10 ps, ff devices at 105 C: the former cell
+  stopped at 0.5, 1 and 2 GHz, the new one divides by 4 at every frequency
+  (24 and 36 CPU-seconds). At ff (-40 C) both ran.
+* The oscillator deck (by hand through oscbench.measure_bands, 7 ps largest
+  step) at ff and 105 C, bands 0, 1, 4, 8, 12, 16, 20, 24, 28 and 31 at
+  0.9 V, vlo, vmid, vhi (1.292, 1.706 and 2.121 V there) and 2.4 V: 29 of the
+  50 points stopped with the former cell and none with the new one. Band 0
+  runs from 1.445 to 1.768 GHz, band 8 from 1.834 to 2.276 GHz and band 31
+  from 4.495 to 5.135 GHz. 375 CPU-seconds (7.5 a point) with a nodeset and
+  the former reading, 454 (9.1 a point) as oscbench runs now, without one.
+* The same deck at tt, bands 0, 16 and 31 at the five control voltages, with
+  the former and the new cell: no period read moved by more than 0.01 ps, and
+  band 31 reads 0.002 % higher. 111 CPU-seconds with either cell. With the
+  reading of the time, band 0 at 2.4 V and band 16 at 2.05 V came out 0.06 %
+  and 0.05 % lower, because that reading counted the kick's zero crossing at
+  t = 0 whenever the operating point left op - on a few picovolts below zero,
+  which moved its window by one period while the tails still settled.
+  Without that crossing, as oscbench reads now, the cells agree to 0.005 %.
+  The same comparison at ss (105 C) and ff (-40 C) gives at most 0.003 % and
+  0.005 %, and no period moved by more than 0.01 ps.
+* Bench standby at ff and 105 C (signoff sim, schematic, oscbench as it
+  reads now): it finishes with leak_pa 8.457 and relock_schematic_us 1.465,
+  with bands 0, 8, 13, 16 and 20 held for M = 4 to 8 after 16 bands searched
+  at vmid. 397 CPU-seconds.
 
 Not run: mismatch (the duty loop's range is 50 mV at fp), supply noise, the
 divider's self-oscillation with no input, the crossings of the corners, and
