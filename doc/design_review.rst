@@ -147,9 +147,10 @@ stands in signoff/pending.
      - risks lock in service
      - the ring runs 4-5 % faster hot than cold; a band chosen hot locks
        high when cold, and the fine range must hold that
-     - make drift (doc/runs/drift.rst): every lock voltage inside 0.9-2.4 V,
-       least margin 0.087 V (ss, chosen at 105 C, used at -40 C); seven cold
-       locks sit above 2.1 V; two ff cases at 105 C could not be simulated
+     - make drift (doc/runs/drift.rst, at f423bc8): all 30 cases lock
+       inside 0.9-2.4 V, least margin 0.132 V (ss, M = 5, chosen at 105 C,
+       used at -40 C); the ff cases at 105 C run since cml_div4's keep-alive
+       resistors
    * - S5
      - the detector sits in standby with UP latched, so an early first edge
        after wake becomes a whole-cycle error
@@ -221,10 +222,13 @@ run that covers it.
      - the leakage was the PMOS junctions on vctrl and c1n into the vdd well:
        those devices sit in their own n-well, tied to out (held at vctrl by the
        pump's buffer) in standby, and the preset T's middle node is held at
-       out; 5.1 pA at vlo at ss, 8.5 pA at ff and 105 C in hand runs
+       out; 5.1 pA at vlo at ss, 8.5 pA at ff and 105 C. The bench first
+       stopped at ff and 105 C in its oscillator decks: cml_div4's latch
+       emitters floated while their clock transistor was off, and keep-alive
+       resistors now hold them (doc/design_notes/cml.rst)
      - bench standby (105 C at every corner), row standby_leak (at most
-       100 pA over vlo, vmid, vhi); the fast-hot crossing by hand
-       (doc/design_notes/sampler.rst)
+       100 pA over vlo, vmid, vhi); the fast-hot crossing by make crossings
+       (doc/runs/crossings.rst)
    * - L5
      - spur_ref scored as met from the schematic pump and sampler
      - a binding row reported met that was not measured as specified
