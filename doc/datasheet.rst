@@ -9,8 +9,9 @@ calibrates the band and the pump, declares lock and runs standby; the
 real-number model (model/, doc/model.rst) wraps it for cold start, standby and
 the comparison with the transistors. Every figure names the run that made it
 and whether it comes from the model, the schematic or an extracted layout.
-Figures of the sign-off configuration are in the README's table (signoff run of
-signoff/euclase.toml); those below are the blocks' own benches, run by hand.
+Figures of the sign-off configuration are in the README's table (the
+clean-clone signoff run of signoff/euclase.toml at f423bc8); those below are
+the blocks' own benches, run by hand, unless they name that run.
 
 Supplies and conditions
 -----------------------
@@ -93,19 +94,26 @@ detector, releases the divider, acquires in transparent mode, declares lock and
 hands over to ping-pong. Once settled the feedback steps 500 ps later, and the
 real-number model makes the same step with the blocks measured in the same
 bench. Ten reference cycles with every block on transistors, started in lock,
-give the count, the sign of the correction and the power. The figures of the
-sign-off run are in the README's table.
+give the count, the sign of the correction and the power. In the sign-off run
+at f423bc8 (schematic) the loop held within 40.4, 54.3 and 35.2 ps over its
+last 30 cycles at tt, ss and ff, the handover moved vctrl by at most 0.84 mV,
+the model followed the 500 ps step within 7.4 to 13.5 % of the step, the ten
+cycles counted exactly 320 ring cycles with a correction of the right sign,
+and the synthesizer drew 45.6 mW at tt (47.4 mW at ss, 46.2 mW at ff).
 
 Logic, model and standby
 ------------------------
 The logic's ports, registers and sequences are in doc/logic.rst, and the
 model's equations and parameters in doc/model.rst. Cold start (band search,
-pump trim and acquisition) takes 17.4 us at tt, worst over M = 4..8 (model,
-blocks measured by bench blocks at tt, a hand run of the bench). After 10 ms of
-standby at 105 C with the schematic's 5.9 pA of leakage the loop is back
-within 100 ppm in 1.55 us at tt (model, bench standby by hand); the
-specification reads this row with the extracted cell's leakage, which comes
-with the layout. The model does not include v2i's own settling after wake
+pump trim and acquisition) takes 17.4 us at tt and 19.0 us at ss and ff,
+worst over M = 4..8 (model, blocks measured by bench blocks at each corner,
+sign-off run at f423bc8). After 10 ms of standby at 105 C with the
+schematic's leakage (5.9, 5.1 and 8.5 pA at tt, ss and ff) the loop is back
+within 100 ppm in 1.53, 1.61 and 1.47 us (model, bench standby in the same
+run); the specification reads this row with the extracted cell's leakage,
+which comes with the layout. The band kept from one temperature extreme to
+the other still locks inside the control window in all 30 cases of make
+drift, with 0.13 V left at worst (doc/runs/drift.rst). The model does not include v2i's own settling after wake
 (1.28 us to 0.1 % in a v2i-alone transient), which overlaps the relock.
 
 Jitter and spurs
@@ -113,11 +121,13 @@ Jitter and spurs
 Integrated jitter from 100 kHz to 50 MHz is an estimate from the ring's impulse
 sensitivity (charge kicks in one transient) and .noise of ring, v2i, pump and
 filter, closed through model/loop.py: 10.89 ps at tt, 12.19 ps at ss and
-10.10 ps at ff (hand runs of bench noise, schematic), over the 8 ps row after
-three recorded attempts (doc/attempts/). The ring's tank nodes alone give
-6.3-6.5 ps at tt. The 50 MHz spur before trim, from the sampler bench's
-mismatch samples scaled by the ring's gain at the 3.2 GHz band, was -74 to
--92 dBc in hand runs (one seed a corner).
+10.26 ps at ff (bench noise in the sign-off run at f423bc8, schematic), over
+the 8 ps row after three recorded attempts (doc/attempts/). The ring's tank
+nodes alone give 6.3-6.5 ps at tt. The 50 MHz spur, from the sampler bench's
+five mismatch samples a corner scaled by the ring's gain at the 3.2 GHz band,
+was -49.98, -53.50 and -46.23 dBc at worst at tt, ss and ff in the same run;
+the 100 MHz spur of the settling run was -66 to -75 dBc (schematic pump and
+sampler).
 
 .. image:: img/phase_noise_tt.png
    :alt: phase noise by source at tt, drawn by benches/plot_noise.py from the

@@ -211,10 +211,11 @@ run that covers it.
        whole period after three; one ten-cycle run; the settling run ends once
        the step's response has settled (length from the loop's equations)
      - .ci/run prints wall and CPU time by bench and for the whole run. The
-       clean-clone run at 8092fe1 took about 235 CPU-minutes in its benches
-       and 45 minutes on 8 cores (345 and 54 before, with three benches in
-       place of eight): the budget of 200 CPU-minutes is not met yet
-       (signoff/pending, run_cost)
+       clean-clone run at f423bc8, with every bench and all three corners of
+       the loop, took 330 CPU-minutes and 53 minutes on 8 cores (345 and 54
+       before, with three benches in place of eight); the loop bench alone
+       took 131. The budget of 200 CPU-minutes is not met (signoff/pending,
+       run_cost)
    * - L4
      - standby leakage into the held filter at ss, 105 C: 120 pA at 0.9 V,
        104 pA at vlo, before extraction

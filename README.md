@@ -27,69 +27,70 @@ bias (beta multiplier): 20 uA to cp, v2i, cml blocks; buffered presets vlo / vmi
 ## Results
 
 The figures below are from one clean-clone run of `.ci/run` (`make test`) at
-commit 8092fe1, with `../shared` beside it and an empty HOME: the unit tests
-passed (214), and `signoff run signoff/euclase.toml` ended **SIGNOFF FAIL**.
-Two things failed that are not on the pending list: the loop bench stopped at
-tt because its ten-cycle run ended one feedback edge short, and the pump fault
-did not rebuild the netlist it patches. Both were mended afterwards (the
-ten-cycle run goes one period longer; the fault remakes cp's netlist), and the
-whole run was not repeated for lack of time, so no verdict of the mended tree
-is given here. "Schematic" means transistors of the kit with estimated wire
+commit f423bc8, with `../shared` beside it and an empty HOME: the unit tests
+passed (290), the three planted faults were caught, and `signoff run
+signoff/euclase.toml` ended **SIGNOFF OPEN**: every failing item is on
+signoff/pending. "Schematic" means transistors of the kit with estimated wire
 loads, nothing drawn or extracted; "model" means the loop's equations or the
 real-number model with block figures measured in the same bench at that
 corner. Random jitter is an estimate from sensitivities and device noise.
 
 | row | limit | tt | ss | ff | bench; source |
 |---|---|---|---|---|---|
-| band_low, band 0 at 0.9 V | ≤ 1.6 GHz | 1.150 | 0.998 | 1.405 | vco; schematic |
+| band_low, band 0 at 0.9 V | ≤ 1.6 GHz | 1.150 | 0.997 | 1.405 | vco; schematic |
 | band_high, band 31 at 2.4 V | ≥ 3.2 GHz | 4.439 | 3.625 | 5.510 | vco; schematic |
 | band_overlap, least of 31 pairs | ≥ 3 % | 13.52 | 12.30 | 13.06 | vco; schematic |
 | clkcmos_duty, distance from 50 % at 3.2 GHz | ≤ 5 % | 1.09 | 1.68 | 0.47 | vco, one 40 ns point; schematic |
 | clkcmos_edge, 20-80 % | ≤ 60 ps | 31.0 | 42.9 | 23.7 | vco; schematic |
-| bandwidth_min, every band and N | ≥ 1 MHz | 1.819 | 1.987 | 1.699 | blocks; model (loop equations), Cs and Ron measured |
-| bandwidth_max | ≤ 4 MHz | 2.324 | 2.603 | 2.140 | blocks; model |
+| bandwidth_min, every band and N | ≥ 1 MHz | 1.820 | 1.983 | 1.702 | blocks; model (loop equations), Cs and Ron measured |
+| bandwidth_max | ≤ 4 MHz | 2.316 | 2.570 | 2.134 | blocks; model |
 | phase_margin, sampling delay included | ≥ 45 deg | 59.6 | 59.2 | 57.2 | blocks; model |
 | cold_start, lock, worst of M = 4..8 | ≤ 40 us | 17.43 | 19.01 | 19.02 | blocks; real-number model around the RTL |
-| cold_start_ppm (the project's), to 100 ppm | ≤ 40 us | 17.59 | 19.42 | 18.88 | blocks; model |
+| cold_start_ppm (the project's), to 100 ppm | ≤ 40 us | 17.57 | 19.45 | 18.95 | blocks; model |
 | late_either_sign (the project's), 0.5/0.7/1.3/4 ns | 0 cases | 0 | 0 | 0 | blocks; schematic |
-| lock and lock_typical, last 30 cycles | ≤ 100 ps | stopped | refused | 34.75 | loop, settling run under the logic; schematic |
-| handover_step (the project's) | ≤ 20 mV | stopped | refused | 0.60 | loop; schematic |
-| model_agreement, 500 ps step | ≤ 20 % | stopped | refused | 3.79 | loop; model against schematic |
-| lock_count, lock_sign | 0, 1 | stopped | refused | 0, 1 | loop, ten cycles on transistors; schematic |
-| power at 3.2 GHz | ≤ 65 mW (tt) | stopped | refused | 46.24 | loop, ten cycles; schematic |
-| spur_ref (spur_100m_schematic_dbc) | ≤ -35 dBc | stopped | refused | -71.14 | loop; schematic, pending: the row reads the extracted cell |
-| spur_half, worst of five mismatch samples | ≤ -35 dBc | -41.66 | -53.50 | -46.22 | sampler; schematic |
-| jitter, 100 kHz-50 MHz | ≤ 8 ps | 10.89 | 12.19 | 10.10 | noise; estimate, schematic; missed after three recorded attempts |
-| standby_leak (the project's), 105 C | ≤ 100 pA | 5.85 | 5.05 | 8.46 (bench stopped after it) | standby; schematic |
-| standby_relock (relock_schematic_us), 105 C | ≤ 3 us | 1.525 | 1.585 | stopped | standby; model, schematic leakage; pending: the row reads the extracted cell |
-| pump_offset (the project's) | ≤ 20 ps | 7.68 | 13.04 | 11.75 | pump; schematic |
-| pump_linearity (the project's) | ≤ 10 % | 1.51 | 22.72 | 37.88 | pump; schematic, not converged at ss and ff |
-| pump_dead_zone (the project's) | 0 points | 0 | 2 | 1 | pump; schematic, not converged at ss and ff |
-| pump_detector_offset (the project's) | ±20 ps | -1.86 | 13.26 | -21.94 | pump; schematic |
-| logic_bench, logic_reset | 0, 0 | 0, 0 | | | logic: 35 Icarus runs, 233 checks; reset test |
+| lock and lock_typical, last 30 cycles | ≤ 100 ps | 40.38 | 54.33 | 35.24 | loop, settling run under the logic; schematic |
+| handover_step (the project's) | ≤ 20 mV | 0.60 | 0.84 | 0.52 | loop; schematic |
+| model_agreement, 500 ps step | ≤ 20 % | 11.45 | 13.49 | 7.39 | loop; model against schematic |
+| lock_count, lock_sign | 0, 1 | 0, 1 | 0, 1 | 0, 1 | loop, ten cycles on transistors; schematic |
+| power at 3.2 GHz | ≤ 65 mW (tt) | 45.63 | 47.41 | 46.25 | loop, ten cycles; schematic |
+| spur_ref (spur_100m_schematic_dbc) | ≤ -35 dBc | -68.09 | -66.17 | -74.85 | loop; schematic, pending: the row reads the extracted cell |
+| spur_half, worst of five mismatch samples | ≤ -35 dBc | -49.98 | -53.50 | -46.23 | sampler; schematic |
+| jitter, 100 kHz-50 MHz | ≤ 8 ps | 10.89 | 12.19 | 10.26 | noise; estimate, schematic; missed after three recorded attempts |
+| standby_leak (the project's), 105 C | ≤ 100 pA | 5.85 | 5.05 | 8.46 | standby; schematic |
+| standby_relock (relock_schematic_us), 105 C | ≤ 3 us | 1.525 | 1.605 | 1.465 | standby; model, schematic leakage; pending: the row reads the extracted cell |
+| pump_offset (the project's) | ≤ 20 ps | 7.68 | 13.03 | 11.74 | pump; schematic |
+| pump_linearity (the project's) | ≤ 10 % | 1.52 | 1.90 | 2.46 | pump; schematic |
+| pump_dead_zone (the project's) | 0 points | 0 | 0 | 0 | pump; schematic |
+| pump_detector_offset (the project's) | ±20 ps | -1.72 | 15.63 | -11.24 | pump; schematic |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | | | logic: Icarus runs around the model; reset test |
 | flow_route, flow_setup, flow_hold | | pending | | | the OpenROAD flow is not built yet |
 
-"stopped" at tt: the loop bench's ten-cycle run found ten feedback edges where
-it needs eleven (mended since, not rerun). "refused" at ss: the settling run's
-own check found that ngspice stepped back over an edge of the logic's inputs
-(130.21 to 130.20 ns), so the RTL had seen an input that the analog run later
-took back; the ten cycles at ss ran (count 320, error falling from 495 ps).
-The standby bench at ff runs at 105 C, where the oscillator decks stop with
-'timestep too small' in cml2cmos's and cml_div4's HBTs. signoff/pending lists
-each open item with its reason.
+The ss and ff columns of the standby rows are at 105 C, as are all three of
+its corners. signoff/pending lists each open item with its reason, among them
+the crossings' misses (doc/runs/crossings.rst) and the run's cost.
 
-Cost: the benches printed 210 CPU-minutes (bench noise printed its ngspice time
-in another form, about 25 CPU-minutes more), and `signoff run` took 45 minutes
-of wall time on 8 cores, over the 200 CPU-minutes and 30 minutes aimed at. The
-settling run under the logic costs about 35 CPU-minutes a corner.
+Faults planted in copies and caught in that run: cp_twin_nand_weak (one of
+the pump's switch drivers weakened; row pump_offset), logic_sync_rising_edge
+(the count's synchroniser moved to the rising reference edge; row logic_bench) and
+lpf_zero_resistor_short (the filter's zero resistor drawn a tenth of its
+length; caught by benches/loopcheck.py, the loop's phase margin at tt from
+the pump, filter, sampler and three bands).
+
+Cost: `make test` took 3,164 s on 8 cores (53 minutes, with a one-process
+`make drift` beside it) and 330 CPU-minutes, of which the benches printed
+310: loop 131 (the settling run under the logic, 1,420 to 1,600 CPU-seconds a
+corner, and ten cycles on transistors, 900 to 1,160), blocks 53, vco 36,
+sampler 36 (fifteen runs), noise 26, standby 18, pump 11 and logic 1. That
+is over the 200 CPU-minutes and 30 minutes aimed at (signoff/pending,
+run_cost).
 
 ![tuning curves at tt](doc/img/tuning_tt.png) ![lock transient at tt](doc/img/lock_tt.png)
 
 The plots are drawn by benches/plot_tuning.py and benches/plot_lock.py from
-that run's outputs (vco at tt; the loop's settling run at tt, which finished
-before the ten-cycle run stopped). doc/img/phase_noise_tt.png is drawn by
-benches/plot_noise.py from a hand run of bench noise at tt. Block figures from
-each cell's own benches are in doc/datasheet.rst.
+that run's outputs (vco at tt; the loop's settling run at tt).
+doc/img/phase_noise_tt.png is drawn by benches/plot_noise.py from a hand run
+of bench noise at tt. Block figures from each cell's own benches are in
+doc/datasheet.rst.
 
 ## Running it
 
@@ -104,8 +105,12 @@ Python packages in requirements.txt, which `.ci/run` installs).
 
 `.ci/run` installs the Python packages and runs `make test`. Other targets:
 `make netlist` (every xschem leaf into build/netlist/), `make unit DECK=benches/unit/X.sp CORNER=tt`
-(one unit bench), `make loop-full` (the all-transistor loop at tt, too long for
-CI; its result goes to doc/runs/).
+(one unit bench), `make crossings` and `make drift` (the blocks at the
+crossings of the specification's ranges, and the band kept from one
+temperature extreme to the other; records in doc/runs/), `make loop-full` (the
+all-transistor loop at tt, too long for CI; its result goes to doc/runs/), and
+`python3 benches/loopcheck.py --corner tt` (the loop's gains at tt from the
+pump, filter, sampler and three bands, about 2 CPU-minutes).
 
 ## Where things are
 
