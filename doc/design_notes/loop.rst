@@ -155,7 +155,7 @@ Largest step of the oscillator points (tt, ss, ff, with the keep-alive in cml_di
   The 7 ps cap was set against VBIC stops that may have come from cml_div4's
   floating latch emitters (doc/design_notes/cml.rst). With the keep-alive
   resistors in, bands 0, 16 and 31 at 0.9 and 2.4 V ran with a 14 ps cap at
-  every corner, but read band 0 up to 0.18 % low (ss, 2.4 V) and cost 51
+  every corner, but read band 0 up to 0.18 % low (ff, 2.4 V) and cost 51
   against 62 CPU-seconds for the six points at tt, 68 against 76 at ss and 68
   against 64 at ff: the steps are set by the local truncation error, not by
   the cap. The cap stays at 7 ps.
