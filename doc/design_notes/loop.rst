@@ -279,6 +279,10 @@ XSPICE devices lower trtol (settling run, tt)
   cycles), about the spread that the maximum step and rshunt give. Gear with
   trtol 7 also ran to the end, 55 ps from it, for the same CPU. trtol 3 is
   kept.
+  A 0.5 ns largest step with trtol 3 (the sign-off run's decks at f423bc8)
+  stopped at tt at 0.48 us with 'timestep too small' in the bias's HBT
+  (xbias.xq2), and at ss ran to the end for 1,226 CPU-seconds against 1,422
+  with 0.2 ns. The 0.2 ns step stays.
 
 Ten cycles started with the filter sliding toward vlo (bench loop, tt)
   In the sign-off run at 6d35781 the ten-cycle run at tt began 829 ps late
