@@ -178,13 +178,7 @@ def check(ctx, log):
         f"Cs {cs * 1e15:.1f} fF, Ron {ron:.0f} Ohm (sampler, schematic)")
 
     # band search at vmid
-    at_vmid = {}
-
-    def f_at_vmid(b):
-        if b not in at_vmid:
-            curves, _ = oscbench.measure_bands(ctx, [b], (vmid,), tag="chk_vmid")
-            at_vmid[b] = curves[b][0]
-        return at_vmid[b]
+    f_at_vmid, at_vmid = oscbench.at_one_voltage(ctx, vmid, "chk_vmid")
 
     chosen = sorted({nearest_band(f_at_vmid, t)[0] for t in TARGETS})
     log("bands at vmid (GHz): " + ", ".join(f"{b} {f / 1e9:.3f}" for b, f in sorted(at_vmid.items()))

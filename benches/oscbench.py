@@ -100,3 +100,17 @@ def measure_bands(ctx, bands, vcs=decks.VCTRL_POINTS, tag="osc"):
         if len(points[b]) != len(vcs):
             raise measure.MeasureError(f"band {b}: {len(points[b])} of {len(vcs)} points printed")
     return result, points
+
+
+def at_one_voltage(ctx, vc, tag):
+    """A function band -> frequency (Hz) at vc that runs each band once, and
+    the dict of the bands it has run, for a band search."""
+    found = {}
+
+    def frequency(band):
+        if band not in found:
+            curves, _ = measure_bands(ctx, [band], (vc,), tag=tag)
+            found[band] = curves[band][0]
+        return found[band]
+
+    return frequency, found

@@ -178,13 +178,7 @@ def held_codes(ctx, log, presets):
     icp, _, _ = measure_pump(ctx, vmid)
     r, c1, c2 = measure_filter(ctx, vmid)
     csa, csb, ron, _ = leakmeas.sampling_caps(ctx, vmid)
-    at_vmid = {}
-
-    def f_at_vmid(b):
-        if b not in at_vmid:
-            curves, _ = oscbench.measure_bands(ctx, [b], (vmid,), tag="sby_search")
-            at_vmid[b] = curves[b][0]
-        return at_vmid[b]
+    f_at_vmid, at_vmid = oscbench.at_one_voltage(ctx, vmid, "sby_search")
 
     chosen = {m: tuning.band_search(f_at_vmid, 4 * m * tuning.F_REF)[0] for m in modelrun.M_VALUES}
     curves = {}

@@ -223,7 +223,8 @@ run that covers it.
      - the leakage was the PMOS junctions on vctrl and c1n into the vdd well:
        those devices sit in their own n-well, tied to out (held at vctrl by the
        pump's buffer) in standby, and the preset T's middle node is held at
-       out; 5.1 pA at vlo at ss, 8.5 pA at ff and 105 C. The bench first
+       out; 5.1 pA at vlo at ss, 8.5 pA at ff and 105 C (bench standby in
+       the clean-clone run at f423bc8, schematic). The bench first
        stopped at ff and 105 C in its oscillator decks: cml_div4's latch
        emitters floated while their clock transistor was off, and keep-alive
        resistors now hold them (doc/design_notes/cml.rst)

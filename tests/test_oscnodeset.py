@@ -1,7 +1,7 @@
-"""The oscillator decks' nodeset: made once below NODESET_BELOW, never above."""
 import pathlib
 import sys
 
+import numpy as np
 import pytest
 
 BENCHES = pathlib.Path(__file__).resolve().parent.parent / "benches"
@@ -67,3 +67,17 @@ def test_context_without_temperature_fails(tmp_path):
     del ctx.temp
     with pytest.raises(AttributeError):
         oscbench.nodeset(ctx)
+
+
+def test_at_one_voltage_runs_each_band_once(monkeypatch):
+    runs = []
+
+    def fake(ctx, bands, vcs, tag="osc"):
+        runs.append((tuple(bands), tuple(vcs), tag))
+        return {b: np.array([1e9 * (1 + b)]) for b in bands}, {}
+
+    monkeypatch.setattr(oscbench, "measure_bands", fake)
+    frequency, found = oscbench.at_one_voltage(None, 1.65, "search")
+    assert frequency(3) == 4e9 and frequency(0) == 1e9 and frequency(3) == 4e9
+    assert runs == [((3,), (1.65,), "search"), ((0,), (1.65,), "search")]
+    assert found == {3: 4e9, 0: 1e9}

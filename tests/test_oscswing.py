@@ -1,4 +1,3 @@
-"""The oscillator reading counts rising edges only after the first swing below -SWING."""
 import math
 import pathlib
 import sys
