@@ -18,6 +18,9 @@ import spicerun
 ROOT = spicerun.ROOT
 LEVELS = ROOT / "spice"
 
+# The lines each solver adds to a deck.
+SOLVERS = {"klu": [".options klu"], "sparse": []}
+
 
 def jobs():
     """Decks one bench may run at once."""
@@ -55,13 +58,23 @@ class Context:
             self.vddl = float(c["params"]["vddl"])
             self.temp = float(c["temp"])
 
-    def deck(self, name, body, levels=()):
-        """Write deck NAME in a folder of its own: header, cells, levels, body."""
+    def deck(self, name, body, levels=(), solver="sparse"):
+        """Write deck NAME in a folder of its own: header, cells, levels, solver, body.
+
+        solver is "sparse" (ngspice's default, Sparse 1.3) or "klu" (KLU).
+        KLU gives the same time points for an eighth less CPU on the loop's two
+        long runs, and about a twentieth on an oscillator point, but it failed
+        an oscillator point's operating point at ss that Sparse finds, and it
+        breaks .noise (doc/design_notes/cost.rst): only the decks that ask for
+        it take it."""
+        if solver not in SOLVERS:
+            raise ValueError(f"solver must be one of {', '.join(SOLVERS)}, not {solver!r}")
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         parts = [f"* euclase-fabric {name} at {self.corner}",
                  f".include {self.header}", f".include {self.netlist}"]
         parts += [f".include {LEVELS / (lv + '.spice')}" for lv in levels]
+        parts += SOLVERS[solver]
         parts.append(body)
         path = folder / f"{name}.sp"
         path.write_text("\n".join(parts) + "\n.end\n")
@@ -70,8 +83,9 @@ class Context:
     def run(self, path, timeout=1800, allow=()):
         return spicerun.run(path, path.parent, timeout, allow)
 
-    def run_many(self, paths, timeout=1800):
-        """Run decks side by side, one ngspice thread each; outputs in order."""
+    def run_many(self, paths, timeout=1800, allow=()):
+        """Run decks side by side, one ngspice thread each; outputs in order.
+        allow: error lines left to the caller, as in spicerun.run."""
         workers = max(1, min(len(paths), jobs()))
         with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-            return list(pool.map(lambda p: self.run(p, timeout), paths))
+            return list(pool.map(lambda p: self.run(p, timeout, allow), paths))

@@ -4,6 +4,7 @@ Each returns the body of a plain ngspice deck; benchenv adds the corner's
 header and the cells. Supplies come from {vdd} and {vddl}; control inputs come
 from sources through a resistance, with real edges, as the logic would drive
 them; each block is loaded by its next stage."""
+import re
 
 VCTRL_POINTS = (0.9, 1.25, 1.65, 2.05, 2.4)   # window ends, and vlo, vmid, vhi nominal
 WINDOW_POINTS = (0.9, 1.65, 2.4)              # window ends and its middle
@@ -52,6 +53,9 @@ READ_PERIODS = 3        # periods read at each control voltage
 SLOWEST = 0.62          # lowest frequency over band_guess at any corner and control voltage
 KICK = "400u"
 SPARE = 2.4             # periods run after the time a level's predecessor took to the end of its reading
+FAST_GUESS = 0.9        # frequency over band_guess that a first point's first early stop assumes (tt and ff)
+SLOW_GUESS = 0.75       # and its second
+SWING = 0.05            # V: the ring has started once op - on falls below -SWING (see oscbench)
 
 
 def band_guess(band):
@@ -66,22 +70,31 @@ def oscillator(band, vcs=VCTRL_POINTS, nodeset=None, span=None):
 
     Each point has its own operating point and a kicked start, because the
     ring's tail currents settle with a time constant near 3 ns after a step of
-    vctrl, longer than a whole point. A run lasts the start-up and the reading
-    (START_PERIODS + READ_PERIODS periods and one more). The first is sized for
-    the slowest corner; with rising control voltages, every later one runs as
-    long as its predecessor took and SPARE of its periods more, since its
-    frequency is no lower (the spare covers a start-up that takes longer: at
-    tt, band 0 started 0.66 ns later at vmid than at vlo). Steps
+    vctrl, longer than a whole point. A point is read over READ_PERIODS
+    periods after START_PERIODS periods of start-up, counted from the ring's
+    first swing below -SWING, and it stops as soon as its last edge is there:
+    first at a guess (START_PERIODS + READ_PERIODS + 2 periods at FAST_GUESS
+    and then at SLOW_GUESS of band_guess for the first point; for a later
+    one, with rising control voltages, as long as its predecessor took and
+    then one of its periods more, since its frequency is no lower), and if
+    the last edge has not come by then, it runs on to a length that covers
+    the slowest case: START_PERIODS + READ_PERIODS + 1 periods at
+    SLOWEST for the first point, and for a later one its predecessor's length
+    and SPARE of its periods more (the spare covers a start-up that takes
+    longer: at tt, band 0 started 0.66 ns later at vmid than at vlo). The
+    guess missed costs nothing but the check. Steps
     are a fiftieth of the shortest period the band can have, never over 7 ps
     (longer steps stopped the VBIC devices with 'timestep too small' at tt).
     nodeset names a file of .nodeset lines that lets each operating point
     converge without gmin stepping. span, if given, sets the first run's
-    length (s) in place of the start-up and reading."""
+    length (s), which then runs whole, with no early stop.
+    """
     f_max = 1.3 * band_guess(band)
     tmax = f"{min(7.0, 1e12 / (50 * f_max)):.2f}p"
     first = span or (START_PERIODS + READ_PERIODS + 1) / (SLOWEST * band_guess(band))
+    guess = None if span else (START_PERIODS + READ_PERIODS + 2) / (FAST_GUESS * band_guess(band))
     rising = all(b > a for a, b in zip(vcs, vcs[1:]))
-    guess = f".include {nodeset}\n" if nodeset else ""
+    include = f".include {nodeset}\n" if nodeset else ""
     return f"""
 .param vc={vcs[0]}
 vdd vdd 0 {{vdd}}
@@ -106,34 +119,92 @@ xbuf vdd 0 ib_buf op on clkp clkn cml_buf
 {CLOCK_NET}xc2c2 vdd vddl 0 ib_c2c2 op on clkcmos cml2cmos
 {TREE_LOAD}* start-up kick: {KICK} for 100 ps into op
 ikick 0 op pwl(0 0 10p {KICK} 110p {KICK} 120p 0)
-{guess}.options method=trap rshunt=1e12
+{include}.options method=trap rshunt=1e12
 .control
 set num_threads=1
-{_points(vcs, first, tmax, rising)}
+{_points(vcs, first, tmax, rising, guess)}
 .endc
 """
 
 
-def _points(vcs, first, tmax, rising):
-    """One transient a control voltage, unrolled (ngspice's loops can't name files)."""
-    begin = START_PERIODS + 1
-    end = START_PERIODS + READ_PERIODS + 1
+# ngspice's complaint when a point's last edge is not there yet at the guess,
+# which the deck answers by running on; the bench then reads every point's
+# edges from its file and refuses one that is short.
+EDGE_NOT_YET = re.compile(r"^Error: measure\s+(tswing|tdone)\s+when\(WHEN\) : out of interval$")
+
+
+def _edges(begin, end):
+    """Control lines that read the swing and the reading's first and last edges."""
+    return ["let vd = v(op)-v(on)",
+            "let tswing = 1",
+            "let tdone = -1",
+            f"meas tran tswing when vd=-{SWING} fall=1",
+            f"meas tran tdone when vd=0 rise={end} td=$&tswing"]
+
+
+def _run_on(depth, stops):
+    """Control lines that resume a stopped point while its last edge is missing:
+    first to the next early stop of stops (names of vectors), then to tstop."""
+    pad = "  " * depth
+    lines = [f"{pad}let last = length(time) - 1",
+             f"{pad}if tdone < 0",
+             f"{pad}  if time[last] < tstop",
+             f"{pad}    delete all"]
+    if stops:
+        lines += [f"{pad}    if {stops[0]} < tstop", f"{pad}      stop when time > $&{stops[0]}", f"{pad}    end"]
+    lines.append(f"{pad}    resume")
+    lines += [f"{pad}    {line}" for line in _edges()]
+    if stops:
+        lines += _run_on(depth + 2, stops[1:])
+    lines += [f"{pad}  end", f"{pad}end"]
+    return lines
+
+
+def _edges():
+    """Control lines that read the swing and the reading's last edge."""
+    return ["let vd = v(op)-v(on)",
+            "let tswing = 1",
+            "let tdone = -1",
+            f"meas tran tswing when vd=-{SWING} fall=1",
+            f"meas tran tdone when vd=0 rise={START_PERIODS + READ_PERIODS + 1} td=$&tswing"]
+
+
+def _points(vcs, first, tmax, rising, guess=None):
+    """One transient a control voltage, unrolled (ngspice's loops can't name files).
+
+    With guess (s), each point first stops early and runs on only while its
+    last edge is missing: the first point (and every point of falling
+    voltages) at guess and at FAST_GUESS / SLOW_GUESS of it, a later one of
+    rising voltages at its predecessor's length and one of its periods more;
+    then to tstop, the length that covers the slowest case. tread and tdone
+    are the reading's first and last edges: the (START_PERIODS + 1)th and
+    (START_PERIODS + READ_PERIODS + 1)th rising crossing after the first
+    swing below -SWING, as oscbench reads them."""
     out = []
     for k, v in enumerate(vcs):
         if k == 0 or not rising:
             out.append(f"let tstop = {first:.4e}")
-        out += [f"alterparam vc={v}", "reset", f"tran {tmax} $&tstop 0 {tmax}",
-                f"wrdata osc_{k}.txt v(op)-v(on) v(clkcmos)",
-                "let vd = v(op)-v(on)",
-                f"meas tran tread when vd=0 rise={begin}",
-                f"meas tran tdone when vd=0 rise={end}",
-                "meas tran idd avg i(vdd) from=$&tread to=$&tstop",
-                "meas tran iddl avg i(vddl) from=$&tread to=$&tstop",
-                "meas tran va avg v(ita) from=$&tread to=$&tstop",
-                "meas tran vb avg v(itb) from=$&tread to=$&tstop",
+            if guess is not None:
+                out += [f"let g1 = {min(guess, first):.4e}",
+                        f"let g2 = {min(guess * FAST_GUESS / SLOW_GUESS, first):.4e}"]
+        out += [f"alterparam vc={v}", "reset"]
+        if guess is not None:
+            out += ["if g1 < tstop", "  stop when time > $&g1", "end"]
+        out.append(f"tran {tmax} $&tstop 0 {tmax}")
+        if guess is not None:
+            out += _edges() + _run_on(0, ["g2"]) + ["delete all"]
+        out.append(f"wrdata osc_{k}.txt v(op)-v(on) v(clkcmos)")
+        out += _edges()
+        out += [f"meas tran tread when vd=0 rise={START_PERIODS + 1} td=$&tswing",
+                "meas tran idd avg i(vdd) from=$&tread to=$&tdone",
+                "meas tran iddl avg i(vddl) from=$&tread to=$&tdone",
+                "meas tran va avg v(ita) from=$&tread to=$&tdone",
+                "meas tran vb avg v(itb) from=$&tread to=$&tdone",
                 f'echo "point {k} vc {v} idd $&idd iddl $&iddl va $&va vb $&vb"']
         if rising and k + 1 < len(vcs):
             out.append(f"let tstop = tdone + {SPARE / READ_PERIODS:.4f} * (tdone - tread)")
+            if guess is not None:
+                out += ["let g1 = tdone", f"let g2 = tdone + {1 / READ_PERIODS:.4f} * (tdone - tread)"]
     return "\n".join(out)
 
 

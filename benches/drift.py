@@ -24,6 +24,7 @@ import time
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import benchenv  # noqa: E402
 import crossings  # noqa: E402
+import decks  # noqa: E402
 import measure  # noqa: E402
 import oscbench  # noqa: E402
 import pll  # noqa: E402
@@ -66,10 +67,10 @@ class Setting(benchenv.Context):
         self.failed = {}       # (band, vctrl) -> why
         self.decks = 0
 
-    def run(self, path, timeout=1800):
+    def run(self, path, timeout=1800, allow=()):
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
-            return spicerun.run(path, path.parent, timeout)
+            return spicerun.run(path, path.parent, timeout, allow)
         finally:
             after = resource.getrusage(resource.RUSAGE_CHILDREN)
             self.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
@@ -85,7 +86,7 @@ class Setting(benchenv.Context):
             self.decks += 1
             path = oscbench.band_deck(self, band, missing, tag=f"osc{self.decks:03d}")
             try:
-                self.run(path)
+                self.run(path, allow=(decks.EDGE_NOT_YET,))
                 found = oscbench.read_band(path, missing)
             except (spicerun.SimError, measure.MeasureError) as exc:
                 why = f"{self.corner} band {band}: {exc}"

@@ -21,7 +21,7 @@ NODESET_BELOW = 90.0
 # A rising crossing counts only once vd has fallen below -SWING (V). The ring's
 # operating point leaves vd a few pV from zero, and when that residue is negative
 # the kick crosses zero at t = 0, which would start the count a period early.
-SWING = 0.05
+SWING = decks.SWING
 
 
 def band_deck(ctx, band, vcs=decks.VCTRL_POINTS, tag="osc", nodeset=None):
@@ -93,7 +93,9 @@ def measure_bands(ctx, bands, vcs=decks.VCTRL_POINTS, tag="osc"):
     """{band: frequencies at vcs}, every band run side by side."""
     guess = nodeset(ctx)
     paths = [band_deck(ctx, b, vcs, tag, guess) for b in bands]
-    texts = ctx.run_many(paths)
+    # a point whose last edge is late at its early stop runs on (decks.oscillator);
+    # read_band then judges every point's edges
+    texts = ctx.run_many(paths, allow=(decks.EDGE_NOT_YET,))
     result = {b: read_band(p, vcs) for b, p in zip(bands, paths)}
     points = {b: point_lines(t) for b, t in zip(bands, texts)}
     for b in bands:

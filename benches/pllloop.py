@@ -44,7 +44,8 @@ STEP_AT = 3e-9                 # after a reference edge, clear of both of its ed
 SETTLED = 0.05                 # a response has settled within this share of the step
 MARGIN = 1.2                   # run length over the equations' settling time
 LAST = 30                      # cycles judged for lock
-T_RELEASE = 12e-9              # the divider's release in the transistor runs
+T_RELEASE = 5e-9               # the divider's release in the transistor runs: after the two
+                               # reference pulses that load the mode flip-flops (0.3 and 2.3 ns)
 ACQUIRE_CAP = 400              # cycles within which the logic must declare lock
 HANDOVER_SHARES = 4            # swaps of the sampling capacitors read after the handover
 
@@ -120,9 +121,11 @@ adac [dm1 dm0 dps1 dps0 drst dsb dt3 dt2 dt1 dt0 drun dlock] [{outputs}] to_anal
 
 CONTROL = """.control
 set num_threads=1
-* with XSPICE devices in, ngspice sets trtol to 1; 3 costs a third less and keeps
-* the course within 31 ps of it at tt, where 7 stopped on the bias's HBT
-set xtrtol=3
+* with XSPICE devices in, ngspice sets trtol to 1. 7, the default without them, costs
+* a quarter less than 3 with KLU and keeps the step's response within 23 ps of 3's at
+* tt (acquisition within 70 ps); with ngspice's default solver it had stopped on the
+* bias's HBT
+set xtrtol=7
 save v(refin) v(ref) v(fdiv) v(late) v(vctrl) v(c1n) v(xosc.phi) v(m1) v(lock) v(runs) i(vdd) i(vddl)
 * steps up to 0.2 ns between edges (with 1 ns steps, Newton failed on the phase-domain
 * divider's edges at tt: 'timestep too small'); the edges themselves set shorter ones
@@ -140,9 +143,7 @@ if v(lock)[last] > {half:.4f}
   end
   let tstep = tlock + wait * {period:.1f}n + {step_at:.1f}n
   let k1 = tstep + 0.1n
-  let k2 = tstep + 0.9n
-  let k3 = tstep + 1.0n
-  alter @vkick[pwl] = [ 0 0 $&tstep 0 $&k1 {kick:.6f} $&k2 {kick:.6f} $&k3 0 ]
+  alter @vkick[pwl] = [ 0 0 $&tstep 0 $&k1 {shift:.6f} ]
   let tend = tstep + {span:.1f}n
   echo "lock $&tlock"
   echo "step $&tstep"
@@ -186,9 +187,9 @@ def settling_deck(ctx, band, code, coef, dlo, dhi, diodes, before, after, nodese
     dd = f"min(max(v(ita)-v(itb),{dlo:.6f}),{dhi:.6f})"
     poly = "+".join(f"({c:.9e})*pow({dd},{len(coef) - 1 - i})" for i, c in enumerate(coef))
     half = ctx.vddl / 2
-    # the kick port integrates 1e9 cycles of fdiv a second per volt: a trapezoid
-    # of 0.9 ns area moves the feedback STEP later
-    kick = -STEP * F_REF / 0.9e-9 / 1e9
+    # the shift port delays fdiv by its voltage in cycles of fdiv, over 0.1 ns,
+    # 3 ns after a reference edge, clear of fdiv's edges
+    shift = STEP * F_REF
     t_cap = ACQUIRE_CAP * T_REF
     t_stop = t_cap + (before + after) * T_REF
     outputs = "m1o m0o ps1o ps0o rsto sbo t3o t2o t1o t0o runo locko".split()
@@ -200,7 +201,7 @@ def settling_deck(ctx, band, code, coef, dlo, dhi, diodes, before, after, nodese
     else:
         logic = LOGIC.format(band=band, code=code, m=N_LOOP // 4, outputs=" ".join(outputs)) + f".include {nodeset}\n"
         control = CONTROL.format(half=half, t_cap=t_cap * 1e9, t_stop=t_stop * 1e9, before=before, least=LAST + 10,
-                                 period=T_REF * 1e9, step_at=STEP_AT * 1e9, kick=kick, cap=ACQUIRE_CAP,
+                                 period=T_REF * 1e9, step_at=STEP_AT * 1e9, shift=shift, cap=ACQUIRE_CAP,
                                  span=(after - 1) * T_REF * 1e9 + 2 - STEP_AT * 1e9)
     return f"""
 vdd vdd 0 {{vdd}}
@@ -243,12 +244,12 @@ xv2i vdd 0 vctrl vmid ib_v2i ita itb v2i
 {diodes}
 bf fghz 0 v='{poly}'
 * released, the divider gives its first edge one cml_div4 period later, as tspc_div does
-xosc fghz fdivb vddl 0 runs kick ring_div_phase nmod={N_LOOP} phi0={-4 / N_LOOP:.6f}
+xosc fghz fdivb vddl 0 runs shift ring_div_phase nmod={N_LOOP} phi0={-4 / N_LOOP:.6f}
 * the divider's output stage drives the detector as tspc_div would: 15 fF
 rdiv fdivb fdiv 200
 cdiv fdiv 0 15f
 * the phase step, placed once lock is known
-vkick kick 0 pwl(0 0 1 0)
+vkick shift 0 pwl(0 0 1 0)
 .include {benchenv.ROOT / 'benches' / 'models' / 'ring_div_phase.spice'}
 * rshunt: from every node to ground, which the HBT models need for an operating point
 .options method=trap rshunt={shunt} itl4=100
@@ -483,7 +484,9 @@ def run(ctx, log):
     args = (ctx, band, code, coef, dlo, dhi, diodes, before, after)
     guess = ctx.deck("settle_op", settling_deck(*args), levels=("cp_sampler",))
     ctx.run(guess)
-    deck = ctx.deck("settle", settling_deck(*args, nodeset=spicerun.nodeset_file(guess.parent)), levels=("cp_sampler",))
+    # KLU: an eighth less CPU than ngspice's default solver here, the same course within 18 ps
+    deck = ctx.deck("settle", settling_deck(*args, nodeset=spicerun.nodeset_file(guess.parent)), levels=("cp_sampler",),
+                    solver="klu")
     build_logic(deck.parent)
     # The two runs are independent: the transistor run starts at the lock voltage
     # that the fitted curve predicts, so both run side by side, one thread each.
@@ -650,8 +653,9 @@ def ten_cycles(ctx, log, band, code, v_lock, c1, c2, cs):
     names = ["ref", "fdiv", "osc", "vctrl", "c1n", "csa", "csb", "idd", "iddl"]
     e0 = 0.5e-9
     # eleven feedback edges after the reference starts: the run goes one period past the tenth
+    # KLU: an eighth less CPU than ngspice's default solver, the same time points
     deck = ctx.deck("tenc", transistor_deck(band, code, v_lock, ctx.vddl, e0, 11 * T_REF + 1.5e-9),
-                    levels=("cp_sampler", "pll_core"))
+                    levels=("cp_sampler", "pll_core"), solver="klu")
     out = ctx.run(deck, timeout=2400)
     t1 = first_edge(out) + T_REF - e0
     cols = measure.read_columns(deck.parent / "tenc.txt", names)

@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
-"""Pump and detector figures (bench pump): the pump's net charge for equal UP
-and DN pulses across the control window, and the detector and pump together
-against small phase errors.
+"""Pump and detector figures: the pump's net charge for equal UP and DN pulses
+across the control window (bench pump), and the detector and pump together
+against small phase errors (bench pumpdet). Two benches, so that a fault in
+the pump reruns only the short offset run.
 
-    python3 benches/pumpmeas.py --corner tt      (by hand; under signoff, no argument)
+    python3 benches/pumpmeas.py offset --corner tt      (by hand; under signoff, no --corner)
+    python3 benches/pumpmeas.py linearity --corner tt
 """
 import argparse
-import concurrent.futures
 import math
 import sys
 import time
@@ -311,7 +312,9 @@ def detector_pump_linearity(ctx, vmid, code, log=print, stepping=None):
 
 
 def main():
-    ap = argparse.ArgumentParser(description="Pump offset and detector-pump linearity at one corner.")
+    ap = argparse.ArgumentParser(description="Pump offset, or detector-pump linearity, at one corner.")
+    ap.add_argument("part", choices=["offset", "linearity"],
+                    help="offset: bench pump (bias and cp); linearity: bench pumpdet (bias, pfd and cp)")
     ap.add_argument("--corner", help="outside signoff: the locked corner to run")
     ap.add_argument("--code", type=int, default=7)
     ap.add_argument("--finer", action="store_true",
@@ -324,25 +327,23 @@ def main():
     began = time.monotonic()
     ctx = benchenv.Context(args.corner)
     vlo, vmid, vhi = pll.measure_presets(ctx)
-
-    # both decks side by side
-    offset_log, linearity_log = [], []
-    with concurrent.futures.ThreadPoolExecutor(min(2, benchenv.jobs())) as pool:
-        offset = pool.submit(static_offsets, ctx, vlo, vmid, vhi, args.code, offset_log.append, offset_stepping)
-        linearity = pool.submit(detector_pump_linearity, ctx, vmid, args.code, linearity_log.append,
-                                linearity_stepping)
-        offset_ps, figures = offset.result(), linearity.result()
-
-    print(f"run: pump offset at {ctx.corner}, code {args.code} (bias and cp, schematic), {offset_stepping}")
-    print("\n".join(offset_log))
-    print(f"pump_offset_ps = {offset_ps:.2f}")
-    print(f"run: detector and pump at {ctx.corner}, code {args.code}, out at vmid (bias, pfd and cp, schematic), "
-          f"{linearity_stepping}")
-    print("\n".join(linearity_log))
-    print(f"pump_deviation_pct = {figures['deviation_pct']:.2f}")
-    print(f"pump_wrong_sign = {figures['wrong_sign']}")
-    print(f"pump_zero_ps = {figures['zero_ps']:.2f}")
-    print(spicerun.cost_line("pump", ctx.corner, time.monotonic() - began))
+    log = []
+    if args.part == "offset":
+        offset_ps = static_offsets(ctx, vlo, vmid, vhi, args.code, log.append, offset_stepping)
+        print(f"run: pump offset at {ctx.corner}, code {args.code} (bias and cp, schematic), {offset_stepping}")
+        print("\n".join(log))
+        print(f"pump_offset_ps = {offset_ps:.2f}")
+        bench = "pump"
+    else:
+        figures = detector_pump_linearity(ctx, vmid, args.code, log.append, linearity_stepping)
+        print(f"run: detector and pump at {ctx.corner}, code {args.code}, out at vmid (bias, pfd and cp, schematic), "
+              f"{linearity_stepping}")
+        print("\n".join(log))
+        print(f"pump_deviation_pct = {figures['deviation_pct']:.2f}")
+        print(f"pump_wrong_sign = {figures['wrong_sign']}")
+        print(f"pump_zero_ps = {figures['zero_ps']:.2f}")
+        bench = "pumpdet"
+    print(spicerun.cost_line(bench, ctx.corner, time.monotonic() - began))
     return 0
 
 

@@ -256,7 +256,7 @@ run that covers it.
        0.18-0.91 V through standby and wake; (f) the late flag's delay line is
        an rppd-cap_cmim RC, setting at 0.8-1.3 ns; tspc_div exact at
        1.38-1.45 GHz at ff and ss
-     - (a) bench pump rows pump_linearity, pump_dead_zone,
+     - (a) bench pumpdet rows pump_linearity, pump_dead_zone,
        pump_detector_offset; (c) bench loop row handover_step (at most
        20 mV); (d) benches blocks and loop; (e) cml2cmos_tb, cml_buf_tb;
        (f) row late_either_sign (0.7 ns clear, 1.3 ns set, both signs),

@@ -164,6 +164,37 @@ def test_oscillator_sizes_later_levels_from_earlier_ones():
     assert "tdone" in falling and later not in falling
 
 
+def test_oscillator_stops_early_at_a_guess_and_runs_on_otherwise():
+    body = decks.oscillator(10, (0.9, 1.65, 2.4))
+    guess = (decks.START_PERIODS + decks.READ_PERIODS + 2) / (decks.FAST_GUESS * decks.band_guess(10))
+    first = (decks.START_PERIODS + decks.READ_PERIODS + 1) / (decks.SLOWEST * decks.band_guess(10))
+    assert guess < guess * decks.FAST_GUESS / decks.SLOW_GUESS < first
+    assert body.count(f"let g1 = {guess:.4e}") == 1
+    assert body.count(f"let g2 = {guess * decks.FAST_GUESS / decks.SLOW_GUESS:.4e}") == 1
+    # later points guess their predecessor's length, then one of its periods more
+    assert body.count("let g1 = tdone") == 2
+    assert body.count(f"let g2 = tdone + {1 / decks.READ_PERIODS:.4f} * (tdone - tread)") == 2
+    assert body.count("stop when time > $&g1") == 3 and body.count("stop when time > $&g2") == 3
+    assert body.count("resume") == 6
+    # the last edge is the reading's: START + READ + 1 rising crossings after the swing
+    end = decks.START_PERIODS + decks.READ_PERIODS + 1
+    assert f"meas tran tdone when vd=0 rise={end} td=$&tswing" in body
+    assert f"meas tran tread when vd=0 rise={decks.START_PERIODS + 1} td=$&tswing" in body
+
+
+def test_oscillator_with_a_span_runs_whole():
+    body = decks.oscillator(25, (1.5,), span=40e-9)
+    assert "let tstop = 4.0000e-08" in body
+    assert "let g1" not in body and "resume" not in body
+
+
+def test_only_a_late_edge_measure_is_left_to_the_reader():
+    assert decks.EDGE_NOT_YET.match("Error: measure  tdone  when(WHEN) : out of interval")
+    assert decks.EDGE_NOT_YET.match("Error: measure  tswing  when(WHEN) : out of interval")
+    assert not decks.EDGE_NOT_YET.match("Error: measure  idd  avg : out of interval")
+    assert not decks.EDGE_NOT_YET.match("Error: timestep too small")
+
+
 def test_oscillator_writes_the_cmos_copy_and_reads_its_nodeset():
     body = decks.oscillator(3, (1.0,), nodeset="/x/nodeset.spice")
     assert "wrdata osc_0.txt v(op)-v(on) v(clkcmos)" in body
@@ -243,14 +274,14 @@ class _Corner:
 def test_the_phase_step_moves_the_feedback_later_by_the_step():
     deck = pllloop.settling_deck(_Corner(), 5, 7, [0.0, 3.2], 0.0, 0.1, "", 50, 50, nodeset="ns.spice")
     lines = deck.splitlines()
-    offsets = {w[1]: float(w[5].rstrip("n")) * 1e-9 for w in (l.split() for l in lines)
-               if len(w) == 6 and w[0] == "let" and w[1] in ("k1", "k2", "k3") and w[3] == "tstep"}
     alter = next(l for l in lines if l.strip().startswith("alter @vkick[pwl]")).split()
-    kick = float(alter[alter.index("$&k1") + 1])
-    assert alter[alter.index("$&k2") + 1] == alter[alter.index("$&k1") + 1]
-    times = np.array([0.0, offsets["k1"], offsets["k2"], offsets["k3"]])
-    cycles = np.trapezoid([0.0, kick, kick, 0.0], times) * 1e9
-    assert cycles * pllloop.T_REF == pytest.approx(-pllloop.STEP, rel=1e-3)
+    shift = float(alter[alter.index("$&k1") + 1])
+    assert alter[-1] == "]" and alter[-2] == f"{shift:.6f}"
+    # the divider's output phase is delayed by shift cycles of fdiv: later, by STEP
+    assert shift * pllloop.T_REF == pytest.approx(pllloop.STEP, rel=1e-4)
+    model = (pllloop.benchenv.ROOT / "benches" / "models" / "ring_div_phase.spice").read_text()
+    assert "v(phi)+phi0-v(shift)" in model
+    assert "xosc fghz fdivb vddl 0 runs shift ring_div_phase" in deck
 
 
 def test_the_operating_point_deck_holds_the_logic_outputs_low():
@@ -389,3 +420,44 @@ def test_last_periods_spans_exactly_the_window():
                                                          np.zeros(1001), 20e-9), 100e6) == -400.0
     with pytest.raises(measure.MeasureError):
         pllloop.last_periods(t, y, 5.0)
+
+
+# the solver line of a deck
+
+def _hand_context(tmp_path, monkeypatch):
+    import benchenv
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    ctx = benchenv.Context.__new__(benchenv.Context)
+    ctx.corner, ctx.folder = "tt", tmp_path
+    ctx.header, ctx.netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    return ctx
+
+
+def test_deck_takes_klu_only_when_asked(tmp_path, monkeypatch):
+    ctx = _hand_context(tmp_path, monkeypatch)
+    klu = ctx.deck("a", "vx x 0 1\n", solver="klu").read_text()
+    default = ctx.deck("b", "vx x 0 1\n").read_text()
+    assert ".options klu" in klu.splitlines()
+    assert not [line for line in default.splitlines() if line.startswith(".options")]
+
+
+def test_deck_refuses_an_unknown_solver(tmp_path, monkeypatch):
+    ctx = _hand_context(tmp_path, monkeypatch)
+    with pytest.raises(ValueError):
+        ctx.deck("c", "vx x 0 1\n", solver="KLU ")
+
+
+def test_only_the_loops_long_runs_take_klu():
+    """KLU failed an oscillator point's operating point at ss and breaks .noise:
+    the settling run and the ten cycles ask for it, nothing else does."""
+    asking = {}
+    for path in sorted(BENCHES.glob("*.py")):
+        text = path.read_text()
+        count = text.count('solver="klu"')
+        if count:
+            asking[path.name] = count
+    assert asking == {"pllloop.py": 2}
+    text = (BENCHES / "pllloop.py").read_text()
+    for name in ('ctx.deck("settle", ', 'ctx.deck("tenc", '):
+        call = text[text.index(name):]
+        assert 'solver="klu"' in call[:call.index(")\n")]

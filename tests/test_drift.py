@@ -163,7 +163,7 @@ def test_lock_on_a_falling_or_garbled_curve_raises():
 def test_each_oscillator_point_is_simulated_once(monkeypatch, tmp_path):
     monkeypatch.setattr(drift, "WORK", tmp_path)
     ran = []
-    monkeypatch.setattr(drift.Setting, "run", lambda self, path, timeout=1800: ran.append(path.name))
+    monkeypatch.setattr(drift.Setting, "run", lambda self, path, timeout=1800, allow=(): ran.append(path.name))
     monkeypatch.setattr(drift.oscbench, "read_band",
                         lambda path, vcs: [1e9 * (1 + int(path.stem[-2:])) + 1e8 * v for v in vcs])
     setting = drift.Setting("tt", 105, "")
@@ -178,7 +178,7 @@ def test_a_point_that_failed_is_not_run_again(monkeypatch, tmp_path):
     monkeypatch.setattr(drift, "WORK", tmp_path)
     ran = []
 
-    def broken(self, path, timeout=1800):
+    def broken(self, path, timeout=1800, allow=()):
         ran.append(path.name)
         raise spicerun.SimError("timestep too small")
 

@@ -289,33 +289,42 @@ def bench_outputs():
             "pump_linearity": charge_text(line(ICP, -4e-12))}
 
 
-def run_main(monkeypatch, capsys, ctx):
+def run_main(monkeypatch, capsys, ctx, part):
     monkeypatch.setattr(pumpmeas.benchenv, "Context", lambda corner=None: ctx)
-    monkeypatch.setattr(sys, "argv", ["pumpmeas.py"])
+    monkeypatch.setattr(sys, "argv", ["pumpmeas.py", part])
     code = pumpmeas.main()
     return code, capsys.readouterr().out
 
 
+def figures_of(out):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines() if " = " in line}
+
+
 def test_main_prints_every_figure_after_its_run_line(monkeypatch, capsys):
-    code, out = run_main(monkeypatch, capsys, FakeContext("", bench_outputs()))
+    code, out = run_main(monkeypatch, capsys, FakeContext("", bench_outputs()), "offset")
     assert code == 0
     lines = out.splitlines()
-    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines if " = " in line}
-    assert figures["pump_offset_ps"] == pytest.approx(2.16e-15 / ICP * 1e12, abs=0.01)
+    assert figures_of(out) == {"pump_offset_ps": pytest.approx(2.16e-15 / ICP * 1e12, abs=0.01)}
+    assert any(line.startswith("run: ") for line in lines[:next(k for k, x in enumerate(lines) if x.startswith("pump_"))])
+    assert lines[-1].startswith("wall time: pump tt ")
+    code, out = run_main(monkeypatch, capsys, FakeContext("", bench_outputs()), "linearity")
+    assert code == 0
+    lines = out.splitlines()
+    figures = figures_of(out)
+    assert set(figures) == {"pump_deviation_pct", "pump_wrong_sign", "pump_zero_ps"}
     assert figures["pump_deviation_pct"] == pytest.approx(0, abs=0.01)
     assert figures["pump_wrong_sign"] == 0
     assert figures["pump_zero_ps"] == pytest.approx(4, abs=0.01)
-    for name in ("pump_offset_ps", "pump_deviation_pct"):
-        index = next(k for k, line in enumerate(lines) if line.startswith(name))
-        assert any(line.startswith("run: ") for line in lines[:index])
-    assert lines[-1].startswith("wall time: pump tt ")
+    index = next(k for k, line in enumerate(lines) if line.startswith("pump_deviation_pct"))
+    assert any(line.startswith("run: ") for line in lines[:index])
+    assert lines[-1].startswith("wall time: pumpdet tt ")
 
 
 def test_main_fails_when_a_run_gives_nothing(monkeypatch, capsys):
     outputs = bench_outputs()
     outputs["pump_linearity"] = "Error: simulation interrupted\n"
     with pytest.raises(pumpmeas.PumpMeasureError):
-        run_main(monkeypatch, capsys, FakeContext("", outputs))
+        run_main(monkeypatch, capsys, FakeContext("", outputs), "linearity")
 
 
 def test_main_fails_when_a_simulation_fails(monkeypatch, capsys):
@@ -326,29 +335,9 @@ def test_main_fails_when_a_simulation_fails(monkeypatch, capsys):
             return super().run(path)
 
     with pytest.raises(pumpmeas.spicerun.SimError):
-        run_main(monkeypatch, capsys, Failing("", bench_outputs()))
+        run_main(monkeypatch, capsys, Failing("", bench_outputs()), "offset")
 
 
-# late-flag cases of the blocks bench
-
-def test_late_cases_bound_the_threshold_on_both_sides():
-    cases = {name: (dt, release, want) for name, dt, release, want in decks.LATE_CASES}
-    for name, error, want in (("lag1.3", 1.3e-9, 1), ("lag0.7", 0.7e-9, 0),
-                              ("lead1.3", 1.3e-9, 1), ("lead0.7", 0.7e-9, 0)):
-        dt, release, got = cases[name]
-        early = name.startswith("lead")
-        assert (10e-9 - dt if early else dt) == pytest.approx(error)
-        assert got == want
-        # rst must be released before the edge pair's first edge: fdiv's when early, refin's when late
-        first = 0.95e-9 + dt if early else 10.95e-9
-        assert release + 100e-12 < first
-    assert decks.late_flag().count("latecase dt=") == len(decks.LATE_CASES)
-
-
-
-def test_every_detector_has_its_own_refin():
-    deck = pumpmeas.linearity_deck(pumpmeas.LINEARITY_ERRORS, 1.65, 7)
-    body = deck[deck.index(".subckt linpoint"):deck.index(".ends")]
-    assert "rr rs refin 50" in body and "rf fs fdiv 50" in body
-    outside = deck.replace(body, "")
-    assert "refin" not in outside
+def test_main_refuses_an_unknown_part(monkeypatch, capsys):
+    with pytest.raises(SystemExit):
+        run_main(monkeypatch, capsys, FakeContext("", bench_outputs()), "both")

@@ -10,10 +10,14 @@
 * while port run is low (a held divider) and integrates once it is high;
 * it starts at phi0 cycles (phi itself starts at zero, so that the operating
 * point needs no initial condition).
-* Port kick adds to the phase at 1e9 cycles/s per volt (a phase step for benches).
-.subckt ring_div_phase fghz fdiv vddl vss run kick nmod=32 phi0=0 kedge=30
-Bphi vss phi i='v(fghz)/nmod*u(v(run)-0.5)+v(kick)'
+* Port shift delays fdiv by v(shift) cycles of fdiv (a phase step for benches). It
+* acts on the output's phase, not through the integrator: phi's tolerance scales
+* with phi itself, hundreds of volts late in a run, so an integrated step's area
+* went unchecked and followed the time steps (a 500 ps step came out 66 to 84 ps
+* apart at trtol 5 and 7 against 3).
+.subckt ring_div_phase fghz fdiv vddl vss run shift nmod=32 phi0=0 kedge=30
+Bphi vss phi i='v(fghz)/nmod*u(v(run)-0.5)'
 Cphi phi vss 1n
 Rphi phi vss 1e18
-Bdiv fdiv vss v='v(vddl)*0.5*(1+tanh(kedge*sin(2*3.14159265358979*(v(phi)+phi0))))'
+Bdiv fdiv vss v='v(vddl)*0.5*(1+tanh(kedge*sin(2*3.14159265358979*(v(phi)+phi0-v(shift)))))'
 .ends ring_div_phase

@@ -1,0 +1,88 @@
+The sign-off run's cost
+-----------------------
+
+The clean-clone run at 6bf60d0 took 304 CPU-minutes, of which the benches
+printed 288: loop 115 (the settling run 1,420 to 1,600 CPU-seconds a corner,
+the ten cycles 900 to 1,160), blocks 53, vco 35, sampler 33, noise 25,
+standby 18, pump 10. A profile of every deck at tt (each ngspice run's own CPU
+time, benches run by hand side by side) put about 200 oscillator points a
+corner at 7 to 10 CPU-seconds each, most of vco and blocks. The figures below
+are from runs by hand at tt unless they say otherwise; this machine's speed
+moved by up to a third between runs of the same deck an hour apart, so only
+runs made side by side at the same time are compared.
+
+ngspice's default solver (the loop's two long runs)
+  ngspice-45 here is built with KLU, but the decks used its default, Sparse
+  1.3. Side by side on the same decks, KLU gave the same time points for
+  less CPU: the settling run at tt 1,188 against 1,333 CPU-seconds (lock at
+  the same 1.440 us, phase errors within 18 ps, 3 ps rms), the ten cycles 698
+  against 797 (22,314 time points each), an oscillator point of band 10
+  18.7 against 19.7 (mean of four pairs). With KLU in every deck, the loop
+  bench stopped at ss in its first oscillator point: 'timestep too small' at
+  the initial time point in the bias's HBT (xbias.xq1), where Sparse finds
+  the operating point from the same nodeset. Fix: the settling run and the
+  ten cycles carry ``.options klu`` (benches/benchenv.py, solver="klu");
+  every other deck keeps Sparse, the .noise decks too, since KLU breaks
+  .noise.
+
+Oscillator points ran long (vco, blocks, standby, loop)
+  Each point ran for a length sized for the slowest corner: START + READ + 1
+  periods at 0.62 of the band's rough frequency for the first point, and for
+  each later one its predecessor's length and 2.4 periods more. At tt, band 0
+  at 0.9 V ran 9.8 ns for a last edge near 6.3 ns, and band 10 at 2.4 V
+  5.0 ns for one at 3.2 ns. Fix (benches/decks.py): each point stops at a
+  guess, the first at 0.9 and then at 0.75 of the rough frequency, a later
+  one at its predecessor's length and then one period more, and runs on to
+  the old length only while its last edge is missing; ngspice's complaint
+  about the missing edge is left to the reader, which refuses a short point
+  as before. Bench vco at tt simulated 254 ns of its 64 points against
+  318 ns, with the same figures at tt and ss to the fourth digit (band 16 at
+  0.9 V moved by 1 MHz); bench blocks at tt gave bw 1.822 / 2.313 MHz and
+  PM 59.62 deg against 1.820 / 2.316 and 59.61. The points' supply currents
+  are now averaged over the read periods alone.
+
+A fault in the pump reran the detector (fault cp_twin_nand_weak)
+  The fault's row is pump_offset, but bench pump also ran the detector and
+  pump against phase error (100 CPU-seconds of its 137 at tt), three corners
+  over, for every run of the fault. Fix: bench pump runs the offset alone
+  (37 CPU-seconds at tt, pump_offset 7.68 ps as before) and bench pumpdet
+  the detector and pump.
+
+The phase step followed the time steps (settling run)
+  The step was a 0.9 ns trapezoid into the phase integrator. phi's tolerance
+  scales with phi, hundreds of volts by the step, so nothing checked the
+  trapezoid's area: with ngspice's trtol at 5 and 7 the first error after the
+  step came out 66 and 84 ps from the run at 3, and at 3 it was 417 ps where
+  the same run with the step below gives 374 ps. Fix: the divider model's
+  port shift delays fdiv by its voltage in cycles of fdiv
+  (benches/models/ring_div_phase.spice), a step of 0.05 over 0.1 ns: it acts
+  on the output, so it is exact whatever the time steps.
+
+trtol in the settling run
+  With XSPICE devices in, ngspice sets trtol to 1 and the run used 3, since 7
+  had stopped with 'timestep too small' in the bias's HBT (Sparse, cells of an
+  earlier commit). With KLU and the step above, 7 runs to the end at tt for
+  1,032 CPU-seconds against 1,356 for 3 (side by side): the 30 cycles before
+  the step within 6 ps (the lock figure -135.8 against -135.7 ps mean), the
+  step's response within 23 ps (7.6 ps rms, 1.5 % of the step), the
+  acquisition within 70 ps (35 ps rms) of errors up to 1.4 ns, lock at the
+  same 1.440 us. 5 cost 1,000 against 1,188. 7 is kept.
+
+Ten cycles with 10 ps steps (bench loop), rejected
+  A 10 ps largest step in place of 6 ps cut the ten cycles from 640 to 432
+  CPU-seconds (13,413 time points against 22,314) with the same count and
+  power, but the phase error after ten cycles came out 326 ps against 129 ps:
+  the ring ran 0.2 % slow. The 6 ps step stays.
+
+Ten cycles' start (bench loop)
+  The divider was released at 12 ns, 8.6 ns after the second of the reference
+  pulses that load the mode flip-flops; it is released at 5 ns now, which
+  takes 7 ns off a run of about 135 ns.
+
+A leaner phase generator, tried on a copy
+  The settling run's deck at tt with nonoverlap's four mode flip-flops taken
+  out (56 of its 284 MOSFETs; each replaced by its slave's two inverters)
+  cost 1,234 CPU-seconds against 1,355 side by side, 9 % less. Not made in
+  the product here: the flip-flops retime the logic's mode and preset
+  select to the reference's falling edge, and moving that retiming into the
+  logic belongs with the drawn cell's preparation.
