@@ -121,11 +121,11 @@ adac [dm1 dm0 dps1 dps0 drst dsb dt3 dt2 dt1 dt0 drun dlock] [{outputs}] to_anal
 
 CONTROL = """.control
 set num_threads=1
-* with XSPICE devices in, ngspice sets trtol to 1. 7, the default without them, costs
-* a quarter less than 3 with KLU and keeps the step's response within 23 ps of 3's at
-* tt (acquisition within 70 ps); with ngspice's default solver it had stopped on the
-* bias's HBT
-set xtrtol=7
+* with XSPICE devices in, ngspice sets trtol to 1; 3 costs a third less and keeps
+* the course within 31 ps of it at tt. 7 stopped with 'timestep too small' on the
+* bias's HBT, in the sign-off run at tt even with KLU, where a hand run of nearly
+* the same deck had gone to the end
+set xtrtol=3
 save v(refin) v(ref) v(fdiv) v(late) v(vctrl) v(c1n) v(xosc.phi) v(m1) v(lock) v(runs) i(vdd) i(vddl)
 * steps up to 0.2 ns between edges (with 1 ns steps, Newton failed on the phase-domain
 * divider's edges at tt: 'timestep too small'); the edges themselves set shorter ones

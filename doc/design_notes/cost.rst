@@ -58,15 +58,19 @@ The phase step followed the time steps (settling run)
   (benches/models/ring_div_phase.spice), a step of 0.05 over 0.1 ns: it acts
   on the output, so it is exact whatever the time steps.
 
-trtol in the settling run
-  With XSPICE devices in, ngspice sets trtol to 1 and the run used 3, since 7
+trtol in the settling run, tried
+  With XSPICE devices in, ngspice sets trtol to 1 and the run uses 3, since 7
   had stopped with 'timestep too small' in the bias's HBT (Sparse, cells of an
-  earlier commit). With KLU and the step above, 7 runs to the end at tt for
-  1,032 CPU-seconds against 1,356 for 3 (side by side): the 30 cycles before
-  the step within 6 ps (the lock figure -135.8 against -135.7 ps mean), the
-  step's response within 23 ps (7.6 ps rms, 1.5 % of the step), the
-  acquisition within 70 ps (35 ps rms) of errors up to 1.4 ns, lock at the
-  same 1.440 us. 5 cost 1,000 against 1,188. 7 is kept.
+  earlier commit). With KLU and the step above, 7 ran to the end at tt, ss
+  and ff by hand, for 1,032 CPU-seconds against 1,356 for 3 at tt (side by
+  side): the 30 cycles before the step within 6 ps (the lock figure -135.8
+  against -135.7 ps mean), the step's response within 23 ps (7.6 ps rms),
+  the acquisition within 70 ps (35 ps rms) of errors up to 1.4 ns; 5 cost
+  1,000 against 1,188. In the clean-clone run at b747ddf the settling run
+  with 7 stopped at tt at 2.02 us, after the step, with 'timestep too small'
+  in xbias.xq2; its deck differed from the hand run's only in the fit's
+  eighth digit and the sign-off header's seed and bond-pad lines. trtol 7
+  hangs on such details: the run is back at 3.
 
 Ten cycles with 10 ps steps (bench loop), rejected
   A 10 ps largest step in place of 6 ps cut the ten cycles from 640 to 432
