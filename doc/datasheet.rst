@@ -10,7 +10,7 @@ real-number model (model/, doc/model.rst) wraps it for cold start, standby and
 the comparison with the transistors. Every figure names the run that made it
 and whether it comes from the model, the schematic or an extracted layout.
 Figures of the sign-off configuration are in the README's table (the
-clean-clone signoff run of signoff/euclase.toml at f423bc8); those below are
+clean-clone signoff run of signoff/euclase.toml at eb6cab3); those below are
 the blocks' own benches, run by hand, unless they name that run.
 
 Supplies and conditions
@@ -95,9 +95,9 @@ hands over to ping-pong. Once settled the feedback steps 500 ps later, and the
 real-number model makes the same step with the blocks measured in the same
 bench. Ten reference cycles with every block on transistors, started in lock,
 give the count, the sign of the correction and the power. In the sign-off run
-at f423bc8 (schematic) the loop held within 40.4, 54.3 and 35.2 ps over its
-last 30 cycles at tt, ss and ff, the handover moved vctrl by at most 0.84 mV,
-the model followed the 500 ps step within 7.4 to 13.5 % of the step, the ten
+at eb6cab3 (schematic) the loop held within 36.9, 53.7 and 33.4 ps over its
+last 30 cycles at tt, ss and ff, the handover moved vctrl by at most 0.94 mV,
+the model followed the 500 ps step within 6.1 to 9.8 % of the step, the ten
 cycles counted exactly 320 ring cycles with a correction of the right sign,
 and the synthesizer drew 45.6 mW at tt (47.4 mW at ss, 46.2 mW at ff).
 
@@ -107,7 +107,7 @@ The logic's ports, registers and sequences are in doc/logic.rst, and the
 model's equations and parameters in doc/model.rst. Cold start (band search,
 pump trim and acquisition) takes 17.4 us at tt and 19.0 us at ss and ff,
 worst over M = 4..8 (model, blocks measured by bench blocks at each corner,
-sign-off run at f423bc8). After 10 ms of standby at 105 C with the
+sign-off run at eb6cab3). After 10 ms of standby at 105 C with the
 schematic's leakage (5.9, 5.1 and 8.5 pA at tt, ss and ff) the loop is back
 within 100 ppm in 1.53, 1.61 and 1.47 us (model, bench standby in the same
 run); the specification reads this row with the extracted cell's leakage,
@@ -121,12 +121,12 @@ Jitter and spurs
 Integrated jitter from 100 kHz to 50 MHz is an estimate from the ring's impulse
 sensitivity (charge kicks in one transient) and .noise of ring, v2i, pump and
 filter, closed through model/loop.py: 10.89 ps at tt, 12.19 ps at ss and
-10.26 ps at ff (bench noise in the sign-off run at f423bc8, schematic), over
+10.26 ps at ff (bench noise in the sign-off run at eb6cab3, schematic), over
 the 8 ps row after three recorded attempts (doc/attempts/). The ring's tank
 nodes alone give 6.3-6.5 ps at tt. The 50 MHz spur, from the sampler bench's
 five mismatch samples a corner scaled by the ring's gain at the 3.2 GHz band,
 was -49.98, -53.50 and -46.23 dBc at worst at tt, ss and ff in the same run;
-the 100 MHz spur of the settling run was -66 to -75 dBc (schematic pump and
+the 100 MHz spur of the settling run was -68 to -73 dBc (schematic pump and
 sampler).
 
 .. image:: img/phase_noise_tt.png

@@ -214,8 +214,12 @@ run that covers it.
        clean-clone run at f423bc8, with every bench and all three corners of
        the loop, took 330 CPU-minutes and 53 minutes on 8 cores (345 and 54
        before, with three benches in place of eight); the loop bench alone
-       took 131. The budget of 200 CPU-minutes is not met (signoff/pending,
-       run_cost)
+       took 131. A second round (oscillator points that stop at their last
+       edge, KLU for the loop's two long runs, bench pumpdet apart from
+       bench pump; doc/design_notes/cost.rst) brought the clean-clone run at
+       eb6cab3 to 279 CPU-minutes and 42 minutes, the loop bench to 100. The
+       budget of 200 CPU-minutes is not met (signoff/pending, run_cost;
+       doc/attempts/run_cost_1.rst, run_cost_2.rst)
    * - L4
      - standby leakage into the held filter at ss, 105 C: 120 pA at 0.9 V,
        104 pA at vlo, before extraction

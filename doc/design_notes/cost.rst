@@ -1,6 +1,10 @@
 The sign-off run's cost
 -----------------------
 
+The clean-clone run at eb6cab3, with the changes below, took 279 CPU-minutes
+and 42 minutes on 8 cores (doc/attempts/run_cost_2.rst), over the 200
+CPU-minutes aimed at.
+
 The clean-clone run at 6bf60d0 took 304 CPU-minutes, of which the benches
 printed 288: loop 115 (the settling run 1,420 to 1,600 CPU-seconds a corner,
 the ten cycles 900 to 1,160), blocks 53, vco 35, sampler 33, noise 25,

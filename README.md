@@ -27,8 +27,8 @@ bias (beta multiplier): 20 uA to cp, v2i, cml blocks; buffered presets vlo / vmi
 ## Results
 
 The figures below are from one clean-clone run of `.ci/run` (`make test`) at
-commit f423bc8, with `../shared` beside it and an empty HOME: the unit tests
-passed (290), the three planted faults were caught, and `signoff run
+commit eb6cab3, with `../shared` beside it and an empty HOME: the unit tests
+passed (296), the three planted faults were caught, and `signoff run
 signoff/euclase.toml` ended **SIGNOFF OPEN**: every failing item is on
 signoff/pending. "Schematic" means transistors of the kit with estimated wire
 loads, nothing drawn or extracted; "model" means the loop's equations or the
@@ -42,26 +42,26 @@ corner. Random jitter is an estimate from sensitivities and device noise.
 | band_overlap, least of 31 pairs | ≥ 3 % | 13.52 | 12.30 | 13.06 | vco; schematic |
 | clkcmos_duty, distance from 50 % at 3.2 GHz | ≤ 5 % | 1.09 | 1.68 | 0.47 | vco, one 40 ns point; schematic |
 | clkcmos_edge, 20-80 % | ≤ 60 ps | 31.0 | 42.9 | 23.7 | vco; schematic |
-| bandwidth_min, every band and N | ≥ 1 MHz | 1.820 | 1.983 | 1.702 | blocks; model (loop equations), Cs and Ron measured |
-| bandwidth_max | ≤ 4 MHz | 2.316 | 2.570 | 2.134 | blocks; model |
+| bandwidth_min, every band and N | ≥ 1 MHz | 1.822 | 1.984 | 1.701 | blocks; model (loop equations), Cs and Ron measured |
+| bandwidth_max | ≤ 4 MHz | 2.313 | 2.576 | 2.136 | blocks; model |
 | phase_margin, sampling delay included | ≥ 45 deg | 59.6 | 59.2 | 57.2 | blocks; model |
 | cold_start, lock, worst of M = 4..8 | ≤ 40 us | 17.43 | 19.01 | 19.02 | blocks; real-number model around the RTL |
-| cold_start_ppm (the project's), to 100 ppm | ≤ 40 us | 17.57 | 19.45 | 18.95 | blocks; model |
+| cold_start_ppm (the project's), to 100 ppm | ≤ 40 us | 17.58 | 19.46 | 18.93 | blocks; model |
 | late_either_sign (the project's), 0.5/0.7/1.3/4 ns | 0 cases | 0 | 0 | 0 | blocks; schematic |
-| lock and lock_typical, last 30 cycles | ≤ 100 ps | 40.38 | 54.33 | 35.24 | loop, settling run under the logic; schematic |
-| handover_step (the project's) | ≤ 20 mV | 0.60 | 0.84 | 0.52 | loop; schematic |
-| model_agreement, 500 ps step | ≤ 20 % | 11.45 | 13.49 | 7.39 | loop; model against schematic |
+| lock and lock_typical, last 30 cycles | ≤ 100 ps | 36.86 | 53.74 | 33.39 | loop, settling run under the logic; schematic |
+| handover_step (the project's) | ≤ 20 mV | 0.67 | 0.94 | 0.52 | loop; schematic |
+| model_agreement, 500 ps step | ≤ 20 % | 7.04 | 9.76 | 6.05 | loop; model against schematic |
 | lock_count, lock_sign | 0, 1 | 0, 1 | 0, 1 | 0, 1 | loop, ten cycles on transistors; schematic |
-| power at 3.2 GHz | ≤ 65 mW (tt) | 45.63 | 47.41 | 46.25 | loop, ten cycles; schematic |
-| spur_ref (spur_100m_schematic_dbc) | ≤ -35 dBc | -68.09 | -66.17 | -74.85 | loop; schematic, pending: the row reads the extracted cell |
+| power at 3.2 GHz | ≤ 65 mW (tt) | 45.63 | 47.42 | 46.25 | loop, ten cycles; schematic |
+| spur_ref (spur_100m_schematic_dbc) | ≤ -35 dBc | -69.73 | -68.00 | -72.65 | loop; schematic, pending: the row reads the extracted cell |
 | spur_half, worst of five mismatch samples | ≤ -35 dBc | -49.98 | -53.50 | -46.23 | sampler; schematic |
 | jitter, 100 kHz-50 MHz | ≤ 8 ps | 10.89 | 12.19 | 10.26 | noise; estimate, schematic; missed after three recorded attempts |
 | standby_leak (the project's), 105 C | ≤ 100 pA | 5.85 | 5.05 | 8.46 | standby; schematic |
 | standby_relock (relock_schematic_us), 105 C | ≤ 3 us | 1.525 | 1.605 | 1.465 | standby; model, schematic leakage; pending: the row reads the extracted cell |
 | pump_offset (the project's) | ≤ 20 ps | 7.68 | 13.03 | 11.74 | pump; schematic |
-| pump_linearity (the project's) | ≤ 10 % | 1.52 | 1.90 | 2.46 | pump; schematic |
-| pump_dead_zone (the project's) | 0 points | 0 | 0 | 0 | pump; schematic |
-| pump_detector_offset (the project's) | ±20 ps | -1.72 | 15.63 | -11.24 | pump; schematic |
+| pump_linearity (the project's) | ≤ 10 % | 1.52 | 1.90 | 2.46 | pumpdet; schematic |
+| pump_dead_zone (the project's) | 0 points | 0 | 0 | 0 | pumpdet; schematic |
+| pump_detector_offset (the project's) | ±20 ps | -1.72 | 15.63 | -11.24 | pumpdet; schematic |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | logic: Icarus runs around the model; reset test |
 | flow_route, flow_setup, flow_hold | | pending | | | the OpenROAD flow is not built yet |
 
@@ -76,13 +76,13 @@ lpf_zero_resistor_short (the filter's zero resistor drawn a tenth of its
 length; caught by benches/loopcheck.py, the loop's phase margin at tt from
 the pump, filter, sampler and three bands).
 
-Cost: `make test` took 3,164 s on 8 cores (53 minutes, with a one-process
-`make drift` beside it) and 330 CPU-minutes, of which the benches printed
-310: loop 131 (the settling run under the logic, 1,420 to 1,600 CPU-seconds a
-corner, and ten cycles on transistors, 900 to 1,160), blocks 53, vco 36,
-sampler 36 (fifteen runs), noise 26, standby 18, pump 11 and logic 1. That
-is over the 200 CPU-minutes and 30 minutes aimed at (signoff/pending,
-run_cost).
+Cost: `make test` took 2,515 s on 8 cores (42 minutes) and 279 CPU-minutes,
+of which the benches printed 268: loop 100 (the settling run under the logic,
+1,141 to 1,250 CPU-seconds a corner by ngspice's own count, and ten cycles on
+transistors, 620 to 858), blocks 46, vco 33, sampler 32 (fifteen runs), noise
+25, standby 19, pumpdet 9, pump 4 and logic 1; the faults took about 9. That
+is still over the 200 CPU-minutes and 30 minutes aimed at (signoff/pending,
+run_cost; doc/attempts/run_cost_1.rst and run_cost_2.rst).
 
 ![tuning curves at tt](doc/img/tuning_tt.png) ![lock transient at tt](doc/img/lock_tt.png)
 
