@@ -133,15 +133,6 @@ set num_threads=1
 EDGE_NOT_YET = re.compile(r"^Error: measure\s+(tswing|tdone)\s+when\(WHEN\) : out of interval$")
 
 
-def _edges(begin, end):
-    """Control lines that read the swing and the reading's first and last edges."""
-    return ["let vd = v(op)-v(on)",
-            "let tswing = 1",
-            "let tdone = -1",
-            f"meas tran tswing when vd=-{SWING} fall=1",
-            f"meas tran tdone when vd=0 rise={end} td=$&tswing"]
-
-
 def _run_on(depth, stops):
     """Control lines that resume a stopped point while its last edge is missing:
     first to the next early stop of stops (names of vectors), then to tstop."""
@@ -185,14 +176,14 @@ def _points(vcs, first, tmax, rising, guess=None):
         if k == 0 or not rising:
             out.append(f"let tstop = {first:.4e}")
             if guess is not None:
-                out += [f"let g1 = {min(guess, first):.4e}",
-                        f"let g2 = {min(guess * FAST_GUESS / SLOW_GUESS, first):.4e}"]
+                out += [f"let guess = {min(guess, first):.4e}",
+                        f"let retry = {min(guess * FAST_GUESS / SLOW_GUESS, first):.4e}"]
         out += [f"alterparam vc={v}", "reset"]
         if guess is not None:
-            out += ["if g1 < tstop", "  stop when time > $&g1", "end"]
+            out += ["if guess < tstop", "  stop when time > $&guess", "end"]
         out.append(f"tran {tmax} $&tstop 0 {tmax}")
         if guess is not None:
-            out += _edges() + _run_on(0, ["g2"]) + ["delete all"]
+            out += _edges() + _run_on(0, ["retry"]) + ["delete all"]
         out.append(f"wrdata osc_{k}.txt v(op)-v(on) v(clkcmos)")
         out += _edges()
         out += [f"meas tran tread when vd=0 rise={START_PERIODS + 1} td=$&tswing",
@@ -204,7 +195,7 @@ def _points(vcs, first, tmax, rising, guess=None):
         if rising and k + 1 < len(vcs):
             out.append(f"let tstop = tdone + {SPARE / READ_PERIODS:.4f} * (tdone - tread)")
             if guess is not None:
-                out += ["let g1 = tdone", f"let g2 = tdone + {1 / READ_PERIODS:.4f} * (tdone - tread)"]
+                out += ["let guess = tdone", f"let retry = tdone + {1 / READ_PERIODS:.4f} * (tdone - tread)"]
     return "\n".join(out)
 
 

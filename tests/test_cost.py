@@ -169,12 +169,12 @@ def test_oscillator_stops_early_at_a_guess_and_runs_on_otherwise():
     guess = (decks.START_PERIODS + decks.READ_PERIODS + 2) / (decks.FAST_GUESS * decks.band_guess(10))
     first = (decks.START_PERIODS + decks.READ_PERIODS + 1) / (decks.SLOWEST * decks.band_guess(10))
     assert guess < guess * decks.FAST_GUESS / decks.SLOW_GUESS < first
-    assert body.count(f"let g1 = {guess:.4e}") == 1
-    assert body.count(f"let g2 = {guess * decks.FAST_GUESS / decks.SLOW_GUESS:.4e}") == 1
+    assert body.count(f"let guess = {guess:.4e}") == 1
+    assert body.count(f"let retry = {guess * decks.FAST_GUESS / decks.SLOW_GUESS:.4e}") == 1
     # later points guess their predecessor's length, then one of its periods more
-    assert body.count("let g1 = tdone") == 2
-    assert body.count(f"let g2 = tdone + {1 / decks.READ_PERIODS:.4f} * (tdone - tread)") == 2
-    assert body.count("stop when time > $&g1") == 3 and body.count("stop when time > $&g2") == 3
+    assert body.count("let guess = tdone") == 2
+    assert body.count(f"let retry = tdone + {1 / decks.READ_PERIODS:.4f} * (tdone - tread)") == 2
+    assert body.count("stop when time > $&guess") == 3 and body.count("stop when time > $&retry") == 3
     assert body.count("resume") == 6
     # the last edge is the reading's: START + READ + 1 rising crossings after the swing
     end = decks.START_PERIODS + decks.READ_PERIODS + 1
@@ -185,7 +185,7 @@ def test_oscillator_stops_early_at_a_guess_and_runs_on_otherwise():
 def test_oscillator_with_a_span_runs_whole():
     body = decks.oscillator(25, (1.5,), span=40e-9)
     assert "let tstop = 4.0000e-08" in body
-    assert "let g1" not in body and "resume" not in body
+    assert "let guess" not in body and "resume" not in body
 
 
 def test_only_a_late_edge_measure_is_left_to_the_reader():

@@ -11,7 +11,7 @@ the ten cycles 900 to 1,160), blocks 53, vco 35, sampler 33, noise 25,
 standby 18, pump 10. A profile of every deck at tt (each ngspice run's own CPU
 time, benches run by hand side by side) put about 200 oscillator points a
 corner at 7 to 10 CPU-seconds each, most of vco and blocks. The figures below
-are from runs by hand at tt unless they say otherwise; this machine's speed
+are from runs by hand at tt on the schematic unless they say otherwise; this machine's speed
 moved by up to a third between runs of the same deck an hour apart, so only
 runs made side by side at the same time are compared.
 
@@ -41,8 +41,9 @@ Oscillator points ran long (vco, blocks, standby, loop)
   about the missing edge is left to the reader, which refuses a short point
   as before. Bench vco at tt simulated 254 ns of its 64 points against
   318 ns, with the same figures at tt and ss to the fourth digit (band 16 at
-  0.9 V moved by 1 MHz); bench blocks at tt gave bw 1.822 / 2.313 MHz and
-  PM 59.62 deg against 1.820 / 2.316 and 59.61. The points' supply currents
+  0.9 V moved by 1 MHz; schematic); bench blocks at tt gave bw 1.822 / 2.313
+  MHz and PM 59.62 deg against 1.820 / 2.316 and 59.61 (model, gains from
+  the schematic blocks). The points' supply currents
   are now averaged over the read periods alone.
 
 A fault in the pump reran the detector (fault cp_twin_nand_weak)
