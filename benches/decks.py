@@ -4,6 +4,7 @@ Each returns the body of a plain ngspice deck; benchenv adds the corner's
 header and the cells. Supplies come from {vdd} and {vddl}; control inputs come
 from sources through a resistance, with real edges, as the logic would drive
 them; each block is loaded by its next stage."""
+import math
 import re
 
 VCTRL_POINTS = (0.9, 1.25, 1.65, 2.05, 2.4)   # window ends, and vlo, vmid, vhi nominal
@@ -53,14 +54,22 @@ READ_PERIODS = 3        # periods read at each control voltage
 SLOWEST = 0.62          # lowest frequency over band_guess at any corner and control voltage
 KICK = "400u"
 SPARE = 2.4             # periods run after the time a level's predecessor took to the end of its reading
-FAST_GUESS = 0.9        # frequency over band_guess that a first point's first early stop assumes (tt and ff)
-SLOW_GUESS = 0.75       # and its second
+# a first point's early stops: frequency over band_guess that each assumes, fastest first.
+# Read at tt, ss and ff, the bands run at 0.8 to 1.1 of band_guess, and the swing below
+# -SWING comes within 0.25 ns of the kick.
+LADDER = (1.15, 1.06, 0.98, 0.9, 0.83, 0.76, 0.7, 0.65)
+SWING_BY = 0.25e-9
 SWING = 0.05            # V: the ring has started once op - on falls below -SWING (see oscbench)
 
 
 def band_guess(band):
     """A rough frequency of a band (Hz), only to size a run's length and step."""
     return 1.15e9 * (3.8 / 1.15) ** (band / 31)
+
+
+def band_near(frequency):
+    """The band whose rough frequency is nearest frequency, a start for a band walk."""
+    return min(range(32), key=lambda b: abs(math.log(frequency / band_guess(b))))
 
 
 def oscillator(band, vcs=VCTRL_POINTS, nodeset=None, span=None):
@@ -73,16 +82,17 @@ def oscillator(band, vcs=VCTRL_POINTS, nodeset=None, span=None):
     vctrl, longer than a whole point. A point is read over READ_PERIODS
     periods after START_PERIODS periods of start-up, counted from the ring's
     first swing below -SWING, and it stops as soon as its last edge is there:
-    first at a guess (START_PERIODS + READ_PERIODS + 2 periods at FAST_GUESS
-    and then at SLOW_GUESS of band_guess for the first point; for a later
-    one, with rising control voltages, as long as its predecessor took and
-    then one of its periods more, since its frequency is no lower), and if
+    first at a guess (for the first point, where its last edge falls at each
+    LADDER share of band_guess in turn; for a later one, with rising control
+    voltages, as long as its predecessor took and then one of its periods
+    more, since its frequency is no lower), and if
     the last edge has not come by then, it runs on to a length that covers
     the slowest case: START_PERIODS + READ_PERIODS + 1 periods at
     SLOWEST for the first point, and for a later one its predecessor's length
     and SPARE of its periods more (the spare covers a start-up that takes
     longer: at tt, band 0 started 0.66 ns later at vmid than at vlo). The
-    guess missed costs nothing but the check. Steps
+    guess missed costs nothing but the check, so the first point's stops
+    are close together. Steps
     are a fiftieth of the shortest period the band can have, never over 7 ps
     (longer steps stopped the VBIC devices with 'timestep too small' at tt).
     nodeset names a file of .nodeset lines that lets each operating point
@@ -92,7 +102,7 @@ def oscillator(band, vcs=VCTRL_POINTS, nodeset=None, span=None):
     f_max = 1.3 * band_guess(band)
     tmax = f"{min(7.0, 1e12 / (50 * f_max)):.2f}p"
     first = span or (START_PERIODS + READ_PERIODS + 1) / (SLOWEST * band_guess(band))
-    guess = None if span else (START_PERIODS + READ_PERIODS + 2) / (FAST_GUESS * band_guess(band))
+    guess = None if span else ladder(band)
     rising = all(b > a for a, b in zip(vcs, vcs[1:]))
     include = f".include {nodeset}\n" if nodeset else ""
     return f"""
@@ -133,6 +143,16 @@ set num_threads=1
 EDGE_NOT_YET = re.compile(r"^Error: measure\s+(tswing|tdone)\s+when\(WHEN\) : out of interval$")
 
 
+def ladder(band):
+    """A first point's early stops (s): where its last edge falls if the band
+    runs at each LADDER share of band_guess."""
+    edges = START_PERIODS + READ_PERIODS + 1
+    return [SWING_BY + edges / (share * band_guess(band)) for share in LADDER]
+
+
+RUNGS = [f"stop{k}" for k in range(1, len(LADDER))]
+
+
 def _run_on(depth, stops):
     """Control lines that resume a stopped point while its last edge is missing:
     first to the next early stop of stops (names of vectors), then to tstop."""
@@ -163,9 +183,9 @@ def _edges():
 def _points(vcs, first, tmax, rising, guess=None):
     """One transient a control voltage, unrolled (ngspice's loops can't name files).
 
-    With guess (s), each point first stops early and runs on only while its
-    last edge is missing: the first point (and every point of falling
-    voltages) at guess and at FAST_GUESS / SLOW_GUESS of it, a later one of
+    With guess (a list of times, s), each point first stops early and runs
+    on only while its last edge is missing: the first point (and every point
+    of falling voltages) at each time of guess in turn, a later one of
     rising voltages at its predecessor's length and one of its periods more;
     then to tstop, the length that covers the slowest case. tread and tdone
     are the reading's first and last edges: the (START_PERIODS + 1)th and
@@ -176,14 +196,14 @@ def _points(vcs, first, tmax, rising, guess=None):
         if k == 0 or not rising:
             out.append(f"let tstop = {first:.4e}")
             if guess is not None:
-                out += [f"let guess = {min(guess, first):.4e}",
-                        f"let retry = {min(guess * FAST_GUESS / SLOW_GUESS, first):.4e}"]
+                out.append(f"let guess = {min(guess[0], first):.4e}")
+                out += [f"let {name} = {min(stop, first):.4e}" for name, stop in zip(RUNGS, guess[1:])]
         out += [f"alterparam vc={v}", "reset"]
         if guess is not None:
             out += ["if guess < tstop", "  stop when time > $&guess", "end"]
         out.append(f"tran {tmax} $&tstop 0 {tmax}")
         if guess is not None:
-            out += _edges() + _run_on(0, ["retry"]) + ["delete all"]
+            out += _edges() + _run_on(0, RUNGS) + ["delete all"]
         out.append(f"wrdata osc_{k}.txt v(op)-v(on) v(clkcmos)")
         out += _edges()
         out += [f"meas tran tread when vd=0 rise={START_PERIODS + 1} td=$&tswing",
@@ -195,7 +215,8 @@ def _points(vcs, first, tmax, rising, guess=None):
         if rising and k + 1 < len(vcs):
             out.append(f"let tstop = tdone + {SPARE / READ_PERIODS:.4f} * (tdone - tread)")
             if guess is not None:
-                out += ["let guess = tdone", f"let retry = tdone + {1 / READ_PERIODS:.4f} * (tdone - tread)"]
+                out += ["let guess = tdone", f"let {RUNGS[0]} = tdone + {1 / READ_PERIODS:.4f} * (tdone - tread)"]
+                out += [f"let {name} = tstop" for name in RUNGS[1:]]
     return "\n".join(out)
 
 

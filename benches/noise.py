@@ -34,7 +34,7 @@ F_REF = 100e6
 KVCO_SPAN = 0.1         # V either side of the lock voltage
 DIVIDER_JITTER = 0.5e-12  # s rms an edge, divider and detector together: assumed, not simulated
 REPORT_AT = (100e3, 300e3, 1e6, 3e6, 10e6, 50e6)
-FIRST_BAND = 16         # where the calibration's search starts
+FIRST_BAND = 16         # every band walk starts here, and it sizes the later runs
 SEARCH_MARGIN = 0.8     # band to band spread of the ratio to decks.band_guess
 
 
@@ -89,7 +89,7 @@ def lock_band(ctx, n, presets, icp, search, log):
         searched[b] = search(b)
         return searched[b]
 
-    band, asked = tuning.band_search(f_at_vmid, target)
+    band, asked = tuning.band_walk(f_at_vmid, target, FIRST_BAND)
     log(f"  N {n}: band search at vmid: " + ", ".join(f"{b}: {f/1e9:.3f}" for b, f in sorted(asked.items())) + " GHz")
     # once the band is known, its runs are sized from its frequency at vmid
     slowest = 0.8 * searched[band]

@@ -180,7 +180,12 @@ def held_codes(ctx, log, presets):
     csa, csb, ron, _ = leakmeas.sampling_caps(ctx, vmid)
     f_at_vmid, at_vmid = oscbench.at_one_voltage(ctx, vmid, "sby_search")
 
-    chosen = {m: tuning.band_search(f_at_vmid, 4 * m * tuning.F_REF)[0] for m in modelrun.M_VALUES}
+    chosen, start = {}, None
+    for m in sorted(modelrun.M_VALUES):
+        target = 4 * m * tuning.F_REF
+        start = decks.band_near(target) if start is None else start
+        chosen[m], _ = tuning.band_walk(f_at_vmid, target, start)
+        start = chosen[m]
     curves = {}
 
     def measure_ends(bands):

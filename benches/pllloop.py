@@ -48,6 +48,10 @@ T_RELEASE = 5e-9               # the divider's release in the transistor runs: a
                                # reference pulses that load the mode flip-flops (0.3 and 2.3 ns)
 ACQUIRE_CAP = 400              # cycles within which the logic must declare lock
 HANDOVER_SHARES = 4            # swaps of the sampling capacitors read after the handover
+# Largest step of the ten cycles. At 10 ps the ring runs about 0.2 % slower than at 6 ps,
+# so the phase error falls more slowly, but the count, the sign and the power came out
+# the same at tt, ss and ff for a third less CPU.
+TENC_STEP = 10e-12
 
 
 def ring_inputs(netlist_text):
@@ -436,8 +440,9 @@ def read_step(path):
 
 
 def choose_band(ctx, vlo, vmid, vhi, log):
-    """The band that the calibration's search picks for N_LOOP, and its curve at
-    0.9 V, vlo, vmid, vhi and 2.4 V with each point's tuning-diode voltages.
+    """The band that the calibration's search picks for N_LOOP (walked to, see
+    tuning.band_walk), and its curve at 0.9 V, vlo, vmid, vhi and 2.4 V with
+    each point's tuning-diode voltages.
     Each oscillator point is run once: the fit adds four points to the
     search's own at vmid."""
     target = N_LOOP * F_REF
@@ -448,8 +453,8 @@ def choose_band(ctx, vlo, vmid, vhi, log):
         searched[b] = (curves[b][0], points[b][0])
         return searched[b][0]
 
-    band, asked = tuning.band_search(f_at_vmid, target)
-    log("band search at vmid (transistor ring): " + ", ".join(f"{b}: {f/1e9:.3f} GHz" for b, f in sorted(asked.items())))
+    band, asked = tuning.band_walk(f_at_vmid, target, decks.band_near(target))
+    log("band search at vmid (transistor ring, walked): " + ", ".join(f"{b}: {f/1e9:.3f} GHz" for b, f in sorted(asked.items())))
     vcs = (0.9, vlo, vmid, vhi, 2.4)
     curves, found = oscbench.measure_bands(ctx, [band], (0.9, vlo, vhi, 2.4), tag="fit")
     fs = np.insert(curves[band], 2, searched[band][0])
@@ -611,7 +616,7 @@ set num_threads=1
 save v(refin) v(ref) v(fdiv) v(op) v(on) v(vctrl) v(xpll.c1n) v(xpll.xcps.{xs}.csa) v(xpll.xcps.{xs}.csb) i(vdd) i(vddl)
 * the reference and the detector's release are placed once the divider's first edge is known
 stop when time > {release*1e9+0.2:.3f}n
-tran 5p {(release + 40e-9 + T_REF + span) * 1e9:.3f}n 0 6p
+tran 5p {(release + 40e-9 + T_REF + span) * 1e9:.3f}n 0 {TENC_STEP * 1e12:g}p
 delete all
 let last = length(time) - 1
 if v(fdiv)[last] > {half:.4f}

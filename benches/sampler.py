@@ -26,13 +26,13 @@ import measure
 import oscbench
 import pll
 import spicerun
+import tuning
 
 F_REF = 100e6
 F_HALF = F_REF / 2
 TARGET = 3.2e9
 RESET_CODE = 7            # the trim before calibration (about 48 uA)
 WINDOW = (45e-9, 85e-9)   # two periods of 50 MHz, after the share has settled
-BAND_STEP = (3.8 / 1.15) ** (1 / 31)   # the bank's mean ratio between bands, for a first guess
 FIRST_BAND = 24
 FIRST_RATIO = 0.9         # lowest frequency over band_guess at vmid at any corner, sizes the first run
 BAND_SPREAD = 1.1         # how far a band's frequency may fall below the first band's ratio to its guess
@@ -77,29 +77,6 @@ def spur_dbc(kvco, dv_peak, f_offset):
     return 20 * math.log10(kvco * dv_peak / (2 * f_offset))
 
 
-def pick_band(f_at_vmid, target, guess):
-    """The band that the calibration's binary search picks (the highest band
-    at or below target at vmid, or the next one up where that is nearer),
-    found by walking from guess: on a bank whose frequency rises with the code
-    both give the same band, and the walk asks two or three bands instead of
-    six. f_at_vmid(b) gives a band's frequency at vmid."""
-    asked = {}
-
-    def f(b):
-        if b not in asked:
-            asked[b] = f_at_vmid(b)
-        return asked[b]
-
-    band = min(max(guess, 0), 31)
-    while band > 0 and f(band) > target:
-        band -= 1
-    while band < 31 and f(band + 1) <= target:
-        band += 1
-    if band < 31 and abs(f(band + 1) - target) < abs(f(band) - target):
-        band += 1
-    return band, asked
-
-
 def point_deck(band, vc, f_expected=None):
     """The oscillator deck at one band and control voltage. With f_expected
     (Hz) the run lasts the start-up and the reading at SHORT of that
@@ -141,8 +118,7 @@ def lock_and_gain(frequency, vmid, log):
             seen[band] = frequency(band, vmid, "search", expected)
         return seen[band]
 
-    guess = FIRST_BAND + round(math.log(TARGET / at_vmid(FIRST_BAND)) / math.log(BAND_STEP))
-    band, _ = pick_band(at_vmid, TARGET, guess)
+    band, _ = tuning.band_walk(at_vmid, TARGET, FIRST_BAND)
     log("band search at vmid: " + ", ".join(f"band {b} {f/1e9:.4f} GHz" for b, f in sorted(seen.items())))
 
     f_mid = seen[band]
@@ -247,8 +223,9 @@ xtb3 vdd itb 0 0 sg13_hv_nmos w=24u l=1u ng=6 m=1
 .ic v(vctrl)={v_lock:.4f} v(c1n)={v_lock:.4f} v(xcps.out)={v_lock:.4f} v(xcps.xsamp.csa)={v_lock:.4f} v(xcps.xsamp.csb)={v_lock:.4f}
 * the mode register starts in ping-pong, whatever state the DC point would pick
 .ic v(xcps.xnov.fm1_a)=0 v(xcps.xnov.fm0_a)={{vdd}} v(xcps.xnov.qm1)={{vdd}} v(xcps.xnov.qm0)=0
-* trtol is left at its default because trtol 20 moved the ff reading by 4 dB
-.options method=trap rshunt={shunt} reltol=1e-4 abstol=1e-12 vntol=1e-7
+* trtol is left at its default because trtol 20 moved the ff reading by 4 dB. At reltol 1e-3
+* the reading has a floor near 45 uV (-72 dBc at tt) where 1e-4 read 25 uV, for half the CPU.
+.options method=trap rshunt={shunt} reltol=1e-3 abstol=1e-12 vntol=1e-7
 .save v(vctrl) v(c1n) v(up) v(dn)
 {control}
 .endc

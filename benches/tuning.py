@@ -79,6 +79,35 @@ def band_search(f_at_vmid, target):
     return band, asked
 
 
+BAND_STEP = (3.8 / 1.15) ** (1 / 31)   # the bank's mean ratio from one band to the next
+
+
+def band_walk(f_at_vmid, target, start, step=BAND_STEP):
+    """The band that band_search picks, found by walking: from start's
+    frequency a jump by the bank's mean step, then one band at a time down
+    while above target and up while the next is still at or below it, then
+    the nearer of that band and the next. On a bank whose frequency rises with
+    the code this is the binary search's band, for two to four bands asked
+    instead of six. Returns (band, frequencies asked)."""
+    asked = {}
+
+    def f(b):
+        if b not in asked:
+            asked[b] = f_at_vmid(b)
+        return asked[b]
+
+    start = min(max(int(start), 0), 31)
+    band = start + round(math.log(target / f(start)) / math.log(step))
+    band = min(max(band, 0), 31)
+    while band > 0 and f(band) > target:
+        band -= 1
+    while band < 31 and f(band + 1) <= target:
+        band += 1
+    if band < 31 and abs(f(band + 1) - target) < abs(f(band) - target):
+        band += 1
+    return band, asked
+
+
 def trim_code(icp_codes, kvco_n, target_gain):
     """The pump code whose Icp * Kvco/N is nearest target_gain (A Hz/V),
     nearest in ratio since the codes are log-spaced."""

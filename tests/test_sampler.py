@@ -82,21 +82,6 @@ def test_spur_rejects_bad_input():
             sampler.spur_dbc(*args)
 
 
-def test_walk_picks_what_the_binary_search_picks():
-    import tuning
-    rng = np.random.default_rng(7)
-    for trial in range(40):
-        steps = rng.uniform(1.02, 1.07, 31)
-        bank = 1.2e9 * np.concatenate([[1.0], np.cumprod(steps)])
-        target = rng.uniform(bank[0] * 0.98, bank[-1] * 1.02)
-        want, _ = tuning.band_search(lambda b: bank[b], target)
-        for guess in (0, 12, 24, 31):
-            got, asked = sampler.pick_band(lambda b: bank[b], target, guess)
-            assert got == want
-        got, asked = sampler.pick_band(lambda b: bank[b], target, want)
-        assert len(asked) <= 3
-
-
 def ring(scale, k1=0.16, k2=0.02):
     """A bank near band_guess times scale, rising with vctrl on a parabola."""
     import decks

@@ -68,3 +68,34 @@ def test_trim_code_nearest_in_ratio():
     assert codes[k2] == pytest.approx(24e-6, rel=0.05)
     with pytest.raises(tuning.TuningError):
         tuning.trim_code([], 13.3e6, 1.0)
+
+
+def test_walk_picks_what_the_binary_search_picks():
+    rng = np.random.default_rng(7)
+    for trial in range(40):
+        steps = rng.uniform(1.02, 1.07, 31)
+        bank = 1.2e9 * np.concatenate([[1.0], np.cumprod(steps)])
+        target = rng.uniform(bank[0] * 0.98, bank[-1] * 1.02)
+        want, _ = tuning.band_search(lambda b: bank[b], target)
+        for start in (0, 12, 24, 31):
+            got, asked = tuning.band_walk(lambda b: bank[b], target, start)
+            assert got == want
+            assert len(asked) <= 8
+
+
+def test_walk_asks_few_bands_from_a_near_start():
+    bank = 1.15e9 * tuning.BAND_STEP ** np.arange(32)
+    for want in (3, 16, 30):
+        target = bank[want] * 1.004
+        got, asked = tuning.band_walk(lambda b: bank[b], target, want - 2)
+        assert got == want
+        assert len(asked) <= 3
+    # a start far off still lands, asking more
+    got, asked = tuning.band_walk(lambda b: bank[b] * 1.3, bank[10] * 1.3 * 1.004, 0)
+    assert got == 10
+
+
+def test_walk_stops_at_the_ends():
+    bank = 1.15e9 * tuning.BAND_STEP ** np.arange(32)
+    assert tuning.band_walk(lambda b: bank[b], 0.5e9, 16)[0] == 0
+    assert tuning.band_walk(lambda b: bank[b], 9.0e9, 16)[0] == 31

@@ -77,11 +77,15 @@ trtol in the settling run, tried
   eighth digit and the sign-off header's seed and bond-pad lines. trtol 7
   hangs on such details: the run is back at 3.
 
-Ten cycles with 10 ps steps (bench loop), rejected
-  A 10 ps largest step in place of 6 ps cut the ten cycles from 640 to 432
-  CPU-seconds (13,413 time points against 22,314) with the same count and
-  power, but the phase error after ten cycles came out 326 ps against 129 ps:
-  the ring ran 0.2 % slow. The 6 ps step stays.
+Ten cycles with 10 ps steps (bench loop)
+  A 10 ps largest step in place of 6 ps cut the ten cycles from 21,274 to
+  12,786 time points at tt. The ring then runs about 0.2 % slow, so the
+  phase error after ten cycles falls from 518 to 331 ps where the 6 ps run
+  went from 492 to 127 ps. The run's figures are a count, a sign and a power,
+  and by hand from the decks of the clean-clone run at ef5e7e2 they came out
+  the same at every corner: 320 cycles, a charge that opposes the starting
+  error, and 45.645 / 47.428 / 46.279 mW at tt / ss / ff against 45.630 /
+  47.420 / 46.251 mW (schematic). The ten cycles run at 10 ps.
 
 Ten cycles' start (bench loop)
   The divider was released at 12 ns, 8.6 ns after the second of the reference
@@ -95,3 +99,42 @@ A leaner phase generator, tried on a copy
   the product here: the flip-flops retime the logic's mode and preset
   select to the reference's falling edge, and moving that retiming into the
   logic belongs with the drawn cell's preparation.
+
+Band searches asked six bands (loop, standby, noise)
+  The benches found the band of the calibration's search by running that
+  binary search on the transistor ring, six bands at vmid for each target.
+  On a bank whose frequency rises with the code, a walk gives the same band
+  (tests/test_tuning.py): from one band's frequency a jump by the bank's mean
+  step, then one band at a time (tuning.band_walk). The loop bench at tt
+  asked bands 27, 24 and 25 against 16, 24, 28, 26 and 25, and picked band
+  25 as before.
+
+A first point ran past its last edge (every oscillator bench)
+  The first point of a deck stopped first at 8 periods of 0.9 of band_guess
+  and then at 0.75 of it, so it ran 17 to 25 % past its last edge at tt.
+  It now stops in turn where its last edge falls at 1.15, 1.06, 0.98, 0.9,
+  0.83, 0.76, 0.7 and 0.65 of band_guess (decks.LADDER). A deck of three
+  points of bands 2, 10, 20 and 31 at tt, ss and ff took 2 to 8 % less CPU,
+  with the first point's frequency within 130 ppm (its time steps move with
+  the stops) and the others identical.
+
+The sampler's ripple run at reltol 1e-4 (bench sampler)
+  The run took 2,923 time points at reltol 1e-4 and 1,103 at 1e-3 (96 and
+  42 CPU-seconds side by side at tt). The ripple of two samples at tt read
+  24.96 and 599.0 uV at 1e-4 and 45.27 and 626.0 uV at 1e-3 (spur -77.71 and
+  -50.11 dBc against -72.54 and -49.72 with the first sample's gain, from the
+  decks of the clean-clone run at ef5e7e2): at 1e-3 the reading has a floor
+  near 45 uV, 37 dB under the row's -35 dBc, and a large ripple reads within
+  0.4 dB. The run uses 1e-3.
+
+A shorter settling run, tried
+  With the run after the phase step ending once the loop's equations have
+  settled within 5 % (no margin) in place of 1.2 times that, the loop bench
+  at tt gave lock_phase_ps 60.50 against 36.86: the figure is read over the
+  run's last 30 cycles, which then hold more of the step's tail. The margin
+  stays at 1.2.
+
+Gear integration in the settling run, tried
+  The first 300 ns of the settling run at tt took 6,770 time points with
+  ngspice's gear method (order 2) against 4,816 with trap, and more CPU. The
+  run stays on trap.
