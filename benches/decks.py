@@ -63,7 +63,7 @@ def band_guess(band):
     return 1.15e9 * (3.8 / 1.15) ** (band / 31)
 
 
-def oscillator(band, vcs=VCTRL_POINTS, nodeset=None, span=None):
+def oscillator(band, vcs=VCTRL_POINTS, nodeset=None, span=None, off=()):
     """The ring with v2i, the bias and its three real loads, at one band, over
     several control voltages; each point writes osc_<k>.txt (time, op - on,
     clkcmos) and prints the supply currents and tuning-diode voltages.
@@ -86,8 +86,10 @@ def oscillator(band, vcs=VCTRL_POINTS, nodeset=None, span=None):
     are a fiftieth of the shortest period the band can have, never over 7 ps
     (longer steps stopped the VBIC devices with 'timestep too small' at tt).
     nodeset names a file of .nodeset lines that lets each operating point
-    converge without gmin stepping. span, if given, sets the first run's
-    length (s), which then runs whole, with no early stop.
+    converge without gmin stepping, and off the devices (ngspice names) that
+    start each operating point off, so that they take their first junction
+    voltages from the nodeset (see bipolar_devices). span, if given, sets the
+    first run's length (s), which then runs whole, with no early stop.
     """
     f_max = 1.3 * band_guess(band)
     tmax = f"{min(7.0, 1e12 / (50 * f_max)):.2f}p"
@@ -122,7 +124,7 @@ ikick 0 op pwl(0 0 10p {KICK} 110p {KICK} 120p 0)
 {include}.options method=trap rshunt=1e12
 .control
 set num_threads=1
-{_points(vcs, first, tmax, rising, guess)}
+{_points(vcs, first, tmax, rising, guess, off)}
 .endc
 """
 
@@ -160,7 +162,7 @@ def _edges():
             f"meas tran tdone when vd=0 rise={START_PERIODS + READ_PERIODS + 1} td=$&tswing"]
 
 
-def _points(vcs, first, tmax, rising, guess=None):
+def _points(vcs, first, tmax, rising, guess=None, off=()):
     """One transient a control voltage, unrolled (ngspice's loops can't name files).
 
     With guess (s), each point first stops early and runs on only while its
@@ -170,7 +172,8 @@ def _points(vcs, first, tmax, rising, guess=None):
     then to tstop, the length that covers the slowest case. tread and tdone
     are the reading's first and last edges: the (START_PERIODS + 1)th and
     (START_PERIODS + READ_PERIODS + 1)th rising crossing after the first
-    swing below -SWING, as oscbench reads them."""
+    swing below -SWING, as oscbench reads them. Every device of off is set
+    off again after each reset, which drops alterations."""
     out = []
     for k, v in enumerate(vcs):
         if k == 0 or not rising:
@@ -179,6 +182,7 @@ def _points(vcs, first, tmax, rising, guess=None):
                 out += [f"let guess = {min(guess, first):.4e}",
                         f"let retry = {min(guess * FAST_GUESS / SLOW_GUESS, first):.4e}"]
         out += [f"alterparam vc={v}", "reset"]
+        out += [f"alter @{name}[off]=1" for name in off]
         if guess is not None:
             out += ["if guess < tstop", "  stop when time > $&guess", "end"]
         out.append(f"tran {tmax} $&tstop 0 {tmax}")
@@ -197,6 +201,65 @@ def _points(vcs, first, tmax, rising, guess=None):
             if guess is not None:
                 out += ["let guess = tdone", f"let retry = tdone + {1 / READ_PERIODS:.4f} * (tdone - tread)"]
     return "\n".join(out)
+
+
+# The kit's bipolar subcircuits and the VBIC device inside each.
+KIT_BIPOLARS = {"npn13g2": "qnpn13g2"}
+
+
+def bipolar_devices(cells, body):
+    """ngspice names of the kit HBTs that a deck body places, directly or
+    through the subcircuits of cells (netlist text), for oscillator's off.
+
+    ngspice starts every VBIC junction at a vcrit taken from the saturation
+    current at 27 C: 1.16 V at 105 C, where that current has grown about
+    6,600-fold. The self-heating node's limiting then receives NaN and the
+    direct Newton ends in gmin stepping, with a nodeset or without. A device
+    set off starts from zero junction voltages and then from the nodeset's
+    node voltages."""
+    lines = []
+    for raw in (cells + "\n" + body).lower().splitlines():
+        line = raw.strip()
+        if not line or line[0] == "*":
+            continue
+        if line[0] == "+" and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    subckts, top, inside, control = {}, [], None, False
+    for line in lines:
+        words = re.sub(r"\s*=\s*", "=", re.sub(r"\{[^}]*\}", "0", line)).split()
+        if words[0] in (".control", ".endc"):
+            control = words[0] == ".control"
+        elif control:
+            continue
+        elif words[0] == ".subckt":
+            inside = subckts.setdefault(words[1], [])
+        elif words[0] == ".ends":
+            inside = None
+        elif words[0][0] == "x":
+            pins = [w for w in words[1:] if "=" not in w]
+            if not pins:
+                raise ValueError(f"instance without a subcircuit: {line}")
+            (top if inside is None else inside).append((words[0], pins[-1]))
+
+    found = []
+
+    def walk(instances, path):
+        if len(path) > 16:
+            raise ValueError(f"subcircuits nest deeper than 16 levels at {'.'.join(path)}")
+        for name, target in instances:
+            here = path + [name]
+            if target in KIT_BIPOLARS:
+                found.append(".".join(["q"] + here + [KIT_BIPOLARS[target]]))
+            elif target.startswith("npn"):
+                raise ValueError(f"{'.'.join(here)}: no VBIC device name known for kit subcircuit {target}")
+            elif target in subckts:
+                walk(subckts[target], here)
+
+    walk(top, [])
+    return found
 
 
 def oscillator_op(band=16, vc=VCTRL_POINTS[2]):

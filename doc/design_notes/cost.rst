@@ -46,6 +46,54 @@ Oscillator points ran long (vco, blocks, standby, loop)
   the schematic blocks). The points' supply currents
   are now averaged over the read periods alone.
 
+Operating points at 105 C (every bench at ss, bench standby)
+  Each oscillator point at 105 C found its operating point only by dynamic
+  gmin stepping, about 1,250 Newton iterations and 4 CPU-seconds, nearly as
+  much as its transient, after ngspice had printed "temperature limiting
+  function received NaN". A nodeset did not help. The cause is ngspice's
+  first iteration, which sets every VBIC junction to vcrit, computed from
+  the model's saturation current at its tnom of 27 C. At 105 C that is
+  1.16 V (0.91 V at 27 C), while the saturation current has grown about
+  6,600-fold. With the kit's self-heating on (selft=1 in npn13G2) the
+  power at that guess throws the thermal node out of range, its limiting
+  receives NaN, and the direct Newton is given up. One diode-connected
+  npn13G2 fed through 100 kOhm (hbt_wcs) converges directly at 60 C but not
+  at 70 C, and at 105 C it needs 148 iterations with a nodeset and 242
+  without, 27 with selft=0 and 5 with a nodeset and the device set off. A
+  nodeset holds the nodes but leaves the junctions at vcrit. Fix
+  (benches/decks.py, benches/oscbench.py): the oscillator decks of
+  measure_bands take the nodeset at every corner, and from 90 C up each
+  operating point sets every kit HBT off after its reset (``alter
+  @q.<path>.qnpn13g2[off]=1``, the devices found in the cells' netlist).
+  An HBT set off starts at 0 V and then at the nodeset's voltages, and the
+  operating point takes about 30 iterations. Below 90 C the decks are as
+  before. At ff (-40 C) setting the HBTs off brought gmin stepping back,
+  because the forward voltages lie above vcrit there and the junction
+  limiting raises them from 0 V in small steps, and at tt it changed no
+  iteration count.
+
+  The runs below were made by hand on the schematic with Sparse, the old
+  and the new deck of each line one after the other. "Before" is the deck
+  without nodeset. Frequencies agree within 1e-8, and the printed supply
+  currents and tuning-diode voltages agree in all six digits. The nodeset's
+  own operating point (band 16 at 1.65 V) still goes through gmin stepping,
+  about 5 CPU-seconds once a bench and corner.
+
+  =============================  ======  ================  ================  ===================
+  Deck                           Points  CPU-s before      CPU-s after       Iterations a point
+  =============================  ======  ================  ================  ===================
+  band 20 at ss (bench blocks)   3       26.1 and 27.7     15.3 and 16.7     2,731-3,156 to
+                                                                             1,511-1,907
+  band 0 at ss, 0.9 to 2.4 V     5       62.2              43.5              4,004-4,720 to
+                                                                             2,698-3,495
+  band 31 at ss, 0.9 to 2.4 V    5       44.4              24.7              2,778-3,215 to
+                                                                             1,559-1,896
+  band 20, tt models at 105 C    3       30.4              21.6              2,808-3,468 to
+                                                                             1,372-2,032
+  band 20, ff models at 105 C    3       23.9              15.9              2,462-3,443 to
+                                                                             1,263-2,322
+  =============================  ======  ================  ================  ===================
+
 A fault in the pump reran the detector (fault cp_twin_nand_weak)
   The fault's row is pump_offset, but bench pump also ran the detector and
   pump against phase error (100 CPU-seconds of its 137 at tt), three corners
