@@ -77,7 +77,9 @@ Operating points at 105 C (every bench at ss, bench standby)
   without nodeset. Frequencies agree within 1e-8, and the printed supply
   currents and tuning-diode voltages agree in all six digits. The nodeset's
   own operating point (band 16 at 1.65 V) still goes through gmin stepping,
-  about 5 CPU-seconds once a bench and corner.
+  about 5 CPU-seconds once a bench and corner. Bench vco at ss, run by hand
+  with one deck at a time for the old and the new code side by side, printed
+  the same lines and cost 594 against 738 CPU-seconds.
 
   =============================  ======  ================  ================  ===================
   Deck                           Points  CPU-s before      CPU-s after       Iterations a point
