@@ -20,8 +20,8 @@ import time
 import numpy as np
 
 import benchenv
-import decks
 import noisemeas
+import oscbench
 import pll
 import spicerun
 import tuning
@@ -34,8 +34,7 @@ F_REF = 100e6
 KVCO_SPAN = 0.1         # V either side of the lock voltage
 DIVIDER_JITTER = 0.5e-12  # s rms an edge, divider and detector together: assumed, not simulated
 REPORT_AT = (100e3, 300e3, 1e6, 3e6, 10e6, 50e6)
-FIRST_BAND = 16         # every band walk starts here, and it sizes the later runs
-SEARCH_MARGIN = 0.8     # band to band spread of the ratio to decks.band_guess
+FIRST_BAND = 16         # every band walk starts here
 
 
 def run_all(ctx, paths, serial):
@@ -52,7 +51,9 @@ def frequencies(ctx, name, band, vcs, slowest=None):
 
 
 class BandSearch:
-    """Each band's frequency at vmid, run once for every target that asks."""
+    """Each band's frequency at vmid, run once for every target that asks, on
+    the oscillator decks of the other benches (early stops, and from 90 C up
+    the nodeset with the HBTs off)."""
 
     def __init__(self, ctx, vmid):
         self.ctx, self.vmid = ctx, vmid
@@ -65,17 +66,9 @@ class BandSearch:
             lock = self.locks[band]
         with lock:
             if band not in self.found:
-                self.found[band] = frequencies(self.ctx, f"search_b{band:02d}", band, (self.vmid,),
-                                               self.slowest(band))[0]
+                curves, _ = oscbench.measure_bands(self.ctx, [band], (self.vmid,), tag="search")
+                self.found[band] = float(curves[band][0])
         return self.found[band]
-
-    def slowest(self, band):
-        """Band 16 runs at the default length; every later band is sized from
-        how far band 16 ran from its guess at this corner."""
-        if FIRST_BAND not in self.found:
-            return None
-        scale = self.found[FIRST_BAND] / decks.band_guess(FIRST_BAND)
-        return SEARCH_MARGIN * scale * decks.band_guess(band)
 
 
 def lock_band(ctx, n, presets, icp, search, log):
@@ -217,9 +210,7 @@ def main():
     if not 0.8 < res_check < 1.25:
         raise pll.BenchError("the filter resistor's .noise is not 4kTR")
 
-    # every search starts at band 16: run it before the targets part
     search = BandSearch(ctx, vmid)
-    search(FIRST_BAND)
 
     def one(n):
         band, code, v_lock, kvco, f_lock = lock_band(ctx, n, presets, icp, search, log)

@@ -1,5 +1,6 @@
 """Known answers for the noise estimate: benches/noisemeas.py, the noise budget
 in model/loop.py and the worst-case pick of benches/noise.py."""
+import concurrent.futures
 import math
 import pathlib
 import sys
@@ -361,9 +362,16 @@ def test_kick_plan_windows_hold_a_cycle(f0):
     assert windows[-1][1] < plan["tune"][0][0]
 
 
-def test_search_sizes_later_bands_from_the_first():
+def test_search_runs_each_band_once(monkeypatch):
+    runs = []
+
+    def bands(ctx, which, vcs, tag="osc"):
+        runs.extend(which)
+        return {b: np.array([1e9 * (1 + 0.04 * b) for _ in vcs]) for b in which}, None
+
+    monkeypatch.setattr(noise.oscbench, "measure_bands", bands)
     search = noise.BandSearch(None, 1.65)
-    assert search.slowest(20) is None
-    search.found[noise.FIRST_BAND] = 0.9 * noise.decks.band_guess(noise.FIRST_BAND)
-    assert search.slowest(20) == pytest.approx(noise.SEARCH_MARGIN * 0.9 * noise.decks.band_guess(20))
-    assert search.slowest(4) < search.slowest(28)
+    with concurrent.futures.ThreadPoolExecutor(4) as pool:
+        got = list(pool.map(search, [16, 24, 16, 8, 24, 16]))
+    assert sorted(runs) == [8, 16, 24]
+    assert got[0] == got[2] == pytest.approx(1.64e9) and got[3] == pytest.approx(1.32e9)

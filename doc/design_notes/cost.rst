@@ -79,7 +79,10 @@ Operating points at 105 C (every bench at ss, bench standby)
   own operating point (band 16 at 1.65 V) still goes through gmin stepping,
   about 5 CPU-seconds once a bench and corner. Bench vco at ss, run by hand
   with one deck at a time for the old and the new code side by side, printed
-  the same lines and cost 594 against 738 CPU-seconds.
+  the same lines and cost 594 against 738 CPU-seconds. The clkcmos point
+  of bench vco and the sampler bench's points take the nodeset and the HBTs
+  off as well, the sampler's from 90 C up only, so that its tt and ff decks
+  are as before.
 
   =============================  ======  ================  ================  ===================
   Deck                           Points  CPU-s before      CPU-s after       Iterations a point
@@ -150,6 +153,17 @@ A leaner phase generator, tried on a copy
   select to the reference's falling edge, and moving that retiming into the
   logic belongs with the drawn cell's preparation.
 
+The noise bench's search ran long points (bench noise)
+  The noise bench searched the bands on its own frequency decks, each point
+  eight periods at 0.8 of the slowest band seen, with no early stop; a point
+  cost 11 to 16 CPU-seconds at tt against 5 to 8 for the other benches'
+  oscillator decks. The search now runs on those (oscbench.measure_bands),
+  and the lock voltage's two ends and the gain stay on the noise decks. By
+  hand at tt the six search points took 40 CPU-seconds against 81, and
+  noise.jitter_ps came out 10.78 ps against 10.89 ps (schematic, an
+  estimate): band 25's vmid frequency is now read over three periods on the
+  oscillator deck.
+
 Band searches asked six bands (loop, standby, noise)
   The benches found the band of the calibration's search by running that
   binary search on the transistor ring, six bands at vmid for each target.
@@ -188,3 +202,16 @@ Gear integration in the settling run, tried
   The first 300 ns of the settling run at tt took 6,770 time points with
   ngspice's gear method (order 2) against 4,816 with trap, and more CPU. The
   run stays on trap.
+
+Bench blocks ran every band at vmid (bench blocks)
+  The loop's rows read each band only where one of the five targets lies
+  between vlo and vhi on it, 16 to 19 bands of 32 at each corner in the
+  clean-clone run at ef5e7e2. Every band still runs at vlo and vhi, and only
+  those bands at vmid too (pll.band_curves). On the others the real-number
+  model's vmid frequency is taken on the chord between vlo and vhi: every
+  target lies outside their span, so the calibration's search compares any
+  value within it with each target the same way. Only the search's last
+  step, which keeps the nearer of two neighbours, reads the value itself;
+  where it keeps such a band, the trim finds the target outside its span and
+  moves to the neighbour, so the model's cold start can take one trim pass
+  more than the chip would.
