@@ -214,4 +214,8 @@ Bench blocks ran every band at vmid (bench blocks)
   step, which keeps the nearer of two neighbours, reads the value itself;
   where it keeps such a band, the trim finds the target outside its span and
   moves to the neighbour, so the model's cold start can take one trim pass
-  more than the chip would.
+  more than the chip would. By hand at tt, with the first-point stops above,
+  the bench ran 14 bands without vmid and gave bw 1.825 / 2.311 MHz and PM
+  59.63 deg against 1.822 / 2.313 MHz and 59.62 deg, and a cold start of
+  19.01 us against 17.43 us: M = 8 kept band 25 and trim 5 but its lock
+  came 1.6 us later (model, gains from the schematic blocks).
