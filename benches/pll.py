@@ -126,28 +126,6 @@ def loop_over_bands(curves, vcs, icp, r, c1, c2, cs, ron, log):
     return rows
 
 
-def band_curves(ctx, vcs, log):
-    """{band: frequencies at vlo, vmid, vhi} for all 32 bands. Every band runs
-    at vlo and vhi; only a band that some target lies on between them runs at
-    vmid too. On the others vmid's frequency is taken on the chord: every target
-    lies outside their span, so the calibration's search compares any value
-    within it with each target the same way, and no loop locks on them (the
-    search's nearer-of-two step reads the value, and where it keeps such a
-    band the model's trim moves off it, one pass more than on the chip)."""
-    vlo, vmid, vhi = vcs
-    ends, _ = oscbench.measure_bands(ctx, list(range(32)), (vlo, vhi), tag="blk")
-    reach = [b for b in range(32) if any(ends[b][0] <= t <= ends[b][1] for _, t in tuning.targets())]
-    mids, _ = oscbench.measure_bands(ctx, reach, (vmid,), tag="mid")
-    curves = {}
-    for b in range(32):
-        lo, hi = ends[b]
-        mid = mids[b][0] if b in mids else lo + (hi - lo) * (vmid - vlo) / (vhi - vlo)
-        curves[b] = (lo, mid, hi)
-    chord = [b for b in range(32) if b not in mids]
-    log(f"bands with no target between vlo and vhi, vmid on the chord: {', '.join(map(str, chord)) or 'none'}")
-    return curves
-
-
 def blocks(ctx, log):
     vlo, vmid, vhi = measure_presets(ctx)
     log(f"presets at {ctx.corner}: vlo {vlo:.3f} V, vmid {vmid:.3f} V, vhi {vhi:.3f} V (bias, schematic)")
@@ -161,7 +139,7 @@ def blocks(ctx, log):
     log(f"sampler: CsA {csa*1e15:.1f} fF, CsB {csb*1e15:.1f} fF, Ron share side {ron:.0f} Ohm, "
         f"pump side {ron_pump:.0f} Ohm (cp_sampler, schematic)")
     log(f"filter: R {r/1e3:.2f} kOhm, C1 {c1*1e12:.2f} pF, C2 {c2*1e12:.3f} pF (lpf, schematic)")
-    curves = band_curves(ctx, vcs, log)
+    curves, _ = oscbench.measure_bands(ctx, list(range(32)), vcs, tag="blk")
     rows = loop_over_bands(curves, vcs, icp, r, c1, c2, cs, ron, log)
     codes = [row[4] for row in rows]
     if 0 in codes or 15 in codes:

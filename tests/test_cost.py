@@ -16,7 +16,6 @@ import decks  # noqa: E402
 import loop  # noqa: E402
 import measure  # noqa: E402
 import oscbench  # noqa: E402
-import pll  # noqa: E402
 import pllloop  # noqa: E402
 import spicerun  # noqa: E402
 
@@ -469,28 +468,3 @@ def test_only_the_loops_long_runs_take_klu():
         call = text[text.index(name):]
         assert 'solver="klu"' in call[:call.index(")\n")]
 
-
-def test_blocks_runs_vmid_only_on_bands_a_target_lies_on(monkeypatch):
-    bank = {b: 1.15e9 * 1.04 ** b for b in range(32)}
-    asked = []
-
-    def bands(ctx, which, vcs, tag="osc"):
-        asked.append((tag, list(which), vcs))
-        return {b: np.array([bank[b] * (1 + 0.08 * (v - 1.65)) for v in vcs]) for b in which}, None
-
-    monkeypatch.setattr(pll.oscbench, "measure_bands", bands)
-    vcs = (1.25, 1.65, 2.05)
-    curves = pll.band_curves(None, vcs, lambda text: None)
-    assert [tag for tag, _, _ in asked] == ["blk", "mid"]
-    assert asked[0][1] == list(range(32)) and asked[0][2] == (1.25, 2.05)
-    reach = asked[1][1]
-    targets = [t for _, t in pll.tuning.targets()]
-    for b in range(32):
-        lo, mid, hi = curves[b]
-        on = any(lo <= t <= hi for t in targets)
-        assert (b in reach) == on
-        # measured or on the chord, vmid's value lies between the ends
-        assert lo < mid < hi
-    assert curves[reach[0]][1] == pytest.approx(bank[reach[0]])
-    off = next(b for b in range(32) if b not in reach)
-    assert curves[off][1] == pytest.approx(0.5 * (curves[off][0] + curves[off][2]))

@@ -203,19 +203,12 @@ Gear integration in the settling run, tried
   ngspice's gear method (order 2) against 4,816 with trap, and more CPU. The
   run stays on trap.
 
-Bench blocks ran every band at vmid (bench blocks)
+Bench blocks without vmid on bands no target lies on, tried
   The loop's rows read each band only where one of the five targets lies
   between vlo and vhi on it, 16 to 19 bands of 32 at each corner in the
-  clean-clone run at ef5e7e2. Every band still runs at vlo and vhi, and only
-  those bands at vmid too (pll.band_curves). On the others the real-number
-  model's vmid frequency is taken on the chord between vlo and vhi: every
-  target lies outside their span, so the calibration's search compares any
-  value within it with each target the same way. Only the search's last
-  step, which keeps the nearer of two neighbours, reads the value itself;
-  where it keeps such a band, the trim finds the target outside its span and
-  moves to the neighbour, so the model's cold start can take one trim pass
-  more than the chip would. By hand at tt, with the first-point stops above,
-  the bench ran 14 bands without vmid and gave bw 1.825 / 2.311 MHz and PM
-  59.63 deg against 1.822 / 2.313 MHz and 59.62 deg, and a cold start of
-  19.01 us against 17.43 us: M = 8 kept band 25 and trim 5 but its lock
-  came 1.6 us later (model, gains from the schematic blocks).
+  clean-clone run at ef5e7e2, so running only those at vmid would save 13 to
+  16 points a corner. The real-number model's cold start still needs every
+  band's vmid frequency: with the run's own curves and vmid taken on the
+  chord for the 14 bands at tt that reach no target, the model's calibration
+  chose trim 5 in place of 4 for M = 7 and locked M = 8 1.6 us later
+  (19.01 against 17.43 us). Every band runs at vmid.
