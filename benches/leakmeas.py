@@ -12,22 +12,20 @@ class LeakError(RuntimeError):
     """A leakage or capacitance run that can't answer: a missing, garbled or unphysical result."""
 
 
-ENTRY = 40e-9             # standby taken at the falling edges at 10 and 20 ns
+ENTRY = 40e-9             # the filter's start at the middle voltage, and two reference cycles
 HOLD = 1e-6               # each forced voltage
 READ = 0.3e-6             # read over the end of each hold
 
 
 def _standby_deck(held, vdd):
-    """cp_sampler entering standby as the logic enters it (m1 m0 = 11 taken at
-    the reference's falling edges at 10 and 20 ns, last preset vmid), fed by
-    the bias, with the filter's two nodes forced to each voltage in held in
-    turn, HOLD at each. The current is read as its mean over the last READ of
-    each hold, when the cell has settled to DC (a DC run alone lands in
-    whatever state the mode register's latches pick, and from the transient's
-    last point it falls back on gmin stepping, which loses the state). The
-    state is printed beside each result and checked. Gear integration, since
-    trap rings on the filter's capacitors after each step at the long time
-    steps of the holds.
+    """cp_sampler in standby as the logic holds it (m1 m0 = 11, last preset
+    vmid, the reference's falling edges at 10 and 20 ns), fed by the bias,
+    with the filter's two nodes forced to each voltage in held in turn, HOLD
+    at each. The current is read as its mean over the last READ of each hold,
+    when the cell has settled to DC (from the transient's last point a DC run
+    falls back on gmin stepping). The state is printed beside each result and
+    checked. Gear integration, since trap rings on the filter's capacitors
+    after each step at the long time steps of the holds.
 
     The bias is left awake (sb low). In standby it keeps ib_cp and the
     presets, the only outputs this cell takes, and its DC point with sb high
@@ -78,7 +76,6 @@ vvc held 0 pwl({" ".join(points)})
 vc1 held c1n 0
 vvs held vctrl 0
 .options method=gear
-.nodeset v(xcps.xnov.fm1_a)=0 v(xcps.xnov.fm0_a)=0 v(xcps.xnov.fm1_s)={vdd:.4f} v(xcps.xnov.fm0_s)={vdd:.4f}
 .nodeset v(xcps.xnov.qm1)={vdd:.4f} v(xcps.xnov.qm0)={vdd:.4f}
 .save v(xcps.sbh) v(xcps.pre) v(xcps.pma) v(xcps.pmb) v(xcps.sha) v(xcps.shb) i(vc1) i(vvs)
 .control

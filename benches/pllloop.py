@@ -44,8 +44,8 @@ STEP_AT = 3e-9                 # after a reference edge, clear of both of its ed
 SETTLED = 0.05                 # a response has settled within this share of the step
 MARGIN = 1.2                   # run length over the equations' settling time
 LAST = 30                      # cycles judged for lock
-T_RELEASE = 5e-9               # the divider's release in the transistor runs: after the two
-                               # reference pulses that load the mode flip-flops (0.3 and 2.3 ns)
+T_RELEASE = 3e-9               # the divider's release in the transistor runs, once the ring,
+                               # kicked at 10 ps, has built up its swing
 ACQUIRE_CAP = 400              # cycles within which the logic must declare lock
 HANDOVER_SHARES = 4            # swaps of the sampling capacitors read after the handover
 
@@ -557,9 +557,7 @@ def transistor_deck(band, code, v_lock, vddl, lead, span, release=T_RELEASE):
     'first'), places the reference's first rising edge `lead` before the next
     feedback edge and the detector's release 4 ns before that edge, and resumes
     for `span` after it. The reference and rst are sources through 50 Ohm and
-    1 kOhm with 100 ps edges; only their start is set during the run, after two
-    early reference pulses that load the sampler's mode flops while the detector
-    is held in reset. vddl is
+    1 kOhm with 100 ps edges; only their start is set during the run. vddl is
     the corner's supply, used as the level at which fdiv is read. A divider
     that gives no edge within 40 ns of its release leaves too few edges, which
     the reader refuses."""
@@ -569,10 +567,7 @@ def transistor_deck(band, code, v_lock, vddl, lead, span, release=T_RELEASE):
     return f"""
 vdd vdd 0 {{vdd}}
 vddl vddl 0 {{vddl}}
-* two reference pulses load the sampler's mode flops, which the operating point
-* leaves in either state (at tt it came up presetting the filter toward vlo)
-vrefa refs refm pwl(0 0 0.2n 0 0.3n {{vddl}} 1.3n {{vddl}} 1.4n 0 2.2n 0 2.3n {{vddl}} 3.3n {{vddl}} 3.4n 0)
-vref refm 0 pulse(0 {{vddl}} 1 100p 100p 4.9n 10n)
+vref refs 0 pulse(0 {{vddl}} 1 100p 100p 4.9n 10n)
 rref refs refin 50
 vrst rsts 0 pwl(0 {{vddl}} 1 {{vddl}} 1.0001 0)
 rrst rsts rst 1k

@@ -245,8 +245,6 @@ xtb1 vdd itb 0 0 sg13_hv_nmos w=24u l=1u ng=6 m=1
 xtb2 vdd itb 0 0 sg13_hv_nmos w=24u l=1u ng=6 m=1
 xtb3 vdd itb 0 0 sg13_hv_nmos w=24u l=1u ng=6 m=1
 .ic v(vctrl)={v_lock:.4f} v(c1n)={v_lock:.4f} v(xcps.out)={v_lock:.4f} v(xcps.xsamp.csa)={v_lock:.4f} v(xcps.xsamp.csb)={v_lock:.4f}
-* the mode register starts in ping-pong, whatever state the DC point would pick
-.ic v(xcps.xnov.fm1_a)=0 v(xcps.xnov.fm0_a)={{vdd}} v(xcps.xnov.qm1)={{vdd}} v(xcps.xnov.qm0)=0
 * trtol is left at its default because trtol 20 moved the ff reading by 4 dB
 .options method=trap rshunt={shunt} reltol=1e-4 abstol=1e-12 vntol=1e-7
 .save v(vctrl) v(c1n) v(up) v(dn)

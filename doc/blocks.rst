@@ -19,8 +19,8 @@ Supplies and levels
   between 0.4 and 1.6 V. In standby (``sb`` = 1) the bias stops ib_v2i,
   ib_ring, ib_div, ib_buf, ib_c2c1 and ib_c2c2; ib_cp stays on.
 
-Modes (``m1 m0``, *L*, taken at the reference's falling edge by nonoverlap)
------------------------------------------------------------------------------
+Modes (``m1 m0``, *L*, set by the logic at the reference's falling edge)
+------------------------------------------------------------------------
 ===== ============ ==========================================================
 m1m0  mode         switches
 ===== ============ ==========================================================
@@ -69,7 +69,10 @@ sampler
 nonoverlap
   ``vdd vddl vss ref m1 m0 ps1 ps0 pma pmab pmb pmbb sha shab shb shbb pre preb plo plob pmid pmidb phi phib cpoff sbh sbhb``
   ref, m1, m0, ps1, ps0 *L*; all outputs *H*. Every preset select is off in
-  standby.
+  standby. The logic changes m1, m0, ps1 and ps0 only at ref's falling edge,
+  and nonoverlap passes them from its level shifters to the phase decoder
+  without retiming. Its one flip-flop is the path toggle, clocked at ref's
+  falling edge.
 lpf
   ``vctrl c1n vss``: R (rppd) vctrl to c1n, C1 (cap_cmim) c1n to vss, C2
   (cap_cmim) vctrl to vss.

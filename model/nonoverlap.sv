@@ -15,10 +15,11 @@ module nonoverlap (
     toggle = 1'b0;
   end
 
-  always @(negedge ref_buf) begin
-    if (!$isunknown(mode)) qmode <= mode;
-    if (!$isunknown(preset_sel)) qpreset <= preset_sel;
-    toggle <= ~toggle;
-  end
+  // the logic changes the modes at ref's falling edge, so they pass straight through;
+  // an unknown level before the logic's reset is not passed on
+  always @(mode) if (!$isunknown(mode)) qmode = mode;
+  always @(preset_sel) if (!$isunknown(preset_sel)) qpreset = preset_sel;
+
+  always @(negedge ref_buf) toggle <= ~toggle;
 
 endmodule

@@ -137,6 +137,8 @@ module euclase_sequencer #(
   logic                    hold_late;
   logic                    pfd_request;
   logic                    sb_request;
+  logic [1:0]              mode_request;
+  logic [1:0]              preset_request;
 
   logic                    keep;
   logic [WIDTH-1:0]        distance;
@@ -192,8 +194,8 @@ module euclase_sequencer #(
       sb_request     <= 1'b0;
       band           <= 5'd16;
       trim           <= 4'd7;
-      mode           <= PRESET;
-      preset_sel     <= VMID;
+      mode_request   <= PRESET;
+      preset_request <= VMID;
       lock           <= 1'b0;
       cal_done       <= 1'b0;
       cal_fail       <= 1'b0;
@@ -206,7 +208,7 @@ module euclase_sequencer #(
 
       if (standby && state != STANDBY) begin
         state        <= STANDBY;
-        mode         <= STANDBY_MODE;
+        mode_request <= STANDBY_MODE;
         sb_request   <= 1'b1;
         hold_request <= 1'b1;
         pfd_request  <= 1'b1;
@@ -223,12 +225,12 @@ module euclase_sequencer #(
       end else begin
         case (state)
           IDLE: begin
-            mode         <= PRESET;
-            preset_sel   <= VMID;
-            hold_request <= 1'b1;
-            pfd_request  <= 1'b1;
-            sb_request   <= 1'b0;
-            run          <= 1'b0;
+            mode_request   <= PRESET;
+            preset_request <= VMID;
+            hold_request   <= 1'b1;
+            pfd_request    <= 1'b1;
+            sb_request     <= 1'b0;
+            run            <= 1'b0;
             if (enable) begin
               state      <= BIAS;
               timer      <= BIAS_LOAD;
@@ -244,21 +246,21 @@ module euclase_sequencer #(
 
           // calibration entry
           CALIBRATE: begin
-            m_active     <= m_value;
-            m_pending    <= 1'b0;
-            cal_done     <= 1'b0;
-            cal_fail     <= 1'b0;
-            codes_held   <= 1'b0;
-            lock         <= 1'b0;
-            mode         <= PRESET;
-            preset_sel   <= VMID;
-            pfd_request  <= 1'b1;
-            hold_request <= 1'b0;
-            sb_request   <= 1'b0;
-            run          <= 1'b0;
-            move         <= STAY;
-            retry_used   <= 1'b0;
-            timer        <= STEP_LOAD;
+            m_active       <= m_value;
+            m_pending      <= 1'b0;
+            cal_done       <= 1'b0;
+            cal_fail       <= 1'b0;
+            codes_held     <= 1'b0;
+            lock           <= 1'b0;
+            mode_request   <= PRESET;
+            preset_request <= VMID;
+            pfd_request    <= 1'b1;
+            hold_request   <= 1'b0;
+            sb_request     <= 1'b0;
+            run            <= 1'b0;
+            move           <= STAY;
+            retry_used     <= 1'b0;
+            timer          <= STEP_LOAD;
             if (skip_cal) begin
               band         <= band_written;
               trim         <= trim_written;
@@ -325,10 +327,10 @@ module euclase_sequencer #(
                 end
 
                 TRIM_LOW: begin
-                  trim_count <= window_count;
-                  preset_sel <= VHI;
-                  step       <= TRIM_HIGH;
-                  state      <= SETTLE;
+                  trim_count     <= window_count;
+                  preset_request <= VHI;
+                  step           <= TRIM_HIGH;
+                  state          <= SETTLE;
                 end
 
                 // the target must lie between the counts at vlo and vhi, else move one band
@@ -383,9 +385,9 @@ module euclase_sequencer #(
               codes_held <= 1'b1;
               state      <= PREPARE;
             end else begin
-              preset_sel <= VLO;
-              step       <= TRIM_LOW;
-              state      <= SETTLE;
+              preset_request <= VLO;
+              step           <= TRIM_LOW;
+              state          <= SETTLE;
             end
           end
 
@@ -401,18 +403,18 @@ module euclase_sequencer #(
 
           // acquisition starts from vmid with the divider realigned
           PREPARE: begin
-            mode         <= PRESET;
-            preset_sel   <= VMID;
-            hold_request <= 1'b1;
-            pfd_request  <= 1'b1;
-            run          <= 1'b0;
+            mode_request   <= PRESET;
+            preset_request <= VMID;
+            hold_request   <= 1'b1;
+            pfd_request    <= 1'b1;
+            run            <= 1'b0;
             if (timeout) state <= RELEASE;
             else         timer <= timer - 1'b1;
           end
 
           // div_hold drops on this rising edge and pfd_rst on the falling edge after it
           RELEASE: begin
-            mode         <= TRANSPARENT;
+            mode_request <= TRANSPARENT;
             hold_request <= 1'b0;
             pfd_request  <= 1'b0;
             run          <= 1'b1;
@@ -423,10 +425,10 @@ module euclase_sequencer #(
 
           ACQUIRE:
             if (window_done && window_clean) begin
-              lock      <= 1'b1;
-              mode      <= PING_PONG;
-              late_seen <= 1'b0;
-              state     <= LOCKED;
+              lock         <= 1'b1;
+              mode_request <= PING_PONG;
+              late_seen    <= 1'b0;
+              state        <= LOCKED;
             end else if (timeout) begin
               run   <= 1'b0;
               timer <= STEP_LOAD;
@@ -462,12 +464,12 @@ module euclase_sequencer #(
             end
 
           FAILED: begin
-            mode         <= PRESET;
-            preset_sel   <= VMID;
-            hold_request <= 1'b1;
-            pfd_request  <= 1'b1;
-            run          <= 1'b0;
-            lock         <= 1'b0;
+            mode_request   <= PRESET;
+            preset_request <= VMID;
+            hold_request   <= 1'b1;
+            pfd_request    <= 1'b1;
+            run            <= 1'b0;
+            lock           <= 1'b0;
           end
 
           STANDBY:
@@ -496,16 +498,21 @@ module euclase_sequencer #(
       end
     end
 
-  // outputs taken at the falling edge
+  // outputs taken at the falling edge, away from the pump's pulses; nonoverlap passes mode
+  // and preset_sel to the sampler's switches without retiming them
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
-      pfd_rst   <= 1'b1;
-      sb        <= 1'b0;
-      hold_late <= 1'b1;
+      pfd_rst    <= 1'b1;
+      sb         <= 1'b0;
+      hold_late  <= 1'b1;
+      mode       <= PRESET;
+      preset_sel <= VMID;
     end else begin
-      pfd_rst   <= pfd_request;
-      sb        <= sb_request;
-      hold_late <= hold_request;
+      pfd_rst    <= pfd_request;
+      sb         <= sb_request;
+      hold_late  <= hold_request;
+      mode       <= mode_request;
+      preset_sel <= preset_request;
     end
 
   // div_hold rises on a falling edge, away from the pump's pulses, and falls on a rising

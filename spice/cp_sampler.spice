@@ -7,7 +7,8 @@
 * pump: current onto out at the rising reference edge; its buffer holds the steering dummy at out,
 * or with sbh drives out from vctrl (standby). cpoff steers the whole current to the dummy.
 xcp vdd vddl vss ib up dn t0 t1 t2 t3 cpoff sbh vctrl out cp
-* phases: mode, preset select and the path toggle taken at ref's falling edge; break before make
+* phases: the path toggle taken at ref's falling edge, where the logic also sets the mode and preset
+* select; break before make
 xnov vdd vddl vss ref m1 m0 ps1 ps0 pma pmab pmb pmbb sha shab shb shbb pre preb plo plob
 + pmid pmidb phi phib cpoff sbh sbhb nonoverlap
 * sampler: CsA and CsB swap between out (pump) and vctrl (share) at each falling edge; preset gates

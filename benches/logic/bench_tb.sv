@@ -159,6 +159,12 @@ module bench_tb;
   end
 
   always @(posedge dut.up or posedge dut.dn) if (dut.sb === 1'b1) pump_in_standby++;
+
+  // nonoverlap passes mode and preset_sel on as they come, so they may change only at ref's falling edge
+  int modes_off_edge;
+
+  always @(dut.mode or dut.preset_sel)
+    if (rst_n === 1'b1 && (dut.ref_buf !== 1'b0 || $realtime != t_ref_fall)) modes_off_edge++;
   always @(posedge dut.ref_buf) if (dut.sb === 1'b1 && dut.pfd_rst !== 1'b1) pfd_open_in_standby++;
 
   task automatic standby_wake(input string name, input int m, input int phase, input logic [7:0] control);
@@ -220,6 +226,7 @@ module bench_tb;
     pfd_misaligned = 0;
     pump_in_standby = 0;
     pfd_open_in_standby = 0;
+    modes_off_edge = 0;
     t_ref_fall     = 0.0;
     t_hold_fall    = 0.0;
     rst_n          = 1'b0;
@@ -390,6 +397,8 @@ module bench_tb;
     check({case_name, " model assertions"}, dut.assertion_failures() == 0 && lock_with_fail == 0,
           $sformatf("%0d model assertion failures, %0d cycles with lock and cal_fail", dut.assertion_failures(),
                     lock_with_fail));
+    check({case_name, " modes at falling edges"}, modes_off_edge == 0,
+          $sformatf("%0d changes of mode or preset_sel away from ref's falling edge", modes_off_edge));
     $display("done %s: %0d checks", case_name, checks);
     $finish;
   end

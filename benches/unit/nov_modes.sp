@@ -1,17 +1,16 @@
 * nonoverlap with its real load (the sampler): phase timing in ping-pong, the four modes, power.
 * ref 100 MHz, 0 to vddl through 50 Ohm with 100 ps edges (rising at 0, 10, 20 ns; falling at 5, 15 ns).
-* Mode and preset inputs change 1 ns after a rising ref edge, as the reference-clocked logic sets them;
-* nonoverlap takes them at the next falling edge.
-*   0-40 ns  00 preset, ps 01 (vmid)     40-110 ns 10 ping-pong     110-140 ns 01 transparent
-*   140-170 ns 11 standby                170-200 ns 00 preset, ps 10 (vhi)
+* Mode and preset inputs change 0.2 ns after a falling ref edge, as the logic sets them.
+*   0-45 ns  00 preset, ps 01 (vmid)     45-115 ns 10 ping-pong     115-145 ns 01 transparent
+*   145-175 ns 11 standby                175-200 ns 00 preset, ps 10 (vhi)
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vddl}
 Vref refs 0 pulse(0 {vddl} 0 100p 100p 4.9n 10n)
 Rref refs ref 50
-Vm1 m1s 0 pwl(0 0 41n 0 41.1n {vddl} 111n {vddl} 111.1n 0 141n 0 141.1n {vddl} 171n {vddl} 171.1n 0)
-Vm0 m0s 0 pwl(0 0 111n 0 111.1n {vddl} 171n {vddl} 171.1n 0)
-Vp1 p1s 0 pwl(0 0 171n 0 171.1n {vddl})
-Vp0 p0s 0 pwl(0 {vddl} 171n {vddl} 171.1n 0)
+Vm1 m1s 0 pwl(0 0 45.2n 0 45.3n {vddl} 115.2n {vddl} 115.3n 0 145.2n 0 145.3n {vddl} 175.2n {vddl} 175.3n 0)
+Vm0 m0s 0 pwl(0 0 115.2n 0 115.3n {vddl} 175.2n {vddl} 175.3n 0)
+Vp1 p1s 0 pwl(0 0 175.2n 0 175.3n {vddl})
+Vp0 p0s 0 pwl(0 {vddl} 175.2n {vddl} 175.3n 0)
 Rm1 m1s m1 50
 Rm0 m0s m0 50
 Rp1 p1s ps1 50

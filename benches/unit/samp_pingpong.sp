@@ -1,8 +1,7 @@
 * sampler + nonoverlap + lpf in ping-pong, with a 48 uA pump stand-in (bench only: a current source
 * pulsed after each rising reference edge, standing for cp until the level's bench runs on it).
-* Every node starts at vpre; the first cycle is preset (m1 m0 = 00, ps = 01, vmid = vpre), which
-* overrides whatever preset select the flip-flops power up with; m1 rises at 11 ns, so ping-pong runs
-* from the falling edge at 15 ns; figures are taken over ten cycles, 33 to 133 ns. Runs at vpre = 0.9, 1.65, 2.4 V (the control window) with no
+* Every node starts at vpre; the first cycle is preset (m1 m0 = 00, ps = 01, vmid = vpre); m1 rises
+* 0.2 ns after the falling edge at 15 ns, as the logic sets it, and ping-pong runs from there; figures are taken over ten cycles, 33 to 133 ns. Runs at vpre = 0.9, 1.65, 2.4 V (the control window) with no
 * pump charge: the filter's charge drift per cycle from switch injection; then at 1.65 V with
 * 24 fC a cycle (48 uA for 0.5 ns): the vctrl step per cycle.
 * Filter charge Q = C1 v(c1n) + C2 v(vctrl) + Cs (v(csa) + v(csb)) with the drawn values
@@ -13,7 +12,7 @@ Vdd vdd 0 {vdd}
 Vddl vddl 0 {vddl}
 Vref refs 0 pulse(0 {vddl} 0 100p 100p 4.9n 10n)
 Rref refs ref 50
-Vm1 m1s 0 pwl(0 0 11n 0 11.1n {vddl})
+Vm1 m1s 0 pwl(0 0 15.2n 0 15.3n {vddl})
 Rm1 m1s m1 50
 Rm0 m0 0 50
 Rp1 ps1 0 50

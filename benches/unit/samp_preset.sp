@@ -1,15 +1,16 @@
 * preset mode with the filter: vctrl and C1's node start at 0.9 V (the window's low end) and are
-* preset to vhi (2.05 V, from the bias follower's worst 1 kOhm). m1 m0 = 00 and ps = 10 from the
-* start; the mode is taken at the first falling reference edge (5 ns). Figures: when c1n and vctrl
-* come within 10 mV of vhi, and c1n at 300 ns, from the preset gates' turn-on. The mode register
-* starts in standby (.ic on its latches), so that the preset begins at that edge whatever state
-* the DC point would pick.
+* preset to vhi (2.05 V, from the bias follower's worst 1 kOhm). ps = 10 from the start; m1 m0 go
+* from 11 (standby) to 00 0.2 ns after the first falling reference edge (5 ns), as the logic sets
+* them. Figures: when c1n and vctrl come within 10 mV of vhi, and c1n at 300 ns, from the preset
+* gates' turn-on.
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vddl}
 Vref refs 0 pulse(0 {vddl} 0 100p 100p 4.9n 10n)
 Rref refs ref 50
-Rm1 m1 0 50
-Rm0 m0 0 50
+Vm1 m1s 0 pwl(0 {vddl} 5.2n {vddl} 5.3n 0)
+Rm1 m1s m1 50
+Vm0 m0s 0 pwl(0 {vddl} 5.2n {vddl} 5.3n 0)
+Rm0 m0s m0 50
 Vp1 p1s 0 {vddl}
 Rp1 p1s ps1 50
 Rp0 ps0 0 50
@@ -27,7 +28,6 @@ Cv2i vctrl 0 20f
 Ccp cpoff 0 20f
 Csb sbh 0 20f
 .ic v(vctrl)=0.9 v(c1n)=0.9 v(xs.csa)=0.9 v(xs.csb)=0.9
-.ic v(xnov.fm1_a)=0 v(xnov.fm0_a)=0 v(xnov.qm1)={vdd} v(xnov.qm0)={vdd}
 .options method=trap
 .save v(vctrl) v(c1n) v(pre) v(phi)
 .tran 50p 300n

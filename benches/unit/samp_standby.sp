@@ -1,6 +1,6 @@
 * cp_sampler and the filter across standby: ping-pong with no pump pulses, standby from the falling
-* edge at 35 ns, transparent from 245 ns and ping-pong from 275 ns (modes set 4 ns before those
-* edges). The filter starts at 1.25 V (vlo), where the well nwh swings 2 V (vdd to vctrl and back).
+* edge at 35 ns, transparent from 245 ns and ping-pong from 275 ns (modes set 0.2 ns after those
+* edges, as the logic sets them). The filter starts at 1.25 V (vlo), where the well nwh swings 2 V (vdd to vctrl and back).
 * Figures: how far c1n and vctrl move across standby entry (30 to 230 ns) and wake (230 to 300 ns).
 * ref 100 MHz through 50 Ohm with 100 ps edges; up and dn low; trim code 7. The pump's 20 uA comes
 * through 442 um of rppd from vdd and the presets from sources through 1 kOhm (the bias followers'
@@ -25,9 +25,9 @@ Rt1 t1s t1 1k
 Vt2 t2s 0 {vddl}
 Rt2 t2s t2 1k
 Rt3 t3 0 1k
-Vm1 m1s 0 pwl(0 {vddl} 241n {vddl} 241.1n 0 271n 0 271.1n {vddl})
+Vm1 m1s 0 pwl(0 {vddl} 245.2n {vddl} 245.3n 0 275.2n 0 275.3n {vddl})
 Rm1 m1s m1 1k
-Vm0 m0s 0 pwl(0 0 31n 0 31.1n {vddl} 271n {vddl} 271.1n 0)
+Vm0 m0s 0 pwl(0 0 35.2n 0 35.3n {vddl} 275.2n {vddl} 275.3n 0)
 Rm0 m0s m0 1k
 Vp0 p0s 0 {vddl}
 Rp0 p0s ps0 1k
@@ -36,7 +36,6 @@ Xc vdd vddl 0 ib_cp up dn t0 t1 t2 t3 ref m1 m0 ps1 ps0 vlo vmid vhi vctrl c1n c
 Xf vctrl c1n 0 lpf
 Cv2i vctrl 0 20f
 .ic v(vctrl)=1.25 v(c1n)=1.25 v(xc.out)=1.25 v(xc.xsamp.csa)=1.25 v(xc.xsamp.csb)=1.25
-.ic v(xc.xnov.fm1_a)=0 v(xc.xnov.fm0_a)={vdd} v(xc.xnov.qm1)={vdd} v(xc.xnov.qm0)=0
 * 10 GOhm from every node to ground: without it the operating point fails and the transient op
 * that stands in drops the .ic values; on C1 it moves c1n by under 1 uV in the run
 .options method=trap rshunt=1e10 reltol=1e-4 abstol=1e-12 vntol=1e-7
