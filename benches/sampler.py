@@ -245,6 +245,9 @@ xtb1 vdd itb 0 0 sg13_hv_nmos w=24u l=1u ng=6 m=1
 xtb2 vdd itb 0 0 sg13_hv_nmos w=24u l=1u ng=6 m=1
 xtb3 vdd itb 0 0 sg13_hv_nmos w=24u l=1u ng=6 m=1
 .ic v(vctrl)={v_lock:.4f} v(c1n)={v_lock:.4f} v(xcps.out)={v_lock:.4f} v(xcps.xsamp.csa)={v_lock:.4f} v(xcps.xsamp.csb)={v_lock:.4f}
+* the detector starts idle: left to the operating point, up and dn sat near 0.64 V at tt and the
+* first cycle held UP for 9 ns
+.ic v(up)=0 v(dn)=0
 * trtol is left at its default because trtol 20 moved the ff reading by 4 dB
 .options method=trap rshunt={shunt} reltol=1e-4 abstol=1e-12 vntol=1e-7
 .save v(vctrl) v(c1n) v(up) v(dn)

@@ -1,7 +1,8 @@
 * sampler + nonoverlap + lpf in ping-pong, with a 48 uA pump stand-in (bench only: a current source
 * pulsed after each rising reference edge, standing for cp until the level's bench runs on it).
 * Every node starts at vpre; the first cycle is preset (m1 m0 = 00, ps = 01, vmid = vpre); m1 rises
-* 0.2 ns after the falling edge at 15 ns, as the logic sets it, and ping-pong runs from there; figures are taken over ten cycles, 33 to 133 ns. Runs at vpre = 0.9, 1.65, 2.4 V (the control window) with no
+* 0.2 ns after the falling edge at 15 ns, as the logic sets it, and ping-pong runs from there;
+* figures are taken over ten cycles, 33 to 133 ns. Runs at vpre = 0.9, 1.65, 2.4 V (the control window) with no
 * pump charge: the filter's charge drift per cycle from switch injection; then at 1.65 V with
 * 24 fC a cycle (48 uA for 0.5 ns): the vctrl step per cycle.
 * Filter charge Q = C1 v(c1n) + C2 v(vctrl) + Cs (v(csa) + v(csb)) with the drawn values
