@@ -224,10 +224,12 @@ xtb1 vdd itb 0 0 sg13_hv_nmos w=24u l=1u ng=6 m=1
 xtb2 vdd itb 0 0 sg13_hv_nmos w=24u l=1u ng=6 m=1
 xtb3 vdd itb 0 0 sg13_hv_nmos w=24u l=1u ng=6 m=1
 .ic v(vctrl)={v_lock:.4f} v(c1n)={v_lock:.4f} v(xcps.out)={v_lock:.4f} v(xcps.xsamp.csa)={v_lock:.4f} v(xcps.xsamp.csb)={v_lock:.4f}
-* the mode register starts in ping-pong, whatever state the DC point would pick
-.ic v(xcps.xnov.fm1_a)=0 v(xcps.xnov.fm0_a)={{vdd}} v(xcps.xnov.qm1)={{vdd}} v(xcps.xnov.qm0)=0
-* trtol is left at its default because trtol 20 moved the ff reading by 4 dB. At reltol 1e-3
-* the reading has a floor near 45 uV (-72 dBc at tt) where 1e-4 read 25 uV, for half the CPU.
+* the detector starts idle: left to the operating point, up and dn sat near 0.64 V at tt and the
+* first cycle held UP for 9 ns
+.ic v(up)=0 v(dn)=0
+* trtol is left at its default because trtol 20 moved the ff reading by 4 dB. Three mismatch
+* samples read 2 to 90 uV at reltol 1e-3 and 29 to 74 uV at 1e-4, the run's numerical floor
+* (-66 dBc or less at tt); 1e-3 takes half the CPU.
 .options method=trap rshunt={shunt} reltol=1e-3 abstol=1e-12 vntol=1e-7
 .save v(vctrl) v(c1n) v(up) v(dn)
 {control}
