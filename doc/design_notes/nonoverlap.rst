@@ -98,3 +98,7 @@ All on the schematic, at tt, with the final cell unless marked.
   mode change at 5.2 ns, and vctrl and C1's node come within 10 mV of vhi at
   204 and 209 ns. ``samp_standby.sp`` (hand run): -1.96 mV on c1n and
   -1.72 mV on vctrl at entry, +1.71 mV on c1n at wake.
+* ``samp_pingpong.sp`` (hand run, 121 CPU-seconds): with no pump charge the
+  filter's charge moves -0.07, +0.06 and +0.39 fC a cycle at 0.9, 1.65 and
+  2.4 V, and the alternating step stays under 0.04 mV. Of 24 fC a cycle,
+  23.3 fC reach the filter's capacitors, and C1's node steps 0.70 mV a cycle.
