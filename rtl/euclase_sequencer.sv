@@ -498,8 +498,8 @@ module euclase_sequencer #(
       end
     end
 
-  // outputs taken at the falling edge, away from the pump's pulses; nonoverlap passes mode
-  // and preset_sel to the sampler's switches without retiming them
+  // outputs taken at the falling edge, away from the pump's pulses. nonoverlap passes mode
+  // and preset_sel to the sampler's switches without retiming them.
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
       pfd_rst    <= 1'b1;
