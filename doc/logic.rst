@@ -90,14 +90,13 @@ the second one by rising-edge logic is a half-cycle path.
 
 Outputs to the analog blocks change on fixed edges:
 
-============================== ================================================================
-output                         edge
-============================== ================================================================
-mode, preset_sel, band, trim,  rising ``ref`` edge; nonoverlap takes ``mode`` and
-msel, lock, status             ``preset_sel`` at the next falling edge
-pfd_rst, sb                    falling ``ref`` edge
-div_hold                       rises on a falling edge and falls on a rising edge
-============================== ================================================================
+================================ ================================================================
+output                           edge
+================================ ================================================================
+mode, preset_sel, pfd_rst, sb    falling ``ref`` edge
+band, trim, msel, lock, status   rising ``ref`` edge
+div_hold                         rises on a falling edge and falls on a rising edge
+================================ ================================================================
 
 ``div_hold`` is the AND of a rising-edge flip-flop and its falling-edge copy. It is asserted
 half a cycle after the pump's pulses, so no feedback edge is cut short, and it is released on
@@ -147,10 +146,10 @@ and c are equally far, in ratio, from Icp x Kvco/N = 48 uA x 13.3 MHz/V for a pu
 24 uA x 1.097^code. The nominal slope (d = 27) gives code 8. One pass takes 5.7 us.
 
 **Acquisition.** The loop is preset to vmid with the divider and detector held for STEP_WAIT
-cycles. On a rising edge the mode goes to transparent and ``div_hold`` falls, and
+cycles. On a rising edge ``div_hold`` falls, and the mode goes to transparent and
 ``pfd_rst`` falls at the following falling edge. Lock is declared at the end of the first
 LOCK_COUNT window that counts exactly LOCK_COUNT edges with no late flag, and the mode goes
-to ping-pong on the same edge. After ACQ_TIMEOUT cycles without lock the acquisition starts
+to ping-pong at the next falling edge. After ACQ_TIMEOUT cycles without lock the acquisition starts
 again from vmid once, and a second timeout sets ``cal_fail``. With calibration, lock comes
 about 17 us after enable in the model at its nominal parameters.
 
@@ -168,10 +167,10 @@ enable.
 the trim. trim_override skips the trim and takes the written code. skip_cal skips both and
 goes from the bias wait to acquisition with both written codes and sets ``cal_done``.
 
-**Standby.** Setting the standby bit sets mode 11, and ``sb``, ``pfd_rst`` and ``div_hold``
-rise at the next falling edge. Lock is cleared, so no loss of lock can be seen, and the codes
+**Standby.** Setting the standby bit sets mode 11 at the next falling edge, where ``sb``,
+``pfd_rst`` and ``div_hold`` rise. Lock is cleared, so no loss of lock can be seen, and the codes
 and ``msel`` are frozen. Clearing the bit drops ``sb`` at a falling edge. After WAKE_WAIT
-cycles ``div_hold`` falls on a rising edge with the mode set to transparent, ``pfd_rst``
+cycles ``div_hold`` falls on a rising edge, and the mode goes to transparent and ``pfd_rst``
 falls at the next falling edge, and the loop acquires from the held vctrl without a preset,
 under the same timeout as above. Nothing is calibrated again, except that a change of M made
 during standby, or a standby entered before the codes were settled, makes the wake run the

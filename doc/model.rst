@@ -37,8 +37,9 @@ Pump (``charge_pump``)
   ``q_offset_vhi``.
 
 Phase generator (``nonoverlap``)
-  Mode, preset select and a free-running toggle are taken at each falling
-  ``ref`` edge.
+  Mode and preset select pass straight through, because the logic changes
+  them at the falling ``ref`` edge. A free-running toggle flips at each
+  falling ``ref`` edge.
 
 Sampler and filter (``loop_filter``)
   Four nodes, *x* = (*v*\ :sub:`ctrl`, *v*\ :sub:`C1`, *v*\ :sub:`A`,

@@ -142,16 +142,17 @@ Ten cycles with 10 ps steps (bench loop)
 
 Ten cycles' start (bench loop)
   The divider was released at 12 ns, 8.6 ns after the second of the reference
-  pulses that load the mode flip-flops; it is released at 5 ns now, which
-  takes 7 ns off a run of about 135 ns.
+  pulses that loaded the mode flip-flops. It is released at 3 ns now, without
+  those pulses, which went with the flip-flops.
 
-A leaner phase generator, tried on a copy
+A leaner phase generator
   The settling run's deck at tt with nonoverlap's four mode flip-flops taken
-  out (56 of its 284 MOSFETs; each replaced by its slave's two inverters)
-  cost 1,234 CPU-seconds against 1,355 side by side, 9 % less. Not made in
-  the product here: the flip-flops retime the logic's mode and preset
-  select to the reference's falling edge, and moving that retiming into the
-  logic belongs with the drawn cell's preparation.
+  out cost 1,234 CPU-seconds against 1,355 side by side on a copy. The logic
+  now registers the mode and preset select at the reference's falling edge
+  and the flip-flops are gone (Phase generator without mode flip-flops). In
+  the loop bench at tt the settling run then took 1,157 CPU-seconds and the
+  ten cycles 629, against 1,207 and 638 in the clean-clone run at eb6cab3,
+  within this machine's spread.
 
 The noise bench's search ran long points (bench noise)
   The noise bench searched the bands on its own frequency decks, each point
@@ -184,12 +185,14 @@ A first point ran past its last edge (every oscillator bench)
 
 The sampler's ripple run at reltol 1e-4 (bench sampler)
   The run took 2,923 time points at reltol 1e-4 and 1,103 at 1e-3 (96 and
-  42 CPU-seconds side by side at tt). The ripple of two samples at tt read
-  24.96 and 599.0 uV at 1e-4 and 45.27 and 626.0 uV at 1e-3 (spur -77.71 and
-  -50.11 dBc against -72.54 and -49.72 with the first sample's gain, from the
-  decks of the clean-clone run at ef5e7e2): at 1e-3 the reading has a floor
-  near 45 uV, 37 dB under the row's -35 dBc, and a large ripple reads within
-  0.4 dB. The run uses 1e-3.
+  42 CPU-seconds side by side at tt). With the detector started idle (the
+  phase generator without mode flip-flops, doc/design_notes/nonoverlap.rst),
+  the decks of three mismatch samples of the clean-clone run at ef5e7e2
+  (tt 1 and 3, ss 5) read 73.6, 28.6 and 33.4 uV of 50 MHz ripple at 1e-4
+  and 2.2, 88.9 and 74.6 uV at 1e-3 (schematic, by hand): at either
+  tolerance the reading sits on the run's numerical floor, -66 dBc or less
+  at tt with the first sample's gain, over 30 dB under the row's -35 dBc.
+  The run uses 1e-3.
 
 A shorter settling run, tried
   With the run after the phase step ending once the loop's equations have

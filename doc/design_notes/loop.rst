@@ -294,7 +294,9 @@ Ten cycles started with the filter sliding toward vlo (bench loop, tt)
   which the deck placed only after the first feedback edge, so they kept
   whatever state the operating point gave them, at tt one that presets the
   filter. Fix: two reference pulses at 0.3 and 2.3 ns, while the detector is
-  still held in reset, load the flip-flops with the deck's modes.
+  still held in reset, load the flip-flops with the deck's modes. The pulses
+  went with the mode flip-flops; the modes now follow m1 m0 from the
+  operating point.
 
 Spur window one step short (bench loop, tt)
   The 100 MHz spur was read from the samples of the last 200 ns, whose first
