@@ -54,11 +54,8 @@ READ_PERIODS = 3        # periods read at each control voltage
 SLOWEST = 0.62          # lowest frequency over band_guess at any corner and control voltage
 KICK = "400u"
 SPARE = 2.4             # periods run after the time a level's predecessor took to the end of its reading
-# a first point's early stops: frequency over band_guess that each assumes, fastest first.
-# Read at tt, ss and ff, the bands run at 0.8 to 1.1 of band_guess, and the swing below
-# -SWING comes within 0.25 ns of the kick.
-LADDER = (1.15, 1.06, 0.98, 0.9, 0.83, 0.76, 0.7, 0.65)
-SWING_BY = 0.25e-9
+FAST_GUESS = 0.9        # frequency over band_guess that a first point's first early stop assumes (tt and ff)
+SLOW_GUESS = 0.75       # and its second
 SWING = 0.05            # V: the ring has started once op - on falls below -SWING (see oscbench)
 
 
@@ -72,7 +69,7 @@ def band_near(frequency):
     return min(range(32), key=lambda b: abs(math.log(frequency / band_guess(b))))
 
 
-def oscillator(band, vcs=VCTRL_POINTS, nodeset=None, span=None, off=()):
+def oscillator(band, vcs=VCTRL_POINTS, nodeset=None, span=None):
     """The ring with v2i, the bias and its three real loads, at one band, over
     several control voltages; each point writes osc_<k>.txt (time, op - on,
     clkcmos) and prints the supply currents and tuning-diode voltages.
@@ -82,29 +79,26 @@ def oscillator(band, vcs=VCTRL_POINTS, nodeset=None, span=None, off=()):
     vctrl, longer than a whole point. A point is read over READ_PERIODS
     periods after START_PERIODS periods of start-up, counted from the ring's
     first swing below -SWING, and it stops as soon as its last edge is there:
-    first at a guess (for the first point, where its last edge falls at each
-    LADDER share of band_guess in turn; for a later one, with rising control
-    voltages, as long as its predecessor took and then one of its periods
-    more, since its frequency is no lower), and if
+    first at a guess (START_PERIODS + READ_PERIODS + 2 periods at FAST_GUESS
+    and then at SLOW_GUESS of band_guess for the first point; for a later
+    one, with rising control voltages, as long as its predecessor took and
+    then one of its periods more, since its frequency is no lower), and if
     the last edge has not come by then, it runs on to a length that covers
     the slowest case: START_PERIODS + READ_PERIODS + 1 periods at
     SLOWEST for the first point, and for a later one its predecessor's length
     and SPARE of its periods more (the spare covers a start-up that takes
     longer: at tt, band 0 started 0.66 ns later at vmid than at vlo). The
-    guess missed costs nothing but the check, so the first point's stops
-    are close together. Steps
+    guess missed costs nothing but the check. Steps
     are a fiftieth of the shortest period the band can have, never over 7 ps
     (longer steps stopped the VBIC devices with 'timestep too small' at tt).
     nodeset names a file of .nodeset lines that lets each operating point
-    converge without gmin stepping, and off the devices (ngspice names) that
-    start each operating point off, so that they take their first junction
-    voltages from the nodeset (see bipolar_devices). span, if given, sets the
-    first run's length (s), which then runs whole, with no early stop.
+    converge without gmin stepping. span, if given, sets the first run's
+    length (s), which then runs whole, with no early stop.
     """
     f_max = 1.3 * band_guess(band)
     tmax = f"{min(7.0, 1e12 / (50 * f_max)):.2f}p"
     first = span or (START_PERIODS + READ_PERIODS + 1) / (SLOWEST * band_guess(band))
-    guess = None if span else ladder(band)
+    guess = None if span else (START_PERIODS + READ_PERIODS + 2) / (FAST_GUESS * band_guess(band))
     rising = all(b > a for a, b in zip(vcs, vcs[1:]))
     include = f".include {nodeset}\n" if nodeset else ""
     return f"""
@@ -134,7 +128,7 @@ ikick 0 op pwl(0 0 10p {KICK} 110p {KICK} 120p 0)
 {include}.options method=trap rshunt=1e12
 .control
 set num_threads=1
-{_points(vcs, first, tmax, rising, guess, off)}
+{_points(vcs, first, tmax, rising, guess)}
 .endc
 """
 
@@ -143,16 +137,6 @@ set num_threads=1
 # which the deck answers by running on; the bench then reads every point's
 # edges from its file and refuses one that is short.
 EDGE_NOT_YET = re.compile(r"^Error: measure\s+(tswing|tdone)\s+when\(WHEN\) : out of interval$")
-
-
-def ladder(band):
-    """A first point's early stops (s): where its last edge falls if the band
-    runs at each LADDER share of band_guess."""
-    edges = START_PERIODS + READ_PERIODS + 1
-    return [SWING_BY + edges / (share * band_guess(band)) for share in LADDER]
-
-
-RUNGS = [f"stop{k}" for k in range(1, len(LADDER))]
 
 
 def _run_on(depth, stops):
@@ -182,32 +166,30 @@ def _edges():
             f"meas tran tdone when vd=0 rise={START_PERIODS + READ_PERIODS + 1} td=$&tswing"]
 
 
-def _points(vcs, first, tmax, rising, guess=None, off=()):
+def _points(vcs, first, tmax, rising, guess=None):
     """One transient a control voltage, unrolled (ngspice's loops can't name files).
 
-    With guess (a list of times, s), each point first stops early and runs
-    on only while its last edge is missing: the first point (and every point
-    of falling voltages) at each time of guess in turn, a later one of
+    With guess (s), each point first stops early and runs on only while its
+    last edge is missing: the first point (and every point of falling
+    voltages) at guess and at FAST_GUESS / SLOW_GUESS of it, a later one of
     rising voltages at its predecessor's length and one of its periods more;
     then to tstop, the length that covers the slowest case. tread and tdone
     are the reading's first and last edges: the (START_PERIODS + 1)th and
     (START_PERIODS + READ_PERIODS + 1)th rising crossing after the first
-    swing below -SWING, as oscbench reads them. Every device of off is set
-    off again after each reset, which drops alterations."""
+    swing below -SWING, as oscbench reads them."""
     out = []
     for k, v in enumerate(vcs):
         if k == 0 or not rising:
             out.append(f"let tstop = {first:.4e}")
             if guess is not None:
-                out.append(f"let guess = {min(guess[0], first):.4e}")
-                out += [f"let {name} = {min(stop, first):.4e}" for name, stop in zip(RUNGS, guess[1:])]
+                out += [f"let guess = {min(guess, first):.4e}",
+                        f"let retry = {min(guess * FAST_GUESS / SLOW_GUESS, first):.4e}"]
         out += [f"alterparam vc={v}", "reset"]
-        out += [f"alter @{name}[off]=1" for name in off]
         if guess is not None:
             out += ["if guess < tstop", "  stop when time > $&guess", "end"]
         out.append(f"tran {tmax} $&tstop 0 {tmax}")
         if guess is not None:
-            out += _edges() + _run_on(0, RUNGS) + ["delete all"]
+            out += _edges() + _run_on(0, ["retry"]) + ["delete all"]
         out.append(f"wrdata osc_{k}.txt v(op)-v(on) v(clkcmos)")
         out += _edges()
         out += [f"meas tran tread when vd=0 rise={START_PERIODS + 1} td=$&tswing",
@@ -219,8 +201,7 @@ def _points(vcs, first, tmax, rising, guess=None, off=()):
         if rising and k + 1 < len(vcs):
             out.append(f"let tstop = tdone + {SPARE / READ_PERIODS:.4f} * (tdone - tread)")
             if guess is not None:
-                out += ["let guess = tdone", f"let {RUNGS[0]} = tdone + {1 / READ_PERIODS:.4f} * (tdone - tread)"]
-                out += [f"let {name} = tstop" for name in RUNGS[1:]]
+                out += ["let guess = tdone", f"let retry = tdone + {1 / READ_PERIODS:.4f} * (tdone - tread)"]
     return "\n".join(out)
 
 
@@ -230,7 +211,7 @@ KIT_BIPOLARS = {"npn13g2": "qnpn13g2"}
 
 def bipolar_devices(cells, body):
     """ngspice names of the kit HBTs that a deck body places, directly or
-    through the subcircuits of cells (netlist text), for oscillator's off.
+    through the subcircuits of cells (netlist text), to start off.
 
     ngspice starts every VBIC junction at a vcrit taken from the saturation
     current at 27 C: 1.16 V at 105 C, where that current has grown about

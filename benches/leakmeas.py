@@ -3,9 +3,13 @@ filter's leakage in standby, and each sampling capacitor and switch as the
 filter sees them."""
 import math
 
+import benchenv
+import decks
+
 SHOWN = (0.9, 2.4)        # the window's ends: printed, not judged
 F_LOW = 1e6               # capacitance read where the switch's resistance is negligible
 F_HIGH = 200e6            # resistance read near the corner of Ron and Cs
+OFF_FROM = 90.0           # C: from here up the standby run starts the bias's HBTs off
 
 
 class LeakError(RuntimeError):
@@ -17,7 +21,7 @@ HOLD = 1e-6               # each forced voltage
 READ = 0.3e-6             # read over the end of each hold
 
 
-def _standby_deck(held, vdd):
+def _standby_deck(held, vdd, off=()):
     """cp_sampler in standby as the logic holds it (m1 m0 = 11, last preset
     vmid, the reference's falling edges at 10 and 20 ns), fed by the bias,
     with the filter's two nodes forced to each voltage in held in turn, HOLD
@@ -30,9 +34,11 @@ def _standby_deck(held, vdd):
     The bias is left awake (sb low). In standby it keeps ib_cp and the
     presets, the only outputs this cell takes, and its DC point with sb high
     does not converge at ss (its start-up HBT goes to NaN). The nodesets
-    start the run in standby, and the run starts with the filter at the middle
-    voltage: from preset, or with the filter at 0.9 V, the first DC point does
-    not converge at ss."""
+    start the run in standby, along the mode lines from their level shifters,
+    and the run starts with the filter at the middle voltage: from preset, or
+    with the filter at 0.9 V, the first DC point does not converge at ss. The
+    devices of off (ngspice names) start the operating point off; at 105 C
+    with ff models it converges only so."""
     middle = held[len(held) // 2]
     points = [f"0 {middle:.4f}", f"{ENTRY / 2:.7g} {middle:.4f}", f"{ENTRY / 2 + 1e-9:.7g} {held[0]:.4f}"]
     for k, v in enumerate(held):
@@ -76,11 +82,12 @@ vvc held 0 pwl({" ".join(points)})
 vc1 held c1n 0
 vvs held vctrl 0
 .options method=gear
-.nodeset v(xcps.xnov.qm1)={vdd:.4f} v(xcps.xnov.qm0)={vdd:.4f}
+.nodeset v(xcps.xnov.qm1)={vdd:.4f} v(xcps.xnov.qm0)={vdd:.4f} v(xcps.xnov.qm1b)=0 v(xcps.xnov.qm0b)=0
+.nodeset v(xcps.xnov.m1h)={vdd:.4f} v(xcps.xnov.m0h)={vdd:.4f} v(xcps.xnov.lm1_xb)=0 v(xcps.xnov.lm0_xb)=0
 .save v(xcps.sbh) v(xcps.pre) v(xcps.pma) v(xcps.pmb) v(xcps.sha) v(xcps.shb) i(vc1) i(vvs)
 .control
 set num_threads=1
-tran 1n {ENTRY + len(held) * HOLD:.7g} 0 {HOLD / 20:.7g}"""]
+{"".join(f"alter @{name}[off]=1{chr(10)}" for name in off)}tran 1n {ENTRY + len(held) * HOLD:.7g} 0 {HOLD / 20:.7g}"""]
     names = ("sbh", "pre", "pma", "pmb", "sha", "shb")
     for k, v in enumerate(held):
         end = ENTRY + (k + 1) * HOLD
@@ -151,7 +158,11 @@ def standby_leak_pa(ctx, vlo, vmid, vhi):
     result and spicerun.SimError on a failed run."""
     judged = (vlo, vmid, vhi)
     held = tuple(sorted(set(judged + SHOWN)))
-    path = ctx.deck("standby_leak", _standby_deck(held, ctx.vdd), levels=("cp_sampler",))
+    off = ()
+    if ctx.temp >= OFF_FROM:
+        cells = ctx.netlist.read_text() + (benchenv.LEVELS / "cp_sampler.spice").read_text()
+        off = decks.bipolar_devices(cells, _standby_deck(held, ctx.vdd))
+    path = ctx.deck("standby_leak", _standby_deck(held, ctx.vdd, off), levels=("cp_sampler",))
     currents = parse_standby(ctx.run(path), held, ctx.vdd)
     _, total = worst_leak(currents, judged)
     table = {v: (a * 1e12, b * 1e12, (a + b) * 1e12) for v, (a, b) in currents.items()}

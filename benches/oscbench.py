@@ -12,14 +12,11 @@ SETTLE = decks.SETTLE
 # mean frequency by less than that; waiting them out would double each point.
 SETTLED = 0.03
 
-# From this temperature (C) up, every kit HBT starts each operating point off
-# (decks.bipolar_devices), which takes the point from about 1,250 Newton
-# iterations in gmin stepping to about 30. The nodeset alone still ends in gmin
-# stepping there, at about four times the cost an iteration. At 27 C off changes
-# nothing, and at -40 C it brings gmin stepping back: there the junctions'
-# forward voltage lies above vcrit, so ngspice's junction limiting raises them
-# from 0 V in small steps.
-OFF_FROM = 90.0
+# From about 95 C up, ngspice starts the kit's VBIC transistors at a vcrit taken
+# from their saturation current at tnom, which carries amperes there, so every
+# operating point ends in gmin stepping. A nodeset then saves nothing and makes
+# each iteration about four times as long, so it is only made below this (C).
+NODESET_BELOW = 90.0
 
 # A rising crossing counts only once vd has fallen below -SWING (V). The ring's
 # operating point leaves vd a few pV from zero, and when that residue is negative
@@ -28,29 +25,15 @@ SWING = decks.SWING
 
 
 def band_deck(ctx, band, vcs=decks.VCTRL_POINTS, tag="osc", nodeset=None):
-    off = off_devices(ctx) if nodeset else ()
-    return ctx.deck(f"{tag}_b{band:02d}", decks.oscillator(band, vcs, nodeset, off=off))
-
-
-def off_devices(ctx):
-    """ngspice names of the devices that an oscillator deck with the nodeset
-    starts off at each operating point: from OFF_FROM up every kit HBT of the
-    deck (found once for the context), below none."""
-    if ctx.temp < OFF_FROM:
-        return ()
-    found = getattr(ctx, "oscillator_bipolars", None)
-    if found is None:
-        found = decks.bipolar_devices(ctx.netlist.read_text(), decks.oscillator(0))
-        if not found:
-            raise measure.MeasureError(f"{ctx.netlist}: the oscillator deck places no kit HBT")
-        ctx.oscillator_bipolars = found
-    return found
+    return ctx.deck(f"{tag}_b{band:02d}", decks.oscillator(band, vcs, nodeset))
 
 
 def nodeset(ctx):
     """A file of .nodeset lines from the oscillator's operating point at this
-    corner, made once for the context and used by its oscillator decks with
-    off_devices."""
+    corner, made once for the context and used by its oscillator decks, or
+    None at NODESET_BELOW and above."""
+    if ctx.temp >= NODESET_BELOW:
+        return None
     found = getattr(ctx, "oscillator_nodeset", None)
     if found is not None:
         return found

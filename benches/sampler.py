@@ -77,15 +77,14 @@ def spur_dbc(kvco, dv_peak, f_offset):
     return 20 * math.log10(kvco * dv_peak / (2 * f_offset))
 
 
-def point_deck(band, vc, f_expected=None, nodeset=None, off=()):
+def point_deck(band, vc, f_expected=None):
     """The oscillator deck at one band and control voltage. With f_expected
     (Hz) the run lasts the start-up and the reading at SHORT of that
-    frequency, not at the slowest corner's. nodeset and off as for
-    decks.oscillator."""
+    frequency, not at the slowest corner's."""
     span = None
     if f_expected is not None:
         span = (decks.START_PERIODS + decks.READ_PERIODS + 1) / (SHORT * f_expected)
-    return decks.oscillator(band, (vc,), nodeset, span=span, off=off)
+    return decks.oscillator(band, (vc,), span=span)
 
 
 def chord(f_lo, f_hi, v_lo, v_hi, target):
@@ -145,18 +144,16 @@ def lock_and_gain(frequency, vmid, log):
 
 def oscillator_gain(ctx, vmid, log):
     """lock_and_gain on the ring's transistors at ctx's corner."""
-    # hot operating points end in gmin stepping without the nodeset and the HBTs off
-    start = (oscbench.nodeset(ctx), oscbench.off_devices(ctx)) if ctx.temp >= oscbench.OFF_FROM else (None, ())
 
     def frequency(band, vc, tag, f_expected):
-        path = ctx.deck(f"{tag}_b{band:02d}", point_deck(band, vc, f_expected, *start))
+        path = ctx.deck(f"{tag}_b{band:02d}", point_deck(band, vc, f_expected))
         ctx.run(path)
         try:
             return float(oscbench.read_band(path, (vc,))[0])
         except measure.MeasureError as exc:
             # a short run that ended before the ring settled is run again at full length
             log(f"{path.name}: {exc}; run again at full length")
-            ctx.run(ctx.deck(path.stem, point_deck(band, vc, None, *start)))
+            ctx.run(ctx.deck(path.stem, point_deck(band, vc)))
             return float(oscbench.read_band(path, (vc,))[0])
 
     return lock_and_gain(frequency, vmid, log)

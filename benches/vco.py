@@ -34,8 +34,7 @@ def clkcmos(ctx, curves, vcs):
         raise measure.MeasureError("no band reaches 3.2 GHz inside the window")
     band = min(reach, key=lambda b: abs(np.interp(CLK_TARGET, curves[b], vcs) - np.mean(vcs)))
     vc = float(np.interp(CLK_TARGET, curves[band], vcs))
-    path = ctx.deck("clkcmos", decks.oscillator(band, (round(vc, 4),), oscbench.nodeset(ctx), span=CLK_SPAN,
-                                                off=oscbench.off_devices(ctx)))
+    path = ctx.deck("clkcmos", decks.oscillator(band, (round(vc, 4),), oscbench.nodeset(ctx), span=CLK_SPAN))
     ctx.run(path)
     cols = measure.read_columns(path.parent / "osc_0.txt", ["vd", "clkcmos"])
     duty, rise, fall = clkmeas.duty_and_rise(cols["time"], cols["clkcmos"], ctx.vddl, CLK_FROM)

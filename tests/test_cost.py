@@ -166,25 +166,19 @@ def test_oscillator_sizes_later_levels_from_earlier_ones():
 
 def test_oscillator_stops_early_at_a_guess_and_runs_on_otherwise():
     body = decks.oscillator(10, (0.9, 1.65, 2.4))
-    edges = decks.START_PERIODS + decks.READ_PERIODS + 1
-    first = edges / (decks.SLOWEST * decks.band_guess(10))
-    stops = decks.ladder(10)
-    assert stops == sorted(stops) and stops[-1] < first
-    # a band at exactly band_guess ends between two stops, less than a tenth late
-    end = decks.SWING_BY + edges / decks.band_guess(10)
-    later = min(t for t in stops if t >= end)
-    assert later < 1.1 * end
-    assert body.count(f"let guess = {stops[0]:.4e}") == 1
-    for name, stop in zip(decks.RUNGS, stops[1:]):
-        assert body.count(f"let {name} = {stop:.4e}") == 1
-        assert body.count(f"stop when time > $&{name}") == 3
+    guess = (decks.START_PERIODS + decks.READ_PERIODS + 2) / (decks.FAST_GUESS * decks.band_guess(10))
+    first = (decks.START_PERIODS + decks.READ_PERIODS + 1) / (decks.SLOWEST * decks.band_guess(10))
+    assert guess < guess * decks.FAST_GUESS / decks.SLOW_GUESS < first
+    assert body.count(f"let guess = {guess:.4e}") == 1
+    assert body.count(f"let retry = {guess * decks.FAST_GUESS / decks.SLOW_GUESS:.4e}") == 1
     # later points guess their predecessor's length, then one of its periods more
     assert body.count("let guess = tdone") == 2
-    assert body.count(f"let {decks.RUNGS[0]} = tdone + {1 / decks.READ_PERIODS:.4f} * (tdone - tread)") == 2
-    assert body.count("stop when time > $&guess") == 3
-    assert body.count("resume") == 3 * len(decks.LADDER)
+    assert body.count(f"let retry = tdone + {1 / decks.READ_PERIODS:.4f} * (tdone - tread)") == 2
+    assert body.count("stop when time > $&guess") == 3 and body.count("stop when time > $&retry") == 3
+    assert body.count("resume") == 6
     # the last edge is the reading's: START + READ + 1 rising crossings after the swing
-    assert f"meas tran tdone when vd=0 rise={edges} td=$&tswing" in body
+    end = decks.START_PERIODS + decks.READ_PERIODS + 1
+    assert f"meas tran tdone when vd=0 rise={end} td=$&tswing" in body
     assert f"meas tran tread when vd=0 rise={decks.START_PERIODS + 1} td=$&tswing" in body
 
 

@@ -30,7 +30,12 @@ class _Context:
         return ""
 
 
-def test_corner_makes_the_nodeset_once(tmp_path):
+class _Hot(_Context):
+    def deck(self, name, body):
+        raise AssertionError("no deck is made when hot")
+
+
+def test_cold_corner_makes_the_nodeset_once(tmp_path):
     ctx = _Context(tmp_path, 27.0)
     first = oscbench.nodeset(ctx)
     assert first.read_text() == ".nodeset v(op) = 1.61\n.nodeset v(on) = 1.62\n"
@@ -38,15 +43,30 @@ def test_corner_makes_the_nodeset_once(tmp_path):
     assert ctx.runs == ["osc_op.sp"]
 
 
-def test_hot_corner_makes_the_nodeset_too(tmp_path):
-    ctx = _Context(tmp_path, 105.0)
-    assert oscbench.nodeset(ctx).read_text() == ".nodeset v(op) = 1.61\n.nodeset v(on) = 1.62\n"
+@pytest.mark.parametrize("temp", [oscbench.NODESET_BELOW, 105.0])
+def test_hot_corner_gets_none_and_runs_nothing(tmp_path, temp):
+    ctx = _Hot(tmp_path, temp)
+    assert oscbench.nodeset(ctx) is None
+    assert ctx.runs == []
+
+
+def test_limit_sits_between_the_corners(tmp_path):
+    assert 27.0 < oscbench.NODESET_BELOW < 105.0
+    ctx = _Context(tmp_path, oscbench.NODESET_BELOW - 0.5)
+    assert oscbench.nodeset(ctx) is not None
     assert ctx.runs == ["osc_op.sp"]
 
 
 def test_cold_run_without_node_voltages_fails(tmp_path):
     with pytest.raises(spicerun.SimError):
         oscbench.nodeset(_Context(tmp_path, -40.0, writes=False))
+
+
+def test_context_without_temperature_fails(tmp_path):
+    ctx = _Context(tmp_path, 27.0)
+    del ctx.temp
+    with pytest.raises(AttributeError):
+        oscbench.nodeset(ctx)
 
 
 def test_at_one_voltage_runs_each_band_once(monkeypatch):

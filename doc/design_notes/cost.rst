@@ -46,7 +46,7 @@ Oscillator points ran long (vco, blocks, standby, loop)
   the schematic blocks). The points' supply currents
   are now averaged over the read periods alone.
 
-Operating points at 105 C (every bench at ss, bench standby)
+Operating points at 105 C (every bench at ss, bench standby), tried
   Each oscillator point at 105 C found its operating point only by dynamic
   gmin stepping, about 1,250 Newton iterations and 4 CPU-seconds, nearly as
   much as its transient, after ngspice had printed "temperature limiting
@@ -79,10 +79,17 @@ Operating points at 105 C (every bench at ss, bench standby)
   own operating point (band 16 at 1.65 V) still goes through gmin stepping,
   about 5 CPU-seconds once a bench and corner. Bench vco at ss, run by hand
   with one deck at a time for the old and the new code side by side, printed
-  the same lines and cost 594 against 738 CPU-seconds. The clkcmos point
-  of bench vco and the sampler bench's points take the nodeset and the HBTs
-  off as well, the sampler's from 90 C up only, so that its tt and ff decks
-  are as before.
+  the same lines and cost 594 against 738 CPU-seconds.
+
+  In the clean-clone run at edc32ff, with the first point's ladder of early
+  stops (below), bands 28 (vco) and 30 (blocks) at ss stopped with
+  'timestep too small' in a cml_div4 HBT. Without the ladder, bench standby
+  by hand at ff and 105 C then stopped the same way in band 20's second
+  point, whose operating point gave no supply current. The oscillator decks
+  went back to no nodeset and no HBT off from 90 C up, and their operating
+  points to gmin stepping. The standby leakage run keeps the HBTs off
+  (Phase generator without mode flip-flops, Standby leakage at 105 C
+  without the flip-flops' nodesets).
 
   =============================  ======  ================  ================  ===================
   Deck                           Points  CPU-s before      CPU-s after       Iterations a point
@@ -174,14 +181,17 @@ Band searches asked six bands (loop, standby, noise)
   asked bands 27, 24 and 25 against 16, 24, 28, 26 and 25, and picked band
   25 as before.
 
-A first point ran past its last edge (every oscillator bench)
-  The first point of a deck stopped first at 8 periods of 0.9 of band_guess
-  and then at 0.75 of it, so it ran 17 to 25 % past its last edge at tt.
-  It now stops in turn where its last edge falls at 1.15, 1.06, 0.98, 0.9,
-  0.83, 0.76, 0.7 and 0.65 of band_guess (decks.LADDER). A deck of three
-  points of bands 2, 10, 20 and 31 at tt, ss and ff took 2 to 8 % less CPU,
-  with the first point's frequency within 130 ppm (its time steps move with
-  the stops) and the others identical.
+A first point ran past its last edge (every oscillator bench), tried
+  The first point of a deck stops first at 8 periods of 0.9 of band_guess
+  and then at 0.75 of it, so it ran 17 to 25 % past its last edge at tt. A
+  ladder of eight early stops (1.15 down to 0.65 of band_guess) took 2 to 8 %
+  less CPU for a deck of three points by hand at tt, ss and ff, with the
+  first point's frequency within 130 ppm. In the clean-clone run at edc32ff,
+  where the points at 105 C also take the nodeset, bands 28 (vco) and 30
+  (blocks) at ss stopped with 'timestep too small' in a cml_div4 HBT after
+  their third early stop, and every point of those decks read no supply
+  current; the same deck with the two stops of before, or without the
+  nodeset, ran. The first point keeps its two early stops.
 
 The sampler's ripple run at reltol 1e-4 (bench sampler)
   The run took 2,923 time points at reltol 1e-4 and 1,103 at 1e-3 (96 and

@@ -145,11 +145,11 @@ Operating points at 105 C (oscillator runs, ss and the standby bench)
   at 27 C, which at 105 C carries amperes, and one npn13G2 on sources fails
   direct Newton from 95 C up while it converges in 7 iterations at 27 C. No
   option tried helped (noopiter, gminsteps, source stepping, itl1, reltol,
-  vntol, optran), and the nodeset alone made each iteration about four times
-  longer. Fix: from 90 C up each operating point takes the nodeset and starts
-  every kit HBT off, which takes it to about 30 Newton iterations with the
-  same results (The sign-off run's cost, Operating points at 105 C). The tt
-  and ff decks are unchanged.
+  vntol, optran), and at these temperatures the nodeset only made each
+  iteration about four times longer. Fix: from 90 C up the oscillator decks
+  carry no nodeset; the ss operating point fell from 10.4 to 2.9 CPU-seconds
+  with the same node voltages to six digits, and the tt and ff decks are
+  unchanged.
 
 Largest step of the oscillator points (tt, ss, ff, with the keep-alive in cml_div4)
   The 7 ps cap was set against VBIC stops that may have come from cml_div4's

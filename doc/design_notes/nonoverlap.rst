@@ -102,3 +102,19 @@ All on the schematic, at tt, with the final cell unless marked.
   filter's charge moves -0.07, +0.06 and +0.39 fC a cycle at 0.9, 1.65 and
   2.4 V, and the alternating step stays under 0.04 mV. Of 24 fC a cycle,
   23.3 fC reach the filter's capacitors, and C1's node steps 0.70 mV a cycle.
+
+Standby leakage at 105 C without the flip-flops' nodesets
+---------------------------------------------------------
+
+In the clean-clone run at edc32ff bench standby stopped at ss and ff (both
+at 105 C): the leakage deck's operating point failed through gmin and
+source stepping ("Transient op failed, timestep too small"). The deck had
+started in standby from nodesets on the flip-flops' nodes, which went with
+them, and the two left on ``qm1`` and ``qm0`` were not enough. Fix
+(benches/leakmeas.py): nodesets along each mode line from its level shifter
+(``m1h``, ``lm1_xb``, ``qm1b`` and the same for m0), and from 90 C up the
+bias's HBTs start the operating point off (The sign-off run's cost,
+Operating points at 105 C). By
+hand on that run's decks, ss then converged with the nodesets alone and ff
+with both (by source stepping), with 6.9 and 9.7 pA into vctrl at the first
+held voltage.
