@@ -10,7 +10,7 @@ real-number model (model/, doc/model.rst) wraps it for cold start, standby and
 the comparison with the transistors. Every figure names the run that made it
 and whether it comes from the model, the schematic or an extracted layout.
 Figures of the sign-off configuration are in the README's table (the
-clean-clone signoff run of signoff/euclase.toml at eb6cab3); those below are
+clean-clone signoff run of signoff/euclase.toml at 6abd708); those below are
 the blocks' own benches, run by hand, unless they name that run.
 
 Supplies and conditions
@@ -57,7 +57,8 @@ Blocks at the typical corner (schematic, unit benches in benches/unit/)
        flip-flops; ss and ff not run again); gap 250 ps (ss 346, ff 188);
        CsA = CsB 659 fF (ss 719, ff 600), share switch 622 Ohm (ss 1029, ff
        386) measured on the cell; standby leakage into the held filter at
-       105 C over vlo-vhi at most 5.9 pA (ss 5.1, ff 8.5); 0.65 mW
+       105 C over vlo-vhi at most 5.9 pA (ss 5.1, ff 16.2; bench standby at
+       6abd708); 0.65 mW
      - nov_modes, samp_pingpong, leakmeas
    * - lpf
      - R 13.7 kOhm, C1 30.0 pF, C2 0.71 pF (bench blocks' AC run, tt)
@@ -96,9 +97,9 @@ hands over to ping-pong. Once settled the feedback steps 500 ps later, and the
 real-number model makes the same step with the blocks measured in the same
 bench. Ten reference cycles with every block on transistors, started in lock,
 give the count, the sign of the correction and the power. In the sign-off run
-at eb6cab3 (schematic) the loop held within 36.9, 53.7 and 33.4 ps over its
-last 30 cycles at tt, ss and ff, the handover moved vctrl by at most 0.94 mV,
-the model followed the 500 ps step within 6.1 to 9.8 % of the step, the ten
+at 6abd708 (schematic) the loop held within 37.9, 53.0 and 33.7 ps over its
+last 30 cycles at tt, ss and ff, the handover moved vctrl by at most 0.77 mV,
+the model followed the 500 ps step within 6.3 to 10.5 % of the step, the ten
 cycles counted exactly 320 ring cycles with a correction of the right sign,
 and the synthesizer drew 45.6 mW at tt (47.4 mW at ss, 46.2 mW at ff).
 
@@ -108,8 +109,8 @@ The logic's ports, registers and sequences are in doc/logic.rst, and the
 model's equations and parameters in doc/model.rst. Cold start (band search,
 pump trim and acquisition) takes 17.4 us at tt and 19.0 us at ss and ff,
 worst over M = 4..8 (model, blocks measured by bench blocks at each corner,
-sign-off run at eb6cab3). After 10 ms of standby at 105 C with the
-schematic's leakage (5.9, 5.1 and 8.5 pA at tt, ss and ff) the loop is back
+sign-off run at 6abd708). After 10 ms of standby at 105 C with the
+schematic's leakage (5.9, 5.1 and 16.2 pA at tt, ss and ff) the loop is back
 within 100 ppm in 1.53, 1.61 and 1.47 us (model, bench standby in the same
 run); the specification reads this row with the extracted cell's leakage,
 which comes with the layout. The band kept from one temperature extreme to
@@ -121,13 +122,13 @@ Jitter and spurs
 ----------------
 Integrated jitter from 100 kHz to 50 MHz is an estimate from the ring's impulse
 sensitivity (charge kicks in one transient) and .noise of ring, v2i, pump and
-filter, closed through model/loop.py: 10.89 ps at tt, 12.19 ps at ss and
-10.26 ps at ff (bench noise in the sign-off run at eb6cab3, schematic), over
+filter, closed through model/loop.py: 10.78 ps at tt, 12.11 ps at ss and
+10.13 ps at ff (bench noise in the sign-off run at 6abd708, schematic), over
 the 8 ps row after three recorded attempts (doc/attempts/). The ring's tank
 nodes alone give 6.3-6.5 ps at tt. The 50 MHz spur, from the sampler bench's
 five mismatch samples a corner scaled by the ring's gain at the 3.2 GHz band,
-was -49.98, -53.50 and -46.23 dBc at worst at tt, ss and ff in the same run;
-the 100 MHz spur of the settling run was -68 to -73 dBc (schematic pump and
+was -59.38, -65.93 and -59.27 dBc at worst at tt, ss and ff in the same run;
+the 100 MHz spur of the settling run was -69 to -74 dBc (schematic pump and
 sampler).
 
 .. image:: img/phase_noise_tt.png

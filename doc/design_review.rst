@@ -217,9 +217,15 @@ run that covers it.
        took 131. A second round (oscillator points that stop at their last
        edge, KLU for the loop's two long runs, bench pumpdet apart from
        bench pump; doc/design_notes/cost.rst) brought the clean-clone run at
-       eb6cab3 to 279 CPU-minutes and 42 minutes, the loop bench to 100. The
-       budget of 200 CPU-minutes is not met (signoff/pending, run_cost;
-       doc/attempts/run_cost_1.rst, run_cost_2.rst)
+       eb6cab3 to 279 CPU-minutes and 42 minutes, the loop bench to 100. A
+       third round (ten cycles at a 10 ps step, the sampler's ripple run at
+       reltol 1e-3, band searches that walk, nonoverlap without its mode
+       flip-flops) cut the ten cycles' time points by 40 % and the ripple
+       run's CPU by half by hand, but the clean-clone run at 6abd708 took 271
+       CPU-minutes and 39 minutes, on a machine that ran the same settling
+       run 9 % slower than at ef5e7e2 (263 CPU-minutes). The budget of 200
+       CPU-minutes is not met after three recorded attempts (signoff/pending,
+       run_cost; doc/attempts/run_cost_1.rst to run_cost_3.rst)
    * - L4
      - standby leakage into the held filter at ss, 105 C: 120 pA at 0.9 V,
        104 pA at vlo, before extraction

@@ -49,9 +49,32 @@ Tried and left out:
 Result
 ------
 
-RESULT
+The clean-clone run at 6abd708: 271 CPU-minutes (the benches printed 260)
+and 39 minutes on 8 cores, SIGNOFF OPEN. By bench, in CPU-minutes, against
+ef5e7e2: loop 92 against 98 (the ten cycles 421 to 553 CPU-seconds a corner
+against 638 to 858, the settling run 1,204 to 1,305 against 1,141 to 1,250),
+blocks 52 against 43, vco 35 against 31, noise 28 against 25, sampler 25
+against 32, standby 17 against 16, pumpdet 9 against 7, pump 3 against 3.
+Blocks and vco run the same decks as at ef5e7e2, and the settling run the
+same number of iterations (230,363 against 231,653 at tt), but each
+iteration took 5.66 against 5.21 ms: the machine ran about 9 % slower in
+this run, and the benches that did not change took 10 to 20 % more. Scaled
+by the settling run's time an iteration, the run would have taken about 249
+CPU-minutes at ef5e7e2's speed. An earlier clean-clone run of this attempt
+(edc32ff), which stopped at ss in three benches, had printed 180.8
+CPU-minutes for the benches that finished, the loop 82 of them. Not met.
 
 What is left
 ------------
 
-LEFT
+The cost is the loop's two long runs at three corners (about 87
+CPU-minutes: the settling run evaluates about 620 MOSFETs at each of about
+57,000 time points a corner, set by the logic's lock count, the loop's
+settling and the step's response), about 160 oscillator points a corner in
+benches vco and blocks at about 10 CPU-seconds each under load (about 80
+CPU-minutes; at 105 C half of each point is its operating point's gmin
+stepping, which the HBTs started off would remove but which left decks
+stopped in cml_div4), and the noise and sampler benches (about 50). Under
+200 would need the oscillator points' operating points at 105 C made
+robust, or a bench design that shares the oscillator points between vco
+and blocks, and a machine that holds its speed through the run.

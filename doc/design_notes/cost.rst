@@ -1,9 +1,10 @@
 The sign-off run's cost
 -----------------------
 
-The clean-clone run at eb6cab3, with the changes below, took 279 CPU-minutes
-and 42 minutes on 8 cores (doc/attempts/run_cost_2.rst), over the 200
-CPU-minutes aimed at.
+The clean-clone run at 6abd708, with the changes below, took 271
+CPU-minutes and 39 minutes on 8 cores, over the 200 CPU-minutes aimed at
+(doc/attempts/run_cost_3.rst); the one at eb6cab3 took 279 and the one at
+ef5e7e2 263. The machine's speed moved between those runs by about 9 %.
 
 The clean-clone run at 6bf60d0 took 304 CPU-minutes, of which the benches
 printed 288: loop 115 (the settling run 1,420 to 1,600 CPU-seconds a corner,

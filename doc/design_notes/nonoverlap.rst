@@ -117,4 +117,7 @@ bias's HBTs start the operating point off (The sign-off run's cost,
 Operating points at 105 C). By
 hand on that run's decks, ss then converged with the nodesets alone and ff
 with both (by source stepping), with 6.9 and 9.7 pA into vctrl at the first
-held voltage.
+held voltage. In the clean-clone run at 6abd708 the worst leakage over vlo
+to vhi came out 5.86, 5.06 and 16.16 pA at tt, ss and ff (105 C), against
+5.85, 5.05 and 8.46 pA at ef5e7e2; at ff it is now largest into c1n at vhi
+(-11.2 pA). The cause of the change at ff was not traced.

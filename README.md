@@ -27,8 +27,8 @@ bias (beta multiplier): 20 uA to cp, v2i, cml blocks; buffered presets vlo / vmi
 ## Results
 
 The figures below are from one clean-clone run of `.ci/run` (`make test`) at
-commit eb6cab3, with `../shared` beside it and an empty HOME: the unit tests
-passed (296), the three planted faults were caught, and `signoff run
+commit 6abd708, with `../shared` beside it and an empty HOME: the unit tests
+passed (307), the three planted faults were caught, and `signoff run
 signoff/euclase.toml` ended **SIGNOFF OPEN**: every failing item is on
 signoff/pending. "Schematic" means transistors of the kit with estimated wire
 loads, nothing drawn or extracted; "model" means the loop's equations or the
@@ -48,15 +48,15 @@ corner. Random jitter is an estimate from sensitivities and device noise.
 | cold_start, lock, worst of M = 4..8 | ≤ 40 us | 17.43 | 19.01 | 19.02 | blocks; real-number model around the RTL |
 | cold_start_ppm (the project's), to 100 ppm | ≤ 40 us | 17.58 | 19.46 | 18.93 | blocks; model |
 | late_either_sign (the project's), 0.5/0.7/1.3/4 ns | 0 cases | 0 | 0 | 0 | blocks; schematic |
-| lock and lock_typical, last 30 cycles | ≤ 100 ps | 36.86 | 53.74 | 33.39 | loop, settling run under the logic; schematic |
-| handover_step (the project's) | ≤ 20 mV | 0.67 | 0.94 | 0.52 | loop; schematic |
-| model_agreement, 500 ps step | ≤ 20 % | 7.04 | 9.76 | 6.05 | loop; model against schematic |
+| lock and lock_typical, last 30 cycles | ≤ 100 ps | 37.89 | 52.97 | 33.70 | loop, settling run under the logic; schematic |
+| handover_step (the project's) | ≤ 20 mV | 0.38 | 0.77 | 0.10 | loop; schematic |
+| model_agreement, 500 ps step | ≤ 20 % | 6.60 | 10.49 | 6.32 | loop; model against schematic |
 | lock_count, lock_sign | 0, 1 | 0, 1 | 0, 1 | 0, 1 | loop, ten cycles on transistors; schematic |
-| power at 3.2 GHz | ≤ 65 mW (tt) | 45.63 | 47.42 | 46.25 | loop, ten cycles; schematic |
-| spur_ref (spur_100m_schematic_dbc) | ≤ -35 dBc | -69.73 | -68.00 | -72.65 | loop; schematic, pending: the row reads the extracted cell |
-| spur_half, worst of five mismatch samples | ≤ -35 dBc | -49.98 | -53.50 | -46.23 | sampler; schematic |
-| jitter, 100 kHz-50 MHz | ≤ 8 ps | 10.89 | 12.19 | 10.26 | noise; estimate, schematic; missed after three recorded attempts |
-| standby_leak (the project's), 105 C | ≤ 100 pA | 5.85 | 5.05 | 8.46 | standby; schematic |
+| power at 3.2 GHz | ≤ 65 mW (tt) | 45.62 | 47.41 | 46.25 | loop, ten cycles; schematic |
+| spur_ref (spur_100m_schematic_dbc) | ≤ -35 dBc | -69.25 | -69.34 | -74.26 | loop; schematic, pending: the row reads the extracted cell |
+| spur_half, worst of five mismatch samples | ≤ -35 dBc | -59.38 | -65.93 | -59.27 | sampler; schematic |
+| jitter, 100 kHz-50 MHz | ≤ 8 ps | 10.78 | 12.11 | 10.13 | noise; estimate, schematic; missed after three recorded attempts |
+| standby_leak (the project's), 105 C | ≤ 100 pA | 5.86 | 5.06 | 16.16 | standby; schematic |
 | standby_relock (relock_schematic_us), 105 C | ≤ 3 us | 1.525 | 1.605 | 1.465 | standby; model, schematic leakage; pending: the row reads the extracted cell |
 | pump_offset (the project's) | ≤ 20 ps | 7.68 | 13.03 | 11.74 | pump; schematic |
 | pump_linearity (the project's) | ≤ 10 % | 1.52 | 1.90 | 2.46 | pumpdet; schematic |
@@ -76,20 +76,23 @@ lpf_zero_resistor_short (the filter's zero resistor drawn a tenth of its
 length; caught by benches/loopcheck.py, the loop's phase margin at tt from
 the pump, filter, sampler and three bands).
 
-Cost: `make test` took 2,515 s on 8 cores (42 minutes) and 279 CPU-minutes,
-of which the benches printed 268: loop 100 (the settling run under the logic,
-1,141 to 1,250 CPU-seconds a corner by ngspice's own count, and ten cycles on
-transistors, 620 to 858), blocks 46, vco 33, sampler 32 (fifteen runs), noise
-25, standby 19, pumpdet 9, pump 4 and logic 1; the faults took about 9. That
-is still over the 200 CPU-minutes and 30 minutes aimed at (signoff/pending,
-run_cost; doc/attempts/run_cost_1.rst and run_cost_2.rst).
+Cost: `make test` took 2,341 s on 8 cores (39 minutes) and 271 CPU-minutes,
+of which the benches printed 260: loop 92 (the settling run under the logic,
+1,204 to 1,305 CPU-seconds a corner by ngspice's own count, and ten cycles on
+transistors, 421 to 553), blocks 52, vco 35, noise 28, sampler 25 (fifteen
+runs), standby 17, pumpdet 9, pump 3 and logic 1. That is over the 200
+CPU-minutes and 30 minutes aimed at after three recorded attempts
+(signoff/pending, run_cost; doc/attempts/run_cost_1.rst to run_cost_3.rst).
+This machine ran the same settling run 9 % slower than in the clean-clone
+run at ef5e7e2 (5.66 against 5.21 ms an iteration at tt), which took 263
+CPU-minutes, so the same code costs more on some runs than on others.
 
 ![tuning curves at tt](doc/img/tuning_tt.png) ![lock transient at tt](doc/img/lock_tt.png)
 
 The plots are drawn by benches/plot_tuning.py and benches/plot_lock.py from
 that run's outputs (vco at tt; the loop's settling run at tt).
-doc/img/phase_noise_tt.png is drawn by benches/plot_noise.py from a hand run
-of bench noise at tt. Block figures from each cell's own benches are in
+doc/img/phase_noise_tt.png is drawn by benches/plot_noise.py from the same
+run's bench noise at tt (an estimate). Block figures from each cell's own benches are in
 doc/datasheet.rst.
 
 ## Running it
