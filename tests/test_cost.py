@@ -461,4 +461,3 @@ def test_only_the_loops_long_runs_take_klu():
     for name in ('ctx.deck("settle", ', 'ctx.deck("tenc", '):
         call = text[text.index(name):]
         assert 'solver="klu"' in call[:call.index(")\n")]
-
