@@ -53,8 +53,9 @@ Blocks at the typical corner (schematic, unit benches in benches/unit/)
        +-5 to +-50 ps; 1.03 mW in lock
      - cp_dc, cp_tran, pumpmeas
    * - sampler, nonoverlap
-     - swap 1.32-1.50 ns after ref's falling edge (tt, without the mode
-       flip-flops; ss and ff not run again); gap 250 ps (ss 346, ff 188);
+     - swap 1.32-1.50 ns after ref's falling edge (nov_modes.sp by hand at
+       tt, schematic, without the mode flip-flops; ss and ff not run again);
+       gap 250 ps (ss 346, ff 188);
        CsA = CsB 659 fF (ss 719, ff 600), share switch 622 Ohm (ss 1029, ff
        386) measured on the cell; standby leakage into the held filter at
        105 C over vlo-vhi at most 5.9 pA (ss 5.1, ff 16.2; bench standby at
