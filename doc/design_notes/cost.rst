@@ -179,7 +179,8 @@ Band searches asked six bands (loop, standby, noise)
   On a bank whose frequency rises with the code, a walk gives the same band
   (tests/test_tuning.py): from one band's frequency a jump by the bank's mean
   step, then one band at a time (tuning.band_walk). The loop bench at tt
-  (signoff sim by hand at 01c97fb, schematic) asked bands 27, 24 and 25 against 16, 24, 28, 26 and 25, and picked band
+  (signoff sim by hand on ef5e7e2 with the walk, schematic) asked bands 27,
+  24 and 25 against 16, 24, 28, 26 and 25, and picked band
   25 as before.
 
 A first point ran past its last edge (every oscillator bench), tried
@@ -208,7 +209,8 @@ The sampler's ripple run at reltol 1e-4 (bench sampler)
 A shorter settling run, tried
   With the run after the phase step ending once the loop's equations have
   settled within 5 % (no margin) in place of 1.2 times that, the loop bench
-  at tt (signoff sim by hand at 01c97fb, schematic) gave lock_phase_ps
+  at tt (signoff sim by hand on ef5e7e2 with this margin, the band walk
+  and the 10 ps ten cycles, schematic) gave lock_phase_ps
   60.50 against 36.86: the figure is read over the
   run's last 30 cycles, which then hold more of the step's tail. The margin
   stays at 1.2.
