@@ -61,14 +61,18 @@ def ring_inputs(netlist_text):
     if not body:
         raise pll.BenchError("no subcircuit ring in the netlist")
     text = re.sub(r"\n\+", " ", body.group(1))
-    found = []
-    for line in text.splitlines():
-        w = line.split()
-        if len(w) >= 6 and w[0].lower().startswith("x") and w[1] == w[2] and w[1] in ("ita", "itb"):
-            found.append(" ".join(["x" + w[0][1:] + "_in"] + w[1:]).replace(" vss ", " 0 "))
-    if sorted(l.split()[1] for l in found) != ["ita", "itb"]:
+    lines = [line.split() for line in text.splitlines()]
+    devices = [w for w in lines if len(w) >= 6 and w[0].lower().startswith("x")]
+    diodes = [w for w in devices if w[1] == w[2] and w[1] in ("ita", "itb")]
+    if sorted(w[1] for w in diodes) != ["ita", "itb"]:
         raise pll.BenchError("the ring's tuning diodes on ita and itb were not found")
-    return "\n".join(found)
+    # the diodes' sources go through the replicas of the tail switches
+    sources = {w[3] for w in diodes} - {"vss"}
+    found = diodes + [w for w in devices if w[1] in sources and w not in diodes]
+    if {w[1] for w in found} - {"ita", "itb"} != sources:
+        raise pll.BenchError("a tuning diode's source device was not found")
+    nodes = {"vss": "0", **{n: n + "_in" for n in sources}}
+    return "\n".join(" ".join(["x" + w[0][1:] + "_in"] + [nodes.get(n, n) for n in w[1:]]) for w in found)
 
 
 def fit_tuning(vas, vbs, fs):

@@ -16,7 +16,7 @@ xcps vdd vddl vss ib_cp up dn t0 t1 t2 t3 ref m1 m0 ps1 ps0 vlo vmid vhi vctrl c
 xlpf vctrl c1n vss lpf
 * oscillator: V-to-I into the ring's tails (vref is vmid)
 xv2i vdd vss vctrl vmid ib_v2i ita itb v2i
-xring vdd vddl vss ita itb b0 b1 b2 b3 b4 op on ring
+xring vdd vddl vss ita itb b0 b1 b2 b3 b4 sb op on ring
 * feedback: CML divide-by-4, to CMOS, TSPC divide-by-M
 xdiv vdd vss ib_div op on d4p d4n cml_div4
 xc2c1 vdd vddl vss ib_c2c1 d4p d4n dclk cml2cmos

@@ -18,7 +18,7 @@ rctl vcs vctrl 1k
 vma itav ita 0
 vmb itbv itb 0
 xv2i vddv 0 vctrl vref ib itav itbv v2i
-xring vddr vddl 0 ita itb 0 0 0 0 0 op on ring
+xring vddr vddl 0 ita itb 0 0 0 0 0 0 op on ring
 clp op 0 30f
 cln on 0 30f
 * thermal voltage at the corner's temperature

@@ -24,7 +24,7 @@ rb2 b2s b2 50
 rb3 b3s b3 50
 rb4 b4s b4 50
 xv2i vddv 0 vctrl vref ib ita itb v2i
-xring vddr vddl 0 ita itb b0 b1 b2 b3 b4 op on ring
+xring vddr vddl 0 ita itb b0 b1 b2 b3 b4 0 op on ring
 * the ring's real loads, each with 20 uA into its ib: cml_div4, cml_buf (driving the clock net,
 * 100 fF a side) and the second cml2cmos; div4's outputs carry a stand-in of their next stage.
 * The loads run from vddr, so ring_mw below counts them: their own draw is reported apart.

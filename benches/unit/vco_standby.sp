@@ -1,16 +1,18 @@
-* vco_standby: v2i + ring with ib = 0 (the bias stopped in standby): supply currents at DC.
+* vco_standby: v2i + ring in standby (v2i fed, the ring's tails switched off): supply currents at DC.
 * Run at ss (105 C) for the worst leakage.
 vddr vddr 0 {vdd}
 vddv vddv 0 {vdd}
 vddl vddl 0 {vddl}
 vddb vddb 0 {vdd}
-iib vddb ib 0
+iib vddb ib 20u
 vref vrefs 0 1.65
 rref vrefs vref 1k
 vctl vcs 0 1.65
 rctl vcs vctrl 1k
+vsb sbs 0 {vddl}
+rsb sbs sb 1k
 xv2i vddv 0 vctrl vref ib ita itb v2i
-xring vddr vddl 0 ita itb 0 0 0 0 0 op on ring
+xring vddr vddl 0 ita itb 0 0 0 0 0 sb op on ring
 clp op 0 30f
 cln on 0 30f
 .control

@@ -12,7 +12,7 @@ vctl vctrl 0 {vc}
 vma itav ita 0
 vmb itbv itb 0
 xv2i vddv 0 vctrl vref ib itav itbv v2i
-xring vddr vddl 0 ita itb 0 0 0 0 0 op on ring
+xring vddr vddl 0 ita itb 0 0 0 0 0 0 op on ring
 .control
 set num_threads=1
 dc vctl 0.6 2.7 0.05
