@@ -13,7 +13,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist lock test unit loop-full clean lint cosim cosim-demo model crossings drift noise
+.PHONY: all netlist lock test unit loop-full clean lint cosim cosim-demo model crossings drift noise wake
 all: netlist
 
 netlist: $(NETLISTS)
@@ -53,6 +53,11 @@ test: netlist
 # result (a failure too) and CPU time go to doc/runs/loop_full_tt.txt.
 loop-full: netlist
 	cd benches && $(PYTHON) loopfull.py --corner tt
+
+# The ring's whole wake from standby on transistors, 105 C, tt, ss and ff, set against
+# bench standby's cheap estimate: too long for CI; the record goes to doc/runs/wake.rst.
+wake: netlist
+	$(PYTHON) benches/wake.py
 
 # The noise estimate at tt and its plot, doc/img/phase_noise_tt.png (a generated file)
 noise: netlist

@@ -26,15 +26,19 @@ TIMEOUT_S = 600
 SCALARS = ("ref_period_s", "ref_skew_s", "ref_jitter_s", "seed", "pfd_reset_s", "late_after_s",
            "tspc_delay_s", "r", "c1", "c2", "cs", "ron", "r_preset", "vlo", "vmid", "vhi",
            "q_offset_vlo", "q_offset_vmid", "q_offset_vhi", "leak_a", "ring_scale",
-           "ring_start_s", "time_step_s", "lock_bound_s", "m", "start_phase")
-TABLES = (("icp_", 16), ("f_vlo_", 32), ("f_vmid_", 32), ("f_vhi_", 32))
+           "wake_start_s", "time_step_s", "lock_bound_s", "m", "start_phase")
+TABLES = (("icp_", 16), ("f_vlo_", 32), ("f_vmid_", 32), ("f_vhi_", 32), ("wake_ppm_", 8))
+# the model's wake table: the ring's frequency error (ppm) at these times after sb falls
+WAKE_TIMES_S = (10e-9, 20e-9, 50e-9, 100e-9, 200e-9, 300e-9, 500e-9, 1000e-9)
 
 # values no block bench measures yet: the plan's, or the cell's own unit bench at tt
 PLAN_VALUES = dict(ref_period_s=10e-9, ref_skew_s=113e-12, ref_jitter_s=0.0, seed=1,
                    pfd_reset_s=246e-12, late_after_s=1e-9, tspc_delay_s=342e-12, ron=1e3,
                    r_preset=1e3, q_offset_vlo=0.0, q_offset_vmid=0.0, q_offset_vhi=0.0,
-                   leak_a=100e-12, ring_scale=1.0, ring_start_s=2e-9, time_step_s=0.25e-9,
+                   leak_a=100e-12, ring_scale=1.0, time_step_s=0.25e-9,
                    lock_bound_s=1.5e-9, m=8, start_phase=0)
+# where no wake is run (cold start, phase step) the ring starts 2 ns after sb falls, exactly on frequency
+PLAN_VALUES.update(wake_start_s=2e-9, **{f"wake_ppm_{k}": 0.0 for k in range(8)})
 
 
 class ModelError(RuntimeError):
@@ -300,12 +304,30 @@ def coldstart_us(params, folder, workers=1, run_us=60.0):
                 cases=rows, cpu_s=cpu)
 
 
-def relock_us(params, folder, leak_a, workers=1, standby_us=10000.0, after_us=8.0, full_reference=False,
+def wake_params(wake):
+    """The model's wake parameters from a measured wake: a dict with start_s
+    (s after sb falls) and ppm, the ring's error at each of WAKE_TIMES_S."""
+    try:
+        start, ppm = float(wake["start_s"]), [float(x) for x in wake["ppm"]]
+    except (KeyError, TypeError, ValueError):
+        raise ModelError("a wake needs start_s and a ppm for each wake time") from None
+    if len(ppm) != len(WAKE_TIMES_S):
+        raise ModelError(f"{len(ppm)} wake errors, {len(WAKE_TIMES_S)} needed")
+    if not (math.isfinite(start) and start >= 0 and all(math.isfinite(x) for x in ppm)):
+        raise ModelError("the wake's start or an error is not a finite number, or the start is negative")
+    if start >= WAKE_TIMES_S[-1]:
+        raise ModelError(f"the ring starts {start * 1e9:.0f} ns after sb falls, past the wake table")
+    return dict(wake_start_s=start, **{f"wake_ppm_{k}": x for k, x in enumerate(ppm)})
+
+
+def relock_us(params, folder, leak_a, wake, workers=1, standby_us=10000.0, after_us=8.0, full_reference=False,
               codes=None):
     """Standby of standby_us with the filter leaking leak_a, then the time from
     the wake write to within 100 ppm in frequency, worst over M = 4..8 and
-    over cml_div4's four start phases. Each case is a cold start first, or,
-    with codes ({M: (band, trim)}), an acquisition on those held codes."""
+    over cml_div4's four start phases. The ring wakes as wake gives
+    (wake_params). Each case is a cold start first, or, with codes
+    ({M: (band, trim)}), an acquisition on those held codes."""
+    params = dict(params, **wake_params(wake))
     cases = []
     for m in M_VALUES:
         for phase in START_PHASES:
@@ -372,7 +394,8 @@ def main():
               f"100 ppm {row['ppm_us']:.2f} us, vctrl {row['vctrl']:.3f} V")
     print(f"coldstart_us = {cold['coldstart_us']:.3f}")
     print(f"coldstart_ppm_us = {cold['ppm_us']:.3f}")
-    relock = relock_us(params, folder / "relock", args.leak, args.workers)
+    wake = dict(start_s=params["wake_start_s"], ppm=[params[f"wake_ppm_{k}"] for k in range(len(WAKE_TIMES_S))])
+    relock = relock_us(params, folder / "relock", args.leak, wake, args.workers)
     worst = max(relock["cases"], key=lambda r: r["relock_us"])
     print(f"  worst relock at M {worst['m']}, start phase {worst['phase']}: first error "
           f"{worst['first_error_ps']:.0f} ps, droop {worst['droop_mv']:.1f} mV")

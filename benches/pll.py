@@ -22,6 +22,7 @@ import modelrun
 import oscbench
 import spicerun
 import tuning
+import wakemeas
 
 sys.path.insert(0, str(benchenv.ROOT / "model"))
 import loop as loopmodel  # noqa: E402
@@ -159,7 +160,9 @@ def standby(ctx, log):
     print(f"run: standby leakage at {ctx.corner}, {ctx.temp:g} C (cp_sampler in standby, filter nodes forced, DC; schematic)")
     print(f"leak_pa = {worst:.3f}")
     params, codes = held_codes(ctx, log, (vlo, vmid, vhi))
-    wake = modelrun.relock_us(params, ctx.folder / "model_relock", worst * 1e-12, workers=benchenv.jobs(), codes=codes)
+    ring_wake = standby_wake(ctx, log, params, codes)
+    wake = modelrun.relock_us(params, ctx.folder / "model_relock", worst * 1e-12, ring_wake, workers=benchenv.jobs(),
+                              codes=codes)
     for row in wake["cases"]:
         log(f"  model wake, M {row['m']}, cml_div4 phase {row['phase']}: first error {row['first_error_ps']:.0f} ps, "
             f"droop {row['droop_mv']:.1f} mV, within 100 ppm after {row['relock_us']:.3f} us")
@@ -167,6 +170,73 @@ def standby(ctx, log):
           "(real-number model around the RTL, parameters from the block benches, schematic)")
     # the row reads leakage from the extracted cell; until it is drawn the schematic figure goes by another name
     print(f"relock_schematic_us = {wake['relock_us']:.3f}")
+
+
+def wake_estimate(ctx, band, vc, tag="wake"):
+    """The ring's wake from standby at one band and held control voltage:
+    bias, v2i and the still ring from their standby operating point (the wake
+    run), and the ring's sensitivities to its two tail currents at that band
+    and voltage (three oscillator points), all four decks side by side."""
+    cells = ctx.netlist.read_text()
+    still, still_meters = wakemeas.metered_ring(cells, still=True)
+    metered, meters = wakemeas.metered_ring(cells, still=False)
+    body = wakemeas.wake_deck(still, still_meters, band, vc)
+    off = decks.bipolar_devices(cells, body) if ctx.temp >= oscbench.NODESET_BELOW else ()
+    paths = [ctx.deck(tag, wakemeas.wake_deck(still, still_meters, band, vc, off))]
+    oscillator = decks.oscillator(band, (vc,), span=wakemeas.SPAN_S)
+    for probe, value in (("none", ("ita", 0.0)), ("a", ("ita", wakemeas.PROBE_A)), ("b", ("itb", wakemeas.PROBE_B))):
+        paths.append(ctx.deck(f"{tag}_{probe}", wakemeas.sensitivity_deck(oscillator, metered, meters, value)))
+    ctx.run_many(paths, allow=(decks.EDGE_NOT_YET,))
+    cols = wakemeas.read_wake(paths[0].parent / "wake.txt")
+    base, probe_a, probe_b = (wakemeas.read_point(p.parent / "osc_0.txt") for p in paths[1:])
+    sens = wakemeas.sensitivities(base, probe_a, probe_b)
+    currents = wakemeas.wake_currents(cols)
+    return dict(band=band, vctrl=vc, cols=cols, currents=currents, f0=base[0], sens=sens,
+                ppm=wakemeas.error_ppm(currents, sens[0], sens[1], base[0]))
+
+
+def standby_wake(ctx, log, params, codes):
+    """The ring's wake at the held codes of M = 4, its two rows, the standby
+    power of bias, v2i and the stopped ring, and the wake as the model takes
+    it. The tails' wake does not depend on the band, and the ring's
+    sensitivities as a share of its frequency differ by a few percent between
+    1.6 and 3.2 GHz, so the cheapest band stands for all."""
+    band = codes[4][0]
+    fs = (params[f"f_vlo_{band}"], params[f"f_vmid_{band}"], params[f"f_vhi_{band}"])
+    vc, _ = tuning.lock_point((params["vlo"], params["vmid"], params["vhi"]), fs, 16 * tuning.F_REF)
+    w = wake_estimate(ctx, band, vc)
+    wait = wakemeas.rtl_wake_wait((benchenv.ROOT / "rtl" / "euclase_logic.sv").read_text())
+    release = wait / tuning.F_REF
+    t, ppm = w["currents"]["t"], w["ppm"]
+    at_release = wakemeas.at_time(t, ppm, release)
+    steps = wakemeas.node_steps(w["cols"], release)
+    start = wakemeas.start_time(w["currents"])
+    within = wakemeas.settled_time(t, ppm, 100.0)
+    table = [wakemeas.at_time(t, ppm, x) for x in modelrun.WAKE_TIMES_S]
+    shared = wakemeas.shared_gate_move(w["cols"], release)
+    log(f"  wake at M 4: band {band} at {vc:.3f} V, {w['f0'] / 1e9:.4f} GHz; df/dI {w['sens'][0] * 1e-12:.3f} "
+        f"and {w['sens'][1] * 1e-12:.3f} GHz/mA (tails on ita, itb); tails {w['currents']['ia_final'] * 1e3:.3f} "
+        f"and {w['currents']['ib_final'] * 1e3:.3f} mA")
+    log(f"    ring starts {start * 1e9:.1f} ns after sb falls, within 100 ppm from {within * 1e9:.1f} ns, "
+        f"{at_release:+.1f} ppm at the release ({wait} cycles)")
+    log("    error (ppm) at " + ", ".join(f"{x * 1e9:.0f}" for x in modelrun.WAKE_TIMES_S) + " ns: "
+        + " ".join(f"{x:+.1f}" for x in table))
+    log("    filtered nodes from standby to the release (uV): "
+        + ", ".join(f"{node} {dv * 1e6:+.2f}" for node, dv in steps.items()))
+    log(f"    the switched outputs' mirror gate (vgs) at the release: {shared * 1e3:+.3f} mV from its settled value")
+    power, parts = wakemeas.standby_power(w["cols"], ctx.vdd, ctx.vddl)
+    log(f"  standby supply: bias {parts['idd_bias'] * 1e6:.1f} uA, v2i {parts['idd_v2i'] * 1e6:.1f} uA, "
+        f"stopped ring {parts['idd_ring'] * 1e9:.2f} nA, vddl {parts['iddl'] * 1e9:.2f} nA")
+    print(f"run: ring wake at {ctx.corner}, {ctx.temp:g} C (bias, v2i and the ring's tails from the standby "
+          "operating point with the ring held still, turned into frequency by the ring's sensitivities at M = 4; "
+          "schematic)")
+    print(f"wake_error_ppm = {abs(at_release):.2f}")
+    node, step = wakemeas.worst_step(steps)
+    log(f"    largest move at the release: {node}")
+    print(f"wake_step_mv = {abs(step) * 1e3:.5f}")
+    print(f"wake_100ppm_ns = {within * 1e9:.1f}")
+    print(f"standby_power_mw = {power * 1e3:.3f}")
+    return dict(start_s=start, ppm=table)
 
 
 def held_codes(ctx, log, presets):

@@ -18,13 +18,15 @@ module euclase_model (
   real r, c1, c2, cs, ron, r_preset;
   real vlo, vmid, vhi;
   real q_offset_vlo, q_offset_vmid, q_offset_vhi;
-  real leak_a, ring_scale, ring_start_s, time_step_s, lock_bound_s;
+  real leak_a, ring_scale, wake_start_s, time_step_s, lock_bound_s;
   real seed_value, m_value, start_phase_value;
   real icp_table [0:15];
   real f_vlo_table [0:31];
   real f_vmid_table [0:31];
   real f_vhi_table [0:31];
+  real wake_ppm_table [0:7];
   int  seed, m, start_phase;
+  localparam real WAKE_STEP_NS = 2.0;
   logic ready;
   logic ref_pause;
   logic lines;
@@ -36,7 +38,7 @@ module euclase_model (
   logic [2:0] msel;
   logic [1:0] mode, preset_sel, qmode, qpreset;
   logic       toggle, div_hold, pfd_rst, sb;
-  real        error_s, i_pump, vctrl, vc1, vcsa, vcsb, freq;
+  real        error_s, i_pump, vctrl, vc1, vcsa, vcsb, freq, wake_ppm;
   real        icp, f_vlo, f_vmid, f_vhi;
   int         filter_failures;
 
@@ -62,8 +64,44 @@ module euclase_model (
 
   ring_vco u_ring (.ready(ready), .sb(sb), .tick(tick), .vctrl(vctrl), .vlo(vlo), .vmid(vmid),
                    .vhi(vhi), .f_vlo(f_vlo), .f_vmid(f_vmid), .f_vhi(f_vhi), .scale(ring_scale),
-                   .start_s(ring_start_s), .latency_s(time_step_s), .ring_clk(ring_clk),
+                   .start_s(wake_start_s), .wake_ppm(wake_ppm), .latency_s(time_step_s), .ring_clk(ring_clk),
                    .freq(freq));
+
+  // the ring's measured wake: its error at fixed times after sb falls, straight between them
+  function automatic real wake_time_ns(input int k);
+    case (k)
+      0: return 10.0;
+      1: return 20.0;
+      2: return 50.0;
+      3: return 100.0;
+      4: return 200.0;
+      5: return 300.0;
+      6: return 500.0;
+      default: return 1000.0;
+    endcase
+  endfunction
+
+  function automatic real wake_error(input real t_ns);
+    if (t_ns <= wake_time_ns(0)) return wake_ppm_table[0];
+    for (int k = 1; k < 8; k++)
+      if (t_ns <= wake_time_ns(k))
+        return wake_ppm_table[k - 1] + (wake_ppm_table[k] - wake_ppm_table[k - 1])
+               * (t_ns - wake_time_ns(k - 1)) / (wake_time_ns(k) - wake_time_ns(k - 1));
+    return wake_ppm_table[7];
+  endfunction
+
+  initial wake_ppm = 0.0;
+
+  always @(negedge sb)
+    if (ready) begin : wake_profile
+      real t_fall;
+      t_fall = $realtime;
+      while (sb === 1'b0 && $realtime - t_fall < wake_time_ns(7)) begin
+        wake_ppm = wake_error($realtime - t_fall);
+        #(WAKE_STEP_NS);
+      end
+      if (sb === 1'b0) wake_ppm = wake_ppm_table[7];
+    end
 
   cml_div4 u_div4 (.ready(ready), .ring_clk(ring_clk), .sb(sb), .start_phase(start_phase),
                    .div4(div4));
@@ -139,7 +177,8 @@ module euclase_model (
     else if (name == "q_offset_vhi") q_offset_vhi = value;
     else if (name == "leak_a") leak_a = value;
     else if (name == "ring_scale") ring_scale = value;
-    else if (name == "ring_start_s") ring_start_s = value;
+    else if (indexed(name, "wake_ppm_", 8) >= 0) wake_ppm_table[indexed(name, "wake_ppm_", 8)] = value;
+    else if (name == "wake_start_s") wake_start_s = value;
     else if (name == "time_step_s") time_step_s = value;
     else if (name == "lock_bound_s") lock_bound_s = value;
     else if (name == "m") m_value = value;
@@ -163,8 +202,9 @@ module euclase_model (
     names = '{"ref_period_s", "ref_skew_s", "ref_jitter_s", "seed", "pfd_reset_s", "late_after_s",
               "tspc_delay_s", "r", "c1", "c2", "cs", "ron", "r_preset", "vlo", "vmid", "vhi",
               "q_offset_vlo", "q_offset_vmid", "q_offset_vhi", "leak_a", "ring_scale",
-              "ring_start_s", "time_step_s", "lock_bound_s", "m", "start_phase"};
+              "wake_start_s", "time_step_s", "lock_bound_s", "m", "start_phase"};
     for (int k = 0; k < 16; k++) names.push_back($sformatf("icp_%0d", k));
+    for (int k = 0; k < 8; k++) names.push_back($sformatf("wake_ppm_%0d", k));
     for (int k = 0; k < 32; k++) begin
       names.push_back($sformatf("f_vlo_%0d", k));
       names.push_back($sformatf("f_vmid_%0d", k));
@@ -190,7 +230,7 @@ module euclase_model (
     positive("time_step_s", time_step_s);
     positive("lock_bound_s", lock_bound_s);
     if (!(vlo > 0.0 && vlo < vmid && vmid < vhi)) fail("vlo < vmid < vhi does not hold");
-    if (ref_skew_s < 0.0 || ref_jitter_s < 0.0 || tspc_delay_s < 0.0 || leak_a < 0.0 || ring_start_s < 0.0)
+    if (ref_skew_s < 0.0 || ref_jitter_s < 0.0 || tspc_delay_s < 0.0 || leak_a < 0.0 || wake_start_s < 0.0)
       fail("a delay, jitter or leakage is negative");
     if (time_step_s > ref_period_s / 20.0) fail("time_step_s must be at most a twentieth of the reference period");
     whole("seed", seed_value, 0, 2147483647, seed);

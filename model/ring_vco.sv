@@ -13,6 +13,7 @@ module ring_vco (
   input  real  f_vhi,
   input  real  scale,
   input  real  start_s,
+  input  real  wake_ppm,
   input  real  latency_s,
   output logic ring_clk,
   output real  freq
@@ -64,7 +65,7 @@ module ring_vco (
 
   task retune();
     advance();
-    freq = running ? scale * tuning(vctrl) : 0.0;
+    freq = running ? scale * tuning(vctrl) * (1.0 + wake_ppm * 1.0e-6) : 0.0;
   endtask
 
   // phase step in ring cycles: a negative step delays the following edges
@@ -86,7 +87,7 @@ module ring_vco (
     t_last = 0.0;
   end
 
-  always @(tick or f_vlo or f_vmid or f_vhi or scale)
+  always @(tick or f_vlo or f_vmid or f_vhi or scale or wake_ppm)
     if (ready) retune();
 
   // the filter may skip steps while vctrl is quiet; edges still come within latency_s
@@ -96,7 +97,8 @@ module ring_vco (
     if (running) advance();
   end
 
-  // off in standby; from sb low the ring starts after start_s with phase zero
+  // off in standby; from sb low the ring starts after start_s with phase zero, its
+  // frequency off by wake_ppm while its tails settle
   always @(sb or ready)
     if (ready) begin
       if (sb !== 1'b0) begin
@@ -110,7 +112,7 @@ module ring_vco (
           next_cycle = 1;
           t_last = $realtime;
           running = 1'b1;
-          freq = scale * tuning(vctrl);
+          freq = scale * tuning(vctrl) * (1.0 + wake_ppm * 1.0e-6);
         end
       end
     end

@@ -13,6 +13,7 @@ import modelrun  # noqa: E402
 import tuning  # noqa: E402
 
 NOMINAL = ROOT / "tests" / "cases" / "model_nominal.params"
+WAKE = dict(start_s=5e-9, ppm=[-70000.0, -2000.0, -30.0, -20.0, -9.0, -5.0, -1.0, 0.0])
 BAND, TRIM, M = 24, 8, 8
 
 
@@ -243,7 +244,7 @@ def test_relock_takes_the_worst_case_in_either_order(monkeypatch, order):
         return {name: modelrun.Run(relock_text(s)) for (name, _, _), s in zip(cases, settles)}, 0.0
 
     monkeypatch.setattr(modelrun, "_run_cases", fake)
-    got = modelrun.relock_us(nominal(), "unused", 100e-12)
+    got = modelrun.relock_us(nominal(), "unused", 100e-12, WAKE)
     assert got["relock_us"] == pytest.approx(2.5, abs=0.011)
     assert len(got["cases"]) == 20
 
@@ -255,7 +256,31 @@ def test_relock_without_a_wake_fails(monkeypatch):
 
     monkeypatch.setattr(modelrun, "_run_cases", fake)
     with pytest.raises(modelrun.ModelError, match="wake"):
-        modelrun.relock_us(nominal(), "unused", 100e-12)
+        modelrun.relock_us(nominal(), "unused", 100e-12, WAKE)
+
+
+def test_wake_params_known_answer_and_bad_input():
+    got = modelrun.wake_params(WAKE)
+    assert got["wake_start_s"] == 5e-9
+    assert [got[f"wake_ppm_{k}"] for k in range(8)] == WAKE["ppm"]
+    for bad in (dict(WAKE, ppm=WAKE["ppm"][:7]), dict(WAKE, start_s=-1e-9), dict(WAKE, start_s=2e-6),
+                dict(WAKE, ppm=["x"] * 8), dict(WAKE, ppm=[float("nan")] * 8), {"ppm": WAKE["ppm"]}):
+        with pytest.raises(modelrun.ModelError):
+            modelrun.wake_params(bad)
+
+
+def test_the_model_follows_the_measured_wake(tmp_path, monkeypatch):
+    """A ring that runs 5 % slow until 500 ns after sb falls relocks about
+    1 us later than one that wakes on frequency (M = 8, one start phase)."""
+    monkeypatch.setattr(modelrun, "M_VALUES", (8,))
+    monkeypatch.setattr(modelrun, "START_PHASES", (0,))
+    params = nominal()
+    on = modelrun.relock_us(params, tmp_path / "on", 100e-12, dict(start_s=5e-9, ppm=[0.0] * 8),
+                            standby_us=5.0, after_us=4.0)
+    late = modelrun.relock_us(params, tmp_path / "late", 100e-12, dict(start_s=5e-9, ppm=[-50000.0] * 7 + [0.0]),
+                              standby_us=5.0, after_us=4.0)
+    assert 0.0 < on["relock_us"] < 2.0
+    assert late["relock_us"] > on["relock_us"] + 0.5
 
 
 def test_params_from_block_measurements(tmp_path):
