@@ -115,7 +115,7 @@ SEARCH_COUNT   128     cycles in a search window, and its target count
 TRIM_COUNT     256     cycles in a trim window, and its target count
 LOCK_COUNT     64      cycles in a lock window, and its target count
 ACQ_TIMEOUT    1600    cycles allowed for acquisition (16 us)
-WAKE_WAIT      10      cycles after the ring is switched on before the divider runs (0.1 us)
+WAKE_WAIT      20      cycles after the ring is switched on before the divider runs (0.2 us)
 ============== ======= ======================================================================
 
 **Reset and enable.** After reset the loop is held in preset mode at vmid with the divider

@@ -76,7 +76,12 @@ V-to-I converter and ring (``ring_vco``)
   one filter update to the next. Each ring cycle is an edge at its
   interpolated time *t* + (*k* − φ)/*f*, given out a constant
   ``time_step_s`` later. The ring stops while ``sb`` is high and starts from
-  phase zero ``ring_start_s`` after ``sb`` falls.
+  phase zero ``wake_start_s`` after ``sb`` falls. While its tails settle, *f*
+  is multiplied by 1 + *e*\ (*t*) · 10\ :sup:`-6`, where *e* is the measured
+  wake error ``wake_ppm_k`` at 10, 20, 50, 100, 200, 300, 500 and 1000 ns
+  after ``sb`` falls, taken straight between those times, held at the first
+  value before 10 ns and at the last after 1 µs. The error is updated every
+  2 ns.
 
 Dividers (``cml_div4``, ``tspc_div``)
   ``cml_div4`` counts ring cycles modulo 4 from ``start_phase`` at power-up and
@@ -144,7 +149,8 @@ parameter                              nominal              source
 ``late_after_s``                       1 ns                 unit bench pfd_late
 ``ref_skew_s``                         113 ps               unit bench pfd_late (refin to ref)
 ``tspc_delay_s``                       342 ps               unit bench tspc_div_m
-``ring_start_s``                       2 ns                 bench vco (start-up)
+``wake_start_s``                       2 ns                 bench standby at 105 C (ring's wake)
+``wake_ppm_k``, k = 0 to 7             0                    bench standby at 105 C (ring's wake)
 ``ref_period_s``                       10 ns                fixed
 ``ref_jitter_s``, ``seed``             0, 1                 logic bench
 ``ring_scale``                         1                    logic bench (0.80, 1.23 and 0.70)
@@ -178,6 +184,17 @@ reference running. At M = 4, start phase 1, nominal parameters, both gave
 the same relock time and first error at wake, for 22 CPU-seconds against
 1.8.
 
+The ring's wake comes from bench standby at the same corner and 105 C. The
+bias, v2i and the ring's tails are run on transistors from their standby
+operating point with the ring held still, and the tails' currents are turned
+into frequency by the ring's sensitivities, measured on the oscillating ring
+at the held band of M = 4 (``pll.standby_wake``). ``wake_start_s`` is the time
+from which both tails carry at least half their settled current, and
+``wake_ppm_k`` is the error at each table time. ``relock_us`` takes this wake
+as an input (``wake_params`` checks it). The nominal file's values (the ring
+on frequency 2 ns after ``sb`` falls) serve the cold start and the phase step,
+where no wake is run.
+
 The driver's functions, each with a ``workers`` count for cases side by side:
 
 ================================================ ===============================================
@@ -187,8 +204,9 @@ function                                         figure
                                                  reset's release to the logic's last lock rise
                                                  (``coldstart_us``), and to within 100 ppm
                                                  (``ppm_us``)
-``relock_us(params, folder, leak_a)``            worst over M = 4..8 and start phases 0..3 of
-                                                 the time from the wake write to within 100 ppm
+``relock_us(params, folder, leak_a, wake)``      worst over M = 4..8 and start phases 0..3 of
+                                                 the time from the wake write to within 100 ppm,
+                                                 the ring waking as ``wake`` gives
 ``phase_step(params, folder, step_s, cycles)``   the error at each of the next compares after
                                                  the step, less the mean of 20 before it
 ================================================ ===============================================

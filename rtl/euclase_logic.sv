@@ -7,7 +7,7 @@ module euclase_logic #(
   parameter int TRIM_COUNT   = 256,
   parameter int LOCK_COUNT   = 64,
   parameter int ACQ_TIMEOUT  = 1600,
-  parameter int WAKE_WAIT    = 10
+  parameter int WAKE_WAIT    = 20
 ) (
   input  logic       \ref ,
   input  logic       fdiv,

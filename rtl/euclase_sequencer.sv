@@ -7,7 +7,7 @@ module euclase_sequencer #(
   parameter int TRIM_COUNT   = 256,
   parameter int LOCK_COUNT   = 64,
   parameter int ACQ_TIMEOUT  = 1600,
-  parameter int WAKE_WAIT    = 10,
+  parameter int WAKE_WAIT    = 20,
   parameter int WIDTH        = 11
 ) (
   input  logic             clk,

@@ -7,7 +7,7 @@ module euclase_cosim #(
   parameter int TRIM_COUNT   = 256,
   parameter int LOCK_COUNT   = 64,
   parameter int ACQ_TIMEOUT  = 1600,
-  parameter int WAKE_WAIT    = 10
+  parameter int WAKE_WAIT    = 20
 ) (
   input  logic [2:0]  digital_in,
   output logic [22:0] digital_out
