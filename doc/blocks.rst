@@ -16,8 +16,8 @@ Supplies and levels
   keeps V_CE within 1.5 V at every corner.
 * Bias currents: each ``ib_*`` is 20 uA *sourced* by the bias (PMOS cascode
   mirror from vdd) into an NMOS diode of the receiving block, which sits
-  between 0.4 and 1.6 V. In standby (``sb`` = 1) the bias stops ib_v2i,
-  ib_ring, ib_div, ib_buf, ib_c2c1 and ib_c2c2; ib_cp stays on.
+  between 0.4 and 1.6 V. In standby (``sb`` = 1) the bias stops ib_ring,
+  ib_div, ib_buf, ib_c2c1 and ib_c2c2; ib_cp and ib_v2i stay on.
 
 Modes (``m1 m0``, *L*, set by the logic at the reference's falling edge)
 ------------------------------------------------------------------------
@@ -80,9 +80,10 @@ v2i
   ``vdd vss vctrl vref ib ita itb``: ib from the bias; ita, itb the tuning
   currents sourced into the ring's tail diodes; vref is vmid.
 ring
-  ``vdd vddl vss ita itb b0 b1 b2 b3 b4 op on``: b0..b4 *L* band code (band 0
-  lowest); op, on the differential output of one stage, loaded by cml_div4,
-  cml_buf and the second cml2cmos.
+  ``vdd vddl vss ita itb b0 b1 b2 b3 b4 sb op on``: b0..b4 *L* band code (band 0
+  lowest); sb *L* standby, which opens the switches at the tails' sources
+  while ita and itb keep flowing in the diodes; op, on the differential output
+  of one stage, loaded by cml_div4, cml_buf and the second cml2cmos.
 cml_div4
   ``vdd vss ib inp inn op on``: divide by 4, CML in and out.
 cml2cmos

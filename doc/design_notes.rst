@@ -10,6 +10,7 @@ and corner that showed it. Block by block, then the loop.
 .. include:: design_notes/sampler.rst
 .. include:: design_notes/nonoverlap.rst
 .. include:: design_notes/ring.rst
+.. include:: design_notes/wake.rst
 .. include:: design_notes/cml.rst
 .. include:: design_notes/noise.rst
 .. include:: design_notes/logic.rst

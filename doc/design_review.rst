@@ -271,3 +271,47 @@ run that covers it.
        20 mV); (d) benches blocks and loop; (e) cml2cmos_tb, cml_buf_tb;
        (f) row late_either_sign (0.7 ns clear, 1.3 ns set, both signs),
        tspc_div_ff
+   * - C1
+     - the bias cut v2i's current in standby, so v2i's gate filters (about
+       50 kOhm and 1.35 pF) restarted from zero at every wake; at tt, when
+       the divider was released 200 ns after sb fell, the tuning currents
+       were 4 uA against 129 and 22 uA and the ring did not oscillate, and
+       it was 2,000 ppm low after 1 us; the model started the ring on
+       frequency 2 ns after sb fell, so its relock (1.53 us printed) would
+       have been about 2.5 us
+     - blocks standby_relock
+     - the bias and v2i stay on in standby and the ring stops at the sources
+       of its tails, with 1:12 replicas of the switches in the tuning
+       diodes; v2i's mirror gate and cascode have their own branches in the
+       bias, since the outputs that wake with sb kicked the shared gate by
+       109 mV; the model's ring follows the wake measured at each corner;
+       WAKE_WAIT stays 20 cycles (at 10, a filtered node was still 33 uV off
+       at ss)
+     - bench standby at tt, ss and ff, 105 C: rows wake_error (at most
+       1,000 ppm at the release) and wake_step, and the model's relock with
+       the measured wake; make wake (doc/runs/wake.rst), the whole wake on
+       transistors
+   * - P4
+     - keeping only the tuning bias charged does not give 1,000 ppm at the
+       release: a filtered share restarted from zero needs about 11 us, and
+       1,000 ppm held on a capacitor is about 0.23 mV on a mirror gate,
+       which leakage loses well within 10 ms
+     - blocks standby_relock
+     - nothing in the tuning path is restarted or left floating: every
+       filtered reference of the tails stays driven in standby, and the
+       switches sit after the filters, at the tails' sources
+     - row wake_step: the largest move of v2i's ibf and pf0 and the bias's
+       vgv and vpcd from standby to the release, at most 0.023 mV (a tenth of
+       0.23 mV) at tt, ss and ff, 105 C
+   * - P5
+     - the ring with its loads costs 1.6-2.3 CPU-seconds a simulated
+       nanosecond, so a transistor wake to the release at every corner does
+       not fit CI
+     - run cost
+     - bench standby runs bias, v2i and the ring held still (its first
+       stage's bases joined), which takes nanosecond steps, and turns the
+       tails' currents into frequency with the ring's sensitivities from
+       three 15 ns oscillator points at the held band; the whole wake on
+       transistors is make wake, outside CI
+     - bench standby's cost line; doc/runs/wake.rst sets the whole wake
+       against the cheap estimate at tt, ss and ff

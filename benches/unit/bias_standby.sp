@@ -1,9 +1,9 @@
 * bias: standby on and off. Each ib_* feeds the receiving block's NMOS diode
 * (sg13_hv 2u/1u) through a 0 V meter. sb (1.2 V logic) from 50 ohm with
 * 100 ps edges: high at 1 us (standby), low at 3 us (wake).
-* Figures: each switched current in standby (under 10 nA), ib_cp and vmid in
-* standby, and the time from sb's fall until each current stays within 1 % of
-* its final value (under 200 ns); how far ib_cp moves across both edges.
+* Figures: each switched current in standby (under 10 nA), ib_cp, ib_v2i and vmid in
+* standby, and the time from sb's fall until each switched current stays within 1 % of
+* its final value (under 200 ns); how far ib_cp and ib_v2i move across both edges.
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vddl}
 Vsbs sbs 0 PWL(0 0 1u 0 1.0001u {vddl} 3u {vddl} 3.0001u 0)
@@ -35,7 +35,14 @@ meas tran icp_min min i(vm_cp) from=0.9u to=4.5u
 let dcp = 100*(icp_max-icp_min)/icp_on
 let icpu = icp_sb*1e6
 echo "in standby: ib_cp $&icpu uA (moves $&dcp % peak to peak across both edges), vmid $&vmid_sb V (on: $&vmid_on V)"
-foreach o v2i ring div buf c1 c2
+meas tran iv2i_on find i(vm_v2i) at=0.99u
+meas tran iv2i_sb find i(vm_v2i) at=2.9u
+meas tran iv2i_max max i(vm_v2i) from=0.9u to=4.5u
+meas tran iv2i_min min i(vm_v2i) from=0.9u to=4.5u
+let dv2i = 100*(iv2i_max-iv2i_min)/iv2i_on
+let iv2iu = iv2i_sb*1e6
+echo "in standby: ib_v2i $&iv2iu uA (moves $&dv2i % peak to peak across both edges)"
+foreach o ring div buf c1 c2
   let i_$o = i(vm_$o)
   meas tran off_$o find i_$o at=2.9u
   meas tran fin_$o find i_$o at=4.5u

@@ -71,7 +71,9 @@ capacitance to the drain) and vpc (+0.14 V), which the core and ib_cp share. Dec
 Fix: the six switched mirrors hang on their own gate line vgs, made by a half-current
 replica of the core's right branch (MND with RD = 2 RB, so the same Vgs and Vds as MN2; a
 plain NMOS copy from vn read 2.6 % high from its larger Vds), and their own cascode bias
-vpcs. Now ib_cp moves 0.16 % and the wake takes 76 ns.
+vpcs. Now ib_cp moves 0.16 % and the wake takes 76 ns. ib_v2i, which stays on in
+standby, later left this line for a copy of its own (vgv, vpcd), since the kick on vgs
+reached v2i's gate filters (doc/design_notes/wake.rst).
 
 Slow start with vpc decoupled to vdd
 ------------------------------------

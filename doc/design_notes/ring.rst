@@ -5,7 +5,7 @@ Design notes for cells/ring.sch (three-stage HBT CML ring, 5-bit cap bank) and c
 (vctrl to the tuning currents ita, itb). Benches: benches/unit/vco_tb.sp (band x vctrl grid),
 vco_ends.sp (bands 0 and 31 at the window's ends, for the corners), vco_kvco.sp (slope near
 3.2 GHz), all three with the real loads (cml_div4, cml_buf, second cml2cmos); vco_gain.sp (stage gain at the slowest point), vco_v2i.sp (ita, itb over vctrl, DC),
-vco_standby.sp (ib = 0).
+vco_standby.sp (v2i fed and the ring stopped at its tails, as in standby).
 
 Topology
 --------

@@ -24,3 +24,8 @@ crossings.rst
 drift.rst
   ``python3 benches/drift.py`` (``make drift``): the band searched at -40 C or
   105 C and the lock voltage it needs at the other end, tt, ss, ff, M = 4..8.
+
+wake.rst
+  ``python3 benches/wake.py`` (``make wake``): the ring's whole wake from
+  standby on transistors at 105 C, tt, ss and ff, against bench standby's
+  cheap estimate at the same band and control voltage, with its CPU time.

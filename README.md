@@ -111,7 +111,9 @@ Python packages in requirements.txt, which `.ci/run` installs).
 (one unit bench), `make crossings` and `make drift` (the blocks at the
 crossings of the specification's ranges, and the band kept from one
 temperature extreme to the other; records in doc/runs/), `make loop-full` (the
-all-transistor loop at tt, too long for CI; its result goes to doc/runs/), and
+all-transistor loop at tt, too long for CI; its result goes to doc/runs/), `make
+wake` (the ring's whole wake from standby on transistors at 105 C, tt, ss and
+ff, set against bench standby's estimate; record in doc/runs/wake.rst), and
 `python3 benches/loopcheck.py --corner tt` (the loop's gains at tt from the
 pump, filter, sampler and three bands, about 2 CPU-minutes).
 
