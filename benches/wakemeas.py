@@ -152,8 +152,10 @@ def wake_currents(cols):
     falls), ia, ib (A) and their settled values ia_final, ib_final."""
     t = np.asarray(cols["time"], dtype=float)
     ia, ib = np.asarray(cols["ia"], dtype=float), np.asarray(cols["ib"], dtype=float)
-    measure._arrays(t, ia)
-    measure._arrays(t, ib)
+    if t.ndim != 1 or t.size < 10 or ia.shape != t.shape or ib.shape != t.shape:
+        raise WakeError("the wake run's columns are short or unequal")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(ia)) and np.all(np.isfinite(ib))) or np.any(np.diff(t) < 0):
+        raise WakeError("the wake run holds a value that is not a number, or its time runs backwards")
     if t[0] > -5e-9 or t[-1] < 2 * FINAL_S:
         raise WakeError("the wake run must start 5 ns before sb falls and run on past it")
     last = t >= t[-1] - FINAL_S

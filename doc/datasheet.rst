@@ -116,8 +116,19 @@ within 100 ppm in 1.53, 1.61 and 1.47 us (model, bench standby in the same
 run); the specification reads this row with the extracted cell's leakage,
 which comes with the layout. The band kept from one temperature extreme to
 the other still locks inside the control window in all 30 cases of make
-drift, with 0.13 V left at worst (doc/runs/drift.rst). The model does not include v2i's own settling after wake
-(1.28 us to 0.1 % in a v2i-alone transient), which overlaps the relock.
+drift, with 0.13 V left at worst (doc/runs/drift.rst).
+
+In standby the bias and v2i stay on, so the tuning path keeps every filter
+charged, and the ring stops at the sources of its tails. At 105 C the bias,
+v2i and the stopped ring draw 1.94 mW at tt (351 uA for the bias and 237 uA
+for v2i from vdd, 1.8 nA for the ring, 7 nA from vddl). The ring's tails
+come back within 100 ppm of their held frequency 29 ns after sb falls, and
+at the release, 20 reference cycles later, the ring is 2.3 ppm from it with
+the filtered references within 7 uV of their standby values. These figures
+are from bench standby run by hand at tt, 105 C (``signoff sim
+signoff/euclase.toml standby --corner tt`` at 7a91f59, schematic), which
+turns the tails' currents into frequency by the ring's own sensitivities and
+gave a relock of 1.52 us with that wake in the model.
 
 Jitter and spurs
 ----------------
