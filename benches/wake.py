@@ -9,9 +9,12 @@ standby at the same band and control voltage. Writes doc/runs/wake.rst.
 """
 import argparse
 import concurrent.futures
+import json
 import multiprocessing
+import pathlib
 import subprocess
 import sys
+import textwrap
 import time
 
 import numpy as np
@@ -85,7 +88,12 @@ def window_errors(t, vd, reference_s=SETTLED_S, at=READ_AT_S, half=HALF_WINDOW_S
     """The ring's mean frequency over each window at +-half around the times
     of at (s after sb falls), in ppm of its mean over reference_s; also that
     reference (Hz) and the ring's first rising edge."""
+    swung = np.asarray(vd) < -decks.SWING
+    if not swung.any():
+        raise WakeRunError("the ring did not oscillate")
+    # the balanced standby point leaves vd within picovolts of zero, where it crosses at random
     rising = measure.edges(t, vd, 0.0, rising=True)
+    rising = rising[rising > t[np.argmax(swung)]]
     if rising.size < 10:
         raise WakeRunError("the ring did not oscillate")
 
@@ -107,7 +115,7 @@ def corner_run(corner, release_s):
     ctx.temp = TEMP
     ctx.header.write_text("\n".join(line for line in spicerun.header_for(corner).splitlines()
                                     if not line.startswith(".temp")) + f"\n.temp {TEMP:g}\n")
-    row = dict(corner=corner, failure=None)
+    row = dict(corner=corner, failure=None, commit=tree_state()[0], dirty=tree_state()[1])
     try:
         _, vmid, _ = pll.measure_presets(ctx)
         band = decks.band_near(TARGET)
@@ -119,7 +127,7 @@ def corner_run(corner, release_s):
         row["whole_cpu"] = run_timed(ctx, path)
         cols = measure.read_columns(path.parent / "whole.txt", ["vd", "fdiv"])
         t = cols["time"] - STANDBY_S
-        errors, f_ref, first = window_errors(t, cols["vd"], at=READ_AT_S + (release_s,))
+        errors, f_ref, first = window_errors(t, cols["vd"], at=read_times(release_s))
         row.update(errors=errors, f_ref=f_ref, first_edge=first)
         fdiv = measure.edges(t, cols["fdiv"], ctx.vddl / 2, rising=True)
         fdiv = fdiv[fdiv > release_s]
@@ -127,6 +135,19 @@ def corner_run(corner, release_s):
     except Exception as exc:  # a failed corner is recorded as such
         row["failure"] = f"{type(exc).__name__}: {exc}"
     row["wall"] = time.time() - start
+    saved = dict(row)
+    for key in ("errors", "cheap"):
+        if key in saved:
+            saved[key] = {f"{x:.4e}": v for x, v in saved[key].items()}
+    (ctx.folder / "row.json").write_text(json.dumps(saved, indent=1))
+    return row
+
+
+def saved_row(corner):
+    row = json.loads((benchenv.ROOT / "build" / "wake" / corner / "row.json").read_text())
+    for key in ("errors", "cheap"):
+        if key in row:
+            row[key] = {float(x): v for x, v in row[key].items()}
     return row
 
 
@@ -141,8 +162,16 @@ def cheap_run(ctx, band, vctrl):
     w = pll.wake_estimate(ctx, band, vctrl, tag="cheap")
     t, ppm = w["currents"]["t"], w["ppm"]
     offsets = np.linspace(-HALF_WINDOW_S, HALF_WINDOW_S, 21)
-    at = {x: float(np.mean([wakemeas.at_time(t, ppm, x + d) for d in offsets])) for x in READ_AT_S + (release_of(),)}
+    at = {x: float(np.mean([wakemeas.at_time(t, ppm, x + d) for d in offsets])) for x in read_times(release_of())}
     return dict(cheap=at, cheap_start=wakemeas.start_time(w["currents"]), cheap_cpu=spicerun.cpu_seconds() - before)
+
+
+def tree_state():
+    """The commit and the uncommitted changes to cells/, spice/, benches/ and rtl/."""
+    head = subprocess.run(["git", "rev-parse", "HEAD"], capture_output=True, text=True, cwd=benchenv.ROOT).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--short", "cells", "spice", "benches", "rtl"], capture_output=True,
+                           text=True, cwd=benchenv.ROOT).stdout.strip() or "none"
+    return head, dirty
 
 
 def table(rows):
@@ -153,11 +182,12 @@ def table(rows):
     return "\n".join(lines + [rule])
 
 
-def write_record(rows, release_s, wait):
-    head = subprocess.run(["git", "rev-parse", "HEAD"], capture_output=True, text=True, cwd=benchenv.ROOT).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--short", "cells", "spice", "benches", "rtl"], capture_output=True,
-                           text=True, cwd=benchenv.ROOT).stdout.strip() or "none"
-    times = list(READ_AT_S) + [release_s]
+def write_record(rows, release_s, wait, note=""):
+    states = {(r["commit"], r["dirty"]) for r in rows}
+    if len(states) != 1:
+        raise WakeRunError("the corners' runs were made at different states of the tree")
+    head, dirty = states.pop()
+    times = read_times(release_s)
     results = [("corner", "band", "vctrl", "ring", "run") + tuple(f"{x * 1e9:.0f} ns" for x in times)]
     costs = [("corner", "whole run CPU (s)", "cheap estimate CPU (s)", "wall (s)")]
     failures = []
@@ -182,7 +212,7 @@ The ring's wake from standby was run on transistors by ``python3
 benches/wake.py`` (``make wake``), outside CI, at commit {head}, with
 these uncommitted changes to cells/, spice/, benches/ and rtl/ at the time::
 
-  {dirty}
+{textwrap.indent(dirty, '  ')}
 
 Each run holds the bias, v2i, the ring with its real loads (cml_div4 with
 cml2cmos and tspc_div at M = 4, cml_buf on the clock net, cml2cmos for
@@ -211,6 +241,8 @@ Results (ppm)
 """
     if failures:
         text += "Failed corners:\n\n" + "\n".join(f"* {f}" for f in failures) + "\n\n"
+    if note.strip():
+        text += note.strip() + "\n\n"
     text += f"""CPU time
 --------
 
@@ -222,6 +254,11 @@ CPU time of each corner's simulators (one ngspice thread each); the corners ran 
     return failures
 
 
+def read_times(release_s):
+    """The windows read: READ_AT_S and the release."""
+    return tuple(sorted(set(READ_AT_S) | {release_s}))
+
+
 def release_of():
     """The release after sb falls (s): WAKE_WAIT reference cycles of the logic's top."""
     return wakemeas.rtl_wake_wait((benchenv.ROOT / "rtl" / "euclase_logic.sv").read_text()) / tuning.F_REF
@@ -230,15 +267,21 @@ def release_of():
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--corner", action="append", choices=["tt", "ss", "ff"], help="one corner (repeat for more)")
+    ap.add_argument("--judge-only", action="store_true", help="write the record again from the last runs' results")
+    ap.add_argument("--note", type=pathlib.Path, help="text on the results, written into the record")
     args = ap.parse_args()
     corners = args.corner or ["tt", "ss", "ff"]
     wait = wakemeas.rtl_wake_wait((benchenv.ROOT / "rtl" / "euclase_logic.sv").read_text())
     release_s = release_of()
-    # a process a corner, so that each counts its own simulators' CPU time
-    context = multiprocessing.get_context("fork")
-    with concurrent.futures.ProcessPoolExecutor(len(corners), mp_context=context) as pool:
-        rows = list(pool.map(corner_run, corners, [release_s] * len(corners)))
-    failures = write_record(rows, release_s, wait)
+    if args.judge_only:
+        rows = [saved_row(c) for c in corners]
+    else:
+        # a process a corner, so that each counts its own simulators' CPU time
+        context = multiprocessing.get_context("fork")
+        with concurrent.futures.ProcessPoolExecutor(len(corners), mp_context=context) as pool:
+            rows = list(pool.map(corner_run, corners, [release_s] * len(corners)))
+    note = args.note.read_text() if args.note else ""
+    failures = write_record(rows, release_s, wait, note)
     print(RECORD.read_text())
     return 1 if failures else 0
 
