@@ -224,6 +224,10 @@ def standby_wake(ctx, log, params, codes):
     log("    filtered nodes from standby to the release (uV): "
         + ", ".join(f"{node} {dv * 1e6:+.2f}" for node, dv in steps.items()))
     log(f"    the switched outputs' mirror gate (vgs) at the release: {shared * 1e3:+.3f} mV from its settled value")
+    plates = wakemeas.plate_moves(w["cols"], band, release)
+    if plates:
+        log("    off bits' bank plates from standby to the release (mV): "
+            + ", ".join(f"bit {k} {dv * 1e3:+.3f}" for k, dv in plates.items()))
     power, parts = wakemeas.standby_power(w["cols"], ctx.vdd, ctx.vddl)
     log(f"  standby supply: bias {parts['idd_bias'] * 1e6:.1f} uA, v2i {parts['idd_v2i'] * 1e6:.1f} uA, "
         f"stopped ring {parts['idd_ring'] * 1e9:.2f} nA, vddl {parts['iddl'] * 1e9:.2f} nA")

@@ -31,6 +31,8 @@ PROBE_B = 2e-6             # and from itb for the second
 FILTERED = ("xv2i.ibf", "xv2i.pf0", "xbias.vpcd", "xbias.vgv")
 # the mirror gate of the bias's outputs that wake with sb (the dividers' and buffers')
 SHARED = "xbias.vgs"
+# the bank's plates on one node, bit 0 to 4: an off bit's plate floats but for its bleeder
+PLATES = tuple(f"xr.bk1p{k}" for k in range(5))
 
 
 class WakeError(RuntimeError):
@@ -97,7 +99,7 @@ def wake_deck(ring_text, meters, band, vctrl, off=()):
     filtered nodes, and each supply's current (bias, v2i, ring, vddl)."""
     t_end = STANDBY_S + WAKE_S
     columns = ["ia", "ib", "v(ita)", "v(itb)"] + [f"v({n})" for n in FILTERED] + \
-              [f"v({SHARED})", "i(vddb)", "i(vddv)", "i(vddr)", "i(vddl)"]
+              [f"v({SHARED})", "i(vddb)", "i(vddv)", "i(vddr)", "i(vddl)"] + [f"v({n})" for n in PLATES]
     offs = "".join(f"alter @{name}[off]=1\n" for name in off)
     return f"""
 {ring_text}
@@ -137,7 +139,7 @@ echo "wake done"
 
 
 WAKE_NAMES = ["ia", "ib", "vita", "vitb"] + [n.replace(".", "_") for n in FILTERED] + \
-             ["shared", "idd_bias", "idd_v2i", "idd_ring", "iddl"]
+             ["shared", "idd_bias", "idd_v2i", "idd_ring", "iddl"] + [n.replace(".", "_") for n in PLATES]
 
 
 def read_wake(path):
@@ -230,6 +232,21 @@ def node_steps(cols, release_s):
     for node in FILTERED:
         v = np.asarray(cols[node.replace(".", "_")], dtype=float)
         out[node] = at_time(t, v, release_s) - float(np.mean(v[before]))
+    return out
+
+
+def plate_moves(cols, band, release_s):
+    """Each off bit's plate (the bit set in band) from its standby value to
+    the release (V), by bit."""
+    t = np.asarray(cols["time"], dtype=float)
+    before = (t >= -5e-9) & (t < 0)
+    if not before.any():
+        raise WakeError("no standby samples before sb falls")
+    out = {}
+    for k, node in enumerate(PLATES):
+        if (band >> k) & 1:
+            v = np.asarray(cols[node.replace(".", "_")], dtype=float)
+            out[k] = at_time(t, v, release_s) - float(np.mean(v[before]))
     return out
 
 

@@ -123,6 +123,17 @@ def test_node_steps_known_answer_and_worst_in_either_order():
         wakemeas.worst_step({})
 
 
+def test_plate_moves_read_only_the_off_bits():
+    t = np.linspace(-10e-9, 300e-9, 311)
+    cols = {"time": t}
+    for k, node in enumerate(wakemeas.PLATES):
+        cols[node.replace(".", "_")] = np.where(t > 0, -0.19 * np.exp(-t / 40e-9) * (k + 1), 0.0)
+    got = wakemeas.plate_moves(cols, 0b10010, 200e-9)
+    assert sorted(got) == [1, 4]
+    assert got[4] == pytest.approx(-0.19 * 5 * np.exp(-5), rel=1e-3)
+    assert wakemeas.plate_moves(cols, 0, 200e-9) == {}
+
+
 def test_standby_power_known_answer():
     t = np.linspace(-10e-9, 100e-9, 111)
     cols = dict(time=t, idd_bias=np.full(t.size, -300e-6), idd_v2i=np.full(t.size, -200e-6),
