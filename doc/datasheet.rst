@@ -113,22 +113,32 @@ worst over M = 4..8 (model, blocks measured by bench blocks at each corner,
 sign-off run at 6abd708). After 10 ms of standby at 105 C with the
 schematic's leakage (5.9, 5.1 and 16.2 pA at tt, ss and ff) the loop is back
 within 100 ppm in 1.53, 1.61 and 1.47 us (model, bench standby in the same
-run); the specification reads this row with the extracted cell's leakage,
+run, with the ring then taken to start on frequency 2 ns after sb fell; the
+measured wake below replaces that); the specification reads this row with the extracted cell's leakage,
 which comes with the layout. The band kept from one temperature extreme to
 the other still locks inside the control window in all 30 cases of make
 drift, with 0.13 V left at worst (doc/runs/drift.rst).
 
 In standby the bias and v2i stay on, so the tuning path keeps every filter
-charged, and the ring stops at the sources of its tails. At 105 C the bias,
-v2i and the stopped ring draw 1.94 mW at tt (351 uA for the bias and 237 uA
-for v2i from vdd, 1.8 nA for the ring, 7 nA from vddl). The ring's tails
-come back within 100 ppm of their held frequency 29 ns after sb falls, and
-at the release, 20 reference cycles later, the ring is 2.3 ppm from it with
-the filtered references within 7 uV of their standby values. These figures
-are from bench standby run by hand at tt, 105 C (``signoff sim
-signoff/euclase.toml standby --corner tt`` at 7a91f59, schematic), which
-turns the tails' currents into frequency by the ring's own sensitivities and
-gave a relock of 1.52 us with that wake in the model.
+charged, and the ring stops at the sources of its tails.
+
+=============================================== ========= ========= =========
+at 105 C (bench standby, schematic)             tt        ss        ff
+=============================================== ========= ========= =========
+standby power of bias, v2i and stopped ring     1.94 mW   1.58 mW   2.41 mW
+ring's tails within 100 ppm after sb falls      29 ns     32 ns     27 ns
+ring's error at the release (20 cycles)         2.3 ppm   2.8 ppm   1.7 ppm
+largest move of a filtered reference by then    7.0 uV    7.7 uV    6.1 uV
+relock after 10 ms of standby (model)           1.52 us   1.52 us   1.46 us
+=============================================== ========= ========= =========
+
+The standby power is drawn from vdd almost entirely (at tt 351 uA for the
+bias and 237 uA for v2i, 1.8 nA for the ring, 7 nA from vddl). The figures
+are from bench standby run by hand (``signoff sim signoff/euclase.toml
+standby --corner C``) at tt at 7a91f59 and at ss and ff at 8a40871, which
+turn the tails' currents into frequency by the ring's own sensitivities at
+the held band of M = 4; the relock is the model's with that wake and the
+schematic's leakage (5.9, 16.3 and 8.5 pA).
 
 Jitter and spurs
 ----------------

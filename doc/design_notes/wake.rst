@@ -53,6 +53,29 @@ Release after 10 cycles (wake run, ss and ff, 105 C)
   dividers' shared mirror gate vgs was 0.48 mV off. WAKE_WAIT stays 20
   cycles (200 ns), where every filtered node is within 8 uV.
 
+The bank's off plates crept back for microseconds (make wake, tt, ss, ff)
+  The whole wake on transistors had the ring 43 to 76 ppm slow at the
+  release, decaying over about 150 ns and more, where the cheap estimate
+  gave 2 to 3 ppm. In standby the ring's nodes sit at vdd, and at wake they
+  fall by 0.22 V to the running common mode. Each off bit's plate, which
+  floats on its switch's drain junction, followed them to 0.19 V below vss,
+  forward-biasing that junction, and crept back over microseconds (still
+  49 mV off at 200 ns in the still ring at tt), while its junction
+  capacitance held the node heavy. A run with the ring's transistors
+  without self-heating (tt, by hand) showed that their heating changes the
+  first 100 ns only. Fix: an always-on bleeder (0.3/6 um, 0.3/3 um on bit
+  4, about 80 and 40 kOhm) from every switch's drain to vss. The plates now
+  come within 0.01 mV by 200 ns. Their channels add a little capacitance
+  to an off bit, so band 31 fell from 4.42 to 4.32 GHz at tt (bench vco,
+  rows still met). Bench standby logs the off plates at the release.
+
+Leakage into the held filter moved with the bias's new branches (bench standby)
+  With v2i's own mirror branches in the bias, the standby leakage of
+  cp_sampler at 105 C went from 5.06 to 16.33 pA at ss (and from 16.16 to
+  8.46 pA at ff), with the same presets. The change was confirmed by
+  leakmeas at ss with the old and the new bias (hand runs); its path from
+  the bias into the held nodes was not found. The row (100 pA) is met.
+
 Bound of the wake_step row
   P4's figure, 1,000 ppm for about 0.23 mV on the tails' mirror gate, is the
   largest sensitivity of the ring to any of the filtered references, since
