@@ -284,7 +284,10 @@ run that covers it.
        of its tails, with 1:12 replicas of the switches in the tuning
        diodes; v2i's mirror gate and cascode have their own branches in the
        bias, since the outputs that wake with sb kicked the shared gate by
-       109 mV; the model's ring follows the wake measured at each corner;
+       109 mV; an always-on bleeder holds each bank switch's drain, since
+       the nodes falling from vdd at wake pushed the off plates 0.19 V below
+       vss for microseconds (43-76 ppm slow at the release on transistors);
+       the model's ring follows the wake measured at each corner;
        WAKE_WAIT stays 20 cycles (at 10, a filtered node was still 33 uV off
        at ss)
      - bench standby at tt, ss and ff, 105 C: rows wake_error (at most
