@@ -10,6 +10,12 @@ degeneration. The ring takes sb at 1.2 V through its own level shifter, like
 its band bits. Benches: bench standby (the cheap wake, rows wake_error and
 wake_step), ``make wake`` (doc/runs/wake.rst), benches/unit/vco_standby.sp.
 
+The switches' on-resistance degenerates the tails and their replicas the
+diodes alike. With them the ring's bands moved by under 1 % at band 0 and
+2.4 % at band 31 (bench vco at tt: 1.139 and 4.318 GHz, overlap 13.95 %), and
+bench noise at tt gave 10.09 ps against 10.78 ps before (an estimate,
+schematic, hand runs at 5ddaa49).
+
 Failures on the way
 -------------------
 v2i restarted from zero (design review C1)
