@@ -14,7 +14,7 @@ The switches' on-resistance degenerates the tails and their replicas the
 diodes alike. With them the ring's bands moved by under 1 % at band 0 and
 2.4 % at band 31 (bench vco at tt: 1.139 and 4.318 GHz, overlap 13.95 %), and
 bench noise at tt gave 10.09 ps against 10.78 ps before (an estimate,
-schematic, hand runs at 5ddaa49).
+schematic; signoff sim by hand, vco at 722fcef and noise at 5ddaa49).
 
 Failures on the way
 -------------------
