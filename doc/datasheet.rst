@@ -138,7 +138,10 @@ are from bench standby run by hand (``signoff sim signoff/euclase.toml
 standby --corner C``) at tt at 7a91f59 and at ss and ff at 8a40871, which
 turn the tails' currents into frequency by the ring's own sensitivities at
 the held band of M = 4; the relock is the model's with that wake and the
-schematic's leakage (5.9, 16.3 and 8.5 pA).
+schematic's leakage (5.9, 16.3 and 8.5 pA). The whole wake on transistors (bias,
+v2i, the ring with its loads and dividers, ``make wake``,
+doc/runs/wake.rst) puts the ring within 3 ppm of this estimate at the
+release at every corner, at 16 to 19 CPU-minutes a corner.
 
 Jitter and spurs
 ----------------

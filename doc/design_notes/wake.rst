@@ -73,7 +73,9 @@ The bank's off plates crept back for microseconds (make wake, tt, ss, ff)
   4, about 80 and 40 kOhm) from every switch's drain to vss. The plates now
   come within 0.01 mV by 200 ns. Their channels add a little capacitance
   to an off bit, so band 31 fell from 4.42 to 4.32 GHz at tt (bench vco,
-  rows still met). Bench standby logs the off plates at the release.
+  rows still met). Bench standby logs the off plates at the release. The
+  whole wake then had the ring within 2.1 ppm at the release at every
+  corner (doc/runs/wake.rst).
 
 Leakage into the held filter moved with the bias's new branches (bench standby)
   With v2i's own mirror branches in the bias, the standby leakage of
