@@ -11,10 +11,12 @@ its band bits. Benches: bench standby (the cheap wake, rows wake_error and
 wake_step), ``make wake`` (doc/runs/wake.rst), benches/unit/vco_standby.sp.
 
 The switches' on-resistance degenerates the tails and their replicas the
-diodes alike. With them the ring's bands moved by under 1 % at band 0 and
-2.4 % at band 31 (bench vco at tt: 1.139 and 4.318 GHz, overlap 13.95 %), and
-bench noise at tt gave 10.09 ps against 10.78 ps before (an estimate,
-schematic; signoff sim by hand, vco at 722fcef and noise at 5ddaa49).
+diodes alike. With them band 0 and band 31 moved by 1.0 and 0.4 % (bench
+vco at tt: 1.139 and 4.423 GHz against 1.150 and 4.439), and with the bank's
+bleeders added (below) band 31 came to 4.318 GHz, overlap 13.95 %. Bench
+noise at tt gave 10.09 ps against 10.78 ps before (an estimate). All are
+schematic figures from signoff sim by hand: vco at f3e1373 and 722fcef,
+noise at 5ddaa49.
 
 Failures on the way
 -------------------
