@@ -15,7 +15,7 @@ diodes alike. With them band 0 and band 31 moved by 1.0 and 0.4 % (bench
 vco at tt: 1.139 and 4.423 GHz against 1.150 and 4.439), and with the bank's
 bleeders added (below) band 31 came to 4.318 GHz, overlap 13.95 %. Bench
 noise at tt gave 10.09 ps against 10.78 ps before (an estimate). All are
-schematic figures from signoff sim by hand: vco at f3e1373 and 722fcef,
+schematic figures from signoff sim by hand: vco at 7a91f59 and 722fcef,
 noise at 5ddaa49.
 
 Failures on the way
