@@ -127,7 +127,7 @@ at 105 C (bench standby, schematic)             tt        ss        ff
 =============================================== ========= ========= =========
 standby power of bias, v2i and stopped ring     1.94 mW   1.58 mW   2.41 mW
 ring's tails within 100 ppm after sb falls      29 ns     32 ns     27 ns
-ring's error at the release (20 cycles)         2.3 ppm   2.8 ppm   1.7 ppm
+ring's error at the release (20 cycles)         2.2 ppm   2.8 ppm   1.7 ppm
 largest move of a filtered reference by then    7.0 uV    7.7 uV    6.1 uV
 relock after 10 ms of standby (model)           1.52 us   1.52 us   1.46 us
 =============================================== ========= ========= =========
@@ -135,7 +135,7 @@ relock after 10 ms of standby (model)           1.52 us   1.52 us   1.46 us
 The standby power is drawn from vdd almost entirely (at tt 351 uA for the
 bias and 237 uA for v2i, 1.8 nA for the ring, 7 nA from vddl). The figures
 are from bench standby run by hand (``signoff sim signoff/euclase.toml
-standby --corner C``) at tt at 7a91f59 and at ss and ff at 8a40871, which
+standby --corner C``) at tt at 8f58f94 and at ss and ff at 8a40871, which
 turn the tails' currents into frequency by the ring's own sensitivities at
 the held band of M = 4; the relock is the model's with that wake and the
 schematic's leakage (5.9, 16.3 and 8.5 pA). The whole wake on transistors (bias,
