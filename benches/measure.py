@@ -166,3 +166,43 @@ def spur_from_phase(t, phase_cycles, f_offset):
     if phi_peak <= 0:
         return -400.0
     return 20 * math.log10(phi_peak / 2)
+
+
+def ring_spur_dbc(osc_edges, start, periods, period, f_offset):
+    """Spur at f_offset, in dBc, from an oscillator's rising edges over exactly
+    `periods` reference periods from start.
+
+    The phase (in cycles) is the edge count, interpolated at the window's two
+    ends. Its trend (a quadratic in time: the frequency and its drift while
+    the loop corrects) is removed, and the component at f_offset, of peak
+    phi_p radians, makes a sideband of phi_p/2 (narrow band). The window must
+    hold a whole number of periods of f_offset and at least four edges each."""
+    e = np.asarray(osc_edges, dtype=float)
+    if e.ndim != 1 or e.size < 2 or not np.all(np.isfinite(e)) or np.any(np.diff(e) <= 0):
+        raise MeasureError("the oscillator's edges must be two or more rising times")
+    if not (periods >= 1 and period > 0 and f_offset > 0) or int(periods) != periods:
+        raise MeasureError("needs a whole number of periods, a period and an offset, all positive")
+    end = start + periods * period
+    cycles = (end - start) * f_offset
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
+        raise MeasureError(f"the window holds {cycles:.3f} periods of the offset, not a whole number")
+    if e[0] > start or e[-1] < end:
+        raise MeasureError("the oscillator's edges don't cover the window")
+    inside = e[(e > start) & (e < end)]
+    if inside.size < 4 * round(cycles):
+        raise MeasureError(f"{inside.size} edges in the window, too few to read a spur at {f_offset/1e6:g} MHz")
+    count = np.arange(e.size, dtype=float)
+    t = np.concatenate([[start], inside, [end]])
+    phase = np.interp(t, e, count)
+    n = max(256, 16 * inside.size)
+    grid = np.linspace(start, end, n, endpoint=False)
+    x = (grid - start) / (end - start)
+    ph = np.interp(grid, t, phase)
+    dev = ph - np.polyval(np.polyfit(x, ph, 2), x)
+    w = 2 * math.pi * f_offset * (grid - start)
+    a = 2 * np.mean(dev * np.cos(w))
+    b = 2 * np.mean(dev * np.sin(w))
+    phi_peak = 2 * math.pi * math.hypot(a, b)
+    if phi_peak <= 0:
+        return -400.0
+    return 20 * math.log10(phi_peak / 2)

@@ -29,12 +29,14 @@ SCALARS = ("ref_period_s", "ref_skew_s", "ref_jitter_s", "seed", "pfd_reset_s", 
            "ring_start_s", "time_step_s", "lock_bound_s", "m", "start_phase")
 TABLES = (("icp_", 16), ("f_vlo_", 32), ("f_vmid_", 32), ("f_vhi_", 32))
 
-# values no block bench measures yet: the plan's, or the cell's own unit bench at tt
-PLAN_VALUES = dict(ref_period_s=10e-9, ref_skew_s=113e-12, ref_jitter_s=0.0, seed=1,
-                   pfd_reset_s=246e-12, late_after_s=1e-9, tspc_delay_s=342e-12, ron=1e3,
-                   r_preset=1e3, q_offset_vlo=0.0, q_offset_vmid=0.0, q_offset_vhi=0.0,
-                   leak_a=100e-12, ring_scale=1.0, ring_start_s=2e-9, time_step_s=0.25e-9,
-                   lock_bound_s=1.5e-9, m=8, start_phase=0)
+# Run settings, and what no block bench can measure (doc/model.rst, Parameters).
+# ring_start_s is the ring's wake, which its own wake run will set.
+SETTINGS = dict(ref_period_s=10e-9, ref_jitter_s=0.0, seed=1, ring_scale=1.0, ring_start_s=2e-9,
+                time_step_s=0.25e-9, lock_bound_s=1.5e-9, m=8, start_phase=0)
+
+# Measured at the bench's own corner and given by name to params_from_blocks
+MEASURED = ("pfd_reset_s", "late_after_s", "ref_skew_s", "tspc_delay_s", "ron", "r_preset",
+            "q_offset_vlo", "q_offset_vmid", "q_offset_vhi", "leak_a")
 
 
 class ModelError(RuntimeError):
@@ -50,8 +52,8 @@ def parameter_names():
 
 def params_from_blocks(presets, icp, filter_values, curves, **measured):
     """A parameter set from bench blocks' measurements (pll.blocks): presets
-    (vlo, vmid, vhi), Icp per code, (R, C1, C2, Cs) and {band: f at vlo, vmid,
-    vhi}; any other measured value by name, the plan's value otherwise."""
+    (vlo, vmid, vhi), Icp per code, (R, C1, C2, Cs), {band: f at vlo, vmid,
+    vhi} and every name of MEASURED; SETTINGS for the rest."""
     if sorted(curves) != list(range(32)):
         raise ModelError("the tuning curves must cover bands 0 to 31")
     return _with_curves(_base(presets, icp, filter_values), curves, measured)
@@ -70,7 +72,7 @@ def params_for_bands(presets, icp, filter_values, curves, **measured):
 
 
 def _base(presets, icp, filter_values):
-    params = dict(PLAN_VALUES)
+    params = dict(SETTINGS)
     params["vlo"], params["vmid"], params["vhi"] = (float(v) for v in presets)
     params["r"], params["c1"], params["c2"], params["cs"] = (float(v) for v in filter_values)
     if len(icp) != 16:
@@ -81,6 +83,12 @@ def _base(presets, icp, filter_values):
 
 
 def _with_curves(params, curves, measured):
+    missing = [name for name in MEASURED if name not in measured]
+    if missing:
+        raise ModelError("not measured: " + " ".join(missing))
+    unknown = sorted(set(measured) - set(MEASURED))
+    if unknown:
+        raise ModelError("not a measured parameter: " + " ".join(unknown))
     for b, fs in curves.items():
         if len(fs) != 3:
             raise ModelError(f"band {b}: three frequencies needed (vlo, vmid, vhi)")

@@ -20,6 +20,7 @@ import time
 import numpy as np
 
 import benchenv
+import leakmeas
 import noisemeas
 import oscbench
 import pll
@@ -121,9 +122,9 @@ def budget(ctx, n, measured, blocks, log):
     """Closes the loop on one target's sources, logs each source's share and
     writes phase_noise_N.csv; returns the jitter (s)."""
     band, code, v_lock, kvco, f_lock, kicks, noise, (fp, s_pump) = measured
-    icp, (r, c1, c2, cs), t_on, (ff, s_res_i) = blocks
+    icp, (r, c1, c2, cs, ron), t_on, (ff, s_res_i) = blocks
     f_out = n * F_REF
-    lp = loopmodel.Loop(icp=icp[code], kvco_n=kvco / n, r=r, c1=c1, c2=c2, cs=cs)
+    lp = loopmodel.Loop(icp=icp[code], kvco_n=kvco / n, r=r, c1=c1, c2=c2, cs=cs, ron=ron)
     fc, pm, bw = lp.figures()
     f = loopmodel.offsets()
     t_ref = 1 / F_REF
@@ -193,9 +194,10 @@ def main():
     vlo, vmid, vhi = presets
     icp, _, _ = pll.measure_pump(ctx, vmid)
     r, c1, c2 = pll.measure_filter(ctx, vmid)
-    cs = pll.CS_NOMINAL * c2 / pll.C2_NOMINAL
+    csa, csb, ron, _ = leakmeas.sampling_caps(ctx, vmid)
+    cs = (csa + csb) / 2
     log(f"noise at {ctx.corner}: presets {vlo:.3f} / {vmid:.3f} / {vhi:.3f} V, filter R {r/1e3:.2f} kOhm, "
-        f"C1 {c1*1e12:.2f} pF, C2 {c2*1e12:.3f} pF, Cs taken as {cs*1e12:.3f} pF (schematic)")
+        f"C1 {c1*1e12:.2f} pF, C2 {c2*1e12:.3f} pF, Cs {cs*1e15:.0f} fF, Ron {ron:.0f} Ohm (schematic)")
 
     on_text, res_text = run_all(ctx, [ctx.deck("pumpon", noisemeas.pump_on_deck(vmid, ctx.vdd)),
                                       ctx.deck("filternoise", noisemeas.filter_noise_deck(vmid))], args.serial)
@@ -223,7 +225,7 @@ def main():
         with concurrent.futures.ThreadPoolExecutor(len(TARGETS)) as pool:
             measured = list(pool.map(one, TARGETS))
 
-    blocks = (icp, (r, c1, c2, cs), t_on, (ff, s_res_i))
+    blocks = (icp, (r, c1, c2, cs, ron), t_on, (ff, s_res_i))
     jitters = {n: budget(ctx, n, m, blocks, log) for n, m in zip(TARGETS, measured)}
     print(f"run: noise at {ctx.corner}, an estimate from the ring's impulse sensitivity and .noise of ring, "
           f"pump and filter (schematic), closed through model/loop.py; divider and detector jitter "

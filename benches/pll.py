@@ -18,6 +18,7 @@ import numpy as np
 import benchenv
 import decks
 import leakmeas
+import modelmeas
 import modelrun
 import oscbench
 import spicerun
@@ -29,8 +30,6 @@ import loop as loopmodel  # noqa: E402
 ICP_NOMINAL = 48e-6
 KVCO_N_NOMINAL = 13.3e6
 TARGET_GAIN = ICP_NOMINAL * KVCO_N_NOMINAL     # Icp Kvco/N the trim aims at (A Hz/V)
-C2_NOMINAL = 0.7e-12
-CS_NOMINAL = 0.6e-12
 
 
 class BenchError(RuntimeError):
@@ -104,9 +103,10 @@ def late_flag_misses(ctx, log):
 
 
 def loop_over_bands(curves, vcs, icp, r, c1, c2, cs, ron, log):
-    """Every band and N whose target lies between vlo and vhi on that band: the
-    trim the rule picks (from the slope between vlo and vhi, as the counts
-    measure it) and the loop figures at the local slope where it locks."""
+    """Every band and N whose target lies between vlo and vhi on that band, at
+    every trim code the logic can pick from its counts at vlo and vhi: the loop
+    figures at the local slope where it locks. The code that the ratio of the
+    measured currents would pick is logged where it differs."""
     rows = []
     for b in sorted(curves):
         fs = curves[b]           # at vlo, vmid, vhi
@@ -115,15 +115,39 @@ def loop_over_bands(curves, vcs, icp, r, c1, c2, cs, ron, log):
                 continue
             v, slope = tuning.lock_point(vcs, fs, target)
             chord = (fs[-1] - fs[0]) / (vcs[-1] - vcs[0])
-            code = tuning.trim_code(icp, chord / n, TARGET_GAIN)
-            lp = loopmodel.Loop(icp=icp[code], kvco_n=slope / n, r=r, c1=c1, c2=c2, cs=cs, ron=ron)
-            fc, pm, bw = lp.figures()
-            rows.append((b, n, v, slope / n, code, icp[code], fc, pm, bw))
-            log(f"  band {b:2d} N {n}: lock {v:.3f} V, Kvco/N {slope/n/1e6:6.2f} MHz/V, trim {code:2d} "
-                f"({icp[code]*1e6:5.1f} uA), fc {fc/1e6:.2f} MHz, PM {pm:.1f} deg, bw {bw/1e6:.2f} MHz")
+            by_ratio = tuning.trim_code(icp, chord / n, TARGET_GAIN)
+            codes = tuning.rtl_trim_codes(fs[0], fs[-1], n)
+            for code in codes:
+                lp = loopmodel.Loop(icp=icp[code], kvco_n=slope / n, r=r, c1=c1, c2=c2, cs=cs, ron=ron)
+                fc, pm, bw = lp.figures()
+                rows.append((b, n, v, slope / n, code, icp[code], fc, pm, bw))
+                log(f"  band {b:2d} N {n}: lock {v:.3f} V, Kvco/N {slope/n/1e6:6.2f} MHz/V, trim {code:2d} "
+                    f"({icp[code]*1e6:5.1f} uA), fc {fc/1e6:.2f} MHz, PM {pm:.1f} deg, bw {bw/1e6:.2f} MHz")
+            if by_ratio not in codes:
+                log(f"  band {b:2d} N {n}: the logic picks trim {'/'.join(str(c) for c in codes)} from its counts, "
+                    f"the ratio of the currents would pick {by_ratio}")
     if not rows:
         raise BenchError("no band reaches any target between vlo and vhi")
     return rows
+
+
+def model_blocks(ctx, presets, ron, log):
+    """The real-number model's parameters that the blocks give at this corner
+    besides presets, pump, filter and bands (modelrun.MEASURED): detector,
+    divider, preset and pump offset (modelmeas), the sampler's Ron and the
+    standby leakage into the held filter."""
+    measured = modelmeas.measure(ctx, presets, log)
+    worst, _ = leakmeas.standby_leak_pa(ctx, *presets)
+    log(f"model blocks at {ctx.corner}: standby leakage {worst:.2f} pA at {ctx.temp:g} C, worst of the presets "
+        "(cp_sampler, schematic)")
+    return dict(measured, ron=ron, leak_a=worst * 1e-12)
+
+
+def log_params(params, path, log):
+    """Write the model's parameter file and log its measured scalars."""
+    modelrun.write_params(params, path)
+    names = ("r", "c1", "c2", "cs", "vlo", "vmid", "vhi") + modelrun.MEASURED
+    log("model parameters (" + str(path.name) + "): " + ", ".join(f"{n} {params[n]:.4g}" for n in names))
 
 
 def blocks(ctx, log):
@@ -145,8 +169,9 @@ def blocks(ctx, log):
     if 0 in codes or 15 in codes:
         log("  note: a trim code sits at an end of its range")
     misses = late_flag_misses(ctx, log)
+    model = model_blocks(ctx, (vlo, vmid, vhi), ron, log)
     return dict(presets=(vlo, vmid, vhi), vcs=vcs, icp=icp, filter=(r, c1, c2, cs), ron=ron, curves=curves, rows=rows,
-                late_misses=misses)
+                late_misses=misses, model=model)
 
 
 def standby(ctx, log):
@@ -206,19 +231,19 @@ def held_codes(ctx, log, presets):
             chosen[m] = moved
     codes = {}
     for m, b in chosen.items():
-        n = 4 * m
-        chord = (curves[b][2] - curves[b][0]) / (vhi - vlo)
-        codes[m] = (b, tuning.trim_code(icp, chord / n, TARGET_GAIN))
+        codes[m] = (b, tuning.rtl_trim_code(curves[b][0], curves[b][2], 4 * m))
         log(f"  held codes at {ctx.temp:g} C, M {m}: band {b} ({curves[b][1]/1e9:.3f} GHz at vmid), trim {codes[m][1]}")
     log(f"blocks at {ctx.temp:g} C: Icp at code 7 {icp[7]*1e6:.1f} uA, R {r/1e3:.2f} kOhm, C1 {c1*1e12:.2f} pF, "
         f"Cs {(csa+csb)/2*1e15:.0f} fF, Ron {ron:.0f} Ohm; {len(at_vmid)} bands searched at vmid")
-    params = modelrun.params_for_bands(presets, icp, (r, c1, c2, (csa + csb) / 2), curves, ron=ron)
+    params = modelrun.params_for_bands(presets, icp, (r, c1, c2, (csa + csb) / 2), curves,
+                                       **model_blocks(ctx, presets, ron, log))
+    log_params(params, ctx.folder / f"model_{ctx.corner}.params", log)
     return params, codes
 
 
 def model_params(res):
     """The real-number model's parameters from the blocks measured at this corner."""
-    return modelrun.params_from_blocks(res["presets"], res["icp"], res["filter"], res["curves"], ron=res["ron"])
+    return modelrun.params_from_blocks(res["presets"], res["icp"], res["filter"], res["curves"], **res["model"])
 
 
 def main():
@@ -238,7 +263,9 @@ def main():
         print(f"pm_min_deg = {min(r[7] for r in rows):.2f}")
         print("run: late flag at " + ctx.corner + " (pfd, schematic)")
         print(f"late_flag_misses = {res['late_misses']}")
-        cold = modelrun.coldstart_us(model_params(res), ctx.folder / "model_cold", workers=benchenv.jobs())
+        params = model_params(res)
+        log_params(params, ctx.folder / f"model_{ctx.corner}.params", log)
+        cold = modelrun.coldstart_us(params, ctx.folder / "model_cold", workers=benchenv.jobs())
         for row in cold["cases"]:
             log(f"  model cold start, M {row['m']}: band {row['band']}, trim {row['trim']}, "
                 f"lock {row['lock_us']:.2f} us, 100 ppm {row['ppm_us']:.2f} us")

@@ -8,11 +8,13 @@
     transparent mode, ping-pong from the logic's lock; once the acquisition
     has settled, the feedback steps 500 ps later, and the run ends once the
     step's response has settled. Both lengths come from the loop's equations
-    at the gains measured here. Figures: lock_phase_ps, spur_100m_schematic_dbc,
+    at the gains measured here. Figures: lock_phase_ps, spur_100m_settling_dbc,
     handover_step_mv; the phase error after the step goes to step_errors.txt.
 (b) Ten reference cycles on transistors alone (every block, the ring and its
     dividers too), started in lock with the feedback about 0.5 ns late.
-    Figures: count_error, correction_sign, power_mw.
+    Figures: count_error, correction_sign, power_mw, and the 100 MHz spur of
+    the ring's phase over the ten periods (spur_100m_schematic_dbc until the
+    extracted pump and sampler stand in this run).
 """
 import concurrent.futures
 import math
@@ -470,8 +472,7 @@ def run(ctx, log):
     log(f"presets at {ctx.corner}: vlo {vlo:.3f} V, vmid {vmid:.3f} V, vhi {vhi:.3f} V (bias, schematic)")
     band, vcs, fs, points = choose_band(ctx, vlo, vmid, vhi, log)
     icp, iup, idn = pll.measure_pump(ctx, vmid)
-    chord = (fs[3] - fs[1]) / (vcs[3] - vcs[1])
-    code = tuning.trim_code(icp, chord / N_LOOP, pll.TARGET_GAIN)
+    code = tuning.rtl_trim_code(fs[1], fs[3], N_LOOP)
     v_lock, slope = tuning.lock_point(vcs, fs, N_LOOP * F_REF)
     log(f"trim code {code}: Icp {icp[code]*1e6:.1f} uA (UP {iup[code]*1e6:.1f}, DN {idn[code]*1e6:.1f}); "
         f"lock expected at {v_lock:.3f} V, Kvco/N {slope/N_LOOP/1e6:.2f} MHz/V")
@@ -495,11 +496,13 @@ def run(ctx, log):
     build_logic(deck.parent)
     # The two runs are independent: the transistor run starts at the lock voltage
     # that the fitted curve predicts, so both run side by side, one thread each.
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
         settle_job = pool.submit(ctx.run, deck, 3600, (REVERSAL,))
         ten_job = pool.submit(ten_cycles, ctx, log, band, code, v_lock, c1, c2, cs)
+        model_job = pool.submit(pll.model_blocks, ctx, (vlo, vmid, vhi), ron, log)
         settle_out = settle_job.result()
         ten_figures = ten_job.result()
+        measured = model_job.result()
     t_lock, t_step = run_events(settle_out)
     cols, ref_e, div_e = read_settling(deck.parent / "settle.txt")
     t = cols["time"]
@@ -521,7 +524,9 @@ def run(ctx, log):
     response, offset = write_step(deck.parent / "step_errors.txt", t_err, err, t_step)
     log(f"settling run: offset before the step {offset*1e12:.1f} ps; after it (ps): "
         + " ".join(f"{e*1e12:.0f}" for e in response[:60:5]))
-    params = modelrun.params_for_bands((vlo, vmid, vhi), icp, (r, c1, c2, cs), {band: fs[1:4]}, ron=ron)
+    params = modelrun.params_for_bands((vlo, vmid, vhi), icp, (r, c1, c2, cs), {band: fs[1:4]},
+                                       **measured)
+    pll.log_params(params, ctx.folder / f"model_{ctx.corner}.params", log)
     model = modelrun.phase_step(params, ctx.folder / "model_step", STEP, response.size, band=band, trim=code)
     model_pct = model_error_pct(response, offset, model["error_s"])
     log(f"model after the step (ps): " + " ".join(f"{e*1e12:.0f}" for e in model["error_s"][:60:5]))
@@ -533,16 +538,18 @@ def run(ctx, log):
     log(f"settling run: vctrl at the end {v_end:.4f} V; 50 MHz spur there {spur50:.1f} dBc (not the row's source)")
     print(f"run: settling at {ctx.corner} (pfd, cp_sampler, lpf, v2i, bias as transistors; ring and dividers in the phase domain, fitted at this corner; modes from the logic; band {band}, trim {code})")
     print(f"lock_phase_ps = {lock_ps:.2f}")
-    # the row reads the extracted pump and sampler; until the cell is drawn the schematic figure goes by another name
-    print(f"spur_100m_schematic_dbc = {spur100:.2f}")
+    print(f"spur_100m_settling_dbc = {spur100:.2f}")
     print(f"handover_step_mv = {step_mv:.2f}")
     print(f"run: the same {STEP*1e12:.0f} ps step in the real-number model around the RTL, with the blocks measured in this bench")
     print(f"model_error_pct = {model_pct:.2f}")
-    count_error, sign, power = ten_figures
+    count_error, sign, power, spur_ten = ten_figures
     print(f"run: ten reference cycles at {ctx.corner}, every block on transistors (schematic), band {band}, trim {code}")
     print(f"count_error = {count_error}")
     print(f"correction_sign = {sign}")
     print(f"power_mw = {power:.3f}")
+    # the row reads the extracted pump and sampler in this run; until the cell stands in, the
+    # schematic figure goes by another name
+    print(f"spur_100m_schematic_dbc = {spur_ten:.2f}")
 
 
 def sampler_instance():
@@ -684,4 +691,7 @@ def ten_cycles(ctx, log, band, code, v_lock, c1, c2, cs):
     log(f"ten cycles on transistors: start error {start_err*1e12:.0f} ps, errors (ps) "
         + " ".join(f"{e*1e12:.0f}" for e in er[tr >= t1 - 1e-9][:11]))
     log(f"ten cycles: {count} oscillator cycles between feedback edges 1 and 11; net filter charge {dq*1e15:.1f} fC")
-    return count_error, sign, p * 1e3
+    spur = measure.ring_spur_dbc(osc_e, t1, 10, T_REF, F_REF)
+    log(f"ten cycles: 100 MHz spur of the ring's phase over the ten reference periods {spur:.2f} dBc, "
+        f"with the loop correcting its {start_err*1e12:.0f} ps start error")
+    return count_error, sign, p * 1e3, spur

@@ -120,3 +120,52 @@ def trim_code(icp_codes, kvco_n, target_gain):
 
 def targets(n_values=(16, 20, 24, 28, 32), f_ref=F_REF):
     return [(n, n * f_ref) for n in n_values]
+
+
+# the logic's pump trim (rtl/euclase_sequencer.sv): counts of fdiv over TRIM_COUNT
+# reference cycles at vlo and at vhi, and a limit on their difference for each code
+TRIM_COUNT = 256
+TRIM_Q = (0, 832, 759, 692, 630, 575, 524, 478, 435, 397, 362, 330, 301, 274, 250, 228)
+
+
+def trim_limit(code):
+    """The largest count difference at which the logic still takes code (code 0 takes any)."""
+    if not 1 <= code <= 15:
+        return 0
+    return TRIM_COUNT * TRIM_Q[code] // 4096
+
+
+def rtl_trim(count_low, count_high):
+    """The code the logic picks from its counts at vlo and vhi: from 15 down,
+    the first whose limit holds their difference (0 if the count falls)."""
+    if count_low < 0 or count_high < 0 or count_low != int(count_low) or count_high != int(count_high):
+        raise TuningError("counts are whole numbers, zero or more")
+    slope = count_high - count_low if count_high > count_low else 0
+    for code in range(15, 0, -1):
+        if slope <= trim_limit(code):
+            return code
+    return 0
+
+
+def window_counts(f, n, cycles=TRIM_COUNT, f_ref=F_REF):
+    """The counts that a window of `cycles` reference periods can give for an
+    oscillator at f divided by n: the whole number below and above f/n over the
+    window, depending on where the first fdiv edge falls."""
+    if not (f > 0 and n > 0):
+        raise TuningError("needs a positive frequency and divide ratio")
+    x = f / n * cycles / f_ref
+    low = math.floor(x)
+    return (low,) if x == low else (low, low + 1)
+
+
+def rtl_trim_codes(f_low, f_high, n):
+    """Every code the logic can pick for a band at f_low (vlo) and f_high (vhi)
+    divided by n, over the counts each window can give."""
+    return sorted({rtl_trim(a, b) for a in window_counts(f_low, n) for b in window_counts(f_high, n)})
+
+
+def rtl_trim_code(f_low, f_high, n, cycles=TRIM_COUNT, f_ref=F_REF):
+    """The code the logic picks from the nearest whole counts, the likelier of each pair."""
+    if not (f_low > 0 and f_high > 0 and n > 0):
+        raise TuningError("needs positive frequencies and divide ratio")
+    return rtl_trim(round(f_low / n * cycles / f_ref), round(f_high / n * cycles / f_ref))

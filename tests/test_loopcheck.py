@@ -260,9 +260,10 @@ def test_check_fails_a_pump_of_the_wrong_sign(monkeypatch):
 
 
 def test_check_fails_a_pump_the_trim_cannot_reach(monkeypatch):
+    # the logic's trim reads the counts alone, so a pump four times too strong keeps its code
     synthetic(monkeypatch, scale=4.0)
     _, fails = loopcheck.check(FakeContext(), lambda text: None)
-    assert any("saturates at code 0" in line for line in fails)
+    assert any("the pump trim misses its target" in line for line in fails)
 
 
 def test_check_fails_without_its_limits(monkeypatch, tmp_path):

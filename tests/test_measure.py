@@ -138,3 +138,41 @@ def test_spur_from_phase_refuses_a_partial_period():
     t = np.linspace(0, 2.5e-8, 1000)
     with pytest.raises(measure.MeasureError):
         measure.spur_from_phase(t, 3.2e9 * t, 100e6)
+
+
+# the ring's 100 MHz spur over whole reference periods
+
+def ring_edges(beta, drift=2e14, f0=3.2e9, phase=0.3, span=140e-9):
+    """Rising edges of a ring whose phase (cycles) is f0 t + drift t^2 / 2 plus a
+    100 MHz sine of peak beta radians."""
+    t = np.linspace(-10e-9, span, 1400001)
+    ph = f0 * t + 0.5 * drift * t ** 2 + beta / (2 * np.pi) * np.sin(2 * np.pi * 1e8 * t + phase)
+    k = np.arange(np.ceil(ph[0]), np.floor(ph[-1]))
+    return np.interp(k, ph, t)
+
+
+def test_ring_spur_known_answer_with_a_trend():
+    got = measure.ring_spur_dbc(ring_edges(0.02), 3e-9, 10, 10e-9, 100e6)
+    assert got == pytest.approx(20 * np.log10(0.01), abs=1.0)
+
+
+def test_ring_spur_twice_the_modulation_is_6_db():
+    one = measure.ring_spur_dbc(ring_edges(0.01), 3e-9, 10, 10e-9, 100e6)
+    two = measure.ring_spur_dbc(ring_edges(0.02), 3e-9, 10, 10e-9, 100e6)
+    assert two - one == pytest.approx(6.02, abs=0.3)
+
+
+def test_ring_spur_refuses_short_or_garbled_input():
+    edges = ring_edges(0.02)
+    with pytest.raises(measure.MeasureError):
+        measure.ring_spur_dbc(edges[edges < 50e-9], 3e-9, 10, 10e-9, 100e6)
+    with pytest.raises(measure.MeasureError):
+        measure.ring_spur_dbc(edges[::-1], 3e-9, 10, 10e-9, 100e6)
+    with pytest.raises(measure.MeasureError):
+        measure.ring_spur_dbc(np.append(edges, np.nan), 3e-9, 10, 10e-9, 100e6)
+    with pytest.raises(measure.MeasureError):
+        measure.ring_spur_dbc(edges, 3e-9, 10.5, 10e-9, 100e6)
+    with pytest.raises(measure.MeasureError):
+        measure.ring_spur_dbc(edges[::200], 3e-9, 10, 10e-9, 100e6)
+    with pytest.raises(measure.MeasureError):
+        measure.ring_spur_dbc([], 3e-9, 10, 10e-9, 100e6)

@@ -26,6 +26,10 @@ def nominal():
     return modelrun.read_params(NOMINAL)
 
 
+def measured(params):
+    return {name: params[name] for name in modelrun.MEASURED}
+
+
 def equations_for(params, band, trim, m):
     """model/loop.py's loop for the same blocks, at the band's local slope where it locks."""
     vs = (params["vlo"], params["vmid"], params["vhi"])
@@ -130,7 +134,7 @@ def test_a_run_kept_to_measured_bands(tmp_path):
     icp = [params[f"icp_{k}"] for k in range(16)]
     filt = (params["r"], params["c1"], params["c2"], params["cs"])
     curves = {BAND: tuple(params[f"f_{v}_{BAND}"] for v in ("vlo", "vmid", "vhi"))}
-    few = modelrun.params_for_bands(presets, icp, filt, curves, ron=params["ron"])
+    few = modelrun.params_for_bands(presets, icp, filt, curves, **measured(params))
     assert few["f_vmid_3"] == 0.0 and few[f"f_vmid_{BAND}"] == params[f"f_vmid_{BAND}"]
     got = modelrun.phase_step(few, tmp_path / "kept", 200e-12, 40, band=BAND, trim=TRIM)
     full = modelrun.phase_step(params, tmp_path / "full", 200e-12, 40, band=BAND, trim=TRIM)
@@ -263,10 +267,21 @@ def test_params_from_block_measurements(tmp_path):
     curves = {b: (p[f"f_vlo_{b}"], p[f"f_vmid_{b}"], p[f"f_vhi_{b}"]) for b in range(32)}
     icp = [p[f"icp_{k}"] for k in range(16)]
     built = modelrun.params_from_blocks((p["vlo"], p["vmid"], p["vhi"]), icp,
-                                        (p["r"], p["c1"], p["c2"], p["cs"]), curves, leak_a=120e-12)
+                                        (p["r"], p["c1"], p["c2"], p["cs"]), curves,
+                                        **dict(measured(p), leak_a=120e-12))
     modelrun.write_params(built, tmp_path / "b.params")
     assert built["leak_a"] == 120e-12
     assert all(built[k] == v for k, v in p.items() if k != "leak_a")
+    # every measured parameter must be given: none falls back to a plan value
+    for name in modelrun.MEASURED:
+        given = measured(p)
+        del given[name]
+        with pytest.raises(modelrun.ModelError, match="not measured: " + name):
+            modelrun.params_from_blocks((p["vlo"], p["vmid"], p["vhi"]), icp,
+                                        (p["r"], p["c1"], p["c2"], p["cs"]), curves, **given)
+    with pytest.raises(modelrun.ModelError, match="not a measured parameter"):
+        modelrun.params_from_blocks((p["vlo"], p["vmid"], p["vhi"]), icp, (p["r"], p["c1"], p["c2"], p["cs"]),
+                                    curves, **dict(measured(p), ring_scale=1.1))
     with pytest.raises(modelrun.ModelError, match="bands 0 to 31"):
         modelrun.params_from_blocks((1.25, 1.65, 2.05), icp, (14e3, 30e-12, 0.7e-12, 0.6e-12),
                                     {b: curves[b] for b in range(31)})
