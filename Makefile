@@ -29,10 +29,10 @@ CORNER ?= tt
 unit: netlist
 	$(PYTHON) benches/rundeck.py $(DECK) --corner $(CORNER)
 
-# The main job: the loop at the typical corner, its figures, and a plot of its lock transient.
+# The main job: the loop at the typical corner, its figures, a plot of its lock transient,
+# and the rows it leaves unmet. Ends 0 when the loop locks.
 lock: netlist
-	signoff sim signoff/euclase.toml loop --corner tt
-	cd benches && $(PYTHON) plot_lock.py ../build/signoff/euclase.sim.loop/spec/loop/tt ../build/plots/lock_tt.png
+	$(PYTHON) benches/lockjob.py
 
 # Unit tests, then sign-off on every configuration, then the pending list.
 # Each bench prints its wall time; they are gathered after the run.

@@ -16,8 +16,8 @@ import measure  # noqa: E402
 import pllloop  # noqa: E402
 
 
-def main():
-    folder, out = pathlib.Path(sys.argv[1]), pathlib.Path(sys.argv[2])
+def draw(folder, out):
+    folder, out = pathlib.Path(folder), pathlib.Path(out)
     cols, ref_e, div_e = pllloop.read_settling(folder / "settle" / "settle.txt")
     t_err, err = measure.phase_errors(ref_e, div_e, pllloop.T_REF)
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True, dpi=90)
@@ -35,6 +35,10 @@ def main():
     out.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(out)
     print(f"wrote {out}")
+
+
+def main():
+    draw(sys.argv[1], sys.argv[2])
 
 
 if __name__ == "__main__":

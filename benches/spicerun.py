@@ -166,9 +166,46 @@ def run(deck, folder, timeout=1800, allow=()):
     bad = [line for line in out.splitlines()
            if (line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line
                or "timestep too small" in line.lower()) and not any(p.search(line) for p in allow)]
+    bad += unrecovered(out)
     if proc.returncode != 0 or bad:
         raise SimError(f"{deck}: ngspice exit {proc.returncode}; " + "; ".join(bad[:5]))
     return out
+
+
+ITERATION_LIMIT = "too many iterations without convergence"
+STEPPING_DONE = ("gmin stepping completed", "source stepping completed", "transient op finished successfully")
+STEPPING_TRIED = ("starting dynamic gmin stepping", "starting true gmin stepping", "starting spice3 gmin stepping",
+                  "starting source stepping", "transient op started", "stepping failed", "transient op failed")
+
+
+def unrecovered(text):
+    """Iteration-limit lines of an ngspice output that the run did not recover from.
+
+    ngspice sets this message when Newton's method gives up on an operating
+    point, and keeps it after gmin or source stepping has then found the point,
+    so the next pause of a 'stop when' reports it again ('doAnalyses: ...'
+    followed by 'simulation interrupted'). Such a line is recovered when the
+    last stepping note before it is a completion and the analysis was only
+    paused. Any other iteration-limit line is a failure."""
+    lines = [line.strip() for line in text.splitlines()]
+    bad = []
+    for k, line in enumerate(lines):
+        if ITERATION_LIMIT not in line.lower():
+            continue
+        last = None
+        for earlier in reversed(lines[:k]):
+            low = earlier.lower()
+            if any(note in low for note in STEPPING_DONE):
+                last = "done"
+                break
+            if any(note in low for note in STEPPING_TRIED):
+                last = "tried"
+                break
+        following = next((later for later in lines[k + 1:] if later), "")
+        paused = following.lower().endswith("simulation interrupted")
+        if not (line.lower().startswith("doanalyses:") and last == "done" and paused):
+            bad.append(line)
+    return bad
 
 
 def measures(text):

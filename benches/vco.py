@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Bench vco: the ring with v2i, the bias and its real loads (cml_div4, cml_buf,
 cml2cmos), all 32 bands at both ends of the control window: f_low_ghz,
-f_high_ghz, overlap_min_pct. Then one long point at the band and control
-voltage nearest 3.2 GHz, for the CMOS copy's duty and edges once its duty
-loop has settled. Kvco/N at each lock point is bench blocks' (it has the
+f_high_ghz, overlap_min_pct. Then one long point at 3.2 GHz, on the band
+that the calibration's search picks, for the CMOS copy's duty and edges once
+its duty loop has settled. Kvco/N at each lock point is bench blocks' (it has the
 window's middle). Schematic with estimated wire loads; transistors throughout."""
 import argparse
 import sys
@@ -16,6 +16,7 @@ import clkmeas
 import decks
 import measure
 import oscbench
+import pll
 import spicerun
 import tuning
 
@@ -23,23 +24,47 @@ import tuning
 CLK_TARGET = 3.2e9
 CLK_SPAN = 40e-9        # the duty loop settles in about 30 ns
 CLK_FROM = 30e-9
+CLK_TOLERANCE = 0.003
 
 
-def clkcmos(ctx, curves, vcs):
-    """Duty and edges of clkcmos at the band and control voltage nearest 3.2 GHz
-    (straight line between the window's ends), read over whole periods after
-    the duty loop has settled."""
-    reach = [b for b in curves if curves[b][0] <= CLK_TARGET <= curves[b][-1]]
-    if not reach:
-        raise measure.MeasureError("no band reaches 3.2 GHz inside the window")
-    band = min(reach, key=lambda b: abs(np.interp(CLK_TARGET, curves[b], vcs) - np.mean(vcs)))
-    vc = float(np.interp(CLK_TARGET, curves[band], vcs))
-    path = ctx.deck("clkcmos", decks.oscillator(band, (round(vc, 4),), oscbench.nodeset(ctx), span=CLK_SPAN))
-    ctx.run(path)
-    cols = measure.read_columns(path.parent / "osc_0.txt", ["vd", "clkcmos"])
+def clk_point(ctx, presets, window, log=print):
+    """The band that the calibration's search picks for 3.2 GHz (walked at
+    vmid) and the control voltage for 3.2 GHz on it, from the band at 0.9 V,
+    vlo, vmid, vhi and 2.4 V. window gives each band's frequencies at 0.9 and
+    2.4 V, as the sweep measured them."""
+    vlo, vmid, vhi = presets
+    f_at_vmid, asked = oscbench.at_one_voltage(ctx, vmid, "clk_search")
+    band, _ = tuning.band_walk(f_at_vmid, CLK_TARGET, decks.band_near(CLK_TARGET))
+    inner, _ = oscbench.measure_bands(ctx, [band], (vlo, vhi), tag="clk_curve")
+    vcs = (0.9, vlo, vmid, vhi, 2.4)
+    fs = np.array([window[band][0], inner[band][0], asked[band], inner[band][1], window[band][-1]])
+    if not fs[0] <= CLK_TARGET <= fs[-1]:
+        raise measure.MeasureError(f"band {band} does not reach {CLK_TARGET/1e9:.1f} GHz inside the window")
+    vc, slope = tuning.lock_point(vcs, fs, CLK_TARGET)
+    log(f"clkcmos point: band {band} (searched at vmid), " + " ".join(f"{f/1e9:.4f}" for f in fs)
+        + f" GHz at vctrl " + " ".join(f"{v:.3f}" for v in vcs) + f" V; 3.2 GHz at {vc:.4f} V")
+    return band, vc, slope
+
+
+def clkcmos(ctx, presets, window):
+    """Duty and edges of clkcmos at 3.2 GHz (clk_point), read over whole
+    periods after the duty loop has settled. A point whose ring runs more
+    than CLK_TOLERANCE from 3.2 GHz is moved once along the local slope."""
+    band, vc, slope = clk_point(ctx, presets, window)
+    for attempt in range(2):
+        path = ctx.deck(f"clkcmos{attempt}", decks.oscillator(band, (round(vc, 4),), oscbench.nodeset(ctx), span=CLK_SPAN))
+        ctx.run(path)
+        cols = measure.read_columns(path.parent / "osc_0.txt", ["vd", "clkcmos"])
+        late = cols["time"] > CLK_FROM
+        ring = measure.frequency(measure.edges(cols["time"][late], cols["vd"][late], 0.0, rising=True))
+        if abs(ring / CLK_TARGET - 1) <= CLK_TOLERANCE:
+            break
+        vc += (CLK_TARGET - ring) / slope
+    else:
+        raise measure.MeasureError(f"clkcmos point runs at {ring/1e9:.4f} GHz, not within "
+                                   f"{100*CLK_TOLERANCE:g} % of {CLK_TARGET/1e9:.1f} GHz")
     duty, rise, fall = clkmeas.duty_and_rise(cols["time"], cols["clkcmos"], ctx.vddl, CLK_FROM)
-    ring = measure.frequency(measure.edges(cols["time"][cols["time"] > CLK_FROM], cols["vd"][cols["time"] > CLK_FROM], 0.0, rising=True))
-    print(f"run: clkcmos at {ctx.corner}, band {band} at {vc:.3f} V ({ring/1e9:.3f} GHz), loaded by 20 fF and two "
+    print(f"run: clkcmos at {ctx.corner}, band {band} at {vc:.4f} V ({ring/1e9:.4f} GHz), loaded by 20 fF and two "
           "clock-tree buffers, read after 30 ns (schematic)")
     print(f"  duty {duty:.2f} %, rise {rise:.1f} ps, fall {fall:.1f} ps (20-80 %)")
     print(f"clkcmos_duty_dev_pct = {abs(duty - 50):.3f}")
@@ -73,7 +98,7 @@ def main():
         print(f"  least overlap between bands {worst} and {worst + 1}")
         print(f"overlap_min_pct = {ov[worst]:.3f}")
     if bands == list(range(32)):
-        clkcmos(ctx, curves, vcs)
+        clkcmos(ctx, pll.measure_presets(ctx), curves)
     print(spicerun.cost_line("vco", ctx.corner, time.time() - start))
     return 0
 

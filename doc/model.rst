@@ -125,33 +125,64 @@ missing, repeated, unknown or unreadable parameter stops the run
 (``model error``). ``tests/cases/model_nominal.params`` holds the plan's
 values, with bands spaced 3.7 % apart from 1.25 GHz (band 0 at vlo) to 4.3 GHz
 (band 31 at vhi) and a gain of 13.3 %/V at vmid.
-``modelrun.params_from_blocks`` builds a set from bench blocks' measurements
-and takes the plan's value for the rest.
+``modelrun.params_from_blocks`` builds a set from the measurements of the
+bench that runs the model, at that bench's corner, and refuses a set in which
+any measured parameter is missing. Benches blocks, loop and standby gather
+them with ``pll.model_blocks`` and write the set they use to
+``model_CORNER.params`` in their run folder, and their log lists every
+measured scalar. The detector, divider, preset and offset runs are four short
+decks run side by side (``benches/modelmeas.py``), about 2 CPU-minutes a
+corner at tt.
 
-====================================== ==================== =============================================
-parameter                              nominal              source
-====================================== ==================== =============================================
-``f_vlo_b``, ``f_vmid_b``, ``f_vhi_b`` plan (Hz)            bench blocks, bands 0 to 31 at the presets
-``icp_k``, k = 0 to 15                 24 µA × 1.097^k      bench blocks, mean of UP and DN at vmid
-``vlo``, ``vmid``, ``vhi``             1.25, 1.65, 2.05 V   bench blocks (presets)
-``r``, ``c1``, ``c2``                  14 kΩ, 30 pF, 0.7 pF bench blocks (filter)
-``cs``                                 0.6 pF               bench blocks, scaled from C2 (not measured)
-``ron``                                1 kΩ                 unit bench samp_ron
-``r_preset``                           1 kΩ                 unit bench samp_preset
-``q_offset_vlo``, ``_vmid``, ``_vhi``  0 C                  unit bench cp_tran (equal pulses, code 7)
-``leak_a``                             100 pA               bench standby at 105 C (extracted cp_sampler)
-``pfd_reset_s``                        246 ps               unit bench pfd_late
-``late_after_s``                       1 ns                 unit bench pfd_late
-``ref_skew_s``                         113 ps               unit bench pfd_late (refin to ref)
-``tspc_delay_s``                       342 ps               unit bench tspc_div_m
-``ring_start_s``                       2 ns                 bench vco (start-up)
-``ref_period_s``                       10 ns                fixed
-``ref_jitter_s``, ``seed``             0, 1                 logic bench
-``ring_scale``                         1                    logic bench (0.80, 1.23 and 0.70)
+====================================== ==================== ==============================================
+parameter                              nominal              source, at the bench's corner
+====================================== ==================== ==============================================
+``f_vlo_b``, ``f_vmid_b``, ``f_vhi_b`` plan (Hz)            transistor ring with its loads, at the presets
+``icp_k``, k = 0 to 15                 24 µA × 1.097^k      pump, mean of UP and DN at vmid
+``vlo``, ``vmid``, ``vhi``             1.25, 1.65, 2.05 V   bias (presets)
+``r``, ``c1``, ``c2``                  14 kΩ, 30 pF, 0.7 pF filter admittance at 1 kHz and 1 GHz
+``cs``, ``ron``                        0.6 pF, 1 kΩ         sampler admittance: mean of CsA and CsB, the
+                                                            larger share-side switch resistance
+``r_preset``                           1 kΩ                 bias and sampler in preset, both filter nodes
+                                                            driven together at 10 kHz: 2/Re(*Y*), the
+                                                            largest of vlo, vmid and vhi
+``q_offset_vlo``, ``_vmid``, ``_vhi``  0 C                  pump with its bias, equal 250 ps UP and DN
+                                                            pulses at code 7, out at each preset
+``leak_a``                             100 pA               cp_sampler in standby, filter nodes forced,
+                                                            worst magnitude over the presets
+``pfd_reset_s``                        246 ps               detector run: UP and DN width at vddl/2 with
+                                                            the inputs aligned, mean of the two
+``late_after_s``                       1 ns                 detector run: the error at which the late
+                                                            flag sets (lower of the two signs, 50 ps
+                                                            ladder) plus ``pfd_reset_s``
+``ref_skew_s``                         113 ps               detector run: refin to ref, rising, vddl/2
+``tspc_delay_s``                       342 ps               tspc_div at M = 8 clocked at 800 MHz: clock
+                                                            rise to fdiv rise, mean of three edges
+``ring_start_s``                       2 ns                 run setting (see below)
+``ref_period_s``                       10 ns                run setting
+``ref_jitter_s``, ``seed``             0, 1                 run setting
+``ring_scale``                         1                    run setting (logic bench: 0.80, 1.23, 0.70)
 ``m``, ``start_phase``                 8, 0                 set by each run
 ``time_step_s``                        0.25 ns              run setting, at most T/20
 ``lock_bound_s``                       1.5 ns               run setting
-====================================== ==================== =============================================
+====================================== ==================== ==============================================
+
+The late flag in the model watches a pulse that lasts the error plus the reset
+pulse, so ``late_after_s`` is the transistor detector's threshold error plus
+its own reset pulse. The pump's offset charge is read at code 7 and taken for
+every code.
+
+The run settings are not properties of a block. ``ref_period_s`` is the
+specified reference, and ``ref_jitter_s`` is zero because the reference is
+taken as clean and ngspice's devices are silent in a transient.
+``ring_scale`` is a what-if factor of the logic bench (an extracted ring runs
+at 0.45 to 0.8 of its schematic) and is 1 wherever the bands are measured.
+``time_step_s`` and ``lock_bound_s`` set the run's step and the lock
+assertion's bound. ``ring_start_s`` is the ring's start after a wake, which
+belongs to the wake run of the bias, v2i and ring; until that run feeds the
+model it stays a fixed 2 ns. The divider's hold and release are the model's
+``cml_div4`` and ``tspc_div`` behaviour, taken from the divider's own benches,
+and have no parameter here.
 
 Runs and figures
 ----------------
@@ -231,5 +262,5 @@ Not modelled
   after reset (the logic's BIAS_WAIT is trusted).
 * Leakage outside standby, and the preset followers' own dynamics (each
   preset is an ideal voltage behind ``r_preset``).
-* The detector's dead zone and the late flag's spread over corners (a fixed
-  ``late_after_s``).
+* The detector's dead zone, and the late flag's difference between the two
+  signs (the lower threshold is taken).

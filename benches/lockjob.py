@@ -1,0 +1,112 @@
+#!/usr/bin/env python3
+"""The main job (make lock): bench loop at the typical corner through
+`signoff sim`, the plot of its lock transient, and the rows it leaves unmet.
+
+It ends 0 when the bench ran to its end and its lock rows are met. signoff sim
+itself ends non-zero while any row of the bench prints no value (spur_ref does
+until the extracted cell stands in the loop run), so its exit status alone
+does not say whether the loop locked; its table does, row by row.
+"""
+import pathlib
+import subprocess
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "euclase.toml"
+BENCH = "loop"
+CORNER = "tt"
+LOCK_ROWS = ("lock_typical", "lock")
+PLOT = ROOT / "build" / "plots" / "lock_tt.png"
+
+
+class JobError(RuntimeError):
+    """A run whose outputs are missing or can't be read."""
+
+
+def bench_rows(config=CONFIG):
+    """Names of the rows whose figure the bench prints, from the configuration
+    and the files it includes."""
+    rows, seen = [], set()
+
+    def read(path):
+        if path in seen:
+            return
+        seen.add(path)
+        data = tomllib.loads(path.read_text())
+        rows.extend(spec["name"] for spec in data.get("spec", [])
+                    if str(spec.get("figure", "")).startswith(BENCH + "."))
+        include = data.get("include", [])
+        for name in [include] if isinstance(include, str) else include:
+            read(ROOT / name)
+
+    read(pathlib.Path(config))
+    if not rows:
+        raise JobError(f"no row of {config} reads bench {BENCH}")
+    return sorted(rows)
+
+
+def row_status(text):
+    """{row: status} from the lines signoff sim prints for each row
+    ('row NAME, STATUS: figure ...')."""
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith("row "):
+            continue
+        name, comma, rest = line[4:].partition(",")
+        status = rest.partition(":")[0].strip()
+        if not comma or not name.strip() or " " in name.strip() or not status:
+            raise JobError(f"garbled row line from signoff sim: {line!r}")
+        found[name.strip()] = status
+    return found
+
+
+def summary(sim_text, log_text, rows):
+    """(locked, lines): whether every lock row is met, and a line for each row
+    of the bench with signoff's own status. A row that signoff printed nothing
+    for is unmet."""
+    if f"wall time: {BENCH} {CORNER}" not in log_text:
+        raise JobError(f"bench {BENCH} did not run to its end")
+    missing = [name for name in LOCK_ROWS if name not in rows]
+    if missing:
+        raise JobError("the configuration has no row " + ", ".join(missing))
+    status = row_status(sim_text)
+    lines, locked = [], True
+    for name in rows:
+        state = status.get(name, "no status printed")
+        met = state.startswith("met")
+        lines.append(f"  {name}: {state}" if met else f"  {name}: NOT MET ({state})")
+        if name in LOCK_ROWS and not met:
+            locked = False
+    return locked, lines
+
+
+def main():
+    folder = ROOT / "build" / "signoff" / f"euclase.sim.{BENCH}"
+    command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), BENCH, "--corner", CORNER]
+    sim = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    printed = []
+    for line in sim.stdout:
+        print(line, end="", flush=True)
+        printed.append(line)
+    sim.wait()
+    log = folder / "spec" / BENCH / CORNER / "command.log"
+    try:
+        locked, lines = summary("".join(printed), log.read_text() if log.exists() else "", bench_rows())
+    except JobError as exc:
+        print(f"lock job failed: {exc} (signoff sim ended {sim.returncode}; see {log})")
+        return 1
+    sys.path.insert(0, str(ROOT / "benches"))
+    import plot_lock
+    plot_lock.draw(log.parent, PLOT)
+    print(f"rows of bench {BENCH} at {CORNER} (signoff sim ended {sim.returncode}; signoff/pending says why a row is open):")
+    print("\n".join(lines))
+    if not locked:
+        print("lock job: the loop did not lock")
+        return 1
+    print(f"lock job: the loop locked at {CORNER}; plot {PLOT.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
