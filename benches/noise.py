@@ -72,7 +72,7 @@ class BandSearch:
         return self.found[band]
 
 
-def lock_band(ctx, n, presets, icp, search, log):
+def lock_band(ctx, n, presets, search, log):
     """Band the calibration's search picks for N, its trim code, the lock
     voltage and Kvco/N from two control voltages either side of it."""
     vlo, vmid, vhi = presets
@@ -91,8 +91,7 @@ def lock_band(ctx, n, presets, icp, search, log):
     fs = np.array([ends[0], searched[band], ends[1]])
     if not fs[0] <= target <= fs[-1]:
         raise pll.BenchError(f"band {band} does not reach {target/1e9} GHz between vlo and vhi")
-    chord = (fs[-1] - fs[0]) / (vhi - vlo)
-    code = tuning.trim_code(icp, chord / n, pll.TARGET_GAIN)
+    code = tuning.rtl_trim_code(fs[0], fs[-1], n)
     v_lock, _ = tuning.lock_point(presets, fs, target)
     around = (v_lock - KVCO_SPAN, v_lock + KVCO_SPAN)
     f_lo, f_hi = frequencies(ctx, f"kvco{n}", band, around, slowest)
@@ -215,7 +214,7 @@ def main():
     search = BandSearch(ctx, vmid)
 
     def one(n):
-        band, code, v_lock, kvco, f_lock = lock_band(ctx, n, presets, icp, search, log)
+        band, code, v_lock, kvco, f_lock = lock_band(ctx, n, presets, search, log)
         kicks, noise, pump = ring_and_pump(ctx, n, band, code, v_lock, f_lock, args.serial)
         return (band, code, v_lock, kvco, f_lock, kicks, noise, pump)
 

@@ -15,4 +15,5 @@ and corner that showed it. Block by block, then the loop.
 .. include:: design_notes/logic.rst
 .. include:: design_notes/model.rst
 .. include:: design_notes/loop.rst
+.. include:: design_notes/benches.rst
 .. include:: design_notes/cost.rst

@@ -271,3 +271,53 @@ run that covers it.
        20 mV); (d) benches blocks and loop; (e) cml2cmos_tb, cml_buf_tb;
        (f) row late_either_sign (0.7 ns clear, 1.3 ns set, both signs),
        tspc_div_ff
+
+Review of the corners
+---------------------
+
+The landed logic, model and corners were read as a design review against the
+decks and logs of a clean-clone sign-off run. Its cases are kept here with
+the fix and the test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - C3
+     - the model at ss and ff takes the detector's reset pulse, the late
+       threshold, the divider's delay, the reference skew, the pump's offset
+       charge, the preset resistance and the standby leakage from fixed
+       values; bench noise takes Cs and Ron from the plan
+     - model rows at ss and ff partly typical
+     - each measured in the bench that runs the model, at its corner: a
+       detector run (two detectors, a ladder of errors of either sign), one
+       tspc_div, bias and sampler in preset at 10 kHz, bench pump's deck at
+       the presets, and the standby leakage run (benches/modelmeas.py,
+       pll.model_blocks); the parameter set is refused if any is missing;
+       bench noise measures Cs and Ron as bench blocks does. The ring's wake
+       and the divider's hold and release stay with their own runs
+     - tests/test_modelmeas.py (known answers, garbled runs, two corners
+       giving different sets); bench blocks at tt writes and logs
+       model_tt.params. By hand at ss: reset pulse 371 ps, threshold
+       1.175/1.225 ns, skew 151 ps, tspc_div 475 ps, preset 2,045 Ohm,
+       offset charge +0.12 to +0.63 fC, against 266 ps, 0.925 ns, 113 ps,
+       342 ps, 1,496 Ohm and -0.27 to -0.03 fC at tt
+   * - C4
+     - bandwidth and phase margin judged at the code that the ratio of the
+       measured pump currents picks, while the logic picks from its counts
+       with limits made for a nominal pump (tt, M = 7, band 22: the model
+       picks 4, bench blocks judged 5)
+     - rows bandwidth_min, bandwidth_max, phase_margin judged off the logic
+     - the logic's rule reproduced from its counts (tuning.rtl_trim); every
+       band and N judged at each code that a count window can give on the
+       measured curve, the ratio's code logged where it differs; bench loop
+       and the standby's held codes take the code of the nearest counts
+     - tests/test_trim_rule.py (the Python rule against the RTL in Icarus
+       at each limit and one count over it); bench blocks at tt (signoff
+       sim): 1.731 to 2.392 MHz and 59.35 degrees, met; the ratio's code was
+       among the logic's in all 31 rows

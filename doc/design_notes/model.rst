@@ -46,3 +46,31 @@ Long standby (relock_us, 100 pA)
   after entry to 1 us before the wake write, while the droop is taken over the
   whole 10 ms. At M = 4, start phase 1, both gave 1.465 us and a first error of
   2.989 ns.
+
+Model partly typical at ss and ff (benches blocks, loop and standby)
+  The model took the detector's reset pulse, the late threshold, the
+  reference skew, the divider's delay, the preset resistance, the pump's
+  offset charge and the standby leakage from fixed tt or plan values at every
+  corner. Fix: four short decks in the same bench measure the first six at
+  its corner (``benches/modelmeas.py``), the standby leakage run gives
+  ``leak_a``, and ``modelrun.params_from_blocks`` refuses a set that lacks any
+  of them. At tt (bench blocks, ``signoff sim``) the detector run gives a
+  266 ps reset pulse with 25 fF on UP and DN (246 ps in pfd_late with 10 fF),
+  a threshold of 0.925 ns for either sign and 113 ps of skew, tspc_div
+  342 ps, the preset 1,267 to 1,496 Ohm, the offset charge -0.27 to -0.03 fC
+  and the leakage 0.09 pA at 27 C.
+
+Trim judged at a code the logic does not pick (bench blocks, tt)
+  The benches took the code whose Icp Kvco/N is nearest its target in ratio,
+  from the measured pump currents. The logic takes it from fixed limits on
+  its count difference, made for a pump of 24 uA × 1.097^code, so at tt,
+  M = 7, the model's cold start chose trim 4 for band 22 while bench blocks
+  judged the band at 5. Fix: ``tuning.rtl_trim`` is the logic's rule on its
+  counts, checked against the RTL in Icarus (``tests/test_trim_rule.py``).
+  Bench blocks judges every band and N at each code that a window can give
+  on the measured curve (a window of 256 cycles counts the whole number below
+  or above its mean), and logs the ratio's code where it is not among them.
+  Bench loop and the standby's held codes take the code of the nearest
+  counts. At tt band 22, N 28 can take 4 or 5, the ratio's code was among
+  the logic's in all 31 rows, and the rows stay met: bandwidth 1.731 to
+  2.392 MHz, phase margin 59.35 degrees, cold start 17.43 us.

@@ -1,0 +1,34 @@
+Benches
+-------
+
+Failures of the benches themselves, with the run that showed them.
+
+clkcmos read at 3.172 GHz (bench vco, ss)
+  The CMOS copy was read on the band whose straight line between 0.9 and
+  2.4 V reaches 3.2 GHz nearest the window's middle, at the voltage on that
+  line. The curve bends, so at ss band 29 at 1.547 V ran at 3.172 GHz. Fix:
+  the band that the search picks at vmid, the voltage for 3.2 GHz on its
+  curve through 0.9 V, vlo, vmid, vhi and 2.4 V, and one move along the
+  local slope if the ring then runs more than 0.3 % off. By hand at ss:
+  band 29 at 1.626 V, 3.2011 GHz, duty 48.30 % (1.695 from 50) and edges of
+  43.1 ps, 244 CPU-seconds; at tt band 25 at 1.617 V, 3.2012 GHz, duty
+  48.88 % and 31.1 ps.
+
+Iteration-limit message taken for a pass (ten-cycle run, tt; oscillator decks, ss)
+  When the direct Newton fails at a transient's first point and dynamic gmin
+  stepping then finds it, ngspice keeps the failure's message and prints it
+  at the next 'stop when' pause as ``doAnalyses: Too many iterations without
+  convergence`` followed by ``tran simulation interrupted``. The error filter
+  passed that line, and would have passed it after a failed operating point
+  too. Fix: ``spicerun.unrecovered`` fails every such line unless the last
+  stepping note before it is a completion and the analysis was only paused.
+  Every log of benches blocks and loop at tt and of the oscillator decks run
+  at ss for the clkcmos point holds the message in that recovered form only.
+
+make lock ended 2 (make lock, clean clone)
+  The target ran ``signoff sim`` and then the plot, but ``signoff sim`` ends
+  non-zero while a row of its bench prints no value, which spur_ref does
+  until the extracted cell stands in the loop run, so the plot was never
+  drawn. Fix: ``benches/lockjob.py`` runs the bench, draws the plot once the
+  bench has run to its end, lists every row of the bench with the status
+  that ``signoff sim`` printed for it, and ends 0 when the lock rows are met.

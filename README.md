@@ -53,7 +53,7 @@ corner. Random jitter is an estimate from sensitivities and device noise.
 | model_agreement, 500 ps step | ≤ 20 % | 6.60 | 10.49 | 6.32 | loop; model against schematic |
 | lock_count, lock_sign | 0, 1 | 0, 1 | 0, 1 | 0, 1 | loop, ten cycles on transistors; schematic |
 | power at 3.2 GHz | ≤ 65 mW (tt) | 45.62 | 47.41 | 46.25 | loop, ten cycles; schematic |
-| spur_ref (spur_100m_schematic_dbc) | ≤ -35 dBc | -69.25 | -69.34 | -74.26 | loop; schematic, pending: the row reads the extracted cell |
+| spur_ref (settling run, now spur_100m_settling_dbc) | ≤ -35 dBc | -69.25 | -69.34 | -74.26 | loop; schematic, pending: the row reads the ten-cycle run with the extracted cell |
 | spur_half, worst of five mismatch samples | ≤ -35 dBc | -59.38 | -65.93 | -59.27 | sampler; schematic |
 | jitter, 100 kHz-50 MHz | ≤ 8 ps | 10.78 | 12.11 | 10.13 | noise; estimate, schematic; missed after three recorded attempts |
 | standby_leak (the project's), 105 C | ≤ 100 pA | 5.86 | 5.06 | 16.16 | standby; schematic |
@@ -103,8 +103,12 @@ run that ends `SIGNOFF OPEN` has items still on signoff/pending), ngspice 45
 with the IHP SG13G2 kit under `$PDK_ROOT`, xschem, GNU make and Python 3 (the
 Python packages in requirements.txt, which `.ci/run` installs).
 
-    make lock    # the main job: the loop locking at the typical corner, its figures, and build/plots/lock_tt.png
+    make lock    # the main job: the loop at the typical corner, its figures, build/plots/lock_tt.png and the rows it leaves unmet
     make test    # unit tests, then signoff run on each configuration in signoff/, then signoff/pending
+
+`make lock` ends 0 when the loop locks. It lists every row of bench loop
+with the status that `signoff sim` printed for it, so a row still on
+signoff/pending (spur_ref) shows there as not met.
 
 `.ci/run` installs the Python packages and runs `make test`. Other targets:
 `make netlist` (every xschem leaf into build/netlist/), `make unit DECK=benches/unit/X.sp CORNER=tt`
