@@ -17,7 +17,9 @@ CONFIG = ROOT / "signoff" / "euclase.toml"
 BENCH = "loop"
 CORNER = "tt"
 LOCK_ROWS = ("lock_typical", "lock")
-PLOT = ROOT / "build" / "plots" / "lock_tt.png"
+BUILD = ROOT / "build"
+PLOT = BUILD / "plots" / "lock_tt.png"
+PENDING = ROOT / "signoff" / "pending"
 
 
 class JobError(RuntimeError):
@@ -61,7 +63,17 @@ def row_status(text):
     return found
 
 
-def summary(sim_text, log_text, rows):
+def pending_reasons(path=PENDING):
+    """{row: reason} of the configuration's rows on the pending list."""
+    reasons = {}
+    for line in pathlib.Path(path).read_text().splitlines():
+        key, _, reason = line.partition(" ")
+        if key.startswith("euclase:spec:"):
+            reasons[key.split(":")[2]] = reason.strip()
+    return reasons
+
+
+def summary(sim_text, log_text, rows, pending=None):
     """(locked, lines): whether every lock row is met, and a line for each row
     of the bench with signoff's own status. A row that signoff printed nothing
     for is unmet."""
@@ -71,18 +83,23 @@ def summary(sim_text, log_text, rows):
     if missing:
         raise JobError("the configuration has no row " + ", ".join(missing))
     status = row_status(sim_text)
+    pending = pending or {}
     lines, locked = [], True
     for name in rows:
         state = status.get(name, "no status printed")
         met = state.startswith("met")
-        lines.append(f"  {name}: {state}" if met else f"  {name}: NOT MET ({state})")
+        if met:
+            lines.append(f"  {name}: {state}")
+        else:
+            why = f"; pending: {pending[name]}" if name in pending else "; not on signoff/pending"
+            lines.append(f"  {name}: NOT MET ({state}){why}")
         if name in LOCK_ROWS and not met:
             locked = False
     return locked, lines
 
 
 def main():
-    folder = ROOT / "build" / "signoff" / f"euclase.sim.{BENCH}"
+    folder = BUILD / "signoff" / f"euclase.sim.{BENCH}"
     command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), BENCH, "--corner", CORNER]
     sim = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     printed = []
@@ -92,19 +109,20 @@ def main():
     sim.wait()
     log = folder / "spec" / BENCH / CORNER / "command.log"
     try:
-        locked, lines = summary("".join(printed), log.read_text() if log.exists() else "", bench_rows())
+        locked, lines = summary("".join(printed), log.read_text() if log.exists() else "", bench_rows(),
+                                pending_reasons())
     except JobError as exc:
         print(f"lock job failed: {exc} (signoff sim ended {sim.returncode}; see {log})")
         return 1
     sys.path.insert(0, str(ROOT / "benches"))
     import plot_lock
     plot_lock.draw(log.parent, PLOT)
-    print(f"rows of bench {BENCH} at {CORNER} (signoff sim ended {sim.returncode}; signoff/pending says why a row is open):")
+    print(f"rows of bench {BENCH} at {CORNER} (signoff sim ended {sim.returncode}):")
     print("\n".join(lines))
     if not locked:
         print("lock job: the loop did not lock")
         return 1
-    print(f"lock job: the loop locked at {CORNER}; plot {PLOT.relative_to(ROOT)}")
+    print(f"lock job: the loop locked at {CORNER}; plot {PLOT}")
     return 0
 
 

@@ -1,0 +1,105 @@
+"""The main job's reading of a loop run (benches/lockjob.py), on a saved run's lines."""
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import lockjob  # noqa: E402
+
+CASE = ROOT / "tests" / "cases" / "lock_tt_signoff.txt"
+LOG_END = "wall time: loop tt 1500 s, cpu 2900 s\n"
+
+
+def saved():
+    return CASE.read_text()
+
+
+def test_rows_of_the_loop_bench():
+    rows = lockjob.bench_rows()
+    assert "lock_typical" in rows and "lock" in rows and "spur_ref" in rows
+    assert "bandwidth_min" not in rows
+
+
+def test_a_locked_run_with_a_pending_row_ends_locked():
+    locked, lines = lockjob.summary(saved(), LOG_END, lockjob.bench_rows())
+    assert locked
+    assert any(line.startswith("  spur_ref: NOT MET") for line in lines)
+    assert any(line.startswith("  lock_typical: met") for line in lines)
+
+
+def test_an_unmet_lock_row_fails():
+    text = "\n".join(line.replace("met on the schematic", "missed on the schematic")
+                     if line.startswith("row lock,") else line for line in saved().splitlines())
+    locked, lines = lockjob.summary(text, LOG_END, lockjob.bench_rows())
+    assert not locked
+    assert "  lock: NOT MET (missed on the schematic); not on signoff/pending" in lines
+
+
+def test_a_lock_row_without_a_line_fails():
+    text = "\n".join(line for line in saved().splitlines() if not line.startswith("row lock_typical,"))
+    locked, lines = lockjob.summary(text, LOG_END, lockjob.bench_rows())
+    assert not locked
+
+
+@pytest.mark.parametrize("log", ["", "bench failed: SimError: x\n"])
+def test_a_bench_that_did_not_finish_fails(log):
+    with pytest.raises(lockjob.JobError):
+        lockjob.summary(saved(), log, lockjob.bench_rows())
+
+
+def test_a_garbled_row_line_fails():
+    with pytest.raises(lockjob.JobError):
+        lockjob.summary(saved() + "row lock\n", LOG_END, lockjob.bench_rows())
+
+
+def test_pending_reasons_name_the_open_rows():
+    reasons = lockjob.pending_reasons()
+    assert "extracted" in reasons["spur_ref"]
+    locked, lines = lockjob.summary(saved(), LOG_END, lockjob.bench_rows(), reasons)
+    assert any(line.startswith("  spur_ref: NOT MET (not measured); pending:") for line in lines)
+
+
+class FakeSim:
+    """signoff sim as the job sees it: its printed lines and its exit status."""
+
+    def __init__(self, text, code):
+        self.stdout = iter(text.splitlines(keepends=True))
+        self.returncode = code
+
+    def wait(self):
+        return self.returncode
+
+
+def settled_run(folder, lag=20e-12):
+    """A loop run's folder: the bench's log and a settling run's waveforms."""
+    tt = folder / "signoff" / "euclase.sim.loop" / "spec" / "loop" / "tt"
+    (tt / "settle").mkdir(parents=True)
+    (tt / "command.log").write_text("lock_phase_ps = 20\n" + LOG_END)
+    t = np.arange(0, 2e-6, 0.1e-9)
+    ref = np.where((t % 10e-9) < 5e-9, 1.2, 0.0)
+    fdiv = np.where(((t - lag) % 10e-9) < 5e-9, 1.2, 0.0)
+    columns = [ref, fdiv, np.full_like(t, 1.6), t * 3.2e9, np.zeros_like(t), np.zeros_like(t), ref, np.zeros_like(t)]
+    np.savetxt(tt / "settle" / "settle.txt", np.column_stack([c for v in columns for c in (t, v)]))
+
+
+def test_main_ends_0_with_its_plot_when_signoff_sim_ends_non_zero(monkeypatch, tmp_path, capsys):
+    settled_run(tmp_path)
+    monkeypatch.setattr(lockjob, "BUILD", tmp_path)
+    monkeypatch.setattr(lockjob, "PLOT", tmp_path / "plots" / "lock_tt.png")
+    monkeypatch.setattr(lockjob.subprocess, "Popen", lambda *a, **k: FakeSim(saved(), 1))
+    assert lockjob.main() == 0
+    assert (tmp_path / "plots" / "lock_tt.png").stat().st_size > 1000
+    out = capsys.readouterr().out
+    assert "spur_ref: NOT MET" in out and "the loop locked at tt" in out
+
+
+def test_main_ends_1_when_the_bench_did_not_finish(monkeypatch, tmp_path, capsys):
+    settled_run(tmp_path)
+    (tmp_path / "signoff" / "euclase.sim.loop" / "spec" / "loop" / "tt" / "command.log").write_text("bench failed\n")
+    monkeypatch.setattr(lockjob, "BUILD", tmp_path)
+    monkeypatch.setattr(lockjob.subprocess, "Popen", lambda *a, **k: FakeSim(saved(), 1))
+    assert lockjob.main() == 1
+    assert "did not run to its end" in capsys.readouterr().out
