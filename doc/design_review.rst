@@ -321,3 +321,41 @@ the fix and the test or run that covers each.
        at each limit and one count over it); bench blocks at tt (signoff
        sim): 1.731 to 2.392 MHz and 59.35 degrees, met; the ratio's code was
        among the logic's in all 31 rows
+   * - C5
+     - spur_100m_schematic_dbc comes from the settling run's behavioural
+       ring, while the row reads the transistor loop run
+     - spur_ref read from the wrong run
+     - the ten-cycle run on transistors, at the trim code the logic picks,
+       reads the ring's phase over its ten reference periods with its trend
+       removed (measure.ring_spur_dbc); the settling run's figure is printed
+       as spur_100m_settling_dbc. The ten cycles start 516 ps late, so the
+       figure holds the correction's own pump packets and is pessimistic
+     - tests/test_measure.py (a known 100 MHz modulation on a drifting
+       ring within 1 dB, twice the modulation 6 dB up, short and garbled
+       edges refused); bench loop at tt (signoff sim): -43.41 dBc on
+       transistors against -69.25 dBc from the settling run. The row stays
+       on signoff/pending (spur_ref) until the extracted cp_sampler stands
+       in the ten-cycle run
+   * - C6(a)
+     - clkcmos_duty "at 3.2 GHz" read at 3.172 GHz at ss (band 29 at
+       1.547 V, on the straight line between the window's ends)
+     - a row read off its point
+     - the band the search picks at vmid, the voltage for 3.2 GHz on its
+       curve through 0.9 V, vlo, vmid, vhi and 2.4 V, one move along the
+       local slope if the ring runs more than 0.3 % off, else the bench
+       fails
+     - by hand (vco.clkcmos) at ss: band 29 at 1.626 V, 3.2011 GHz, duty
+       1.695 % from 50, edges 43.1 ps; at tt band 25 at 1.617 V, 3.2012 GHz,
+       1.125 % and 31.1 ps. Bench vco whole was not rerun
+   * - C6(b)
+     - ngspice's "Too many iterations without convergence" passes the
+       benches' error filter at ss and in the ten-cycle runs
+     - a failed operating point could pass
+     - the line fails a run unless the last stepping note before it is a
+       completion and the analysis was only paused (ngspice keeps the
+       message of the failed direct Newton and prints it at the next 'stop
+       when' pause)
+     - tests/test_spicerun_filter.py (the recovered form passes; an abort,
+       a missing or failed stepping, a bare line and a line with no pause
+       each fail); every log of benches blocks and loop at tt and of the
+       oscillator decks at ss holds only the recovered form

@@ -172,6 +172,22 @@ pulse, so ``late_after_s`` is the transistor detector's threshold error plus
 its own reset pulse. The pump's offset charge is read at code 7 and taken for
 every code.
 
+Measured at the three corners (schematic), at tt in bench blocks under
+``signoff sim`` and at ss and ff by hand with ``modelmeas.measure`` (130 to
+200 CPU-seconds a corner with the presets run):
+
+============================== ==================== ==================== ====================
+parameter                      tt                   ss                   ff
+============================== ==================== ==================== ====================
+``pfd_reset_s``                266 ps               371 ps               193 ps
+late flag sets, late / early   0.925 / 0.925 ns     1.175 / 1.225 ns     0.725 / 0.725 ns
+``late_after_s``               1.191 ns             1.546 ns             0.918 ns
+``ref_skew_s``                 113 ps               151 ps               89 ps
+``tspc_delay_s``               342 ps               475 ps               255 ps
+``r_preset``                   1,496 Ω              2,045 Ω              1,091 Ω
+``q_offset`` at vlo/vmid/vhi   -0.27/-0.34/-0.03 fC +0.12/+0.15/+0.63 fC -0.47/-0.54/-0.46 fC
+============================== ==================== ==================== ====================
+
 The run settings are not properties of a block. ``ref_period_s`` is the
 specified reference, and ``ref_jitter_s`` is zero because the reference is
 taken as clean and ngspice's devices are silent in a transient.

@@ -3,6 +3,22 @@ Benches
 
 Failures of the benches themselves, with the run that showed them.
 
+100 MHz spur read from the phase-domain ring (bench loop, tt)
+  spur_100m_schematic_dbc came from the settling run, whose ring and dividers
+  are behavioural, while the row reads the transistor loop run. Fix: the
+  ten-cycle run, every block on transistors at the trim code the logic
+  picks, reads the ring's own phase over its ten reference periods, removes
+  its trend (a quadratic: the frequency and its drift while the loop
+  corrects) and turns the 100 MHz component into dBc
+  (``measure.ring_spur_dbc``); the settling run's figure is printed as
+  spur_100m_settling_dbc. At tt (``signoff sim``, band 25, trim 5) the
+  ten-cycle figure is -43.41 dBc against -69.25 dBc from the settling run.
+  The ten cycles start 516 ps late, so the pump corrects that error in every
+  cycle and its charge steps vctrl once a period. The reading holds those
+  steps, which a locked loop with its 15 ps offset makes some 30 times
+  smaller, so it is pessimistic. The run costs the same,
+  since the ring's edges were already in its output.
+
 clkcmos read at 3.172 GHz (bench vco, ss)
   The CMOS copy was read on the band whose straight line between 0.9 and
   2.4 V reaches 3.2 GHz nearest the window's middle, at the voltage on that
