@@ -130,7 +130,10 @@ nodes alone give 6.3-6.5 ps at tt. The 50 MHz spur, from the sampler bench's
 five mismatch samples a corner scaled by the ring's gain at the 3.2 GHz band,
 was -59.38, -65.93 and -59.27 dBc at worst at tt, ss and ff in the same run;
 the 100 MHz spur of the settling run was -69 to -74 dBc (schematic pump and
-sampler).
+sampler). The row reads that spur from the ten cycles on transistors, which
+at tt (bench loop alone at 7df3bce, schematic, trim 5) give -43.4 dBc while
+the pump corrects their 516 ps start error in every cycle, so the figure is
+pessimistic for a locked loop.
 
 .. image:: img/phase_noise_tt.png
    :alt: phase noise by source at tt, drawn by benches/plot_noise.py from the

@@ -132,4 +132,4 @@ pump, filter, sampler and three bands, about 2 CPU-minutes).
 | benches/cosim/ | the d_cosim wrapper of the logic that drives the settling run, and its demo deck |
 | signoff/ | euclase.toml (the configuration), euclase.limits.toml (the locked limits, unchanged), pending |
 | doc/ | blocks.rst (ports and levels), datasheet.rst, design_notes.rst, design_review.rst, runs/, attempts/ |
-| tests/ | unit tests of the measurements, the tuning rules, the loop's equations, the model's driver and the logic bench's parsing; tests/cases/ holds the model's nominal parameters, tests/faults/ the planted faults |
+| tests/ | unit tests of the measurements, the tuning rules, the loop's equations, the model's driver and the logic bench's parsing; tests/cases/ holds the model's nominal parameters and a saved output of bench loop for the lock job's tests, tests/rtl/ the testbench that runs the logic's trim rule in Icarus, tests/faults/ the planted faults |
