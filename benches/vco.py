@@ -42,7 +42,7 @@ def clk_point(ctx, presets, window, log=print):
         raise measure.MeasureError(f"band {band} does not reach {CLK_TARGET/1e9:.1f} GHz inside the window")
     vc, slope = tuning.lock_point(vcs, fs, CLK_TARGET)
     log(f"clkcmos point: band {band} (searched at vmid), " + " ".join(f"{f/1e9:.4f}" for f in fs)
-        + f" GHz at vctrl " + " ".join(f"{v:.3f}" for v in vcs) + f" V; 3.2 GHz at {vc:.4f} V")
+        + " GHz at vctrl " + " ".join(f"{v:.3f}" for v in vcs) + f" V; 3.2 GHz at {vc:.4f} V")
     return band, vc, slope
 
 
