@@ -58,7 +58,11 @@ Model partly typical at ss and ff (benches blocks, loop and standby)
   266 ps reset pulse with 25 fF on UP and DN (246 ps in pfd_late with 10 fF),
   a threshold of 0.925 ns for either sign and 113 ps of skew, tspc_div
   342 ps, the preset 1,267 to 1,496 Ohm, the offset charge -0.27 to -0.03 fC
-  and the leakage 0.09 pA at 27 C.
+  and the leakage 0.09 pA at 27 C. Bench standby at ff and 105 C
+  (``signoff sim``) measures its set at 105 C (reset pulse 207 ps, threshold
+  0.725 ns, tspc_div 269 ps, preset 1,280 Ohm, leakage 16.16 pA) and gives
+  relock_schematic_us 1.335 against 1.465 with the fixed values, in
+  706 CPU-seconds on a loaded machine.
 
 Trim judged at a code the logic does not pick (bench blocks, tt)
   The benches took the code whose Icp Kvco/N is nearest its target in ratio,
