@@ -318,9 +318,11 @@ the fix and the test or run that covers each.
        measured curve, the ratio's code logged where it differs; bench loop
        and the standby's held codes take the code of the nearest counts
      - tests/test_trim_rule.py (the Python rule against the RTL in Icarus
-       at each limit and one count over it); bench blocks at tt (signoff
-       sim): 1.731 to 2.392 MHz and 59.35 degrees, met; the ratio's code was
-       among the logic's in all 31 rows
+       at each limit and one count over it); bench blocks by signoff sim at
+       tt, ss and ff: bandwidth 1.731 to 2.392, 1.984 to 2.842 and 1.666 to
+       2.136 MHz, phase margin 59.35, 58.48 and 56.93 degrees, all met; the
+       ratio's code differs from the logic's in 0, 7 and 4 band and N pairs
+       (the logic one code higher at ss, one lower at ff)
    * - C5
      - spur_100m_schematic_dbc comes from the settling run's behavioural
        ring, while the row reads the transistor loop run

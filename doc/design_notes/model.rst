@@ -77,4 +77,8 @@ Trim judged at a code the logic does not pick (bench blocks, tt)
   Bench loop and the standby's held codes take the code of the nearest
   counts. At tt band 22, N 28 can take 4 or 5, the ratio's code was among
   the logic's in all 31 rows, and the rows stay met: bandwidth 1.731 to
-  2.392 MHz, phase margin 59.35 degrees, cold start 17.43 us.
+  2.392 MHz, phase margin 59.35 degrees, cold start 17.43 us. At ss the
+  logic picks one code above the ratio's in 7 pairs and at ff one below in
+  4, and the rows stay met there too: 1.984 to 2.842 MHz and 58.48 degrees
+  at ss, 1.666 to 2.136 MHz and 56.93 degrees at ff (bench blocks by
+  ``signoff sim``, 1,418, 1,842 and 1,143 CPU-seconds on a loaded machine).
