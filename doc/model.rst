@@ -172,9 +172,9 @@ pulse, so ``late_after_s`` is the transistor detector's threshold error plus
 its own reset pulse. The pump's offset charge is read at code 7 and taken for
 every code.
 
-Measured at the three corners (schematic), at tt in bench blocks under
-``signoff sim`` and at ss and ff by hand with ``modelmeas.measure`` (130 to
-200 CPU-seconds a corner with the presets run):
+Measured at the three corners (schematic) by bench blocks under ``signoff
+sim``. The same runs by hand with ``modelmeas.measure`` gave the same values
+in 130 to 200 CPU-seconds a corner, the presets run included.
 
 ============================== ==================== ==================== ====================
 parameter                      tt                   ss                   ff
