@@ -348,9 +348,9 @@ the fix and the test or run that covers each.
        curve through 0.9 V, vlo, vmid, vhi and 2.4 V, one move along the
        local slope if the ring runs more than 0.3 % off, else the bench
        fails
-     - by hand (vco.clkcmos) at ss: band 29 at 1.626 V, 3.2011 GHz, duty
-       1.695 % from 50, edges 43.1 ps; at tt band 25 at 1.617 V, 3.2012 GHz,
-       1.125 % and 31.1 ps. Bench vco whole was not rerun
+     - bench vco at ss by signoff sim: band 29 at 1.626 V, 3.2011 GHz,
+       duty 1.695 % from 50, edges 43.13 ps, rows met; by hand at tt band 25
+       at 1.617 V, 3.2012 GHz, 1.125 % and 31.1 ps
    * - C6(b)
      - ngspice's "Too many iterations without convergence" passes the
        benches' error filter at ss and in the ten-cycle runs

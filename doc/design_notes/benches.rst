@@ -25,10 +25,12 @@ clkcmos read at 3.172 GHz (bench vco, ss)
   line. The curve bends, so at ss band 29 at 1.547 V ran at 3.172 GHz. Fix:
   the band that the search picks at vmid, the voltage for 3.2 GHz on its
   curve through 0.9 V, vlo, vmid, vhi and 2.4 V, and one move along the
-  local slope if the ring then runs more than 0.3 % off. By hand at ss:
-  band 29 at 1.626 V, 3.2011 GHz, duty 48.30 % (1.695 from 50) and edges of
-  43.1 ps, 244 CPU-seconds; at tt band 25 at 1.617 V, 3.2012 GHz, duty
-  48.88 % and 31.1 ps.
+  local slope if the ring then runs more than 0.3 % off. Bench vco at ss
+  (``signoff sim``): band 29 at 1.626 V, 3.2011 GHz, duty 48.30 % (1.695 from
+  50) and edges of 43.13 ps, the whole bench 879 CPU-seconds on a loaded
+  machine; by hand at tt band 25 at 1.617 V, 3.2012 GHz, duty 48.88 % and
+  31.1 ps. The point adds five oscillator points a corner (three for the
+  search, vlo and vhi on the band) to the long one.
 
 Iteration-limit message taken for a pass (ten-cycle run, tt; oscillator decks, ss)
   When the direct Newton fails at a transient's first point and dynamic gmin
