@@ -20,8 +20,9 @@ class ModelMeasureError(RuntimeError):
 
 PERIOD = 10e-9
 FIRST = 0.95e-9              # the sources' first rising edge starts here (100 ps ramps)
-ALIGNED = 3                  # aligned cycles first; the reset pulse and skew are read in the last
-LADDER = tuple(round(0.40e-9 + k * 0.05e-9, 14) for k in range(25))   # errors 0.40 to 1.60 ns
+ALIGNED = 2                  # aligned cycles first; the reset pulse and skew are read in the last
+# errors 0.45 to 1.55 ns: the threshold to within 50 ps, for half the CPU of 25 ps
+LADDER = tuple(round(0.45e-9 + k * 0.1e-9, 14) for k in range(12))
 READ_AFTER = 8.5e-9          # late is read this long after each cycle's start, after ref falls
 TRIM_CODE = 7                # the pump's offset charge is read at the nominal code
 DIV_CLOCK = 800e6            # tspc_div's clock at 3.2 GHz (cml_div4's output)

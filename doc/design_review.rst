@@ -304,11 +304,10 @@ the fix and the test or run that covers each.
      - tests/test_modelmeas.py (known answers, garbled runs, two corners
        giving different sets); bench blocks by signoff sim at tt, ss and ff
        writes and logs model_CORNER.params, every measured value different
-       from tt at ss and ff (at ss: reset pulse 371 ps, threshold
-       1.175/1.225 ns, skew 151 ps, tspc_div 475 ps, preset 2,045 Ohm,
-       offset charge +0.12 to +0.63 fC, against 266 ps, 0.925 ns, 113 ps,
-       342 ps, 1,496 Ohm and -0.27 to -0.03 fC at tt); doc/model.rst lists
-       the three sets
+       from tt at ss and ff (at ss: reset pulse 371 ps, skew 151 ps,
+       tspc_div 475 ps, preset 2,045 Ohm, offset charge +0.12 to +0.63 fC,
+       against 266 ps, 113 ps, 342 ps, 1,496 Ohm and -0.27 to -0.03 fC at
+       tt); doc/model.rst lists the three sets
    * - C4
      - bandwidth and phase margin judged at the code that the ratio of the
        measured pump currents picks, while the logic picks from its counts

@@ -131,8 +131,8 @@ any measured parameter is missing. Benches blocks, loop and standby gather
 them with ``pll.model_blocks`` and write the set they use to
 ``model_CORNER.params`` in their run folder, and their log lists every
 measured scalar. The detector, divider, preset and offset runs are four short
-decks run side by side (``benches/modelmeas.py``), about 2 CPU-minutes a
-corner at tt.
+decks run side by side (``benches/modelmeas.py``), about 1.5 CPU-minutes a
+corner.
 
 ====================================== ==================== ==============================================
 parameter                              nominal              source, at the bench's corner
@@ -153,7 +153,7 @@ parameter                              nominal              source, at the bench
 ``pfd_reset_s``                        246 ps               detector run: UP and DN width at vddl/2 with
                                                             the inputs aligned, mean of the two
 ``late_after_s``                       1 ns                 detector run: the error at which the late
-                                                            flag sets (lower of the two signs, 50 ps
+                                                            flag sets (lower of the two signs, 0.1 ns
                                                             ladder) plus ``pfd_reset_s``
 ``ref_skew_s``                         113 ps               detector run: refin to ref, rising, vddl/2
 ``tspc_delay_s``                       342 ps               tspc_div at M = 8 clocked at 800 MHz: clock
@@ -172,16 +172,18 @@ pulse, so ``late_after_s`` is the transistor detector's threshold error plus
 its own reset pulse. The pump's offset charge is read at code 7 and taken for
 every code.
 
-Measured at the three corners (schematic) by bench blocks under ``signoff
-sim``. The same runs by hand with ``modelmeas.measure`` gave the same values
-in 130 to 200 CPU-seconds a corner, the presets run included.
+Measured at the three corners (schematic) by hand with
+``modelmeas.measure``, 88 to 98 CPU-seconds a corner with the presets run.
+Bench blocks under ``signoff sim`` gave the same values at each corner with a
+ladder of 25 ps steps, which put the threshold 25 ps higher at tt and ff and
+25 ps lower at ss.
 
 ============================== ==================== ==================== ====================
 parameter                      tt                   ss                   ff
 ============================== ==================== ==================== ====================
 ``pfd_reset_s``                266 ps               371 ps               193 ps
-late flag sets, late / early   0.925 / 0.925 ns     1.175 / 1.225 ns     0.725 / 0.725 ns
-``late_after_s``               1.191 ns             1.546 ns             0.918 ns
+late flag sets, late / early   0.900 / 0.900 ns     1.200 / 1.200 ns     0.700 / 0.700 ns
+``late_after_s``               1.166 ns             1.571 ns             0.893 ns
 ``ref_skew_s``                 113 ps               151 ps               89 ps
 ``tspc_delay_s``               342 ps               475 ps               255 ps
 ``r_preset``                   1,496 Ω              2,045 Ω              1,091 Ω

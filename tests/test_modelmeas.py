@@ -31,19 +31,19 @@ def detector_text(set_late=0.95e-9, set_early=0.85e-9, reset=250e-12, skew=113e-
 def test_detector_known_answer():
     reset, late, early, skew = modelmeas.detector_figures(detector_text(), VDDL)
     assert reset == pytest.approx(250e-12 * 0.985)
-    assert late == pytest.approx(0.925e-9)
-    assert early == pytest.approx(0.825e-9)
+    assert late == pytest.approx(0.90e-9)
+    assert early == pytest.approx(0.80e-9)
     assert skew == pytest.approx(113e-12)
     # each sign is read from its own detector
     _, late, early, _ = modelmeas.detector_figures(detector_text(set_late=0.85e-9, set_early=0.95e-9), VDDL)
-    assert (late, early) == (pytest.approx(0.825e-9), pytest.approx(0.925e-9))
+    assert (late, early) == (pytest.approx(0.80e-9), pytest.approx(0.90e-9))
 
 
 @pytest.mark.parametrize("text", [
     "",
     detector_text(set_late=2e-9),                               # never sets
     detector_text(set_late=0.1e-9),                             # always set
-    detector_text(flip=modelmeas.ALIGNED + 20),                 # clears again
+    detector_text(flip=modelmeas.ALIGNED + 10),                 # clears again
     detector_text(flip=1),                                      # set while aligned
     detector_text().replace("pulse", "pulse 1"),
     detector_text().replace("late 5 ", "late 5 x"),
@@ -137,7 +137,7 @@ def test_each_corner_takes_its_own_blocks(monkeypatch):
         assert found["ss"][key] != found["tt"][key], key
     tt = found["tt"]
     assert tt["pfd_reset_s"] == pytest.approx(250e-12 * 0.985)
-    assert tt["late_after_s"] == pytest.approx(0.925e-9 + 250e-12 * 0.985)
+    assert tt["late_after_s"] == pytest.approx(0.90e-9 + 250e-12 * 0.985)
     assert tt["tspc_delay_s"] == pytest.approx(342e-12)
     assert tt["r_preset"] == pytest.approx(1500.0)
     assert tt["q_offset_vmid"] == pytest.approx(-0.4e-15)

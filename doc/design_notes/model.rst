@@ -64,6 +64,15 @@ Model partly typical at ss and ff (benches blocks, loop and standby)
   relock_schematic_us 1.335 against 1.465 with the fixed values, in
   706 CPU-seconds on a loaded machine.
 
+Detector run over a couple of CPU-minutes (modelmeas, tt)
+  The first ladder had errors from 0.40 to 1.60 ns in 25 ps steps after three
+  aligned cycles: 92 of the 145 CPU-seconds that the model's runs took at tt.
+  A 50 ps largest step instead of 20 ps read the reset pulse 14 ps long and
+  the early threshold 50 ps late, and 10 ps moved nothing by more than 1 ps.
+  Fix: 0.1 ns steps from 0.45 to 1.55 ns after two aligned cycles, which
+  give the threshold to within 50 ps: 88 to 98 CPU-seconds a corner for
+  every run of the model's parameters, the presets included.
+
 Trim judged at a code the logic does not pick (bench blocks, tt)
   The benches took the code whose Icp Kvco/N is nearest its target in ratio,
   from the measured pump currents. The logic takes it from fixed limits on
