@@ -174,9 +174,8 @@ every code.
 
 Measured at the three corners (schematic) by hand with
 ``modelmeas.measure``, 88 to 98 CPU-seconds a corner with the presets run.
-Bench blocks under ``signoff sim`` gave the same values at each corner with a
-ladder of 25 ps steps, which put the threshold 25 ps higher at tt and ff and
-25 ps lower at ss.
+Bench blocks under ``signoff sim`` gave the same values at each corner with an
+earlier ladder of 25 ps steps, whose thresholds lie within 25 ps of these.
 
 ============================== ==================== ==================== ====================
 parameter                      tt                   ss                   ff
