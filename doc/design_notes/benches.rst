@@ -50,3 +50,14 @@ make lock ended 2 (make lock, clean clone)
   drawn. Fix: ``benches/lockjob.py`` runs the bench, draws the plot once the
   bench has run to its end, lists every row of the bench with the status
   that ``signoff sim`` printed for it, and ends 0 when the lock rows are met.
+
+Cs and Ron assumed in bench noise (bench noise, tt)
+  The noise budget took Cs as 0.6 pF scaled by the measured C2 and Ron as
+  1 kOhm, where the sampler's admittance gives 659, 719 and 600 fF and 622,
+  1,029 and 386 Ohm at tt, ss and ff. Fix: bench noise runs the sampler's
+  admittance deck as bench blocks does and takes its trim code by the
+  logic's count rule. Its first run stopped with "unknown subckt" on the
+  sampler, because the sampler was not among the bench's cells in
+  signoff/euclase.toml; with it added, bench noise at tt (``signoff sim``)
+  gives 10.841 ps against 10.78 ps with the assumed values, 531
+  CPU-seconds.
