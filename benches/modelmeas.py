@@ -1,11 +1,6 @@
 """The real-number model's timing and charge parameters, measured on the
-corner's own blocks: the detector's reset pulse, its late threshold and the
-reference skew (one transient of two detectors), the divider's delay (one
-tspc_div), the preset's resistance (an AC run of bias and sampler) and the
-pump's offset charge at the presets (bench pump's deck at three points).
-
-Each parser refuses a run that did not give every figure asked of it.
-"""
+corner's own blocks. Each parser refuses a run that did not give every figure
+asked of it."""
 import math
 
 import numpy as np
