@@ -31,14 +31,16 @@ TABLES = (("icp_", 16), ("f_vlo_", 32), ("f_vmid_", 32), ("f_vhi_", 32), ("wake_
 # the model's wake table: the ring's frequency error (ppm) at these times after sb falls
 WAKE_TIMES_S = (10e-9, 20e-9, 50e-9, 100e-9, 200e-9, 300e-9, 500e-9, 1000e-9)
 
-# values no block bench measures yet: the plan's, or the cell's own unit bench at tt
-PLAN_VALUES = dict(ref_period_s=10e-9, ref_skew_s=113e-12, ref_jitter_s=0.0, seed=1,
-                   pfd_reset_s=246e-12, late_after_s=1e-9, tspc_delay_s=342e-12, ron=1e3,
-                   r_preset=1e3, q_offset_vlo=0.0, q_offset_vmid=0.0, q_offset_vhi=0.0,
-                   leak_a=100e-12, ring_scale=1.0, time_step_s=0.25e-9,
-                   lock_bound_s=1.5e-9, m=8, start_phase=0)
-# where no wake is run (cold start, phase step) the ring starts 2 ns after sb falls, exactly on frequency
-PLAN_VALUES.update(wake_start_s=2e-9, **{f"wake_ppm_{k}": 0.0 for k in range(8)})
+# Run settings, and what no block bench can measure (doc/model.rst, Parameters).
+# Where no wake is run (cold start, phase step) the ring starts 2 ns after sb
+# falls, exactly on frequency; bench standby gives its measured wake (relock_us).
+SETTINGS = dict(ref_period_s=10e-9, ref_jitter_s=0.0, seed=1, ring_scale=1.0, wake_start_s=2e-9,
+                time_step_s=0.25e-9, lock_bound_s=1.5e-9, m=8, start_phase=0,
+                **{f"wake_ppm_{k}": 0.0 for k in range(len(WAKE_TIMES_S))})
+
+# Measured at the bench's own corner and given by name to params_from_blocks
+MEASURED = ("pfd_reset_s", "late_after_s", "ref_skew_s", "tspc_delay_s", "ron", "r_preset",
+            "q_offset_vlo", "q_offset_vmid", "q_offset_vhi", "leak_a")
 
 
 class ModelError(RuntimeError):
@@ -54,8 +56,8 @@ def parameter_names():
 
 def params_from_blocks(presets, icp, filter_values, curves, **measured):
     """A parameter set from bench blocks' measurements (pll.blocks): presets
-    (vlo, vmid, vhi), Icp per code, (R, C1, C2, Cs) and {band: f at vlo, vmid,
-    vhi}; any other measured value by name, the plan's value otherwise."""
+    (vlo, vmid, vhi), Icp per code, (R, C1, C2, Cs), {band: f at vlo, vmid,
+    vhi} and every name of MEASURED; SETTINGS for the rest."""
     if sorted(curves) != list(range(32)):
         raise ModelError("the tuning curves must cover bands 0 to 31")
     return _with_curves(_base(presets, icp, filter_values), curves, measured)
@@ -74,7 +76,7 @@ def params_for_bands(presets, icp, filter_values, curves, **measured):
 
 
 def _base(presets, icp, filter_values):
-    params = dict(PLAN_VALUES)
+    params = dict(SETTINGS)
     params["vlo"], params["vmid"], params["vhi"] = (float(v) for v in presets)
     params["r"], params["c1"], params["c2"], params["cs"] = (float(v) for v in filter_values)
     if len(icp) != 16:
@@ -85,6 +87,12 @@ def _base(presets, icp, filter_values):
 
 
 def _with_curves(params, curves, measured):
+    missing = [name for name in MEASURED if name not in measured]
+    if missing:
+        raise ModelError("not measured: " + " ".join(missing))
+    unknown = sorted(set(measured) - set(MEASURED))
+    if unknown:
+        raise ModelError("not a measured parameter: " + " ".join(unknown))
     for b, fs in curves.items():
         if len(fs) != 3:
             raise ModelError(f"band {b}: three frequencies needed (vlo, vmid, vhi)")

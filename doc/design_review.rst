@@ -271,6 +271,23 @@ run that covers it.
        20 mV); (d) benches blocks and loop; (e) cml2cmos_tb, cml_buf_tb;
        (f) row late_either_sign (0.7 ns clear, 1.3 ns set, both signs),
        tspc_div_ff
+
+Review of the corners
+---------------------
+
+The landed logic, model and corners were read as a design review against the
+decks and logs of a clean-clone sign-off run. Its cases are kept here with
+the fix and the test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
    * - C1
      - the bias cut v2i's current in standby, so v2i's gate filters (about
        50 kOhm and 1.35 pF) restarted from zero at every wake; at tt, when
@@ -318,3 +335,77 @@ run that covers it.
        transistors is make wake, outside CI
      - bench standby's cost line; doc/runs/wake.rst sets the whole wake
        against the cheap estimate at tt, ss and ff
+   * - C3
+     - the model at ss and ff takes the detector's reset pulse, the late
+       threshold, the divider's delay, the reference skew, the pump's offset
+       charge, the preset resistance and the standby leakage from fixed
+       values; bench noise takes Cs and Ron from the plan
+     - model rows at ss and ff partly typical
+     - each measured in the bench that runs the model, at its corner: a
+       detector run (two detectors, a ladder of errors of either sign), one
+       tspc_div, bias and sampler in preset at 10 kHz, bench pump's deck at
+       the presets, and the standby leakage run (benches/modelmeas.py,
+       pll.model_blocks); the parameter set is refused if any is missing;
+       bench noise measures Cs and Ron as bench blocks does. The ring's wake
+       and the divider's hold and release stay with their own runs
+     - tests/test_modelmeas.py (known answers, garbled runs, two corners
+       giving different sets); bench blocks by signoff sim at tt, ss and ff
+       writes and logs model_CORNER.params, every measured value different
+       from tt at ss and ff (at ss: reset pulse 371 ps, skew 151 ps,
+       tspc_div 475 ps, preset 2,045 Ohm, offset charge +0.12 to +0.63 fC,
+       against 266 ps, 113 ps, 342 ps, 1,496 Ohm and -0.27 to -0.03 fC at
+       tt); doc/model.rst lists the three sets
+   * - C4
+     - bandwidth and phase margin judged at the code that the ratio of the
+       measured pump currents picks, while the logic picks from its counts
+       with limits made for a nominal pump (tt, M = 7, band 22: the model
+       picks 4, bench blocks judged 5)
+     - rows bandwidth_min, bandwidth_max, phase_margin judged off the logic
+     - the logic's rule reproduced from its counts (tuning.rtl_trim); every
+       band and N judged at each code that a count window can give on the
+       measured curve, the ratio's code logged where it differs; bench loop
+       and the standby's held codes take the code of the nearest counts
+     - tests/test_trim_rule.py (the Python rule against the RTL in Icarus
+       at each limit and one count over it); bench blocks by signoff sim at
+       tt, ss and ff: bandwidth 1.731 to 2.392, 1.984 to 2.842 and 1.666 to
+       2.136 MHz, phase margin 59.35, 58.48 and 56.93 degrees, all met; the
+       ratio's code differs from the logic's in 0, 7 and 4 band and N pairs
+       (the logic one code higher at ss, one lower at ff)
+   * - C5
+     - spur_100m_schematic_dbc comes from the settling run's behavioural
+       ring, while the row reads the transistor loop run
+     - spur_ref read from the wrong run
+     - the ten-cycle run on transistors, at the trim code the logic picks,
+       reads the ring's phase over its ten reference periods with its trend
+       removed (measure.ring_spur_dbc); the settling run's figure is printed
+       as spur_100m_settling_dbc. The ten cycles start 516 ps late, so the
+       figure holds the correction's own pump packets and is pessimistic
+     - tests/test_measure.py (a known 100 MHz modulation on a drifting
+       ring within 1 dB, twice the modulation 6 dB up, short and garbled
+       edges refused); bench loop at tt (signoff sim): -43.41 dBc on
+       transistors against -69.25 dBc from the settling run. The row stays
+       on signoff/pending (spur_ref) until the extracted cp_sampler stands
+       in the ten-cycle run
+   * - C6(a)
+     - clkcmos_duty "at 3.2 GHz" read at 3.172 GHz at ss (band 29 at
+       1.547 V, on the straight line between the window's ends)
+     - a row read off its point
+     - the band the search picks at vmid, the voltage for 3.2 GHz on its
+       curve through 0.9 V, vlo, vmid, vhi and 2.4 V, one move along the
+       local slope if the ring runs more than 0.3 % off, else the bench
+       fails
+     - bench vco at ss by signoff sim: band 29 at 1.626 V, 3.2011 GHz,
+       duty 1.695 % from 50, edges 43.13 ps, rows met; by hand at tt band 25
+       at 1.617 V, 3.2012 GHz, 1.125 % and 31.1 ps
+   * - C6(b)
+     - ngspice's "Too many iterations without convergence" passes the
+       benches' error filter at ss and in the ten-cycle runs
+     - a failed operating point could pass
+     - the line fails a run unless the last stepping note before it is a
+       completion and the analysis was only paused (ngspice keeps the
+       message of the failed direct Newton and prints it at the next 'stop
+       when' pause)
+     - tests/test_spicerun_filter.py (the recovered form passes; an abort,
+       a missing or failed stepping, a bare line and a line with no pause
+       each fail); every log of benches blocks and loop at tt and of the
+       oscillator decks at ss holds only the recovered form

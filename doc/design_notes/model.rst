@@ -46,3 +46,48 @@ Long standby (relock_us, 100 pA)
   after entry to 1 us before the wake write, while the droop is taken over the
   whole 10 ms. At M = 4, start phase 1, both gave 1.465 us and a first error of
   2.989 ns.
+
+Model partly typical at ss and ff (benches blocks, loop and standby)
+  The model took the detector's reset pulse, the late threshold, the
+  reference skew, the divider's delay, the preset resistance, the pump's
+  offset charge and the standby leakage from fixed tt or plan values at every
+  corner. Fix: four short decks in the same bench measure the first six at
+  its corner (``benches/modelmeas.py``), the standby leakage run gives
+  ``leak_a``, and ``modelrun.params_from_blocks`` refuses a set that lacks any
+  of them. At tt (bench blocks, ``signoff sim``) the detector run gives a
+  266 ps reset pulse with 25 fF on UP and DN (246 ps in pfd_late with 10 fF),
+  a threshold of 0.925 ns for either sign and 113 ps of skew, tspc_div
+  342 ps, the preset 1,267 to 1,496 Ohm, the offset charge -0.27 to -0.03 fC
+  and the leakage 0.09 pA at 27 C. Bench standby at ff and 105 C
+  (``signoff sim``) measures its set at 105 C (reset pulse 207 ps, threshold
+  0.725 ns, tspc_div 269 ps, preset 1,280 Ohm, leakage 16.16 pA) and gives
+  relock_schematic_us 1.335 against 1.465 with the fixed values, in
+  706 CPU-seconds on a loaded machine.
+
+Detector run over a couple of CPU-minutes (modelmeas, tt)
+  The first ladder had errors from 0.40 to 1.60 ns in 25 ps steps after three
+  aligned cycles: 92 of the 145 CPU-seconds that the model's runs took at tt.
+  A 50 ps largest step instead of 20 ps read the reset pulse 14 ps long and
+  the early threshold 50 ps late, and 10 ps moved nothing by more than 1 ps.
+  Fix: 0.1 ns steps from 0.45 to 1.55 ns after two aligned cycles, which
+  give the threshold to within 50 ps: 88 to 98 CPU-seconds a corner for
+  every run of the model's parameters, the presets included.
+
+Trim judged at a code the logic does not pick (bench blocks, tt)
+  The benches took the code whose Icp Kvco/N is nearest its target in ratio,
+  from the measured pump currents. The logic takes it from fixed limits on
+  its count difference, made for a pump of 24 uA × 1.097^code, so at tt,
+  M = 7, the model's cold start chose trim 4 for band 22 while bench blocks
+  judged the band at 5. Fix: ``tuning.rtl_trim`` is the logic's rule on its
+  counts, checked against the RTL in Icarus (``tests/test_trim_rule.py``).
+  Bench blocks judges every band and N at each code that a window can give
+  on the measured curve (a window of 256 cycles counts the whole number below
+  or above its mean), and logs the ratio's code where it is not among them.
+  Bench loop and the standby's held codes take the code of the nearest
+  counts. At tt band 22, N 28 can take 4 or 5, the ratio's code was among
+  the logic's in all 31 rows, and the rows stay met: bandwidth 1.731 to
+  2.392 MHz, phase margin 59.35 degrees, cold start 17.43 us. At ss the
+  logic picks one code above the ratio's in 7 pairs and at ff one below in
+  4, and the rows stay met there too: 1.984 to 2.842 MHz and 58.48 degrees
+  at ss, 1.666 to 2.136 MHz and 56.93 degrees at ff (bench blocks by
+  ``signoff sim``, 1,418, 1,842 and 1,143 CPU-seconds on a loaded machine).
