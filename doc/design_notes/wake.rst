@@ -13,9 +13,10 @@ wake_step), ``make wake`` (doc/runs/wake.rst), benches/unit/vco_standby.sp.
 The switches' on-resistance degenerates the tails and their replicas the
 diodes alike. With them band 0 and band 31 moved by 1.0 and 0.4 % (bench
 vco at tt: 1.139 and 4.423 GHz against 1.150 and 4.439), and with the bank's
-bleeders added (below) band 31 came to 4.318 GHz, overlap 13.95 %. Bench
+bleeders added (below) band 31 came to 4.318 GHz, overlap 13.95 % (at ss
+0.991 and 3.530 GHz, overlap 12.56 %, against 0.997, 3.625 and 12.30). Bench
 noise at tt gave 10.09 ps against 10.78 ps before (an estimate). All are
-schematic figures from signoff sim by hand: vco at 7a91f59 and 722fcef,
+schematic figures from signoff sim by hand: vco at 7a91f59 and 722fcef (ss at 1e3197c),
 noise at 5ddaa49.
 
 Failures on the way
