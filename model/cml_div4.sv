@@ -4,30 +4,37 @@ module cml_div4 (
   input  logic ready,
   input  logic ring_clk,
   input  logic sb,
-  input  int   start_phase,
+  input  logic hold,
+  input  int   ring_phase,
+  input  real  freq,
   output logic div4
 );
 
-  int count;
+  int   count;
+  logic seen;
 
   initial begin
     div4 = 1'b0;
+    seen = 1'b0;
     count = 0;
-    wait (ready);
-    count = start_phase;
   end
 
-  // loses its state with the ring: it starts again from start_phase at wake
-  always @(posedge sb) begin
-    count = start_phase;
-    div4 = 1'b0;
-  end
-
+  // the ring's phase at the release, in sixteenths of its cycle, set by delaying the ring as
+  // the divider sees it; in lock this is only a constant latency
   always @(ring_clk)
-    if (sb === 1'b0) begin
+    if (ready && freq > 0.0) seen <= #((ring_phase + 0.5) / 16.0 / freq * 1.0e9) ring_clk;
+
+  // held in count 1 (output high): the third ring edge after the release is the first rising one
+  always @(hold or sb)
+    if (hold !== 1'b0) begin
+      count = 1;
+      div4 = 1'b1;
+    end
+
+  always @(seen)
+    if (sb === 1'b0 && hold === 1'b0) begin
       count = (count + 1) % 4;
-      if (count == 0) div4 = 1'b1;
-      else if (count == 2) div4 = 1'b0;
+      div4 = count < 2;
     end
 
 endmodule

@@ -5,11 +5,15 @@ module tspc_div (
   input  logic       hold,
   input  logic [2:0] msel,
   input  real        delay_s,
-  output logic       fdiv
+  input  real        centre_s,
+  output logic       fdiv,
+  output logic       hold_cml
 );
 
   int   count;
   logic held;
+  logic ck;
+  int   releases;
 
   function automatic int modulus(input logic [2:0] code);
     return (code > 3'd4) ? 8 : 4 + code;
@@ -19,20 +23,42 @@ module tspc_div (
     fdiv = 1'b0;
     count = 0;
     held = 1'b1;
+    hold_cml = 1'b1;
+    releases = 0;
   end
 
-  // held all zero; the first clk edge that sees hold low gives an fdiv edge,
-  // so a release on a reference edge realigns the divider
-  always @(posedge clk)
+  // preset all zero and clock gated low while held. cml_div4 holds dclk high, so the gate's
+  // release is a clock edge that gives an fdiv edge inside the detector's reset; the next
+  // comes M clock edges later.
+  assign ck = clk & (hold === 1'b0);
+
+  always @(hold)
     if (hold !== 1'b0) begin
       held = 1'b1;
       fdiv <= #(delay_s * 1.0e9) 1'b0;
-    end else begin
-      if (held) count = 0;
-      else count = (count + 1) % modulus(msel);
-      held = 1'b0;
-      if (count == 0) fdiv <= #(delay_s * 1.0e9) 1'b1;
-      else if (count == 2) fdiv <= #(delay_s * 1.0e9) 1'b0;
     end
+
+  always @(posedge ck) begin
+    if (held) count = 0;
+    else count = (count + 1) % modulus(msel);
+    held = 1'b0;
+    if (count == 0) fdiv <= #(delay_s * 1.0e9) 1'b1;
+    else if (count == 2) fdiv <= #(delay_s * 1.0e9) 1'b0;
+  end
+
+  // cml_div4's hold: asserted at once, released after the centring delay of this M
+  task automatic release_after(input int mine, input real wait_s);
+    #(wait_s * 1.0e9);
+    if (releases == mine && hold === 1'b0) hold_cml = 1'b0;
+  endtask
+
+  always @(hold)
+    if (hold !== 1'b0) begin
+      releases++;
+      hold_cml = 1'b1;
+    end else
+      fork
+        release_after(releases, centre_s);
+      join_none
 
 endmodule

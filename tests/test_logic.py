@@ -112,3 +112,51 @@ def test_fdiv_count_known_answer(tmp_path, case, hz, search, trim):
     assert not missed
     counts = [(int(c), int(n)) for c, n in re.findall(r"(\d+) cycles, count (\d+)", text)]
     assert counts == [(128, search)] * 5 + [(256, trim)] * 2
+
+
+# first compared edges after each wake
+def wake_text(m, offsets):
+    lines = ["PASS wake offset M %d phase 0: first pair" % m]
+    lines += [f"wake {m} {phase} {value:.2f}" for phase, value in enumerate(offsets)]
+    return "\n".join(lines) + "\n"
+
+
+def test_wake_offsets_known_answer():
+    offsets = [-300.0 + 40.0 * k for k in range(16)]
+    assert logic.parse_wake(wake_text(4, offsets), 4) == pytest.approx(offsets)
+
+
+def test_wake_offsets_in_phase_order_whatever_the_print_order():
+    offsets = [float(k) for k in range(16)]
+    text = wake_text(8, offsets)
+    lines = text.splitlines()
+    shuffled = "\n".join([lines[0]] + lines[:0:-1]) + "\n"
+    assert logic.parse_wake(shuffled, 8) == pytest.approx(offsets)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    wake_text(4, [0.0] * 15),
+    wake_text(4, [0.0] * 16) + "wake 4 3 1.00\n",
+    wake_text(5, [0.0] * 16),
+    wake_text(4, [0.0] * 16).replace("wake 4 7 0.00", "wake 4 7 0.0x"),
+])
+def test_wake_offsets_garbled_fail(text):
+    with pytest.raises(logic.BenchError):
+        logic.parse_wake(text, 4)
+
+
+def test_worst_wake_offset_by_magnitude_both_orders():
+    early = {4: [-305.6, 10.0], 8: [120.0, -20.0]}
+    late = {8: [120.0, -20.0], 4: [10.0, 305.6]}
+    assert logic.worst_offset(early) == (-305.6, 4, 0)
+    assert logic.worst_offset(late) == (305.6, 4, 1)
+    assert logic.worst_offset({4: [100.0], 8: [-200.0]})[0] == -200.0
+    assert logic.worst_offset({8: [-200.0], 4: [100.0]})[0] == -200.0
+
+
+def test_worst_wake_offset_needs_offsets():
+    with pytest.raises(logic.BenchError):
+        logic.worst_offset({})
+    with pytest.raises(logic.BenchError):
+        logic.worst_offset({4: []})

@@ -1,0 +1,81 @@
+* Standby entry of the divider chain: sb and hold rise together on a falling reference edge
+* while the bias cuts ib_div and ib_c2c1. The clock stays on (a ring-like CML stage at
+* 3.2 GHz with its own ideal bias), the harder case for the held register. Prints how long
+* after hold's mid-swing tspc_div's register and clock spine are at zero and cml_div4's rst is
+* up, fdiv's highest level from then on, and the time of the last dclk edge.
+.param fring=3.2g
+
+* ring-like CML: one HBT stage on the ring's 190 ohm loads with the ring's node
+* capacitance, 0.4 mA standing in each load
+.subckt ringcml vdd op on tref params: f=3.2g
+vb1 b1s 0 sin({vdd-0.8} 0.1 {f})
+vb2 b2s 0 sin({vdd-0.8} -0.1 {f})
+rb1 b1s b1 50
+rb2 b2s b2 50
+xq1 on b1 t 0 npn13G2 Nx=2
+xq2 op b2 t 0 npn13G2 Nx=2
+xrl1 vdd op 0 rppd w=4u l=2.7u m=1 b=0
+xrl2 vdd on 0 rppd w=4u l=2.7u m=1 b=0
+xc1 op 0 cap_cmim w=13u l=13u m=1
+xc2 on 0 cap_cmim w=13u l=13u m=1
+xmr tref tref 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+xmt t tref 0 0 sg13_hv_nmos w=140u l=1u ng=14 m=1
+xms1 op tref 0 0 sg13_hv_nmos w=40u l=1u ng=4 m=1
+xms2 on tref 0 0 sg13_hv_nmos w=40u l=1u ng=4 m=1
+.ends
+
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+iref vdd tref 20u
+xring vdd op on tref ringcml f={fring}
+
+* sb and hold from the logic: 1 kOhm, 100 ps edges, mid-swing at 60.05 ns
+vsb sbs 0 pwl(0 0 60n 0 60.1n {vddl})
+rsb sbs sb 1k
+vhold hs 0 pwl(0 0 60n 0 60.1n {vddl})
+rhold hs hold 1k
+
+* the bias and its other outputs into their blocks' diodes
+xbias vdd vddl 0 sb ib_cp ib_v2i ib_ring ib_div ib_buf ib_c2c1 ib_c2c2 vlo vmid vhi bias
+xd_cp ib_cp ib_cp 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+xd_v2i ib_v2i ib_v2i 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+xd_ring ib_ring ib_ring 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+xd_buf ib_buf ib_buf 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+xd_c2 ib_c2c2 ib_c2c2 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+
+* the chain at M = 8
+vs2 s2 0 {vddl}
+vsl sl 0 0
+xdiv vdd vddl 0 ib_div op on holdc d4p d4n cml_div4
+xc2c vdd vddl 0 ib_c2c1 d4p d4n dclk cml2cmos
+xd vddl 0 dclk sl sl s2 hold fdiv holdc tspc_div
+cf fdiv 0 15f
+
+.option rshunt=1e12
+.control
+set num_threads=1
+option method=trap
+tran 2p 100n 0 2p
+let lv = v(vddl)[0]
+let low = 0.1*lv
+let th = 60.05n
+* a failed meas keeps its old value: zero each first, so a miss shows
+foreach n q0 q1 q2 q3 ck
+  let t_$n = 0
+  meas tran t_$n when v(xd.$n)=$&low fall=last
+end
+let t_rst = 0
+meas tran t_rst when v(xdiv.rst)=2.0 rise=1 from=60n
+let t_dclk = 0
+meas tran t_dclk when v(dclk)=$&lv/2 cross=last
+let fdiv_max = 0
+meas tran fdiv_max max v(fdiv) from=61n to=100n
+let t_preset = max(vector(5)*0)
+foreach n q0 q1 q2 q3 ck
+  let t_preset = t_$n > t_preset ? t_$n : t_preset
+end
+let preset_ps = (t_preset - th)*1e12
+let rst_ps = (t_rst - th)*1e12
+let dclk_ns = (t_dclk - th)*1e9
+echo "standby_entry preset_ps $&preset_ps rst_ps $&rst_ps fdiv_max_v $&fdiv_max last_dclk_ns $&dclk_ns"
+.endc
