@@ -12,6 +12,7 @@ import numpy as np
 import decks
 import measure
 import spicerun
+import tuning
 
 T_REF = 10e-9
 REF_DELAY = 1e-9             # first rising reference edge
@@ -88,7 +89,7 @@ ikick 0 op pwl(0 0 {kick_at * 1e12:.0f}p 0 {kick_at * 1e12 + 10:.0f}p {decks.KIC
 .control
 set num_threads=1
 save v(refin) v(fdiv) v(op) v(on) v(late) v(hold) v(rst)
-tran 5p {RUN_END * 1e9:.3f}n 0 5p
+tran 5p {RUN_END * 1e9:.3f}n 0 10p
 rusage time totiter traniter tranpoints accept rejected
 wrdata release.txt v(refin) v(fdiv) v(op)-v(on) v(late) v(hold) v(rst)
 .endc
@@ -126,8 +127,9 @@ def worst(offsets):
 def read(path, vddl, pfd_release, target):
     """Figures of one release run from its wrdata file: the first pair's offset,
     whether late was set at the falling edge after it, the ring's frequency
-    before and after the release, and the time of the gate edge (the feedback
-    edge that the release itself gives, inside the detector's reset)."""
+    before and after the release, and the number of feedback edges between the
+    release and the detector's (none: the held divider's next edge is its M-th
+    clock edge)."""
     cols = measure.read_columns(path, NAMES)
     t = cols["time"]
     half = vddl / 2
@@ -147,27 +149,52 @@ def read(path, vddl, pfd_release, target):
     after = osc_e[osc_e > hold_fall[0]]
     if before.size < 3 or after.size < 3:
         raise ReleaseError("too few ring cycles on one side of the release")
-    gate = div_e[(div_e > hold_fall[0]) & (div_e < pfd_release)]
+    early = div_e[(div_e > hold_fall[0]) & (div_e < pfd_release)]
     return dict(offset=offset, late=late, f_before=measure.frequency(before), f_after=measure.frequency(after),
-                release=float(hold_fall[0]), gate_edges=int(gate.size))
+                release=float(hold_fall[0]), early_edges=int(early.size))
 
 
 def run(ctx, log, cases):
-    """One release run for each (name, band, M, v_lock, kick_at); prints the
-    figures and returns the worst offset (s)."""
+    """One release run for each (name, band, M, v_lock, kick_at). Returns the
+    worst offset (s), the number of runs whose late flag fired on the first
+    compared edges, and the number with a feedback edge before the detector's
+    release."""
     release, pfd_release, target = release_times()
-    paths = [ctx.deck(f"release_{name}", deck(band, m, v, kick)) for name, band, m, v, kick in cases]
+    # KLU, as in the loop's ten-cycle run: the same time points for less CPU
+    paths = [ctx.deck(f"release_{name}", deck(band, m, v, kick), solver="klu") for name, band, m, v, kick in cases]
     outs = ctx.run_many(paths, timeout=1200)
-    offsets = []
-    for (name, band, m, v, kick), path, out in zip(cases, paths, outs):
+    offsets, late, early = [], 0, 0
+    for (name, band, m, v, kick), path in zip(cases, paths):
         res = read(path.parent / "release.txt", ctx.vddl, pfd_release, target)
-        if res["late"]:
-            raise ReleaseError(f"{name}: the late flag fired on the first compared edges")
-        if res["gate_edges"] != 1:
-            raise ReleaseError(f"{name}: {res['gate_edges']} feedback edges inside the detector's reset, expected 1")
         period = 1 / res["f_after"]
         log(f"  release {name} (band {band}, M {m}, vctrl {v:.3f} V, kick at {kick * 1e12:.0f} ps): "
             f"first pair {res['offset'] * 1e12:.1f} ps ({res['offset'] / period:+.2f} ring periods), "
+            f"late {int(res['late'])}, {res['early_edges']} feedback edges before the detector's release, "
             f"ring {res['f_before'] / 1e9:.4f} GHz before and {res['f_after'] / 1e9:.4f} GHz after the release")
         offsets.append(res["offset"])
-    return worst(offsets)
+        late += res["late"]
+        early += res["early_edges"] > 0
+    return worst(offsets), late, early
+
+
+def from_held(ctx, log, params, codes, presets):
+    """The release run at M = 4 and M = 8 on the codes the calibration holds at
+    this corner, each at the lock voltage of its band."""
+    cases = []
+    for m in (4, 8):
+        band = codes[m][0]
+        fs = [params[f"f_{end}_{band}"] for end in ("vlo", "vmid", "vhi")]
+        v_lock, _ = tuning.lock_point(presets, fs, 4 * m * tuning.F_REF)
+        cases.append((f"m{m}", band, m, v_lock, 10e-12))
+    return run(ctx, log, cases)
+
+
+def report(ctx, log, params, codes, presets):
+    """The release run's figures, as bench standby prints them."""
+    offset, late, early = from_held(ctx, log, params, codes, presets)
+    print(f"run: divider release at {ctx.corner}, {ctx.temp:g} C, M = 4 and 8 on the held codes (ring at a held "
+          "vctrl with its loads, cml_div4, cml2cmos, tspc_div, pfd and the logic's release flip-flops as the kit's "
+          "standard cells; schematic)")
+    print(f"release_offset_ps = {offset * 1e12:.1f}")
+    print(f"release_late_runs = {late}")
+    print(f"release_early_runs = {early}")

@@ -9,9 +9,9 @@ T {Four TSPC flip-flops in a shift register q0 > q1 > q2 > q3. The input of q0 i
 T {(2k stages of a Johnson count) or the NOR of two adjacent taps (2k - 1):} 0 -178 0 0 0.25 0.25 {}
 T {M=4: d0 = !q1;  M=5: d0 = !(q1 | q2);  M=6: d0 = !q2;  M=7: d0 = !(q2 | q3);  M=8: d0 = !q3.} 0 -156 0 0 0.25 0.25 {}
 T {Taps chosen by a = !s2 !s1, b = !s2 (s1 | s0), c = s2 | s1 s0 (static decode; codes 5..7 give M = 8).} 0 -134 0 0 0.25 0.25 {}
-T {hold = 1 presets the register to all zero and holds ck low, with or without clk. holdc (to cml_div4) follows hold.} 0 -112 0 0 0.25 0.25 {}
-T {cml_div4 holds clk high, so the release of hold is itself a clk edge: fdiv rises inside the detector's reset (latency} 0 -90 0 0 0.25 0.25 {}
-T {the clk-to-fdiv delay), and again on the M-th edge that cml_div4 gives after its own release.} 0 -68 0 0 0.25 0.25 {}
+T {hold = 1 presets the register to q0 = 1, q1..q3 = 0 (the state just after an fdiv edge) and holds ck low, with or without clk.} 0 -112 0 0 0.25 0.25 {}
+T {cml_div4 holds clk low, so the next fdiv edge comes on the M-th clk edge that cml_div4 gives after its own release.} 0 -90 0 0 0.25 0.25 {}
+T {holdc (to cml_div4) follows hold, its fall delayed by the centring delay of the chosen M.} 0 -68 0 0 0.25 0.25 {}
 T {fdiv = q0 through two inverters, high for 2 of M clk cycles: only its rising edge is used.} 0 -46 0 0 0.25 0.25 {}
 T {Sizes: 1.35 GHz at ss (1.14 V, 105 C) with 20 fF on the clock spine; the loop q1..q3 > AOI > inverter > stage 1 of q0 is the critical path.} 0 -24 0 0 0.25 0.25 {}
 C {iopin.sym} 40 58 0 0 {name=p1 lab=vddl}
@@ -651,12 +651,12 @@ C {lab_pin.sym} 500 3650 0 1 {name=lz2_g lab=holdb}
 C {lab_pin.sym} 540 3680 0 0 {name=lz2_s lab=ckb}
 C {lab_pin.sym} 540 3650 0 0 {name=lz2_b lab=vddl}
 T {clock NAND, hold side: ckb high, so ck low, while held} 590 3630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 3820 0 0 {name=MNPR0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 3790 0 0 {name=lz3_t lab=q0}
-C {lab_pin.sym} 80 3820 0 1 {name=lz3_g lab=hold}
-C {lab_pin.sym} 120 3850 0 0 {name=lz3_s lab=vss}
-C {lab_pin.sym} 120 3820 0 0 {name=lz3_b lab=vss}
-T {preset q0 = 0: no fight, ck is low so MN04 is off and b0 precharged} 170 3800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 3820 0 0 {name=MPPR0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 3790 0 0 {name=lz1_t lab=vddl}
+C {lab_pin.sym} 80 3820 0 1 {name=lz1_g lab=holdb}
+C {lab_pin.sym} 120 3850 0 0 {name=lz1_s lab=q0}
+C {lab_pin.sym} 120 3820 0 0 {name=lz1_b lab=vddl}
+T {preset q0 = 1: no fight, ck is low so MN04 is off and b0 precharged} 170 3800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 3820 0 0 {name=MPPR1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 3790 0 0 {name=lz4_t lab=vddl}
 C {lab_pin.sym} 500 3820 0 1 {name=lz4_g lab=holdb}

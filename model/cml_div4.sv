@@ -24,11 +24,11 @@ module cml_div4 (
   always @(ring_clk)
     if (ready && freq > 0.0) seen <= #((ring_phase + 0.5) / 16.0 / freq * 1.0e9) ring_clk;
 
-  // held in count 1 (output high): the third ring edge after the release is the first rising one
+  // held in count 3 (output low): the first ring edge after the release is a rising one
   always @(hold or sb)
     if (hold !== 1'b0) begin
-      count = 1;
-      div4 = 1'b1;
+      count = 3;
+      div4 = 1'b0;
     end
 
   always @(seen)

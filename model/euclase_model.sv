@@ -78,12 +78,12 @@ module euclase_model (
                          .preset_sel(preset_sel), .sb(sb), .lock(lock), .cal_done(cal_done),
                          .cal_fail(cal_fail), .lol(lol));
 
-  // centring delay of the divider's release: the compared fdiv edge comes two ring periods,
-  // the reference skew and the divider's delay after cml_div4's first ring edge, so that
-  // release waits 1.5 ring periods less the skew and the delay, and never less than nothing
+  // centring delay of the divider's release: the compared fdiv edge comes 4M - 3 ring edges,
+  // the reference skew and the divider's delay after the release, so cml_div4's release
+  // waits 3.5 ring periods less the skew and the delay, and never less than nothing
   always @(msel or ready)
     if (ready && !$isunknown(msel)) begin
-      centre_s = 1.5 / ring_target() - ref_skew_s - tspc_delay_s;
+      centre_s = 3.5 / ring_target() - ref_skew_s - tspc_delay_s;
       if (centre_s < 0.0) centre_s = 0.0;
     end
 

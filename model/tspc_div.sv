@@ -11,7 +11,6 @@ module tspc_div (
 );
 
   int   count;
-  logic held;
   logic ck;
   int   releases;
 
@@ -22,26 +21,22 @@ module tspc_div (
   initial begin
     fdiv = 1'b0;
     count = 0;
-    held = 1'b1;
     hold_cml = 1'b1;
     releases = 0;
   end
 
-  // preset all zero and clock gated low while held. cml_div4 holds dclk high, so the gate's
-  // release is a clock edge that gives an fdiv edge inside the detector's reset; the next
-  // comes M clock edges later.
+  // preset to the state just after an fdiv edge, with the clock gated low while held, so the
+  // next fdiv edge comes on the M-th clock edge after the release
   assign ck = clk & (hold === 1'b0);
 
   always @(hold)
     if (hold !== 1'b0) begin
-      held = 1'b1;
-      fdiv <= #(delay_s * 1.0e9) 1'b0;
+      count = 0;
+      fdiv <= #(delay_s * 1.0e9) 1'b1;
     end
 
   always @(posedge ck) begin
-    if (held) count = 0;
-    else count = (count + 1) % modulus(msel);
-    held = 1'b0;
+    count = (count + 1) % modulus(msel);
     if (count == 0) fdiv <= #(delay_s * 1.0e9) 1'b1;
     else if (count == 2) fdiv <= #(delay_s * 1.0e9) 1'b0;
   end

@@ -2,7 +2,7 @@
 * The hold falls 113 ps after a reference edge (the detector's buffered ref clocks the logic)
 * and the first compared fdiv edge is read against the next reference edge, over eight phases
 * of the ring at M = 4 (1.6 GHz) and M = 8 (3.2 GHz).
-.param fring=1.6g ph=0 sel2=0
+.param fring=1.6g ringdeg=0 sel2=0
 
 * ring-like CML: one HBT stage on the ring's 190 ohm loads with the ring's node
 * capacitance, 0.4 mA standing in each load
@@ -28,7 +28,7 @@ vddl vddl 0 {vddl}
 iref vdd tref 20u
 iib1 vdd ib1 20u
 iib2 vdd ib2 20u
-xring vdd op on tref ringcml f={fring} deg={ph}
+xring vdd op on tref ringcml f={fring} deg={ringdeg}
 xdiv vdd vddl 0 ib1 op on holdc d4p d4n cml_div4
 xc2c vdd vddl 0 ib2 d4p d4n dclk cml2cmos
 
@@ -40,7 +40,9 @@ rhold hs hold 1k
 xd vddl 0 dclk sl sl s2 hold fdiv holdc tspc_div
 cf fdiv 0 15f
 
-.option rshunt=1e12
+* rshunt 1 Gohm: with 1 Tohm the transient finds no operating point while tspc_div runs free on a
+* mid-rail dclk (cml2cmos at its DC point)
+.option rshunt=1e9
 .control
 set num_threads=1
 option method=trap
@@ -53,7 +55,7 @@ foreach m 4 8
     alterparam sel2=1
   end
   foreach p 0 45 90 135 180 225 270 315
-    alterparam ph=$p
+    alterparam ringdeg=$p
     reset
     tran 2p 37n 0 2p
     let lv = v(vddl)[0]

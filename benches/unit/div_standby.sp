@@ -1,8 +1,9 @@
 * Standby entry of the divider chain: sb and hold rise together on a falling reference edge
 * while the bias cuts ib_div and ib_c2c1. The clock stays on (a ring-like CML stage at
-* 3.2 GHz with its own ideal bias), the harder case for the held register. Prints how long
-* after hold's mid-swing tspc_div's register and clock spine are at zero and cml_div4's rst is
-* up, fdiv's highest level from then on, and the time of the last dclk edge.
+* 3.2 GHz with its own ideal bias), the harder case for the held register. Prints, from 0.3 ns
+* after hold's mid-swing to the end, the lowest q0 and the highest q1, q2, q3 and clock spine
+* ck of tspc_div (the held state is q0 = 1, the rest 0), when cml_div4's rst is up, and the
+* time of the last dclk edge, which must come after that 0.3 ns.
 .param fring=3.2g
 
 * ring-like CML: one HBT stage on the ring's 190 ohm loads with the ring's node
@@ -29,10 +30,10 @@ vddl vddl 0 {vddl}
 iref vdd tref 20u
 xring vdd op on tref ringcml f={fring}
 
-* sb and hold from the logic: 1 kOhm, 100 ps edges, mid-swing at 60.05 ns
-vsb sbs 0 pwl(0 0 60n 0 60.1n {vddl})
+* sb and hold from the logic: 1 kOhm, 100 ps edges, mid-swing at 25.05 ns
+vsb sbs 0 pwl(0 0 25n 0 25.1n {vddl})
 rsb sbs sb 1k
-vhold hs 0 pwl(0 0 60n 0 60.1n {vddl})
+vhold hs 0 pwl(0 0 25n 0 25.1n {vddl})
 rhold hs hold 1k
 
 * the bias and its other outputs into their blocks' diodes
@@ -51,31 +52,28 @@ xc2c vdd vddl 0 ib_c2c1 d4p d4n dclk cml2cmos
 xd vddl 0 dclk sl sl s2 hold fdiv holdc tspc_div
 cf fdiv 0 15f
 
-.option rshunt=1e12
+* rshunt 1 Gohm: with 1 Tohm the transient finds no operating point while tspc_div runs free on a
+* mid-rail dclk (cml2cmos at its DC point)
+.option rshunt=1e9
 .control
 set num_threads=1
 option method=trap
-tran 2p 100n 0 2p
+tran 2p 35n 0 2p
 let lv = v(vddl)[0]
-let low = 0.1*lv
-let th = 60.05n
-* a failed meas keeps its old value: zero each first, so a miss shows
-foreach n q0 q1 q2 q3 ck
-  let t_$n = 0
-  meas tran t_$n when v(xd.$n)=$&low fall=last
+let th = 25.05n
+let t0 = th + 0.3n
+* a failed meas keeps its old value: preset each to a failing value first
+let q0_min = 0
+meas tran q0_min min v(xd.q0) from=$&t0 to=35n
+foreach n q1 q2 q3 ck
+  let max_$n = lv
+  meas tran max_$n max v(xd.$n) from=$&t0 to=35n
 end
 let t_rst = 0
-meas tran t_rst when v(xdiv.rst)=2.0 rise=1 from=60n
+meas tran t_rst when v(xdiv.rst)=2.0 rise=1 from=25n
 let t_dclk = 0
 meas tran t_dclk when v(dclk)=$&lv/2 cross=last
-let fdiv_max = 0
-meas tran fdiv_max max v(fdiv) from=61n to=100n
-let t_preset = max(vector(5)*0)
-foreach n q0 q1 q2 q3 ck
-  let t_preset = t_$n > t_preset ? t_$n : t_preset
-end
-let preset_ps = (t_preset - th)*1e12
-let rst_ps = (t_rst - th)*1e12
+let rst_ns = (t_rst - th)*1e9
 let dclk_ns = (t_dclk - th)*1e9
-echo "standby_entry preset_ps $&preset_ps rst_ps $&rst_ps fdiv_max_v $&fdiv_max last_dclk_ns $&dclk_ns"
+echo "standby_entry q0_min $&q0_min q1_max $&max_q1 q2_max $&max_q2 q3_max $&max_q3 ck_max $&max_ck rst_ns $&rst_ns last_dclk_ns $&dclk_ns"
 .endc

@@ -1,0 +1,63 @@
+Divider hold and release
+========================
+
+The divider chain (cml_div4, cml2cmos, tspc_div) is held as a whole for the
+half reference cycle before each release, and released on a rising reference
+edge. tspc_div is preset to the state just after an fdiv edge, with its clock
+gated low, and passes the hold to cml_div4 (``holdc``). cml_div4 is held with
+stage 1 at 1 and op high, so dclk (the complement of op after cml2cmos) is low
+and its first rising edge comes on the first ring edge after the release. The
+next fdiv edge is then the M-th dclk edge, 4M - 3 ring edges after the
+release. To meet the next reference edge, cml_div4's release has to wait
+3.5 ring periods less the chain's own latency, which centres the window of one
+ring period that the unknown ring phase leaves. The real-number model does
+this (``centre_s`` in model/euclase_model.sv); the cell does not yet.
+
+Decks: benches/unit/div_release.sp (ring-like CML into the chain, hold and
+release against an ideal reference), benches/unit/div_standby.sp (standby
+entry with the bias cutting the chain's currents), and the release run of
+bench standby (benches/wakerelease.py: the transistor ring at a held vctrl with
+its loads, the chain, the detector, and the logic's two release flip-flops as
+the kit's standard cells).
+
+Failures on the way
+-------------------
+* **A stopped TSPC register cannot hold for 10 ms.** The former hold forced
+  d0 = 0 and needed four clock edges to flush the register, and in standby
+  the clock stops while the bias cuts the chain's currents, so nothing showed
+  the held state reached (design review, C6(c)). With cml_div4 held as well
+  there is no clock at all before the release. Fix: a static preset (a PMOS
+  on q0 and on the stage-3 nodes of q1 to q3) and a NAND on the clock input
+  that keeps ck low while held, so the register is preset within one gate
+  delay of the hold, with or without a clock, and no preset device fights
+  the flip-flops. d0 is no longer forced, so it has settled before the first
+  clock edge after the release.
+* **A long static hold leaves dclk at mid-rail.** cml2cmos couples its input
+  through capacitors and servoes its duty to 50 %, so a held cml_div4 leaves
+  its output near vddl / 2 (0.585 V at the operating point of div_release,
+  tt). tspc_div's clock NAND would then release into an undefined clock.
+  Fix: the logic holds the chain for half a reference cycle only, and lets it
+  run through the preset and wake waits.
+* **The first release run counted one clock too many** (release run, tt,
+  M = 8: first compared edge 1.68 ns late, late flag set). The first preset
+  was all zero, on the assumption that dclk follows op; it is op's
+  complement, so the held dclk was low, the release gave no clock edge and
+  the count ran a whole dclk period long. Fix: the preset is the state just
+  after an fdiv edge (q0 = 1), which is right for a held dclk low.
+* **The deck's operating point fails with cml_div4 held** (release run, tt,
+  and the loop bench's ten-cycle deck, which holds the divider from t = 0:
+  "timestep too small" at the bias's HBT). The same decks with the chain free
+  at t = 0, or with cml_div4 held alone on DC inputs, find one. The release
+  run therefore starts with the logic's flip-flops reset and the chain free.
+* **The chain's latency is larger than planned.** From the release of the
+  hold to the first dclk edge's fdiv edge the chain takes about 1.0 to 1.5 ns
+  at tt (level shifter, latch recovery, cml_div4, cml2cmos and tspc_div),
+  about 1.7 ring periods at M = 4 and 4 at M = 8. Without the centring delay
+  the first compared edge in the release run at tt was -668 and -360 ps
+  early at M = 4 (two ring phases half a period apart) and 664 ps late at
+  M = 8. At M = 8 the latency already exceeds 3.5 ring periods, so a delay
+  alone cannot centre it: M = 7 and 8 need a count one clock shorter (a
+  preset with q1 = 1 as well) and then about 0.9 ns of delay, M = 4 about
+  1.1 ns. Delays of that size move by a third over the corners, which is
+  close to the late flag's 0.7 ns at ff. Not fixed: listed in
+  signoff/pending.
