@@ -22,7 +22,6 @@ import modelrun
 import oscbench
 import spicerun
 import tuning
-import wakerelease
 
 sys.path.insert(0, str(benchenv.ROOT / "model"))
 import loop as loopmodel  # noqa: E402
@@ -168,7 +167,6 @@ def standby(ctx, log):
           "(real-number model around the RTL, parameters from the block benches, schematic)")
     # the row reads leakage from the extracted cell; until it is drawn the schematic figure goes by another name
     print(f"relock_schematic_us = {wake['relock_us']:.3f}")
-    wakerelease.report(ctx, log, params, codes, (vlo, vmid, vhi))
 
 
 def held_codes(ctx, log, presets):

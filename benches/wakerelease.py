@@ -1,4 +1,7 @@
+#!/usr/bin/env python3
 """The divider chain's release at wake, on transistors.
+
+    python3 benches/wakerelease.py --corner tt --band 25 --m 8 --vctrl 1.617 --kick 10e-12 166e-12
 
 The ring runs at a held control voltage with its real loads, and the chain
 (cml_div4, cml2cmos, tspc_div) runs free until the logic's two release
@@ -7,16 +10,21 @@ reference, hold it for half a reference cycle and release it on a rising edge.
 The detector leaves reset at the next falling edge. The first feedback edge it
 compares is read against its reference edge, and the late flag at the falling
 edge after it."""
+import argparse
+import sys
+import time
+
 import numpy as np
 
+import benchenv
 import decks
 import measure
 import spicerun
-import tuning
 
 T_REF = 10e-9
 REF_DELAY = 1e-9             # first rising reference edge
 HOLD_EDGE = 2                # the rising reference edge (from 0) on which the chain is released
+OFF_FROM = 90.0              # C: from here up the HBTs start the operating point off
 RUN_END = REF_DELAY + 3.55 * T_REF
 STDCELLS = spicerun.KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 NAMES = ["refin", "fdiv", "osc", "late", "hold", "rst"]
@@ -33,9 +41,11 @@ def release_times():
     return release, release + T_REF / 2, release + T_REF
 
 
-def deck(band, m, v_lock, kick_at=10e-12):
+def deck(band, m, v_lock, kick_at=10e-12, off=()):
     """The release run at one band, M and control voltage; the ring's start
-    (and so its phase at the release) moves with kick_at."""
+    (and so its phase at the release) moves with kick_at. The kit HBTs named
+    in off (ngspice names) start the operating point off, which it needs at
+    105 C."""
     release, pfd_release, _ = release_times()
     set_at = REF_DELAY + (HOLD_EDGE - 1.5) * T_REF
     clear_at = release - T_REF / 2
@@ -89,7 +99,7 @@ ikick 0 op pwl(0 0 {kick_at * 1e12:.0f}p 0 {kick_at * 1e12 + 10:.0f}p {decks.KIC
 .control
 set num_threads=1
 save v(refin) v(fdiv) v(op) v(on) v(late) v(hold) v(rst)
-tran 5p {RUN_END * 1e9:.3f}n 0 10p
+{"".join(f"alter @{name}[off]=1{chr(10)}" for name in off)}tran 5p {RUN_END * 1e9:.3f}n 0 10p
 rusage time totiter traniter tranpoints accept rejected
 wrdata release.txt v(refin) v(fdiv) v(op)-v(on) v(late) v(hold) v(rst)
 .endc
@@ -160,8 +170,12 @@ def run(ctx, log, cases):
     compared edges, and the number with a feedback edge before the detector's
     release."""
     release, pfd_release, target = release_times()
+    off = ()
+    if ctx.temp >= OFF_FROM:
+        off = decks.bipolar_devices(ctx.netlist.read_text(), deck(*cases[0][1:]))
     # KLU, as in the loop's ten-cycle run: the same time points for less CPU
-    paths = [ctx.deck(f"release_{name}", deck(band, m, v, kick), solver="klu") for name, band, m, v, kick in cases]
+    paths = [ctx.deck(f"release_{name}", deck(band, m, v, kick, off), solver="klu")
+             for name, band, m, v, kick in cases]
     outs = ctx.run_many(paths, timeout=1200)
     offsets, late, early = [], 0, 0
     for (name, band, m, v, kick), path in zip(cases, paths):
@@ -177,24 +191,32 @@ def run(ctx, log, cases):
     return worst(offsets), late, early
 
 
-def from_held(ctx, log, params, codes, presets):
-    """The release run at M = 4 and M = 8 on the codes the calibration holds at
-    this corner, each at the lock voltage of its band."""
-    cases = []
-    for m in (4, 8):
-        band = codes[m][0]
-        fs = [params[f"f_{end}_{band}"] for end in ("vlo", "vmid", "vhi")]
-        v_lock, _ = tuning.lock_point(presets, fs, 4 * m * tuning.F_REF)
-        cases.append((f"m{m}", band, m, v_lock, 10e-12))
-    return run(ctx, log, cases)
-
-
-def report(ctx, log, params, codes, presets):
-    """The release run's figures, as bench standby prints them."""
-    offset, late, early = from_held(ctx, log, params, codes, presets)
-    print(f"run: divider release at {ctx.corner}, {ctx.temp:g} C, M = 4 and 8 on the held codes (ring at a held "
-          "vctrl with its loads, cml_div4, cml2cmos, tspc_div, pfd and the logic's release flip-flops as the kit's "
-          "standard cells; schematic)")
+def main():
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--corner", required=True, help="the locked corner to run")
+    ap.add_argument("--band", type=int, required=True)
+    ap.add_argument("--m", type=int, required=True, choices=range(4, 9))
+    ap.add_argument("--vctrl", type=float, required=True, help="held control voltage (V), the band's lock voltage")
+    ap.add_argument("--kick", type=float, nargs="+", default=[10e-12],
+                    help="start kicks of the ring (s), one run each; each moves the ring's phase at the release")
+    args = ap.parse_args()
+    start = time.time()
+    ctx = benchenv.Context(args.corner)
+    cases = [(f"m{args.m}_k{kick * 1e12:.0f}", args.band, args.m, args.vctrl, kick) for kick in args.kick]
+    offset, late, early = run(ctx, print, cases)
+    print(f"run: divider release at {ctx.corner}, {ctx.temp:g} C, M = {args.m}, band {args.band} at {args.vctrl:.3f} V "
+          "(ring at a held vctrl with its loads, cml_div4, cml2cmos, tspc_div, pfd and the logic's release "
+          "flip-flops as the kit's standard cells; schematic)")
     print(f"release_offset_ps = {offset * 1e12:.1f}")
     print(f"release_late_runs = {late}")
     print(f"release_early_runs = {early}")
+    print(spicerun.cost_line("release", ctx.corner, time.time() - start))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except Exception as exc:      # a run that can't finish must fail, never print a partial figure
+        print(f"release run failed: {type(exc).__name__}: {exc}", file=sys.stderr)
+        sys.exit(1)

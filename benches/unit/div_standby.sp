@@ -33,8 +33,13 @@ xring vdd op on tref ringcml f={fring}
 * sb and hold from the logic: 1 kOhm, 100 ps edges, mid-swing at 25.05 ns
 vsb sbs 0 pwl(0 0 25n 0 25.1n {vddl})
 rsb sbs sb 1k
-vhold hs 0 pwl(0 0 25n 0 25.1n {vddl})
+* tspc_div held at the operating point as after the logic's reset, running from 2 ns.
+* cml_div4's hold comes from its own source, the same edge less tspc_div's two inverters: with
+* cml_div4 held, or tspc_div free on a mid-rail dclk, no operating point is found at ss.
+vhold hs 0 pwl(0 {vddl} 2n {vddl} 2.1n 0 25n 0 25.1n {vddl})
 rhold hs hold 1k
+vholdc hcs 0 pwl(0 0 25n 0 25.1n {vddl})
+rholdc hcs holdc4 1k
 
 * the bias and its other outputs into their blocks' diodes
 xbias vdd vddl 0 sb ib_cp ib_v2i ib_ring ib_div ib_buf ib_c2c1 ib_c2c2 vlo vmid vhi bias
@@ -47,14 +52,13 @@ xd_c2 ib_c2c2 ib_c2c2 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
 * the chain at M = 8
 vs2 s2 0 {vddl}
 vsl sl 0 0
-xdiv vdd vddl 0 ib_div op on holdc d4p d4n cml_div4
+xdiv vdd vddl 0 ib_div op on holdc4 d4p d4n cml_div4
+choldc holdc 0 10f
 xc2c vdd vddl 0 ib_c2c1 d4p d4n dclk cml2cmos
 xd vddl 0 dclk sl sl s2 hold fdiv holdc tspc_div
 cf fdiv 0 15f
 
-* rshunt 1 Gohm: with 1 Tohm the transient finds no operating point while tspc_div runs free on a
-* mid-rail dclk (cml2cmos at its DC point)
-.option rshunt=1e9
+.option rshunt=1e12
 .control
 set num_threads=1
 option method=trap

@@ -49,15 +49,24 @@ Failures on the way
   "timestep too small" at the bias's HBT). The same decks with the chain free
   at t = 0, or with cml_div4 held alone on DC inputs, find one. The release
   run therefore starts with the logic's flip-flops reset and the chain free.
-* **The chain's latency is larger than planned.** From the release of the
-  hold to the first dclk edge's fdiv edge the chain takes about 1.0 to 1.5 ns
-  at tt (level shifter, latch recovery, cml_div4, cml2cmos and tspc_div),
-  about 1.7 ring periods at M = 4 and 4 at M = 8. Without the centring delay
-  the first compared edge in the release run at tt was -668 and -360 ps
-  early at M = 4 (two ring phases half a period apart) and 664 ps late at
-  M = 8. At M = 8 the latency already exceeds 3.5 ring periods, so a delay
-  alone cannot centre it: M = 7 and 8 need a count one clock shorter (a
-  preset with q1 = 1 as well) and then about 0.9 ns of delay, M = 4 about
-  1.1 ns. Delays of that size move by a third over the corners, which is
-  close to the late flag's 0.7 ns at ff. Not fixed: listed in
+* **The chain's latency is larger than planned.** From the reference edge
+  to the fdiv edge of the first ring edge after the release, the chain takes
+  about 1.5 to 1.8 ns at tt (the logic's flip-flops, tspc_div's hold
+  inverters, the level shifter, the latch's recovery, cml_div4, cml2cmos and
+  tspc_div), 2.4 to 2.9 ring periods at M = 4 and 5.1 to 5.6 at M = 8, where
+  the model has 0.46 ns (reference skew and tspc_div's delay). Without the centring delay the first compared edge in
+  the release run at tt (doc/runs/release.rst) was -668 and -360 ps at M = 4,
+  two ring phases half a period apart, and +507 and +664 ps at M = 8. M = 4
+  needs 0.36 to 0.67 ns more before cml_div4's release. M = 8 is late
+  already, so a delay alone cannot centre it: M = 7 and 8 need a count one
+  dclk period shorter (a preset with q1 = 1 as well) and then 0.6 to 0.75 ns
+  of delay. Delays of that size move by about a third over the corners, which
+  is close to the late flag's 0.7 ns at ff. Not fixed: listed in
   signoff/pending.
+* **No operating point at 105 C for the release run** (release run and
+  div_standby, ss: "timestep too small" at the bias's HBT or the ring-like
+  stage, with the kit's HBTs started off as well). Both decks run at tt and ff.
+  div_standby found one at ss once tspc_div was held and cml_div4 free at the
+  operating point, which its own hold source allows; the release run keeps
+  the real wiring (holdc) and was not made to converge. It is therefore not
+  part of bench standby, whose corners are all at 105 C.

@@ -24,3 +24,11 @@ crossings.rst
 drift.rst
   ``python3 benches/drift.py`` (``make drift``): the band searched at -40 C or
   105 C and the lock voltage it needs at the other end, tt, ss, ff, M = 4..8.
+
+release.rst
+  ``python3 benches/wakerelease.py``: the divider chain released on
+  transistors at tt, M = 4 and 8, two phases of the ring each.
+
+div_standby.rst
+  ``make unit DECK=benches/unit/div_standby.sp`` at tt, ss and ff: the
+  divider chain entering standby while the bias cuts its currents.
