@@ -173,9 +173,7 @@ def run(ctx, log, cases):
     off = ()
     if ctx.temp >= OFF_FROM:
         off = decks.bipolar_devices(ctx.netlist.read_text(), deck(*cases[0][1:]))
-    # KLU, as in the loop's ten-cycle run: the same time points for less CPU
-    paths = [ctx.deck(f"release_{name}", deck(band, m, v, kick, off), solver="klu")
-             for name, band, m, v, kick in cases]
+    paths = [ctx.deck(f"release_{name}", deck(band, m, v, kick, off)) for name, band, m, v, kick in cases]
     outs = ctx.run_many(paths, timeout=1200)
     offsets, late, early = [], 0, 0
     for (name, band, m, v, kick), path in zip(cases, paths):

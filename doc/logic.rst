@@ -246,9 +246,18 @@ wake_offset        M = 4 to 8, sixteen ring phases each, from lock: standby, wak
                    drift), late flag clear at the next falling edge
 ================== ===========================================================================
 
-Result of ``python3 benches/logic.py`` on this tree: 35 runs, 233 checks, 0 failures,
-``unknown_outputs = 0``, 33 CPU-seconds (26 s wall on four processes). Lock voltages and
-frequencies are from the model, not from transistors. In the band-edge runs the loop locked
+Result of ``signoff sim signoff/euclase.toml logic`` on this tree: 40 runs, 357 checks,
+0 failures, ``unknown_outputs = 0``, 93 CPU-seconds (29 s wall on four processes). Lock
+voltages and frequencies are from the model, not from transistors.
+
+The wake_offset runs print ``wake_offset_ps``, the first compared edges' worst offset. The
+ring phase is set by delaying the ring as cml_div4 sees it, in sixteenths of a ring period,
+and each wake starts from lock, so that every wake meets the same ring frequency. The
+offsets spanned -305.6 to 280.3 ps at M = 4, -234.4 to 234.3 ps at M = 5, -199.6 to 177.3 ps
+at M = 6, -177.0 to 157.8 ps at M = 7 and -147.9 to 145.1 ps at M = 8, each within half a
+ring period, and the late flag never fired. The row wake_offset bounds the worst at half
+the widest ring period, 312.5 ps: the logic cannot know the ring's phase, so no release can
+place a ring edge closer than that at 1.6 GHz. In the band-edge runs the loop locked
 between 1.51 and 1.80 V, and every lock was within 10 ppm of its target.
 
 ``tests/faults/logic_sync_rising_edge.patch`` moves the crossing to the rising reference

@@ -33,7 +33,8 @@ quarter period). At M = 4 that comes within 20 ps of the late flag's 1 ns at
 tt, so some phase not run may set it. Centred, M = 4 needs 0.36 to
 0.67 ns more before cml_div4's release, and M = 8 is 0.51 to 0.66 ns late
 already, which a delay cannot mend (doc/design_notes/divider.rst). CPU time: 487 s for the
-four runs (about 120 s each, KLU, 10 ps largest step, 36.5 ns).
+four runs (about 120 s each, 10 ps largest step, 36.5 ns), with KLU, which the
+script no longer asks for, since KLU is kept to the loop's two long runs.
 
 At ss (105 C) the same deck, with the kit's HBTs started off as at 105 C
 elsewhere, finds no operating point ("timestep too small" at the bias's
