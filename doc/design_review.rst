@@ -285,7 +285,9 @@ run that covers it.
        (signoff/pending)
      - bench logic, case wake_offset (M = 4 to 8, 16 ring phases each, late
        flag clear) and row wake_offset (model, 305.6 ps against 312.5 ps);
-       bench standby's release run on transistors at M = 4 and 8
+       the release run on transistors at tt, M = 4 and 8, by hand
+       (doc/runs/release.rst), and the loop bench's ten-cycle run, which
+       releases the chain the same way
    * - P3
      - cml_div4 restarts at a random phase, so with tspc_div alone held the
        first fdiv edge lands anywhere in one dclk period (2.5 ns at M = 4),
@@ -298,9 +300,9 @@ run that covers it.
        to half a ring period. The bound of the row is half the widest ring
        period (625 ps at 1.6 GHz), since no placement of a ring edge can do
        better; the delay is not built in the cell (the chain's latency is
-       1.0-1.5 ns at tt, see doc/design_notes/divider.rst)
+       1.5-1.8 ns at tt from the reference edge, see doc/design_notes/divider.rst)
      - row wake_offset; the release run (first pair at tt without the
-       centring delay: -668 and -360 ps at M = 4, 664 ps at M = 8)
+       centring delay: -668 and -360 ps at M = 4, +507 and +664 ps at M = 8)
    * - C6(c)
      - sb and div_hold rise on the same edge while the bias cuts the
        dividers' current: nothing shows tspc_div held before its clock stops
