@@ -301,8 +301,9 @@ run that covers it.
        period (625 ps at 1.6 GHz), since no placement of a ring edge can do
        better; the delay is not built in the cell (the chain's latency is
        1.5-1.8 ns at tt from the reference edge, see doc/design_notes/divider.rst)
-     - row wake_offset; the release run (first pair at tt without the
-       centring delay: -668 and -360 ps at M = 4, +507 and +664 ps at M = 8)
+     - row wake_offset; the release run (first pair without the centring
+       delay: -668 and -360 ps at M = 4 and +507 and +664 ps at M = 8 at tt;
+       -807 ps at M = 4, late flag set, and -4 ps at M = 8 at ff)
    * - C6(c)
      - sb and div_hold rise on the same edge while the bias cuts the
        dividers' current: nothing shows tspc_div held before its clock stops

@@ -61,7 +61,8 @@ Failures on the way
   already, so a delay alone cannot centre it: M = 7 and 8 need a count one
   dclk period shorter (a preset with q1 = 1 as well) and then 0.6 to 0.75 ns
   of delay. Delays of that size move by about a third over the corners, which
-  is close to the late flag's 0.7 ns at ff. Not fixed: listed in
+  is close to the late flag's 0.7 ns at ff. At ff the same run put M = 4 at
+  -807 ps with the late flag set, and M = 8 at -4 ps. Not fixed: listed in
   signoff/pending.
 * **No operating point at 105 C for the release run** (release run and
   div_standby, ss: "timestep too small" at the bias's HBT or the ring-like

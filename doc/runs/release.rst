@@ -3,7 +3,7 @@ Divider release on transistors
 
 ``python3 benches/wakerelease.py --corner tt --band 8 --m 4 --vctrl 1.637
 --kick 10e-12 322e-12`` and ``--band 25 --m 8 --vctrl 1.617 --kick 10e-12
-166e-12``, schematic, on the cells of this tree. The transistor ring runs at
+166e-12``, and at ff as below, schematic, on the cells of this tree. The transistor ring runs at
 the held control voltage with its loads, the chain runs free from the
 operating point, the logic's two release flip-flops (the kit's standard
 cells, clocked by the detector's buffered reference) hold it from 16.4 ns and
@@ -35,6 +35,24 @@ tt, so some phase not run may set it. Centred, M = 4 needs 0.36 to
 already, which a delay cannot mend (doc/design_notes/divider.rst). CPU time: 487 s for the
 four runs (about 120 s each, 10 ps largest step, 36.5 ns), with KLU, which the
 script no longer asks for, since KLU is kept to the loop's two long runs.
+
+At ff (-40 C) the bands and lock voltages were measured first on the
+oscillator deck (band 1 at 1.734 V for M = 4, band 21 at 1.688 V for M = 8,
+vlo, vmid and vhi from the bias), and one run of each M was made with the
+kick at 10 ps (429 CPU-seconds for the band points and both runs):
+
+====== ====== ========= ================= ============== =====================
+M      kick   ring      first pair        late flag      feedback edges before
+                                                         the detector's release
+====== ====== ========= ================= ============== =====================
+4      10 ps  1.601 GHz -807.1 ps         **set**        0
+8      10 ps  3.197 GHz -4.1 ps           clear          0
+====== ====== ========= ================= ============== =====================
+
+The chain is faster at ff, so M = 4 is earlier still and its late flag fires
+(ff sets it from 0.8 ns); M = 8, late at tt, is centred there by chance. A
+wake at M = 4 and ff would therefore lose its first lock window, as in the
+design review's case C2, until the centring delay is built.
 
 At ss (105 C) the same deck, with the kit's HBTs started off as at 105 C
 elsewhere, finds no operating point ("timestep too small" at the bias's
