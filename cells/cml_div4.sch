@@ -399,12 +399,12 @@ C {lab_pin.sym} 780 3260 0 1 {name=lz7_g lab=rst}
 C {lab_pin.sym} 820 3290 0 0 {name=lz7_s lab=tm1}
 C {lab_pin.sym} 820 3260 0 0 {name=lz7_b lab=vss}
 T {master 1 held at mq1 = 1: takes its 0.8 mA tail through mqb1's load; wide, so tm1 rises far enough to turn the clock pair off} 870 3240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3260 0 0 {name=MRs2 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3260 0 0 {name=MRs2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 3230 0 0 {name=lz8_t lab=on}
 C {lab_pin.sym} 1180 3260 0 1 {name=lz8_g lab=rst}
 C {lab_pin.sym} 1220 3290 0 0 {name=lz8_s lab=ts2}
 C {lab_pin.sym} 1220 3260 0 0 {name=lz8_b lab=vss}
-T {slave 2 held at op = 1 (0.4 mA tail)} 1270 3240 0 0 0.2 0.2 {}
+T {slave 2 held at op = 1 (0.4 mA tail); 8u took the whole tail but left cml_div4_tb without an operating point at ff} 1270 3240 0 0 0.2 0.2 {}
 C {capa.sym} 0 3520 0 0 {name=cw_rst m=1 value=5f footprint=1206 device="wire load"}
 C {lab_pin.sym} 0 3490 0 0 {name=lz9_p lab=rst}
 C {lab_pin.sym} 0 3550 0 0 {name=lz9_m lab=vss}

@@ -64,6 +64,13 @@ Failures on the way
   is close to the late flag's 0.7 ns at ff. At ff the same run put M = 4 at
   -807 ps with the late flag set, and M = 8 at -4 ps. Not fixed: listed in
   signoff/pending.
+* **cml_div4_tb without an operating point at ff** (AC analysis, "timestep
+  too small" at the input follower QE11, the device that needed rshunt at ff
+  before). With slave 2's reset device 8 um wide the point fails even with
+  the reset off; without that device, or 4 um wide, it converges. Fix: 4 um.
+  It no longer takes the whole 0.4 mA tail, but held at tt op still sits
+  0.28 V above on (0.31 V at 8 um), and the latch's own hold pair keeps it
+  there.
 * **No operating point at 105 C for the release run** (release run and
   div_standby, ss: "timestep too small" at the bias's HBT or the ring-like
   stage, with the kit's HBTs started off as well). Both decks run at tt and ff.

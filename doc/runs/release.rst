@@ -13,7 +13,9 @@ against the reference edge at 31 ns. The two kicks of each M start the ring
 half a ring period apart. The band's lock voltages were taken from a blocks
 run at tt, and the ring ran 1,400 ppm slow at M = 8 and 750 ppm fast at M = 4,
 which moves the offsets by 14 and 8 ps. cml_div4's release is not delayed
-by the centring delay, which the cell does not have yet.
+by the centring delay, which the cell does not have yet. The table is from
+slave 2's reset device at 8 um; at 4 um, the width now in the cell, the runs
+with the kick at 10 ps gave -668.6 ps at M = 4 and +506.6 ps at M = 8.
 
 ====== ====== ========= ================= ============== =====================
 M      kick   ring      first pair        late flag      feedback edges before
