@@ -41,14 +41,15 @@ script no longer asks for, since KLU is kept to the loop's two long runs.
 At ff (-40 C) the bands and lock voltages were measured first on the
 oscillator deck (band 1 at 1.734 V for M = 4, band 21 at 1.688 V for M = 8,
 vlo, vmid and vhi from the bias), and one run of each M was made with the
-kick at 10 ps (429 CPU-seconds for the band points and both runs):
+kick at 10 ps (429 CPU-seconds for the band points and both runs). Repeated
+with slave 2's reset device at 4 um (281 CPU-seconds for the two runs):
 
 ====== ====== ========= ================= ============== =====================
 M      kick   ring      first pair        late flag      feedback edges before
                                                          the detector's release
 ====== ====== ========= ================= ============== =====================
-4      10 ps  1.601 GHz -807.1 ps         **set**        0
-8      10 ps  3.197 GHz -4.1 ps           clear          0
+4      10 ps  1.601 GHz -807.6 ps         **set**        0
+8      10 ps  3.197 GHz -3.8 ps           clear          0
 ====== ====== ========= ================= ============== =====================
 
 The chain is faster at ff, so M = 4 is earlier still and its late flag fires
