@@ -45,8 +45,10 @@ Hold and release: hold = 1 presets the register to q0 = 1 and q1 to q3 = 0, the 
 after an fdiv edge, and holds the clock spine low, with or without clk; the next fdiv edge comes
 on the M-th clk edge after the release (doc/design_notes/divider.rst). The two hold rows of the
 table below are from the former hold, which forced d0 = 0 and needed four clk edges to leave the
-register all zero, with fdiv rising on the first clk edge after the release; tspc_div_m has not
-been rerun with the preset.
+register all zero, with fdiv rising on the first clk edge after the release. tspc_div_m rerun
+with the preset: every M counts exactly at 1.35 GHz at tt and ss, the first fdiv rise comes
+M - 1 clk cycles and 338 ps (tt) or 470 ps (ss) after the first clk edge after the release, and
+during hold fdiv and q0 sit at vddl and q1 to q3 within 20 uV of 0.
 
 Wire loads: 20 fF on the internal clock spine (ck), the one node of the divider that runs along
 all four flip-flops; the other nodes get 2 to 5 fF from a floorplan of about 30 um x 15 um. If the
