@@ -7,6 +7,8 @@ and a ring-like CML stage with its own ideal bias keeps clocking cml_div4 at
 3.2 GHz, so the chain's clock stops only as its currents fall. tspc_div runs
 at M = 8 (all four flip-flops in the count). cml_div4's hold comes from a
 source of the same timing (see the deck). Times are from hold's mid-swing.
+The runs were made with slave 2's reset device in cml_div4 at 8 um; at the
+4 um now in the cell it loads rst less, which changes nothing of tspc_div's.
 tt and ff ran by ``make unit DECK=benches/unit/div_standby.sp CORNER=...``;
 ss (105 C) by the same deck with the kit's 37 HBTs started off (``alter
 @...[off]=1``, the devices benches/decks.py's bipolar_devices names), since
