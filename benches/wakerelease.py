@@ -65,7 +65,7 @@ rctl vcs vctrl 1k
 {decks.bits("b", band, 5)}
 {decks.bits("s", m - 4, 3)}
 xv2i vdd 0 vctrl vmid ib_v2i ita itb v2i
-xring vdd vddl 0 ita itb b0 b1 b2 b3 b4 op on ring
+xring vdd vddl 0 ita itb b0 b1 b2 b3 b4 0 op on ring
 xbuf vdd 0 ib_buf op on clkp clkn cml_buf
 {decks.CLOCK_NET}xc2c2 vdd vddl 0 ib_c2c2 op on clkcmos cml2cmos
 {decks.TREE_LOAD}* the divider chain
