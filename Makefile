@@ -13,7 +13,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist lock test unit loop-full clean lint cosim cosim-demo model crossings drift noise
+.PHONY: all netlist layout lock test unit loop-full clean lint cosim cosim-demo model crossings drift noise
 all: netlist
 
 netlist: $(NETLISTS)
@@ -23,6 +23,23 @@ build/netlist/%.spice: cells/%.sch
 	HOME=$(XHOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no subcircuit $* (see build/netlist/$*.log)"; exit 1; }
+
+# cp_sampler drawn in Magic from the kit's generators, and its schematic for LVS.
+# Magic leaves EXTBlock off its rppd, so extblock.py adds it to the GDS.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+DRAWN := build/netlist/cp.spice build/netlist/sampler.spice build/netlist/nonoverlap.spice spice/cp_sampler.spice
+
+layout: build/layout/cp_sampler.gds build/netlist/cp_sampler.spice
+
+build/layout/cp_sampler.gds: layout/cp_sampler.tcl layout/extblock.py $(DRAWN)
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cp_sampler.tcl > magic.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@ (see build/layout/magic.log)"; exit 1; }
+	$(KLAYOUT_PYTHON) layout/extblock.py $@
+
+build/netlist/cp_sampler.spice: $(DRAWN)
+	grep -hv '^cw_' $^ > $@
 
 # One unit deck at one corner: make unit DECK=benches/unit/ring_tb.sp CORNER=tt
 CORNER ?= tt
@@ -36,7 +53,7 @@ lock: netlist
 
 # Unit tests, then sign-off on every configuration, then the pending list.
 # Each bench prints its wall time; they are gathered after the run.
-test: netlist
+test: netlist layout
 	$(PYTHON) -m pytest -q tests
 	@set -e; for c in $(CONFIGS); do \
 	  n=$$(basename $$c .toml); start=$$(date +%s); \
