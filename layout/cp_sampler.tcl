@@ -132,6 +132,8 @@ proc device_cell {model w l nf} {
     # the generator keeps widths on a 10 nm grid: 0.363 um is drawn 0.36 um, within LVS's 1 %
     set finger [expr {round($w / $nf * 100) / 100.0}]
     set spacing [expr {max(0.19, ceil((0.41 - $l / 2.0) / 0.005) * 0.005)}]
+    # on fingers under 0.5 um the generator's gate pad comes within 0.17 um of the stripes' Metal1
+    if {$finger < 0.5} { set spacing [expr {max($spacing, 0.25)}] }
     set key "$model $finger $l $nf"
     if {[info exists shapes_of($key)]} { return $shapes_of($key) }
     set cell [magic::gencell_makecell sg13g2::$model w $finger l $l nf $nf guard 0 \
@@ -325,7 +327,8 @@ set track_of {}
 set spans {}
 dict for {net points} $attach {
     set xs [lmap p $points {lindex $p 0}]
-    lappend spans [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    set x0 [tcl::mathfunc::min {*}$xs]
+    lappend spans [list $net $x0 [expr {max([tcl::mathfunc::max {*}$xs], $x0 + 0.6)}]]
 }
 foreach span [lsort -real -index 1 $spans] {
     lassign $span net x0 x1
@@ -337,7 +340,7 @@ foreach span [lsort -real -index 1 $spans] {
     lset track_ends $chosen $x1
     dict set track_of $net [list $chosen $x0 $x1]
 }
-set channel_bottom 1.2
+set channel_bottom 1.65
 set track_count [llength $track_ends]
 set channel_top [expr {$channel_bottom + ($track_count - 1) * $pitch}]
 set pmos_bottom [snapped [expr {$channel_top + 1.6}]]
@@ -380,18 +383,26 @@ foreach riser $risers {
     if {$kind eq "nmos"} {
         vertical metal2 $x [expr {($y0 + $y1) / 2}] $ty
         via_stack $x $ty via2
+        if {$what eq "stripe" && $y1 - $y0 < 0.5} {
+            paint_box metal1 [expr {$x - 0.15}] [expr {($y0 + $y1) / 2}] [expr {$x + 0.15}] [expr {($y0 + $y1) / 2 + 0.45}]
+        }
     } else {
         set y0 [expr {$y0 + $pmos_bottom}]
         set y1 [expr {$y1 + $pmos_bottom}]
+        # Metal2 and Metal3 pads of the stacks are drawn long enough for the minimum area
         if {$what eq "stripe"} {
             set stack [expr {$y0 - 0.6}]
             vertical metal2 $x $stack [expr {($y0 + $y1) / 2}]
+            vertical metal3 $x [expr {$stack - 0.45}] $stack
+            if {$y1 - $y0 < 0.5} {
+                paint_box metal1 [expr {$x - 0.15}] [expr {($y0 + $y1) / 2 - 0.45}] [expr {$x + 0.15}] [expr {($y0 + $y1) / 2}]
+            }
         } else {
             set stack $y0
-            vertical metal2 $x $stack $stack
+            vertical metal2 $x $stack [expr {$stack + 0.45}]
+            vertical metal3 $x $stack [expr {$stack + 0.45}]
         }
         via_stack $x $stack {via2 via3}
-        vertical metal3 $x $stack $stack
         vertical metal4 $x $ty $stack
         via_stack $x $ty via3
     }
@@ -422,6 +433,7 @@ proc tap_strip {x0 x1 y diffusion contact} {
 }
 
 set nmos_rail [expr {[tcl::mathfunc::min {*}[lmap b [dict get $extent nmos] {lindex $b 1}]] - 0.9}]
+set guard_y 1.0
 set pmos_rail [expr {[tcl::mathfunc::max {*}[lmap b [dict get $extent pmos] {lindex $b 3}]] + 0.6}]
 dict for {block pair} $rows {
     foreach kind {nmos pmos} row $pair {
@@ -435,19 +447,24 @@ dict for {block pair} $rows {
                 tap_strip [expr {$x0 + 0.9}] $x1 $nmos_rail $diffusion $contact
                 horizontal metal1 [expr {$x0 + 0.2}] $x1 $nmos_rail
                 via_stack $tie $nmos_rail via1
-                horizontal metal2 [expr {$tie - 0.15}] [expr {$tie + 0.15}] $nmos_rail
+                horizontal metal2 [expr {$tie - 0.25}] [expr {$tie + 0.25}] $nmos_rail
+                # A second tap over the devices guards the channel side and joins the
+                # thick oxide of narrow devices to their neighbours'.
+                tap_strip [expr {$x0 + 0.9}] $x1 $guard_y $diffusion $contact
+                horizontal metal1 [expr {$x0 + 0.2}] $x1 $guard_y
+                via_stack $tie $guard_y via1
                 vertical metal2 $tie $nmos_rail [track_y vss]
                 via_stack $tie [track_y vss] via2
             } else {
                 set net [lindex $name 0]
                 set diffusion [expr {$thin ? "nsd" : "hvnsd"}]
                 set contact [expr {$thin ? "nsc" : "hvnsc"}]
-                paint_box nwell $x0 [expr {$pmos_bottom - 0.75}] $x1 [expr {$pmos_rail + 0.7}]
-                tap_strip [expr {$x0 + 0.9}] $x1 $pmos_rail $diffusion $contact
-                horizontal metal1 [expr {$x0 + 0.2}] $x1 $pmos_rail
+                paint_box nwell $x0 [expr {$pmos_bottom - 0.75}] $x1 [expr {$pmos_rail + 1.0}]
+                tap_strip [expr {$x0 + 0.9}] [expr {$x1 - 0.8}] $pmos_rail $diffusion $contact
+                horizontal metal1 [expr {$x0 + 0.2}] [expr {$x1 - 0.6}] $pmos_rail
                 via_stack $tie $pmos_rail {via1 via2 via3}
-                horizontal metal2 [expr {$tie - 0.15}] [expr {$tie + 0.15}] $pmos_rail
-                horizontal metal3 [expr {$tie - 0.15}] [expr {$tie + 0.15}] $pmos_rail
+                horizontal metal2 [expr {$tie - 0.25}] [expr {$tie + 0.25}] $pmos_rail
+                horizontal metal3 [expr {$tie - 0.25}] [expr {$tie + 0.25}] $pmos_rail
                 vertical metal4 $tie [track_y $net] $pmos_rail
                 via_stack $tie [track_y $net] via3
             }
