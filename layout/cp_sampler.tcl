@@ -238,7 +238,7 @@ proc place_row {items x} {
     return [list $placed $groups $slots $x]
 }
 
-set blocks {{xsamp sampler} {xnov nonoverlap} {xcp cp}}
+set blocks {{xnov nonoverlap} {xsamp sampler} {xcp cp}}
 set x 0
 set rows {}
 foreach entry $blocks {
