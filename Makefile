@@ -30,7 +30,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 DRAWN := build/netlist/cp.spice build/netlist/sampler.spice build/netlist/nonoverlap.spice spice/cp_sampler.spice
 
-layout: build/layout/cp_sampler.gds build/netlist/cp_sampler.spice
+layout: build/layout/cp_sampler.gds build/lvs/cp_sampler.spice
 
 build/layout/cp_sampler.gds: layout/cp_sampler.tcl layout/extblock.py $(DRAWN)
 	@rm -rf build/layout && mkdir -p build/layout
@@ -38,7 +38,8 @@ build/layout/cp_sampler.gds: layout/cp_sampler.tcl layout/extblock.py $(DRAWN)
 	@test -s $@ || { echo "magic wrote no $@ (see build/layout/magic.log)"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
-build/netlist/cp_sampler.spice: $(DRAWN)
+build/lvs/cp_sampler.spice: $(DRAWN)
+	@mkdir -p build/lvs
 	grep -hv '^cw_' $^ > $@
 
 # One unit deck at one corner: make unit DECK=benches/unit/ring_tb.sp CORNER=tt

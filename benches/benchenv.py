@@ -73,7 +73,9 @@ class Context:
         folder.mkdir(parents=True, exist_ok=True)
         parts = [f"* euclase-fabric {name} at {self.corner}",
                  f".include {self.header}", f".include {self.netlist}"]
-        parts += [f".include {LEVELS / (lv + '.spice')}" for lv in levels]
+        # a level that the cells already hold (an extracted cp_sampler) is not included again
+        cells = self.netlist.read_text().lower()
+        parts += [f".include {LEVELS / (lv + '.spice')}" for lv in levels if f".subckt {lv} " not in cells]
         parts += SOLVERS[solver]
         parts.append(body)
         path = folder / f"{name}.sp"

@@ -21,7 +21,30 @@ HOLD = 1e-6               # each forced voltage
 READ = 0.3e-6             # read over the end of each hold
 
 
-def _standby_deck(held, vdd, off=()):
+BIAS = """
+vsb sb_s 0 0
+rsb sb_s sb 1k
+xbias vdd vddl 0 sb ib_cp ib_v2i ib_ring ib_div ib_buf ib_c2c1 ib_c2c2 vlo vmid vhi bias
+xd2 ib_v2i ib_v2i 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+xd3 ib_ring ib_ring 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+xd4 ib_div ib_div 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+xd5 ib_buf ib_buf 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+xd6 ib_c2c1 ib_c2c1 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+xd7 ib_c2c2 ib_c2c2 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1"""
+
+# cp_sampler alone: ib from {vdd} through a resistor (about 20 uA into the
+# pump's diode) and the presets from sources through 1 kOhm, in place of the bias
+SOURCES = """
+rib vdd ib_cp 120k
+vvlo vlo_s 0 {vlo:.4f}
+rvlo vlo_s vlo 1k
+vvmid vmid_s 0 {vmid:.4f}
+rvmid vmid_s vmid 1k
+vvhi vhi_s 0 {vhi:.4f}
+rvhi vhi_s vhi 1k"""
+
+
+def _standby_deck(held, vdd, off=(), presets=None):
     """cp_sampler in standby as the logic holds it (m1 m0 = 11, last preset
     vmid, the reference's falling edges at 10 and 20 ns), fed by the bias,
     with the filter's two nodes forced to each voltage in held in turn, HOLD
@@ -38,7 +61,8 @@ def _standby_deck(held, vdd, off=()):
     and the run starts with the filter at the middle voltage: from preset, or
     with the filter at 0.9 V, the first DC point does not converge at ss. The
     devices of off (ngspice names) start the operating point off; at 105 C
-    with ff models it converges only so."""
+    with ff models it converges only so. With presets (vlo, vmid, vhi) the
+    cell stands alone, fed by SOURCES in place of the bias."""
     middle = held[len(held) // 2]
     points = [f"0 {middle:.4f}", f"{ENTRY / 2:.7g} {middle:.4f}", f"{ENTRY / 2 + 1e-9:.7g} {held[0]:.4f}"]
     for k, v in enumerate(held):
@@ -49,15 +73,7 @@ def _standby_deck(held, vdd, off=()):
     lines = [f"""
 vdd vdd 0 {{vdd}}
 vddl vddl 0 {{vddl}}
-vsb sb_s 0 0
-rsb sb_s sb 1k
-xbias vdd vddl 0 sb ib_cp ib_v2i ib_ring ib_div ib_buf ib_c2c1 ib_c2c2 vlo vmid vhi bias
-xd2 ib_v2i ib_v2i 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
-xd3 ib_ring ib_ring 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
-xd4 ib_div ib_div 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
-xd5 ib_buf ib_buf 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
-xd6 ib_c2c1 ib_c2c1 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
-xd7 ib_c2c2 ib_c2c2 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+{BIAS if presets is None else SOURCES.format(vlo=presets[0], vmid=presets[1], vhi=presets[2])}
 vref ref_s 0 pwl(0 0 5n 0 5.1n {{vddl}} 10n {{vddl}} 10.1n 0 15n 0 15.1n {{vddl}} 20n {{vddl}} 20.1n 0)
 rref ref_s ref 50
 rup up 0 1k
@@ -77,7 +93,7 @@ rps1 ps1 0 1k
 vps0 ps0_s 0 {{vddl}}
 rps0 ps0_s ps0 1k
 xcps vdd vddl 0 ib_cp up dn t0 t1 t2 t3 ref m1 m0 ps1 ps0 vlo vmid vhi vctrl c1n cp_sampler
-xlpf vctrl c1n 0 lpf
+{"xlpf vctrl c1n 0 lpf" if presets is None else ""}
 vvc held 0 pwl({" ".join(points)})
 vc1 held c1n 0
 vvs held vctrl 0
@@ -148,21 +164,23 @@ def worst_leak(currents, judged):
     return worst, sum(currents[worst])
 
 
-def standby_leak_pa(ctx, vlo, vmid, vhi):
+def standby_leak_pa(ctx, vlo, vmid, vhi, alone=False):
     """The filter's leakage in standby, worst over vlo, vmid and vhi, in pA
     (magnitude), and every point run: {voltage: (into vctrl, into c1n, total)}
     in pA, the window's ends (0.9 and 2.4 V) among them but not judged.
 
     cp_sampler in standby as the logic leaves it, fed by the bias; the filter's
     nodes are forced and run to DC. Raises LeakError on a missing or garbled
-    result and spicerun.SimError on a failed run."""
+    result and spicerun.SimError on a failed run. alone: the cell without the
+    bias, its presets at vlo, vmid and vhi (the drawn cell's own bench)."""
     judged = (vlo, vmid, vhi)
     held = tuple(sorted(set(judged + SHOWN)))
     off = ()
     if ctx.temp >= OFF_FROM:
         cells = ctx.netlist.read_text() + (benchenv.LEVELS / "cp_sampler.spice").read_text()
         off = decks.bipolar_devices(cells, _standby_deck(held, ctx.vdd))
-    path = ctx.deck("standby_leak", _standby_deck(held, ctx.vdd, off), levels=("cp_sampler",))
+    presets = judged if alone else None
+    path = ctx.deck("standby_leak", _standby_deck(held, ctx.vdd, off, presets), levels=("cp_sampler",))
     currents = parse_standby(ctx.run(path), held, ctx.vdd)
     _, total = worst_leak(currents, judged)
     table = {v: (a * 1e12, b * 1e12, (a + b) * 1e12) for v, (a, b) in currents.items()}

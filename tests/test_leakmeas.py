@@ -100,3 +100,11 @@ def test_caps_missing_admittance_fails():
     text = "y pa 1 1e+06 0 1e-6\ny pa 0 1e+06 0 1e-8\n"
     with pytest.raises(leakmeas.LeakError):
         leakmeas.parse_caps(text)
+
+
+def test_alone_deck_takes_sources_not_the_bias():
+    alone = leakmeas._standby_deck(HELD, VDD, presets=(1.25, 1.65, 2.05))
+    assert "xbias" not in alone and "xlpf" not in alone
+    assert "vvmid vmid_s 0 1.6500" in alone and "rib vdd ib_cp" in alone
+    with_bias = leakmeas._standby_deck(HELD, VDD)
+    assert "xbias" in with_bias and "xlpf" in with_bias and "rib vdd" not in with_bias
