@@ -40,7 +40,7 @@ build/layout/cp_sampler.gds: layout/cp_sampler.tcl layout/extblock.py $(DRAWN)
 
 build/lvs/cp_sampler.spice: $(DRAWN)
 	@mkdir -p build/lvs
-	grep -hv '^cw_' $^ > $@
+	cat $^ > $@
 
 # One unit deck at one corner: make unit DECK=benches/unit/ring_tb.sp CORNER=tt
 CORNER ?= tt

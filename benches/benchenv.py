@@ -11,6 +11,7 @@ $EUCLASE_JOBS caps the decks a bench runs at once (default: one a core).
 import concurrent.futures
 import os
 import pathlib
+import re
 import sys
 
 import spicerun
@@ -30,6 +31,16 @@ def jobs():
     if not text.isdigit() or int(text) < 1:
         raise SystemExit(f"EUCLASE_JOBS must be a positive whole number, not {text!r}")
     return int(text)
+
+
+def flattened(body, level):
+    """body with each net path through an instance of level's blocks written
+    as an extracted flat netlist names it: .xsamp.csa becomes .xsamp_csa."""
+    for line in (LEVELS / f"{level}.spice").read_text().lower().splitlines():
+        words = line.split()
+        if words and words[0].startswith("x"):
+            body = re.sub(rf"\.{words[0]}\.", f".{words[0]}_", body, flags=re.IGNORECASE)
+    return body
 
 
 class Context:
@@ -73,9 +84,15 @@ class Context:
         folder.mkdir(parents=True, exist_ok=True)
         parts = [f"* euclase-fabric {name} at {self.corner}",
                  f".include {self.header}", f".include {self.netlist}"]
-        # a level that the cells already hold (an extracted cp_sampler) is not included again
+        # A level that the cells already hold is an extracted one, flat: it is not
+        # included again, and a probe of a net in one of its blocks (x.xsamp.csa)
+        # takes the extracted net's name (x.xsamp_csa).
         cells = self.netlist.read_text().lower()
-        parts += [f".include {LEVELS / (lv + '.spice')}" for lv in levels if f".subckt {lv} " not in cells]
+        for level in levels:
+            if f".subckt {level} " in cells:
+                body = flattened(body, level)
+            else:
+                parts.append(f".include {LEVELS / (level + '.spice')}")
         parts += SOLVERS[solver]
         parts.append(body)
         path = folder / f"{name}.sp"

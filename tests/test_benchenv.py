@@ -25,3 +25,16 @@ def test_extracted_level_is_not_included_again(tmp_path):
     ctx = context(tmp_path, ".SUBCKT cp_sampler vdd vddl vss\n.ends\n.subckt cp vdd out\n.ends\n")
     text = ctx.deck("d", "* body", levels=("cp_sampler",)).read_text()
     assert "spice/cp_sampler.spice" not in text
+
+
+def test_probes_into_an_extracted_level_take_flat_names(tmp_path):
+    ctx = context(tmp_path, ".subckt cp_sampler vdd vddl vss\n.ends\n")
+    body = ".ic v(xpll.xcps.xsamp.csa)=1 v(xcps.xnov.qm1)=2 v(xcps.out)=3"
+    text = ctx.deck("d", body, levels=("cp_sampler",)).read_text()
+    assert "v(xpll.xcps.xsamp_csa)=1 v(xcps.xnov_qm1)=2 v(xcps.out)=3" in text
+
+
+def test_probes_left_alone_with_the_schematic(tmp_path):
+    ctx = context(tmp_path, ".subckt sampler vdd\n.ends\n")
+    body = ".ic v(xpll.xcps.xsamp.csa)=1"
+    assert body in ctx.deck("d", body, levels=("cp_sampler",)).read_text()
