@@ -87,7 +87,7 @@ class Context:
         # A level that the cells already hold is an extracted one, flat: it is not
         # included again, and a probe of a net in one of its blocks (x.xsamp.csa)
         # takes the extracted net's name (x.xsamp_csa).
-        cells = self.netlist.read_text().lower()
+        cells = self.netlist.read_text().lower() if levels else ""
         for level in levels:
             if f".subckt {level} " in cells:
                 body = flattened(body, level)
