@@ -31,14 +31,20 @@ C {ipin.sym} 40 140 0 0 {name=p23 lab=phi}
 C {ipin.sym} 40 160 0 0 {name=p24 lab=phib}
 C {ipin.sym} 40 180 0 0 {name=p25 lab=sbh}
 C {ipin.sym} 40 200 0 0 {name=p26 lab=sbhb}
-C {sg13g2_pr/cap_cmim.sym} 200 300 0 0 {name=CSA model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 300 0 0 {name=CSA1 model=cap_cmim w=10u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 270 0 0 {name=l1 sig_type=std_logic lab=csa}
 C {lab_pin.sym} 200 330 0 0 {name=l2 sig_type=std_logic lab=vss}
-T {CsA 0.6 pF (20 um square): 1.5 fF/um2; sets C2e = C2 + 2 Cs in the loop} 260 250 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 760 300 0 0 {name=CSB model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+T {CsA 0.6 pF in two 10 x 20 um halves, drawn A B B A with CsB's: 1.5 fF/um2; sets C2e = C2 + 2 Cs in the loop} 260 250 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 200 420 0 0 {name=CSA2 model=cap_cmim w=10u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 390 0 0 {name=l211 sig_type=std_logic lab=csa}
+C {lab_pin.sym} 200 450 0 0 {name=l212 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 760 300 0 0 {name=CSB1 model=cap_cmim w=10u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 760 270 0 0 {name=l3 sig_type=std_logic lab=csb}
 C {lab_pin.sym} 760 330 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {CsB 0.6 pF, the twin of CsA; their mismatch sets the 50 MHz spur} 820 250 0 0 0.18 0.18 {}
+T {CsB 0.6 pF, the twin of CsA, its halves inside CsA's; their mismatch sets the 50 MHz spur} 820 250 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 760 420 0 0 {name=CSB2 model=cap_cmim w=10u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 760 390 0 0 {name=l213 sig_type=std_logic lab=csb}
+C {lab_pin.sym} 760 450 0 0 {name=l214 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1320 300 0 0 {name=MNPA l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1340 270 0 0 {name=l5 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1340 330 0 0 {name=l6 sig_type=std_logic lab=csa}

@@ -253,10 +253,11 @@ foreach entry $blocks {
     }
 }
 
-# capacitors over the slots: plate nets and the side each plate lies on
-set capacitors [list [list xsamp.XCSA [lindex [dict get $rows sampler] 1 2 0] -1] \
-                     [list xsamp.XCSB [lindex [dict get $rows sampler] 1 2 0] 1] \
-                     [list xcp.XCD [lindex [dict get $rows cp] 1 2 0] 1]]
+# Capacitors sit over the slots, their risers 0.8 um apart: top plate, bottom
+# plate, and the other top plate where there is one. The pump's dummy lies to
+# the right of its slot; the sampling capacitors' halves lie A B B A about theirs.
+set capacitors [list [list xcp.XCD [lindex [dict get $rows cp] 1 2 0] 1]]
+set sampling_slot [expr {[lindex [dict get $rows sampler] 1 2 0] + 1.1}]
 foreach capacitor $capacitors {
     lassign $capacitor name slot side
     set center [expr {$slot + 1.1}]
@@ -264,6 +265,9 @@ foreach capacitor $capacitors {
     attach $top [expr {$center + $side * 0.8}] pmos
     attach $bottom $center pmos
 }
+attach xsamp_csa [expr {$sampling_slot - 0.8}] pmos
+attach vss $sampling_slot pmos
+attach xsamp_csb [expr {$sampling_slot + 0.8}] pmos
 
 # the pump's two resistors hang below the NMOS row past its end
 set resistors {}
@@ -507,6 +511,49 @@ foreach capacitor $capacitors {
     vertical metal4 $center [track_y $bottom] $drop
     via_stack $center [track_y $bottom] via3
 }
+
+# CsA and CsB in halves, A B B A on one Metal5 sheet (vss). CsB's halves are
+# joined on TopMetal1 and CsA's outer halves on TopMetal2 over them.
+set center $sampling_slot
+set unit [dict get $devices xsamp.XCSA1]
+set half_w [expr {[dict get $unit w] / 2.0 + 0.6}]
+set half_l [expr {[dict get $unit l] / 2.0 + 0.6}]
+set cell [magic::gencell_makecell sg13g2::cap_cmim w [dict get $unit w] l [dict get $unit l]]
+set step [expr {2 * $half_w + 1.0}]
+set plate_bottom [expr {$cap_base + 2.2}]
+set cy [expr {$plate_bottom + $half_l}]
+load cp_sampler
+foreach k {0 1 2 3} {
+    set ux [expr {$center + ($k - 1.5) * $step}]
+    box [snapped $ux]um [snapped $cy]um [snapped $ux]um [snapped $cy]um
+    getcell $cell child 0 0
+}
+set outer [expr {1.5 * $step}]
+paint_box metal5 [expr {$center - $outer - $half_w}] $plate_bottom [expr {$center + $outer + $half_w}] [expr {$plate_bottom + 2 * $half_l}]
+paint_box metal6 [expr {$center - 0.5 * $step}] [expr {$cy - 3.0}] [expr {$center + 0.5 * $step}] [expr {$cy + 3.0}]
+
+set ax [expr {$center - $outer}]
+set bx [expr {$center + 3.0}]
+set join [expr {$cap_base + 1.6}]
+foreach x [list $ax [expr {$center + $outer}]] {
+    paint_box metal6 [expr {$x - 1.0}] [expr {$cap_base - 0.65}] [expr {$x + 1.0}] $cy
+    paint_box via6 [expr {$x - 0.95}] [expr {$join - 0.95}] [expr {$x + 0.95}] [expr {$join + 0.95}]
+}
+paint_box metal7 [expr {$ax - 1.0}] [expr {$join - 1.0}] [expr {$center + $outer + 1.0}] [expr {$join + 1.0}]
+paint_box metal6 [expr {$bx - 1.0}] [expr {$cap_base - 0.65}] [expr {$bx + 1.0}] $cy
+foreach {x riser net} [list $ax [expr {$center - 0.8}] xsamp_csa $bx [expr {$center + 0.8}] xsamp_csb] {
+    paint_box metal5 [expr {$x - 0.65}] [expr {$cap_base - 0.65}] [expr {$x + 0.65}] [expr {$cap_base + 0.65}]
+    paint_box via5 [expr {$x - 0.31}] [expr {$cap_base - 0.31}] [expr {$x + 0.31}] [expr {$cap_base + 0.31}]
+    via_stack $x $cap_base via4
+    horizontal metal4 [expr {min($x, $riser) - 0.1}] [expr {max($x, $riser) + 0.1}] $cap_base
+    vertical metal4 $riser [track_y $net] $cap_base
+    via_stack $riser [track_y $net] via3
+}
+set drop [expr {$cap_base + 1.2}]
+paint_box metal5 [expr {$center - 0.4}] [expr {$drop - 0.3}] [expr {$center + 0.4}] [expr {$plate_bottom + 0.1}]
+via_stack $center $drop via4
+vertical metal4 $center [track_y vss] $drop
+via_stack $center [track_y vss] via3
 
 # resistors
 foreach resistor $resistors {
