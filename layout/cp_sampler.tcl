@@ -194,7 +194,7 @@ proc group_of {name} {
     return $model
 }
 
-set pitch 0.42
+set pitch 0.63
 set device_gap 0.5
 set group_gap 2.4
 set lead 1.0
@@ -287,7 +287,7 @@ set right_end $x
 set nmos_cells {}
 set pmos_cells {}
 set risers {}
-set nmos_bottom 0
+set straps {}
 dict for {block pair} $rows {
     foreach kind {nmos pmos} row $pair {
         foreach entry [lindex $row 0] {
@@ -297,18 +297,36 @@ dict for {block pair} $rows {
             lassign [dict get $device nets] drain gate source
             set ends [lmap stripe [dict get $shapes stripes] {lindex $stripe [expr {$kind eq "nmos" ? 2 : 1}]}]
             set oy [expr {$kind eq "nmos" ? -[tcl::mathfunc::max {*}$ends] : -[tcl::mathfunc::min {*}$ends]}]
+            set terminals {drain {} source {} gate {}}
             set k 0
             foreach stripe [dict get $shapes stripes] {
                 lassign $stripe sx sy0 sy1
-                set net [expr {$k % 2 ? $source : $drain}]
-                lappend risers [list $kind $net [expr {$ox + $sx}] [expr {$oy + $sy0}] [expr {$oy + $sy1}] stripe]
-                attach $net [expr {$ox + $sx}] $kind
+                dict lappend terminals [expr {$k % 2 ? "source" : "drain"}] [list [expr {$ox + $sx}] [expr {$oy + $sy0}] [expr {$oy + $sy1}]]
                 incr k
             }
             foreach pad [dict get $shapes gates] {
                 lassign $pad gx gy
-                lappend risers [list $kind $gate [expr {$ox + $gx}] [expr {$oy + $gy}] [expr {$oy + $gy}] gate]
-                attach $gate [expr {$ox + $gx}] $kind
+                dict lappend terminals gate [list [expr {$ox + $gx}] [expr {$oy + $gy}] [expr {$oy + $gy}]]
+            }
+            # Fingers of one terminal are strapped on Metal3 beside the device and
+            # only the middle one goes on to the channel.
+            dict for {role list} $terminals {
+                set net [set $role]
+                set lead [expr {[llength $list] / 2}]
+                set strapped [expr {[llength $list] > 1}]
+                set index 0
+                foreach terminal $list {
+                    lassign $terminal x y0 y1
+                    set goes [expr {$index == $lead}]
+                    lappend risers [list $kind $net $x $y0 $y1 $role $goes $strapped]
+                    if {$goes} { attach $net $x $kind }
+                    incr index
+                }
+                if {$strapped} {
+                    lassign [lindex $list 0] first
+                    lassign [lindex $list end] last
+                    lappend straps [list $kind $role $first $last [lindex $list 0 1]]
+                }
             }
             lappend ${kind}_cells [list $name $ox $oy $shapes]
         }
@@ -344,10 +362,10 @@ foreach span [lsort -real -index 1 $spans] {
     lset track_ends $chosen $x1
     dict set track_of $net [list $chosen $x0 $x1]
 }
-set channel_bottom 1.65
+set channel_bottom 1.7
 set track_count [llength $track_ends]
 set channel_top [expr {$channel_bottom + ($track_count - 1) * $pitch}]
-set pmos_bottom [snapped [expr {$channel_top + 1.6}]]
+set pmos_bottom [snapped [expr {$channel_top + 2.6}]]
 proc track_y {net} {
     global track_of channel_bottom pitch
     return [snapped [expr {$channel_bottom + [lindex [dict get $track_of $net] 0] * $pitch}]]
@@ -380,24 +398,35 @@ foreach kind {nmos pmos} {
     }
 }
 
-# risers: NMOS up on Metal2, PMOS down on Metal4
+# risers: NMOS up on Metal2, PMOS down on Metal4, each finger's to its strap
+# and the leading one's on to its track
+set nmos_strap {drain 0.35 source 0.8 gate 1.25}
+set pmos_stack {drain 0.6 source 1.5}
+proc pmos_strap_y {role y} {
+    global pmos_stack pmos_bottom
+    if {$role eq "gate"} { return [expr {$y + $pmos_bottom + 0.3}] }
+    return [expr {$pmos_bottom - [dict get $pmos_stack $role]}]
+}
 foreach riser $risers {
-    lassign $riser kind net x y0 y1 what
+    lassign $riser kind net x y0 y1 role goes strapped
     set ty [track_y $net]
     if {$kind eq "nmos"} {
-        vertical metal2 $x [expr {($y0 + $y1) / 2}] $ty
-        via_stack $x $ty via2
-        if {$what eq "stripe" && $y1 - $y0 < 0.5} {
+        set strap [dict get $nmos_strap $role]
+        set top [expr {$goes ? $ty : $strap}]
+        vertical metal2 $x [expr {($y0 + $y1) / 2}] $top
+        if {$strapped} { via_stack $x $strap via2 }
+        if {$goes} { via_stack $x $ty via2 }
+        if {$role ne "gate" && $y1 - $y0 < 0.5} {
             paint_box metal1 [expr {$x - 0.15}] [expr {($y0 + $y1) / 2}] [expr {$x + 0.15}] [expr {($y0 + $y1) / 2 + 0.45}]
         }
     } else {
         set y0 [expr {$y0 + $pmos_bottom}]
         set y1 [expr {$y1 + $pmos_bottom}]
-        # Metal2 and Metal3 pads of the stacks are drawn long enough for the minimum area
-        if {$what eq "stripe"} {
-            set stack [expr {$y0 - 0.6}]
+        # Metal2 and Metal3 pads of unstrapped stacks are drawn long enough for the minimum area
+        if {$role ne "gate"} {
+            set stack [expr {$pmos_bottom - [dict get $pmos_stack $role]}]
             vertical metal2 $x $stack [expr {($y0 + $y1) / 2}]
-            vertical metal3 $x [expr {$stack - 0.45}] $stack
+            if {!$strapped} { vertical metal3 $x [expr {$stack - 0.45}] $stack }
             if {$y1 - $y0 < 0.5} {
                 paint_box metal1 [expr {$x - 0.15}] [expr {($y0 + $y1) / 2 - 0.45}] [expr {$x + 0.15}] [expr {($y0 + $y1) / 2}]
             }
@@ -406,10 +435,18 @@ foreach riser $risers {
             vertical metal2 $x $stack [expr {$stack + 0.45}]
             vertical metal3 $x $stack [expr {$stack + 0.45}]
         }
-        via_stack $x $stack {via2 via3}
-        vertical metal4 $x $ty $stack
-        via_stack $x $ty via3
+        via_stack $x $stack via2
+        if {$goes} {
+            via_stack $x $stack via3
+            vertical metal4 $x $ty $stack
+            via_stack $x $ty via3
+        }
     }
+}
+foreach strap $straps {
+    lassign $strap kind role x0 x1 y
+    set y [expr {$kind eq "nmos" ? [dict get $nmos_strap $role] : [pmos_strap_y $role $y]}]
+    paint_box metal3 [expr {$x0 - 0.15}] [expr {$y - 0.1}] [expr {$x1 + 0.15}] [expr {$y + 0.1}]
 }
 
 # tracks, with the cell's ports labelled at their left ends
