@@ -163,7 +163,7 @@ proc device_cell {model w l nf} {
 # The two sampling paths are mirror images about the middle of the sampler,
 # where the capacitors' risers come down between the preset switches.
 set sampler_nmos {MNLO MNMID gap MNDPAout MNPA MNDPAcsa MNDSAcsa MNSA MNDSAvctrl
-    MNPV MNWH gap MNHP MNPC MNDSBvctrl MNSB MNDSBcsb MNDPBcsb MNPB MNDPBout gap MNHI}
+    MNPV MNWH axis MNHP MNPC MNDSBvctrl MNSB MNDSBcsb MNDPBcsb MNPB MNDPBout gap MNHI}
 set sampler_pmos {MPLO MPMID MPWV MPWH MPDPAout MPPA MPDPAcsa MPDSAcsa
     MPSA MPDSAvctrl MPPV caps MPPC MPDSBvctrl MPSB MPDSBcsb MPDPBcsb MPPB MPDPBout MPHP MPHI}
 
@@ -172,7 +172,7 @@ proc row_items {prefix block kind} {
     if {$block eq "sampler"} {
         set items {}
         foreach name [set sampler_$kind] {
-            if {$name in {gap caps}} { lappend items $name } else { lappend items $prefix.X$name }
+            if {$name in {gap caps axis}} { lappend items $name } else { lappend items $prefix.X$name }
         }
         return $items
     }
@@ -200,9 +200,20 @@ set group_gap 2.4
 set lead 1.0
 
 set attach {}
+# The sampling capacitors' plates have a track at each edge of the channel, so
+# that their risers from either row run beside the switches' gate risers only
+# as far as the nearest edge, alike for both paths; the capacitors' risers join
+# the two tracks.
+set held_plates {xsamp_csa xsamp_csb}
+proc track_key {net kind} {
+    global held_plates
+    if {$net ni $held_plates} { return $net }
+    return "$net@[expr {$kind eq "nmos" ? "low" : "high"}]"
+}
+
 proc attach {net x layer} {
     global attach
-    dict lappend attach $net [list $x $layer]
+    dict lappend attach [track_key $net $layer] [list $x $layer]
 }
 
 # Place one row: each device cell with its x origin, groups (wells and oxides)
@@ -218,6 +229,11 @@ proc place_row {items x} {
         if {$item eq "caps"} {
             lappend slots [expr {$x + 0.3}]
             set x [expr {$x + 3.0}]
+            continue
+        }
+        if {$item eq "axis"} {
+            lappend slots [expr {$x + 0.8 - 1.1}]
+            set x [expr {$x + 1.6}]
             continue
         }
         set device [dict get $devices $item]
@@ -245,6 +261,15 @@ foreach entry $blocks {
     lassign $entry prefix block
     set nmos [place_row [row_items $prefix $block nmos] $x]
     set pmos [place_row [row_items $prefix $block pmos] $x]
+    # the sampler's NMOS mirror axis lies under its capacitors' slot
+    if {$block eq "sampler"} {
+        set shift [expr {[lindex $pmos 2 0] - [lindex $nmos 2 0]}]
+        if {$shift > 0} {
+            set nmos [place_row [row_items $prefix $block nmos] [expr {$x + $shift}]]
+        } else {
+            set pmos [place_row [row_items $prefix $block pmos] [expr {$x - $shift}]]
+        }
+    }
     dict set rows $block [list $nmos $pmos]
     set x [expr {max([lindex $nmos 3], [lindex $pmos 3]) + 3.0}]
     if {$block eq "cp"} {
@@ -265,9 +290,11 @@ foreach capacitor $capacitors {
     attach $top [expr {$center + $side * 0.8}] pmos
     attach $bottom $center pmos
 }
-attach xsamp_csa [expr {$sampling_slot - 0.8}] pmos
+foreach kind {nmos pmos} {
+    attach xsamp_csa [expr {$sampling_slot - 0.8}] $kind
+    attach xsamp_csb [expr {$sampling_slot + 0.8}] $kind
+}
 attach vss $sampling_slot pmos
-attach xsamp_csb [expr {$sampling_slot + 0.8}] pmos
 
 # the pump's two resistors hang below the NMOS row past its end
 set resistors {}
@@ -344,8 +371,10 @@ dict for {block pair} $rows {
 }
 
 # Left-edge assignment: each net takes the lowest track free over its span.
-set track_ends {}
+# The plates' tracks are the outermost, each with a supply's track beside it.
+set track_ends {1e9 1e9}
 set track_of {}
+set edges {xsamp_csa@low 0 xsamp_csb@low 0 vss 1}
 set spans {}
 dict for {net points} $attach {
     set xs [lmap p $points {lindex $p 0}]
@@ -354,6 +383,11 @@ dict for {net points} $attach {
 }
 foreach span [lsort -real -index 1 $spans] {
     lassign $span net x0 x1
+    if {[dict exists $edges $net]} {
+        dict set track_of $net [list [dict get $edges $net] $x0 $x1]
+        continue
+    }
+    if {$net in {vdd xsamp_csa@high xsamp_csb@high}} continue
     set chosen -1
     for {set k 0} {$k < [llength $track_ends]} {incr k} {
         if {[lindex $track_ends $k] < $x0 - 0.8} { set chosen $k; break }
@@ -362,12 +396,19 @@ foreach span [lsort -real -index 1 $spans] {
     lset track_ends $chosen $x1
     dict set track_of $net [list $chosen $x0 $x1]
 }
+set top [llength $track_ends]
+foreach span $spans {
+    lassign $span net x0 x1
+    if {$net eq "vdd"} { dict set track_of $net [list $top $x0 $x1] }
+    if {[string match *@high $net]} { dict set track_of $net [list [expr {$top + 1}] $x0 $x1] }
+}
 set channel_bottom 1.7
-set track_count [llength $track_ends]
+set track_count [expr {$top + 2}]
 set channel_top [expr {$channel_bottom + ($track_count - 1) * $pitch}]
 set pmos_bottom [snapped [expr {$channel_top + 2.6}]]
-proc track_y {net} {
+proc track_y {net {kind ""}} {
     global track_of channel_bottom pitch
+    if {$kind ne ""} { set net [track_key $net $kind] }
     return [snapped [expr {$channel_bottom + [lindex [dict get $track_of $net] 0] * $pitch}]]
 }
 puts "tracks: $track_count, nets: [dict size $track_of]"
@@ -409,7 +450,7 @@ proc pmos_strap_y {role y} {
 }
 foreach riser $risers {
     lassign $riser kind net x y0 y1 role goes strapped
-    set ty [track_y $net]
+    set ty [track_y $net $kind]
     if {$kind eq "nmos"} {
         set strap [dict get $nmos_strap $role]
         set top [expr {$goes ? $ty : $strap}]
@@ -583,9 +624,12 @@ foreach {x riser net} [list $ax [expr {$center - 0.8}] xsamp_csa $bx [expr {$cen
     paint_box via5 [expr {$x - 0.31}] [expr {$cap_base - 0.31}] [expr {$x + 0.31}] [expr {$cap_base + 0.31}]
     via_stack $x $cap_base via4
     horizontal metal4 [expr {min($x, $riser) - 0.1}] [expr {max($x, $riser) + 0.1}] $cap_base
-    vertical metal4 $riser [track_y $net] $cap_base
-    via_stack $riser [track_y $net] via3
+    vertical metal4 $riser [track_y $net nmos] $cap_base
+    via_stack $riser [track_y $net pmos] via3
+    via_stack $riser [track_y $net nmos] via3
 }
+# csb's Metal4 runs out as far as csa's, so that both plates see the same wire
+horizontal metal4 $bx [expr {$center + $outer + 0.1}] $cap_base
 set drop [expr {$cap_base + 1.2}]
 paint_box metal5 [expr {$center - 0.4}] [expr {$drop - 0.3}] [expr {$center + 0.4}] [expr {$plate_bottom + 0.1}]
 via_stack $center $drop via4
