@@ -165,24 +165,34 @@ proc device_cell {model w l nf} {
 set sampler_nmos {MNLO MNMID gap MNDPAout MNPA MNDPAcsa MNDSAcsa MNSA MNDSAvctrl
     MNPV MNWH axis MNHP MNPC MNDSBvctrl MNSB MNDSBcsb MNDPBcsb MNPB MNDPBout gap MNHI}
 set sampler_pmos {MPLO MPMID MPWV MPWH MPDPAout MPPA MPDPAcsa MPDSAcsa
-    MPSA MPDSAvctrl MPPV caps MPPC MPDSBvctrl MPSB MPDSBcsb MPDPBcsb MPPB MPDPBout MPHP MPHI}
+    MPSA MPDSAvctrl MPPV plates MPPC MPDSBvctrl MPSB MPDSBcsb MPDPBcsb MPPB MPDPBout MPHP MPHI}
 
 proc row_items {prefix block kind} {
     global devices sampler_nmos sampler_pmos
     if {$block eq "sampler"} {
         set items {}
         foreach name [set sampler_$kind] {
-            if {$name in {gap caps axis}} { lappend items $name } else { lappend items $prefix.X$name }
+            if {$name in {gap plates axis}} { lappend items $name } else { lappend items $prefix.X$name }
         }
         return $items
     }
+    # The phase generator's output stages go last, next to the sampler, to
+    # keep the phase lines short.
+    global cells
+    set outputs [lrange [dict get $cells nonoverlap ports] 8 end]
     set items [expr {$kind eq "pmos" ? "caps" : ""}]
+    set last {}
     dict for {name device} $devices {
         if {[dict get $device block] eq $block && [string match *_${kind} [dict get $device model]]} {
-            lappend items $name
+            lassign [dict get $device nets] drain gate source
+            if {$block eq "nonoverlap" && ($drain in $outputs || $source in $outputs)} {
+                lappend last $name
+            } else {
+                lappend items $name
+            }
         }
     }
-    return $items
+    return [concat $items $last]
 }
 
 # well or oxide group of a device: its row breaks between groups
@@ -200,11 +210,12 @@ set group_gap 2.4
 set lead 1.0
 
 set attach {}
-# The sampling capacitors' plates have a track at each edge of the channel, so
-# that their risers from either row run beside the switches' gate risers only
-# as far as the nearest edge, alike for both paths; the capacitors' risers join
-# the two tracks.
-set held_plates {xsamp_csa xsamp_csb}
+# The sampling capacitors' plates, out and vctrl have a track at each edge of
+# the channel, so that their risers from either row run beside the switches'
+# gate risers only as far as the nearest edge, alike for both paths. The
+# capacitors' risers join the plates' two tracks, and jumpers on either side of
+# them join those of out and vctrl.
+set held_plates {xsamp_csa xsamp_csb out vctrl}
 proc track_key {net kind} {
     global held_plates
     if {$net ni $held_plates} { return $net }
@@ -229,6 +240,11 @@ proc place_row {items x} {
         if {$item eq "caps"} {
             lappend slots [expr {$x + 0.3}]
             set x [expr {$x + 3.0}]
+            continue
+        }
+        if {$item eq "plates"} {
+            lappend slots [expr {$x + 2.0}]
+            set x [expr {$x + 6.2}]
             continue
         }
         if {$item eq "axis"} {
@@ -293,6 +309,10 @@ foreach capacitor $capacitors {
 foreach kind {nmos pmos} {
     attach xsamp_csa [expr {$sampling_slot - 0.8}] $kind
     attach xsamp_csb [expr {$sampling_slot + 0.8}] $kind
+    foreach side {-1 1} {
+        attach out [expr {$sampling_slot + $side * 1.6}] $kind
+        attach vctrl [expr {$sampling_slot + $side * 2.4}] $kind
+    }
 }
 attach vss $sampling_slot pmos
 
@@ -372,9 +392,9 @@ dict for {block pair} $rows {
 
 # Left-edge assignment: each net takes the lowest track free over its span.
 # The plates' tracks are the outermost, each with a supply's track beside it.
-set track_ends {1e9 1e9}
+set track_ends {1e9 1e9 1e9 1e9}
 set track_of {}
-set edges {xsamp_csa@low 0 xsamp_csb@low 0 vss 1}
+set edges {xsamp_csa@low 0 xsamp_csb@low 0 out@low 1 vctrl@low 2 vss 3}
 set spans {}
 dict for {net points} $attach {
     set xs [lmap p $points {lindex $p 0}]
@@ -387,7 +407,7 @@ foreach span [lsort -real -index 1 $spans] {
         dict set track_of $net [list [dict get $edges $net] $x0 $x1]
         continue
     }
-    if {$net in {vdd xsamp_csa@high xsamp_csb@high}} continue
+    if {$net eq "vdd" || [string match *@high $net]} continue
     set chosen -1
     for {set k 0} {$k < [llength $track_ends]} {incr k} {
         if {[lindex $track_ends $k] < $x0 - 0.8} { set chosen $k; break }
@@ -399,11 +419,11 @@ foreach span [lsort -real -index 1 $spans] {
 set top [llength $track_ends]
 foreach span $spans {
     lassign $span net x0 x1
-    if {$net eq "vdd"} { dict set track_of $net [list $top $x0 $x1] }
-    if {[string match *@high $net]} { dict set track_of $net [list [expr {$top + 1}] $x0 $x1] }
+    set above [dict create vdd 0 vctrl@high 1 out@high 2 xsamp_csa@high 3 xsamp_csb@high 3]
+    if {[dict exists $above $net]} { dict set track_of $net [list [expr {$top + [dict get $above $net]}] $x0 $x1] }
 }
 set channel_bottom 1.7
-set track_count [expr {$top + 2}]
+set track_count [expr {$top + 4}]
 set channel_top [expr {$channel_bottom + ($track_count - 1) * $pitch}]
 set pmos_bottom [snapped [expr {$channel_top + 2.6}]]
 proc track_y {net {kind ""}} {
@@ -495,9 +515,10 @@ dict for {net span} $track_of {
     lassign $span k x0 x1
     set ty [track_y $net]
     paint_box metal3 [expr {$x0 - 0.15}] [expr {$ty - 0.1}] [expr {$x1 + 0.15}] [expr {$ty + 0.1}]
-    if {$net in $top_ports} {
+    lassign [split $net @] plain edge
+    if {$plain in $top_ports && $edge ne "high"} {
         box [snapped $x0]um [snapped $ty]um [snapped $x0]um [snapped $ty]um
-        label $net c metal3
+        label $plain c metal3
         port make
     }
 }
@@ -628,6 +649,15 @@ foreach {x riser net} [list $ax [expr {$center - 0.8}] xsamp_csa $bx [expr {$cen
     via_stack $riser [track_y $net pmos] via3
     via_stack $riser [track_y $net nmos] via3
 }
+foreach side {-1 1} {
+    foreach {offset net} {1.6 out 2.4 vctrl} {
+        set x [expr {$center + $side * $offset}]
+        vertical metal4 $x [track_y $net nmos] [track_y $net pmos]
+        via_stack $x [track_y $net nmos] via3
+        via_stack $x [track_y $net pmos] via3
+    }
+}
+
 # csb's Metal4 runs out as far as csa's, so that both plates see the same wire
 horizontal metal4 $bx [expr {$center + $outer + 0.1}] $cap_base
 set drop [expr {$cap_base + 1.2}]
