@@ -9,6 +9,7 @@ and corner that showed it. Block by block, then the loop.
 .. include:: design_notes/cp.rst
 .. include:: design_notes/sampler.rst
 .. include:: design_notes/nonoverlap.rst
+.. include:: design_notes/layout.rst
 .. include:: design_notes/ring.rst
 .. include:: design_notes/cml.rst
 .. include:: design_notes/noise.rst

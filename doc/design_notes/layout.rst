@@ -1,0 +1,121 @@
+Layout of cp_sampler
+====================
+
+Script: ``layout/cp_sampler.tcl`` (Magic, ``make layout``), with
+``layout/extblock.py`` and ``layout/plot.py``. Configuration:
+``signoff/cp_sampler.toml``; bench ``leak`` (``benches/leak.py``).
+
+Every device comes from the kit's Magic generators, one instance for each
+schematic device, with the finger width of the schematic on the generator's
+10 nm grid. NMOS sit in one row with their contact stripes' tops aligned, PMOS
+in a row above, and between them runs a channel of Metal3 tracks at 0.63 um
+pitch, one net to a track over the span of its terminals (nets whose spans do
+not meet share a track). NMOS terminals rise to their track on Metal2 and PMOS
+terminals come down on Metal4, so the two rows never share a riser layer.
+Gates are contacted on the side away from the channel and their risers pass
+over the gate between the contact stripes. Fingers of one terminal are strapped
+on Metal3 beside the device, and only the middle one goes on to the channel.
+
+The blocks are placed left to right as nonoverlap, sampler and cp. The phase
+generator keeps its netlist order except that its output stages come last,
+next to the sampler. The sampler's two paths are mirror images about one axis,
+shared by both rows, over which the capacitors sit. The nets that the spur
+depends on (csa, csb, out and vctrl) each take two tracks, one at each edge
+of the channel, with vss and vdd as the next tracks inward; NMOS terminals
+use the lower one and PMOS terminals the upper one, and jumpers beside the
+capacitors' risers join them. Wells are split by bulk net (vdd, vddl, the
+sampler's nwh and the pump's tl), each with its own tap and tie at the start
+of its group, and thin-oxide devices stand apart from thick-oxide ones. The
+NMOS row has a substrate tap below it and another between the devices and the
+channel, so the switches of the held nodes are guarded above and below.
+
+CsA and CsB are drawn as two 10 by 20 um halves each, A B B A on one Metal5
+sheet (vss). CsB's inner halves are joined on TopMetal1 and CsA's outer halves
+on TopMetal2 over them. Both come down through a slot in the PMOS row, and
+csb's Metal4 runs out as far as csa's. The pump's dummy capacitor sits over a
+slot of its own, and its two rppd lie past the end of the NMOS row.
+
+Failures met
+------------
+rppd not extracted
+  The first LVS found no rppd in the layout. Magic writes the resistor's GDS
+  without EXTBlock (111/0), so the kit's extraction does not see a resistor.
+  Fix: ``extblock.py`` covers each rppd cell of the GDS with EXTBlock, as the
+  kit's PCell does.
+
+0.363 um drawn 0.37 um
+  LVS then failed on the pump's XMNAB alone (0.37 um in the layout for
+  0.363 um, 1.9 %), because the generator rounds widths to 10 nm. Fix: the
+  script rounds each finger to the nearest 10 nm itself (0.36 um, 0.8 %).
+
+Well taps at the well's edge
+  DRC NW.e and NW.e1: the n-tap strips ran to the right edge of their wells,
+  and the well reached 0.45 um over the strip, where 0.62 um is needed inside
+  thick oxide. Fix: strips end 0.8 um inside the well, which rises 1.0 um over
+  the rail.
+
+Minimum areas
+  DRC M1.d, M2.d and M3.d: the stripes of 0.3 um fingers (0.063 um2 of
+  Metal1), the Metal2 and Metal3 pads of the PMOS via stacks and the tracks of
+  nets with one terminal. Fix: short stripes get 0.45 um more Metal1 on the
+  channel side, stack pads are 0.45 um longer, and no track is shorter than
+  0.6 um.
+
+Thick oxide between narrow devices
+  DRC TGO.f: a 0.3 um NMOS between taller neighbours left a neck of
+  ThickGateOx 0.85 um wide (0.86 um minimum). Fix: a substrate tap strip over
+  the NMOS row, whose thick oxide joins every device's. At 0.45 um from the
+  stripes its pSD came within 0.4 um of the gates (pSD.j1), so it starts
+  0.75 um above them.
+
+Gate pads of 0.3 um fingers
+  DRC M1.b in the 0.3 um NMOS: the generator's gate pad came 0.17 um from the
+  stripe's Metal1. Fix: gate to contact spacing 0.25 um on fingers under
+  0.5 um. Elsewhere it is 0.19 um, raised to 0.41 um less half the gate length
+  on short gates so that a riser over the gate clears the stripes' Metal2.
+
+Long pump output
+  With the sampler at the left end, out and vctrl crossed the phase generator
+  to reach the pump and carried 353 fF of wire each. Fix: the sampler between
+  the phase generator and the pump (out 212 fF, vctrl 245 fF), then the
+  strapped fingers and the wider track pitch (the whole cell from 6.6 to
+  5.7 pF).
+
+Leakage run at ff
+  The first bench leak at ff and 105 C stopped on its operating point
+  ('timestep too small'). Its nodesets named nets inside the phase generator
+  by the schematic's hierarchy (xcps.xnov.qm1), which the flat extraction
+  calls xcps.xnov_qm1, so ngspice started from no guess. Fix: a deck whose
+  cells hold the extracted cp_sampler writes such paths as the flat netlist
+  names them (``benches/benchenv.py``), and the ff point converged.
+
+Common centroid
+  Split plates do not match one 20 um plate in LVS, because netgen adds the
+  halves' areas and perimeters and compares both. Fix: the sampler's
+  schematic holds the four halves. Each pair has 1.2 % more capacitance than
+  one plate, from the longer perimeter, in both paths alike.
+
+The 50 MHz spur on the extraction
+  Bench sampler at tt with the first extracted cell gave -28.07 to -28.39 dBc
+  over its five mismatch samples (row at most -35 dBc; the schematic gave
+  -59.38), nearly the same in every sample, so the cause was drawn and not
+  random. In the shared channel a net's neighbours fell where the track
+  assignment put them, and risers ran beside each other for tens of um, so
+  the phase lines coupled unequally into the held nodes. pma coupled 21.0 fF
+  into out against 10.9 fF from pmab, 10.0 from pmb and 9.2 from pmbb, so
+  every swap kicked about 34 fC into out, of opposite sign at alternate
+  swaps. First fix: the plates' two edge tracks and the common mirror axis,
+  which balanced the phase lines' coupling into csa and csb (sha 2.60 fF and
+  shb 2.65 fF, from 14.2 and 10.1 fF) but left the spur at -31.7 to -32.2 dBc.
+  Second fix: edge tracks for out and vctrl too, and the phase generator's
+  output stages next to the sampler. The kick into out per swap, true less
+  complement lines, fell from 10.3 fF to 0.02 fF, and the spur to SPUR_FINAL.
+
+Not done
+--------
+The complement phase lines carry 81 to 94 fF and the true ones 53 to 60 fF,
+and each pair differs between the paths by up to 7 fF (pmab 81.3, pmbb
+88.7 fF), which skews the swaps of the two paths; lengthening the lighter
+tracks would even them out. The n-well of nwh is no longer loaded by the
+100 fF that its schematic carried, since the extraction holds no well
+capacitance.
