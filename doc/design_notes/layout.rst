@@ -109,7 +109,8 @@ The 50 MHz spur on the extraction
   shb 2.65 fF, from 14.2 and 10.1 fF) but left the spur at -31.7 to -32.2 dBc.
   Second fix: edge tracks for out and vctrl too, and the phase generator's
   output stages next to the sampler. The kick into out per swap, true less
-  complement lines, fell from 10.3 fF to 0.02 fF, and the spur to SPUR_FINAL.
+  complement lines, fell from 10.3 fF to 0.02 fF, and the spur to -41.17 to
+  -41.98 dBc over the five samples at tt.
 
 Not done
 --------
