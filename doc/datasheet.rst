@@ -3,8 +3,10 @@ euclase-fabric: datasheet
 
 A 1.6 to 3.2 GHz integer-N clock synthesizer on IHP SG13G2: 100 MHz in, N = 4M
 with M = 4..8, a differential CML clock and a CMOS copy out, with the ping-pong
-sampled loop filter. Every analog block is a schematic of kit devices with
-estimated wire loads; nothing is drawn yet. The logic (rtl/, doc/logic.rst)
+sampled loop filter. Every analog block is a schematic of kit devices.
+cp_sampler (pump, sampler and phase generator) is also drawn, and its
+extraction stands in the loop, sampler and standby benches; the other blocks
+carry estimated wire loads. The logic (rtl/, doc/logic.rst)
 calibrates the band and the pump, declares lock and runs standby; the
 real-number model (model/, doc/model.rst) wraps it for cold start, standby and
 the comparison with the transistors. Every figure names the run that made it
@@ -136,8 +138,44 @@ sampler).
    :alt: phase noise by source at tt, drawn by benches/plot_noise.py from the
          tt run of bench noise (a generated file)
 
+Layout of cp_sampler
+--------------------
+cp_sampler is drawn in Magic by layout/cp_sampler.tcl from the kit's device
+generators (doc/design_notes/layout.rst). The figures below are from the
+signoff run of signoff/cp_sampler.toml at e600775 (extracted layout), where
+DRC (the kit's KLayout deck) and LVS passed and the verdict was SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - size (area, reported and not bound)
+     - 698.9 x 120.7 um (84,355 um2)
+   * - wiring capacitance, whole cell (Magic, capacitance only)
+     - 5.20 pF
+   * - wiring on out, vctrl, c1n
+     - 131, 155, 22 fF
+   * - wiring on csa, csb
+     - 46.7, 45.2 fF
+   * - wiring on pma, pmab, pmb, pmbb
+     - 60.3, 81.3, 59.0, 88.7 fF
+   * - wiring on sha, shab, shb, shbb
+     - 52.7, 93.7, 57.5, 88.4 fF
+   * - standby leakage into the held filter at 105 C, worst of vlo, vmid, vhi
+     - 6.25 pA (tt), 5.93 pA (ss), 7.95 pA (ff)
+
+The leakage is bench leak: the extracted cell alone in standby, fed from
+{vdd} and {vddl}, ib through 120 kOhm and the presets from sources through
+1 kOhm, the filter's nodes forced and read at DC. With the same extraction
+at tt, bench sampler gave a 50 MHz spur of -41.17 to -41.98 dBc over its five
+mismatch samples (the schematic gave -59.38 dBc in the run at 6abd708).
+
+.. image:: img/cp_sampler_layout.png
+   :alt: cp_sampler as drawn, drawn by layout/plot.py from build/layout/cp_sampler.gds
+         (a generated file)
+
 Not built yet
 -------------
-The layout of cp_sampler and its extracted netlist in the loop, and the logic
-through the kit's OpenROAD flow: signoff/pending lists each, with what its rows
-wait for.
+The logic through the kit's OpenROAD flow: signoff/pending lists it, with what
+its rows wait for.
