@@ -1,9 +1,5 @@
-# cp_sampler in Magic: run from build/layout as
+# cp_sampler in Magic, run from build/layout (make layout):
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/cp_sampler.tcl
-# Devices come from the kit's generators. NMOS sit in a row under a channel of
-# Metal3 tracks and PMOS in a row above it. NMOS terminals rise to their track
-# on Metal2, PMOS terminals come down on Metal4, so the two rows never share a
-# riser layer. Every net has its own track over the span of its terminals.
 
 set netlists ../netlist
 set grid 0.005
@@ -326,7 +322,6 @@ foreach name {xcp.XRN xcp.XRP} {
     lappend resistors [list $name $resistor_x]
     set resistor_x [expr {$resistor_x + 2.6}]
 }
-set right_end $x
 
 # terminals and tracks
 
@@ -452,7 +447,6 @@ foreach kind {nmos pmos} {
         if {$kind eq "pmos"} { set oy [expr {$oy + $pmos_bottom}] }
         box [snapped $ox]um [snapped $oy]um [snapped $ox]um [snapped $oy]um
         getcell [dict get $shapes cell] child 0 0
-        dict set placed_at $name [list $ox $oy]
         set bbox [dict get $shapes bbox]
         dict lappend extent $kind [list [expr {$ox + [lindex $bbox 0]}] [expr {$oy + [lindex $bbox 1]}] \
             [expr {$ox + [lindex $bbox 2]}] [expr {$oy + [lindex $bbox 3]}]]
