@@ -100,14 +100,15 @@ doc/datasheet.rst.
 It needs, on the machine: `signoff` (the project's sign-off command: the
 checks are its, and only a last line `SIGNOFF PASS` from it is signed off; a
 run that ends `SIGNOFF OPEN` has items still on signoff/pending), ngspice 45
-with the IHP SG13G2 kit under `$PDK_ROOT`, xschem, GNU make and Python 3 (the
+with the IHP SG13G2 kit under `$PDK_ROOT`, xschem, Magic, KLayout's Python module, GNU make and Python 3 (the
 Python packages in requirements.txt, which `.ci/run` installs).
 
     make lock    # the main job: the loop locking at the typical corner, its figures, and build/plots/lock_tt.png
     make test    # unit tests, then signoff run on each configuration in signoff/, then signoff/pending
 
 `.ci/run` installs the Python packages and runs `make test`. Other targets:
-`make netlist` (every xschem leaf into build/netlist/), `make unit DECK=benches/unit/X.sp CORNER=tt`
+`make netlist` (every xschem leaf into build/netlist/), `make layout` (cp_sampler drawn in
+Magic into build/layout/, and its LVS schematic), `make unit DECK=benches/unit/X.sp CORNER=tt`
 (one unit bench), `make crossings` and `make drift` (the blocks at the
 crossings of the specification's ranges, and the band kept from one
 temperature extreme to the other; records in doc/runs/), `make loop-full` (the
@@ -119,13 +120,14 @@ pump, filter, sampler and three bands, about 2 CPU-minutes).
 
 | path | what |
 |---|---|
-| cells/ | leaf cells, xschem schematics with estimated wire loads (cw_*) |
+| cells/ | leaf cells, xschem schematics with estimated wire loads (cw_*) except cp, sampler and nonoverlap, whose wires come from the drawn cp_sampler |
+| layout/ | cp_sampler.tcl (the Magic script that draws cp_sampler), extblock.py (EXTBlock over its rppd), plot.py (doc/img/cp_sampler_layout.png) |
 | spice/ | hand-written levels: cp_sampler (pump, sampler, phase generator), pll_core (the synthesizer below its logic) |
 | benches/ | the sign-off benches (vco.py, pll.py for blocks and loop), their decks and measurements, unit benches in benches/unit/, the behavioural reference loop |
 | rtl/ | the logic in synthesisable SystemVerilog (top euclase_logic): sequencer, band search, pump trim, lock and loss of lock, registers, standby; manual in doc/logic.rst |
 | model/ | the real-number SystemVerilog model around the logic (euclase_model.sv, one block a file, and its testbench euclase_run.sv; doc/model.rst) and loop.py, the loop's equations in their exact discrete ping-pong form with the noise budget |
 | benches/logic/, benches/logic.py | the logic's Icarus reset test and its self-checking bench around the model (bench logic) |
 | benches/cosim/ | the d_cosim wrapper of the logic that drives the settling run, and its demo deck |
-| signoff/ | euclase.toml (the configuration), euclase.limits.toml (the locked limits, unchanged), pending |
+| signoff/ | euclase.toml (the configuration), cp_sampler.toml (the drawn cell: DRC, LVS and its standby leakage), the locked limits files (unchanged), pending |
 | doc/ | blocks.rst (ports and levels), datasheet.rst, design_notes.rst, design_review.rst, runs/, attempts/ |
 | tests/ | unit tests of the measurements, the tuning rules, the loop's equations, the model's driver and the logic bench's parsing; tests/cases/ holds the model's nominal parameters, tests/faults/ the planted faults |
