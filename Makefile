@@ -13,7 +13,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist layout lock test unit loop-full clean lint cosim cosim-demo model crossings drift noise
+.PHONY: all netlist layout layout-plot lock test unit loop-full clean lint cosim cosim-demo model crossings drift noise
 all: netlist
 
 netlist: $(NETLISTS)
@@ -37,6 +37,10 @@ build/layout/cp_sampler.gds: layout/cp_sampler.tcl layout/extblock.py $(DRAWN)
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cp_sampler.tcl > magic.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@ (see build/layout/magic.log)"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
+
+# doc/img/cp_sampler_layout.png, a generated file
+layout-plot: layout
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/cp_sampler.gds doc/img/cp_sampler_layout.png
 
 build/lvs/cp_sampler.spice: $(DRAWN)
 	@mkdir -p build/lvs
