@@ -42,9 +42,10 @@ build/layout/cp_sampler.gds: layout/cp_sampler.tcl layout/extblock.py $(DRAWN)
 layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/cp_sampler.gds doc/img/cp_sampler_layout.png
 
+# The schematics' estimated wire loads (cw_*) stay out of the LVS schematic.
 build/lvs/cp_sampler.spice: $(DRAWN)
 	@mkdir -p build/lvs
-	cat $^ > $@
+	grep -hv '^cw_' $^ > $@
 
 # One unit deck at one corner: make unit DECK=benches/unit/ring_tb.sp CORNER=tt
 CORNER ?= tt

@@ -249,6 +249,106 @@ C {lab_pin.sym} 3020 1630 0 0 {name=l138 sig_type=std_logic lab=pin}
 C {lab_pin.sym} 2980 1600 0 0 {name=l139 sig_type=std_logic lab=preb}
 C {lab_pin.sym} 3020 1600 0 0 {name=l140 sig_type=std_logic lab=nwh}
 T {preset to C1's node: p half 40/0.4 um (8 fingers); with the n half about 150-200 Ohm at 1.25-2.05 V so that 30 pF settles in about 35 ns behind a 1 kOhm follower} 3060 1550 0 0 0.18 0.18 {}
+C {capa.sym} 200 1860 0 0 {name=cw_out m=1 value=15f footprint=1206 device="wire load"}
+C {lab_pin.sym} 200 1830 0 0 {name=l141 sig_type=std_logic lab=out}
+C {lab_pin.sym} 200 1890 0 0 {name=l142 sig_type=std_logic lab=vss}
+T {pump output, about 100 um from cp across the cell} 260 1810 0 0 0.18 0.18 {}
+C {capa.sym} 760 1860 0 0 {name=cw_csa m=1 value=4f footprint=1206 device="wire load"}
+C {lab_pin.sym} 760 1830 0 0 {name=l143 sig_type=std_logic lab=csa}
+C {lab_pin.sym} 760 1890 0 0 {name=l144 sig_type=std_logic lab=vss}
+T {CsA plate to its switches, 25 um} 820 1810 0 0 0.18 0.18 {}
+C {capa.sym} 1320 1860 0 0 {name=cw_csb m=1 value=4f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1320 1830 0 0 {name=l145 sig_type=std_logic lab=csb}
+C {lab_pin.sym} 1320 1890 0 0 {name=l146 sig_type=std_logic lab=vss}
+T {CsB plate, 25 um} 1380 1810 0 0 0.18 0.18 {}
+C {capa.sym} 1880 1860 0 0 {name=cw_vctrl m=1 value=15f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1880 1830 0 0 {name=l147 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1880 1890 0 0 {name=l148 sig_type=std_logic lab=vss}
+T {vctrl, 100 um to the lpf and the v2i} 1940 1810 0 0 0.18 0.18 {}
+C {capa.sym} 2440 1860 0 0 {name=cw_c1n m=1 value=15f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2440 1830 0 0 {name=l149 sig_type=std_logic lab=c1n}
+C {lab_pin.sym} 2440 1890 0 0 {name=l150 sig_type=std_logic lab=vss}
+T {C1 node, 100 um to the lpf} 2500 1810 0 0 0.18 0.18 {}
+C {capa.sym} 3000 1860 0 0 {name=cw_pin m=1 value=6f footprint=1206 device="wire load"}
+C {lab_pin.sym} 3000 1830 0 0 {name=l151 sig_type=std_logic lab=pin}
+C {lab_pin.sym} 3000 1890 0 0 {name=l152 sig_type=std_logic lab=vss}
+T {preset inner node, 40 um} 3060 1810 0 0 0.18 0.18 {}
+C {capa.sym} 200 2120 0 0 {name=cw_vlo m=1 value=15f footprint=1206 device="wire load"}
+C {lab_pin.sym} 200 2090 0 0 {name=l153 sig_type=std_logic lab=vlo}
+C {lab_pin.sym} 200 2150 0 0 {name=l154 sig_type=std_logic lab=vss}
+T {preset line from the bias, 100 um} 260 2070 0 0 0.18 0.18 {}
+C {capa.sym} 760 2120 0 0 {name=cw_vmid m=1 value=15f footprint=1206 device="wire load"}
+C {lab_pin.sym} 760 2090 0 0 {name=l155 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 760 2150 0 0 {name=l156 sig_type=std_logic lab=vss}
+T {preset line, 100 um} 820 2070 0 0 0.18 0.18 {}
+C {capa.sym} 1320 2120 0 0 {name=cw_vhi m=1 value=15f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1320 2090 0 0 {name=l157 sig_type=std_logic lab=vhi}
+C {lab_pin.sym} 1320 2150 0 0 {name=l158 sig_type=std_logic lab=vss}
+T {preset line, 100 um} 1380 2070 0 0 0.18 0.18 {}
+C {capa.sym} 1880 2120 0 0 {name=cw_pma m=1 value=8f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1880 2090 0 0 {name=l159 sig_type=std_logic lab=pma}
+C {lab_pin.sym} 1880 2150 0 0 {name=l160 sig_type=std_logic lab=vss}
+T {phase line from nonoverlap, 50 um} 1940 2070 0 0 0.18 0.18 {}
+C {capa.sym} 2440 2120 0 0 {name=cw_pmab m=1 value=8f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2440 2090 0 0 {name=l161 sig_type=std_logic lab=pmab}
+C {lab_pin.sym} 2440 2150 0 0 {name=l162 sig_type=std_logic lab=vss}
+T {phase line from nonoverlap, 50 um} 2500 2070 0 0 0.18 0.18 {}
+C {capa.sym} 3000 2120 0 0 {name=cw_pmb m=1 value=8f footprint=1206 device="wire load"}
+C {lab_pin.sym} 3000 2090 0 0 {name=l163 sig_type=std_logic lab=pmb}
+C {lab_pin.sym} 3000 2150 0 0 {name=l164 sig_type=std_logic lab=vss}
+T {phase line from nonoverlap, 50 um} 3060 2070 0 0 0.18 0.18 {}
+C {capa.sym} 200 2380 0 0 {name=cw_pmbb m=1 value=8f footprint=1206 device="wire load"}
+C {lab_pin.sym} 200 2350 0 0 {name=l165 sig_type=std_logic lab=pmbb}
+C {lab_pin.sym} 200 2410 0 0 {name=l166 sig_type=std_logic lab=vss}
+T {phase line from nonoverlap, 50 um} 260 2330 0 0 0.18 0.18 {}
+C {capa.sym} 760 2380 0 0 {name=cw_sha m=1 value=8f footprint=1206 device="wire load"}
+C {lab_pin.sym} 760 2350 0 0 {name=l167 sig_type=std_logic lab=sha}
+C {lab_pin.sym} 760 2410 0 0 {name=l168 sig_type=std_logic lab=vss}
+T {phase line from nonoverlap, 50 um} 820 2330 0 0 0.18 0.18 {}
+C {capa.sym} 1320 2380 0 0 {name=cw_shab m=1 value=8f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1320 2350 0 0 {name=l169 sig_type=std_logic lab=shab}
+C {lab_pin.sym} 1320 2410 0 0 {name=l170 sig_type=std_logic lab=vss}
+T {phase line from nonoverlap, 50 um} 1380 2330 0 0 0.18 0.18 {}
+C {capa.sym} 1880 2380 0 0 {name=cw_shb m=1 value=8f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1880 2350 0 0 {name=l171 sig_type=std_logic lab=shb}
+C {lab_pin.sym} 1880 2410 0 0 {name=l172 sig_type=std_logic lab=vss}
+T {phase line from nonoverlap, 50 um} 1940 2330 0 0 0.18 0.18 {}
+C {capa.sym} 2440 2380 0 0 {name=cw_shbb m=1 value=8f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2440 2350 0 0 {name=l173 sig_type=std_logic lab=shbb}
+C {lab_pin.sym} 2440 2410 0 0 {name=l174 sig_type=std_logic lab=vss}
+T {phase line from nonoverlap, 50 um} 2500 2330 0 0 0.18 0.18 {}
+C {capa.sym} 3000 2380 0 0 {name=cw_pre m=1 value=8f footprint=1206 device="wire load"}
+C {lab_pin.sym} 3000 2350 0 0 {name=l175 sig_type=std_logic lab=pre}
+C {lab_pin.sym} 3000 2410 0 0 {name=l176 sig_type=std_logic lab=vss}
+T {preset control line, 50 um} 3060 2330 0 0 0.18 0.18 {}
+C {capa.sym} 200 2640 0 0 {name=cw_preb m=1 value=8f footprint=1206 device="wire load"}
+C {lab_pin.sym} 200 2610 0 0 {name=l177 sig_type=std_logic lab=preb}
+C {lab_pin.sym} 200 2670 0 0 {name=l178 sig_type=std_logic lab=vss}
+T {preset control line, 50 um} 260 2590 0 0 0.18 0.18 {}
+C {capa.sym} 760 2640 0 0 {name=cw_plo m=1 value=8f footprint=1206 device="wire load"}
+C {lab_pin.sym} 760 2610 0 0 {name=l179 sig_type=std_logic lab=plo}
+C {lab_pin.sym} 760 2670 0 0 {name=l180 sig_type=std_logic lab=vss}
+T {preset control line, 50 um} 820 2590 0 0 0.18 0.18 {}
+C {capa.sym} 1320 2640 0 0 {name=cw_plob m=1 value=8f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1320 2610 0 0 {name=l181 sig_type=std_logic lab=plob}
+C {lab_pin.sym} 1320 2670 0 0 {name=l182 sig_type=std_logic lab=vss}
+T {preset control line, 50 um} 1380 2590 0 0 0.18 0.18 {}
+C {capa.sym} 1880 2640 0 0 {name=cw_pmid m=1 value=8f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1880 2610 0 0 {name=l183 sig_type=std_logic lab=pmid}
+C {lab_pin.sym} 1880 2670 0 0 {name=l184 sig_type=std_logic lab=vss}
+T {preset control line, 50 um} 1940 2590 0 0 0.18 0.18 {}
+C {capa.sym} 2440 2640 0 0 {name=cw_pmidb m=1 value=8f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2440 2610 0 0 {name=l185 sig_type=std_logic lab=pmidb}
+C {lab_pin.sym} 2440 2670 0 0 {name=l186 sig_type=std_logic lab=vss}
+T {preset control line, 50 um} 2500 2590 0 0 0.18 0.18 {}
+C {capa.sym} 3000 2640 0 0 {name=cw_phi m=1 value=8f footprint=1206 device="wire load"}
+C {lab_pin.sym} 3000 2610 0 0 {name=l187 sig_type=std_logic lab=phi}
+C {lab_pin.sym} 3000 2670 0 0 {name=l188 sig_type=std_logic lab=vss}
+T {preset control line, 50 um} 3060 2590 0 0 0.18 0.18 {}
+C {capa.sym} 200 2900 0 0 {name=cw_phib m=1 value=8f footprint=1206 device="wire load"}
+C {lab_pin.sym} 200 2870 0 0 {name=l189 sig_type=std_logic lab=phib}
+C {lab_pin.sym} 200 2930 0 0 {name=l190 sig_type=std_logic lab=vss}
+T {preset control line, 50 um} 260 2850 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 3190 0 0 {name=MPWV l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 3160 0 0 {name=l191 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 3220 0 0 {name=l192 sig_type=std_logic lab=nwh}
@@ -277,3 +377,15 @@ C {lab_pin.sym} 2460 3160 0 0 {name=l207 sig_type=std_logic lab=pin}
 C {lab_pin.sym} 2460 3220 0 0 {name=l208 sig_type=std_logic lab=out}
 C {lab_pin.sym} 2420 3190 0 0 {name=l209 sig_type=std_logic lab=sbhb}
 C {lab_pin.sym} 2460 3190 0 0 {name=l210 sig_type=std_logic lab=vdd}
+C {capa.sym} 3000 3190 0 0 {name=cw_nwh m=1 value=100f footprint=1206 device="wire load"}
+C {lab_pin.sym} 3000 3160 0 0 {name=l211 sig_type=std_logic lab=nwh}
+C {lab_pin.sym} 3000 3220 0 0 {name=l212 sig_type=std_logic lab=vss}
+T {n-well of the six held-side pmos to substrate (about 300 um2, 120 um of edge) and its wire} 3060 3140 0 0 0.18 0.18 {}
+C {capa.sym} 200 3450 0 0 {name=cw_sbh m=1 value=8f footprint=1206 device="wire load"}
+C {lab_pin.sym} 200 3420 0 0 {name=l213 sig_type=std_logic lab=sbh}
+C {lab_pin.sym} 200 3480 0 0 {name=l214 sig_type=std_logic lab=vss}
+T {standby control line, 50 um} 260 3400 0 0 0.18 0.18 {}
+C {capa.sym} 760 3450 0 0 {name=cw_sbhb m=1 value=8f footprint=1206 device="wire load"}
+C {lab_pin.sym} 760 3420 0 0 {name=l215 sig_type=std_logic lab=sbhb}
+C {lab_pin.sym} 760 3480 0 0 {name=l216 sig_type=std_logic lab=vss}
+T {standby control line, 50 um} 820 3400 0 0 0.18 0.18 {}

@@ -3,10 +3,10 @@ euclase-fabric: datasheet
 
 A 1.6 to 3.2 GHz integer-N clock synthesizer on IHP SG13G2: 100 MHz in, N = 4M
 with M = 4..8, a differential CML clock and a CMOS copy out, with the ping-pong
-sampled loop filter. Every analog block is a schematic of kit devices.
-cp_sampler (pump, sampler and phase generator) is also drawn, and its
-extraction stands in the loop, sampler and standby benches; the other blocks
-carry estimated wire loads. The logic (rtl/, doc/logic.rst)
+sampled loop filter. Every analog block is a schematic of kit devices with
+estimated wire loads. cp_sampler (pump, sampler and phase generator) is also
+drawn and signed off alone, but its extraction is not yet in the loop's
+benches. The logic (rtl/, doc/logic.rst)
 calibrates the band and the pump, declares lock and runs standby; the
 real-number model (model/, doc/model.rst) wraps it for cold start, standby and
 the comparison with the transistors. Every figure names the run that made it
@@ -167,9 +167,18 @@ DRC (the kit's KLayout deck) and LVS passed and the verdict was SIGNOFF PASS.
 
 The leakage is bench leak: the extracted cell alone in standby, fed from
 {vdd} and {vddl}, ib through 120 kOhm and the presets from sources through
-1 kOhm, the filter's nodes forced and read at DC. With the same extraction
-at tt, bench sampler gave a 50 MHz spur of -41.17 to -41.98 dBc over its five
-mismatch samples (the schematic gave -59.38 dBc in the run at 6abd708).
+1 kOhm, the filter's nodes forced and read at DC.
+
+The same extraction was tried in place of the schematics in the benches of
+signoff/euclase.toml, by hand. Bench sampler gave a 50 MHz spur of -41.17 to
+-41.98 dBc at tt and -40.86 to -43.66 dBc at ff over its five mismatch
+samples (the schematic gave -59.38 and -59.27 dBc in the run at 6abd708).
+At ss the phase generator's toggle stopped, so the sampling capacitors never
+swapped. Bench loop at tt held within 38.2 ps, moved vctrl by 0.75 mV at the
+handover, counted 320 ring cycles with the right sign at 47.6 mW and read the
+100 MHz spur at -69.8 dBc, but the model's 500 ps step disagreed by 85.2 %
+(row 20 %, 6.60 % on the schematic). The loop's benches therefore still
+simulate the schematics, and signoff/pending says what must change.
 
 .. image:: img/cp_sampler_layout.png
    :alt: cp_sampler as drawn, drawn by layout/plot.py from build/layout/cp_sampler.gds

@@ -112,11 +112,33 @@ The 50 MHz spur on the extraction
   complement lines, fell from 10.3 fF to 0.02 fF, and the spur to -41.17 to
   -41.98 dBc over the five samples at tt.
 
+The extraction in the loop's benches
+  With signoff/euclase.toml listing the drawn cell, so that benches loop,
+  sampler and standby simulated its extraction, and the wire loads gone from
+  cp, sampler and nonoverlap, bench sampler at ss read -121 to -139 dBc: the
+  sampling capacitors never swapped, because the phase generator's toggle
+  stopped. Its clock lines carry 86 fF (ck) and 72 fF (ckb) of wire, of which
+  15 fF couples ck to Tb and 9.9 fF ck to ckb, on inverters of 1/2.5 um drawn
+  for about 10 fF, and the edges at ss and 105 C no longer finish within half
+  a reference period. Bench loop at tt with the extraction missed
+  model_agreement (85.2 %, against 6.60 % on the schematic): after the 500 ps
+  step the transistor loop rang (460, 224, -221, -213 ps every 20 cycles)
+  where the model settles smoothly (500, 384, 222, 93 ps); the model's blocks
+  are measured on the schematics, and the extraction adds 131 fF on out and
+  155 fF on vctrl (C2 is 0.7 pF). Not fixed: the layout key and the wire
+  loads were put back as they were, so the loop's benches simulate the
+  schematics until the phase generator's clock drivers and the riser
+  coupling change.
+
 Not done
 --------
 The complement phase lines carry 81 to 94 fF and the true ones 53 to 60 fF,
 and each pair differs between the paths by up to 7 fF (pmab 81.3, pmbb
 88.7 fF), which skews the swaps of the two paths; lengthening the lighter
-tracks would even them out. The n-well of nwh is no longer loaded by the
+tracks would even them out. Every riser runs beside its device's other
+risers at minimum spacing as far as the nearer of their two tracks, so inside
+the phase generator's flip-flops the clock couples 10 to 15 fF into the data
+nodes; a channel of the generator's own, with fewer tracks, or wider riser
+spacing would cut it. The n-well of nwh is no longer loaded by the
 100 fF that its schematic carried, since the extraction holds no well
 capacitance.

@@ -120,7 +120,7 @@ pump, filter, sampler and three bands, about 2 CPU-minutes).
 
 | path | what |
 |---|---|
-| cells/ | leaf cells, xschem schematics with estimated wire loads (cw_*) except cp, sampler and nonoverlap, whose wires come from the drawn cp_sampler |
+| cells/ | leaf cells, xschem schematics with estimated wire loads (cw_*) |
 | layout/ | cp_sampler.tcl (the Magic script that draws cp_sampler), extblock.py (EXTBlock over its rppd), plot.py (doc/img/cp_sampler_layout.png) |
 | spice/ | hand-written levels: cp_sampler (pump, sampler, phase generator), pll_core (the synthesizer below its logic) |
 | benches/ | the sign-off benches (vco.py, pll.py for blocks and loop), their decks and measurements, unit benches in benches/unit/, the behavioural reference loop |
