@@ -142,7 +142,7 @@ Layout of cp_sampler
 --------------------
 cp_sampler is drawn in Magic by layout/cp_sampler.tcl from the kit's device
 generators (doc/design_notes/layout.rst). The figures below are from the
-signoff run of signoff/cp_sampler.toml at e600775 (extracted layout), where
+signoff run of signoff/cp_sampler.toml at 06c20ca (extracted layout), where
 DRC (the kit's KLayout deck) and LVS passed and the verdict was SIGNOFF PASS.
 
 .. list-table::
