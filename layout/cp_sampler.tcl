@@ -121,13 +121,15 @@ proc merged {items} {
 }
 
 # Gate to contact distance is raised on short gates so that a 0.2 um riser over
-# the gate clears the contact stripes' Metal2 by 0.21 um.
+# the gate lies 0.4 um from the contact stripes' risers: at the minimum 0.21 um
+# the clock of the phase generator's toggle coupled so much into its data
+# nodes that the toggle stopped at ss.
 proc device_cell {model w l nf} {
     global shapes_of
     set pmos [string match *pmos $model]
     # the generator keeps widths on a 10 nm grid: 0.363 um is drawn 0.36 um, within LVS's 1 %
     set finger [expr {round($w / $nf * 100) / 100.0}]
-    set spacing [expr {max(0.19, ceil((0.41 - $l / 2.0) / 0.005) * 0.005)}]
+    set spacing [expr {max(0.19, ceil((0.6 - $l / 2.0) / 0.005) * 0.005)}]
     # on fingers under 0.5 um the generator's gate pad comes within 0.17 um of the stripes' Metal1
     if {$finger < 0.5} { set spacing [expr {max($spacing, 0.25)}] }
     set key "$model $finger $l $nf"
