@@ -388,7 +388,8 @@ dict for {block pair} $rows {
 }
 
 # Left-edge assignment: each net takes the lowest track free over its span.
-# The plates' tracks are the outermost, each with a supply's track beside it.
+# The plates' tracks are the outermost, then those of out and vctrl, then a
+# supply's on either side.
 set track_ends {1e9 1e9 1e9 1e9}
 set track_of {}
 set edges {xsamp_csa@low 0 xsamp_csb@low 0 out@low 1 vctrl@low 2 vss 3}
