@@ -141,9 +141,10 @@ sampler).
 Layout of cp_sampler
 --------------------
 cp_sampler is drawn in Magic by layout/cp_sampler.tcl from the kit's device
-generators (doc/design_notes/layout.rst). The figures below are from the
-signoff run of signoff/cp_sampler.toml at 06c20ca (extracted layout), where
-DRC (the kit's KLayout deck) and LVS passed and the verdict was SIGNOFF PASS.
+generators (doc/design_notes/layout.rst). DRC (the kit's KLayout deck) and
+LVS pass in signoff/cp_sampler.toml. Size and wiring come from its signoff
+run at 3738aba (checks drc, lvs, pex and faults), the leakage from its bench
+leak by hand at 105 C on the same layout (extracted).
 
 .. list-table::
    :header-rows: 1
@@ -151,34 +152,38 @@ DRC (the kit's KLayout deck) and LVS passed and the verdict was SIGNOFF PASS.
    * - figure
      - value
    * - size (area, reported and not bound)
-     - 698.9 x 120.7 um (84,355 um2)
+     - 775.7 x 117.6 um (91,179 um2)
    * - wiring capacitance, whole cell (Magic, capacitance only)
-     - 5.20 pF
+     - 4.19 pF
    * - wiring on out, vctrl, c1n
-     - 131, 155, 22 fF
+     - 129, 155, 16 fF
    * - wiring on csa, csb
-     - 46.7, 45.2 fF
+     - 42.4, 40.9 fF
    * - wiring on pma, pmab, pmb, pmbb
-     - 60.3, 81.3, 59.0, 88.7 fF
+     - 54.0, 84.4, 52.6, 87.0 fF
    * - wiring on sha, shab, shb, shbb
-     - 52.7, 93.7, 57.5, 88.4 fF
+     - 48.9, 91.0, 50.7, 88.8 fF
    * - standby leakage into the held filter at 105 C, worst of vlo, vmid, vhi
-     - 6.25 pA (tt), 5.93 pA (ss), 7.95 pA (ff)
+     - 5.14 pA (tt), 5.21 pA (ss), 7.12 pA (ff)
 
 The leakage is bench leak: the extracted cell alone in standby, fed from
 {vdd} and {vddl}, ib through 120 kOhm and the presets from sources through
 1 kOhm, the filter's nodes forced and read at DC.
 
-The same extraction was tried in place of the schematics in the benches of
-signoff/euclase.toml, by hand. Bench sampler gave a 50 MHz spur of -41.17 to
--41.98 dBc at tt and -40.86 to -43.66 dBc at ff over its five mismatch
-samples (the schematic gave -59.38 and -59.27 dBc in the run at 6abd708).
-At ss the phase generator's toggle stopped, so the sampling capacitors never
-swapped. Bench loop at tt held within 38.2 ps, moved vctrl by 0.75 mV at the
-handover, counted 320 ring cycles with the right sign at 47.6 mW and read the
-100 MHz spur at -69.8 dBc, but the model's 500 ps step disagreed by 85.2 %
-(row 20 %, 6.60 % on the schematic). The loop's benches therefore still
-simulate the schematics, and signoff/pending says what must change.
+The extraction was tried in the benches of signoff/euclase.toml, by hand at
+3738aba: bench sampler read a 50 MHz spur of -46.12 to -51.22 dBc at tt,
+-49.92 to -58.60 dBc at ss and -42.48 to -46.06 dBc at ff over its five
+mismatch samples (the schematic gave -59.38, -65.93 and -59.27 dBc in the run
+at 6abd708), taking 472 and 662 CPU-seconds at tt and ff. Bench loop at tt
+held within 22.8 ps, moved vctrl by 2.45 mV at the handover, counted 320 ring
+cycles with the right sign at 47.3 mW and read the 100 MHz spur of the
+settling run at -65.9 dBc, for 2,341 CPU-seconds (the schematic's three
+corners took 92 CPU-minutes in the run at 6abd708), but the model's 500 ps
+step disagreed by 43.0 % (row 20 %, 6.60 % on the schematic). At ss the same
+loop, once in ping-pong, held only within 198 ps (row 100 ps), with the 50 MHz
+spur of the settling run at -18.6 dBc and the 100 MHz one at -24.1 dBc, and
+the model disagreed by 128 %. The loop's benches therefore still simulate the
+schematics, and signoff/pending says what is missing.
 
 .. image:: img/cp_sampler_layout.png
    :alt: cp_sampler as drawn, drawn by layout/plot.py from build/layout/cp_sampler.gds

@@ -71,8 +71,8 @@ Thick oxide between narrow devices
 Gate pads of 0.3 um fingers
   DRC M1.b in the 0.3 um NMOS: the generator's gate pad came 0.17 um from the
   stripe's Metal1. Fix: gate to contact spacing 0.25 um on fingers under
-  0.5 um. Elsewhere it is 0.19 um, raised to 0.41 um less half the gate length
-  on short gates so that a riser over the gate clears the stripes' Metal2.
+  0.5 um. Elsewhere it is 0.19 um, raised on short gates so that a riser over
+  the gate lies 0.4 um from the stripes' risers (see below).
 
 Long pump output
   With the sampler at the left end, out and vctrl crossed the phase generator
@@ -117,28 +117,34 @@ The extraction in the loop's benches
   sampler and standby simulated its extraction, and the wire loads gone from
   cp, sampler and nonoverlap, bench sampler at ss read -121 to -139 dBc: the
   sampling capacitors never swapped, because the phase generator's toggle
-  stopped. Its clock lines carry 86 fF (ck) and 72 fF (ckb) of wire, of which
-  15 fF couples ck to Tb and 9.9 fF ck to ckb, on inverters of 1/2.5 um drawn
-  for about 10 fF, and the edges at ss and 105 C no longer finish within half
-  a reference period. Bench loop at tt with the extraction missed
-  model_agreement (85.2 %, against 6.60 % on the schematic): after the 500 ps
-  step the transistor loop rang (460, 224, -221, -213 ps every 20 cycles)
-  where the model settles smoothly (500, 384, 222, 93 ps); the model's blocks
-  are measured on the schematics, and the extraction adds 131 fF on out and
-  155 fF on vctrl (C2 is 0.7 pF). Not fixed: the layout key and the wire
-  loads were put back as they were, so the loop's benches simulate the
-  schematics until the phase generator's clock drivers and the riser
-  coupling change.
+  stopped. Its clock lines carried 86 fF (ck) and 72 fF (ckb) of wire on
+  inverters of 1/2.5 um, 15 fF of it coupling ck to Tb, mostly where a gate's
+  riser ran 0.21 um from its device's stripe risers up to the nearer track.
+  Bench loop at tt missed model_agreement by far (85.2 %, against 6.60 % on
+  the schematic). Fix: risers over a gate 0.4 um from the stripes' risers,
+  which brought ck to 60 fF, ckb to 49 fF and the cell from 5.2 to 4.2 pF.
+  Bench sampler then read -46.12 to -51.22 dBc at tt, -49.92 to -58.60 dBc at
+  ss and -42.48 to -46.06 dBc at ff, and bench loop at tt held within
+  22.8 ps, moved vctrl by 2.45 mV at the handover and counted 320 cycles with
+  the right sign at 47.3 mW, with the 100 MHz spur of the settling run at
+  -65.9 dBc. model_agreement is still missed, at 43.0 %: after the 500 ps
+  step the transistor loop settles faster and swings further (479, 337, 53,
+  -143, -158 ps every 20 cycles) than the model (500, 384, 222, 93, 5 ps).
+  The model's blocks are measured on the schematics, while the extraction
+  adds 129 fF on out and 155 fF on vctrl (C2 is 0.7 pF); which of them moves
+  the step is not yet known. At ss the loop held only within 198 ps once in
+  ping-pong (row 100 ps), with a 50 MHz spur of -18.6 dBc at the end of the
+  settling run, and the model disagreed by 128 %. Not fixed: the layout key and
+  the wire loads are back as they were, and the loop's benches simulate the
+  schematics.
 
 Not done
 --------
-The complement phase lines carry 81 to 94 fF and the true ones 53 to 60 fF,
-and each pair differs between the paths by up to 7 fF (pmab 81.3, pmbb
-88.7 fF), which skews the swaps of the two paths; lengthening the lighter
-tracks would even them out. Every riser runs beside its device's other
-risers at minimum spacing as far as the nearer of their two tracks, so inside
-the phase generator's flip-flops the clock couples 10 to 15 fF into the data
-nodes; a channel of the generator's own, with fewer tracks, or wider riser
-spacing would cut it. The n-well of nwh is no longer loaded by the
-100 fF that its schematic carried, since the extraction holds no well
-capacitance.
+The complement phase lines carry 84 to 91 fF and the true ones 49 to 54 fF,
+and each pair differs between the paths by up to 2.6 fF (pmab 84.4, pmbb
+87.0 fF), which skews the swaps of the two paths a little; lengthening the
+lighter tracks would even them out. Every riser still runs beside its
+device's other risers as far as the nearer of their two tracks; a channel of
+the phase generator's own, with fewer tracks, would shorten them. The n-well
+of nwh is no longer loaded by the 100 fF that its schematic carried, since
+the extraction holds no well capacitance.
