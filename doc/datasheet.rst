@@ -142,9 +142,9 @@ Layout of cp_sampler
 --------------------
 cp_sampler is drawn in Magic by layout/cp_sampler.tcl from the kit's device
 generators (doc/design_notes/layout.rst). DRC (the kit's KLayout deck) and
-LVS pass in signoff/cp_sampler.toml. Size and wiring come from its signoff
-run at 3738aba (checks drc, lvs, pex and faults), the leakage from its bench
-leak by hand at 105 C on the same layout (extracted).
+LVS pass in signoff/cp_sampler.toml. The figures below come from its signoff
+run at eacd570 (SIGNOFF PASS, extracted layout); the wiring of single nets is
+read from the same extraction.
 
 .. list-table::
    :header-rows: 1
@@ -182,7 +182,8 @@ corners took 92 CPU-minutes in the run at 6abd708), but the model's 500 ps
 step disagreed by 43.0 % (row 20 %, 6.60 % on the schematic). At ss the same
 loop, once in ping-pong, held only within 198 ps (row 100 ps), with the 50 MHz
 spur of the settling run at -18.6 dBc and the 100 MHz one at -24.1 dBc, and
-the model disagreed by 128 %. The loop's benches therefore still simulate the
+the model disagreed by 128 %. At ff it held within 12.7 ps and the model
+disagreed by 22.7 %. The loop's benches therefore still simulate the
 schematics, and signoff/pending says what is missing.
 
 .. image:: img/cp_sampler_layout.png

@@ -134,7 +134,8 @@ The extraction in the loop's benches
   adds 129 fF on out and 155 fF on vctrl (C2 is 0.7 pF); which of them moves
   the step is not yet known. At ss the loop held only within 198 ps once in
   ping-pong (row 100 ps), with a 50 MHz spur of -18.6 dBc at the end of the
-  settling run, and the model disagreed by 128 %. Not fixed: the layout key and
+  settling run, and the model disagreed by 128 %; at ff it held within
+  12.7 ps and the model disagreed by 22.7 %. Not fixed: the layout key and
   the wire loads are back as they were, and the loop's benches simulate the
   schematics.
 
