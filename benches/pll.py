@@ -189,7 +189,7 @@ def standby(ctx, log):
     wake = modelrun.relock_us(params, ctx.folder / "model_relock", worst * 1e-12, ring_wake, workers=benchenv.jobs(),
                               codes=codes)
     for row in wake["cases"]:
-        log(f"  model wake, M {row['m']}, cml_div4 phase {row['phase']}: first error {row['first_error_ps']:.0f} ps, "
+        log(f"  model wake, M {row['m']}, ring phase at the release {row['phase']}/16: first error {row['first_error_ps']:.0f} ps, "
             f"droop {row['droop_mv']:.1f} mV, within 100 ppm after {row['relock_us']:.3f} us")
     print(f"run: wake at {ctx.corner}, {ctx.temp:g} C after 10 ms of standby with that leakage "
           "(real-number model around the RTL, parameters from the block benches, schematic)")
