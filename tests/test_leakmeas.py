@@ -108,3 +108,10 @@ def test_alone_deck_takes_sources_not_the_bias():
     assert "vvmid vmid_s 0 1.6500" in alone and "rib vdd ib_cp" in alone
     with_bias = leakmeas._standby_deck(HELD, VDD)
     assert "xbias" in with_bias and "xlpf" in with_bias and "rib vdd" not in with_bias
+
+
+def test_cool_deck_goes_to_gmin_stepping_without_nodesets():
+    cool = leakmeas._standby_deck(HELD, VDD, nodesets=False)
+    assert ".nodeset" not in cool and "noopiter" in cool
+    hot = leakmeas._standby_deck(HELD, VDD)
+    assert hot.count(".nodeset") == 2 and "noopiter" not in hot
