@@ -146,27 +146,6 @@ measured scalar. The detector, divider, preset and offset runs are four short
 decks run side by side (``benches/modelmeas.py``), about 1.5 CPU-minutes a
 corner.
 
-parameter                              nominal              source
-====================================== ==================== =============================================
-``f_vlo_b``, ``f_vmid_b``, ``f_vhi_b`` plan (Hz)            bench blocks, bands 0 to 31 at the presets
-``icp_k``, k = 0 to 15                 24 µA × 1.097^k      bench blocks, mean of UP and DN at vmid
-``vlo``, ``vmid``, ``vhi``             1.25, 1.65, 2.05 V   bench blocks (presets)
-``r``, ``c1``, ``c2``                  14 kΩ, 30 pF, 0.7 pF bench blocks (filter)
-``cs``                                 0.6 pF               bench blocks, scaled from C2 (not measured)
-``ron``                                1 kΩ                 unit bench samp_ron
-``r_preset``                           1 kΩ                 unit bench samp_preset
-``q_offset_vlo``, ``_vmid``, ``_vhi``  0 C                  unit bench cp_tran (equal pulses, code 7)
-``leak_a``                             100 pA               bench standby at 105 C (extracted cp_sampler)
-``pfd_reset_s``                        246 ps               unit bench pfd_late
-``late_after_s``                       1 ns                 unit bench pfd_late
-``ref_skew_s``                         113 ps               unit bench pfd_late (refin to ref)
-``tspc_delay_s``                       342 ps               unit bench tspc_div_m
-``wake_start_s``                       2 ns                 bench standby at 105 C (ring's wake)
-``wake_ppm_k``, k = 0 to 7             0                    bench standby at 105 C (ring's wake)
-``ref_period_s``                       10 ns                fixed
-``ref_jitter_s``, ``seed``             0, 1                 logic bench
-``ring_scale``                         1                    logic bench (0.80, 1.23 and 0.70)
-=======
 ====================================== ==================== ==============================================
 parameter                              nominal              source, at the bench's corner
 ====================================== ==================== ==============================================
