@@ -47,16 +47,12 @@ CASES = [
     ("bench", "s1_offset", ["+offset=-14e-15"]),
     ("bench", "s2_m_in_standby", []),
     ("bench", "s3_skew", []),
-] + [
-    ("bench", "wake_offset", [f"+m={m}"]) for m in range(4, 9)
 ]
 
 CHECK_LINE = re.compile(r"^(PASS|FAIL) (.+?): (.*)$")
 DONE_LINE = re.compile(r"^done (\S+): (\d+) checks$")
 UNKNOWN_LINE = re.compile(r"^unknown_outputs = (\d+)$")
 SURVEY_LINE = re.compile(r"^reset (.+): (\d+) unknown$")
-WAKE_LINE = re.compile(r"^wake (\d+) (\d+) (-?\d+\.\d+)$")
-WAKE_PHASES = 16
 
 
 class BenchError(RuntimeError):
@@ -93,35 +89,6 @@ def parse_case(text, case):
     if done == 0 or done != len(passed) + len(missed):
         raise BenchError(f"case {case}: {len(passed) + len(missed)} check lines, the bench counted {done}")
     return passed, missed
-
-
-def parse_wake(text, m):
-    """Offsets (ps) of the first compared edges after each wake at one M, one for
-    every ring phase, in phase order."""
-    offsets = {}
-    for line in text.splitlines():
-        if not line.startswith("wake "):
-            continue
-        match = WAKE_LINE.match(line)
-        if not match:
-            raise BenchError(f"M {m}: unreadable wake line '{line}'")
-        if int(match.group(1)) != m:
-            raise BenchError(f"M {m}: wake line of M {match.group(1)}")
-        phase = int(match.group(2))
-        if phase in offsets:
-            raise BenchError(f"M {m}: phase {phase} printed twice")
-        offsets[phase] = float(match.group(3))
-    if sorted(offsets) != list(range(WAKE_PHASES)):
-        raise BenchError(f"M {m}: wake offsets for phases {sorted(offsets)}, expected 0 to {WAKE_PHASES - 1}")
-    return [offsets[k] for k in range(WAKE_PHASES)]
-
-
-def worst_offset(offsets):
-    """The offset of largest magnitude over {M: [offset, ...]}, with its M and phase."""
-    if not offsets or any(not values for values in offsets.values()):
-        raise BenchError("no wake offsets")
-    return max(((value, m, phase) for m, values in offsets.items() for phase, value in enumerate(values)),
-               key=lambda row: abs(row[0]))
 
 
 def tools():
@@ -170,26 +137,14 @@ def main():
 
     images = {"count": count_image, "bench": bench_image}
 
-    texts = {}
-
     def run(index):
         bench, case, args = CASES[index]
         args = [f"+case={case}", f"+params={PARAMS}", "+quiet"] + args
-        texts[index] = simulate(vvp, images[bench], args, work / f"case{index:02d}_{case}.log")
-        return parse_case(texts[index], case)
+        return parse_case(simulate(vvp, images[bench], args, work / f"case{index:02d}_{case}.log"), case)
 
     jobs = max(1, min(4, (os.cpu_count() or 1) // 2))
     with ThreadPoolExecutor(jobs) as pool:
         results = list(pool.map(run, range(len(CASES))))
-
-    offsets = {}
-    for index, (_, case, args) in enumerate(CASES):
-        if case == "wake_offset":
-            m = int(args[0].split("=")[1])
-            offsets[m] = parse_wake(texts[index], m)
-            print(f"wake offsets at M {m} over {WAKE_PHASES} ring phases: "
-                  f"{min(offsets[m]):.1f} to {max(offsets[m]):.1f} ps")
-    worst, worst_m, worst_phase = worst_offset(offsets)
 
     passed = sum(len(p) for p, _ in results)
     missed = [name for _, m in results for name in m]
@@ -198,9 +153,6 @@ def main():
     print(f"{len(CASES)} runs, {passed + len(missed)} checks, {len(missed)} failed")
     print(f"unknown_outputs = {unknown}")
     print(f"failures = {len(missed)}")
-    print(f"run: first compared edges after wake, M = 4 to 8 and {WAKE_PHASES} ring phases each "
-          f"(real-number model around the RTL, nominal parameters); worst at M {worst_m}, phase {worst_phase}")
-    print(f"wake_offset_ps = {abs(worst):.1f}")
     print(f"wall time: logic - {time.time() - start:.0f} s, cpu {spicerun.cpu_seconds():.0f} s")
 
 

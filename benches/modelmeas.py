@@ -149,7 +149,7 @@ rck cks clk 50
 vhold holds 0 pwl(0 {{vddl}} {DIV_RELEASE:.4e} {{vddl}} {DIV_RELEASE + 100e-12:.4e} 0)
 rhold holds hold 1k
 {decks.bits("s", s, 3, vddl="vddl")}
-xd vdl 0 clk s0 s1 s2 hold fdiv hc tspc_div
+xd vdl 0 clk s0 s1 s2 hold fdiv tspc_div
 cl fdiv 0 15f
 .options method=trap
 .control

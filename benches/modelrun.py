@@ -17,7 +17,7 @@ import spicerun
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 M_VALUES = (4, 5, 6, 7, 8)
-START_PHASES = (0, 4, 8, 12)        # the ring's phase at the release, in sixteenths
+START_PHASES = (0, 1, 2, 3)
 PPM_LIMIT = 100.0
 HOLD_S = 1.0e-6            # a settled figure needs this long in band before the run ends
 BASELINE_EDGES = 20
@@ -332,8 +332,8 @@ def relock_us(params, folder, leak_a, wake, workers=1, standby_us=10000.0, after
               codes=None):
     """Standby of standby_us with the filter leaking leak_a, then the time from
     the wake write to within 100 ppm in frequency, worst over M = 4..8 and
-    over four phases of the ring at the divider's release. The ring wakes as
-    wake gives (wake_params). Each case is a cold start first, or, with codes
+    over cml_div4's four start phases. The ring wakes as wake gives
+    (wake_params). Each case is a cold start first, or, with codes
     ({M: (band, trim)}), an acquisition on those held codes."""
     params = dict(params, **wake_params(wake))
     cases = []

@@ -65,7 +65,7 @@ rctl vcs vctrl 1k noisy=0
 {decks.bits("b", band, 5)}
 xv2i vdd 0 vctrl vmid ib_v2i ita itb v2i
 xring vdd vddl 0 ita itb b0 b1 b2 b3 b4 sb op on ring
-xdiv vdd vddl 0 ib_div op on 0 d4p d4n cml_div4
+xdiv vdd 0 ib_div op on d4p d4n cml_div4
 xc2c1 vdd vddl 0 ib_c2c1 d4p d4n dclk cml2cmos
 cdclk dclk 0 15f
 xbuf vdd 0 ib_buf op on clkp clkn cml_buf

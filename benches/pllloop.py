@@ -587,9 +587,7 @@ vref refs 0 pulse(0 {{vddl}} 1 100p 100p 4.9n 10n)
 rref refs refin 50
 vrst rsts 0 pwl(0 {{vddl}} 1 {{vddl}} 1.0001 0)
 rrst rsts rst 1k
-* the divider runs free at the operating point (held there, cml_div4 leaves the deck without one)
-* and is held for the last nanosecond before its release
-vhold holds 0 pwl(0 0 {release*1e9-1.1:.3f}n 0 {release*1e9-1.0:.3f}n {{vddl}} {release*1e9:.3f}n {{vddl}} {release*1e9+0.1:.3f}n 0)
+vhold holds 0 pwl(0 {{vddl}} {release*1e9:.3f}n {{vddl}} {release*1e9+0.1:.3f}n 0)
 rhold holds hold 1k
 vm1 m1s 0 {{vddl}}
 rm1 m1s m1 1k

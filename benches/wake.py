@@ -67,9 +67,9 @@ rctl vcs vctrl 1k
 {decks.bits("s", 0, 3)}
 xv2i vdd 0 vctrl vmid ib_v2i ita itb v2i
 xring vdd vddl 0 ita itb b0 b1 b2 b3 b4 sb op on ring
-xdiv vdd vddl 0 ib_div op on holdc d4p d4n cml_div4
+xdiv vdd 0 ib_div op on d4p d4n cml_div4
 xc2c1 vdd vddl 0 ib_c2c1 d4p d4n dclk cml2cmos
-xtspc vddl 0 dclk s0 s1 s2 hold fdiv holdc tspc_div
+xtspc vddl 0 dclk s0 s1 s2 hold fdiv tspc_div
 cfdiv fdiv 0 15f
 xbuf vdd 0 ib_buf op on clkp clkn cml_buf
 {decks.CLOCK_NET}xc2c2 vdd vddl 0 ib_c2c2 op on clkcmos cml2cmos

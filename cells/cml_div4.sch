@@ -6,12 +6,10 @@ S {}
 E {}
 T {cml_div4: two HBT CML master-slave divide-by-2 stages. Input: the ring's CML (cm vdd-0.2..0.3 V). ib 20 uA into MB0; tails mirror it (unit 20 uA = hv nmos w=2u l=1u). Each stage: clock EFs level-shift one VBE so the clock pair sits under the data pairs; every npn V_CE about VBE + swing, below 1.5 V.} 0 -400 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -400 -290 0 0 {name=p8 lab=vddl}
 C {iopin.sym} -400 -280 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -260 0 0 {name=p3 lab=ib}
 C {ipin.sym} -400 -240 0 0 {name=p4 lab=inp}
 C {ipin.sym} -400 -220 0 0 {name=p5 lab=inn}
-C {ipin.sym} -400 -210 0 0 {name=p9 lab=hold}
 C {opin.sym} -400 -200 0 0 {name=p6 lab=op}
 C {opin.sym} -400 -180 0 0 {name=p7 lab=on}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MB0 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -356,96 +354,3 @@ C {sg13g2_pr/rhigh.sym} 1200 4680 0 0 {name=RKBs2 w=0.5u l=18.4u model=rhigh bod
 C {lab_pin.sym} 1200 4650 0 0 {name=l207 lab=ebs2}
 C {lab_pin.sym} 1200 4710 0 0 {name=l208 lab=ts2}
 T {keep-alive} 1250 4640 0 0 0.2 0.2 {}
-T {hold: a 1.2 V input shifted to 3.3 V (rst). rst steals the tails of master 1 and slave 2 through mqb1 and on, so stage 1 holds 1 and op stays high; the other two latches follow their clocks. After the release the first ring edge turns op low and the third turns it high again.} 0 2900 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3000 0 0 {name=MLS1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2970 0 0 {name=lz1_t lab=holdl}
-C {lab_pin.sym} -20 3000 0 1 {name=lz1_g lab=hold}
-C {lab_pin.sym} 20 3030 0 0 {name=lz1_s lab=vss}
-C {lab_pin.sym} 20 3000 0 0 {name=lz1_b lab=vss}
-T {holdl = !hold on vddl} 70 2980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 3000 0 0 {name=MLS2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 2970 0 0 {name=lz2_t lab=vddl}
-C {lab_pin.sym} 380 3000 0 1 {name=lz2_g lab=hold}
-C {lab_pin.sym} 420 3030 0 0 {name=lz2_s lab=holdl}
-C {lab_pin.sym} 420 3000 0 0 {name=lz2_b lab=vddl}
-T {holdl} 470 2980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 3000 0 0 {name=MLS3 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 2970 0 0 {name=lz3_t lab=rstb}
-C {lab_pin.sym} 780 3000 0 1 {name=lz3_g lab=hold}
-C {lab_pin.sym} 820 3030 0 0 {name=lz3_s lab=vss}
-C {lab_pin.sym} 820 3000 0 0 {name=lz3_b lab=vss}
-T {level shifter: hold pulls rstb low} 870 2980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3000 0 0 {name=MLS4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 2970 0 0 {name=lz4_t lab=rstl}
-C {lab_pin.sym} 1180 3000 0 1 {name=lz4_g lab=holdl}
-C {lab_pin.sym} 1220 3030 0 0 {name=lz4_s lab=vss}
-C {lab_pin.sym} 1220 3000 0 0 {name=lz4_b lab=vss}
-T {the release: rstl falls through this one} 1270 2980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 3260 0 0 {name=MLS5 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 3230 0 0 {name=lz5_t lab=vdd}
-C {lab_pin.sym} -20 3260 0 1 {name=lz5_g lab=rstl}
-C {lab_pin.sym} 20 3290 0 0 {name=lz5_s lab=rstb}
-C {lab_pin.sym} 20 3260 0 0 {name=lz5_b lab=vdd}
-T {weak cross-coupled pull-up, lightly loaded so that rstl still rises in well under a nanosecond} 70 3240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 3260 0 0 {name=MLS6 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 3230 0 0 {name=lz6_t lab=vdd}
-C {lab_pin.sym} 380 3260 0 1 {name=lz6_g lab=rstb}
-C {lab_pin.sym} 420 3290 0 0 {name=lz6_s lab=rstl}
-C {lab_pin.sym} 420 3260 0 0 {name=lz6_b lab=vdd}
-T {weak cross-coupled pull-up} 470 3240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 3260 0 0 {name=MRm1 l=0.45u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 3230 0 0 {name=lz7_t lab=mqb1}
-C {lab_pin.sym} 780 3260 0 1 {name=lz7_g lab=rst}
-C {lab_pin.sym} 820 3290 0 0 {name=lz7_s lab=tm1}
-C {lab_pin.sym} 820 3260 0 0 {name=lz7_b lab=vss}
-T {master 1 held at mq1 = 1: takes its 0.8 mA tail through mqb1's load; wide, so tm1 rises far enough to turn the clock pair off} 870 3240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3260 0 0 {name=MRs2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 3230 0 0 {name=lz8_t lab=on}
-C {lab_pin.sym} 1180 3260 0 1 {name=lz8_g lab=rst}
-C {lab_pin.sym} 1220 3290 0 0 {name=lz8_s lab=ts2}
-C {lab_pin.sym} 1220 3260 0 0 {name=lz8_b lab=vss}
-T {slave 2 held at op = 1 (0.4 mA tail); 8u took the whole tail but left cml_div4_tb without an operating point at ff} 1270 3240 0 0 0.2 0.2 {}
-C {capa.sym} 0 3520 0 0 {name=cw_rst m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 3490 0 0 {name=lz9_p lab=rst}
-C {lab_pin.sym} 0 3550 0 0 {name=lz9_m lab=vss}
-T {rst to both latches} 40 3510 0 0 0.2 0.2 {}
-C {capa.sym} 400 3520 0 0 {name=cw_rstb m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 400 3490 0 0 {name=lz10_p lab=rstb}
-C {lab_pin.sym} 400 3550 0 0 {name=lz10_m lab=vss}
-T {short local net} 440 3510 0 0 0.2 0.2 {}
-C {capa.sym} 800 3520 0 0 {name=cw_holdl m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 800 3490 0 0 {name=lz11_p lab=holdl}
-C {lab_pin.sym} 800 3550 0 0 {name=lz11_m lab=vss}
-T {short local net} 840 3510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 3800 0 0 {name=MLB1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 3770 0 0 {name=lz1_t lab=vdd}
-C {lab_pin.sym} -20 3800 0 1 {name=lz1_g lab=rstl}
-C {lab_pin.sym} 20 3830 0 0 {name=lz1_s lab=rstx}
-C {lab_pin.sym} 20 3800 0 0 {name=lz1_b lab=vdd}
-T {rst buffer: the latch only drives this gate} 70 3780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 3800 0 0 {name=MLB2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 3770 0 0 {name=lz2_t lab=rstx}
-C {lab_pin.sym} 380 3800 0 1 {name=lz2_g lab=rstl}
-C {lab_pin.sym} 420 3830 0 0 {name=lz2_s lab=vss}
-C {lab_pin.sym} 420 3800 0 0 {name=lz2_b lab=vss}
-T {rst buffer} 470 3780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 3800 0 0 {name=MLB3 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 3770 0 0 {name=lz3_t lab=vdd}
-C {lab_pin.sym} 780 3800 0 1 {name=lz3_g lab=rstx}
-C {lab_pin.sym} 820 3830 0 0 {name=lz3_s lab=rst}
-C {lab_pin.sym} 820 3800 0 0 {name=lz3_b lab=vdd}
-T {rst driver: about 40 fF of reset gates, edges near 100 ps} 870 3780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3800 0 0 {name=MLB4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 3770 0 0 {name=lz4_t lab=rst}
-C {lab_pin.sym} 1180 3800 0 1 {name=lz4_g lab=rstx}
-C {lab_pin.sym} 1220 3830 0 0 {name=lz4_s lab=vss}
-C {lab_pin.sym} 1220 3800 0 0 {name=lz4_b lab=vss}
-T {rst driver} 1270 3780 0 0 0.2 0.2 {}
-C {capa.sym} 0 4060 0 0 {name=cw_rstl m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 4030 0 0 {name=lz5_p lab=rstl}
-C {lab_pin.sym} 0 4090 0 0 {name=lz5_m lab=vss}
-T {short local net} 40 4050 0 0 0.2 0.2 {}
-C {capa.sym} 400 4060 0 0 {name=cw_rstx m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 400 4030 0 0 {name=lz6_p lab=rstx}
-C {lab_pin.sym} 400 4090 0 0 {name=lz6_m lab=vss}
-T {short local net} 440 4050 0 0 0.2 0.2 {}

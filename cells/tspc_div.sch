@@ -4,16 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {tspc_div: divide by M = 4 + s (s2 s1 s0 = 0..4), TSPC shift counter, static preset on hold} 0 -260 0 0 0.5 0.5 {}
+T {tspc_div: divide by M = 4 + s (s2 s1 s0 = 0..4), TSPC shift counter, synchronous hold} 0 -260 0 0 0.5 0.5 {}
 T {Four TSPC flip-flops in a shift register q0 > q1 > q2 > q3. The input of q0 is the complement of one tap} 0 -200 0 0 0.25 0.25 {}
 T {(2k stages of a Johnson count) or the NOR of two adjacent taps (2k - 1):} 0 -178 0 0 0.25 0.25 {}
 T {M=4: d0 = !q1;  M=5: d0 = !(q1 | q2);  M=6: d0 = !q2;  M=7: d0 = !(q2 | q3);  M=8: d0 = !q3.} 0 -156 0 0 0.25 0.25 {}
 T {Taps chosen by a = !s2 !s1, b = !s2 (s1 | s0), c = s2 | s1 s0 (static decode; codes 5..7 give M = 8).} 0 -134 0 0 0.25 0.25 {}
-T {hold = 1 presets the register to q0 = 1, q1..q3 = 0 (the state just after an fdiv edge) and holds ck low, with or without clk.} 0 -112 0 0 0.25 0.25 {}
-T {cml_div4 holds clk low, so the next fdiv edge comes on the M-th clk edge that cml_div4 gives after its own release.} 0 -90 0 0 0.25 0.25 {}
-T {holdc (to cml_div4) follows hold, its fall delayed by the centring delay of the chosen M.} 0 -68 0 0 0.25 0.25 {}
+T {hold = 1 forces d0 = 0, so after four clk edges the register is all zero and stays there.} 0 -112 0 0 0.25 0.25 {}
+T {From all zero, the first clk edge that sees hold = 0 loads q0 = 1: fdiv rises on that edge (latency 1 clk} 0 -90 0 0 0.25 0.25 {}
+T {edge plus the clk-to-fdiv delay, about 340 ps at tt, the same for every M), then every M edges: the divider is realigned.} 0 -68 0 0 0.25 0.25 {}
 T {fdiv = q0 through two inverters, high for 2 of M clk cycles: only its rising edge is used.} 0 -46 0 0 0.25 0.25 {}
-T {Sizes: 1.35 GHz at ss (1.14 V, 105 C) with 20 fF on the clock spine; the loop q1..q3 > AOI > inverter > stage 1 of q0 is the critical path.} 0 -24 0 0 0.25 0.25 {}
+T {Sizes: 1.35 GHz at ss (1.14 V, 105 C) with 20 fF on the clock spine; the loop q1..q3 > AOI > NAND > stage 1 of q0 is the critical path.} 0 -24 0 0 0.25 0.25 {}
 C {iopin.sym} 40 58 0 0 {name=p1 lab=vddl}
 C {iopin.sym} 40 88 0 0 {name=p2 lab=vss}
 C {ipin.sym} 40 118 0 0 {name=p3 lab=clk}
@@ -22,19 +22,18 @@ C {ipin.sym} 40 178 0 0 {name=p5 lab=s1}
 C {ipin.sym} 40 208 0 0 {name=p6 lab=s2}
 C {ipin.sym} 40 238 0 0 {name=p7 lab=hold}
 C {opin.sym} 40 268 0 0 {name=p8 lab=fdiv}
-C {opin.sym} 40 298 0 0 {name=p9 lab=holdc}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 398 0 0 {name=MPCK1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 368 0 0 {name=l0_-10 lab=vddl}
 C {lab_pin.sym} 80 398 0 1 {name=l0_-20 lab=clk}
 C {lab_pin.sym} 120 428 0 0 {name=l0_50 lab=ckb}
 C {lab_pin.sym} 120 398 0 0 {name=l0_20 lab=vddl}
-T {clock NAND, clk side: the gate cml2cmos sees} 170 378 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 398 0 0 {name=MNCK1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clock input: one small inverter seen by cml2cmos} 170 378 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 398 0 0 {name=MNCK1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 368 0 0 {name=l1_-10 lab=ckb}
 C {lab_pin.sym} 500 398 0 1 {name=l1_-20 lab=clk}
-C {lab_pin.sym} 540 428 0 0 {name=l1_50 lab=nck}
+C {lab_pin.sym} 540 428 0 0 {name=l1_50 lab=vss}
 C {lab_pin.sym} 540 398 0 0 {name=l1_20 lab=vss}
-T {clock NAND with holdb: ck stays low while held} 590 378 0 0 0.2 0.2 {}
+T {clock input: one small inverter seen by cml2cmos} 590 378 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 940 398 0 0 {name=MPCK2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 368 0 0 {name=l2_-10 lab=vddl}
 C {lab_pin.sym} 920 398 0 1 {name=l2_-20 lab=ckb}
@@ -376,25 +375,37 @@ C {lab_pin.sym} 1800 1898 0 0 {name=l58_-10 lab=vddl}
 C {lab_pin.sym} 1760 1928 0 1 {name=l58_-20 lab=tapb}
 C {lab_pin.sym} 1800 1958 0 0 {name=l58_50 lab=d0b}
 C {lab_pin.sym} 1800 1928 0 0 {name=l58_20 lab=vddl}
-T {d0b = tap, so d0 is the complement of the tap} 1850 1908 0 0 0.2 0.2 {}
+T {d0b = !(tapb !hold): hold forces d0 = 0} 1850 1908 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1928 0 0 {name=MPHD_b l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 1898 0 0 {name=l59_-10 lab=vddl}
+C {lab_pin.sym} 2180 1928 0 1 {name=l59_-20 lab=holdb}
+C {lab_pin.sym} 2220 1958 0 0 {name=l59_50 lab=d0b}
+C {lab_pin.sym} 2220 1928 0 0 {name=l59_20 lab=vddl}
+T {d0b = !(tapb !hold): hold forces d0 = 0} 2270 1908 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 2098 0 0 {name=MNHD_a l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 2068 0 0 {name=l60_-10 lab=d0b}
 C {lab_pin.sym} 80 2098 0 1 {name=l60_-20 lab=tapb}
-C {lab_pin.sym} 120 2128 0 0 {name=l60_50 lab=vss}
+C {lab_pin.sym} 120 2128 0 0 {name=l60_50 lab=hd_n}
 C {lab_pin.sym} 120 2098 0 0 {name=l60_20 lab=vss}
-T {d0b = tap} 170 2078 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 2098 0 0 {name=MPHB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {d0b = !(tapb !hold): hold forces d0 = 0} 170 2078 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2098 0 0 {name=MNHD_b l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 2068 0 0 {name=l61_-10 lab=hd_n}
+C {lab_pin.sym} 500 2098 0 1 {name=l61_-20 lab=holdb}
+C {lab_pin.sym} 540 2128 0 0 {name=l61_50 lab=vss}
+C {lab_pin.sym} 540 2098 0 0 {name=l61_20 lab=vss}
+T {d0b = !(tapb !hold): hold forces d0 = 0} 590 2078 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 2098 0 0 {name=MPHB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 2068 0 0 {name=l62_-10 lab=vddl}
 C {lab_pin.sym} 920 2098 0 1 {name=l62_-20 lab=hold}
 C {lab_pin.sym} 960 2128 0 0 {name=l62_50 lab=holdb}
 C {lab_pin.sym} 960 2098 0 0 {name=l62_20 lab=vddl}
-T {holdb drives the presets, the clock NAND and holdc} 1010 2078 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2098 0 0 {name=MNHB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {hold is static against clk: minimum} 1010 2078 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2098 0 0 {name=MNHB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 2068 0 0 {name=l63_-10 lab=holdb}
 C {lab_pin.sym} 1340 2098 0 1 {name=l63_-20 lab=hold}
 C {lab_pin.sym} 1380 2128 0 0 {name=l63_50 lab=vss}
 C {lab_pin.sym} 1380 2098 0 0 {name=l63_20 lab=vss}
-T {holdb} 1430 2078 0 0 0.2 0.2 {}
+T {hold is static against clk: minimum} 1430 2078 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1780 2098 0 0 {name=MPDA_a l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1800 2068 0 0 {name=l64_-10 lab=da_p}
 C {lab_pin.sym} 1760 2098 0 1 {name=l64_-20 lab=s2}
@@ -639,59 +650,3 @@ C {capa.sym} 1360 3478 0 0 {name=cw_fdiv m=1 value=5f footprint=1206 device="wir
 C {lab_pin.sym} 1360 3448 0 0 {name=lc21_p lab=fdiv}
 C {lab_pin.sym} 1360 3508 0 0 {name=lc21_m lab=vss}
 T {output run to the block edge, about 30 um} 1400 3468 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 3650 0 0 {name=MNCKH l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 3620 0 0 {name=lz1_t lab=nck}
-C {lab_pin.sym} 80 3650 0 1 {name=lz1_g lab=holdb}
-C {lab_pin.sym} 120 3680 0 0 {name=lz1_s lab=vss}
-C {lab_pin.sym} 120 3650 0 0 {name=lz1_b lab=vss}
-T {clock NAND, hold side: twice MNCK1's old width, as it is in series} 170 3630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 3650 0 0 {name=MPCKH l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 3620 0 0 {name=lz2_t lab=vddl}
-C {lab_pin.sym} 500 3650 0 1 {name=lz2_g lab=holdb}
-C {lab_pin.sym} 540 3680 0 0 {name=lz2_s lab=ckb}
-C {lab_pin.sym} 540 3650 0 0 {name=lz2_b lab=vddl}
-T {clock NAND, hold side: ckb high, so ck low, while held} 590 3630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 3820 0 0 {name=MPPR0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 3790 0 0 {name=lz1_t lab=vddl}
-C {lab_pin.sym} 80 3820 0 1 {name=lz1_g lab=holdb}
-C {lab_pin.sym} 120 3850 0 0 {name=lz1_s lab=q0}
-C {lab_pin.sym} 120 3820 0 0 {name=lz1_b lab=vddl}
-T {preset q0 = 1: no fight, ck is low so MN04 is off and b0 precharged} 170 3800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 3820 0 0 {name=MPPR1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 3790 0 0 {name=lz4_t lab=vddl}
-C {lab_pin.sym} 500 3820 0 1 {name=lz4_g lab=holdb}
-C {lab_pin.sym} 540 3850 0 0 {name=lz4_s lab=q1b}
-C {lab_pin.sym} 540 3820 0 0 {name=lz4_b lab=vddl}
-T {preset q1 = 0 at its stage-3 node} 590 3800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 3820 0 0 {name=MPPR2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 3790 0 0 {name=lz5_t lab=vddl}
-C {lab_pin.sym} 920 3820 0 1 {name=lz5_g lab=holdb}
-C {lab_pin.sym} 960 3850 0 0 {name=lz5_s lab=q2b}
-C {lab_pin.sym} 960 3820 0 0 {name=lz5_b lab=vddl}
-T {preset q2 = 0} 1010 3800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 3820 0 0 {name=MPPR3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 3790 0 0 {name=lz6_t lab=vddl}
-C {lab_pin.sym} 1340 3820 0 1 {name=lz6_g lab=holdb}
-C {lab_pin.sym} 1380 3850 0 0 {name=lz6_s lab=q3b}
-C {lab_pin.sym} 1380 3820 0 0 {name=lz6_b lab=vddl}
-T {preset q3 = 0} 1430 3800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 3990 0 0 {name=MPHC l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 3960 0 0 {name=lz7_t lab=vddl}
-C {lab_pin.sym} 80 3990 0 1 {name=lz7_g lab=holdb}
-C {lab_pin.sym} 120 4020 0 0 {name=lz7_s lab=holdc}
-C {lab_pin.sym} 120 3990 0 0 {name=lz7_b lab=vddl}
-T {holdc to cml_div4's level shifter} 170 3970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 3990 0 0 {name=MNHC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 3960 0 0 {name=lz8_t lab=holdc}
-C {lab_pin.sym} 500 3990 0 1 {name=lz8_g lab=holdb}
-C {lab_pin.sym} 540 4020 0 0 {name=lz8_s lab=vss}
-C {lab_pin.sym} 540 3990 0 0 {name=lz8_b lab=vss}
-T {holdc} 590 3970 0 0 0.2 0.2 {}
-C {capa.sym} 940 3990 0 0 {name=cw_holdc m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 940 3960 0 0 {name=lz9_p lab=holdc}
-C {lab_pin.sym} 940 4020 0 0 {name=lz9_m lab=vss}
-T {run to cml_div4, about 60 um} 980 3980 0 0 0.2 0.2 {}
-C {capa.sym} 1360 3990 0 0 {name=cw_nck m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1360 3960 0 0 {name=lz10_p lab=nck}
-C {lab_pin.sym} 1360 4020 0 0 {name=lz10_m lab=vss}
-T {short local net} 1400 3980 0 0 0.2 0.2 {}

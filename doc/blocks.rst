@@ -86,16 +86,13 @@ ring
   while ita and itb keep flowing in the diodes; op, on the differential output
   of one stage, loaded by cml_div4, cml_buf and the second cml2cmos.
 cml_div4
-  ``vdd vddl vss ib inp inn hold op on``: divide by 4, CML in and out. hold
-  *L* (from tspc_div's holdc) holds stage 1 at 1 and op high, so op falls on
-  the first ring edge after the release.
+  ``vdd vss ib inp inn op on``: divide by 4, CML in and out.
 cml2cmos
   ``vdd vddl vss ib inp inn out``: CML in, *L* out, duty 45 to 55 %.
 tspc_div
-  ``vddl vss clk s0 s1 s2 hold fdiv holdc``: divide by M = 4 + s (s2 s1 s0 =
-  0..4); hold *L* presets the register to the state just after an fdiv edge
-  and gates the clock low, so the next fdiv edge comes on the M-th clk edge
-  after the release. holdc *L* passes the hold on to cml_div4.
+  ``vddl vss clk s0 s1 s2 hold fdiv``: divide by M = 4 + s (s2 s1 s0 = 0..4);
+  hold *L* stops the count synchronously and releases it in the state that
+  cancels its latency.
 cml_buf
   ``vdd vss ib inp inn op on``: CML driver for the clock net (100 fF and
   200 um of wire).

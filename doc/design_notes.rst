@@ -13,7 +13,6 @@ and corner that showed it. Block by block, then the loop.
 .. include:: design_notes/ring.rst
 .. include:: design_notes/wake.rst
 .. include:: design_notes/cml.rst
-.. include:: design_notes/divider.rst
 .. include:: design_notes/noise.rst
 .. include:: design_notes/logic.rst
 .. include:: design_notes/model.rst

@@ -335,48 +335,6 @@ the fix and the test or run that covers each.
        transistors is make wake, outside CI
      - bench standby's cost line; doc/runs/wake.rst sets the whole wake
        against the cheap estimate at tt, ss and ff
-   * - C2
-     - M = 4, wake: the divider's first edge comes one divider clock after
-       div_hold falls, while pfd_rst is still high, and the next reference
-       edge meets an fdiv edge 2.5 ns late (1.25 ns at M = 8), so the first
-       lock window fails
-     - costs standby_relock margin (lock at 1.5 us)
-     - the whole chain is held for the half cycle before the release and
-       released on a rising edge; tspc_div is preset to the state just after
-       an fdiv edge, so the next one is the M-th dclk edge; the detector
-       leaves reset half a cycle before that edge. Built in the RTL, the
-       model and the cells; the centring delay is in the model only
-       (signoff/pending)
-     - bench logic, case wake_offset (M = 4 to 8, 16 ring phases each, late
-       flag clear) and row wake_offset (model, 305.6 ps against 312.5 ps);
-       the release run on transistors at tt, M = 4 and 8, by hand
-       (doc/runs/release.rst), and the loop bench's ten-cycle run, which
-       releases the chain the same way
-   * - P3
-     - cml_div4 restarts at a random phase, so with tspc_div alone held the
-       first fdiv edge lands anywhere in one dclk period (2.5 ns at M = 4),
-       and the late flag fires for 20-60 % of ring phases
-     - blocks C2's fix
-     - cml_div4 is held too (a reset on master 1 and slave 2 through a level
-       shifter), so the first dclk edge comes on the first ring edge after
-       its release; what is left is the ring's phase, one ring period, which
-       a release delayed by 3.5 ring periods less the chain's latency centres
-       to half a ring period. The bound of the row is half the widest ring
-       period (625 ps at 1.6 GHz), since no placement of a ring edge can do
-       better; the delay is not built in the cell (the chain's latency is
-       1.5-1.8 ns at tt from the reference edge, see doc/design_notes/divider.rst)
-     - row wake_offset; the release run (first pair without the centring
-       delay: -668 and -360 ps at M = 4 and +507 and +664 ps at M = 8 at tt;
-       -807 ps at M = 4, late flag set, and -4 ps at M = 8 at ff)
-   * - C6(c)
-     - sb and div_hold rise on the same edge while the bias cuts the
-       dividers' current: nothing shows tspc_div held before its clock stops
-     - risks the count after a wake
-     - tspc_div's hold is a static preset with the clock gated low, reached
-       within a gate delay whether the clock runs or not; cml_div4 needs no
-       state through standby, since it is held again before every release
-     - benches/unit/div_standby.sp at tt, ss and ff (record in
-       doc/runs/div_standby.rst)
    * - C3
      - the model at ss and ff takes the detector's reset pulse, the late
        threshold, the divider's delay, the reference skew, the pump's offset

@@ -33,7 +33,7 @@ port           dir width function
 ``band``       out 5     ring band b4..b0, band 0 lowest
 ``trim``       out 4     pump trim t3..t0
 ``msel``       out 3     M - 4 for tspc_div
-``div_hold``   out 1     holds the divider chain (tspc_div, and cml_div4 through it)
+``div_hold``   out 1     holds tspc_div
 ``pfd_rst``    out 1     holds the detector in reset
 ``mode``       out 2     m1 m0: 00 preset, 01 transparent, 10 ping-pong, 11 standby
 ``preset_sel`` out 2     ps1 ps0: 00 vlo, 01 vmid, 10 vhi
@@ -95,23 +95,12 @@ output                           edge
 ================================ ================================================================
 mode, preset_sel, pfd_rst, sb    falling ``ref`` edge
 band, trim, msel, lock, status   rising ``ref`` edge
-div_hold                         rises on a falling edge and falls on the next rising edge
+div_hold                         rises on a falling edge and falls on a rising edge
 ================================ ================================================================
 
-``div_hold`` is the AND of a rising-edge flip-flop and its falling-edge copy. Before every
-release it is high for exactly half a reference cycle, from a falling edge to the next rising
-edge, and the divider runs at all other times except in idle, failure and standby. The hold
-is kept short because cml2cmos couples its input through capacitors: a divider held for long
-would leave ``dclk`` at mid-rail, and tspc_div could miscount at the release.
-
-While ``div_hold`` is high, tspc_div is preset to the state just after an fdiv edge with its
-clock gated low, and cml_div4 is held in the state whose next output edge comes on the first
-ring edge. tspc_div passes the hold to cml_div4 (``holdc``). The next fdiv edge comes 4M - 3
-ring edges after cml_div4's release, and the detector leaves reset half a cycle before the
-reference edge it must meet, one period after the release. Delaying cml_div4's release by
-3.5 ring periods less the chain's latency puts that edge within half a ring period of the
-reference edge for every phase of the ring. The real-number model has this delay; the cell
-does not have it yet, and its release follows ``div_hold`` at once.
+``div_hold`` is the AND of a rising-edge flip-flop and its falling-edge copy. It is asserted
+half a cycle after the pump's pulses, so no feedback edge is cut short, and it is released on
+a rising edge, so tspc_div gives its first edge one divider clock after the reference edge.
 
 Sequences
 ---------
@@ -156,9 +145,9 @@ q(c) = 4096 x 2 x 13.3 MHz/V x 10 ns x 0.8 V / 1.097^(c - 0.5) is the point at w
 and c are equally far, in ratio, from Icp x Kvco/N = 48 uA x 13.3 MHz/V for a pump of
 24 uA x 1.097^code. The nominal slope (d = 27) gives code 8. One pass takes 5.7 us.
 
-**Acquisition.** The loop is preset to vmid with the detector held for STEP_WAIT cycles, and
-the divider is held for the last half cycle of them. On a rising edge ``div_hold`` falls, and
-the mode goes to transparent and ``pfd_rst`` falls at the following falling edge. Lock is declared at the end of the first
+**Acquisition.** The loop is preset to vmid with the divider and detector held for STEP_WAIT
+cycles. On a rising edge ``div_hold`` falls, and the mode goes to transparent and
+``pfd_rst`` falls at the following falling edge. Lock is declared at the end of the first
 LOCK_COUNT window that counts exactly LOCK_COUNT edges with no late flag, and the mode goes
 to ping-pong at the next falling edge. After ACQ_TIMEOUT cycles without lock the acquisition starts
 again from vmid once, and a second timeout sets ``cal_fail``. With calibration, lock comes
@@ -180,10 +169,9 @@ goes from the bias wait to acquisition with both written codes and sets ``cal_do
 
 **Standby.** Setting the standby bit sets mode 11 at the next falling edge, where ``sb``,
 ``pfd_rst`` and ``div_hold`` rise. Lock is cleared, so no loss of lock can be seen, and the codes
-and ``msel`` are frozen. Clearing the bit releases ``div_hold`` at once and drops ``sb`` at the
-next falling edge, so the divider runs as soon as the ring does. After WAKE_WAIT cycles the
-divider is held for half a cycle, ``div_hold`` falls on a rising edge, and the mode goes to
-transparent and ``pfd_rst`` falls at the next falling edge, and the loop acquires from the held vctrl without a preset,
+and ``msel`` are frozen. Clearing the bit drops ``sb`` at a falling edge. After WAKE_WAIT
+cycles ``div_hold`` falls on a rising edge, and the mode goes to transparent and ``pfd_rst``
+falls at the next falling edge, and the loop acquires from the held vctrl without a preset,
 under the same timeout as above. Nothing is calibrated again, except that a change of M made
 during standby, or a standby entered before the codes were settled, makes the wake run the
 search, the trim and the acquisition. Standby from the idle state returns there on wake.
@@ -228,9 +216,8 @@ band_edge          ring scaled so that the target falls 0.1 % below, on and 0.1 
                    of the two bands
 m_change           lock at M = 4, then M = 8 written: lock at 3.2 GHz
 acq_timeout        band 0 at M = 8 by skip_cal: two timeouts, ``cal_fail``, no lock
-r7_standby         standby and wake with auto_recal, M = 8 at ring phases 0, 4, 8 and 12 and
-                   M = 4 at phases 0 and 8 (sixteenths of a ring period): no ``lol``, codes
-                   kept, relock within 300 cycles
+r7_standby         standby and wake with auto_recal, M = 8 at cml_div4 phases 0 to 3 and M = 4
+                   at phases 0 and 2: no ``lol``, codes kept, relock within 300 cycles
 s5 (in r7)         ``pfd_rst`` high through standby, no pump pulse in standby, released on a
                    falling reference edge 5 ns after ``div_hold``
 s1_kick            kicks of +2 and -2 ns in lock set ``lol``, lock returns without auto_recal
@@ -241,23 +228,11 @@ overrides          band_override alone, then both overrides with a new M
 s2_m_in_standby    M = 6 written in standby: ``msel`` frozen, wake calibrates, lock at 2.4 GHz
 s3_skew            reference clock of the logic moved onto the feedback edge in 2 ps steps and
                    out to 4 ns, with 10 ps rms reference jitter: lock held, no ``lol``
-wake_offset        M = 4 to 8, sixteen ring phases each, from lock: standby, wake, and the first
-(5 runs)           compared edges within half a ring period (20 ps allowed for the ring's
-                   drift), late flag clear at the next falling edge
 ================== ===========================================================================
 
-Result of ``signoff sim signoff/euclase.toml logic`` on this tree: 40 runs, 357 checks,
-0 failures, ``unknown_outputs = 0``, 93 CPU-seconds (29 s wall on four processes). Lock
-voltages and frequencies are from the model, not from transistors.
-
-The wake_offset runs print ``wake_offset_ps``, the first compared edges' worst offset. The
-ring phase is set by delaying the ring as cml_div4 sees it, in sixteenths of a ring period,
-and each wake starts from lock, so that every wake meets the same ring frequency. The
-offsets spanned -305.6 to 280.3 ps at M = 4, -234.4 to 234.3 ps at M = 5, -199.6 to 177.3 ps
-at M = 6, -177.0 to 157.8 ps at M = 7 and -147.9 to 145.1 ps at M = 8, each within half a
-ring period, and the late flag never fired. The row wake_offset bounds the worst at half
-the widest ring period, 312.5 ps: the logic cannot know the ring's phase, so no release can
-place a ring edge closer than that at 1.6 GHz. In the band-edge runs the loop locked
+Result of ``python3 benches/logic.py`` on this tree: 35 runs, 233 checks, 0 failures,
+``unknown_outputs = 0``, 33 CPU-seconds (26 s wall on four processes). Lock voltages and
+frequencies are from the model, not from transistors. In the band-edge runs the loop locked
 between 1.51 and 1.80 V, and every lock was within 10 ppm of its target.
 
 ``tests/faults/logic_sync_rising_edge.patch`` moves the crossing to the rising reference

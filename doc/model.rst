@@ -84,19 +84,12 @@ V-to-I converter and ring (``ring_vco``)
   2 ns.
 
 Dividers (``cml_div4``, ``tspc_div``)
-  ``cml_div4`` counts ring cycles modulo 4. It sees the ring delayed by
-  (``start_phase`` + 0.5)/16 of a ring period, which sets the ring's phase at
-  a release and is only a constant latency in lock. ``tspc_div`` divides by
-  *M* = 4 + ``msel`` (codes 5 to 7 give 8), with ``fdiv`` high for two input
-  edges and ``tspc_delay_s`` from clock to output. While ``div_hold`` is high,
-  ``tspc_div`` sits in the state just after an ``fdiv`` edge with its clock
-  gated, and ``cml_div4`` in the count whose next output edge comes on the
-  first ring edge. ``tspc_div`` releases ``cml_div4`` ``centre_s`` after
-  ``div_hold`` falls, 3.5 ring periods less ``ref_skew_s`` and
-  ``tspc_delay_s`` (never less than zero), so the next ``fdiv`` edge, 4M - 3
-  ring edges later, falls within half a ring period of the reference edge
-  one period after the release. The transistor cell does not have this delay
-  yet.
+  ``cml_div4`` counts ring cycles modulo 4 from ``start_phase`` at power-up and
+  at every wake. ``tspc_div`` divides by *M* = 4 + ``msel`` (codes 5 to 7 give
+  8), with ``fdiv`` high for two input edges and ``tspc_delay_s`` from clock
+  to output. While ``div_hold`` is high it sits in its all-zero state, and the
+  first input edge that sees the hold low gives an ``fdiv`` edge, as the
+  transistor cell does.
 
 Time steps
   The filter is updated at every event (pump edge, switch change) and every

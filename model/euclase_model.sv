@@ -37,9 +37,9 @@ module euclase_model (
   logic [3:0] trim;
   logic [2:0] msel;
   logic [1:0] mode, preset_sel, qmode, qpreset;
-  logic       toggle, div_hold, hold_cml, pfd_rst, sb;
+  logic       toggle, div_hold, pfd_rst, sb;
   real        error_s, i_pump, vctrl, vc1, vcsa, vcsb, freq, wake_ppm;
-  real        icp, f_vlo, f_vmid, f_vhi, centre_s;
+  real        icp, f_vlo, f_vmid, f_vhi;
   int         filter_failures;
 
   ref_source u_ref (.ready(ready), .pause(ref_pause), .period_s(ref_period_s), .jitter_s(ref_jitter_s), .seed(seed),
@@ -103,11 +103,10 @@ module euclase_model (
       if (sb === 1'b0) wake_ppm = wake_ppm_table[7];
     end
 
-  cml_div4 u_div4 (.ready(ready), .ring_clk(ring_clk), .sb(sb), .hold(hold_cml), .ring_phase(start_phase),
-                   .freq(freq), .div4(div4));
+  cml_div4 u_div4 (.ready(ready), .ring_clk(ring_clk), .sb(sb), .start_phase(start_phase),
+                   .div4(div4));
 
-  tspc_div u_tspc (.clk(div4), .hold(div_hold), .msel(msel), .delay_s(tspc_delay_s), .centre_s(centre_s),
-                   .fdiv(fdiv), .hold_cml(hold_cml));
+  tspc_div u_tspc (.clk(div4), .hold(div_hold), .msel(msel), .delay_s(tspc_delay_s), .fdiv(fdiv));
 
   euclase_logic u_logic (.\ref (ref_buf), .fdiv(fdiv), .late(late), .rst_n(rst_n),
                          .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
@@ -115,15 +114,6 @@ module euclase_model (
                          .div_hold(div_hold), .pfd_rst(pfd_rst), .mode(mode),
                          .preset_sel(preset_sel), .sb(sb), .lock(lock), .cal_done(cal_done),
                          .cal_fail(cal_fail), .lol(lol));
-
-  // centring delay of the divider's release: the compared fdiv edge comes 4M - 3 ring edges,
-  // the reference skew and the divider's delay after the release, so cml_div4's release
-  // waits 3.5 ring periods less the skew and the delay, and never less than nothing
-  always @(msel or ready)
-    if (ready && !$isunknown(msel)) begin
-      centre_s = 3.5 / ring_target() - ref_skew_s - tspc_delay_s;
-      if (centre_s < 0.0) centre_s = 0.0;
-    end
 
   // codes to values
   always @(trim or ready) icp = (ready && !$isunknown(trim)) ? icp_table[trim] : 0.0;
@@ -245,7 +235,7 @@ module euclase_model (
     if (time_step_s > ref_period_s / 20.0) fail("time_step_s must be at most a twentieth of the reference period");
     whole("seed", seed_value, 0, 2147483647, seed);
     whole("m", m_value, 4, 8, m);
-    whole("start_phase", start_phase_value, 0, 15, start_phase);
+    whole("start_phase", start_phase_value, 0, 3, start_phase);
   endtask
 
   initial begin : load

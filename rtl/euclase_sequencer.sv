@@ -266,6 +266,7 @@ module euclase_sequencer #(
               trim         <= trim_written;
               cal_done     <= 1'b1;
               codes_held   <= 1'b1;
+              hold_request <= 1'b1;
               state        <= PREPARE;
             end else if (band_override) begin
               band  <= band_written;
@@ -400,12 +401,11 @@ module euclase_sequencer #(
               trim <= trim - 4'd1;
             end
 
-          // acquisition starts from vmid with the divider realigned. The divider runs through
-          // the wait, so cml2cmos keeps its coupled bias, and is held for the last half cycle only.
+          // acquisition starts from vmid with the divider realigned
           PREPARE: begin
             mode_request   <= PRESET;
             preset_request <= VMID;
-            hold_request   <= timeout;
+            hold_request   <= 1'b1;
             pfd_request    <= 1'b1;
             run            <= 1'b0;
             if (timeout) state <= RELEASE;
@@ -474,10 +474,9 @@ module euclase_sequencer #(
 
           STANDBY:
             if (!standby) begin
-              sb_request   <= 1'b0;
-              hold_request <= 1'b0;
-              timer        <= WAKE_LOAD;
-              state        <= WAKE;
+              sb_request <= 1'b0;
+              timer      <= WAKE_LOAD;
+              state      <= WAKE;
             end
 
           // nothing re-calibrates on wake unless M changed or the codes were never settled
@@ -487,9 +486,8 @@ module euclase_sequencer #(
               if (cal_fail)                     state <= FAILED;
               else if (m_pending || !codes_held) state <= CALIBRATE;
               else begin
-                retry_used   <= 1'b0;
-                hold_request <= 1'b1;
-                state        <= RELEASE;
+                retry_used <= 1'b0;
+                state      <= RELEASE;
               end
             end else begin
               timer <= timer - 1'b1;
@@ -518,7 +516,7 @@ module euclase_sequencer #(
     end
 
   // div_hold rises on a falling edge, away from the pump's pulses, and falls on a rising
-  // edge. tspc_div delays its fall to cml_div4 by the centring delay of the chosen M.
+  // edge, so the divider restarts aligned to the reference
   assign div_hold = hold_request & hold_late;
   assign msel     = 3'(m_active - 4'd4);
 

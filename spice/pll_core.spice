@@ -17,11 +17,10 @@ xlpf vctrl c1n vss lpf
 * oscillator: V-to-I into the ring's tails (vref is vmid)
 xv2i vdd vss vctrl vmid ib_v2i ita itb v2i
 xring vdd vddl vss ita itb b0 b1 b2 b3 b4 sb op on ring
-* feedback: CML divide-by-4, to CMOS, TSPC divide-by-M; tspc_div passes the hold on to
-* cml_div4 (holdc) after the centring delay of the chosen M
-xdiv vdd vddl vss ib_div op on holdc d4p d4n cml_div4
+* feedback: CML divide-by-4, to CMOS, TSPC divide-by-M
+xdiv vdd vss ib_div op on d4p d4n cml_div4
 xc2c1 vdd vddl vss ib_c2c1 d4p d4n dclk cml2cmos
-xtspc vddl vss dclk s0 s1 s2 hold fdiv holdc tspc_div
+xtspc vddl vss dclk s0 s1 s2 hold fdiv tspc_div
 * outputs: the CML clock and its CMOS copy
 xbuf vdd vss ib_buf op on clkp clkn cml_buf
 xc2c2 vdd vddl vss ib_c2c2 op on clkcmos cml2cmos

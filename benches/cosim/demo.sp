@@ -38,8 +38,7 @@ c6 lock     0 10f
 set num_threads=1
 tran 10p 2u
 let half = vddl / 2
-* the last fall of div_hold is the release; it also falls when calibration starts
-meas tran t_hold     when v(div_hold)=$&half fall=last
+meas tran t_hold     when v(div_hold)=$&half fall=1
 meas tran t_pfd      when v(pfd_rst)=$&half fall=1
 meas tran t_lock     when v(lock)=$&half rise=1
 meas tran t_pingpong when v(m1)=$&half rise=1

@@ -193,30 +193,6 @@ module bench_tb;
                     pfd_releases - releases_before, pfd_misaligned, pump_in_standby, pfd_open_in_standby));
   endtask
 
-  // standby, wake, and the first compare after the detector leaves reset: its offset, and the
-  // late flag taken at the next falling edge
-  task automatic first_pair(input string name, input int m, input int phase);
-    real  error_ps, half_ps;
-    logic late_after;
-    int   waited;
-    dut.start_phase = phase;
-    write(CONTROL, ENABLE | STANDBY);
-    cycles(20);
-    write(CONTROL, ENABLE);
-    @(negedge dut.pfd_rst);
-    @(dut.compared);
-    error_ps = dut.error_s * 1.0e12;
-    @(negedge dut.refin);
-    #0.01 late_after = dut.late;
-    half_ps = 0.5e12 / target_hz(m);
-    $display("wake %0d %0d %.2f", m, phase, error_ps);
-    check(name, late_after === 1'b0 && error_ps <= half_ps + 20.0 && error_ps >= -half_ps - 20.0,
-          $sformatf("first pair %.1f ps (half a ring period %.1f ps), late %b", error_ps, half_ps, late_after));
-    // back in lock and settled, so every wake starts from the same ring frequency
-    wait_lock(RELOCK_BOUND, waited);
-    cycles(300);
-  endtask
-
   // a phase kick after lock must set lol, then lock comes back
   task automatic kick(input string name, input real step_s);
     int waited;
@@ -312,16 +288,10 @@ module bench_tb;
       check("m 4 to 8 msel", dut.msel == 3'd4 && value == 8'd8, $sformatf("msel %0d, M %0d", dut.msel, value));
 
     end else if (case_name == "r7_standby") begin
-      // wake with auto_recal on over the ring's phase at the release: no loss of lock, codes kept, relock
+      // wake with auto_recal on over cml_div4's start phases: no loss of lock, codes kept, relock
       quick_lock($sformatf("r7 M %0d", m), m, ENABLE | AUTO_RECAL);
-      for (int phase = 0; phase < 16; phase += (m == 8 ? 4 : 8))
+      for (int phase = 0; phase < 4; phase += (m == 8 ? 1 : 2))
         standby_wake($sformatf("r7 M %0d phase %0d", m, phase), m, phase, ENABLE | AUTO_RECAL | SKIP_CAL);
-
-    end else if (case_name == "wake_offset") begin
-      // the first compared edges after each wake, over sixteen phases of the ring at the release
-      quick_lock($sformatf("wake offset M %0d", m), m, ENABLE);
-      for (int phase = 0; phase < 16; phase++)
-        first_pair($sformatf("wake offset M %0d phase %0d", m, phase), m, phase);
 
     end else if (case_name == "s1_kick") begin
       quick_lock("s1 kick", 8, ENABLE);

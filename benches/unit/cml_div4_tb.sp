@@ -8,8 +8,7 @@ Vp sp 0 PULSE({vdd-0.425} {vdd-0.075} 0 {tr} {tr} {tin/2-tr} {tin}) ac 1
 Vn sn 0 PULSE({vdd-0.075} {vdd-0.425} 0 {tr} {tr} {tin/2-tr} {tin})
 Rp sp inp 50
 Rn sn inn 50
-Vddl vddl 0 {vddl}
-X1 vdd vddl 0 ib inp inn 0 op on cml_div4
+X1 vdd 0 ib inp inn op on cml_div4
 Clp op 0 10f
 Cln on 0 10f
 * rshunt: 1 Tohm on every node; the VBIC thermal nodes need it for the operating point at ff

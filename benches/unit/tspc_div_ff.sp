@@ -26,16 +26,16 @@ iref vdd tref 20u
 iib1 vdd ib1 20u
 iib2 vdd ib2 20u
 xring vdd op on tref ringcml f={fring}
-xdiv vdd vddl 0 ib1 op on 0 d4p d4n cml_div4
+xdiv vdd 0 ib1 op on d4p d4n cml_div4
 xc2c vdd vddl 0 ib2 d4p d4n dclk cml2cmos
 
-* hold from the start presets both registers; cml_div4 runs free (its own hold tied low)
+* hold covers at least four dclk edges from the start, so both registers are flushed
 vsh sh 0 {vddl}
 vsl sl 0 0
 vhold hs 0 pwl(0 {vddl} 4n {vddl} 4.1n 0)
 rhold hs hold 1k
-xd4 vddl 0 dclk sl sl sl hold f4 hc4 tspc_div
-xd8 vddl 0 dclk sl sl sh hold f8 hc8 tspc_div
+xd4 vddl 0 dclk sl sl sl hold f4 tspc_div
+xd8 vddl 0 dclk sl sl sh hold f8 tspc_div
 cf4 f4 0 15f
 cf8 f8 0 15f
 

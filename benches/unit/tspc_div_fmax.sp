@@ -12,7 +12,7 @@ vd5 v5 0 {vddl}
 .subckt tbdiv s0 s1 s2 hold fdiv vdl
 vck cks 0 pulse(0 {vddl} {0.27*tck} {0.13*tck} {0.13*tck} {0.37*tck} {tck})
 rck cks clk 50
-xd vdl 0 clk s0 s1 s2 hold fdiv hc tspc_div
+xd vdl 0 clk s0 s1 s2 hold fdiv tspc_div
 cl fdiv 0 15f
 .ends
 x4 sl sl sl hold f4 v4 tbdiv

@@ -1,13 +1,12 @@
 * tspc_div: each M = 4..8 at 1.35 GHz input, hold then release.
 * Five dividers, one a code s2 s1 s0 = 0..4, each clocked from its own 50 ohm source with
 * 100 ps edges (cml2cmos's output) and loaded with 15 fF (pfd and logic inputs).
-* hold = 1 from the start presets the register to the state just after an fdiv edge; it falls
-* at 4.40 to 4.50 ns with clk low, and the first clk edge after it is the one at 4.694 ns.
+* hold = 1 from the start flushes the register (>= 4 clk edges); it falls at 4.40 to 4.50 ns,
+* so the first clk edge that sees hold = 0 is the one at 4.694 ns (mid-swing).
 * Prints, for each M: mK = clk cycles between fdiv rising edges (mean of four periods),
-* latK = clk cycles from that first edge to the first fdiv rise (mid-swing to mid-swing):
-* M - 1 and the clk-to-fdiv delay,
-* heldK = highest fdiv during hold (vddl, since q0 is preset to 1), and the supply power;
-* hq0..hq3 = highest q0..q3 of the M = 8 divider during hold (q0 at vddl, the rest 0).
+* latK = clk cycles from that first edge to the first fdiv rise (mid-swing to mid-swing),
+* heldK = highest fdiv during hold after the flush (should be ~0), and the supply power;
+* hq0..hq3 = highest q0..q3 of the M = 8 divider during hold after the flush (all 0).
 .param tck=740.74p
 .param t0=0.2n
 .param trel=4.4n
@@ -19,7 +18,7 @@ vsl sl 0 0
 * one divider with its own clock source and load
 vck cks 0 pulse(0 {vddl} {t0} 100p 100p {tck/2-100p} {tck})
 rck cks clk 50
-xd vdl 0 clk s0 s1 s2 hold fdiv hc tspc_div
+xd vdl 0 clk s0 s1 s2 hold fdiv tspc_div
 cl fdiv 0 15f
 .ends
 vd4 v4 0 {vddl}
@@ -49,7 +48,7 @@ foreach k 4 5 6 7 8
   let p$k = -iav$k * vs$k
   print m$k lat$k held$k p$k
 end
-* the held state: q0 at 1, the other three at 0 (M = 8 uses all four)
+* the held state: all four flip-flops at 0 after the flush (M = 8 uses all four)
 meas tran hq0 max v(x8.xd.q0) from=3n to=4.4n
 meas tran hq1 max v(x8.xd.q1) from=3n to=4.4n
 meas tran hq2 max v(x8.xd.q2) from=3n to=4.4n

@@ -31,7 +31,7 @@ xring vddr vddl 0 ita itb b0 b1 b2 b3 b4 0 op on ring
 iibd vddb ibd 20u
 iibb vddb ibb 20u
 iibc vddb ibc 20u
-xdiv vddr vddl 0 ibd op on 0 dp dn cml_div4
+xdiv vddr 0 ibd op on dp dn cml_div4
 xbuf vddr 0 ibb op on bp bn cml_buf
 xc2c vddr vddl 0 ibc op on ck cml2cmos
 cdp dp 0 20f

@@ -192,9 +192,8 @@ M = 8. At ff and at ss, both count exactly 4 and 8 dclk cycles at 1.38 and
   dclk 250 MHz, hold released after one dclk edge). The shift counter does not
   correct itself, so a register that is not flushed can stay in a wrong cycle
   until the next hold. With hold covering at least four dclk edges the same
-  run counts 4 and 8, and dclk keeps 49.8 % duty at 250 MHz. tspc_div's hold
-  is now a static preset to a state of the count, which needs no clock edges
-  (doc/design_notes/divider.rst).
+  run counts 4 and 8, and dclk keeps 49.8 % duty at 250 MHz. The logic holds
+  tspc_div for 0.2 us at every wake, which covers this.
 
 What was run
 ------------

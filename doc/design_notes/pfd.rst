@@ -2,7 +2,7 @@ pfd and tspc_div
 ================
 
 Design notes for cells/pfd.sch (phase-frequency detector, reference input buffer, late flag)
-and cells/tspc_div.sch (TSPC divide by M = 4..8 with a preset on hold), both 1.2 V logic on
+and cells/tspc_div.sch (TSPC divide by M = 4..8 with synchronous hold), both 1.2 V logic on
 sg13_lv. Benches: benches/unit/pfd_late.sp (late flag for both signs, standby and its release,
 reset pulse, refin to ref, power), benches/unit/pfd_dz.sp (net UP minus DN against phase error,
 -2 to +2 ns), benches/unit/tspc_div_m.sp (each M at 1.35 GHz, hold and release latency, power).
@@ -38,17 +38,16 @@ Four TSPC positive-edge flip-flops (nine transistors each) in a shift register q
 q0's input is the complement of one tap (a Johnson count of 2k) or the NOR of two adjacent taps
 (2k - 1): M = 4: !q1; 5: !(q1 | q2); 6: !q2; 7: !(q2 | q3); 8: !q3. One AOI222 with static
 selects (a = !s2 !s1, b = !s2 (s1 | s0), c = s2 | s1 s0) makes the complement of the chosen taps,
-and its complement d0b goes to q0's flip-flop, whose stage-3 node is q0 itself. Codes 5 to 7
+and d0b = !(tapb !hold) goes to q0's flip-flop, whose stage-3 node is q0 itself. Codes 5 to 7
 give M = 8. fdiv is q0 through two inverters; its duty is 2/M, only its rising edge is used.
 
-Hold and release: hold = 1 presets the register to q0 = 1 and q1 to q3 = 0, the state just
-after an fdiv edge, and holds the clock spine low, with or without clk; the next fdiv edge comes
-on the M-th clk edge after the release (doc/design_notes/divider.rst). The two hold rows of the
-table below are from the former hold, which forced d0 = 0 and needed four clk edges to leave the
-register all zero, with fdiv rising on the first clk edge after the release. tspc_div_m rerun
-with the preset: every M counts exactly at 1.35 GHz at tt and ss, the first fdiv rise comes
-M - 1 clk cycles and 338 ps (tt) or 470 ps (ss) after the first clk edge after the release, and
-during hold fdiv and q0 sit at vddl and q1 to q3 within 20 uV of 0.
+Hold and release latency: hold = 1 forces d0 = 0, so four clk edges after hold rises the register
+is all zero and stays there (fdiv low). From all zero the first clk edge that sees hold = 0 loads
+q0 = 1 for every M, so **fdiv rises on that first clk edge** (latency one clk edge plus the
+clk-to-fdiv delay: 342 ps at tt, 475 ps at ss, 254 ps at ff, measured from mid-swing of the clk
+source) and then every M edges. Released on a reference edge, the divider is realigned as if an
+fdiv edge had come on the first clk edge after it. hold must be low a little before that edge
+(through one NAND into the first stage; setup not measured).
 
 Wire loads: 20 fF on the internal clock spine (ck), the one node of the divider that runs along
 all four flip-flops; the other nodes get 2 to 5 fF from a floorplan of about 30 um x 15 um. If the

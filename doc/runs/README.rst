@@ -29,11 +29,3 @@ wake.rst
   ``python3 benches/wake.py`` (``make wake``): the ring's whole wake from
   standby on transistors at 105 C, tt, ss and ff, against bench standby's
   cheap estimate at the same band and control voltage, with its CPU time.
-
-release.rst
-  ``python3 benches/wakerelease.py``: the divider chain released on
-  transistors at tt, M = 4 and 8, two phases of the ring each.
-
-div_standby.rst
-  ``make unit DECK=benches/unit/div_standby.sp`` at tt, ss and ff: the
-  divider chain entering standby while the bias cuts its currents.
