@@ -335,6 +335,19 @@ the fix and the test or run that covers each.
        transistors is make wake, outside CI
      - bench standby's cost line; doc/runs/wake.rst sets the whole wake
        against the cheap estimate at tt, ss and ff
+   * - C2
+     - the first fdiv edge after wake comes one divider clock after the
+       release, while the detector is still in reset, so the next edge pair
+       is 2.5 ns apart at M = 4 and the first lock window fails
+     - costs standby_relock margin
+     - not built: a chain held as a whole and released on a rising reference
+       edge put the first compared edge at -668 to +664 ps at tt and at
+       -808 ps (late flag set) at M = 4 and ff, and its hold devices in
+       cml_div4 left the oscillator decks at ff without an operating point;
+       the chain's latency (1.5 to 1.8 ns at tt, a third more or less over
+       the corners) is wider than half a ring period, so a fixed delay
+       cannot centre it (P3, C6(c))
+     - signoff/pending, row divider_release
    * - C3
      - the model at ss and ff takes the detector's reset pulse, the late
        threshold, the divider's delay, the reference skew, the pump's offset
