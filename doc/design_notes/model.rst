@@ -71,7 +71,9 @@ Detector run over a couple of CPU-minutes (modelmeas, tt)
   the early threshold 50 ps late, and 10 ps moved nothing by more than 1 ps.
   Fix: 0.1 ns steps from 0.45 to 1.55 ns after two aligned cycles, which
   give the threshold to within 50 ps: 88 to 98 CPU-seconds a corner for
-  every run of the model's parameters, the presets included.
+  every run of the model's parameters, the presets included. Bench blocks
+  at tt with it (``signoff sim``) prints the same six figures as before,
+  late_after_s 1.166 ns, in 1,160 CPU-seconds.
 
 Trim judged at a code the logic does not pick (bench blocks, tt)
   The benches took the code whose Icp Kvco/N is nearest its target in ratio,
