@@ -98,10 +98,14 @@ def summary(sim_text, log_text, rows, pending=None):
     return locked, lines
 
 
+def start_sim():
+    command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), BENCH, "--corner", CORNER]
+    return subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+
 def main():
     folder = BUILD / "signoff" / f"euclase.sim.{BENCH}"
-    command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), BENCH, "--corner", CORNER]
-    sim = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    sim = start_sim()
     printed = []
     for line in sim.stdout:
         print(line, end="", flush=True)

@@ -89,7 +89,7 @@ def test_main_ends_0_with_its_plot_when_signoff_sim_ends_non_zero(monkeypatch, t
     settled_run(tmp_path)
     monkeypatch.setattr(lockjob, "BUILD", tmp_path)
     monkeypatch.setattr(lockjob, "PLOT", tmp_path / "plots" / "lock_tt.png")
-    monkeypatch.setattr(lockjob.subprocess, "Popen", lambda *a, **k: FakeSim(saved(), 1))
+    monkeypatch.setattr(lockjob, "start_sim", lambda: FakeSim(saved(), 1))
     assert lockjob.main() == 0
     assert (tmp_path / "plots" / "lock_tt.png").stat().st_size > 1000
     out = capsys.readouterr().out
@@ -100,6 +100,6 @@ def test_main_ends_1_when_the_bench_did_not_finish(monkeypatch, tmp_path, capsys
     settled_run(tmp_path)
     (tmp_path / "signoff" / "euclase.sim.loop" / "spec" / "loop" / "tt" / "command.log").write_text("bench failed\n")
     monkeypatch.setattr(lockjob, "BUILD", tmp_path)
-    monkeypatch.setattr(lockjob.subprocess, "Popen", lambda *a, **k: FakeSim(saved(), 1))
+    monkeypatch.setattr(lockjob, "start_sim", lambda: FakeSim(saved(), 1))
     assert lockjob.main() == 1
     assert "did not run to its end" in capsys.readouterr().out
