@@ -36,8 +36,7 @@ def main():
     try:
         vlo, vmid, vhi = pll.measure_presets(ctx)
         band, vcs, fs, _ = pllloop.choose_band(ctx, vlo, vmid, vhi, log)
-        icp, _, _ = pll.measure_pump(ctx, vmid)
-        code = tuning.trim_code(icp, (fs[3] - fs[1]) / (vcs[3] - vcs[1]) / pllloop.N_LOOP, pll.TARGET_GAIN)
+        code = tuning.rtl_trim_code(fs[1], fs[3], pllloop.N_LOOP)
         log(f"loop-full at {args.corner}: band {band}, trim {code}, start at vmid {vmid:.3f} V, feedback 1 ns late, "
             f"{args.us:g} us after the first edge")
         levels = ("cp_sampler", "pll_core")

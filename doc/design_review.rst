@@ -288,6 +288,24 @@ the fix and the test or run that covers each.
      - severity
      - fix, or reason for none
      - test or run that covers it
+   * - C1
+     - the bias cut v2i's current in standby, so v2i's gate filters restart
+       from zero at every wake; at tt the ring does not oscillate when the
+       divider is released 200 ns after sb falls, and it is 2,000 ppm low
+       after 1 us, while the model starts it on frequency after 2 ns
+     - blocks standby_relock
+     - not built yet: bias and v2i to stay powered in standby with the ring
+       stopped at its tails (P4, P5); held back until the changed bias
+       converges in every deck at every corner
+     - signoff/pending, row wake
+   * - C2
+     - the first fdiv edge after wake comes one divider clock after the
+       release, while the detector is still in reset, so the next edge pair
+       is 2.5 ns apart at M = 4 and the first lock window fails
+     - costs standby_relock margin
+     - not built yet: the whole divider chain, cml_div4 included, to be held
+       and released through a delay that centres the first edge (P3, C6(c))
+     - signoff/pending, row divider_release
    * - C3
      - the model at ss and ff takes the detector's reset pulse, the late
        threshold, the divider's delay, the reference skew, the pump's offset
