@@ -1,7 +1,6 @@
 # cp_sampler in Magic, run from build/layout (make layout):
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/cp_sampler.tcl
 
-set netlists ../netlist
 set grid 0.005
 
 proc snapped {value} {
@@ -14,79 +13,25 @@ proc paint_box {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# netlists
-
-proc read_cells {path} {
-    set text [read [open $path]]
-    regsub -all {\n\+} $text " " text
-    set cells {}
-    set name ""
-    foreach line [split $text "\n"] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 0} continue
-        set head [string tolower [lindex $words 0]]
-        if {$head eq ".subckt"} {
-            set name [lindex $words 1]
-            dict set cells $name ports [lrange $words 2 end]
-            dict set cells $name devices {}
-        } elseif {$head eq ".ends"} {
-            set name ""
-        } elseif {$name ne "" && [string match x* $head]} {
-            dict with cells $name { lappend devices $words }
-        }
-    }
-    return $cells
+proc via_stack {x y layers} {
+    foreach layer $layers { paint_box $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
 }
 
-proc parameter {words key} {
-    foreach word $words {
-        if {[regexp "^${key}=(.*)\$" $word -> value]} {
-            regsub {u$} $value "" value
-            if {[string match *e-6 $value]} { set value [expr {$value * 1e6}] }
-            return $value
-        }
-    }
-    return ""
+proc vertical {layer x y0 y1} {
+    paint_box $layer [expr {$x - 0.1}] [expr {min($y0, $y1) - 0.15}] [expr {$x + 0.1}] [expr {max($y0, $y1) + 0.15}]
 }
 
-set cells {}
-foreach block {cp sampler nonoverlap} {
-    set cells [dict merge $cells [read_cells $netlists/$block.spice]]
-}
-set cells [dict merge $cells [read_cells ../../spice/cp_sampler.spice]]
-set top_ports [dict get $cells cp_sampler ports]
-
-# block instances of the top level, with their ports mapped to top nets
-set devices {}
-foreach instance [dict get $cells cp_sampler devices] {
-    set block [lindex $instance end]
-    set prefix [lindex $instance 0]
-    set actual [lrange $instance 1 end-1]
-    set map {}
-    foreach formal [dict get $cells $block ports] net $actual { dict set map $formal $net }
-    foreach words [dict get $cells $block devices] {
-        set name [lindex $words 0]
-        if {![string match -nocase xm* $name] && ![string match -nocase xc* $name] && ![string match -nocase xr* $name]} continue
-        switch -glob -nocase $name {
-            xm* { set count 4 }
-            xr* { set count 3 }
-            default { set count 2 }
-        }
-        set nets {}
-        foreach net [lrange $words 1 $count] {
-            if {[dict exists $map $net]} {
-                lappend nets [dict get $map $net]
-            } else {
-                lappend nets ${prefix}_$net
-            }
-        }
-        set model [lindex $words [expr {$count + 1}]]
-        dict set devices ${prefix}.$name [dict create block $block model $model nets $nets \
-            w [parameter $words w] l [parameter $words l] ng [parameter $words ng]]
-    }
+proc horizontal {layer x0 x1 y} {
+    paint_box $layer $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
 }
 
-# device cells
+proc tap_strip {x0 x1 y diffusion contact} {
+    paint_box $diffusion $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
+    paint_box $contact [expr {$x0 + 0.1}] [expr {$y - 0.08}] [expr {$x1 - 0.1}] [expr {$y + 0.08}]
+    horizontal metal1 $x0 $x1 $y
+}
+
+# device cells from the kit's generators
 
 proc read_mag {path} {
     set scale 0.01
@@ -156,50 +101,216 @@ proc device_cell {model w l nf} {
     return $shapes_of($key)
 }
 
+# gate kinds
+
+# Each kind is one column of NMOS under PMOS, devices left to right as listed:
+# name model w l nf drain gate source bulk. A net that the instance does not
+# bind is the gate's own, on the channel track given under locals.
+set hvn sg13_hv_nmos
+set hvp sg13_hv_pmos
+set kinds [dict create \
+    inv_lv [dict create locals {} \
+        n {{n sg13_lv_nmos 0.5 0.13 1 y a vss vss}} \
+        p {{p sg13_lv_pmos 1 0.13 1 y a vddl vddl}}] \
+    inv_lv2 [dict create locals {} \
+        n {{n sg13_lv_nmos 1 0.13 1 y a vss vss}} \
+        p {{p sg13_lv_pmos 2 0.13 1 y a vddl vddl}}] \
+    shift [dict create locals {xb 0} \
+        n [list "s1 $hvn 4 0.45 2 xb a vss vss" "s2 $hvn 4 0.45 2 h ab vss vss"] \
+        p [list "s1 $hvp 0.5 1 1 xb h vdd vdd" "s2 $hvp 0.5 1 1 h xb vdd vdd"]] \
+    trim [dict create locals {} \
+        n [list "a $hvn 1 0.45 1 a in vss vss" "b $hvn 1 0.45 1 h inb vss vss"] \
+        p [list "c $hvp 0.3 1 1 a h vdd vdd" "d $hvp 0.3 1 1 h a vdd vdd"]] \
+    pulse [dict create locals {pd 0} \
+        n [list "a $hvn 10 0.45 2 pd in vss vss" "k $hvn 2.5 2 1 pd ib vss vss" "b $hvn 6 0.45 1 h inb vss vss"] \
+        p [list "d $hvp 2 0.4 1 pd pd vdd vdd" "m $hvp 6 0.4 1 h pd vdd vdd"]] \
+    inv_a [dict create locals {} n "{n $hvn 0.6 0.45 1 y a vss vss}" p "{p $hvp 1.5 0.4 1 y a vdd vdd}"] \
+    inv_b [dict create locals {} n "{n $hvn 1 0.45 1 y a vss vss}" p "{p $hvp 2.5 0.4 1 y a vdd vdd}"] \
+    inv_c [dict create locals {} n "{n $hvn 1.5 0.45 1 y a vss vss}" p "{p $hvp 3 0.4 1 y a vdd vdd}"] \
+    inv_d [dict create locals {} n "{n $hvn 1.5 0.45 1 y a vss vss}" p "{p $hvp 2 0.4 1 y a vdd vdd}"] \
+    nand2 [dict create locals {x 0} \
+        n [list "a $hvn 1.2 0.45 1 y a x vss" "b $hvn 1.2 0.45 1 x b vss vss"] \
+        p [list "a $hvp 1.5 0.4 1 y a vdd vdd" "b $hvp 1.5 0.4 1 y b vdd vdd"]] \
+    nand2_wide [dict create locals {x 0} \
+        n [list "a $hvn 3 0.45 1 y a x vss" "b $hvn 3 0.45 1 x b vss vss"] \
+        p [list "a $hvp 4 0.4 1 y a vdd vdd" "b $hvp 4 0.4 1 y b vdd vdd"]] \
+    nand3 [dict create locals {x 0 u 1} \
+        n [list "a $hvn 1.2 0.45 1 y a x vss" "b $hvn 1.2 0.45 1 x b u vss" "c $hvn 1.2 0.45 1 u c vss vss"] \
+        p [list "a $hvp 1.5 0.4 1 y a vdd vdd" "b $hvp 1.5 0.4 1 y b vdd vdd" "c $hvp 1.5 0.4 1 y c vdd vdd"]] \
+    nor2 [dict create locals {z top} \
+        n [list "a $hvn 0.6 0.45 1 y a vss vss" "b $hvn 0.6 0.45 1 y b vss vss"] \
+        p [list "a $hvp 3 0.4 1 z a vdd vdd" "b $hvp 3 0.4 1 y b z vdd"]] \
+    oai [dict create locals {x 0 z top} \
+        n [list "a $hvn 3.2 0.45 1 y a x vss" "b $hvn 3.2 0.45 1 x b vss vss" "c $hvn 3.2 0.45 1 x c vss vss"] \
+        p [list "a $hvp 4 0.4 1 y a vdd vdd" "b $hvp 3 0.4 1 z b vdd vdd" "c $hvp 3 0.4 1 y c z vdd"]] \
+    drive [dict create locals {w 0 v 1} \
+        n [list "t $hvn 1.2 0.45 1 a vdd w vss" "v $hvn 2.4 0.45 1 v a vss vss" \
+               "x $hvn 3 0.45 1 y w vss vss" "xb $hvn 3 0.45 1 yb v vss vss"] \
+        p [list "t $hvp 3 0.4 1 a vss w vdd" "v $hvp 6 0.4 1 v a vdd vdd" \
+               "x $hvp 7.5 0.4 1 y w vdd vdd" "xb $hvp 7.5 0.4 1 yb v vdd vdd"]] \
+    toggle [dict create locals {a 0 ab 1 af top s top-1} \
+        n [list "tm $hvn 0.6 0.45 1 tb ckb a vss" "m1 $hvn 0.6 0.45 1 ab a vss vss" \
+               "m2 $hvn 0.3 0.45 1 af ab vss vss" "tmf $hvn 0.3 0.45 1 af ck a vss" \
+               "ts $hvn 0.6 0.45 1 ab ck s vss" "s1 $hvn 0.6 0.45 1 t s vss vss" \
+               "s2 $hvn 0.6 0.45 1 tb t vss vss" "tsf $hvn 0.3 0.45 1 tb ckb s vss"] \
+        p [list "tm $hvp 1.5 0.4 1 tb ck a vdd" "m1 $hvp 1.5 0.4 1 ab a vdd vdd" \
+               "m2 $hvp 0.6 0.4 1 af ab vdd vdd" "tmf $hvp 0.6 0.4 1 af ckb a vdd" \
+               "ts $hvp 1.5 0.4 1 ab ckb s vdd" "s1 $hvp 1.5 0.4 1 t s vdd vdd" \
+               "s2 $hvp 1.5 0.4 1 tb t vdd vdd" "tsf $hvp 0.6 0.4 1 tb ck s vdd"]] \
+]
+
 # floorplan
 
-# The two sampling paths are mirror images about the middle of the sampler,
-# where the capacitors' risers come down between the preset switches.
-set sampler_nmos {MNLO MNMID gap MNDPAout MNPA MNDPAcsa MNDSAcsa MNSA MNDSAvctrl
-    MNPV MNWH axis MNHP MNPC MNDSBvctrl MNSB MNDSBcsb MNDPBcsb MNPB MNDPBout gap MNHI}
-set sampler_pmos {MPLO MPMID MPWV MPWH MPDPAout MPPA MPDPAcsa MPDSAcsa
-    MPSA MPDSAvctrl MPPV plates MPPC MPDSBvctrl MPSB MPDSBcsb MPDPBcsb MPPB MPDPBout MPHP MPHI}
-
-proc row_items {prefix block kind} {
-    global devices sampler_nmos sampler_pmos
-    if {$block eq "sampler"} {
-        set items {}
-        foreach name [set sampler_$kind] {
-            if {$name in {gap plates axis}} { lappend items $name } else { lappend items $prefix.X$name }
-        }
-        return $items
-    }
-    # The phase generator's output stages go last, next to the sampler, to
-    # keep the phase lines short.
-    global cells
-    set outputs [lrange [dict get $cells nonoverlap ports] 8 end]
-    set items [expr {$kind eq "pmos" ? "caps" : ""}]
-    set last {}
-    dict for {name device} $devices {
-        if {[dict get $device block] eq $block && [string match *_${kind} [dict get $device model]]} {
-            lassign [dict get $device nets] drain gate source
-            if {$block eq "nonoverlap" && ($drain in $outputs || $source in $outputs)} {
-                lappend last $name
-            } else {
-                lappend items $name
-            }
-        }
-    }
-    return [concat $items $last]
+# Three row pairs, each an NMOS row under a PMOS row with a channel of Metal3
+# tracks between them. Every segment is a list of columns placed left to right
+# from its own x: a gate instance, a column of explicit devices (NMOS, PMOS),
+# a slot kept empty for risers, or an rppd standing across the pair.
+set pairs {
+    low {base 12 tracks 26}
+    mid {base 54 tracks 21}
+    top {base 94.5 tracks 28}
 }
 
-# well or oxide group of a device: its row breaks between groups
-proc group_of {name} {
-    global devices
-    set device [dict get $devices $name]
-    set model [dict get $device model]
-    if {[string match *pmos $model]} { return "[lindex [dict get $device nets] 3] $model" }
-    return $model
+set segments {
+    {low 0 {
+        {gate lr inv_lv {a ref y lr_ab}}
+        {gate lm1 inv_lv {a m1 y lm1_ab}}
+        {gate lm0 inv_lv {a m0 y lm0_ab}}
+        {gate lps1 inv_lv {a ps1 y lps1_ab}}
+        {gate lps0 inv_lv {a ps0 y lps0_ab}}
+        {gate sr shift {a ref ab lr_ab h refh}}
+        {gate sm1 shift {a m1 ab lm1_ab h m1h}}
+        {gate sm0 shift {a m0 ab lm0_ab h m0h}}
+        {gate sps1 shift {a ps1 ab lps1_ab h ps1h}}
+        {gate sps0 shift {a ps0 ab lps0_ab h ps0h}}
+        {gate ck inv_b {a refh y ck}}
+        {gate ckb inv_b {a ck y ckb}}
+        {gate ft toggle {ck ck ckb ckb t T tb Tb}}
+    }}
+    {low 100 {
+        {gate qm1b inv_a {a m1h y qm1b}}
+        {gate qm1 inv_a {a qm1b y qm1}}
+        {gate qm0b inv_a {a m0h y qm0b}}
+        {gate qm0 inv_a {a qm0b y qm0}}
+        {gate qp1b inv_a {a ps1h y qp1b}}
+        {gate qp1 inv_a {a qp1b y qp1}}
+        {gate qp0b inv_a {a ps0h y qp0b}}
+        {gate qp0 inv_a {a qp0b y qp0}}
+        {gate lt0 inv_lv2 {a t0 y t0b_l}}
+        {gate lt1 inv_lv2 {a t1 y t1b_l}}
+        {gate lt2 inv_lv2 {a t2 y t2b_l}}
+        {gate lt3 inv_lv2 {a t3 y t3b_l}}
+        {gate lup inv_lv2 {a up y upb_l}}
+        {gate ldn inv_lv2 {a dn y dnb_l}}
+        {gate st0 trim {in t0 inb t0b_l a t0_a h t0_h}}
+        {gate st1 trim {in t1 inb t1b_l a t1_a h t1_h}}
+        {gate st2 trim {in t2 inb t2b_l a t2_a h t2_h}}
+        {gate st3 trim {in t3 inb t3b_l a t3_a h t3_h}}
+        {gate sup pulse {in up inb upb_l ib ib h up_h}}
+        {gate sdn pulse {in dn inb dnb_l ib ib h dn_h}}
+    }}
+    {mid 0 {
+        {gate n2 nand2 {a qm0b b T y n2}}
+        {gate shaw nand2 {a qm1 b n2 y shaw}}
+        {gate n1 nand2 {a qm1 b Tb y n1}}
+        {gate pmaw nand2 {a qm0b b n1 y pmaw}}
+        {gate n3 nand2 {a qm0b b Tb y n3}}
+        {gate shbw nand2 {a qm1 b n3 y shbw}}
+        {gate n4 nor2 {a qm0 b T y n4}}
+        {gate pmbw nor2 {a qm1b b n4 y pmbw}}
+        {gate trb nand2 {a qm1b b qm0 y trb}}
+        {gate tr inv_a {a trb y tr}}
+        {gate sbhn nand2 {a qm1 b qm0 y sbhn}}
+        {gate sbh inv_b {a sbhn y sbh}}
+        {gate sbhb inv_a {a sbh y sbhb}}
+    }}
+    {mid 100 {
+        {gate pren nand2 {a qm1b b qm0b y pren}}
+        {gate plon nand3 {a qp1b b qp0b c sbhn y plon}}
+        {gate phin nand3 {a qp1 b qp0b c sbhn y phin}}
+        {gate pmidn nand2 {a qp0 b sbhn y pmidn}}
+        {gate dpre drive {a pren y pre yb preb}}
+        {gate dplo drive {a plon y plo yb plob}}
+        {gate dpmid drive {a pmidn y pmid yb pmidb}}
+        {gate dphi drive {a phin y phi yb phib}}
+        {gate cpo nand2 {a sbhn b pren y cpoff_i}}
+        {gate cpo1 inv_a {a cpoff_i y cpoff_j}}
+        {gate cpo2 inv_b {a cpoff_j y cpoff}}
+    }}
+    {mid 235 {
+        {gate cpoffb inv_b {a cpoff y cpoffb}}
+        {gate u2 nand2_wide {a up_h b cpoffb y upn}}
+        {gate u3 inv_c {a upn y upe}}
+        {gate uo nand2_wide {a upe b gup_d y gup_o}}
+        {gate ud nand2_wide {a upn b gup_o y gup_d}}
+        {gate d2 nand2_wide {a dn_h b cpoffb y dnn}}
+        {gate d3 inv_c {a dnn y dne}}
+        {gate do nand2_wide {a dne b hdn_d y hdn_o}}
+        {gate dd nand2_wide {a dnn b hdn_o y hdn_d}}
+        {gate d4o inv_d {a hdn_o y gdn_o}}
+        {gate d4d inv_d {a hdn_d y gdn_d}}
+    }}
+    {low 235 {
+        {col {{MN0A sg13_hv_nmos 8.31 2 1 ib ib vss vss}} {{MPBA sg13_hv_pmos 9.55 2 1 pa pa vdd vdd}}}
+        {col {{MN0B sg13_hv_nmos 1.84 2 1 n0b ib vss vss}} {{MPBB sg13_hv_pmos 11.29 2 1 pbb pa vdd vdd}}}
+        {col {{MN0S sg13_hv_nmos 2 0.45 1 ib t1_a n0b vss}} {{MPBS sg13_hv_pmos 2 0.4 1 pa t3_h pbb vdd}}}
+        {col {{MNAA sg13_hv_nmos 4.75 2 1 pa ib vss vss}} {{MPOA sg13_hv_pmos 12 2 1 xn pa vdd vdd}}}
+        {col {{MNAB sg13_hv_nmos 0.363 2 1 nab ib vss vss}} {{MPOB sg13_hv_pmos 5.72 2 1 pob pa vdd vdd}}}
+        {col {{MNAS sg13_hv_nmos 1 0.45 1 pa t0_h nab vss}} {{MPOS sg13_hv_pmos 2 0.4 1 xn t2_a pob vdd}}}
+        {col {{MNDC sg13_hv_nmos 10 0.5 1 yn xn zn vss}} {{MPUC sg13_hv_pmos 16 0.5 2 yp xp zp vdd}}}
+        {col {{MND sg13_hv_nmos 10 1 1 zn yn vss vss}} {{MPU sg13_hv_pmos 16 1 2 zp yp vdd vdd}}}
+        {col {{MNU sg13_hv_nmos 10 1 1 zu yn vss vss}} {}}
+        {col {{MNUC sg13_hv_nmos 10 0.5 1 xp xn zu vss}} {}}
+        {res RN 0.5 28 xn yn}
+        {res RP 0.5 28 yp xp}
+    }}
+    {top 0 {
+        {gate pman oai {a pmaw b shab c tr y pman}}
+        {gate shan oai {a shaw b pmab c tr y shan}}
+        {gate pmbn oai {a pmbw b shbb c vss y pmbn}}
+        {gate shbn oai {a shbw b pmbb c vss y shbn}}
+        {gate dpa drive {a pman y pma yb pmab}}
+        {gate dsa drive {a shan y sha yb shab}}
+        {gate dpb drive {a pmbn y pmb yb pmbb}}
+        {gate dsb drive {a shbn y shb yb shbb}}
+    }}
+    {top 100 {
+        {col {{MNLO sg13_hv_nmos 16 0.45 4 vlo plo pin vss}} {{MPLO sg13_hv_pmos 40 0.4 8 vlo plob pin vdd}}}
+        {col {{MNMID sg13_hv_nmos 16 0.45 4 vmid pmid pin vss}} {{MPMID sg13_hv_pmos 40 0.4 8 vmid pmidb pin vdd}}}
+        {col {{MNHI sg13_hv_nmos 16 0.45 4 vhi phi pin vss}} {{MPHI sg13_hv_pmos 40 0.4 8 vhi phib pin vdd}}}
+        {col {{MNDPAout sg13_hv_nmos 2 0.45 1 out pmab out vss}} {{MPDPAout sg13_hv_pmos 5 0.4 1 out pma out vdd}}}
+        {col {{MNPA sg13_hv_nmos 4 0.45 1 out pma csa vss}} {{MPPA sg13_hv_pmos 10 0.4 2 out pmab csa vdd}}}
+        {col {{MNDPAcsa sg13_hv_nmos 2 0.45 1 csa pmab csa vss}} {{MPDPAcsa sg13_hv_pmos 5 0.4 1 csa pma csa vdd}}}
+        {col {{MNDSAcsa sg13_hv_nmos 2 0.45 1 csa shab csa vss}} {{MPDSAcsa sg13_hv_pmos 5 0.4 1 csa sha csa vdd}}}
+        {col {{MNSA sg13_hv_nmos 4 0.45 1 csa sha vctrl vss}} {{MPSA sg13_hv_pmos 10 0.4 2 csa shab vctrl nwh}}}
+        {col {{MNDSAvctrl sg13_hv_nmos 2 0.45 1 vctrl shab vctrl vss}} {{MPDSAvctrl sg13_hv_pmos 5 0.4 1 vctrl sha vctrl nwh}}}
+        {col {{MNPV sg13_hv_nmos 16 0.45 4 pin pre vctrl vss}} {{MPPV sg13_hv_pmos 40 0.4 8 pin preb vctrl nwh}}}
+        {slot axis 6.2}
+        {col {{MNPC sg13_hv_nmos 16 0.45 4 pin pre c1n vss}} {{MPPC sg13_hv_pmos 40 0.4 8 pin preb c1n nwh}}}
+        {col {{MNDSBvctrl sg13_hv_nmos 2 0.45 1 vctrl shbb vctrl vss}} {{MPDSBvctrl sg13_hv_pmos 5 0.4 1 vctrl shb vctrl nwh}}}
+        {col {{MNSB sg13_hv_nmos 4 0.45 1 vctrl shb csb vss}} {{MPSB sg13_hv_pmos 10 0.4 2 csb shbb vctrl nwh}}}
+        {col {{MNDSBcsb sg13_hv_nmos 2 0.45 1 csb shbb csb vss}} {{MPDSBcsb sg13_hv_pmos 5 0.4 1 csb shb csb vdd}}}
+        {col {{MNDPBcsb sg13_hv_nmos 2 0.45 1 csb pmbb csb vss}} {{MPDPBcsb sg13_hv_pmos 5 0.4 1 csb pmb csb vdd}}}
+        {col {{MNPB sg13_hv_nmos 4 0.45 1 csb pmb out vss}} {{MPPB sg13_hv_pmos 10 0.4 2 out pmbb csb vdd}}}
+        {col {{MNDPBout sg13_hv_nmos 2 0.45 1 out pmbb out vss}} {{MPDPBout sg13_hv_pmos 5 0.4 1 out pmb out vdd}}}
+        {col {{MNWH sg13_hv_nmos 1 0.45 1 out sbh nwh vss}} {{MPWH sg13_hv_pmos 2 0.4 1 out sbhb nwh vdd}}}
+        {col {{MNHP sg13_hv_nmos 1 0.45 1 out sbh pin vss}} {{MPHP sg13_hv_pmos 2 0.4 1 out sbhb pin vdd}}}
+        {col {} {{MPWV sg13_hv_pmos 1 1 1 nwh sbh vdd vdd}}}
+    }}
+    {top 235 {
+        {col {{MNTB sg13_hv_nmos 1 0.45 1 sel sbh vctrl vss}} {{MPTB sg13_hv_pmos 2 0.4 1 sel sbhbc vctrl vdd}}}
+        {col {{MNTA sg13_hv_nmos 1 0.45 1 sel sbhbc out vss}} {{MPTA sg13_hv_pmos 2 0.4 1 sel sbh out vdd}}}
+        {col {{MNTC sg13_hv_nmos 2 0.45 1 out sbh dum vss}} {{MPTC sg13_hv_pmos 4 0.4 1 out sbhbc dum vdd}}}
+        {col {{MNWO sg13_hv_nmos 2.7 0.45 1 out gdn_o cd vss}} {{MPWO sg13_hv_pmos 3 0.4 1 out gup_o cu vdd}}}
+        {col {{MNWD sg13_hv_nmos 2.7 0.45 1 dum gdn_d cd vss}} {{MPWD sg13_hv_pmos 3 0.4 1 dum gup_d cu vdd}}}
+        {col {{MNSC sg13_hv_nmos 40 0.5 4 cd xn zd vss}} {{MPSC sg13_hv_pmos 64 0.5 4 cu xp zs vdd}}}
+        {col {{MNS sg13_hv_nmos 40 1 4 zd yn vss vss}} {{MPS sg13_hv_pmos 64 1 4 zs yp vdd vdd}}}
+        {gate sbhc inv_b {a sbh y sbhbc}}
+        {col {{MN1 sg13_hv_nmos 4 2 1 o1 o1 vss vss}} {{MPT sg13_hv_pmos 32 1 2 tl yp vdd vdd}}}
+        {col {{MN2 sg13_hv_nmos 4 2 1 dum o1 vss vss}} {{MP1 sg13_hv_pmos 20 1 2 o1 sel tl tl}}}
+        {col {} {{MP2 sg13_hv_pmos 20 1 2 dum dum tl tl}}}
+        {slot dummy 3.0}
+    }}
 }
 
 set pitch 0.63
@@ -207,269 +318,420 @@ set device_gap 0.5
 set group_gap 2.4
 set lead 1.0
 
-set attach {}
-# The sampling capacitors' plates, out and vctrl have a track at each edge of
-# the channel, so that their risers from either row run beside the switches'
-# gate risers only as far as the nearest edge, alike for both paths. The
-# capacitors' risers join the plates' two tracks, and jumpers on either side of
-# them join those of out and vctrl.
-set held_plates {xsamp_csa xsamp_csb out vctrl}
-proc track_key {net kind} {
-    global held_plates
-    if {$net ni $held_plates} { return $net }
-    return "$net@[expr {$kind eq "nmos" ? "low" : "high"}]"
+proc pair_y {pair what {index 0}} {
+    global pairs pitch
+    set base [dict get $pairs $pair base]
+    set count [dict get $pairs $pair tracks]
+    switch $what {
+        track { return [snapped [expr {$base + 1.7 + $index * $pitch}]] }
+        pmos { return [snapped [expr {$base + 1.7 + ($count - 1) * $pitch + 2.6}]] }
+    }
 }
 
-proc attach {net x layer} {
-    global attach
-    dict lappend attach [track_key $net $layer] [list $x $layer]
+proc local_index {pair value} {
+    global pairs
+    set count [dict get $pairs $pair tracks]
+    switch $value {
+        top { return [expr {$count - 1}] }
+        top-1 { return [expr {$count - 2}] }
+        default { return $value }
+    }
 }
 
-# Place one row: each device cell with its x origin, groups (wells and oxides)
-# with their extents, and the slots left for the capacitors' risers.
-proc place_row {items x} {
-    global device_gap group_gap lead devices
-    set placed {}
-    set groups {}
-    set slots {}
-    set group ""
+proc oxide {model} { return [expr {[string match *_lv_* $model] ? "lv" : "hv"}] }
+
+# expand one column item into its NMOS and PMOS device lists
+proc column_devices {pair item} {
+    global kinds local_tracks
+    set type [lindex $item 0]
+    if {$type eq "col"} { return [lrange $item 1 2] }
+    lassign $item type instance kind bound
+    set definition [dict get $kinds $kind]
+    set lists {}
+    foreach side {n p} {
+        set devices {}
+        foreach device [dict get $definition $side] {
+            lassign $device suffix model w l nf
+            set nets {}
+            foreach formal [lrange $device 5 8] {
+                if {[dict exists $bound $formal]} {
+                    lappend nets [dict get $bound $formal]
+                } elseif {$formal in {vdd vss vddl}} {
+                    lappend nets $formal
+                } else {
+                    lappend nets ${instance}_$formal
+                    dict set local_tracks $pair ${instance}_$formal [local_index $pair [dict get $definition locals $formal]]
+                }
+            }
+            lappend devices [list $instance.$side$suffix $model $w $l $nf {*}$nets]
+        }
+        lappend lists $devices
+    }
+    return $lists
+}
+
+proc row_width {devices} {
+    global device_gap
+    set width [expr {-$device_gap}]
+    foreach device $devices {
+        lassign $device name model w l nf
+        lassign [dict get [device_cell $model $w $l $nf] bbox] x0 y0 x1 y1
+        set width [expr {$width + $x1 - $x0 + $device_gap}]
+    }
+    return [expr {max($width, 0)}]
+}
+
+set placed {}
+set groups {}
+set slots {}
+set resistors {}
+set local_tracks {}
+foreach segment $segments {
+    lassign $segment pair x items
+    set key ""
     foreach item $items {
-        if {$item eq "gap"} { set x [expr {$x + 1.5}]; continue }
-        if {$item eq "caps"} {
-            lappend slots [expr {$x + 0.3}]
-            set x [expr {$x + 3.0}]
-            continue
+        switch [lindex $item 0] {
+            slot {
+                lassign $item type name width
+                dict set slots $name [list $pair [expr {$x + $width / 2.0}]]
+                set x [expr {$x + $width + $device_gap}]
+                continue
+            }
+            res {
+                set x [expr {$x + ($key eq "" ? 0.5 : 1.5)}]
+                lappend resistors [list $pair $x {*}[lrange $item 1 end]]
+                set x [expr {$x + 2.6}]
+                set key ""
+                continue
+            }
         }
-        if {$item eq "plates"} {
-            lappend slots [expr {$x + 2.0}]
-            set x [expr {$x + 6.2}]
-            continue
+        lassign [column_devices $pair $item] nmos pmos
+        set this $key
+        if {[llength $pmos]} {
+            set this "[oxide [lindex $pmos 0 1]] [lindex $pmos 0 8]"
+        } elseif {$key eq ""} {
+            set this "[oxide [lindex $nmos 0 1]] vdd"
         }
-        if {$item eq "axis"} {
-            lappend slots [expr {$x + 0.8 - 1.1}]
-            set x [expr {$x + 1.6}]
-            continue
-        }
-        set device [dict get $devices $item]
-        set shapes [device_cell [dict get $device model] [dict get $device w] [dict get $device l] [dict get $device ng]]
-        set this [group_of $item]
-        if {$this ne $group} {
-            if {$group ne ""} { set x [expr {$x + $group_gap}] }
-            lappend groups [list $this $x $x]
-            set group $this
+        if {$this ne $key} {
+            if {$key ne ""} { set x [expr {$x + $group_gap}] }
+            lappend groups [list $pair $this $x $x]
+            set key $this
             set x [expr {$x + $lead}]
         }
-        lassign [dict get $shapes bbox] bx0 by0 bx1 by1
-        set origin [snapped [expr {$x - $bx0}]]
-        lappend placed [list $item $origin]
-        set x [expr {$origin + $bx1 + $device_gap}]
-        lset groups end 2 [expr {$x - $device_gap}]
-    }
-    return [list $placed $groups $slots $x]
-}
-
-set blocks {{xnov nonoverlap} {xsamp sampler} {xcp cp}}
-set x 0
-set rows {}
-foreach entry $blocks {
-    lassign $entry prefix block
-    set nmos [place_row [row_items $prefix $block nmos] $x]
-    set pmos [place_row [row_items $prefix $block pmos] $x]
-    # the sampler's NMOS mirror axis lies under its capacitors' slot
-    if {$block eq "sampler"} {
-        set shift [expr {[lindex $pmos 2 0] - [lindex $nmos 2 0]}]
-        if {$shift > 0} {
-            set nmos [place_row [row_items $prefix $block nmos] [expr {$x + $shift}]]
-        } else {
-            set pmos [place_row [row_items $prefix $block pmos] [expr {$x - $shift}]]
+        set width [expr {max([row_width $nmos], [row_width $pmos])}]
+        foreach side {n p} devices [list $nmos $pmos] {
+            set at [expr {$x + ($width - [row_width $devices]) / 2.0}]
+            foreach device $devices {
+                lassign $device name model w l nf
+                lassign [dict get [device_cell $model $w $l $nf] bbox] bx0 by0 bx1 by1
+                lappend placed [list $pair $side [snapped [expr {$at - $bx0}]] {*}$device]
+                set at [expr {$at + $bx1 - $bx0 + $device_gap}]
+            }
         }
+        set x [expr {$x + $width}]
+        lset groups end 3 $x
+        set x [expr {$x + $device_gap}]
     }
-    dict set rows $block [list $nmos $pmos]
-    set x [expr {max([lindex $nmos 3], [lindex $pmos 3]) + 3.0}]
-    if {$block eq "cp"} {
-        set resistor_x [expr {[lindex $nmos 3] + 1.0}]
-        set x [expr {max($x, $resistor_x + 6.0)}]
-    }
+    dict lappend extents $pair [list [lindex $segment 1] $x]
 }
 
-# Capacitors sit over the slots, their risers 0.8 um apart: top plate, bottom
-# plate, and the other top plate where there is one. The pump's dummy lies to
-# the right of its slot; the sampling capacitors' halves lie A B B A about theirs.
-set capacitors [list [list xcp.XCD [lindex [dict get $rows cp] 1 2 0] 1]]
-set sampling_slot [expr {[lindex [dict get $rows sampler] 1 2 0] + 1.1}]
-foreach capacitor $capacitors {
-    lassign $capacitor name slot side
-    set center [expr {$slot + 1.1}]
-    lassign [dict get $devices $name nets] top bottom
-    attach $top [expr {$center + $side * 0.8}] pmos
-    attach $bottom $center pmos
-}
-foreach kind {nmos pmos} {
-    attach xsamp_csa [expr {$sampling_slot - 0.8}] $kind
-    attach xsamp_csb [expr {$sampling_slot + 0.8}] $kind
-    foreach side {-1 1} {
-        attach out [expr {$sampling_slot + $side * 1.6}] $kind
-        attach vctrl [expr {$sampling_slot + $side * 2.4}] $kind
-    }
-}
-attach vss $sampling_slot pmos
+# terminals
 
-# the pump's two resistors hang below the NMOS row past its end
-set resistors {}
-foreach name {xcp.XRN xcp.XRP} {
-    set device [dict get $devices $name]
-    lassign [dict get $device nets] first second
-    attach $first $resistor_x nmos
-    attach $second [expr {$resistor_x + 1.0}] nmos
-    lappend resistors [list $name $resistor_x]
-    set resistor_x [expr {$resistor_x + 2.6}]
-}
-
-# terminals and tracks
-
-# NMOS contact stripes end at y = 0; the channel starts above them.
-set nmos_cells {}
-set pmos_cells {}
+# NMOS contact stripes end at the pair's base and the channel starts 1.7 um
+# above it. Fingers of one terminal are strapped on Metal3 beside the device
+# and only the middle one goes on to the channel.
 set risers {}
 set straps {}
-dict for {block pair} $rows {
-    foreach kind {nmos pmos} row $pair {
-        foreach entry [lindex $row 0] {
-            lassign $entry name ox
-            set device [dict get $devices $name]
-            set shapes [device_cell [dict get $device model] [dict get $device w] [dict get $device l] [dict get $device ng]]
-            lassign [dict get $device nets] drain gate source
-            set ends [lmap stripe [dict get $shapes stripes] {lindex $stripe [expr {$kind eq "nmos" ? 2 : 1}]}]
-            set oy [expr {$kind eq "nmos" ? -[tcl::mathfunc::max {*}$ends] : -[tcl::mathfunc::min {*}$ends]}]
-            set terminals {drain {} source {} gate {}}
-            set k 0
-            foreach stripe [dict get $shapes stripes] {
-                lassign $stripe sx sy0 sy1
-                dict lappend terminals [expr {$k % 2 ? "source" : "drain"}] [list [expr {$ox + $sx}] [expr {$oy + $sy0}] [expr {$oy + $sy1}]]
-                incr k
-            }
-            foreach pad [dict get $shapes gates] {
-                lassign $pad gx gy
-                dict lappend terminals gate [list [expr {$ox + $gx}] [expr {$oy + $gy}] [expr {$oy + $gy}]]
-            }
-            # Fingers of one terminal are strapped on Metal3 beside the device and
-            # only the middle one goes on to the channel.
-            dict for {role list} $terminals {
-                set net [set $role]
-                set lead [expr {[llength $list] / 2}]
-                set strapped [expr {[llength $list] > 1}]
-                set index 0
-                foreach terminal $list {
-                    lassign $terminal x y0 y1
-                    set goes [expr {$index == $lead}]
-                    lappend risers [list $kind $net $x $y0 $y1 $role $goes $strapped]
-                    if {$goes} { attach $net $x $kind }
-                    incr index
-                }
-                if {$strapped} {
-                    lassign [lindex $list 0] first
-                    lassign [lindex $list end] last
-                    lappend straps [list $kind $role $first $last [lindex $list 0 1]]
-                }
-            }
-            lappend ${kind}_cells [list $name $ox $oy $shapes]
+set cells {}
+set attach {}
+proc attach {pair net side x} {
+    global attach
+    dict lappend attach $pair [list $net $side $x]
+}
+
+foreach device $placed {
+    lassign $device pair side ox name model w l nf drain gate source bulk
+    set shapes [device_cell $model $w $l $nf]
+    set base [dict get $pairs $pair base]
+    if {$side eq "n"} {
+        set ends [lmap stripe [dict get $shapes stripes] {lindex $stripe 2}]
+        set oy [expr {$base - [tcl::mathfunc::max {*}$ends]}]
+    } else {
+        set ends [lmap stripe [dict get $shapes stripes] {lindex $stripe 1}]
+        set oy [expr {[pair_y $pair pmos] - [tcl::mathfunc::min {*}$ends]}]
+    }
+    set terminals {drain {} source {} gate {}}
+    set k 0
+    foreach stripe [dict get $shapes stripes] {
+        lassign $stripe sx sy0 sy1
+        dict lappend terminals [expr {$k % 2 ? "source" : "drain"}] [list [expr {$ox + $sx}] [expr {$oy + $sy0}] [expr {$oy + $sy1}]]
+        incr k
+    }
+    foreach pad [dict get $shapes gates] {
+        lassign $pad gx gy
+        dict lappend terminals gate [list [expr {$ox + $gx}] [expr {$oy + $gy}] [expr {$oy + $gy}]]
+    }
+    dict for {role list} $terminals {
+        set net [set $role]
+        set middle [expr {[llength $list] / 2}]
+        set strapped [expr {[llength $list] > 1}]
+        set index 0
+        foreach terminal $list {
+            lassign $terminal x y0 y1
+            set goes [expr {$index == $middle}]
+            lappend risers [list $pair $side $net $x $y0 $y1 $role $goes $strapped]
+            if {$goes} { attach $pair $net $side $x }
+            incr index
+        }
+        if {$strapped} {
+            lappend straps [list $pair $side $role [lindex $list 0 0] [lindex $list end 0] [lindex $list 0 1]]
         }
     }
+    lappend cells [list [dict get $shapes cell] $ox $oy [dict get $shapes bbox] $pair $side]
 }
 
 # well and substrate ties sit in the lead of each group
-dict for {block pair} $rows {
-    foreach kind {nmos pmos} row $pair {
-        foreach group [lindex $row 1] {
-            lassign $group name x0 x1
-            attach [expr {$kind eq "nmos" ? "vss" : [lindex $name 0]}] [expr {$x0 + 0.45}] $kind
+foreach group $groups {
+    lassign $group pair key x0 x1
+    attach $pair vss n [expr {$x0 + 0.45}]
+    attach $pair [lindex $key 1] p [expr {$x0 + 0.45}]
+}
+foreach resistor $resistors {
+    lassign $resistor pair x name w l first second
+    attach $pair $first n [expr {$x - 1.0}]
+    attach $pair $second n [expr {$x + 1.0}]
+}
+
+# links
+
+# A link is a Metal4 riser at an explicit x between one net's tracks in
+# several pairs (or between the two tracks of one net in a pair), with Via3 at
+# each. Links stand in three columns that no device takes: left of the cell,
+# between the phase generator and the sampler, and between the sampler and
+# the pump's output stage.
+set links {
+    {vss -1.5 {low mid top}}
+    {vdd -2.3 {low mid top}}
+    {T -3.1 {low mid}}
+    {Tb -3.9 {low mid}}
+    {qm1b -4.7 {low mid}}
+    {qm1 -5.5 {low mid}}
+    {qm0b -6.3 {low mid}}
+    {qm0 -7.1 {low mid}}
+    {qp1b -7.9 {low mid}}
+    {qp1 -8.7 {low mid}}
+    {qp0b -9.5 {low mid}}
+    {qp0 -10.3 {low mid}}
+    {pmaw -11.1 {mid top}}
+    {shaw -11.9 {mid top}}
+    {pmbw -12.7 {mid top}}
+    {shbw -13.5 {mid top}}
+    {tr -14.3 {mid top}}
+    {sbh 92.5 {mid top}}
+    {sbhb 93.3 {mid top}}
+    {pre 94.1 {mid top}}
+    {preb 94.9 {mid top}}
+    {plo 95.7 {mid top}}
+    {plob 96.5 {mid top}}
+    {pmid 97.3 {mid top}}
+    {pmidb 98.1 {mid top}}
+    {phi 98.9 {mid top}}
+    {phib 99.7 {mid top}}
+    {gup_o 227.0 {mid top}}
+    {gup_d 227.8 {mid top}}
+    {gdn_o 228.6 {mid top}}
+    {gdn_d 229.4 {mid top}}
+    {xn 230.2 {low top}}
+    {yn 231.0 {low top}}
+    {xp 231.8 {low top}}
+    {yp 232.6 {low top}}
+    {up_h 233.4 {low mid}}
+    {dn_h 234.2 {low mid}}
+}
+
+# tracks
+
+# Track index of each net in each pair's channel, from the NMOS side up, nets
+# on one track left to right. The gates' own nets take the tracks that their
+# kinds name. In the top pair the sampling capacitors' plates, out and vctrl
+# have a track at each edge of the channel (n below, p above), with vss and
+# vdd the next ones inward, so that their risers from either row are short and
+# no phase line runs beside them. Jumpers at the sampler's axis join each pair.
+set tracks {
+    low {
+        0 {t0_a t1_h t2_h t3_a n0b nab zn zu}
+        1 {ref t0b_l ib}
+        2 {vss}
+        3 {qp0 t1b_l up_h pa}
+        4 {qp0b t2b_l dn_h pbb pob zp}
+        5 {qp1 t3b_l xn}
+        6 {qp1b upb_l yn}
+        7 {qm0 dnb_l xp}
+        8 {qm0b t0 t1_a}
+        9 {qm1 t1 t2_a}
+        10 {qm1b t2 t3_h}
+        11 {Tb t3 yp}
+        12 {T up}
+        13 {vddl t0_h}
+        14 {lr_ab m0h dn}
+        15 {lm1_ab ps1h}
+        16 {m1 ps0h}
+        17 {lm0_ab ck}
+        18 {m0 ckb}
+        19 {lps0_ab}
+        20 {ps0}
+        21 {refh}
+        22 {m1h}
+        23 {vdd}
+        24 {lps1_ab}
+        25 {ps1}
+    }
+    mid {
+        2 {vss}
+        3 {tr pren gup_o dnn}
+        4 {shbw n4 sbh pre cpoff_i gup_d dne}
+        5 {pmbw trb sbhb preb cpoff_j gdn_o}
+        6 {shaw n1 n3 sbhn cpoff hdn_o}
+        7 {pmaw plo gdn_d}
+        8 {qp0 up_h hdn_d}
+        9 {qp0b dn_h}
+        10 {qp1 cpoffb}
+        11 {qp1b phin upn}
+        12 {qm0 plob upe}
+        13 {qm0b pmidn}
+        14 {qm1 pmid}
+        15 {qm1b plon}
+        16 {Tb pmidb}
+        17 {T phi}
+        18 {n2 phib}
+        19 {vdd}
+    }
+    top {
+        0 {csa/n csb/n}
+        1 {out/n}
+        2 {vctrl/n}
+        3 {vss}
+        4 {pmaw shan sha c1n gup_o zd tl}
+        5 {shaw pmbn shb gup_d zs o1}
+        6 {pmbw shbn pre gdn_o}
+        7 {shbw pma nwh dum}
+        8 {tr pmbb gdn_d}
+        9 {pman pmb xn}
+        10 {shab yn}
+        11 {pmab xp}
+        12 {shbb yp}
+        13 {sbh}
+        14 {sbhb sel}
+        15 {preb sbhbc}
+        16 {pin cd}
+        17 {plo cu}
+        18 {plob}
+        19 {pmid}
+        20 {pmidb}
+        21 {phi}
+        22 {phib}
+        23 {vlo vmid vhi}
+        24 {vdd}
+        25 {vctrl/p}
+        26 {out/p}
+        27 {csa/p csb/p}
+    }
+}
+
+set track_of {}
+dict for {pair table} $tracks {
+    dict for {index nets} $table {
+        foreach net $nets { dict set track_of $pair $net $index }
+    }
+}
+dict for {pair table} $local_tracks {
+    dict for {net index} $table { dict set track_of $pair $net $index }
+}
+
+# the track a terminal of this side goes to
+proc track_key {pair net side} {
+    global track_of
+    if {[dict exists $track_of $pair $net/$side]} { return $net/$side }
+    if {[dict exists $track_of $pair $net]} { return $net }
+    error "no track for $net ($side) in the $pair pair"
+}
+
+proc track_y {pair net {side n}} {
+    global track_of
+    return [pair_y $pair track [dict get $track_of $pair [track_key $pair $net $side]]]
+}
+
+# jumpers at the sampler's axis, beside the plates' risers
+set axis [lindex [dict get $slots axis] 1]
+foreach {net offset} {out 1.6 vctrl 2.4} {
+    foreach side {-1 1} {
+        lappend links [list $net [expr {$axis + $side * $offset}] {top/n top/p}]
+    }
+}
+
+foreach link $links {
+    lassign $link net x ends
+    foreach end $ends {
+        lassign [split $end /] pair side
+        attach $pair $net [expr {$side eq "" ? "n" : $side}] $x
+    }
+}
+
+# The capacitors' risers come down through slots in the top PMOS row: CsA's
+# and CsB's beside the axis to both tracks of their plates, the Metal5 sheet's
+# at the axis, and the pump's dummy's to the right of its slot.
+set dummy [lindex [dict get $slots dummy] 1]
+foreach side {n p} {
+    attach top csa $side [expr {$axis - 0.8}]
+    attach top csb $side [expr {$axis + 0.8}]
+}
+attach top vss n $axis
+attach top dum n [expr {$dummy - 0.8}]
+attach top vss n $dummy
+
+set spans {}
+dict for {pair list} $attach {
+    foreach entry $list {
+        lassign $entry net side x
+        set key [track_key $pair $net $side]
+        if {[dict exists $spans $pair $key]} {
+            lassign [dict get $spans $pair $key] x0 x1
+            dict set spans $pair $key [list [expr {min($x0, $x)}] [expr {max($x1, $x)}]]
+        } else {
+            dict set spans $pair $key [list $x $x]
         }
     }
 }
-
-# Left-edge assignment: each net takes the lowest track free over its span.
-# The plates' tracks are the outermost, then those of out and vctrl, then a
-# supply's on either side.
-set track_ends {1e9 1e9 1e9 1e9}
-set track_of {}
-set edges {xsamp_csa@low 0 xsamp_csb@low 0 out@low 1 vctrl@low 2 vss 3}
-set spans {}
-dict for {net points} $attach {
-    set xs [lmap p $points {lindex $p 0}]
-    set x0 [tcl::mathfunc::min {*}$xs]
-    lappend spans [list $net $x0 [expr {max([tcl::mathfunc::max {*}$xs], $x0 + 0.6)}]]
-}
-foreach span [lsort -real -index 1 $spans] {
-    lassign $span net x0 x1
-    if {[dict exists $edges $net]} {
-        dict set track_of $net [list [dict get $edges $net] $x0 $x1]
-        continue
+dict for {pair table} $track_of {
+    dict for {key index} $table {
+        if {![dict exists $spans $pair $key]} { error "track $key in the $pair pair joins nothing" }
     }
-    if {$net eq "vdd" || [string match *@high $net]} continue
-    set chosen -1
-    for {set k 0} {$k < [llength $track_ends]} {incr k} {
-        if {[lindex $track_ends $k] < $x0 - 0.8} { set chosen $k; break }
-    }
-    if {$chosen < 0} { set chosen [llength $track_ends]; lappend track_ends 0 }
-    lset track_ends $chosen $x1
-    dict set track_of $net [list $chosen $x0 $x1]
 }
-set top [llength $track_ends]
-foreach span $spans {
-    lassign $span net x0 x1
-    set above [dict create vdd 0 vctrl@high 1 out@high 2 xsamp_csa@high 3 xsamp_csb@high 3]
-    if {[dict exists $above $net]} { dict set track_of $net [list [expr {$top + [dict get $above $net]}] $x0 $x1] }
-}
-set channel_bottom 1.7
-set track_count [expr {$top + 4}]
-set channel_top [expr {$channel_bottom + ($track_count - 1) * $pitch}]
-set pmos_bottom [snapped [expr {$channel_top + 2.6}]]
-proc track_y {net {kind ""}} {
-    global track_of channel_bottom pitch
-    if {$kind ne ""} { set net [track_key $net $kind] }
-    return [snapped [expr {$channel_bottom + [lindex [dict get $track_of $net] 0] * $pitch}]]
-}
-puts "tracks: $track_count, nets: [dict size $track_of]"
 
 # drawing
-
-proc via_stack {x y layers} {
-    foreach layer $layers { paint_box $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
-}
-
-proc vertical {layer x y0 y1} {
-    paint_box $layer [expr {$x - 0.1}] [expr {min($y0, $y1) - 0.15}] [expr {$x + 0.1}] [expr {max($y0, $y1) + 0.15}]
-}
 
 load cp_sampler
 snap internal
 box 0 0 0 0
-foreach kind {nmos pmos} {
-    foreach entry [set ${kind}_cells] {
-        lassign $entry name ox oy shapes
-        if {$kind eq "pmos"} { set oy [expr {$oy + $pmos_bottom}] }
-        box [snapped $ox]um [snapped $oy]um [snapped $ox]um [snapped $oy]um
-        getcell [dict get $shapes cell] child 0 0
-        set bbox [dict get $shapes bbox]
-        dict lappend extent $kind [list [expr {$ox + [lindex $bbox 0]}] [expr {$oy + [lindex $bbox 1]}] \
-            [expr {$ox + [lindex $bbox 2]}] [expr {$oy + [lindex $bbox 3]}]]
-    }
+foreach entry $cells {
+    lassign $entry cell ox oy bbox pair side
+    box [snapped $ox]um [snapped $oy]um [snapped $ox]um [snapped $oy]um
+    getcell $cell child 0 0
+    lassign $bbox x0 y0 x1 y1
+    dict lappend extent $pair/$side [list [expr {$ox + $x0}] [expr {$oy + $y0}] [expr {$ox + $x1}] [expr {$oy + $y1}]]
 }
 
 # risers: NMOS up on Metal2, PMOS down on Metal4, each finger's to its strap
-# and the leading one's on to its track
+# and the middle one's on to its track
 set nmos_strap {drain 0.35 source 0.8 gate 1.25}
 set pmos_stack {drain 0.6 source 1.5}
-proc pmos_strap_y {role y} {
-    global pmos_stack pmos_bottom
-    if {$role eq "gate"} { return [expr {$y + $pmos_bottom + 0.3}] }
-    return [expr {$pmos_bottom - [dict get $pmos_stack $role]}]
-}
 foreach riser $risers {
-    lassign $riser kind net x y0 y1 role goes strapped
-    set ty [track_y $net $kind]
-    if {$kind eq "nmos"} {
-        set strap [dict get $nmos_strap $role]
+    lassign $riser pair side net x y0 y1 role goes strapped
+    set ty [track_y $pair $net $side]
+    set base [dict get $pairs $pair base]
+    set pmos_bottom [pair_y $pair pmos]
+    if {$side eq "n"} {
+        set strap [expr {$base + [dict get $nmos_strap $role]}]
         set top [expr {$goes ? $ty : $strap}]
         vertical metal2 $x [expr {($y0 + $y1) / 2}] $top
         if {$strapped} { via_stack $x $strap via2 }
@@ -478,8 +740,6 @@ foreach riser $risers {
             paint_box metal1 [expr {$x - 0.15}] [expr {($y0 + $y1) / 2}] [expr {$x + 0.15}] [expr {($y0 + $y1) / 2 + 0.45}]
         }
     } else {
-        set y0 [expr {$y0 + $pmos_bottom}]
-        set y1 [expr {$y1 + $pmos_bottom}]
         # Metal2 and Metal3 pads of unstrapped stacks are drawn long enough for the minimum area
         if {$role ne "gate"} {
             set stack [expr {$pmos_bottom - [dict get $pmos_stack $role]}]
@@ -502,121 +762,159 @@ foreach riser $risers {
     }
 }
 foreach strap $straps {
-    lassign $strap kind role x0 x1 y
-    set y [expr {$kind eq "nmos" ? [dict get $nmos_strap $role] : [pmos_strap_y $role $y]}]
+    lassign $strap pair side role x0 x1 y
+    if {$side eq "n"} {
+        set y [expr {[dict get $pairs $pair base] + [dict get $nmos_strap $role]}]
+    } elseif {$role eq "gate"} {
+        set y [expr {$y + 0.3}]
+    } else {
+        set y [expr {[pair_y $pair pmos] - [dict get $pmos_stack $role]}]
+    }
     paint_box metal3 [expr {$x0 - 0.15}] [expr {$y - 0.1}] [expr {$x1 + 0.15}] [expr {$y + 0.1}]
 }
 
-# tracks, with the cell's ports labelled at their left ends
-dict for {net span} $track_of {
-    lassign $span k x0 x1
-    set ty [track_y $net]
-    paint_box metal3 [expr {$x0 - 0.15}] [expr {$ty - 0.1}] [expr {$x1 + 0.15}] [expr {$ty + 0.1}]
-    lassign [split $net @] plain edge
-    if {$plain in $top_ports && $edge ne "high"} {
-        box [snapped $x0]um [snapped $ty]um [snapped $x0]um [snapped $ty]um
-        label $plain c metal3
-        port make
+# tracks, no shorter than 0.6 um
+dict for {pair table} $spans {
+    dict for {key span} $table {
+        lassign $span x0 x1
+        set x1 [expr {max($x1, $x0 + 0.6)}]
+        set ty [pair_y $pair track [dict get $track_of $pair $key]]
+        paint_box metal3 [expr {$x0 - 0.15}] [expr {$ty - 0.1}] [expr {$x1 + 0.15}] [expr {$ty + 0.1}]
     }
 }
 
-# wells, taps and their ties
-
-proc horizontal {layer x0 x1 y} {
-    paint_box $layer $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
-}
-
-proc tap_strip {x0 x1 y diffusion contact} {
-    paint_box $diffusion $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
-    paint_box $contact [expr {$x0 + 0.1}] [expr {$y - 0.08}] [expr {$x1 - 0.1}] [expr {$y + 0.08}]
-    horizontal metal1 $x0 $x1 $y
-}
-
-set nmos_rail [expr {[tcl::mathfunc::min {*}[lmap b [dict get $extent nmos] {lindex $b 1}]] - 0.9}]
-set guard_y 1.0
-set pmos_rail [expr {[tcl::mathfunc::max {*}[lmap b [dict get $extent pmos] {lindex $b 3}]] + 0.6}]
-dict for {block pair} $rows {
-    foreach kind {nmos pmos} row $pair {
-        foreach group [lindex $row 1] {
-            lassign $group name x0 x1
-            set thin [string match *_lv_* $name]
-            set tie [expr {$x0 + 0.45}]
-            if {$kind eq "nmos"} {
-                set diffusion [expr {$thin ? "psd" : "hvpsd"}]
-                set contact [expr {$thin ? "psc" : "hvpsc"}]
-                tap_strip [expr {$x0 + 0.9}] $x1 $nmos_rail $diffusion $contact
-                horizontal metal1 [expr {$x0 + 0.2}] $x1 $nmos_rail
-                via_stack $tie $nmos_rail via1
-                horizontal metal2 [expr {$tie - 0.25}] [expr {$tie + 0.25}] $nmos_rail
-                # A second tap over the devices guards the channel side and joins the
-                # thick oxide of narrow devices to their neighbours'.
-                tap_strip [expr {$x0 + 0.9}] $x1 $guard_y $diffusion $contact
-                horizontal metal1 [expr {$x0 + 0.2}] $x1 $guard_y
-                via_stack $tie $guard_y via1
-                vertical metal2 $tie $nmos_rail [track_y vss]
-                via_stack $tie [track_y vss] via2
-            } else {
-                set net [lindex $name 0]
-                set diffusion [expr {$thin ? "nsd" : "hvnsd"}]
-                set contact [expr {$thin ? "nsc" : "hvnsc"}]
-                paint_box nwell $x0 [expr {$pmos_bottom - 0.75}] $x1 [expr {$pmos_rail + 1.0}]
-                tap_strip [expr {$x0 + 0.9}] [expr {$x1 - 0.8}] $pmos_rail $diffusion $contact
-                horizontal metal1 [expr {$x0 + 0.2}] [expr {$x1 - 0.6}] $pmos_rail
-                via_stack $tie $pmos_rail {via1 via2 via3}
-                horizontal metal2 [expr {$tie - 0.25}] [expr {$tie + 0.25}] $pmos_rail
-                horizontal metal3 [expr {$tie - 0.25}] [expr {$tie + 0.25}] $pmos_rail
-                vertical metal4 $tie [track_y $net] $pmos_rail
-                via_stack $tie [track_y $net] via3
+# ports, labelled at the left end of the first track of their net
+set ports {vdd vddl vss ib up dn t0 t1 t2 t3 ref m1 m0 ps1 ps0 vlo vmid vhi vctrl c1n}
+foreach port $ports {
+    set done 0
+    foreach pair {low mid top} {
+        foreach key [list $port $port/n] {
+            if {!$done && [dict exists $spans $pair $key]} {
+                set x [lindex [dict get $spans $pair $key] 0]
+                set ty [pair_y $pair track [dict get $track_of $pair $key]]
+                box [snapped $x]um [snapped $ty]um [snapped $x]um [snapped $ty]um
+                label $port c metal3
+                port make
+                set done 1
             }
         }
     }
+    if {!$done} { error "port $port has no track" }
 }
 
-# capacitors: the top plate leaves on TopMetal1 to a via stack beside the
-# plate, the bottom plate on a Metal5 tab; both come down on Metal4
-set cap_base [expr {$pmos_rail + 1.6}]
-foreach capacitor $capacitors {
-    lassign $capacitor name slot side
-    set device [dict get $devices $name]
-    set center [expr {$slot + 1.1}]
-    lassign [dict get $device nets] top bottom
-    set cell [magic::gencell_makecell sg13g2::cap_cmim w [dict get $device w] l [dict get $device l]]
-    set half [expr {[dict get $device l] / 2.0 + 0.6}]
-    set plate_bottom [expr {$cap_base + 2.2}]
-    set cx [expr {$center + $side * (0.9 + [dict get $device w] / 2.0 + 0.6)}]
-    set cy [expr {$plate_bottom + $half}]
+# links
+foreach link $links {
+    lassign $link net x ends
+    set ys {}
+    foreach end $ends {
+        lassign [split $end /] pair side
+        set ty [track_y $pair $net [expr {$side eq "" ? "n" : $side}]]
+        via_stack $x $ty via3
+        lappend ys $ty
+    }
+    vertical metal4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+}
+
+# wells, taps and their ties, per group of each pair
+proc edge {pair side which} {
+    global extent
+    set values [lmap b [dict get $extent $pair/$side] {lindex $b [expr {$which eq "low" ? 1 : 3}]}]
+    return [expr {$which eq "low" ? [tcl::mathfunc::min {*}$values] : [tcl::mathfunc::max {*}$values]}]
+}
+
+foreach group $groups {
+    lassign $group pair key x0 x1
+    lassign $key ox net
+    set thin [expr {$ox eq "lv"}]
+    set tie [expr {$x0 + 0.45}]
+    set nmos_rail [expr {[edge $pair n low] - 0.9}]
+    set guard_y [expr {[dict get $pairs $pair base] + 1.0}]
+    set pmos_rail [expr {[edge $pair p high] + 0.6}]
+    set pmos_bottom [pair_y $pair pmos]
+
+    set diffusion [expr {$thin ? "psd" : "hvpsd"}]
+    set contact [expr {$thin ? "psc" : "hvpsc"}]
+    tap_strip [expr {$x0 + 0.9}] $x1 $nmos_rail $diffusion $contact
+    horizontal metal1 [expr {$x0 + 0.2}] $x1 $nmos_rail
+    via_stack $tie $nmos_rail via1
+    horizontal metal2 [expr {$tie - 0.25}] [expr {$tie + 0.25}] $nmos_rail
+    # A second tap over the devices guards the channel side and joins the
+    # thick oxide of narrow devices to their neighbours'.
+    tap_strip [expr {$x0 + 0.9}] $x1 $guard_y $diffusion $contact
+    horizontal metal1 [expr {$x0 + 0.2}] $x1 $guard_y
+    via_stack $tie $guard_y via1
+    vertical metal2 $tie $nmos_rail [track_y $pair vss]
+    via_stack $tie [track_y $pair vss] via2
+
+    set diffusion [expr {$thin ? "nsd" : "hvnsd"}]
+    set contact [expr {$thin ? "nsc" : "hvnsc"}]
+    paint_box nwell $x0 [expr {$pmos_bottom - 0.75}] $x1 [expr {$pmos_rail + 1.0}]
+    tap_strip [expr {$x0 + 0.9}] [expr {$x1 - 0.8}] $pmos_rail $diffusion $contact
+    horizontal metal1 [expr {$x0 + 0.2}] [expr {$x1 - 0.6}] $pmos_rail
+    via_stack $tie $pmos_rail {via1 via2 via3}
+    horizontal metal2 [expr {$tie - 0.25}] [expr {$tie + 0.25}] $pmos_rail
+    horizontal metal3 [expr {$tie - 0.25}] [expr {$tie + 0.25}] $pmos_rail
+    vertical metal4 $tie [track_y $pair $net p] $pmos_rail
+    via_stack $tie [track_y $pair $net p] via3
+}
+
+# The pump's rppd stand across the low pair beside its bias devices, each end
+# taken on Metal2 to its track 1 um to the side.
+foreach resistor $resistors {
+    lassign $resistor pair rx name w l first second
+    set cell [magic::gencell_makecell sg13g2::rppd w $w l $l guard 0 bar 0]
+    set ends [expr {$l / 2.0 + 0.28}]
+    set ry [expr {[dict get $pairs $pair base] + 6.0}]
     load cp_sampler
-    box [snapped $cx]um [snapped $cy]um [snapped $cx]um [snapped $cy]um
+    box [snapped $rx]um [snapped $ry]um [snapped $rx]um [snapped $ry]um
     getcell $cell child 0 0
-
-    set tab [expr {$center + $side * 3.0}]
-    set riser [expr {$center + $side * 0.8}]
-    paint_box metal6 [expr {$tab - 1.0}] [expr {$cap_base - 0.65}] [expr {$tab + 1.0}] $cy
-    paint_box metal5 [expr {$tab - 0.65}] [expr {$cap_base - 0.65}] [expr {$tab + 0.65}] [expr {$cap_base + 0.65}]
-    paint_box via5 [expr {$tab - 0.31}] [expr {$cap_base - 0.31}] [expr {$tab + 0.31}] [expr {$cap_base + 0.31}]
-    via_stack $tab $cap_base via4
-    horizontal metal4 [expr {min($tab, $riser) - 0.1}] [expr {max($tab, $riser) + 0.1}] $cap_base
-    vertical metal4 $riser [track_y $top] $cap_base
-    via_stack $riser [track_y $top] via3
-
-    set foot [expr {$center + $side * 1.5}]
-    set drop [expr {$cap_base + 1.2}]
-    paint_box metal5 [expr {$foot - 0.4}] [expr {$drop - 0.3}] [expr {$foot + 0.4}] [expr {$plate_bottom + 0.1}]
-    via_stack $foot $drop via4
-    horizontal metal4 [expr {min($foot, $center) - 0.1}] [expr {max($foot, $center) + 0.1}] $drop
-    vertical metal4 $center [track_y $bottom] $drop
-    via_stack $center [track_y $bottom] via3
+    foreach net [list $first $second] side {-1 1} {
+        set end [expr {$ry - $side * $ends}]
+        set x [expr {$rx + $side * 1.0}]
+        horizontal metal2 [expr {min($rx, $x) - 0.1}] [expr {max($rx, $x) + 0.1}] $end
+        vertical metal2 $x $end [track_y $pair $net]
+        via_stack $x [track_y $pair $net] via2
+    }
 }
+
+# capacitors over the top pair: the top plate leaves on TopMetal1 to a via
+# stack beside the plate, the bottom plate on a Metal5 tab; both come down on
+# Metal4
+set cap_base [expr {[edge top p high] + 0.6 + 1.6}]
+set plate_bottom [expr {$cap_base + 2.2}]
+
+set center $dummy
+set side -1
+set cell [magic::gencell_makecell sg13g2::cap_cmim w 26 l 26]
+set cx [expr {$center + $side * (0.9 + 13.0 + 0.6)}]
+set cy [expr {$plate_bottom + 13.6}]
+load cp_sampler
+box [snapped $cx]um [snapped $cy]um [snapped $cx]um [snapped $cy]um
+getcell $cell child 0 0
+set tab [expr {$center + $side * 3.0}]
+set riser [expr {$center + $side * 0.8}]
+paint_box metal6 [expr {$tab - 1.0}] [expr {$cap_base - 0.65}] [expr {$tab + 1.0}] $cy
+paint_box metal5 [expr {$tab - 0.65}] [expr {$cap_base - 0.65}] [expr {$tab + 0.65}] [expr {$cap_base + 0.65}]
+paint_box via5 [expr {$tab - 0.31}] [expr {$cap_base - 0.31}] [expr {$tab + 0.31}] [expr {$cap_base + 0.31}]
+via_stack $tab $cap_base via4
+horizontal metal4 [expr {min($tab, $riser) - 0.1}] [expr {max($tab, $riser) + 0.1}] $cap_base
+vertical metal4 $riser [track_y top dum] $cap_base
+via_stack $riser [track_y top dum] via3
+set foot [expr {$center + $side * 1.5}]
+set drop [expr {$cap_base + 1.2}]
+paint_box metal5 [expr {$foot - 0.4}] [expr {$drop - 0.3}] [expr {$foot + 0.4}] [expr {$plate_bottom + 0.1}]
+via_stack $foot $drop via4
+horizontal metal4 [expr {min($foot, $center) - 0.1}] [expr {max($foot, $center) + 0.1}] $drop
+vertical metal4 $center [track_y top vss] $drop
+via_stack $center [track_y top vss] via3
 
 # CsA and CsB in halves, A B B A on one Metal5 sheet (vss). CsB's halves are
 # joined on TopMetal1 and CsA's outer halves on TopMetal2 over them.
-set center $sampling_slot
-set unit [dict get $devices xsamp.XCSA1]
-set half_w [expr {[dict get $unit w] / 2.0 + 0.6}]
-set half_l [expr {[dict get $unit l] / 2.0 + 0.6}]
-set cell [magic::gencell_makecell sg13g2::cap_cmim w [dict get $unit w] l [dict get $unit l]]
+set center $axis
+set half_w [expr {10 / 2.0 + 0.6}]
+set half_l [expr {20 / 2.0 + 0.6}]
+set cell [magic::gencell_makecell sg13g2::cap_cmim w 10 l 20]
 set step [expr {2 * $half_w + 1.0}]
-set plate_bottom [expr {$cap_base + 2.2}]
 set cy [expr {$plate_bottom + $half_l}]
 load cp_sampler
 foreach k {0 1 2 3} {
@@ -637,22 +935,14 @@ foreach x [list $ax [expr {$center + $outer}]] {
 }
 paint_box metal7 [expr {$ax - 1.0}] [expr {$join - 1.0}] [expr {$center + $outer + 1.0}] [expr {$join + 1.0}]
 paint_box metal6 [expr {$bx - 1.0}] [expr {$cap_base - 0.65}] [expr {$bx + 1.0}] $cy
-foreach {x riser net} [list $ax [expr {$center - 0.8}] xsamp_csa $bx [expr {$center + 0.8}] xsamp_csb] {
+foreach {x riser net} [list $ax [expr {$center - 0.8}] csa $bx [expr {$center + 0.8}] csb] {
     paint_box metal5 [expr {$x - 0.65}] [expr {$cap_base - 0.65}] [expr {$x + 0.65}] [expr {$cap_base + 0.65}]
     paint_box via5 [expr {$x - 0.31}] [expr {$cap_base - 0.31}] [expr {$x + 0.31}] [expr {$cap_base + 0.31}]
     via_stack $x $cap_base via4
     horizontal metal4 [expr {min($x, $riser) - 0.1}] [expr {max($x, $riser) + 0.1}] $cap_base
-    vertical metal4 $riser [track_y $net nmos] $cap_base
-    via_stack $riser [track_y $net pmos] via3
-    via_stack $riser [track_y $net nmos] via3
-}
-foreach side {-1 1} {
-    foreach {offset net} {1.6 out 2.4 vctrl} {
-        set x [expr {$center + $side * $offset}]
-        vertical metal4 $x [track_y $net nmos] [track_y $net pmos]
-        via_stack $x [track_y $net nmos] via3
-        via_stack $x [track_y $net pmos] via3
-    }
+    vertical metal4 $riser [track_y top $net n] $cap_base
+    via_stack $riser [track_y top $net p] via3
+    via_stack $riser [track_y top $net n] via3
 }
 
 # csb's Metal4 runs out as far as csa's, so that both plates see the same wire
@@ -660,27 +950,8 @@ horizontal metal4 $bx [expr {$center + $outer + 0.1}] $cap_base
 set drop [expr {$cap_base + 1.2}]
 paint_box metal5 [expr {$center - 0.4}] [expr {$drop - 0.3}] [expr {$center + 0.4}] [expr {$plate_bottom + 0.1}]
 via_stack $center $drop via4
-vertical metal4 $center [track_y vss] $drop
-via_stack $center [track_y vss] via3
-
-# resistors
-foreach resistor $resistors {
-    lassign $resistor name rx
-    set device [dict get $devices $name]
-    lassign [dict get $device nets] first second
-    set cell [magic::gencell_makecell sg13g2::rppd w [dict get $device w] l [dict get $device l] guard 0 bar 0]
-    set length [dict get $device l]
-    set ends [expr {$length / 2.0 + 0.28}]
-    set ry [expr {-0.3 - $ends}]
-    load cp_sampler
-    box [snapped $rx]um [snapped $ry]um [snapped $rx]um [snapped $ry]um
-    getcell $cell child 0 0
-    vertical metal2 $rx [expr {$ry + $ends}] [track_y $first]
-    via_stack $rx [track_y $first] via2
-    horizontal metal2 [expr {$rx - 0.1}] [expr {$rx + 1.1}] [expr {$ry - $ends}]
-    vertical metal2 [expr {$rx + 1.0}] [expr {$ry - $ends}] [track_y $second]
-    via_stack [expr {$rx + 1.0}] [track_y $second] via2
-}
+vertical metal4 $center [track_y top vss] $drop
+via_stack $center [track_y top vss] via3
 
 gds write cp_sampler.gds
 quit -noprompt
