@@ -168,7 +168,7 @@ set kinds [dict create \
 set pairs {
     low {base 12 tracks 26}
     mid {base 54 tracks 21}
-    top {base 94.5 tracks 28}
+    top {base 94.5 tracks 32}
 }
 
 set segments {
@@ -284,9 +284,7 @@ set segments {
         {col {{MNDSAcsa sg13_hv_nmos 2 0.45 1 csa shab csa vss}} {{MPDSAcsa sg13_hv_pmos 5 0.4 1 csa sha csa vdd}}}
         {col {{MNSA sg13_hv_nmos 4 0.45 1 csa sha vctrl vss}} {{MPSA sg13_hv_pmos 10 0.4 2 csa shab vctrl nwh}}}
         {col {{MNDSAvctrl sg13_hv_nmos 2 0.45 1 vctrl shab vctrl vss}} {{MPDSAvctrl sg13_hv_pmos 5 0.4 1 vctrl sha vctrl nwh}}}
-        {col {{MNPV sg13_hv_nmos 16 0.45 4 pin pre vctrl vss}} {{MPPV sg13_hv_pmos 40 0.4 8 pin preb vctrl nwh}}}
         {slot axis 6.2}
-        {col {{MNPC sg13_hv_nmos 16 0.45 4 pin pre c1n vss}} {{MPPC sg13_hv_pmos 40 0.4 8 pin preb c1n nwh}}}
         {col {{MNDSBvctrl sg13_hv_nmos 2 0.45 1 vctrl shbb vctrl vss}} {{MPDSBvctrl sg13_hv_pmos 5 0.4 1 vctrl shb vctrl nwh}}}
         {col {{MNSB sg13_hv_nmos 4 0.45 1 vctrl shb csb vss}} {{MPSB sg13_hv_pmos 10 0.4 2 csb shbb vctrl nwh}}}
         {col {{MNDSBcsb sg13_hv_nmos 2 0.45 1 csb shbb csb vss}} {{MPDSBcsb sg13_hv_pmos 5 0.4 1 csb shb csb vdd}}}
@@ -295,14 +293,14 @@ set segments {
         {col {{MNDPBout sg13_hv_nmos 2 0.45 1 out pmbb out vss}} {{MPDPBout sg13_hv_pmos 5 0.4 1 out pmb out vdd}}}
         {col {{MNWH sg13_hv_nmos 1 0.45 1 out sbh nwh vss}} {{MPWH sg13_hv_pmos 2 0.4 1 out sbhb nwh vdd}}}
         {col {{MNHP sg13_hv_nmos 1 0.45 1 out sbh pin vss}} {{MPHP sg13_hv_pmos 2 0.4 1 out sbhb pin vdd}}}
-        {col {} {{MPWV sg13_hv_pmos 1 1 1 nwh sbh vdd vdd}}}
-    }}
-    {top 235 {
-        {col {{MNTB sg13_hv_nmos 1 0.45 1 sel sbh vctrl vss}} {{MPTB sg13_hv_pmos 2 0.4 1 sel sbhbc vctrl vdd}}}
         {col {{MNTA sg13_hv_nmos 1 0.45 1 sel sbhbc out vss}} {{MPTA sg13_hv_pmos 2 0.4 1 sel sbh out vdd}}}
         {col {{MNTC sg13_hv_nmos 2 0.45 1 out sbh dum vss}} {{MPTC sg13_hv_pmos 4 0.4 1 out sbhbc dum vdd}}}
         {col {{MNWO sg13_hv_nmos 2.7 0.45 1 out gdn_o cd vss}} {{MPWO sg13_hv_pmos 3 0.4 1 out gup_o cu vdd}}}
         {col {{MNWD sg13_hv_nmos 2.7 0.45 1 dum gdn_d cd vss}} {{MPWD sg13_hv_pmos 3 0.4 1 dum gup_d cu vdd}}}
+        {col {{MNTB sg13_hv_nmos 1 0.45 1 sel sbh vctrl vss}} {{MPTB sg13_hv_pmos 2 0.4 1 sel sbhbc vctrl vdd}}}
+        {col {} {{MPWV sg13_hv_pmos 1 1 1 nwh sbh vdd vdd}}}
+        {col {{MNPV sg13_hv_nmos 16 0.45 4 pin pre vctrl vss}} {{MPPV sg13_hv_pmos 40 0.4 8 pin preb vctrl nwh}}}
+        {col {{MNPC sg13_hv_nmos 16 0.45 4 pin pre c1n vss}} {{MPPC sg13_hv_pmos 40 0.4 8 pin preb c1n nwh}}}
         {col {{MNSC sg13_hv_nmos 40 0.5 4 cd xn zd vss}} {{MPSC sg13_hv_pmos 64 0.5 4 cu xp zs vdd}}}
         {col {{MNS sg13_hv_nmos 40 1 4 zd yn vss vss}} {{MPS sg13_hv_pmos 64 1 4 zs yp vdd vdd}}}
         {gate sbhc inv_b {a sbh y sbhbc}}
@@ -506,9 +504,9 @@ foreach resistor $resistors {
 
 # A link is a Metal4 riser at an explicit x between one net's tracks in
 # several pairs (or between the two tracks of one net in a pair), with Via3 at
-# each. Links stand in three columns that no device takes: left of the cell,
-# between the phase generator and the sampler, and between the sampler and
-# the pump's output stage.
+# each. Links stand in columns that no device takes: at both sides of the
+# cell, between the phase generator and the sampler, and between the low and
+# middle pairs' pump blocks.
 set links {
     {vss -1.5 {low mid top}}
     {vdd -2.3 {low mid top}}
@@ -537,16 +535,16 @@ set links {
     {pmidb 98.1 {mid top}}
     {phi 98.9 {mid top}}
     {phib 99.7 {mid top}}
-    {gup_o 227.0 {mid top}}
-    {gup_d 227.8 {mid top}}
-    {gdn_o 228.6 {mid top}}
-    {gdn_d 229.4 {mid top}}
-    {xn 230.2 {low top}}
-    {yn 231.0 {low top}}
-    {xp 231.8 {low top}}
-    {yp 232.6 {low top}}
     {up_h 233.4 {low mid}}
     {dn_h 234.2 {low mid}}
+    {gup_o 292.5 {mid top}}
+    {gup_d 293.3 {mid top}}
+    {gdn_o 294.1 {mid top}}
+    {gdn_d 294.9 {mid top}}
+    {xn 295.7 {low top}}
+    {yn 296.5 {low top}}
+    {xp 297.3 {low top}}
+    {yp 298.1 {low top}}
 }
 
 # tracks
@@ -557,6 +555,7 @@ set links {
 # have a track at each edge of the channel (n below, p above), with vss and
 # vdd the next ones inward, so that their risers from either row are short and
 # no phase line runs beside them. Jumpers at the sampler's axis join each pair.
+# The tracks on either side of vctrl are left empty to halve its coupling.
 set tracks {
     low {
         0 {t0_a t1_h t2_h t3_a n0b nab zn zu}
@@ -588,16 +587,16 @@ set tracks {
     }
     mid {
         2 {vss}
-        3 {tr pren gup_o dnn}
-        4 {shbw n4 sbh pre cpoff_i gup_d dne}
-        5 {pmbw trb sbhb preb cpoff_j gdn_o}
-        6 {shaw n1 n3 sbhn cpoff hdn_o}
-        7 {pmaw plo gdn_d}
-        8 {qp0 up_h hdn_d}
-        9 {qp0b dn_h}
-        10 {qp1 cpoffb}
-        11 {qp1b phin upn}
-        12 {qm0 plob upe}
+        3 {tr pren gup_o}
+        4 {shbw n4 sbh pre cpoff_i up_h dne}
+        5 {pmbw trb sbhb preb cpoff_j dn_h hdn_o}
+        6 {shaw n1 n3 sbhn cpoff dnn gdn_d}
+        7 {pmaw plo cpoffb hdn_d}
+        8 {qp0 upn gdn_o}
+        9 {qp0b upe}
+        10 {qp1 gup_d}
+        11 {qp1b phin}
+        12 {qm0 plob}
         13 {qm0b pmidn}
         14 {qm1 pmid}
         15 {qm1b plon}
@@ -609,32 +608,32 @@ set tracks {
     top {
         0 {csa/n csb/n}
         1 {out/n}
-        2 {vctrl/n}
-        3 {vss}
-        4 {pmaw shan sha c1n gup_o zd tl}
-        5 {shaw pmbn shb gup_d zs o1}
-        6 {pmbw shbn pre gdn_o}
-        7 {shbw pma nwh dum}
-        8 {tr pmbb gdn_d}
-        9 {pman pmb xn}
-        10 {shab yn}
-        11 {pmab xp}
-        12 {shbb yp}
-        13 {sbh}
-        14 {sbhb sel}
-        15 {preb sbhbc}
-        16 {pin cd}
-        17 {plo cu}
-        18 {plob}
-        19 {pmid}
-        20 {pmidb}
-        21 {phi}
-        22 {phib}
-        23 {vlo vmid vhi}
-        24 {vdd}
-        25 {vctrl/p}
-        26 {out/p}
-        27 {csa/p csb/p}
+        3 {vctrl/n}
+        5 {vss}
+        6 {pmaw shan sha sel}
+        7 {shaw pmbn shb sbhbc tl}
+        8 {pmbw shbn pre zd o1}
+        9 {shbw pma nwh zs}
+        10 {tr pmbb dum}
+        11 {pman pmb gdn_o}
+        12 {shab gup_o}
+        13 {pmab cd yn}
+        14 {shbb cu yp}
+        15 {sbh}
+        16 {sbhb gdn_d}
+        17 {preb xn}
+        18 {pin xp}
+        19 {plo gup_d}
+        20 {plob c1n}
+        21 {pmid}
+        22 {pmidb}
+        23 {phi}
+        24 {phib}
+        25 {vlo vmid vhi}
+        26 {vdd}
+        28 {vctrl/p}
+        30 {out/p}
+        31 {csa/p csb/p}
     }
 }
 
