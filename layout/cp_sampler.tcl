@@ -380,6 +380,7 @@ proc row_width {devices} {
 }
 
 set placed {}
+set instances {}
 set groups {}
 set slots {}
 set resistors {}
@@ -417,12 +418,14 @@ foreach segment $segments {
             set x [expr {$x + $lead}]
         }
         set width [expr {max([row_width $nmos], [row_width $pmos])}]
+        set owner [expr {[lindex $item 0] eq "gate" ? [lindex $item 1] : ""}]
+        if {$owner ne ""} { lappend instances [list $pair $owner [lindex $item 2] $x] }
         foreach side {n p} devices [list $nmos $pmos] {
             set at [expr {$x + ($width - [row_width $devices]) / 2.0}]
             foreach device $devices {
                 lassign $device name model w l nf
                 lassign [dict get [device_cell $model $w $l $nf] bbox] bx0 by0 bx1 by1
-                lappend placed [list $pair $side [snapped [expr {$at - $bx0}]] {*}$device]
+                lappend placed [list $pair $side [snapped [expr {$at - $bx0}]] $owner {*}$device]
                 set at [expr {$at + $bx1 - $bx0 + $device_gap}]
             }
         }
@@ -448,7 +451,7 @@ proc attach {pair net side x} {
 }
 
 foreach device $placed {
-    lassign $device pair side ox name model w l nf drain gate source bulk
+    lassign $device pair side ox owner name model w l nf drain gate source bulk
     set shapes [device_cell $model $w $l $nf]
     set base [dict get $pairs $pair base]
     if {$side eq "n"} {
@@ -477,15 +480,15 @@ foreach device $placed {
         foreach terminal $list {
             lassign $terminal x y0 y1
             set goes [expr {$index == $middle}]
-            lappend risers [list $pair $side $net $x $y0 $y1 $role $goes $strapped]
+            lappend risers [list $pair $side $net $x $y0 $y1 $role $goes $strapped $owner]
             if {$goes} { attach $pair $net $side $x }
             incr index
         }
         if {$strapped} {
-            lappend straps [list $pair $side $role [lindex $list 0 0] [lindex $list end 0] [lindex $list 0 1]]
+            lappend straps [list $pair $side $role [lindex $list 0 0] [lindex $list end 0] [lindex $list 0 1] $net $owner]
         }
     }
-    lappend cells [list [dict get $shapes cell] $ox $oy [dict get $shapes bbox] $pair $side]
+    lappend cells [list [dict get $shapes cell] $ox $oy [dict get $shapes bbox] $pair $side $owner]
 }
 
 # well and substrate ties sit in the lead of each group
@@ -709,23 +712,19 @@ dict for {pair table} $track_of {
 
 # drawing
 
-load cp_sampler
-snap internal
-box 0 0 0 0
-foreach entry $cells {
-    lassign $entry cell ox oy bbox pair side
-    box [snapped $ox]um [snapped $oy]um [snapped $ox]um [snapped $oy]um
-    getcell $cell child 0 0
-    lassign $bbox x0 y0 x1 y1
-    dict lappend extent $pair/$side [list [expr {$ox + $x0}] [expr {$oy + $y0}] [expr {$ox + $x1}] [expr {$oy + $y1}]]
+proc is_local {pair net} {
+    global local_tracks
+    return [dict exists $local_tracks $pair $net]
 }
 
 # risers: NMOS up on Metal2, PMOS down on Metal4, each finger's to its strap
 # and the middle one's on to its track
 set nmos_strap {drain 0.35 source 0.8 gate 1.25}
 set pmos_stack {drain 0.6 source 1.5}
-foreach riser $risers {
+proc draw_riser {riser dx} {
+    global pairs nmos_strap pmos_stack
     lassign $riser pair side net x y0 y1 role goes strapped
+    set x [expr {$x + $dx}]
     set ty [track_y $pair $net $side]
     set base [dict get $pairs $pair base]
     set pmos_bottom [pair_y $pair pmos]
@@ -738,29 +737,31 @@ foreach riser $risers {
         if {$role ne "gate" && $y1 - $y0 < 0.5} {
             paint_box metal1 [expr {$x - 0.15}] [expr {($y0 + $y1) / 2}] [expr {$x + 0.15}] [expr {($y0 + $y1) / 2 + 0.45}]
         }
+        return
+    }
+    # Metal2 and Metal3 pads of unstrapped stacks are drawn long enough for the minimum area
+    if {$role ne "gate"} {
+        set stack [expr {$pmos_bottom - [dict get $pmos_stack $role]}]
+        vertical metal2 $x $stack [expr {($y0 + $y1) / 2}]
+        if {!$strapped} { vertical metal3 $x [expr {$stack - 0.45}] $stack }
+        if {$y1 - $y0 < 0.5} {
+            paint_box metal1 [expr {$x - 0.15}] [expr {($y0 + $y1) / 2 - 0.45}] [expr {$x + 0.15}] [expr {($y0 + $y1) / 2}]
+        }
     } else {
-        # Metal2 and Metal3 pads of unstrapped stacks are drawn long enough for the minimum area
-        if {$role ne "gate"} {
-            set stack [expr {$pmos_bottom - [dict get $pmos_stack $role]}]
-            vertical metal2 $x $stack [expr {($y0 + $y1) / 2}]
-            if {!$strapped} { vertical metal3 $x [expr {$stack - 0.45}] $stack }
-            if {$y1 - $y0 < 0.5} {
-                paint_box metal1 [expr {$x - 0.15}] [expr {($y0 + $y1) / 2 - 0.45}] [expr {$x + 0.15}] [expr {($y0 + $y1) / 2}]
-            }
-        } else {
-            set stack $y0
-            vertical metal2 $x $stack [expr {$stack + 0.45}]
-            vertical metal3 $x $stack [expr {$stack + 0.45}]
-        }
-        via_stack $x $stack via2
-        if {$goes} {
-            via_stack $x $stack via3
-            vertical metal4 $x $ty $stack
-            via_stack $x $ty via3
-        }
+        set stack $y0
+        vertical metal2 $x $stack [expr {$stack + 0.45}]
+        vertical metal3 $x $stack [expr {$stack + 0.45}]
+    }
+    via_stack $x $stack via2
+    if {$goes} {
+        via_stack $x $stack via3
+        vertical metal4 $x $ty $stack
+        via_stack $x $ty via3
     }
 }
-foreach strap $straps {
+
+proc draw_strap {strap dx} {
+    global pairs nmos_strap pmos_stack
     lassign $strap pair side role x0 x1 y
     if {$side eq "n"} {
         set y [expr {[dict get $pairs $pair base] + [dict get $nmos_strap $role]}]
@@ -769,16 +770,74 @@ foreach strap $straps {
     } else {
         set y [expr {[pair_y $pair pmos] - [dict get $pmos_stack $role]}]
     }
-    paint_box metal3 [expr {$x0 - 0.15}] [expr {$y - 0.1}] [expr {$x1 + 0.15}] [expr {$y + 0.1}]
+    paint_box metal3 [expr {$x0 + $dx - 0.15}] [expr {$y - 0.1}] [expr {$x1 + $dx + 0.15}] [expr {$y + 0.1}]
 }
 
 # tracks, no shorter than 0.6 um
+proc draw_track {pair key dx} {
+    global spans track_of
+    lassign [dict get $spans $pair $key] x0 x1
+    set x1 [expr {max($x1, $x0 + 0.6)}]
+    set ty [pair_y $pair track [dict get $track_of $pair $key]]
+    paint_box metal3 [expr {$x0 + $dx - 0.15}] [expr {$ty - 0.1}] [expr {$x1 + $dx + 0.15}] [expr {$ty + 0.1}]
+}
+
+proc place {cell x y} {
+    box [snapped $x]um [snapped $y]um [snapped $x]um [snapped $y]um
+    getcell $cell child 0 0
+}
+
+foreach entry $cells {
+    lassign $entry cell ox oy bbox pair side owner
+    lassign $bbox x0 y0 x1 y1
+    dict lappend extent $pair/$side [list [expr {$ox + $x0}] [expr {$oy + $y0}] [expr {$ox + $x1}] [expr {$oy + $y1}]]
+}
+
+# Each kind of gate is drawn once in each pair, as a subcell with its devices,
+# its own nets' risers, straps and tracks, from its first instance there.
+set drawn {}
+foreach instance $instances {
+    lassign $instance pair name kind gx
+    set subcell ${kind}_$pair
+    if {$subcell ni $drawn} {
+        lappend drawn $subcell
+        load $subcell
+        snap internal
+        foreach entry $cells {
+            lassign $entry cell ox oy bbox cell_pair side owner
+            if {$owner eq $name} { place $cell [expr {$ox - $gx}] $oy }
+        }
+        foreach riser $risers {
+            if {[lindex $riser 9] eq $name && [is_local $pair [lindex $riser 2]]} { draw_riser $riser -$gx }
+        }
+        foreach strap $straps {
+            if {[lindex $strap 7] eq $name && [is_local $pair [lindex $strap 6]]} { draw_strap $strap -$gx }
+        }
+        dict for {net index} [dict get $local_tracks $pair] {
+            if {[string match ${name}_* $net]} { draw_track $pair $net -$gx }
+        }
+    }
+}
+
+load cp_sampler
+snap internal
+foreach instance $instances {
+    lassign $instance pair name kind gx
+    place ${kind}_$pair $gx 0
+}
+foreach entry $cells {
+    lassign $entry cell ox oy bbox pair side owner
+    if {$owner eq ""} { place $cell $ox $oy }
+}
+foreach riser $risers {
+    if {![is_local [lindex $riser 0] [lindex $riser 2]]} { draw_riser $riser 0 }
+}
+foreach strap $straps {
+    if {![is_local [lindex $strap 0] [lindex $strap 6]]} { draw_strap $strap 0 }
+}
 dict for {pair table} $spans {
     dict for {key span} $table {
-        lassign $span x0 x1
-        set x1 [expr {max($x1, $x0 + 0.6)}]
-        set ty [pair_y $pair track [dict get $track_of $pair $key]]
-        paint_box metal3 [expr {$x0 - 0.15}] [expr {$ty - 0.1}] [expr {$x1 + 0.15}] [expr {$ty + 0.1}]
+        if {![is_local $pair $key]} { draw_track $pair $key 0 }
     }
 }
 
