@@ -166,9 +166,9 @@ set kinds [dict create \
 # from its own x: a gate instance, a column of explicit devices (NMOS, PMOS),
 # a slot kept empty for risers, or an rppd standing across the pair.
 set pairs {
-    low {base 12 tracks 26}
-    mid {base 54 tracks 21}
-    top {base 94.5 tracks 32}
+    low {base 12 tracks 18}
+    mid {base 49 tracks 21}
+    top {base 89.5 tracks 32}
 }
 
 set segments {
@@ -187,7 +187,7 @@ set segments {
         {gate ckb inv_b {a ck y ckb}}
         {gate ft toggle {ck ck ckb ckb t T tb Tb}}
     }}
-    {low 100 {
+    {low 102 {
         {gate qm1b inv_a {a m1h y qm1b}}
         {gate qm1 inv_a {a qm1b y qm1}}
         {gate qm0b inv_a {a m0h y qm0b}}
@@ -210,21 +210,21 @@ set segments {
         {gate sdn pulse {in dn inb dnb_l ib ib h dn_h}}
     }}
     {mid 0 {
-        {gate n2 nand2 {a qm0b b T y n2}}
         {gate shaw nand2 {a qm1 b n2 y shaw}}
-        {gate n1 nand2 {a qm1 b Tb y n1}}
         {gate pmaw nand2 {a qm0b b n1 y pmaw}}
-        {gate n3 nand2 {a qm0b b Tb y n3}}
         {gate shbw nand2 {a qm1 b n3 y shbw}}
-        {gate n4 nor2 {a qm0 b T y n4}}
         {gate pmbw nor2 {a qm1b b n4 y pmbw}}
-        {gate trb nand2 {a qm1b b qm0 y trb}}
         {gate tr inv_a {a trb y tr}}
+        {gate trb nand2 {a qm1b b qm0 y trb}}
+        {gate n2 nand2 {a qm0b b T y n2}}
+        {gate n1 nand2 {a qm1 b Tb y n1}}
+        {gate n3 nand2 {a qm0b b Tb y n3}}
+        {gate n4 nor2 {a qm0 b T y n4}}
         {gate sbhn nand2 {a qm1 b qm0 y sbhn}}
         {gate sbh inv_b {a sbhn y sbh}}
         {gate sbhb inv_a {a sbh y sbhb}}
     }}
-    {mid 100 {
+    {mid 102 {
         {gate pren nand2 {a qm1b b qm0b y pren}}
         {gate plon nand3 {a qp1b b qp0b c sbhn y plon}}
         {gate phin nand3 {a qp1 b qp0b c sbhn y phin}}
@@ -237,18 +237,20 @@ set segments {
         {gate cpo1 inv_a {a cpoff_i y cpoff_j}}
         {gate cpo2 inv_b {a cpoff_j y cpoff}}
     }}
-    {mid 235 {
-        {gate cpoffb inv_b {a cpoff y cpoffb}}
-        {gate u2 nand2_wide {a up_h b cpoffb y upn}}
-        {gate u3 inv_c {a upn y upe}}
-        {gate uo nand2_wide {a upe b gup_d y gup_o}}
-        {gate ud nand2_wide {a upn b gup_o y gup_d}}
-        {gate d2 nand2_wide {a dn_h b cpoffb y dnn}}
-        {gate d3 inv_c {a dnn y dne}}
-        {gate do nand2_wide {a dne b hdn_d y hdn_o}}
-        {gate dd nand2_wide {a dnn b hdn_o y hdn_d}}
+    {mid 204.5 {
         {gate d4o inv_d {a hdn_o y gdn_o}}
         {gate d4d inv_d {a hdn_d y gdn_d}}
+        {at 215.0}
+        {slot switch_gates 3.4}
+        {gate uo nand2_wide {a upe b gup_d y gup_o}}
+        {gate ud nand2_wide {a upn b gup_o y gup_d}}
+        {gate do nand2_wide {a dne b hdn_d y hdn_o}}
+        {gate dd nand2_wide {a dnn b hdn_o y hdn_d}}
+        {gate u3 inv_c {a upn y upe}}
+        {gate d3 inv_c {a dnn y dne}}
+        {gate u2 nand2_wide {a up_h b cpoffb y upn}}
+        {gate d2 nand2_wide {a dn_h b cpoffb y dnn}}
+        {gate cpoffb inv_b {a cpoff y cpoffb}}
     }}
     {low 235 {
         {col {{MN0A sg13_hv_nmos 8.31 2 1 ib ib vss vss}} {{MPBA sg13_hv_pmos 9.55 2 1 pa pa vdd vdd}}}
@@ -274,7 +276,7 @@ set segments {
         {gate dpb drive {a pmbn y pmb yb pmbb}}
         {gate dsb drive {a shbn y shb yb shbb}}
     }}
-    {top 100 {
+    {top 102 {
         {col {{MNLO sg13_hv_nmos 16 0.45 4 vlo plo pin vss}} {{MPLO sg13_hv_pmos 40 0.4 8 vlo plob pin vdd}}}
         {col {{MNMID sg13_hv_nmos 16 0.45 4 vmid pmid pin vss}} {{MPMID sg13_hv_pmos 40 0.4 8 vmid pmidb pin vdd}}}
         {col {{MNHI sg13_hv_nmos 16 0.45 4 vhi phi pin vss}} {{MPHI sg13_hv_pmos 40 0.4 8 vhi phib pin vdd}}}
@@ -297,6 +299,8 @@ set segments {
         {col {{MNTC sg13_hv_nmos 2 0.45 1 out sbh dum vss}} {{MPTC sg13_hv_pmos 4 0.4 1 out sbhbc dum vdd}}}
         {col {{MNWO sg13_hv_nmos 2.7 0.45 1 out gdn_o cd vss}} {{MPWO sg13_hv_pmos 3 0.4 1 out gup_o cu vdd}}}
         {col {{MNWD sg13_hv_nmos 2.7 0.45 1 dum gdn_d cd vss}} {{MPWD sg13_hv_pmos 3 0.4 1 dum gup_d cu vdd}}}
+        {at 215.0}
+        {slot switch_gates 3.4}
         {col {{MNTB sg13_hv_nmos 1 0.45 1 sel sbh vctrl vss}} {{MPTB sg13_hv_pmos 2 0.4 1 sel sbhbc vctrl vdd}}}
         {col {} {{MPWV sg13_hv_pmos 1 1 1 nwh sbh vdd vdd}}}
         {col {{MNPV sg13_hv_nmos 16 0.45 4 pin pre vctrl vss}} {{MPPV sg13_hv_pmos 40 0.4 8 pin preb vctrl nwh}}}
@@ -390,6 +394,12 @@ foreach segment $segments {
     set key ""
     foreach item $items {
         switch [lindex $item 0] {
+            at {
+                set to [lindex $item 1]
+                if {$to < $x} { error "column at $to in the $pair pair is already taken (x = $x)" }
+                set x $to
+                continue
+            }
             slot {
                 lassign $item type name width
                 dict set slots $name [list $pair [expr {$x + $width / 2.0}]]
@@ -513,41 +523,41 @@ foreach resistor $resistors {
 set links {
     {vss -1.5 {low mid top}}
     {vdd -2.3 {low mid top}}
-    {T -3.1 {low mid}}
-    {Tb -3.9 {low mid}}
-    {qm1b -4.7 {low mid}}
-    {qm1 -5.5 {low mid}}
-    {qm0b -6.3 {low mid}}
-    {qm0 -7.1 {low mid}}
-    {qp1b -7.9 {low mid}}
-    {qp1 -8.7 {low mid}}
-    {qp0b -9.5 {low mid}}
-    {qp0 -10.3 {low mid}}
-    {pmaw -11.1 {mid top}}
-    {shaw -11.9 {mid top}}
-    {pmbw -12.7 {mid top}}
-    {shbw -13.5 {mid top}}
-    {tr -14.3 {mid top}}
-    {sbh 92.5 {mid top}}
-    {sbhb 93.3 {mid top}}
-    {pre 94.1 {mid top}}
-    {preb 94.9 {mid top}}
-    {plo 95.7 {mid top}}
-    {plob 96.5 {mid top}}
-    {pmid 97.3 {mid top}}
-    {pmidb 98.1 {mid top}}
-    {phi 98.9 {mid top}}
-    {phib 99.7 {mid top}}
-    {up_h 233.4 {low mid}}
-    {dn_h 234.2 {low mid}}
-    {gup_o 292.5 {mid top}}
-    {gup_d 293.3 {mid top}}
-    {gdn_o 294.1 {mid top}}
-    {gdn_d 294.9 {mid top}}
-    {xn 295.7 {low top}}
-    {yn 296.5 {low top}}
-    {xp 297.3 {low top}}
-    {yp 298.1 {low top}}
+    {pmaw -3.1 {mid top}}
+    {shaw -3.9 {mid top}}
+    {pmbw -4.7 {mid top}}
+    {shbw -5.5 {mid top}}
+    {tr -6.3 {mid top}}
+    {T 84.9 {low mid}}
+    {Tb 85.7 {low mid}}
+    {qm1b 86.5 {low mid}}
+    {qm1 87.3 {low mid}}
+    {qm0b 88.1 {low mid}}
+    {qm0 88.9 {low mid}}
+    {qp1b 89.7 {low mid}}
+    {qp1 90.5 {low mid}}
+    {qp0b 91.3 {low mid}}
+    {qp0 92.1 {low mid}}
+    {sbh 93.0 {mid top}}
+    {sbhb 93.8 {mid top}}
+    {pre 94.6 {mid top}}
+    {preb 95.4 {mid top}}
+    {plo 96.2 {mid top}}
+    {plob 97.0 {mid top}}
+    {pmid 97.8 {mid top}}
+    {pmidb 98.6 {mid top}}
+    {phi 99.4 {mid top}}
+    {phib 100.2 {mid top}}
+    {up_h 201.0 {low mid}}
+    {dn_h 201.8 {low mid}}
+    {gdn_o 215.5 {mid top}}
+    {gdn_d 216.3 {mid top}}
+    {gup_o 217.1 {mid top}}
+    {gup_d 217.9 {mid top}}
+    {xn 295.0 {low top}}
+    {yn 295.8 {low top}}
+    {xp 296.6 {low top}}
+    {yp 297.4 {low top}}
 }
 
 # tracks
@@ -562,50 +572,42 @@ set links {
 set tracks {
     low {
         0 {t0_a t1_h t2_h t3_a n0b nab zn zu}
-        1 {ref t0b_l ib}
+        1 {ref qm1b t0b_l ib}
         2 {vss}
-        3 {qp0 t1b_l up_h pa}
-        4 {qp0b t2b_l dn_h pbb pob zp}
-        5 {qp1 t3b_l xn}
-        6 {qp1b upb_l yn}
-        7 {qm0 dnb_l xp}
-        8 {qm0b t0 t1_a}
-        9 {qm1 t1 t2_a}
-        10 {qm1b t2 t3_h}
-        11 {Tb t3 yp}
-        12 {T up}
-        13 {vddl t0_h}
-        14 {lr_ab m0h dn}
-        15 {lm1_ab ps1h}
-        16 {m1 ps0h}
-        17 {lm0_ab ck}
-        18 {m0 ckb}
-        19 {lps0_ab}
-        20 {ps0}
-        21 {refh}
-        22 {m1h}
-        23 {vdd}
-        24 {lps1_ab}
-        25 {ps1}
+        3 {lr_ab m0h t1b_l up_h pa}
+        4 {lm1_ab ps1h t2b_l dn_h pbb pob zp}
+        5 {m1 ps0h t3b_l xn}
+        6 {lm0_ab ck qm1 upb_l yn}
+        7 {m0 ckb qm0b dnb_l xp}
+        8 {lps0_ab Tb qm0 t0 t1_a}
+        9 {ps0 T qp1b t1 t2_a}
+        10 {refh qp1 t2 t3_h}
+        11 {m1h t3 yp}
+        12 {vddl t0_h}
+        13 {qp0b up}
+        14 {qp0 dn}
+        15 {vdd}
+        16 {lps1_ab}
+        17 {ps1}
     }
     mid {
         2 {vss}
-        3 {tr pren gup_o}
-        4 {shbw n4 sbh pre cpoff_i up_h dne}
-        5 {pmbw trb sbhb preb cpoff_j dn_h hdn_o}
-        6 {shaw n1 n3 sbhn cpoff dnn gdn_d}
-        7 {pmaw plo cpoffb hdn_d}
-        8 {qp0 upn gdn_o}
-        9 {qp0b upe}
-        10 {qp1 gup_d}
-        11 {qp1b phin}
-        12 {qm0 plob}
-        13 {qm0b pmidn}
-        14 {qm1 pmid}
-        15 {qm1b plon}
-        16 {Tb pmidb}
-        17 {T phi}
-        18 {n2 phib}
+        3 {tr qm0 qp0 cpoff_i gdn_o upe cpoffb}
+        4 {shbw n4 sbh pre cpoff_j gdn_d upn}
+        5 {pmbw trb T qp1b phin hdn_o}
+        6 {shaw n1 sbhb preb cpoff}
+        7 {pmaw n3 sbhn hdn_d}
+        8 {qm1 qp1 pmidn up_h}
+        9 {n2 Tb qp0b dn_h}
+        10 {qm0b plon gup_o dne}
+        11 {qm1b gup_d dnn}
+        12 {plo}
+        13 {plob}
+        14 {pmid}
+        15 {pmidb}
+        16 {phi}
+        17 {phib}
+        18 {pren}
         19 {vdd}
     }
     top {
@@ -618,14 +620,14 @@ set tracks {
         8 {pmbw shbn pre zd o1}
         9 {shbw pma nwh zs}
         10 {tr pmbb dum}
-        11 {pman pmb gdn_o}
-        12 {shab gup_o}
+        11 {pman pmb gdn_o xn}
+        12 {shab gup_o xp}
         13 {pmab cd yn}
         14 {shbb cu yp}
         15 {sbh}
         16 {sbhb gdn_d}
-        17 {preb xn}
-        18 {pin xp}
+        17 {preb}
+        18 {pin}
         19 {plo gup_d}
         20 {plob c1n}
         21 {pmid}
