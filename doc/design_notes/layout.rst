@@ -5,38 +5,83 @@ Script: ``layout/cp_sampler.tcl`` (Magic, ``make layout``), with
 ``layout/extblock.py`` and ``layout/plot.py``. Configuration:
 ``signoff/cp_sampler.toml``; bench ``leak`` (``benches/leak.py``).
 
-Every device comes from the kit's Magic generators, one instance for each
-schematic device, with the finger width of the schematic on the generator's
-10 nm grid. NMOS sit in one row with their contact stripes' tops aligned, PMOS
-in a row above, and between them runs a channel of Metal3 tracks at 0.63 um
-pitch, one net to a track over the span of its terminals (nets whose spans do
-not meet share a track). NMOS terminals rise to their track on Metal2 and PMOS
-terminals come down on Metal4, so the two rows never share a riser layer.
-Gates are contacted on the side away from the channel and their risers pass
-over the gate between the contact stripes. Fingers of one terminal are strapped
-on Metal3 beside the device, and only the middle one goes on to the channel.
+Floorplan
+---------
+The cell is folded into three row pairs, each an NMOS row under a PMOS row
+with a channel of Metal3 tracks between them, and the capacitors lie over the
+top pair. The blocks sit as follows.
 
-The blocks are placed left to right as nonoverlap, sampler and cp. The phase
-generator keeps its netlist order except that its output stages come last,
-next to the sampler. The sampler's two paths are mirror images about one axis,
-shared by both rows, over which the capacitors sit. The nets that the spur
-depends on (csa, csb, out and vctrl) each take two tracks, one at each edge
-of the channel, with vss and vdd as the next tracks inward; NMOS terminals
-use the lower one and PMOS terminals the upper one, and jumpers beside the
-capacitors' risers join them. Wells are split by bulk net (vdd, vddl, the
-sampler's nwh and the pump's tl), each with its own tap and tie at the start
-of its group, and thin-oxide devices stand apart from thick-oxide ones. The
-NMOS row has a substrate tap below it and another between the devices and the
-channel, so the switches of the held nodes are guarded above and below.
+.. list-table::
+   :header-rows: 1
+
+   * - pair
+     - left (x from 0)
+     - middle (x from 102)
+     - right
+   * - top, 32 tracks
+     - the phase generator's OAI gates and the drivers of pma to shbb
+     - the sampler's presets, its two paths A B B A about the axis, the pump's
+       output switches and current sources, its output buffer
+     - (one segment with the middle)
+   * - middle, 21 tracks
+     - the gates that make pmaw, shaw, pmbw, shbw, tr and sbh
+     - preset, hold and cpoff logic with the drivers of pre to phib
+     - the pump's switch logic (from 204.5)
+   * - low, 18 tracks
+     - the level shifters, the clock buffers and the toggle
+     - the mode inverters, the pump's trim and pulse level shifters
+     - the pump's bias and its two rppd (from 235)
+
+Every device comes from the kit's Magic generators with the finger width of
+the schematic on the generator's 10 nm grid. The script holds the floorplan as
+tables: the segments of each pair with their columns left to right, the
+channel tracks of each pair by net, and the links between pairs. A column is
+a gate instance, a column of explicit devices (NMOS under PMOS, centred on
+each other), a slot kept free for risers, or an rppd standing across the low
+pair. Nothing is placed or routed from the netlist, which only LVS reads.
+
+Each kind of gate (inverters, NAND2, NAND3, NOR2, OAI, driver, toggle and
+the level shifters) is written once as a list of devices with its own nets'
+tracks, and drawn once in each pair as a subcell that holds its devices and
+its own risers, straps and tracks. The pair's tracks and the risers of the
+gate's ports are drawn at the top level.
+
+NMOS terminals rise to their track on Metal2 and PMOS terminals come down on
+Metal4. Gates are contacted on the side away from the channel and their
+risers pass over the gate between the contact stripes. Fingers of one
+terminal are strapped on Metal3 beside the device, and only the middle one
+goes on to the channel. A link is a Metal4 riser at an explicit x that joins
+one net's tracks in two or three pairs. Links stand where no device is: left
+of the cell (vss, vdd and the OAI inputs), between the left and middle
+segments (the toggle and mode lines from the low pair, the preset phases and
+sbh from the middle pair), in a 3.4 um slot beside the pump's output switches
+(their four gate lines) and right of the cell (the pump's bias).
+
+In the top pair the sampling capacitors' plates, out and vctrl each have a
+track at either edge of the channel, csa and csb outermost, then out, an
+empty track, vctrl, another empty track and vss or vdd. NMOS terminals use
+the lower track and PMOS terminals the upper one, and jumpers beside the
+capacitors' risers at the axis join them, so that no phase line runs beside
+a held node. The sampler's columns are mirror images about the axis, with
+the single-finger B switches drawn with drain and source exchanged. Wells are
+split by bulk net (vdd, vddl, the sampler's nwh and the pump's tl), each with
+its own tap and tie at the start of its group, and thin-oxide devices stand
+apart from thick-oxide ones. Every NMOS group has a substrate tap below it
+and another between its devices and the channel, so the switches of the held
+nodes are guarded above and below.
 
 CsA and CsB are drawn as two 10 by 20 um halves each, A B B A on one Metal5
 sheet (vss). CsB's inner halves are joined on TopMetal1 and CsA's outer halves
-on TopMetal2 over them. Both come down through a slot in the PMOS row, and
-csb's Metal4 runs out as far as csa's. The pump's dummy capacitor sits over a
-slot of its own, and its two rppd lie past the end of the NMOS row.
+on TopMetal2 over them. Both come down through the axis slot, and csb's Metal4
+runs out as far as csa's. The pump's dummy capacitor sits over a slot of its
+own at the right end.
 
 Failures met
 ------------
+The items up to the extraction in the loop's benches were met on the first
+layout, a 776 by 118 um strip with one NMOS row, one PMOS row and one
+channel. Their fixes stand in the folded cell.
+
 rppd not extracted
   The first LVS found no rppd in the layout. Magic writes the resistor's GDS
   without EXTBlock (111/0), so the kit's extraction does not see a resistor.
@@ -139,13 +184,35 @@ The extraction in the loop's benches
   the wire loads are back as they were, and the loop's benches simulate the
   schematics.
 
+First fold, out and vctrl
+  The first folded floorplan kept the presets of vctrl and c1n at the axis
+  and the pump's output switches in a segment of their own past a link
+  column, and put vctrl's edge tracks beside vss and out. out carried 65.7 fF
+  and vctrl 66.2 fF, 18.8 fF of it between the two. Fix: those presets and
+  the pump's switches beside the paths, which shortened out from 110 to
+  70 um, and an empty track on either side of vctrl (out 46.8 fF, vctrl
+  47.3 fF, 6.9 fF between them).
+
+First fold, the pump's switch gates
+  The pump's switch logic stood at the right end of the middle pair and its
+  four gate lines rose at the cell's right edge, so gup_o, gup_d, gdn_o and
+  gdn_d carried 42.9, 35.2, 31.9 and 30.6 fF, against 3 fF of estimated
+  load each in the schematic (the strip had 47.7, 42.9, 18.6 and 17.1 fF).
+  Fix: the switch logic under the output switches with the lines rising
+  through a slot beside them (25.7, 21.5, 14.9 and 17.4 fF).
+  The toggle's and the mode lines were shortened the same way, by grouping
+  their loads and taking them up between the blocks (T 49.7 to 28.1 fF,
+  qm1 96.1 to 46.2 fF, ck 60.4 to 20.6 fF against the strip).
+
 Not done
 --------
-The complement phase lines carry 84 to 91 fF and the true ones 49 to 54 fF,
-and each pair differs between the paths by up to 2.6 fF (pmab 84.4, pmbb
-87.0 fF), which skews the swaps of the two paths a little; lengthening the
-lighter tracks would even them out. Every riser still runs beside its
-device's other risers as far as the nearer of their two tracks; a channel of
-the phase generator's own, with fewer tracks, would shorten them. The n-well
-of nwh is no longer loaded by the 100 fF that its schematic carried, since
-the extraction holds no well capacitance.
+CsA's plate carries 38.4 fF of wire and CsB's 35.2 fF, 2.9 fF of the
+difference to vss, whose cause is not found yet (the strip had 42.4 and
+40.9 fF). The complement phase lines carry more wire than the true ones
+(pmab 45.0 against pma 34.2 fF) because they reach the OAI gates as well, but
+the coupling into the held nodes is balanced: true less complement line into
+out is under 0.02 fF, into csa and csb 0.11 fF on each path, and into vctrl
+0.33 fF (A) and 0.39 fF (B) of opposite sign. The n-well of nwh is no longer
+loaded by the 100 fF that its schematic carried, since the extraction holds no
+well capacitance. The extraction of the folded cell has not been simulated in
+the loop's benches.
