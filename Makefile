@@ -32,7 +32,7 @@ DRAWN := build/netlist/cp.spice build/netlist/sampler.spice build/netlist/nonove
 
 layout: build/layout/cp_sampler.gds build/lvs/cp_sampler.spice
 
-build/layout/cp_sampler.gds: layout/cp_sampler.tcl layout/extblock.py $(DRAWN)
+build/layout/cp_sampler.gds: layout/cp_sampler.tcl layout/extblock.py
 	@rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cp_sampler.tcl > magic.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@ (see build/layout/magic.log)"; exit 1; }
