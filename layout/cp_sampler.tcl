@@ -995,6 +995,17 @@ foreach x [list $ax [expr {$center + $outer}]] {
 }
 paint_box metal7 [expr {$ax - 1.0}] [expr {$join - 1.0}] [expr {$center + $outer + 1.0}] [expr {$join + 1.0}]
 paint_box metal6 [expr {$bx - 1.0}] [expr {$cap_base - 0.65}] [expr {$bx + 1.0}] $cy
+
+# CsB's halves also rise to a TopMetal2 bar, above the sheet as CsA's is below
+# it, only so that both plates see the same wire: without it CsA carried
+# 3.2 fF more, nearly all of it to vss.
+set sheet_top [expr {$plate_bottom + 2 * $half_l}]
+set mirror [expr {$sheet_top + $plate_bottom - $join}]
+foreach x [list [expr {$center - 0.5 * $step}] [expr {$center + 0.5 * $step}]] {
+    paint_box metal6 [expr {$x - 1.0}] $cy [expr {$x + 1.0}] [expr {$sheet_top + $plate_bottom - $cap_base + 0.65}]
+    paint_box via6 [expr {$x - 0.95}] [expr {$mirror - 0.95}] [expr {$x + 0.95}] [expr {$mirror + 0.95}]
+}
+paint_box metal7 [expr {$ax - 1.0}] [expr {$mirror - 1.0}] [expr {$center + $outer + 1.0}] [expr {$mirror + 1.0}]
 foreach {x riser net} [list $ax [expr {$center - 0.8}] csa $bx [expr {$center + 0.8}] csb] {
     paint_box metal5 [expr {$x - 0.65}] [expr {$cap_base - 0.65}] [expr {$x + 0.65}] [expr {$cap_base + 0.65}]
     paint_box via5 [expr {$x - 0.31}] [expr {$cap_base - 0.31}] [expr {$x + 0.31}] [expr {$cap_base + 0.31}]

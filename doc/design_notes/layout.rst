@@ -72,8 +72,9 @@ nodes are guarded above and below.
 
 CsA and CsB are drawn as two 10 by 20 um halves each, A B B A on one Metal5
 sheet (vss). CsB's inner halves are joined on TopMetal1 and CsA's outer halves
-on TopMetal2 over them. Both come down through the axis slot, and csb's Metal4
-runs out as far as csa's. The pump's dummy capacitor sits over a slot of its
+by a TopMetal2 bar below the sheet. CsB's halves rise to a bar of the same
+size above it, which carries no current. Both come down through the axis
+slot, and csb's Metal4 runs out as far as csa's. The pump's dummy capacitor sits over a slot of its
 own at the right end.
 
 Failures met
@@ -204,11 +205,17 @@ First fold, the pump's switch gates
   their loads and taking them up between the blocks (T 49.7 to 28.1 fF,
   qm1 96.1 to 46.2 fF, ck 60.4 to 20.6 fF against the strip).
 
+CsA heavier than CsB
+  In the folded cell CsA's plate carried 38.4 fF of wire and CsB's 35.2 fF,
+  2.9 fF of the difference to vss, as in the strip (42.4 and 40.9 fF). Trial
+  extractions with parts of the array left out showed that CsA's TopMetal2
+  bar below the sheet, with its vias and second tab, made 3.7 fF of it.
+  Fix: CsB's inner halves rise to a bar of the same size above the sheet
+  (CsA 38.8 fF, CsB 39.2 fF).
+
 Not done
 --------
-CsA's plate carries 38.4 fF of wire and CsB's 35.2 fF, 2.9 fF of the
-difference to vss, whose cause is not found yet (the strip had 42.4 and
-40.9 fF). The complement phase lines carry more wire than the true ones
+The complement phase lines carry more wire than the true ones
 (pmab 45.0 against pma 34.2 fF) because they reach the OAI gates as well, but
 the coupling into the held nodes is balanced: true less complement line into
 out is under 0.02 fF, into csa and csb 0.11 fF on each path, and into vctrl
