@@ -38,7 +38,10 @@ tables: the segments of each pair with their columns left to right, the
 channel tracks of each pair by net, and the links between pairs. A column is
 a gate instance, a column of explicit devices (NMOS under PMOS, centred on
 each other), a slot kept free for risers, or an rppd standing across the low
-pair. Nothing is placed or routed from the netlist, which only LVS reads.
+pair. A track runs from the leftmost to the rightmost terminal or link that
+reaches it, and the script stops on a terminal without a track or a listed
+track that joins nothing. Nothing is placed or routed from the netlist, which
+only LVS reads.
 
 Each kind of gate (inverters, NAND2, NAND3, NOR2, OAI, driver, toggle and
 the level shifters) is written once as a list of devices with its own nets'
