@@ -104,8 +104,9 @@ proc device_cell {model w l nf} {
 # gate kinds
 
 # Each kind is one column of NMOS under PMOS, devices left to right as listed:
-# name model w l nf drain gate source bulk. A net that the instance does not
-# bind is the gate's own, on the channel track given under locals.
+# name model w l nf drain gate source bulk, with the schematics' sizes. A net
+# that the instance does not bind is the gate's own, on the channel track
+# given under locals.
 set hvn sg13_hv_nmos
 set hvp sg13_hv_pmos
 set kinds [dict create \
@@ -164,7 +165,8 @@ set kinds [dict create \
 # Three row pairs, each an NMOS row under a PMOS row with a channel of Metal3
 # tracks between them. Every segment is a list of columns placed left to right
 # from its own x: a gate instance, a column of explicit devices (NMOS, PMOS),
-# a slot kept empty for risers, or an rppd standing across the pair.
+# a slot kept empty for risers, or an rppd standing across the pair. An at
+# item moves on to an explicit x, so that slots in two pairs line up.
 set pairs {
     low {base 12 tracks 18}
     mid {base 49 tracks 21}
@@ -427,6 +429,7 @@ foreach segment $segments {
             set key $this
             set x [expr {$x + $lead}]
         }
+        set x [snapped $x]
         set width [expr {max([row_width $nmos], [row_width $pmos])}]
         set owner [expr {[lindex $item 0] eq "gate" ? [lindex $item 1] : ""}]
         if {$owner ne ""} { lappend instances [list $pair $owner [lindex $item 2] $x] }
@@ -443,7 +446,6 @@ foreach segment $segments {
         lset groups end 3 $x
         set x [expr {$x + $device_gap}]
     }
-    dict lappend extents $pair [list [lindex $segment 1] $x]
 }
 
 # terminals
