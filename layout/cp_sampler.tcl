@@ -243,7 +243,7 @@ set segments {
         {gate d4o inv_d {a hdn_o y gdn_o}}
         {gate d4d inv_d {a hdn_d y gdn_d}}
         {at 215.0}
-        {slot switch_gates 3.4}
+        {slot switch_gates 4.4}
         {gate uo nand2_wide {a upe b gup_d y gup_o}}
         {gate ud nand2_wide {a upn b gup_o y gup_d}}
         {gate do nand2_wide {a dne b hdn_d y hdn_o}}
@@ -302,7 +302,7 @@ set segments {
         {col {{MNWO sg13_hv_nmos 2.7 0.45 1 out gdn_o cd vss}} {{MPWO sg13_hv_pmos 3 0.4 1 out gup_o cu vdd}}}
         {col {{MNWD sg13_hv_nmos 2.7 0.45 1 dum gdn_d cd vss}} {{MPWD sg13_hv_pmos 3 0.4 1 dum gup_d cu vdd}}}
         {at 215.0}
-        {slot switch_gates 3.4}
+        {slot switch_gates 4.4}
         {col {{MNTB sg13_hv_nmos 1 0.45 1 sel sbh vctrl vss}} {{MPTB sg13_hv_pmos 2 0.4 1 sel sbhbc vctrl vdd}}}
         {col {} {{MPWV sg13_hv_pmos 1 1 1 nwh sbh vdd vdd}}}
         {col {{MNPV sg13_hv_nmos 16 0.45 4 pin pre vctrl vss}} {{MPPV sg13_hv_pmos 40 0.4 8 pin preb vctrl nwh}}}
@@ -551,11 +551,11 @@ set links {
     {phi 99.4 {mid top}}
     {phib 100.2 {mid top}}
     {up_h 201.0 {low mid}}
-    {dn_h 201.8 {low mid}}
+    {dn_h 203.4 {low mid}}
     {gdn_o 215.5 {mid top}}
     {gdn_d 216.3 {mid top}}
-    {gup_o 217.1 {mid top}}
-    {gup_d 217.9 {mid top}}
+    {gup_o 217.9 {mid top}}
+    {gup_d 218.7 {mid top}}
     {xn 295.0 {low top}}
     {yn 295.8 {low top}}
     {xp 296.6 {low top}}
@@ -571,15 +571,17 @@ set links {
 # vdd the next ones inward, so that their risers from either row are short and
 # no phase line runs beside them. Jumpers at the sampler's axis join each pair.
 # The tracks on either side of vctrl are left empty to halve its coupling.
+# The pump's UP and DN nets never take neighbouring tracks, so that one
+# pulse does not stretch the other.
 set tracks {
     low {
         0 {t0_a t1_h t2_h t3_a n0b nab zn zu}
         1 {ref qm1b t0b_l ib}
         2 {vss}
         3 {lr_ab m0h t1b_l up_h pa}
-        4 {lm1_ab ps1h t2b_l dn_h pbb pob zp}
+        4 {lm1_ab ps1h t2b_l pbb pob zp}
         5 {m1 ps0h t3b_l xn}
-        6 {lm0_ab ck qm1 upb_l yn}
+        6 {lm0_ab ck qm1 upb_l dn_h yn}
         7 {m0 ckb qm0b dnb_l xp}
         8 {lps0_ab Tb qm0 t0 t1_a}
         9 {ps0 T qp1b t1 t2_a}
@@ -594,20 +596,20 @@ set tracks {
     }
     mid {
         2 {vss}
-        3 {tr qm0 qp0 cpoff_i gdn_o upe cpoffb}
-        4 {shbw n4 sbh pre cpoff_j gdn_d upn}
+        3 {tr qm0 qp0 cpoff_i gdn_o}
+        4 {shbw n4 sbh pre cpoff_j gdn_d}
         5 {pmbw trb T qp1b phin hdn_o}
         6 {shaw n1 sbhb preb cpoff}
         7 {pmaw n3 sbhn hdn_d}
-        8 {qm1 qp1 pmidn up_h}
-        9 {n2 Tb qp0b dn_h}
-        10 {qm0b plon gup_o dne}
-        11 {qm1b gup_d dnn}
-        12 {plo}
-        13 {plob}
-        14 {pmid}
-        15 {pmidb}
-        16 {phi}
+        8 {qm1 qp1 pmidn dnn}
+        9 {n2 Tb qp0b dne}
+        10 {qm0b plon dn_h}
+        11 {qm1b cpoffb}
+        12 {plo up_h}
+        13 {plob upn}
+        14 {pmid upe}
+        15 {pmidb gup_o}
+        16 {phi gup_d}
         17 {phib}
         18 {pren}
         19 {vdd}
@@ -623,18 +625,18 @@ set tracks {
         9 {shbw pma nwh zs}
         10 {tr pmbb dum}
         11 {pman pmb gdn_o xn}
-        12 {shab gup_o xp}
+        12 {shab xp}
         13 {pmab cd yn}
         14 {shbb cu yp}
         15 {sbh}
         16 {sbhb gdn_d}
         17 {preb}
         18 {pin}
-        19 {plo gup_d}
+        19 {plo}
         20 {plob c1n}
-        21 {pmid}
+        21 {pmid gup_o}
         22 {pmidb}
-        23 {phi}
+        23 {phi gup_d}
         24 {phib}
         25 {vlo vmid vhi}
         26 {vdd}
