@@ -58,7 +58,8 @@ one net's tracks in two or three pairs. Links stand where no device is: left
 of the cell (vss, vdd and the OAI inputs), between the left and middle
 segments (the toggle and mode lines from the low pair, the preset phases and
 sbh from the middle pair), in a 3.4 um slot beside the pump's output switches
-(their four gate lines) and right of the cell (the pump's bias).
+(their four gate lines) and right of the cell (the pump's bias). The UP and
+DN nets of the pump never take neighbouring tracks or links.
 
 In the top pair the sampling capacitors' plates, out and vctrl each have a
 track at either edge of the channel, csa and csb outermost, then out, an
@@ -203,10 +204,20 @@ First fold, the pump's switch gates
   gdn_d carried 42.9, 35.2, 31.9 and 30.6 fF, against 3 fF of estimated
   load each in the schematic (the strip had 47.7, 42.9, 18.6 and 17.1 fF).
   Fix: the switch logic under the output switches with the lines rising
-  through a slot beside them (25.7, 21.5, 14.9 and 17.4 fF).
+  through a slot beside them (25.7, 21.5, 14.9 and 17.4 fF, and 21.8, 20.3,
+  14.6 and 15.5 fF after the fix below).
   The toggle's and the mode lines were shortened the same way, by grouping
   their loads and taking them up between the blocks (T 49.7 to 28.1 fF,
   qm1 96.1 to 46.2 fF, ck 60.4 to 20.6 fF against the strip).
+
+UP beside DN
+  After that fix up_h and dn_h still rose on neighbouring links and ran on
+  neighbouring tracks in both pairs, with 9.2 fF between them, and gup_o
+  lay beside gdn_d (3.5 fF), so that one of the pump's pulses could stretch
+  the other. Fix: in the middle pair the DN nets take the lower tracks and
+  the UP nets the upper ones with cpoffb between, the two pulse links stand
+  2.4 um apart and the slot's links are split by path (3.1 and 1.5 fF; up_h
+  22.1 fF and dn_h 20.6 fF in all).
 
 CsA heavier than CsB
   In the folded cell CsA's plate carried 38.4 fF of wire and CsB's 35.2 fF,
