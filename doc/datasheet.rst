@@ -5,7 +5,7 @@ A 1.6 to 3.2 GHz integer-N clock synthesizer on IHP SG13G2: 100 MHz in, N = 4M
 with M = 4..8, a differential CML clock and a CMOS copy out, with the ping-pong
 sampled loop filter. Every analog block is a schematic of kit devices with
 estimated wire loads. cp_sampler (pump, sampler and phase generator) is also
-drawn and signed off alone, but its extraction is not yet in the loop's
+drawn, DRC clean and LVS matched, but its extraction is not yet in the loop's
 benches. The logic (rtl/, doc/logic.rst)
 calibrates the band and the pump, declares lock and runs standby; the
 real-number model (model/, doc/model.rst) wraps it for cold start, standby and
@@ -144,10 +144,12 @@ pessimistic for a locked loop.
 Layout of cp_sampler
 --------------------
 cp_sampler is drawn in Magic by layout/cp_sampler.tcl from the kit's device
-generators (doc/design_notes/layout.rst). DRC (the kit's KLayout deck) and
-LVS pass in signoff/cp_sampler.toml. The figures below come from its signoff
-run at eacd570 (SIGNOFF PASS, extracted layout); the wiring of single nets is
-read from the same extraction.
+generators, folded into three row pairs whose columns, channel tracks and
+links are written out as tables in the script (doc/design_notes/layout.rst).
+DRC (the kit's KLayout deck) and LVS pass in signoff/cp_sampler.toml. The
+figures below come from its signoff run at 5fe66dc (extracted layout), which
+ends SIGNOFF OPEN because bench leak finds no operating point at tt
+(signoff/pending); the wiring of single nets is read from the same extraction.
 
 .. list-table::
    :header-rows: 1
@@ -155,26 +157,29 @@ read from the same extraction.
    * - figure
      - value
    * - size (area, reported and not bound)
-     - 775.7 x 117.6 um (91,179 um2)
+     - 304.0 x 161.2 um (49,005 um2)
    * - wiring capacitance, whole cell (Magic, capacitance only)
-     - 4.19 pF
+     - 2.43 pF
    * - wiring on out, vctrl, c1n
-     - 129, 155, 16 fF
+     - 46.8, 48.3, 13.6 fF
    * - wiring on csa, csb
-     - 42.4, 40.9 fF
+     - 38.8, 39.2 fF
    * - wiring on pma, pmab, pmb, pmbb
-     - 54.0, 84.4, 52.6, 87.0 fF
+     - 34.2, 45.0, 36.5, 48.6 fF
    * - wiring on sha, shab, shb, shbb
-     - 48.9, 91.0, 50.7, 88.8 fF
+     - 34.9, 48.2, 32.8, 44.5 fF
+   * - wiring on the pump's switch gates gup_o, gup_d, gdn_o, gdn_d
+     - 21.8, 20.3, 14.6, 15.5 fF
    * - standby leakage into the held filter at 105 C, worst of vlo, vmid, vhi
-     - 5.14 pA (tt), 5.21 pA (ss), 7.12 pA (ff)
+     - 5.95 pA (ss), 7.07 pA (ff), none at tt (no operating point)
 
 The leakage is bench leak: the extracted cell alone in standby, fed from
 {vdd} and {vddl}, ib through 120 kOhm and the presets from sources through
 1 kOhm, the filter's nodes forced and read at DC.
 
-The extraction was tried in the benches of signoff/euclase.toml, by hand at
-3738aba: bench sampler read a 50 MHz spur of -46.12 to -51.22 dBc at tt,
+The extraction of the earlier layout, a 776 by 118 um strip with 129 fF of
+wire on out and 155 fF on vctrl, was tried in the benches of
+signoff/euclase.toml, by hand at 3738aba: bench sampler read a 50 MHz spur of -46.12 to -51.22 dBc at tt,
 -49.92 to -58.60 dBc at ss and -42.48 to -46.06 dBc at ff over its five
 mismatch samples (the schematic gave -59.38, -65.93 and -59.27 dBc in the run
 at 6abd708), taking 472 and 662 CPU-seconds at tt and ff. Bench loop at tt
@@ -187,7 +192,8 @@ loop, once in ping-pong, held only within 198 ps (row 100 ps), with the 50 MHz
 spur of the settling run at -18.6 dBc and the 100 MHz one at -24.1 dBc, and
 the model disagreed by 128 %. At ff it held within 12.7 ps and the model
 disagreed by 22.7 %. The loop's benches therefore still simulate the
-schematics, and signoff/pending says what is missing.
+schematics, and signoff/pending says what is missing. The folded cell's
+extraction has not been tried in those benches.
 
 .. image:: img/cp_sampler_layout.png
    :alt: cp_sampler as drawn, drawn by layout/plot.py from build/layout/cp_sampler.gds

@@ -237,3 +237,12 @@ out is under 0.02 fF, into csa and csb 0.11 fF on each path, and into vctrl
 loaded by the 100 fF that its schematic carried, since the extraction holds no
 well capacitance. The extraction of the folded cell has not been simulated in
 the loop's benches.
+
+Bench leak at tt (105 C) finds no operating point on the folded cell's
+extraction: gmin and source stepping fail at the first point, at ib_cp, while
+ss and ff converge (5.95 and 7.07 pA). The DC point does not depend on the
+extraction's capacitors, yet the same deck converged by hand with them left
+out, with only ib's coupling capacitors left out, or with the KLU solver
+(5.51 pA, 271 CPU-seconds against about 30). The failure lies in the sparse
+solver's path and not in the cell, and the bench still needs a start that
+does not rest on it.
