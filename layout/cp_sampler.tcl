@@ -520,8 +520,8 @@ foreach resistor $resistors {
 # A link is a Metal4 riser at an explicit x between one net's tracks in
 # several pairs (or between the two tracks of one net in a pair), with Via3 at
 # each. Links stand in columns that no device takes: at both sides of the
-# cell, between the phase generator and the sampler, and between the low and
-# middle pairs' pump blocks.
+# cell, between the phase generator and the sampler, between the pump's pulse
+# shifters and its switch logic, and in the slot beside its output switches.
 set links {
     {vss -1.5 {low mid top}}
     {vdd -2.3 {low mid top}}
