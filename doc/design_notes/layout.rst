@@ -236,7 +236,8 @@ out is under 0.02 fF, into csa and csb 0.11 fF on each path, and into vctrl
 0.33 fF (A) and 0.39 fF (B) of opposite sign. The n-well of nwh is no longer
 loaded by the 100 fF that its schematic carried, since the extraction holds no
 well capacitance. The extraction of the folded cell has not been simulated in
-the loop's benches.
+the loop's benches; the datasheet gives its charge and swap timing in the
+loop's deck at tt.
 
 Bench leak at tt (105 C) finds no operating point on the folded cell's
 extraction: gmin and source stepping fail at the first point, at ib_cp, while
