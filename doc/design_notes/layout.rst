@@ -57,9 +57,10 @@ goes on to the channel. A link is a Metal4 riser at an explicit x that joins
 one net's tracks in two or three pairs. Links stand where no device is: left
 of the cell (vss, vdd and the OAI inputs), between the left and middle
 segments (the toggle and mode lines from the low pair, the preset phases and
-sbh from the middle pair), in a 3.4 um slot beside the pump's output switches
-(their four gate lines) and right of the cell (the pump's bias). The UP and
-DN nets of the pump never take neighbouring tracks or links.
+sbh from the middle pair), in a 4.4 um slot beside the pump's output switches
+(their four gate lines), between the pulse level shifters and the switch
+logic (up_h and dn_h) and right of the cell (the pump's bias). The UP and DN
+nets of the pump never take neighbouring tracks or links.
 
 In the top pair the sampling capacitors' plates, out and vctrl each have a
 track at either edge of the channel, csa and csb outermost, then out, an
