@@ -194,12 +194,31 @@ the model disagreed by 128 %. At ff it held within 12.7 ps and the model
 disagreed by 22.7 %. The loop's benches therefore still simulate the
 schematics, and signoff/pending says what is missing. The folded cell's
 extraction has not been tried in those benches. In the loop's own deck
-(pfd, cp_sampler, lpf, v2i and bias at trim 7, ping-pong), run by hand at tt
-with the extraction of b17cd0d and the schematic side by side
-(benches/cellcheck.py, 877 CPU-seconds), it gives 0.963 of the schematic's
-charge for a feedback edge 500 ps late and 0.879 for 100 ps, and its swap ends
-2.94 ns after ref falls, 2.13 ns before the next UP pulse (schematic 1.59 and
-3.48 ns).
+(pfd, cp_sampler, lpf, v2i and bias at trim 7, ping-pong), run by hand with the
+extraction of b17cd0d and the schematic side by side (benches/cellcheck.py,
+877 and 871 CPU-seconds), it gives the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - charge, extraction over schematic, edge 500 ps late
+     - same, 100 ps late
+     - swap done after ref falls (schematic)
+     - swap done before the next UP (schematic)
+   * - tt
+     - 0.963
+     - 0.879
+     - 2.94 ns (1.59 ns)
+     - 2.13 ns (3.48 ns)
+   * - ss
+     - 1.207
+     - 1.652
+     - 4.30 ns (2.32 ns)
+     - 0.81 ns (2.79 ns)
+
+At ss the phase generator is still about 2 ns slower than its schematic, so
+the cell is not yet fit for the loop's benches.
 
 .. image:: img/cp_sampler_layout.png
    :alt: cp_sampler as drawn, drawn by layout/plot.py from build/layout/cp_sampler.gds
