@@ -70,7 +70,9 @@ def _standby_deck(held, vdd, off=(), presets=None, nodesets=True):
     the nodesets, straight to gmin stepping (nodesets False): from the nodesets
     the bias, with v2i's own mirror branches, finds no operating point at tt.
     With presets (vlo, vmid, vhi) the cell stands alone, fed by SOURCES in
-    place of the bias."""
+    place of the bias, and runs without the nodesets at every temperature:
+    from them the folded cell's extraction found no operating point at tt
+    and 105 C."""
     middle = held[len(held) // 2]
     points = [f"0 {middle:.4f}", f"{ENTRY / 2:.7g} {middle:.4f}", f"{ENTRY / 2 + 1e-9:.7g} {held[0]:.4f}"]
     for k, v in enumerate(held):
@@ -187,7 +189,7 @@ def standby_leak_pa(ctx, vlo, vmid, vhi, alone=False):
         cells = ctx.netlist.read_text() + (benchenv.LEVELS / "cp_sampler.spice").read_text()
         off = decks.bipolar_devices(cells, _standby_deck(held, ctx.vdd))
     presets = judged if alone else None
-    path = ctx.deck("standby_leak", _standby_deck(held, ctx.vdd, off, presets, nodesets=hot or alone),
+    path = ctx.deck("standby_leak", _standby_deck(held, ctx.vdd, off, presets, nodesets=hot and not alone),
                      levels=("cp_sampler",))
     currents = parse_standby(ctx.run(path), held, ctx.vdd)
     _, total = worst_leak(currents, judged)
