@@ -170,10 +170,10 @@ Layout of cp_sampler
 cp_sampler is drawn in Magic by layout/cp_sampler.tcl from the kit's device
 generators, folded into three row pairs whose columns, channel tracks and
 links are written out as tables in the script (doc/design_notes/layout.rst).
-DRC (the kit's KLayout deck) and LVS pass in signoff/cp_sampler.toml. The
-figures below come from its signoff run at 5fe66dc (extracted layout), which
-ends SIGNOFF OPEN because bench leak finds no operating point at tt
-(signoff/pending); the wiring of single nets is read from the same extraction.
+DRC (the kit's KLayout deck) and LVS pass in signoff/cp_sampler.toml, and its
+run at db2f656 ends SIGNOFF PASS. The wiring figures below come from the
+extraction of its run at 5fe66dc and the leakage from the run at db2f656
+(extracted layout); the layout script drew the same cell in both.
 
 .. list-table::
    :header-rows: 1
@@ -195,7 +195,7 @@ ends SIGNOFF OPEN because bench leak finds no operating point at tt
    * - wiring on the pump's switch gates gup_o, gup_d, gdn_o, gdn_d
      - 21.8, 20.3, 14.6, 15.5 fF
    * - standby leakage into the held filter at 105 C, worst of vlo, vmid, vhi
-     - 5.95 pA (ss), 7.07 pA (ff), none at tt (no operating point)
+     - 5.15 pA (tt), 4.39 pA (ss), 7.07 pA (ff)
 
 The leakage is bench leak: the extracted cell alone in standby, fed from
 {vdd} and {vddl}, ib through 120 kOhm and the presets from sources through

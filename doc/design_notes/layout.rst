@@ -240,11 +240,12 @@ well capacitance. The extraction of the folded cell has not been simulated in
 the loop's benches; the datasheet gives its charge and swap timing in the
 loop's deck at tt.
 
-Bench leak at tt (105 C) finds no operating point on the folded cell's
-extraction: gmin and source stepping fail at the first point, at ib_cp, while
-ss and ff converge (5.95 and 7.07 pA). The DC point does not depend on the
-extraction's capacitors, yet the same deck converged by hand with them left
-out, with only ib's coupling capacitors left out, or with the KLU solver
-(5.51 pA, 271 CPU-seconds against about 30). The failure lies in the sparse
-solver's path and not in the cell, and the bench still needs a start that
-does not rest on it.
+Bench leak at tt (105 C) found no operating point on the folded cell's
+extraction: gmin and source stepping failed at the first point, at ib_cp,
+while ss and ff converged. The DC point does not depend on the extraction's
+capacitors, yet the same deck converged by hand with them left out, with only
+ib's coupling capacitors left out, or with the KLU solver (271 CPU-seconds
+against about 30), so the failure lay in the solver's path from the mode
+lines' nodesets. Fix: the cell's own leakage run goes without those nodesets,
+straight to gmin stepping, and converges at tt, ss and ff (5.15, 4.39 and
+7.07 pA in the run at db2f656).
