@@ -129,15 +129,53 @@ The extraction in the loop's benches
   the right sign at 47.3 mW, with the 100 MHz spur of the settling run at
   -65.9 dBc. model_agreement is still missed, at 43.0 %: after the 500 ps
   step the transistor loop settles faster and swings further (479, 337, 53,
-  -143, -158 ps every 20 cycles) than the model (500, 384, 222, 93, 5 ps).
-  The model's blocks are measured on the schematics, while the extraction
-  adds 129 fF on out and 155 fF on vctrl (C2 is 0.7 pF); which of them moves
-  the step is not yet known. At ss the loop held only within 198 ps once in
-  ping-pong (row 100 ps), with a 50 MHz spur of -18.6 dBc at the end of the
-  settling run, and the model disagreed by 128 %; at ff it held within
-  12.7 ps and the model disagreed by 22.7 %. Not fixed: the layout key and
-  the wire loads are back as they were, and the loop's benches simulate the
-  schematics.
+  -143, -158 ps at every fifth cycle) than the model (500, 384, 222, 93,
+  5 ps). At ss the loop held only within 198 ps once in ping-pong (row
+  100 ps), with a 50 MHz spur of -18.6 dBc at the end of the settling run,
+  and the model disagreed by 128 %; at ff it held within 12.7 ps and the
+  model disagreed by 22.7 %. Not fixed: the layout key and the wire loads are
+  back as they were, and the loop's benches simulate the schematics.
+
+The pump and the phase generator on the extraction
+  The loop's miss was traced by hand at tt with pfd, cp_sampler, lpf, v2i and
+  the bias in ping-pong at code 7, once with the feedback 500 ps late for one
+  cycle and once without, the second run taken from the first. Two faults of
+  the drawn cell account for it, and neither is a parameter that the model
+  lacks, since the model's equations give the schematic's charge within 1 %.
+
+  The extracted pump delivers 1.42 times the schematic's charge for the
+  500 ps error (c1n settles 0.981 mV higher against 0.692 mV), so the loop
+  gain is about 1.4 times what the trim sets. Its level shifters stretch a
+  long pulse more than a short one. An 811 ps UP pulse leaves the shifter
+  332 ps longer and a 304 ps one 198 ps longer (178 and 164 ps on the
+  schematic), because up_h and its mirror's diode node up_pd carry 26.5 and
+  18.9 fF of wire where the schematic has 2 fF and none, and a short pulse
+  takes up_h only to 3.02 V. The DN switch's pulse also shrinks by 50 ps
+  while UP is long. Every node of the pulse path carries 17 to 48 fF, and the
+  two paths and each latch's two outputs couple by 3.6 to 6.9 fF. With the
+  extracted wire of the pump's nets on the schematic as capacitors to ground
+  the charge is 1.30 times, and on the extraction with the pump's couplings
+  taken to ground it is 1.20 times, so both the load and the coupling count.
+
+  The phase generator moves the phases 3.9 to 4.8 ns after ref falls,
+  against 1.3 to 1.6 ns on the schematic, since each node of its chain from
+  the level shifter to the phase drivers carries 30 to 60 fF on stages of
+  0.6/1.5 and 1.2/1.5 um. The schematic with that wire on its nets moves them
+  within 0.25 ns of the extraction. At tt the capacitor to be pumped joins
+  out 0.3 ns before the pump pulse, which leaves the charge unchanged
+  (0.99 times) but no margin for ss.
+
+  out also couples 60.1 fF straight into vctrl, where their tracks run side
+  by side, so each pump pulse moves vctrl by about 1.4 mV at once. This is a
+  small path past the sampling delay, not the cause of the miss.
+
+  Fix, not built: the pump's pulse path (up_pd, dn_pd, up_h, dn_h and the
+  gate latches) and the phase generator's chain must carry wire near the
+  schematic's estimates, off the long channel, with the UP and DN paths
+  apart and out and vctrl on tracks that do not neighbour. The layout key
+  stays out until the extracted pump's charge for a 500 ps error is within
+  5 % of the schematic's and the swap ends well before the pump
+  pulse at ss.
 
 Not done
 --------
