@@ -163,7 +163,12 @@ The pump and the phase generator on the extraction
   0.6/1.5 and 1.2/1.5 um. The schematic with that wire on its nets moves them
   within 0.25 ns of the extraction. At tt the capacitor to be pumped joins
   out 0.3 ns before the pump pulse, which leaves the charge unchanged
-  (0.99 times) but no margin for ss.
+  (0.99 times) but no margin. At ss the phases move 5.7 to 6.8 ns after ref
+  falls, while UP rises 5.1 ns after it, so the capacitor leaving for the
+  filter still takes part of the pump's charge and the rest waits on out for
+  the other one. Each swap then shares a different part of the charge with
+  no sampling delay, which is the 50 MHz oscillation of the loop at ss. The
+  schematic at ss swaps 2.3 ns after ref falls, 2.8 ns before the pump pulse.
 
   out also couples 60.1 fF straight into vctrl, where their tracks run side
   by side, so each pump pulse moves vctrl by about 1.4 mV at once. This is a
