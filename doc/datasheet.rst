@@ -186,7 +186,11 @@ step disagreed by 43.0 % (row 20 %, 6.60 % on the schematic). At ss the same
 loop, once in ping-pong, held only within 198 ps (row 100 ps), with the 50 MHz
 spur of the settling run at -18.6 dBc and the 100 MHz one at -24.1 dBc, and
 the model disagreed by 128 %. At ff it held within 12.7 ps and the model
-disagreed by 22.7 %. The loop's benches therefore still simulate the
+disagreed by 22.7 %. Runs by hand at tt traced this to the drawn cell. Its
+pump gives 1.42 times the schematic's charge for a 500 ps phase error, and its
+phase generator swaps the sampling capacitors 4.8 ns after ref falls (1.6 ns
+on the schematic), both because of the wire on those blocks' nodes (design
+notes, Layout of cp_sampler). The loop's benches therefore still simulate the
 schematics, and signoff/pending says what is missing.
 
 .. image:: img/cp_sampler_layout.png
