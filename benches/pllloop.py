@@ -13,8 +13,8 @@
 (b) Ten reference cycles on transistors alone (every block, the ring and its
     dividers too), started in lock with the feedback about 0.5 ns late.
     Figures: count_error, correction_sign, power_mw, and the 100 MHz spur of
-    the ring's phase over the ten periods (spur_100m_schematic_dbc until the
-    extracted pump and sampler stand in this run).
+    the ring's phase over the ten periods (spur_100m_dbc with the extracted
+    pump and sampler, spur_100m_schematic_dbc with their schematics).
 """
 import concurrent.futures
 import math
@@ -543,13 +543,27 @@ def run(ctx, log):
     print(f"run: the same {STEP*1e12:.0f} ps step in the real-number model around the RTL, with the blocks measured in this bench")
     print(f"model_error_pct = {model_pct:.2f}")
     count_error, sign, power, spur_ten = ten_figures
-    print(f"run: ten reference cycles at {ctx.corner}, every block on transistors (schematic), band {band}, trim {code}")
+    extracted = drawn_cell_extracted(ctx.netlist.read_text())
+    view = "cp_sampler extracted, the rest schematic" if extracted else "schematic"
+    print(f"run: ten reference cycles at {ctx.corner}, every block on transistors ({view}), band {band}, trim {code}")
     print(f"count_error = {count_error}")
     print(f"correction_sign = {sign}")
     print(f"power_mw = {power:.3f}")
-    # the row reads the extracted pump and sampler in this run; until the cell stands in, the
-    # schematic figure goes by another name
-    print(f"spur_100m_schematic_dbc = {spur_ten:.2f}")
+    # the row reads the extracted pump and sampler in this run; with the schematic cell the
+    # figure goes by another name
+    print(f"{spur_figure(extracted)} = {spur_ten:.2f}")
+
+
+def drawn_cell_extracted(netlist_text):
+    """Whether the cells hold cp_sampler's flat extraction (signoff lists the
+    drawn cell's layout) rather than only its three blocks' schematics."""
+    return re.search(r"(?im)^\.subckt\s+cp_sampler\s", netlist_text) is not None
+
+
+def spur_figure(extracted):
+    """The name of the ten-cycle run's 100 MHz spur: the row's own name only
+    when the run simulated the extracted pump and sampler."""
+    return "spur_100m_dbc" if extracted else "spur_100m_schematic_dbc"
 
 
 def sampler_instance():

@@ -1,0 +1,23 @@
+import pathlib
+import sys
+
+BENCHES = pathlib.Path(__file__).resolve().parent.parent / "benches"
+sys.path.insert(0, str(BENCHES))
+sys.path.insert(0, str(BENCHES.parent / "model"))
+import pllloop  # noqa: E402
+
+SCHEMATIC = ".subckt cp vdd out\nxm out vdd out vdd dev\n.ends\n.subckt sampler out vctrl\n.ends\n"
+EXTRACTED = SCHEMATIC + "* cp_sampler, extracted by Magic\n.subckt cp_sampler vdd vddl vss\nX0 a b c d dev\n.ends\n"
+
+
+def test_the_row_name_only_with_the_extraction():
+    assert pllloop.drawn_cell_extracted(EXTRACTED)
+    assert pllloop.spur_figure(pllloop.drawn_cell_extracted(EXTRACTED)) == "spur_100m_dbc"
+    assert not pllloop.drawn_cell_extracted(SCHEMATIC)
+    assert pllloop.spur_figure(pllloop.drawn_cell_extracted(SCHEMATIC)) == "spur_100m_schematic_dbc"
+
+
+def test_an_instance_or_comment_is_not_the_extraction():
+    text = SCHEMATIC + "xcps vdd vddl 0 cp_sampler\n* .subckt cp_sampler in a comment\n"
+    assert not pllloop.drawn_cell_extracted(text)
+    assert pllloop.drawn_cell_extracted(SCHEMATIC + ".SUBCKT CP_SAMPLER vdd\n.ends\n")
