@@ -13,7 +13,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist layout layout-plot lock test unit loop-full clean lint cosim cosim-demo model crossings drift noise
+.PHONY: all netlist layout layout-plot lock test unit loop-full clean lint cosim cosim-demo model crossings drift noise cellcheck
 all: netlist
 
 netlist: $(NETLISTS)
@@ -46,6 +46,12 @@ layout-plot: layout
 build/lvs/cp_sampler.spice: $(DRAWN)
 	@mkdir -p build/lvs
 	grep -hv '^cw_' $^ > $@
+
+# The drawn cp_sampler against its schematic in the loop's own deck, outside CI:
+# the pump's charge for one late feedback edge and the capacitors' swap.
+cellcheck: netlist layout
+	signoff extract signoff/cp_sampler.toml
+	$(PYTHON) benches/cellcheck.py --corner $(CORNER)
 
 # One unit deck at one corner: make unit DECK=benches/unit/ring_tb.sp CORNER=tt
 CORNER ?= tt

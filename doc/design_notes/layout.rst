@@ -177,10 +177,13 @@ The pump and the phase generator on the extraction
   Fix, not built: the pump's pulse path (up_pd, dn_pd, up_h, dn_h and the
   gate latches) and the phase generator's chain must carry wire near the
   schematic's estimates, off the long channel, with the UP and DN paths
-  apart and out and vctrl on tracks that do not neighbour. The layout key
-  stays out until the extracted pump's charge for a 500 ps error is within
-  5 % of the schematic's and the swap ends well before the pump
-  pulse at ss.
+  apart and out and vctrl on tracks that do not neighbour. ``make cellcheck``
+  (``benches/cellcheck.py``) runs the two cells side by side in this deck and
+  prints the ratio of their charges for the 500 ps error and when each swap
+  is done. At tt it read a ratio of 1.423, with the swap done 4.75 ns after
+  ref falls and 0.33 ns before the next UP (1.59 and 3.48 ns on the
+  schematic), for 579 CPU-seconds. The layout key stays out until the ratio
+  is within 5 % of 1 and the swap is done at least 2 ns before UP at ss.
 
 Not done
 --------
