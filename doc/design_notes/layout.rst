@@ -139,14 +139,14 @@ The extraction in the loop's benches
 The pump and the phase generator on the extraction
   The loop's miss was traced by hand at tt with pfd, cp_sampler, lpf, v2i and
   the bias in ping-pong at code 7, once with the feedback 500 ps late for one
-  cycle and once without, the second run taken from the first. Two faults of
+  cycle and once without, the second run subtracted from the first. Two faults of
   the drawn cell account for it, and neither is a parameter that the model
   lacks, since the model's equations give the schematic's charge within 1 %.
 
   The extracted pump delivers 1.42 times the schematic's charge for the
-  500 ps error (c1n settles 0.981 mV higher against 0.692 mV), so the loop
-  gain is about 1.4 times what the trim sets. Its level shifters stretch a
-  long pulse more than a short one. An 811 ps UP pulse leaves the shifter
+  500 ps error (c1n settles 0.981 mV higher, against 0.692 mV on the
+  schematic), so the loop gain is about 1.4 times what the trim sets. Its
+  level shifters stretch a long pulse more than a short one. An 811 ps UP pulse leaves the shifter
   332 ps longer and a 304 ps one 198 ps longer (178 and 164 ps on the
   schematic), because up_h and its mirror's diode node up_pd carry 26.5 and
   18.9 fF of wire where the schematic has 2 fF and none, and a short pulse
@@ -174,8 +174,8 @@ The pump and the phase generator on the extraction
   by side, so each pump pulse moves vctrl by about 1.4 mV at once. This is a
   small path past the sampling delay, not the cause of the miss.
 
-  Fix, not built: the pump's pulse path (up_pd, dn_pd, up_h, dn_h and the
-  gate latches) and the phase generator's chain must carry wire near the
+  The fix is not built. The pump's pulse path (up_pd, dn_pd, up_h, dn_h and
+  the gate latches) and the phase generator's chain must carry wire near the
   schematic's estimates, off the long channel, with the UP and DN paths
   apart and out and vctrl on tracks that do not neighbour. ``make cellcheck``
   (``benches/cellcheck.py``) runs the two cells side by side in this deck and
