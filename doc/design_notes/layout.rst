@@ -139,51 +139,51 @@ The extraction in the loop's benches
 The pump and the phase generator on the extraction
   The loop's miss was traced by hand at tt with pfd, cp_sampler, lpf, v2i and
   the bias in ping-pong at code 7, once with the feedback 500 ps late for one
-  cycle and once without, the second run subtracted from the first. Two faults of
-  the drawn cell account for it, and neither is a parameter that the model
+  cycle and once without, the second run subtracted from the first. Two faults
+  of the drawn cell account for it, and neither is a parameter that the model
   lacks, since the model's equations give the schematic's charge within 1 %.
 
-  The extracted pump delivers 1.42 times the schematic's charge for the
-  500 ps error (c1n settles 0.981 mV higher, against 0.692 mV on the
-  schematic), so the loop gain is about 1.4 times what the trim sets. Its
-  level shifters stretch a long pulse more than a short one. An 811 ps UP pulse leaves the shifter
-  332 ps longer and a 304 ps one 198 ps longer (178 and 164 ps on the
+  The extracted pump delivers 1.42 times the schematic's charge for the 500 ps
+  error (c1n settles 0.981 mV higher, against 0.692 mV on the schematic), so
+  the loop gain is about 1.4 times what the trim sets. Its level shifters
+  stretch a long pulse more than a short one. An 811 ps UP pulse leaves the
+  shifter 332 ps longer and a 304 ps one 198 ps longer (178 and 164 ps on the
   schematic), because up_h and its mirror's diode node up_pd carry 26.5 and
   18.9 fF of wire where the schematic has 2 fF and none, and a short pulse
-  takes up_h only to 3.02 V. The DN switch's pulse also shrinks by 50 ps
-  while UP is long. Every node of the pulse path carries 17 to 48 fF, and the
-  two paths and each latch's two outputs couple by 3.6 to 6.9 fF. With the
+  takes up_h only to 3.02 V. The DN switch's pulse also shrinks by 50 ps while
+  UP is long. Every node of the pulse path carries 17 to 48 fF, and the two
+  paths and each latch's two outputs couple by 3.6 to 6.9 fF. With the
   extracted wire of the pump's nets on the schematic as capacitors to ground
   the charge is 1.30 times, and on the extraction with the pump's couplings
   taken to ground it is 1.20 times, so both the load and the coupling count.
 
-  The phase generator moves the phases 3.9 to 4.8 ns after ref falls,
-  against 1.3 to 1.6 ns on the schematic, since each node of its chain from
-  the level shifter to the phase drivers carries 30 to 60 fF on stages of
-  0.6/1.5 and 1.2/1.5 um. The schematic with that wire on its nets moves them
-  within 0.25 ns of the extraction. At tt the capacitor to be pumped joins
-  out 0.3 ns before the pump pulse, which leaves the charge unchanged
-  (0.99 times) but no margin. At ss the phases move 5.7 to 6.8 ns after ref
-  falls, while UP rises 5.1 ns after it, so the capacitor leaving for the
-  filter still takes part of the pump's charge and the rest waits on out for
-  the other one. Each swap then shares a different part of the charge with
-  no sampling delay, which is the 50 MHz oscillation of the loop at ss. The
-  schematic at ss swaps 2.3 ns after ref falls, 2.8 ns before the pump pulse.
+  The phase generator moves the phases 3.9 to 4.8 ns after ref falls, against
+  1.3 to 1.6 ns on the schematic, since each node of its chain from the level
+  shifter to the phase drivers carries 30 to 60 fF on stages of 0.6/1.5 and
+  1.2/1.5 um. The schematic with that wire on its nets moves them within 0.25
+  ns of the extraction. At tt the capacitor to be pumped joins out 0.3 ns
+  before the pump pulse, which leaves the charge unchanged (0.99 times) but no
+  margin. At ss the phases move 5.7 to 6.8 ns after ref falls, while UP rises
+  5.1 ns after it, so the capacitor leaving for the filter still takes part of
+  the pump's charge and the rest waits on out for the other one. Each swap
+  then shares a different part of the charge with no sampling delay, which is
+  the 50 MHz oscillation of the loop at ss. The schematic at ss swaps 2.3 ns
+  after ref falls, 2.8 ns before the pump pulse.
 
-  out also couples 60.1 fF straight into vctrl, where their tracks run side
-  by side, so each pump pulse moves vctrl by about 1.4 mV at once. This is a
+  out also couples 60.1 fF straight into vctrl, where their tracks run side by
+  side, so each pump pulse moves vctrl by about 1.4 mV at once. This is a
   small path past the sampling delay, not the cause of the miss.
 
   The fix is not built. The pump's pulse path (up_pd, dn_pd, up_h, dn_h and
   the gate latches) and the phase generator's chain must carry wire near the
-  schematic's estimates, off the long channel, with the UP and DN paths
-  apart and out and vctrl on tracks that do not neighbour. ``make cellcheck``
+  schematic's estimates, off the long channel, with the UP and DN paths apart
+  and out and vctrl on tracks that do not neighbour. ``make cellcheck``
   (``benches/cellcheck.py``) runs the two cells side by side in this deck and
-  prints the ratio of their charges for the 500 ps error and when each swap
-  is done. At tt it read a ratio of 1.423, with the swap done 4.75 ns after
-  ref falls and 0.33 ns before the next UP (1.59 and 3.48 ns on the
-  schematic), for 579 CPU-seconds. The layout key stays out until the ratio
-  is within 5 % of 1 and the swap is done at least 2 ns before UP at ss.
+  prints the ratio of their charges for the 500 ps error and when each swap is
+  done. At tt it read a ratio of 1.423, with the swap done 4.75 ns after ref
+  falls and 0.33 ns before the next UP (1.59 and 3.48 ns on the schematic),
+  for 579 CPU-seconds. The layout key stays out until the ratio is within 5 %
+  of 1 and the swap is done at least 2 ns before UP at ss.
 
 Not done
 --------
