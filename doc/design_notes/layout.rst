@@ -144,18 +144,20 @@ The pump and the phase generator on the extraction
   lacks, since the model's equations give the schematic's charge within 1 %.
 
   The extracted pump delivers 1.42 times the schematic's charge for the 500 ps
-  error (c1n settles 0.981 mV higher, against 0.692 mV on the schematic), so
-  the loop gain is about 1.4 times what the trim sets. Its level shifters
-  stretch a long pulse more than a short one. An 811 ps UP pulse leaves the
-  shifter 332 ps longer and a 304 ps one 198 ps longer (178 and 164 ps on the
-  schematic), because up_h and its mirror's diode node up_pd carry 26.5 and
-  18.9 fF of wire where the schematic has 2 fF and none, and a short pulse
-  takes up_h only to 3.02 V. The DN switch's pulse also shrinks by 50 ps while
-  UP is long. Every node of the pulse path carries 17 to 48 fF, and the two
-  paths and each latch's two outputs couple by 3.6 to 6.9 fF. With the
-  extracted wire of the pump's nets on the schematic as capacitors to ground
-  the charge is 1.30 times, and on the extraction with the pump's couplings
-  taken to ground it is 1.20 times, so both the load and the coupling count.
+  error (c1n settles 0.981 mV higher, against 0.692 mV on the schematic), and
+  2.35 times for a 100 ps error (0.367 against 0.156 mV), so near lock, where
+  the pulses are short, the loop gain is more than twice what the trim sets.
+  Its level shifters stretch a long pulse more than a short one. An 811 ps UP
+  pulse leaves the shifter 332 ps longer and a 304 ps one 198 ps longer (178
+  and 164 ps on the schematic), because up_h and its mirror's diode node up_pd
+  carry 26.5 and 18.9 fF of wire where the schematic has 2 fF and none, and a
+  short pulse takes up_h only to 3.02 V. The DN switch's pulse also shrinks by
+  50 ps while UP is long. Every node of the pulse path carries 17 to 48 fF,
+  and the two paths and each latch's two outputs couple by 3.6 to 6.9 fF. With
+  the extracted wire of the pump's nets on the schematic as capacitors to
+  ground the charge is 1.30 times, and on the extraction with the pump's
+  couplings taken to ground it is 1.20 times, so both the load and the
+  coupling count.
 
   The phase generator moves the phases 3.9 to 4.8 ns after ref falls, against
   1.3 to 1.6 ns on the schematic, since each node of its chain from the level
