@@ -1,16 +1,16 @@
 #!/usr/bin/env python3
 """cp_sampler as drawn against its schematic, in the loop's own deck: the
-pump's charge for one late feedback edge, and the time at which the phase
-generator swaps the sampling capacitors.
+pump's charge for one late feedback edge, small and large, and the time at
+which the phase generator swaps the sampling capacitors.
 
     make layout && signoff extract signoff/cp_sampler.toml
     python3 benches/cellcheck.py --corner tt
 
 pfd, cp_sampler, lpf and v2i (the ring's tails as its load), fed by the bias,
 run in ping-pong at the trim's reset code as bench sampler runs them. Each
-cell runs once with the feedback ERROR late in cycle STEP_CYCLE and once
-without, and the charge is c1n's difference between the two runs at the end,
-where C1 holds nearly all of it. The extraction is build/extracted/cp_sampler.spice
+cell runs with the feedback late by each of ERRORS in cycle STEP_CYCLE and
+once without, and the charge is c1n's difference from the run without at the
+end, where C1 holds nearly all of it. The extraction is build/extracted/cp_sampler.spice
 with the schematics' wire loads of its three blocks left out.
 """
 import argparse
@@ -27,7 +27,7 @@ import modelmeas
 import sampler
 import spicerun
 
-ERROR = 500e-12
+ERRORS = (100e-12, 500e-12)
 PERIOD = 10e-9
 FIRST = 1e-9                 # the first rising edge of refin and fdiv
 STEP_CYCLE = 5
@@ -60,7 +60,7 @@ def extracted_cells(netlist_dir=benchenv.ROOT / "build" / "netlist", extracted=E
     return "".join(parts) + extraction
 
 
-def fdiv_starts(error=ERROR):
+def fdiv_starts(error):
     return [FIRST + k * PERIOD + (error if k == STEP_CYCLE else 0.0) for k in range(CYCLES)]
 
 
@@ -117,11 +117,10 @@ def swap_end(t, phases, after, level):
     return max(ends)
 
 
-def figures(runs, vddl, vdd):
-    """Charge (V on c1n) and swap timing of one cell from its two runs."""
-    late, zero = runs
+def figures(lates, zero, vddl, vdd):
+    """c1n's step (V) for each late run, and the swap timing, of one cell."""
     t_end = CYCLES * PERIOD - 0.2e-9
-    step = charge_step(late["time"], late["c1n"], zero["time"], zero["c1n"], t_end)
+    steps = [charge_step(late["time"], late["c1n"], zero["time"], zero["c1n"], t_end) for late in lates]
     t = zero["time"]
     falls = measure.edges(t, zero["ref"], vddl / 2, rising=False)
     ups = measure.edges(t, zero["up"], vddl / 2, rising=True)
@@ -134,7 +133,7 @@ def figures(runs, vddl, vdd):
         swaps.append((end - fall, after[0] - end))
     delay = max(s[0] for s in swaps)
     margin = min(s[1] for s in swaps)
-    return step, delay, margin
+    return steps, delay, margin
 
 
 def main():
@@ -152,24 +151,27 @@ def main():
         guess = ctx.deck(f"{cell}_op", check_deck(ctx.vddl, None, 0.0), levels=("cp_sampler",))
         paths[cell] = guess
     ctx.run_many(list(paths.values()))
-    runs = []
+    runs = {}
     for cell in cells:
         ctx.netlist = ctx.folder / f"cells_{cell}.spice"
         nodeset = sampler.nodeset_lines(paths[cell].parent)
-        for name, error in (("late", ERROR), ("zero", 0.0)):
-            runs.append(ctx.deck(f"{cell}_{name}", check_deck(ctx.vddl, nodeset, error), levels=("cp_sampler",)))
-    ctx.run_many(runs)
+        for error in ERRORS + (0.0,):
+            name = f"{cell}_{error * 1e12:.0f}ps"
+            runs[(cell, error)] = ctx.deck(name, check_deck(ctx.vddl, nodeset, error), levels=("cp_sampler",))
+    ctx.run_many(list(runs.values()))
+
+    def read(cell, error):
+        return measure.read_columns(runs[(cell, error)].parent / "check.txt", list(SAVED))
 
     found = {}
-    for k, cell in enumerate(cells):
-        pair = [measure.read_columns(runs[2 * k + j].parent / "check.txt", list(SAVED)) for j in (0, 1)]
-        found[cell] = figures(pair, ctx.vddl, ctx.vdd)
-        step, delay, margin = found[cell]
-        print(f"{cell}: c1n {step * 1e3:.3f} mV for {ERROR * 1e12:.0f} ps; swap done {delay * 1e9:.2f} ns after ref falls, "
-              f"{margin * 1e9:.2f} ns before the next UP")
-    ratio = found["extraction"][0] / found["schematic"][0]
+    for cell in cells:
+        steps, delay, margin = figures([read(cell, e) for e in ERRORS], read(cell, 0.0), ctx.vddl, ctx.vdd)
+        found[cell] = steps
+        print(f"{cell}: c1n " + ", ".join(f"{v * 1e3:.3f} mV for {e * 1e12:.0f} ps" for v, e in zip(steps, ERRORS))
+              + f"; swap done {delay * 1e9:.2f} ns after ref falls, {margin * 1e9:.2f} ns before the next UP")
     print(f"run: cellcheck at {ctx.corner} (pfd, cp_sampler, lpf, v2i and bias; trim {sampler.RESET_CODE})")
-    print(f"charge_ratio = {ratio:.3f}")
+    for k, error in enumerate(ERRORS):
+        print(f"charge_ratio_{error * 1e12:.0f}ps = {found['extraction'][k] / found['schematic'][k]:.3f}")
     print(spicerun.cost_line("cellcheck", ctx.corner, time.time() - start))
     return 0
 

@@ -88,11 +88,12 @@ def synthetic_run(swap_delay, step):
     return run
 
 
-def test_figures_give_the_step_the_delay_and_the_margin():
+def test_figures_give_the_steps_the_delay_and_the_margin():
     zero = synthetic_run(4.6e-9, 0.0)
-    late = synthetic_run(4.6e-9, 0.69e-3)
-    step, delay, margin = cellcheck.figures((late, zero), VDDL, VDD)
-    assert step == pytest.approx(0.69e-3, rel=1e-6)
+    small = synthetic_run(4.6e-9, 0.16e-3)
+    large = synthetic_run(4.6e-9, 0.69e-3)
+    steps, delay, margin = cellcheck.figures((small, large), zero, VDDL, VDD)
+    assert steps == pytest.approx([0.16e-3, 0.69e-3], rel=1e-6)
     assert delay == pytest.approx(4.6e-9, abs=5e-12)
     assert margin == pytest.approx(11.3e-9 - 6.2e-9 - 4.6e-9, abs=5e-12)
 
