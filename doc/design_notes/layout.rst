@@ -140,8 +140,10 @@ The pump and the phase generator on the extraction
   The loop's miss was traced by hand at tt with pfd, cp_sampler, lpf, v2i and
   the bias in ping-pong at code 7, once with the feedback 500 ps late for one
   cycle and once without, the second run subtracted from the first. Two faults
-  of the drawn cell account for it, and neither is a parameter that the model
-  lacks, since the model's equations give the schematic's charge within 1 %.
+  of the drawn cell account for it. Neither is a parameter that the model
+  lacks, since the model's equations with the pump's measured current (45.6
+  uA) give c1n steps of 0.702 and 0.140 mV for 500 and 100 ps, within 1.5 %
+  and 11 % of the schematic's.
 
   The extracted pump delivers 1.42 times the schematic's charge for the 500 ps
   error (c1n settles 0.981 mV higher, against 0.692 mV on the schematic), and
