@@ -183,11 +183,12 @@ The pump and the phase generator on the extraction
   schematic's estimates, off the long channel, with the UP and DN paths apart
   and out and vctrl on tracks that do not neighbour. ``make cellcheck``
   (``benches/cellcheck.py``) runs the two cells side by side in this deck and
-  prints the ratio of their charges for the 500 ps error and when each swap is
-  done. At tt it read a ratio of 1.423, with the swap done 4.75 ns after ref
-  falls and 0.33 ns before the next UP (1.59 and 3.48 ns on the schematic),
-  for 579 CPU-seconds. The layout key stays out until the ratio is within 5 %
-  of 1 and the swap is done at least 2 ns before UP at ss.
+  prints the ratios of their charges for a 100 ps and a 500 ps error and when
+  each swap is done. At tt it read ratios of 2.362 and 1.423, with the swap
+  done 4.75 ns after ref falls and 0.33 ns before the next UP (1.59 and 3.48
+  ns on the schematic), for 883 CPU-seconds. The layout key stays out until
+  both ratios are within 5 % of 1 and the swap is done at least 2 ns before UP
+  at ss.
 
 Not done
 --------
