@@ -171,24 +171,26 @@ The pump and the phase generator on the extraction
   5.1 ns after it, so the capacitor leaving for the filter still takes part of
   the pump's charge and the rest waits on out for the other one. Each swap
   then shares a different part of the charge with no sampling delay, which is
-  the 50 MHz oscillation of the loop at ss. The schematic at ss swaps 2.3 ns
-  after ref falls, 2.8 ns before the pump pulse.
+  the 50 MHz oscillation of the loop at ss. The schematic at ss swaps 2.2 ns
+  after ref falls, 2.9 ns before the pump pulse, and with a quarter and a half
+  of the extracted wire on the phase generator's nets 2.9 and 3.9 ns after it.
 
   out also couples 60.1 fF straight into vctrl, where their tracks run side by
   side, so each pump pulse moves vctrl by about 1.4 mV at once. This is a
   small path past the sampling delay, not the cause of the miss.
 
   The fix is not built. The pump's pulse path (up_pd, dn_pd, up_h, dn_h and
-  the gate latches) and the phase generator's chain must carry wire near the
-  schematic's estimates, off the long channel, with the UP and DN paths apart
-  and out and vctrl on tracks that do not neighbour. ``make cellcheck``
-  (``benches/cellcheck.py``) runs the two cells side by side in this deck and
-  prints the ratios of their charges for a 100 ps and a 500 ps error and when
-  each swap is done. At tt it read ratios of 2.362 and 1.423, with the swap
-  done 4.75 ns after ref falls and 0.33 ns before the next UP (1.59 and 3.48
-  ns on the schematic), for 883 CPU-seconds. The layout key stays out until
-  both ratios are within 5 % of 1 and the swap is done at least 2 ns before UP
-  at ss.
+  the gate latches) and the phase generator's chain must carry less than a
+  quarter of their wire today (a quarter on the pump's nets still gives 1.07
+  times the schematic's charge for 500 ps), off the long channel, with the UP
+  and DN paths apart and out and vctrl on tracks that do not neighbour. ``make
+  cellcheck`` (``benches/cellcheck.py``) runs the two cells side by side in
+  this deck and prints the ratios of their charges for a 100 ps and a 500 ps
+  error and when each swap is done. At tt it read ratios of 2.362 and 1.423,
+  with the swap done 4.75 ns after ref falls and 0.33 ns before the next UP
+  (1.59 and 3.48 ns on the schematic), for 883 CPU-seconds. The layout key
+  stays out until both ratios are within 5 % of 1 and the swap is done at
+  least 2 ns before UP at ss.
 
 Not done
 --------
