@@ -188,9 +188,11 @@ The pump and the phase generator on the extraction
   this deck and prints the ratios of their charges for a 100 ps and a 500 ps
   error and when each swap is done. At tt it read ratios of 2.362 and 1.423,
   with the swap done 4.75 ns after ref falls and 0.33 ns before the next UP
-  (1.59 and 3.48 ns on the schematic), for 883 CPU-seconds. The layout key
-  stays out until both ratios are within 5 % of 1 and the swap is done at
-  least 2 ns before UP at ss.
+  (1.59 and 3.48 ns on the schematic), for 883 CPU-seconds. At ss it read
+  3.563 and 1.970, with the swap done 6.83 ns after ref falls and so 1.71 ns
+  after UP has risen (2.32 ns after the fall and 2.79 ns before UP on the
+  schematic), for 837 CPU-seconds. The layout key stays out until both ratios
+  are within 5 % of 1 and the swap is done at least 2 ns before UP at ss.
 
 Not done
 --------
