@@ -132,14 +132,3 @@ Open points
 * The npn13G2 model prints "check your power dissipation ... heat sink" during the dc
   sweeps; the figures are unaffected as far as seen.
 * Not run: mismatch (the follower's offset is set by MF/MD matching), layout.
-
-No operating point at 105 C with the preset diodes self-heating
-----------------------------------------------------------------
-Bench standby at ff and 105 C, with v2i's own mirror branches in the bias: the
-standby leakage deck stopped on "timestep too small" at Q1, and a whole-loop
-deck at ss did the same, even with every bias node given its own operating
-point as a nodeset. Cause: the kit's HBT carries a thermal node (selft = 1,
-about 11 K/mW for Nx = 1), and at 105 C Newton's first steps drove it far off.
-Q1 and Q2 dissipate about 2 uW each, which heats them by about 25 mK. Fix:
-selft = 0 on Q1 and Q2 only; the same deck then converges in the usual gmin
-stepping and gives the same leakage as with the nodesets.
