@@ -44,12 +44,7 @@ vvhi vhi_s 0 {vhi:.4f}
 rvhi vhi_s vhi 1k"""
 
 
-MODE_NODESETS = """.options method=gear
-.nodeset v(xcps.xnov.qm1)={vdd:.4f} v(xcps.xnov.qm0)={vdd:.4f} v(xcps.xnov.qm1b)=0 v(xcps.xnov.qm0b)=0
-.nodeset v(xcps.xnov.m1h)={vdd:.4f} v(xcps.xnov.m0h)={vdd:.4f} v(xcps.xnov.lm1_xb)=0 v(xcps.xnov.lm0_xb)=0"""
-
-
-def _standby_deck(held, vdd, off=(), presets=None, nodesets=True):
+def _standby_deck(held, vdd, off=(), presets=None):
     """cp_sampler in standby as the logic holds it (m1 m0 = 11, last preset
     vmid, the reference's falling edges at 10 and 20 ns), fed by the bias,
     with the filter's two nodes forced to each voltage in held in turn, HOLD
@@ -61,18 +56,14 @@ def _standby_deck(held, vdd, off=(), presets=None, nodesets=True):
 
     The bias is left awake (sb low). In standby it keeps ib_cp and the
     presets, the only outputs this cell takes, and its DC point with sb high
-    does not converge at ss (its start-up HBT goes to NaN). The nodesets
-    start the run in standby, along the mode lines from their level shifters,
-    and the run starts with the filter at the middle voltage: from preset, or
-    with the filter at 0.9 V, the first DC point does not converge at ss. The
-    devices of off (ngspice names) start the operating point off; at 105 C
-    with ff models it converges only so. Below OFF_FROM the run goes without
-    the nodesets, straight to gmin stepping (nodesets False): from the nodesets
-    the bias, with v2i's own mirror branches, finds no operating point at tt.
-    With presets (vlo, vmid, vhi) the cell stands alone, fed by SOURCES in
-    place of the bias, and runs without the nodesets at every temperature:
-    from them the folded cell's extraction found no operating point at tt
-    and 105 C."""
+    does not converge at ss (its start-up HBT goes to NaN). The run starts
+    with the filter at the middle voltage: from preset, or with the filter at
+    0.9 V, the first DC point does not converge at ss. It goes straight to
+    gmin stepping (noopiter), without nodesets: from nodesets on the mode
+    lines it found no operating point at tt, and at ff and 105 C, in some of
+    the clean-clone runs. The devices of off (ngspice names) start the
+    operating point off. With presets (vlo, vmid, vhi) the cell stands alone,
+    fed by SOURCES in place of the bias."""
     middle = held[len(held) // 2]
     points = [f"0 {middle:.4f}", f"{ENTRY / 2:.7g} {middle:.4f}", f"{ENTRY / 2 + 1e-9:.7g} {held[0]:.4f}"]
     for k, v in enumerate(held):
@@ -107,7 +98,7 @@ xcps vdd vddl 0 ib_cp up dn t0 t1 t2 t3 ref m1 m0 ps1 ps0 vlo vmid vhi vctrl c1n
 vvc held 0 pwl({" ".join(points)})
 vc1 held c1n 0
 vvs held vctrl 0
-{MODE_NODESETS.format(vdd=vdd) if nodesets else ".options method=gear noopiter"}
+.options method=gear noopiter
 .save v(xcps.sbh) v(xcps.pre) v(xcps.pma) v(xcps.pmb) v(xcps.sha) v(xcps.shb) i(vc1) i(vvs)
 .control
 set num_threads=1
@@ -189,7 +180,7 @@ def standby_leak_pa(ctx, vlo, vmid, vhi, alone=False):
         cells = ctx.netlist.read_text() + (benchenv.LEVELS / "cp_sampler.spice").read_text()
         off = decks.bipolar_devices(cells, _standby_deck(held, ctx.vdd))
     presets = judged if alone else None
-    path = ctx.deck("standby_leak", _standby_deck(held, ctx.vdd, off, presets, nodesets=hot and not alone),
+    path = ctx.deck("standby_leak", _standby_deck(held, ctx.vdd, off, presets),
                      levels=("cp_sampler",))
     currents = parse_standby(ctx.run(path), held, ctx.vdd)
     _, total = worst_leak(currents, judged)

@@ -110,8 +110,6 @@ def test_alone_deck_takes_sources_not_the_bias():
     assert "xbias" in with_bias and "xlpf" in with_bias and "rib vdd" not in with_bias
 
 
-def test_cool_deck_goes_to_gmin_stepping_without_nodesets():
-    cool = leakmeas._standby_deck(HELD, VDD, nodesets=False)
-    assert ".nodeset" not in cool and "noopiter" in cool
-    hot = leakmeas._standby_deck(HELD, VDD)
-    assert hot.count(".nodeset") == 2 and "noopiter" not in hot
+def test_deck_goes_to_gmin_stepping_without_nodesets():
+    for deck in (leakmeas._standby_deck(HELD, VDD), leakmeas._standby_deck(HELD, VDD, presets=(1.25, 1.65, 2.05))):
+        assert ".nodeset" not in deck and "noopiter" in deck

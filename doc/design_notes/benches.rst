@@ -61,3 +61,19 @@ Cs and Ron assumed in bench noise (bench noise, tt)
   signoff/euclase.toml; with it added, bench noise at tt (``signoff sim``)
   gives 10.841 ps against 10.78 ps with the assumed values, 531
   CPU-seconds.
+
+No operating point in the standby leakage run (bench loop, tt; bench standby, ff, 105 C)
+  The leakage run started from nodesets on the phase generator's mode lines,
+  which put the cell in standby from its first iteration. In clean-clone runs
+  its operating point failed ("timestep too small" at the bias's preset
+  diode Q1) at tt in bench loop, and at ff and 105 C in bench standby once v2i
+  had its own mirror branches in the bias; the same decks without the
+  nodesets converge in ngspice's gmin stepping and hold the cell in standby.
+  Giving the preset diodes no self-heating (selft = 0) also let them
+  converge, but then the wake run's transient left the operating point: Q1's
+  voltage fell 6.5 mV after sb fell and the presets drifted for
+  microseconds, so that was not kept. Fix: the leakage run goes without the
+  nodesets at every temperature (noopiter), and the kit's HBTs start off at
+  105 C as before. By hand on the decks of a clean-clone run it converged at
+  tt, ss and ff in bench loop and at 105 C in bench standby, and for the drawn
+  cell alone.
