@@ -27,41 +27,47 @@ bias (beta multiplier): 20 uA to cp, v2i, cml blocks; buffered presets vlo / vmi
 ## Results
 
 The figures below are from one clean-clone run of `.ci/run` (`make test`) at
-commit 6abd708, with `../shared` beside it and an empty HOME: the unit tests
-passed (307), the three planted faults were caught, and `signoff run
+commit 78a098b, with `../shared` beside it and an empty HOME: the unit tests
+passed (402), the planted faults were caught, `signoff run
+signoff/cp_sampler.toml` ended **SIGNOFF PASS** and `signoff run
 signoff/euclase.toml` ended **SIGNOFF OPEN**: every failing item is on
 signoff/pending. "Schematic" means transistors of the kit with estimated wire
-loads, nothing drawn or extracted; "model" means the loop's equations or the
+loads, nothing drawn or extracted; "extracted" means the drawn cp_sampler's
+Magic extraction (capacitance); "model" means the loop's equations or the
 real-number model with block figures measured in the same bench at that
 corner. Random jitter is an estimate from sensitivities and device noise.
 
 | row | limit | tt | ss | ff | bench; source |
 |---|---|---|---|---|---|
-| band_low, band 0 at 0.9 V | ≤ 1.6 GHz | 1.150 | 0.997 | 1.405 | vco; schematic |
-| band_high, band 31 at 2.4 V | ≥ 3.2 GHz | 4.439 | 3.625 | 5.510 | vco; schematic |
-| band_overlap, least of 31 pairs | ≥ 3 % | 13.52 | 12.30 | 13.06 | vco; schematic |
-| clkcmos_duty, distance from 50 % at 3.2 GHz | ≤ 5 % | 1.09 | 1.68 | 0.47 | vco, one 40 ns point; schematic |
-| clkcmos_edge, 20-80 % | ≤ 60 ps | 31.0 | 42.9 | 23.7 | vco; schematic |
-| bandwidth_min, every band and N | ≥ 1 MHz | 1.822 | 1.984 | 1.701 | blocks; model (loop equations), Cs and Ron measured |
-| bandwidth_max | ≤ 4 MHz | 2.313 | 2.576 | 2.136 | blocks; model |
-| phase_margin, sampling delay included | ≥ 45 deg | 59.6 | 59.2 | 57.2 | blocks; model |
-| cold_start, lock, worst of M = 4..8 | ≤ 40 us | 17.43 | 19.01 | 19.02 | blocks; real-number model around the RTL |
-| cold_start_ppm (the project's), to 100 ppm | ≤ 40 us | 17.58 | 19.46 | 18.93 | blocks; model |
+| band_low, band 0 at 0.9 V | ≤ 1.6 GHz | 1.139 | 0.991 | 1.387 | vco; schematic |
+| band_high, band 31 at 2.4 V | ≥ 3.2 GHz | 4.318 | 3.530 | 5.364 | vco; schematic |
+| band_overlap, least of 31 pairs | ≥ 3 % | 13.95 | 12.56 | 13.62 | vco; schematic |
+| clkcmos_duty, distance from 50 % at 3.2 GHz | ≤ 5 % | 1.15 | 1.66 | 0.52 | vco, one 40 ns point; schematic |
+| clkcmos_edge, 20-80 % | ≤ 60 ps | 31.2 | 42.8 | 23.7 | vco; schematic |
+| bandwidth_min, every band and N | ≥ 1 MHz | 1.742 | 1.949 | 1.597 | blocks; model (loop equations), Cs and Ron measured |
+| bandwidth_max | ≤ 4 MHz | 2.419 | 2.972 | 2.030 | blocks; model |
+| phase_margin, sampling delay included | ≥ 45 deg | 59.4 | 58.1 | 56.4 | blocks; model |
+| cold_start, lock, worst of M = 4..8 | ≤ 40 us | 19.02 | 19.01 | 19.02 | blocks; real-number model around the RTL |
+| cold_start_ppm (the project's), to 100 ppm | ≤ 40 us | 19.02 | 19.43 | 18.98 | blocks; model |
 | late_either_sign (the project's), 0.5/0.7/1.3/4 ns | 0 cases | 0 | 0 | 0 | blocks; schematic |
-| lock and lock_typical, last 30 cycles | ≤ 100 ps | 37.89 | 52.97 | 33.70 | loop, settling run under the logic; schematic |
-| handover_step (the project's) | ≤ 20 mV | 0.38 | 0.77 | 0.10 | loop; schematic |
-| model_agreement, 500 ps step | ≤ 20 % | 6.60 | 10.49 | 6.32 | loop; model against schematic |
+| lock and lock_typical, last 30 cycles | ≤ 100 ps | 46.95 | 53.33 | 55.49 | loop, settling run under the logic; schematic |
+| handover_step (the project's) | ≤ 20 mV | 0.22 | 2.09 | 0.19 | loop; schematic |
+| model_agreement, 500 ps step | ≤ 20 % | 5.86 | 11.64 | 5.04 | loop; model against schematic |
 | lock_count, lock_sign | 0, 1 | 0, 1 | 0, 1 | 0, 1 | loop, ten cycles on transistors; schematic |
-| power at 3.2 GHz | ≤ 65 mW (tt) | 45.62 | 47.41 | 46.25 | loop, ten cycles; schematic |
-| spur_ref (settling run, now spur_100m_settling_dbc) | ≤ -35 dBc | -69.25 | -69.34 | -74.26 | loop; schematic, pending: the row reads the ten-cycle run with the extracted cell |
-| spur_half, worst of five mismatch samples | ≤ -35 dBc | -59.38 | -65.93 | -59.27 | sampler; schematic |
-| jitter, 100 kHz-50 MHz | ≤ 8 ps | 10.78 | 12.11 | 10.13 | noise; estimate, schematic; missed after three recorded attempts |
-| standby_leak (the project's), 105 C | ≤ 100 pA | 5.86 | 5.06 | 16.16 | standby; schematic |
-| standby_relock (relock_schematic_us), 105 C | ≤ 3 us | 1.525 | 1.605 | 1.465 | standby; model, schematic leakage; pending: the row reads the extracted cell |
+| power at 3.2 GHz | ≤ 65 mW (tt) | 45.48 | 47.38 | 46.05 | loop, ten cycles; schematic |
+| spur_ref, ten cycles (spur_100m_schematic_dbc) | ≤ -35 dBc | -44.29 | -45.83 | -41.33 | loop, ten cycles on transistors; schematic, pending: the row reads the extracted cell |
+| 100 MHz spur of the settling run (spur_100m_settling_dbc) | | -65.95 | -67.29 | -64.92 | loop; schematic |
+| spur_half, worst of five mismatch samples | ≤ -35 dBc | -68.88 | -66.91 | -59.45 | sampler; schematic |
+| jitter, 100 kHz-50 MHz | ≤ 8 ps | 10.67 | 10.87 | 10.17 | noise; estimate, schematic; missed after three recorded attempts |
+| standby_leak (the project's), 105 C | ≤ 100 pA | 5.86 | 5.06 | 8.46 | standby; schematic |
+| standby_leak of the drawn cp_sampler alone, 105 C | ≤ 100 pA | 5.15 | 4.39 | 7.07 | leak (signoff/cp_sampler.toml); extracted |
+| wake_error (the project's), ring at the release, 105 C | ≤ 1,000 ppm | 2.21 | 2.77 | 1.68 | standby; schematic, tails' currents times the ring's sensitivities |
+| wake_step (the project's), filtered nodes, 105 C | ≤ 0.023 mV | 0.0070 | 0.0077 | 0.0061 | standby; schematic |
+| standby_relock (relock_schematic_us), 105 C | ≤ 3 us | 1.425 | 1.515 | 1.335 | standby; model with the measured wake, schematic leakage; pending: the row reads the extracted cell |
 | pump_offset (the project's) | ≤ 20 ps | 7.68 | 13.03 | 11.74 | pump; schematic |
-| pump_linearity (the project's) | ≤ 10 % | 1.52 | 1.90 | 2.46 | pumpdet; schematic |
+| pump_linearity (the project's) | ≤ 10 % | 1.52 | 1.90 | 2.38 | pumpdet; schematic |
 | pump_dead_zone (the project's) | 0 points | 0 | 0 | 0 | pumpdet; schematic |
-| pump_detector_offset (the project's) | ±20 ps | -1.72 | 15.63 | -11.24 | pumpdet; schematic |
+| pump_detector_offset (the project's) | ±20 ps | -1.72 | 15.63 | -10.50 | pumpdet; schematic |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | logic: Icarus runs around the model; reset test |
 | flow_route, flow_setup, flow_hold | | pending | | | the OpenROAD flow is not built yet |
 
@@ -71,27 +77,27 @@ the crossings' misses (doc/runs/crossings.rst) and the run's cost.
 
 Faults planted in copies and caught in that run: cp_twin_nand_weak (one of
 the pump's switch drivers weakened; row pump_offset), logic_sync_rising_edge
-(the count's synchroniser moved to the rising reference edge; row logic_bench) and
+(the count's synchroniser moved to the rising reference edge; row logic_bench),
+layout_cap_via_missing (a via left out of the sampling capacitors' top-plate
+stacks in the layout script; caught by LVS in signoff/cp_sampler.toml) and
 lpf_zero_resistor_short (the filter's zero resistor drawn a tenth of its
 length; caught by benches/loopcheck.py, the loop's phase margin at tt from
 the pump, filter, sampler and three bands).
 
-Cost: `make test` took 2,341 s on 8 cores (39 minutes) and 271 CPU-minutes,
-of which the benches printed 260: loop 92 (the settling run under the logic,
-1,204 to 1,305 CPU-seconds a corner by ngspice's own count, and ten cycles on
-transistors, 421 to 553), blocks 52, vco 35, noise 28, sampler 25 (fifteen
-runs), standby 17, pumpdet 9, pump 3 and logic 1. That is over the 200
-CPU-minutes and 30 minutes aimed at after three recorded attempts
-(signoff/pending, run_cost; doc/attempts/run_cost_1.rst to run_cost_3.rst).
-This machine ran the same settling run 9 % slower than in the clean-clone
-run at ef5e7e2 (5.66 against 5.21 ms an iteration at tt), which took 263
-CPU-minutes, so the same code costs more on some runs than on others.
+Cost: `make test` took 3,728 s on 8 cores (62 minutes) and 423 CPU-minutes,
+of which the benches printed 407: loop 121, blocks 92, vco 52, standby 47 (the
+wake run and its oscillator points included), noise 44, sampler 31 (fifteen
+runs), pumpdet 13, pump 5, logic 1 and leak 1. That is far over the 200
+CPU-minutes and 30 minutes aimed at, after three recorded attempts
+(signoff/pending, run_cost; doc/attempts/run_cost_1.rst to run_cost_3.rst), and
+on a machine with two cores it would not finish within CI's 120 minutes.
 
 ![tuning curves at tt](doc/img/tuning_tt.png) ![lock transient at tt](doc/img/lock_tt.png)
 
 The plots are drawn by benches/plot_tuning.py and benches/plot_lock.py from
-that run's outputs (vco at tt; the loop's settling run at tt).
-doc/img/phase_noise_tt.png is drawn by benches/plot_noise.py from the same
+the outputs of the clean-clone run at 6abd708 (vco at tt; the loop's settling
+run at tt) and were not redrawn from the run above.
+doc/img/phase_noise_tt.png is drawn by benches/plot_noise.py from that
 run's bench noise at tt (an estimate). Block figures from each cell's own benches are in
 doc/datasheet.rst.
 
@@ -118,7 +124,10 @@ crossings of the specification's ranges, and the band kept from one
 temperature extreme to the other; records in doc/runs/), `make loop-full` (the
 all-transistor loop at tt, too long for CI; its result goes to doc/runs/), `make
 wake` (the ring's whole wake from standby on transistors at 105 C, tt, ss and
-ff, set against bench standby's estimate; record in doc/runs/wake.rst), and
+ff, set against bench standby's estimate; record in doc/runs/wake.rst), `make
+cellcheck CORNER=tt` (the drawn cp_sampler against its schematic in the loop's
+own deck: the pump's charge for a late edge and when the sampler's swap is
+done), and
 `python3 benches/loopcheck.py --corner tt` (the loop's gains at tt from the
 pump, filter, sampler and three bands, about 2 CPU-minutes).
 
@@ -127,7 +136,7 @@ pump, filter, sampler and three bands, about 2 CPU-minutes).
 | path | what |
 |---|---|
 | cells/ | leaf cells, xschem schematics with estimated wire loads (cw_*) |
-| layout/ | cp_sampler.tcl (the Magic script that draws cp_sampler), extblock.py (EXTBlock over its rppd), plot.py (doc/img/cp_sampler_layout.png) |
+| layout/ | cp_sampler.tcl (the Magic script that draws cp_sampler from its own placement and track tables), extblock.py (EXTBlock over its rppd), plot.py (doc/img/cp_sampler_layout.png) |
 | spice/ | hand-written levels: cp_sampler (pump, sampler, phase generator), pll_core (the synthesizer below its logic) |
 | benches/ | the sign-off benches (vco.py, pll.py for blocks and loop), their decks and measurements, unit benches in benches/unit/, the behavioural reference loop |
 | rtl/ | the logic in synthesisable SystemVerilog (top euclase_logic): sequencer, band search, pump trim, lock and loss of lock, registers, standby; manual in doc/logic.rst |
