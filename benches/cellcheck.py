@@ -1,18 +1,4 @@
 #!/usr/bin/env python3
-"""cp_sampler as drawn against its schematic, in the loop's own deck: the
-pump's charge for one late feedback edge, small and large, and the time at
-which the phase generator swaps the sampling capacitors.
-
-    make layout && signoff extract signoff/cp_sampler.toml
-    python3 benches/cellcheck.py --corner tt
-
-pfd, cp_sampler, lpf and v2i (the ring's tails as its load), fed by the bias,
-run in ping-pong at the trim's reset code as bench sampler runs them. Each
-cell runs with the feedback late by each of ERRORS in cycle STEP_CYCLE and
-once without, and the charge is c1n's difference from the run without at the
-end, where C1 holds nearly all of it. The extraction is build/extracted/cp_sampler.spice
-with the schematics' wire loads of its three blocks left out.
-"""
 import argparse
 import pathlib
 import re
@@ -137,7 +123,7 @@ def figures(lates, zero, vddl, vdd):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__)
+    ap = argparse.ArgumentParser(description="cp_sampler as drawn against its schematic in the loop's own deck")
     ap.add_argument("--corner", required=True)
     args = ap.parse_args()
     start = time.time()

@@ -1,12 +1,4 @@
 #!/usr/bin/env python3
-"""The whole wake on transistors, outside CI (make wake): bias, v2i, the ring
-with its real loads and dividers, from the standby operating point at 105 C
-through the release, at each corner; set against the cheap estimate of bench
-standby at the same band and control voltage. Writes doc/runs/wake.rst.
-
-    python3 benches/wake.py                 tt, ss and ff side by side
-    python3 benches/wake.py --corner tt     one corner
-"""
 import argparse
 import concurrent.futures
 import json
@@ -265,7 +257,7 @@ def release_of():
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap = argparse.ArgumentParser(description="the whole wake from standby on transistors at 105 C; writes doc/runs/wake.rst")
     ap.add_argument("--corner", action="append", choices=["tt", "ss", "ff"], help="one corner (repeat for more)")
     ap.add_argument("--judge-only", action="store_true", help="write the record again from the last runs' results")
     ap.add_argument("--note", type=pathlib.Path, help="text on the results, written into the record")

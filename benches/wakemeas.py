@@ -1,14 +1,3 @@
-"""The ring's wake from standby, measured cheaply: bias, v2i and the ring's tails
-on transistors with the ring held still, their currents turned into frequency
-by the ring's own sensitivities, measured on the oscillating ring at the same
-corner.
-
-The still ring is the ring's own netlist with the bases of its first stage
-joined to the mean of its outputs, so that it has no differential loop and
-sits at its balanced point; every tail's drain goes through an ammeter. The
-same copy without the joined bases (the metered ring) oscillates as the ring
-does, with its loads, for the sensitivities.
-"""
 import re
 
 import numpy as np
@@ -62,7 +51,12 @@ def tail_devices(devices):
 def metered_ring(netlist_text, still):
     """The ring's subcircuit as ring_still (still=True) or ring_metered, with an
     ammeter vm_<device> in every tail's drain. Returns the text and the
-    ammeters on ita and on itb."""
+    ammeters on ita and on itb.
+
+    The still ring has the bases of its first stage joined to the mean of its
+    outputs, so it has no differential loop and sits at its balanced point,
+    which lets the wake run take nanosecond steps; the metered ring oscillates
+    with its loads for the sensitivities."""
     ports, devices = _subckt(netlist_text, "ring")
     tails = tail_devices(devices)
     name = "ring_still" if still else "ring_metered"
