@@ -1,13 +1,3 @@
-"""Where a command bench finds its corner, models and cells, and how it runs decks.
-
-Under `signoff`, the corner's header and the cells come from $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST and the work goes in $SIGNOFF_DIR. By hand (`--corner tt`),
-the header is the locked corner's and the cells are build/netlist/*.spice.
-Each deck runs in its own folder with one ngspice thread; several decks run
-side by side, one a worker, and every run waits for a free core slot
-(spicerun.core_slot), so benches run together never overload the machine.
-$EUCLASE_JOBS caps the decks a bench runs at once (default: one a core).
-"""
 import concurrent.futures
 import os
 import pathlib

@@ -1,8 +1,3 @@
-"""Duty cycle and edge rates of a CMOS clock, from a simulated waveform.
-
-Levels are fractions of the supply (vddl), not of the swing the waveform
-happens to reach, so a clock that stops short of the rails fails rather than
-reads well."""
 import numpy as np
 
 from measure import MeasureError, _arrays, edges as _crossings

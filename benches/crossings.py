@@ -1,16 +1,4 @@
 #!/usr/bin/env python3
-"""Each block's shortest unit bench at the crossings of the specification's ranges.
-
-    python3 benches/crossings.py                 every deck at every crossing, then the record
-    python3 benches/crossings.py --judge-only    the record again from the logs of the last run
-
-The crossings mix the corners the way the ranges allow: slow and cold, fast
-and hot at the low supply, and passives against transistors at nominal supply
-and 27 C. Two crossings run side by side, each with its decks one at a time
-on a copy of the netlisted cells taken at the start, and the record
-(doc/runs/crossings.rst) names the state of the tree they ran on. bias_dc runs
-first at each crossing, because the decks with an ideal ib or vmid source take
-its figures there in place of their nominal values."""
 import argparse
 import concurrent.futures
 import json
@@ -566,7 +554,7 @@ crossings side by side), {total / 60:.1f} CPU-minutes in all.
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap = argparse.ArgumentParser(description="Each block's shortest unit bench at the crossings of the specification's ranges")
     ap.add_argument("--crossing", action="append", choices=list(CROSSINGS),
                     help="one crossing (repeat for more); all by default")
     ap.add_argument("--deck", action="append", choices=[d[1] for d in DECKS],

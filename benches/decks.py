@@ -1,9 +1,3 @@
-"""Deck bodies shared by the command benches (vco, blocks, loop).
-
-Each returns the body of a plain ngspice deck; benchenv adds the corner's
-header and the cells. Supplies come from {vdd} and {vddl}; control inputs come
-from sources through a resistance, with real edges, as the logic would drive
-them; each block is loaded by its next stage."""
 import math
 import re
 

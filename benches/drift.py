@@ -1,16 +1,4 @@
 #!/usr/bin/env python3
-"""The band chosen at one end of the temperature range, read at the other.
-
-    python3 benches/drift.py                      tt, ss and ff, M = 4..8, both ways
-    python3 benches/drift.py --process tt --m 8   a subset while checking the script
-
-For each process corner, with its own passives, HBT corner and supplies, the
-calibration's band search (tuning.band_search on the transistor ring at the
-bias's vmid) picks a band at -40 C and at 105 C. With that band kept, the ring
-is run at the other end of the range at the window's ends and at vmid, and
-the control voltage where it meets the target gives the margin left to the
-control window. Every oscillator point is simulated once, one deck at a time,
-and the record goes to doc/runs/drift.rst."""
 import argparse
 import json
 import math
@@ -301,7 +289,7 @@ point simulated once.
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap = argparse.ArgumentParser(description='The band chosen at one end of the temperature range, read at the other')
     ap.add_argument("--process", action="append", choices=["tt", "ss", "ff"],
                     help="one process corner (repeat for more); all by default")
     ap.add_argument("--m", action="append", type=int, choices=M_VALUES, help="one M (repeat for more)")

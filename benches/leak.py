@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-"""Bench leak of signoff/cp_sampler.toml: the drawn cp_sampler alone in
-standby, its filter nodes forced at vlo, vmid and vhi (nominal), read at DC.
-
-    python3 benches/leak.py --corner tt      (by hand; under signoff, no --corner)
-"""
 import argparse
 import sys
 import time

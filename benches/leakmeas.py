@@ -1,6 +1,3 @@
-"""The pump and sampler measured for the loop's standby and its equations: the
-filter's leakage in standby, and each sampling capacitor and switch as the
-filter sees them."""
 import math
 
 import benchenv

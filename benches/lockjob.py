@@ -1,12 +1,4 @@
 #!/usr/bin/env python3
-"""The main job (make lock): bench loop at the typical corner through
-`signoff sim`, the plot of its lock transient, and the rows it leaves unmet.
-
-It ends 0 when the bench ran to its end and its lock rows are met. signoff sim
-itself ends non-zero while any row of the bench prints no value (spur_ref does
-until the extracted cell stands in the loop run), so its exit status alone
-does not say whether the loop locked; its table does, row by row.
-"""
 import pathlib
 import subprocess
 import sys
@@ -111,6 +103,9 @@ def main():
         print(line, end="", flush=True)
         printed.append(line)
     sim.wait()
+
+    # signoff sim ends non-zero while any of the bench's rows prints no value, so
+    # whether the loop locked is read from its table, row by row
     log = folder / "spec" / BENCH / CORNER / "command.log"
     try:
         locked, lines = summary("".join(printed), log.read_text() if log.exists() else "", bench_rows(),

@@ -1,7 +1,4 @@
 #!/usr/bin/env python3
-"""A short check of the loop's gains at one corner, on the bands nearest 1.6,
-2.4 and 3.2 GHz, against the limits of bandwidth_min, bandwidth_max and
-phase_margin and the pump trim's budget."""
 import argparse
 import math
 import pathlib
@@ -204,7 +201,7 @@ def check(ctx, log):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__)
+    ap = argparse.ArgumentParser(description="The loop's gains at one corner on the bands nearest 1.6, 2.4 and 3.2 GHz")
     ap.add_argument("--corner", help="outside signoff: the locked corner to run")
     args = ap.parse_args()
     sys.stdout.reconfigure(line_buffering=True)

@@ -1,11 +1,4 @@
 #!/usr/bin/env python3
-"""make loop-full: the all-transistor loop at one corner, settling from preset codes.
-
-Every block on transistors, ring and dividers too. The band and trim come from
-the same search and rule as bench loop; the filter starts at vmid (the preset)
-and the feedback 1 ns late; ping-pong runs until settled. The result, a failure
-too, and the CPU time go to doc/runs/loop_full_CORNER.txt. Too long for CI
-(euclase-fabric: design review, R9); run by hand."""
 import argparse
 import os
 import sys
@@ -20,7 +13,7 @@ import tuning
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__)
+    ap = argparse.ArgumentParser(description='make loop-full: the all-transistor loop at one corner, settling from preset codes')
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--us", type=float, default=4.0, help="simulated time after the first edge, us")
     args = ap.parse_args()

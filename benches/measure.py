@@ -1,10 +1,3 @@
-"""Measurements on simulated waveforms: edge times, phase error, cycle counts,
-frequency and the spur that a periodic phase modulation makes.
-
-Each function takes plain arrays (time in seconds, value in volts) and raises
-MeasureError when its input is missing, garbled or too short to answer, so
-that a failed measurement is never read as a result.
-"""
 import math
 
 import numpy as np

@@ -1,7 +1,3 @@
-"""The real-number model's timing and charge parameters, measured on the
-corner's own blocks. Each parser refuses a run that did not give every figure
-asked of it."""
-
 import math
 
 import numpy as np

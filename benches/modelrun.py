@@ -1,10 +1,3 @@
-"""The real-number model around the logic: parameters in, figures out.
-
-Each function compiles model/*.sv with rtl/*.sv once in its folder, runs the
-cases of euclase_run as separate vvp processes (at most `workers` at a time)
-and reads their lines. A failed compile, a run that ends without its result
-line, a failed assertion or a time-out raises ModelError.
-"""
 import concurrent.futures
 import math
 import pathlib

@@ -1,14 +1,4 @@
 #!/usr/bin/env python3
-"""Bench noise: the integrated jitter at 1.6 and 3.2 GHz, an estimate.
-
-ngspice has no periodic noise analysis and its devices are silent in
-transient, so the figure is built from simulated sensitivities and device
-noise: the ring's impulse sensitivity from charge kicks in one transient and
-.noise of the ring at its switching point, .noise of the pump with UP and DN on,
-.noise of the filter, all on transistors at the corner, then closed through the
-loop's exact discrete equations (model/loop.py) with the gains measured here.
-Prints jitter_ps, the worst of the two frequencies.
-"""
 import argparse
 import collections
 import concurrent.futures
@@ -181,7 +171,7 @@ def worst(jitters):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__)
+    ap = argparse.ArgumentParser(description='Bench noise: the integrated jitter at 1.6 and 3.2 GHz, an estimate')
     ap.add_argument("--corner", help="outside signoff: the locked corner to run")
     ap.add_argument("--serial", action="store_true", help="one ngspice at a time (a shared machine)")
     args = ap.parse_args()

@@ -1,17 +1,3 @@
-"""Noise of the ring, the pump and the filter, as estimates from sensitivities
-and device noise.
-
-ngspice has no periodic noise analysis and its devices are silent in
-transient. The ring's phase noise is therefore built from its impulse
-sensitivity (small charge kicks in one transient, each kick's phase shift read
-from the zero crossings long after it) and from .noise at its switching point,
-where every tank node is tied for AC to a sense source, so each sense reads
-the node's short-circuit noise current. The tuning currents ita and itb are
-sensed the same way, and their frequency sensitivities come from small current
-steps at the end of the kick transient.
-
-Phase noise is single-sided, rad^2/Hz at the carrier (twice L(f)).
-"""
 import math
 
 import numpy as np
@@ -19,6 +5,9 @@ import numpy as np
 import decks
 import measure
 
+# ngspice has no periodic noise analysis and its devices are silent in transient, so
+# the phase noise here is an estimate from sensitivities and device noise; it is
+# single-sided, rad^2/Hz at the carrier (twice L(f))
 BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
 

@@ -1,4 +1,3 @@
-"""The oscillator measured on transistors: frequency of each band over control voltage."""
 import numpy as np
 
 import decks

@@ -1,13 +1,4 @@
 #!/usr/bin/env python3
-"""Benches blocks and loop: every block measured at the corner, then the loop.
-
-    python3 benches/pll.py blocks   the blocks, then the loop's equations over every band and N
-    python3 benches/pll.py loop     the same measurements, then the settling run and ten
-                                    reference cycles on transistors alone
-
-Run by signoff (which sets $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR),
-or by hand with --corner. Every figure printed names the run that made it.
-"""
 import argparse
 import math
 import sys
@@ -321,7 +312,7 @@ def model_params(res):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__)
+    ap = argparse.ArgumentParser(description='Benches blocks and loop: every block measured at the corner, then the loop')
     ap.add_argument("stage", choices=["blocks", "loop", "standby"])
     ap.add_argument("--corner", help="outside signoff: the locked corner to run")
     args = ap.parse_args()

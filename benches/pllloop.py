@@ -1,21 +1,3 @@
-"""Bench loop: the loop at one corner, in the specification's two-run form.
-
-(a) Settling run: pfd, cp_sampler, lpf, v2i and bias as transistors; the ring
-    and its dividers in the phase domain (benches/models/ring_div_phase.spice),
-    their frequency fitted here to the transistor ring at this corner, on the
-    band that the calibration's search picks and at the pump code its trim
-    picks; the logic (rtl/) through d_cosim. Preset to vmid, acquisition in
-    transparent mode, ping-pong from the logic's lock; once the acquisition
-    has settled, the feedback steps 500 ps later, and the run ends once the
-    step's response has settled. Both lengths come from the loop's equations
-    at the gains measured here. Figures: lock_phase_ps, spur_100m_settling_dbc,
-    handover_step_mv; the phase error after the step goes to step_errors.txt.
-(b) Ten reference cycles on transistors alone (every block, the ring and its
-    dividers too), started in lock with the feedback about 0.5 ns late.
-    Figures: count_error, correction_sign, power_mw, and the 100 MHz spur of
-    the ring's phase over the ten periods (spur_100m_dbc with the extracted
-    pump and sampler, spur_100m_schematic_dbc with their schematics).
-"""
 import concurrent.futures
 import math
 import re
@@ -561,7 +543,13 @@ def run(ctx, log):
 def drawn_cell_extracted(netlist_text):
     """Whether the cells hold cp_sampler's flat extraction (signoff lists the
     drawn cell's layout) rather than only its three blocks' schematics."""
-    return re.search(r"(?im)^\.subckt\s+cp_sampler\s", netlist_text) is not None
+    head = re.search(r"(?im)^\.subckt\s+cp_sampler\s", netlist_text)
+    if head is None:
+        return False
+    # a cut-off extraction would otherwise pass for the drawn cell
+    if re.search(r"(?im)^\.ends\b", netlist_text[head.end():]) is None:
+        raise ValueError("cp_sampler's extraction in the cells has no .ends")
+    return True
 
 
 def spur_figure(extracted):

@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-"""Draw the lock transient of a settling run: phase error per reference cycle and vctrl.
-
-    python3 benches/plot_lock.py RUN_FOLDER OUT.png
-
-RUN_FOLDER is the loop bench's folder for one corner (it holds settle/settle.txt)."""
 import pathlib
 import sys
 

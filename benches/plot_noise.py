@@ -1,11 +1,4 @@
 #!/usr/bin/env python3
-"""Draw the locked phase noise by source at 1.6 and 3.2 GHz from a noise run.
-
-    python3 benches/plot_noise.py RUN_FOLDER OUT.png
-
-RUN_FOLDER is the noise bench's folder for one corner (it holds
-phase_noise_16.csv and phase_noise_32.csv). The curves are estimates from
-sensitivities and device noise, as the bench prints them."""
 import pathlib
 import sys
 

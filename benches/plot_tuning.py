@@ -1,10 +1,4 @@
 #!/usr/bin/env python3
-"""Draw the oscillator's tuning curves from a vco bench log.
-
-    python3 benches/plot_tuning.py COMMAND_LOG OUT.png
-
-COMMAND_LOG is the vco bench's output for one corner (its 'band NN:' lines give
-the frequency of each band at vctrl 0.9, vlo, vmid, vhi and 2.4 V)."""
 import re
 import sys
 

@@ -1,12 +1,4 @@
 #!/usr/bin/env python3
-"""Pump and detector figures: the pump's net charge for equal UP and DN pulses
-across the control window (bench pump), and the detector and pump together
-against small phase errors (bench pumpdet). Two benches, so that a fault in
-the pump reruns only the short offset run.
-
-    python3 benches/pumpmeas.py offset --corner tt      (by hand; under signoff, no --corner)
-    python3 benches/pumpmeas.py linearity --corner tt
-"""
 import argparse
 import math
 import sys

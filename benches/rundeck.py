@@ -1,13 +1,4 @@
 #!/usr/bin/env python3
-"""Run a unit deck by hand at one locked corner.
-
-    python3 benches/rundeck.py benches/unit/ring_tb.sp --corner tt
-
-The deck is the body only (sources, instances, analyses, .control); this adds
-the corner's header and the netlisted leaves (build/netlist/*.spice) and
-hand-written levels (spice/*.spice) that it uses, and runs it in build/unit/DECK/CORNER/
-with one ngspice thread. Only the cells that the deck instantiates (and
-theirs, down to the kit's devices) are included."""
 import argparse
 import pathlib
 import sys
@@ -25,7 +16,7 @@ def compose(body, corner):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__)
+    ap = argparse.ArgumentParser(description='Run a unit deck by hand at one locked corner')
     ap.add_argument("deck")
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--timeout", type=int, default=1800)

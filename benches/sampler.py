@@ -1,18 +1,4 @@
 #!/usr/bin/env python3
-"""Bench sampler: the spur at half the reference from the two paths' mismatch.
-
-cp_sampler runs in ping-pong with the pulses of a locked loop, driving the
-filter and the V-to-I converter; the 50 MHz part of vctrl is read once it has
-settled and scaled by the oscillator's gain at the band that the search picks
-for 3.2 GHz, measured in the same run:
-
-    spur_50m_dbc = 20 log10(Kvco * dV / (2 * 50 MHz))
-
-Kvco is the ring's gain at its output (Hz/V) near the lock voltage, and dV the
-peak of vctrl's 50 MHz component (narrow-band FM: a sideband is half the
-modulation index). The trim is left at its reset code. Run by signoff once for
-each corner and mismatch sample, or by hand with --corner.
-"""
 import argparse
 import math
 import sys
@@ -287,7 +273,7 @@ def run(ctx, log):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__)
+    ap = argparse.ArgumentParser(description="Bench sampler: the spur at half the reference from the two paths' mismatch")
     ap.add_argument("--corner", help="outside signoff: the locked corner to run")
     args = ap.parse_args()
     start = time.time()

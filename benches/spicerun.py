@@ -1,10 +1,3 @@
-"""Running ngspice decks for this project: corner headers, run folders, errors.
-
-The corners are read from the locked limits file (signoff/euclase.limits.toml),
-so a deck run by hand sees the same models, supplies and temperature as the
-sign-off runs. Sign-off's own command benches get their header from
-$SIGNOFF_HEADER instead; `header_for()` only serves hand runs and `make` jobs.
-"""
 import contextlib
 import fcntl
 import os

@@ -1,10 +1,3 @@
-"""The oscillator's tuning curves, read the way the loop and its calibration use them.
-
-A band's curve is its frequency at a few control voltages. From it come the
-lock voltage for a target frequency and the local slope there, the overlap of
-adjacent bands, the band that the calibration's search picks and the pump
-trim code that brings the loop gain nearest its target (euclase-fabric:
-architecture, Sequences, steps 2 and 3)."""
 import math
 
 import numpy as np

@@ -1,10 +1,4 @@
 #!/usr/bin/env python3
-"""Bench vco: the ring with v2i, the bias and its real loads (cml_div4, cml_buf,
-cml2cmos), all 32 bands at both ends of the control window: f_low_ghz,
-f_high_ghz, overlap_min_pct. Then one long point at 3.2 GHz, on the band
-that the calibration's search picks, for the CMOS copy's duty and edges once
-its duty loop has settled. Kvco/N at each lock point is bench blocks' (it has the
-window's middle). Schematic with estimated wire loads; transistors throughout."""
 import argparse
 import sys
 import time
@@ -72,7 +66,7 @@ def clkcmos(ctx, presets, window):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__)
+    ap = argparse.ArgumentParser(description="The ring's 32 bands at both ends of the control window, and the CMOS clock at 3.2 GHz")
     ap.add_argument("--corner", help="outside signoff: the locked corner to run")
     ap.add_argument("--bands", default="0-31", help="while designing: a range such as 0-31 or a list 0,15,31")
     args = ap.parse_args()

@@ -1,31 +1,3 @@
-"""The loop's equations: the ping-pong sampled loop in its exact discrete form.
-
-State at the instant just before reference edge k:
-    v2  vctrl (C2's node)           vs  the sharing capacitor, on v2 through Ron
-    v1  C1's node, behind R         e   feedback edge minus reference edge (s)
-    vp  the pumping capacitor, charged by the pump at the edge
-
-Over one reference period T:
-    vp += q_k / Cs                        (the pump's charge, q_k = Icp e_k)
-    [v2, vs, v1, e] evolve for swap*T     (the other capacitor shares)
-    swap: the sharing capacitor leaves with vs and pumps next; vp joins
-    [v2, vs, v1, e] evolve for (1-swap)*T
-with, between swaps,
-    C2 dv2/dt = (vs - v2)/Ron - (v2 - v1)/R
-    Cs dvs/dt = (v2 - vs)/Ron
-    C1 dv1/dt = (v2 - v1)/R
-       de/dt  = -(Kvco/N) T v2            (Kvco in Hz/V: a faster divider edge comes earlier)
-
-Loop gain convention: G = Icp Kvco Z / (N s) with Kvco in Hz/V; the detector's
-1/(2 pi) and the oscillator's 2 pi cancel (euclase-fabric: architecture, Loop
-and its budgets). Open loop L(z) = Icp * (e response to a unit pump charge),
-evaluated on the unit circle; closed loop L/(1+L).
-
-Noise budget: the oscillator's and the filter resistor's noise are shaped by
-1/(1+L), the pump's and the detector-referred timing noise by L/(1+L); the
-pump's current i reads as e = i T / Icp at the detector, and e as phase
-2 pi f_out e at the carrier.
-"""
 import dataclasses
 import math
 

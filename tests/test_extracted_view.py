@@ -1,6 +1,8 @@
 import pathlib
 import sys
 
+import pytest
+
 BENCHES = pathlib.Path(__file__).resolve().parent.parent / "benches"
 sys.path.insert(0, str(BENCHES))
 sys.path.insert(0, str(BENCHES.parent / "model"))
@@ -21,3 +23,10 @@ def test_an_instance_or_comment_is_not_the_extraction():
     text = SCHEMATIC + "xcps vdd vddl 0 cp_sampler\n* .subckt cp_sampler in a comment\n"
     assert not pllloop.drawn_cell_extracted(text)
     assert pllloop.drawn_cell_extracted(SCHEMATIC + ".SUBCKT CP_SAMPLER vdd\n.ends\n")
+
+
+def test_a_cut_off_extraction_fails():
+    with pytest.raises(ValueError):
+        pllloop.drawn_cell_extracted(SCHEMATIC + ".subckt cp_sampler vdd vddl vss\nX0 a b c d dev\n")
+    with pytest.raises(TypeError):
+        pllloop.drawn_cell_extracted(None)
