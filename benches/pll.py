@@ -123,13 +123,15 @@ def loop_over_bands(curves, vcs, icp, r, c1, c2, cs, ron, log):
     return rows
 
 
-def model_blocks(ctx, presets, ron, log):
+def model_blocks(ctx, presets, ron, log, worst=None):
     """The real-number model's parameters that the blocks give at this corner
     besides presets, pump, filter and bands (modelrun.MEASURED): detector,
     divider, preset and pump offset (modelmeas), the sampler's Ron and the
-    standby leakage into the held filter."""
+    standby leakage into the held filter (worst, pA, when the caller has
+    already run it)."""
     measured = modelmeas.measure(ctx, presets, log)
-    worst, _ = leakmeas.standby_leak_pa(ctx, *presets)
+    if worst is None:
+        worst, _ = leakmeas.standby_leak_pa(ctx, *presets)
     log(f"model blocks at {ctx.corner}: standby leakage {worst:.2f} pA at {ctx.temp:g} C, worst of the presets "
         "(cp_sampler, schematic)")
     return dict(measured, ron=ron, leak_a=worst * 1e-12)
@@ -175,7 +177,7 @@ def standby(ctx, log):
         log(f"  standby leakage at {v:.3f} V: {into_vctrl:.2f} pA into vctrl, {into_c1n:.2f} pA into c1n, {total:.2f} pA in all")
     print(f"run: standby leakage at {ctx.corner}, {ctx.temp:g} C (cp_sampler in standby, filter nodes forced, DC; schematic)")
     print(f"leak_pa = {worst:.3f}")
-    params, codes = held_codes(ctx, log, (vlo, vmid, vhi))
+    params, codes = held_codes(ctx, log, (vlo, vmid, vhi), worst)
     ring_wake = standby_wake(ctx, log, params, codes)
     wake = modelrun.relock_us(params, ctx.folder / "model_relock", worst * 1e-12, ring_wake, workers=benchenv.jobs(),
                               codes=codes)
@@ -259,11 +261,12 @@ def standby_wake(ctx, log, params, codes):
     return dict(start_s=start, ppm=table)
 
 
-def held_codes(ctx, log, presets):
+def held_codes(ctx, log, presets, leak_pa):
     """The codes the calibration holds at this bench's temperature, for every M:
     the band search on the transistor ring at vmid, then that band at vlo and vhi
     for the trim. Each oscillator point is run once. Returns the model's
-    parameters (tables of the measured bands only) and {M: (band, trim)}."""
+    parameters (tables of the measured bands only, with the standby leakage
+    leak_pa) and {M: (band, trim)}."""
     vlo, vmid, vhi = presets
     icp, _, _ = measure_pump(ctx, vmid)
     r, c1, c2 = measure_filter(ctx, vmid)
@@ -301,7 +304,7 @@ def held_codes(ctx, log, presets):
     log(f"blocks at {ctx.temp:g} C: Icp at code 7 {icp[7]*1e6:.1f} uA, R {r/1e3:.2f} kOhm, C1 {c1*1e12:.2f} pF, "
         f"Cs {(csa+csb)/2*1e15:.0f} fF, Ron {ron:.0f} Ohm; {len(at_vmid)} bands searched at vmid")
     params = modelrun.params_for_bands(presets, icp, (r, c1, c2, (csa + csb) / 2), curves,
-                                       **model_blocks(ctx, presets, ron, log))
+                                       **model_blocks(ctx, presets, ron, log, leak_pa))
     log_params(params, ctx.folder / f"model_{ctx.corner}.params", log)
     return params, codes
 
