@@ -11,4 +11,6 @@ fixed delay can centre it at every corner. Its hold devices in cml_div4 also
 left bench sampler's oscillator decks at ff without an operating point in one
 to three of five mismatch samples. The design was reverted.
 
-This design is not in the released tree; it was built and run on a branch of its own.
+These runs are of benches/wakerelease.py on the schematic, at commit f6f498a
+(the merge of this design, reverted by 694e85f). The design is not in the
+released tree.

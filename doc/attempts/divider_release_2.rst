@@ -10,4 +10,6 @@ gave 0.9 ns / M where 1.25 ns / M was wanted, which left the M = 4 window at
 about -400 to +225 ps (centre -87 ps), beyond half a ring period (312.5 ps) for
 some ring phases. ff and ss found no operating point with trap.
 
-This design is not in the released tree; it was built and run on a branch of its own.
+These runs are of benches/wakerelease.py on the schematic, at commit 6a81675
+on branch centre, recorded in that branch's doc/runs/release.rst. The design
+is not in the released tree.
