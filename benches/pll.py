@@ -123,18 +123,18 @@ def loop_over_bands(curves, vcs, icp, r, c1, c2, cs, ron, log):
     return rows
 
 
-def model_blocks(ctx, presets, ron, log, worst=None):
+def model_blocks(ctx, presets, ron, log, leak_pa=None):
     """The real-number model's parameters that the blocks give at this corner
     besides presets, pump, filter and bands (modelrun.MEASURED): detector,
     divider, preset and pump offset (modelmeas), the sampler's Ron and the
-    standby leakage into the held filter (worst, pA, when the caller has
+    standby leakage into the held filter (leak_pa, pA, when the caller has
     already run it)."""
     measured = modelmeas.measure(ctx, presets, log)
-    if worst is None:
-        worst, _ = leakmeas.standby_leak_pa(ctx, *presets)
-    log(f"model blocks at {ctx.corner}: standby leakage {worst:.2f} pA at {ctx.temp:g} C, worst of the presets "
+    if leak_pa is None:
+        leak_pa, _ = leakmeas.standby_leak_pa(ctx, *presets)
+    log(f"model blocks at {ctx.corner}: standby leakage {leak_pa:.2f} pA at {ctx.temp:g} C, worst of the presets "
         "(cp_sampler, schematic)")
-    return dict(measured, ron=ron, leak_a=worst * 1e-12)
+    return dict(measured, ron=ron, leak_a=leak_pa * 1e-12)
 
 
 def log_params(params, path, log):
@@ -315,7 +315,7 @@ def model_params(res):
 
 
 def main():
-    ap = argparse.ArgumentParser(description='Benches blocks and loop: every block measured at the corner, then the loop')
+    ap = argparse.ArgumentParser(description='Benches blocks, loop and standby: every block measured at the corner, then the loop or the wake from standby')
     ap.add_argument("stage", choices=["blocks", "loop", "standby"])
     ap.add_argument("--corner", help="outside signoff: the locked corner to run")
     args = ap.parse_args()
