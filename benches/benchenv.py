@@ -33,6 +33,18 @@ def flattened(body, level):
     return body
 
 
+def drawn_cell_extracted(netlist_text):
+    """Whether the cells hold cp_sampler's flat extraction (signoff lists the
+    drawn cell's layout) rather than only its three blocks' schematics."""
+    head = re.search(r"(?im)^\.subckt\s+cp_sampler\s", netlist_text)
+    if head is None:
+        return False
+    # a cut-off extraction would otherwise pass for the drawn cell
+    if re.search(r"(?im)^\.ends\b", netlist_text[head.end():]) is None:
+        raise ValueError("cp_sampler's extraction in the cells has no .ends")
+    return True
+
+
 class Context:
     def __init__(self, corner=None):
         if os.environ.get("SIGNOFF_HEADER"):
@@ -58,6 +70,12 @@ class Context:
             self.vdd = float(c["vdd"])
             self.vddl = float(c["params"]["vddl"])
             self.temp = float(c["temp"])
+
+    def view(self):
+        """How the cells give cp_sampler: its extraction or the schematics."""
+        if drawn_cell_extracted(self.netlist.read_text()):
+            return "cp_sampler extracted, the rest schematic"
+        return "schematic"
 
     def deck(self, name, body, levels=(), solver="sparse"):
         """Write deck NAME in a folder of its own: header, cells, levels, solver, body.

@@ -133,7 +133,7 @@ def model_blocks(ctx, presets, ron, log, leak_pa=None):
     if leak_pa is None:
         leak_pa, _ = leakmeas.standby_leak_pa(ctx, *presets)
     log(f"model blocks at {ctx.corner}: standby leakage {leak_pa:.2f} pA at {ctx.temp:g} C, worst of the presets "
-        "(cp_sampler, schematic)")
+        f"(bias and cp_sampler, {ctx.view()})")
     return dict(measured, ron=ron, leak_a=leak_pa * 1e-12)
 
 
@@ -175,7 +175,7 @@ def standby(ctx, log):
     worst, table = leakmeas.standby_leak_pa(ctx, vlo, vmid, vhi)
     for v, (into_vctrl, into_c1n, total) in sorted(table.items()):
         log(f"  standby leakage at {v:.3f} V: {into_vctrl:.2f} pA into vctrl, {into_c1n:.2f} pA into c1n, {total:.2f} pA in all")
-    print(f"run: standby leakage at {ctx.corner}, {ctx.temp:g} C (cp_sampler in standby, filter nodes forced, DC; schematic)")
+    print(f"run: standby leakage at {ctx.corner}, {ctx.temp:g} C (cp_sampler in standby, filter nodes forced, DC; {ctx.view()})")
     print(f"leak_pa = {worst:.3f}")
     params, codes = held_codes(ctx, log, (vlo, vmid, vhi), worst)
     ring_wake = standby_wake(ctx, log, params, codes)
@@ -185,9 +185,15 @@ def standby(ctx, log):
         log(f"  model wake, M {row['m']}, ring phase at the release {row['phase']}/16: first error {row['first_error_ps']:.0f} ps, "
             f"droop {row['droop_mv']:.1f} mV, within 100 ppm after {row['relock_us']:.3f} us")
     print(f"run: wake at {ctx.corner}, {ctx.temp:g} C after 10 ms of standby with that leakage "
-          "(real-number model around the RTL, parameters from the block benches, schematic)")
-    # the row reads leakage from the extracted cell; until it is drawn the schematic figure goes by another name
-    print(f"relock_schematic_us = {wake['relock_us']:.3f}")
+          f"(real-number model around the RTL, parameters from the block benches, {ctx.view()})")
+    # the row reads leakage from the extracted cell; with the schematic cell the figure goes by another name
+    print(f"{relock_figure(benchenv.drawn_cell_extracted(ctx.netlist.read_text()))} = {wake['relock_us']:.3f}")
+
+
+def relock_figure(extracted):
+    """The name of the model's relock after standby: the row's own name only
+    when the leakage came from the extracted cell."""
+    return "relock_us" if extracted else "relock_schematic_us"
 
 
 def wake_estimate(ctx, band, vc, tag="wake"):

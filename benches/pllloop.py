@@ -522,34 +522,21 @@ def run(ctx, log):
     spur50 = measure.spur_from_phase(t_win, N_LOOP * phi_win, 50e6)
     v_end = float(np.mean(cols["vctrl"][t >= t_win[0]]))
     log(f"settling run: vctrl at the end {v_end:.4f} V; 50 MHz spur there {spur50:.1f} dBc (not the row's source)")
-    print(f"run: settling at {ctx.corner} (pfd, cp_sampler, lpf, v2i, bias as transistors; ring and dividers in the phase domain, fitted at this corner; modes from the logic; band {band}, trim {code})")
+    print(f"run: settling at {ctx.corner} (pfd, cp_sampler, lpf, v2i, bias as transistors, {ctx.view()}; ring and dividers in the phase domain, fitted at this corner; modes from the logic; band {band}, trim {code})")
     print(f"lock_phase_ps = {lock_ps:.2f}")
     print(f"spur_100m_settling_dbc = {spur100:.2f}")
     print(f"handover_step_mv = {step_mv:.2f}")
     print(f"run: the same {STEP*1e12:.0f} ps step in the real-number model around the RTL, with the blocks measured in this bench")
     print(f"model_error_pct = {model_pct:.2f}")
     count_error, sign, power, spur_ten = ten_figures
-    extracted = drawn_cell_extracted(ctx.netlist.read_text())
-    view = "cp_sampler extracted, the rest schematic" if extracted else "schematic"
-    print(f"run: ten reference cycles at {ctx.corner}, every block on transistors ({view}), band {band}, trim {code}")
+    extracted = benchenv.drawn_cell_extracted(ctx.netlist.read_text())
+    print(f"run: ten reference cycles at {ctx.corner}, every block on transistors ({ctx.view()}), band {band}, trim {code}")
     print(f"count_error = {count_error}")
     print(f"correction_sign = {sign}")
     print(f"power_mw = {power:.3f}")
     # the row reads the extracted pump and sampler in this run; with the schematic cell the
     # figure goes by another name
     print(f"{spur_figure(extracted)} = {spur_ten:.2f}")
-
-
-def drawn_cell_extracted(netlist_text):
-    """Whether the cells hold cp_sampler's flat extraction (signoff lists the
-    drawn cell's layout) rather than only its three blocks' schematics."""
-    head = re.search(r"(?im)^\.subckt\s+cp_sampler\s", netlist_text)
-    if head is None:
-        return False
-    # a cut-off extraction would otherwise pass for the drawn cell
-    if re.search(r"(?im)^\.ends\b", netlist_text[head.end():]) is None:
-        raise ValueError("cp_sampler's extraction in the cells has no .ends")
-    return True
 
 
 def spur_figure(extracted):

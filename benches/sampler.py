@@ -265,7 +265,7 @@ def run(ctx, log):
     log(f"run: oscillator at {ctx.corner} (ring, v2i, bias and the ring's three loads, schematic): "
         f"band {band}, lock at {v_lock:.3f} V, Kvco {kvco/1e6:.1f} MHz/V")
     peak, drift, up_w, dn_w = ripple(ctx, v_lock)
-    log(f"run: ripple at {ctx.corner} (pfd, cp_sampler, lpf, v2i and bias, schematic; trim {RESET_CODE}): "
+    log(f"run: ripple at {ctx.corner} (pfd, cp_sampler, lpf, v2i and bias, {ctx.view()}; trim {RESET_CODE}): "
         f"UP {up_w*1e12:.0f} ps, DN {dn_w*1e12:.0f} ps, vctrl drift {drift*1e-3:.2f} mV/us")
     print(f"kvco_mhz_per_v = {kvco/1e6:.2f}")
     print(f"dv_half_uv = {peak*1e6:.3f}")
