@@ -60,7 +60,7 @@ unit: netlist
 
 # The main job: the loop at the typical corner, its figures, a plot of its lock transient,
 # and the rows it leaves unmet. Ends 0 when the loop locks.
-lock: netlist
+lock: netlist layout
 	$(PYTHON) benches/lockjob.py
 
 # Unit tests, then sign-off on every configuration, then the pending list.
