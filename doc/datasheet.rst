@@ -5,8 +5,8 @@ A 1.6 to 3.2 GHz integer-N clock synthesizer on IHP SG13G2: 100 MHz in, N = 4M
 with M = 4..8, a differential CML clock and a CMOS copy out, with the ping-pong
 sampled loop filter. Every analog block is a schematic of kit devices with
 estimated wire loads. cp_sampler (pump, sampler and phase generator) is also
-drawn, DRC clean and LVS matched, but its extraction is not yet in the loop's
-benches. The logic (rtl/, doc/logic.rst)
+drawn, DRC clean and LVS matched, and the benches of the loop, the sampler and
+standby simulate its extraction in place of its three schematics. The logic (rtl/, doc/logic.rst)
 calibrates the band and the pump, declares lock and runs standby; the
 real-number model (model/, doc/model.rst) wraps it for cold start, standby and
 the comparison with the transistors. Every figure names the run that made it
@@ -201,30 +201,60 @@ The leakage is bench leak: the extracted cell alone in standby, fed from
 {vdd} and {vddl}, ib through 120 kOhm and the presets from sources through
 1 kOhm, the filter's nodes forced and read at DC.
 
-The extraction of the earlier layout, a 776 by 118 um strip with 129 fF of
-wire on out and 155 fF on vctrl, was tried in the benches of
-signoff/euclase.toml, by hand at 3738aba: bench sampler read a 50 MHz spur of -46.12 to -51.22 dBc at tt,
--49.92 to -58.60 dBc at ss and -42.48 to -46.06 dBc at ff over its five
-mismatch samples (the schematic gave -59.38, -65.93 and -59.27 dBc in the run
-at 6abd708), taking 472 and 662 CPU-seconds at tt and ff. Bench loop at tt
-held within 22.8 ps, moved vctrl by 2.45 mV at the handover, counted 320 ring
-cycles with the right sign at 47.3 mW and read the 100 MHz spur of the
-settling run at -65.9 dBc, for 2,341 CPU-seconds (the schematic's three
-corners took 92 CPU-minutes in the run at 6abd708), but the model's 500 ps
-step disagreed by 43.0 % (row 20 %, 6.60 % on the schematic). At ss the same
-loop, once in ping-pong, held only within 198 ps (row 100 ps), with the 50 MHz
-spur of the settling run at -18.6 dBc and the 100 MHz one at -24.1 dBc, and
-the model disagreed by 128 %. At ff it held within 12.7 ps and the model
-disagreed by 22.7 %. Runs by hand at tt traced this to the drawn strip. Its
-pump gave 1.42 times the schematic's charge for a 500 ps phase error, and its
-phase generator swapped the sampling capacitors 4.8 ns after ref fell (1.6 ns
-on the schematic), both because of the wire on those blocks' nodes (design
-notes, Layout of cp_sampler). The loop's benches therefore still simulate the
-schematics, and signoff/pending says what is missing. The folded cell's
-extraction has not been tried in those benches. In the loop's own deck
-(pfd, cp_sampler, lpf, v2i and bias at trim 7, ping-pong), run by hand with the
-extraction of b17cd0d and the schematic side by side (benches/cellcheck.py,
-877 and 871 CPU-seconds), it gives the following.
+The table sets the extracted cell beside its schematics in the benches of
+signoff/euclase.toml. The extracted figures are from ``signoff sim
+signoff/euclase.toml loop sampler standby`` at daf6055 (by hand; tt and ss in
+one run, ff in another), and the schematic figures from the clean-clone
+sign-off run at 78a098b. The rest of the synthesizer is the schematic in both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (bench)
+     - limit
+     - extracted tt / ss / ff
+     - schematic tt / ss / ff
+   * - spur_ref, 100 MHz spur of the ten cycles on transistors (loop)
+     - -35 dBc
+     - -48.57 / -45.16 / -44.48
+     - -44.29 / -45.83 / -41.33
+   * - spur_half, 50 MHz spur, worst of five mismatch samples (sampler)
+     - -35 dBc
+     - -49.04 / -49.43 / -46.44
+     - -68.88 / -66.91 / -59.45
+   * - standby leakage into the held filter at 105 C (standby)
+     - 100 pA
+     - 4.79 / 4.11 / 6.32
+     - 5.86 / 5.06 / 8.46
+   * - standby_relock after 10 ms at 105 C, model with the measured wake (standby)
+     - 3 us
+     - 1.455 / 1.515 / 1.335
+     - 1.425 / 1.515 / 1.335
+   * - lock phase, last 30 cycles of the settling run (loop)
+     - 100 ps
+     - 14.21 / 29.92 / 29.38
+     - 46.95 / 53.33 / 55.49
+   * - model_agreement, 500 ps step (loop)
+     - 20 %
+     - 15.35 / 24.21 / 13.66
+     - 5.86 / 11.64 / 5.04
+   * - handover step of vctrl (loop)
+     - 20 mV
+     - 4.65 / 2.68 / 3.83
+     - 0.22 / 2.09 / 0.19
+   * - power at 3.2 GHz (loop)
+     - 65 mW
+     - 46.18 / 48.01 / 46.81
+     - 45.48 / 47.38 / 46.05
+
+The 50 MHz spur rises by 13 to 20 dB on the extraction and stays at least
+11 dB inside its row. model_agreement is missed at ss and stays on
+signoff/pending: the drawn pump there gives more charge than its schematic,
+from which the model takes its current. In the loop's own deck (pfd,
+cp_sampler, lpf, v2i and bias at trim 7, ping-pong), run by hand with the
+extraction of b17cd0d (the same cell) and the schematic side by side
+(benches/cellcheck.py, 877 and 871 CPU-seconds), the cell gives the
+following.
 
 .. list-table::
    :header-rows: 1
@@ -245,8 +275,7 @@ extraction of b17cd0d and the schematic side by side (benches/cellcheck.py,
      - 4.30 ns (2.32 ns)
      - 0.81 ns (2.79 ns)
 
-At ss the phase generator is still about 2 ns slower than its schematic, so
-the cell is not yet fit for the loop's benches.
+At ss the phase generator is still about 2 ns slower than its schematic.
 
 .. image:: img/cp_sampler_layout.png
    :alt: cp_sampler as drawn, drawn by layout/plot.py from build/layout/cp_sampler.gds
