@@ -114,7 +114,7 @@ Python packages in requirements.txt, which `.ci/run` installs).
 
 `make lock` ends 0 when the loop locks. It lists every row of bench loop
 with the status that `signoff sim` printed for it, so a row still on
-signoff/pending (spur_ref) shows there as not met.
+signoff/pending shows there as not met.
 
 `.ci/run` installs the Python packages and runs `make test`. Other targets:
 `make netlist` (every xschem leaf into build/netlist/), `make layout` (cp_sampler drawn in
