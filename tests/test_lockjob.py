@@ -55,11 +55,21 @@ def test_a_garbled_row_line_fails():
         lockjob.summary(saved() + "row lock\n", LOG_END, lockjob.bench_rows())
 
 
-def test_pending_reasons_name_the_open_rows():
-    reasons = lockjob.pending_reasons()
-    assert "extracted" in reasons["spur_ref"]
+def test_pending_reasons_name_the_open_rows(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("# open items\n"
+                       "euclase:spec:spur_ref       the row reads the extracted cell\n"
+                       "euclase:spec:flow_route     bench flow is not built yet\n"
+                       "run_cost                    over the CPU aimed at\n")
+    reasons = lockjob.pending_reasons(pending)
+    assert reasons == {"spur_ref": "the row reads the extracted cell", "flow_route": "bench flow is not built yet"}
     locked, lines = lockjob.summary(saved(), LOG_END, lockjob.bench_rows(), reasons)
-    assert any(line.startswith("  spur_ref: NOT MET (not measured); pending:") for line in lines)
+    assert "  spur_ref: NOT MET (not measured); pending: the row reads the extracted cell" in lines
+
+
+def test_the_pending_list_reads():
+    reasons = lockjob.pending_reasons()
+    assert all(reason for reason in reasons.values())
 
 
 class FakeSim:

@@ -111,6 +111,9 @@ class FakeContext:
         assert body.strip(), name
         return pathlib.Path(name)
 
+    def view(self):
+        return "schematic"
+
     def run_many(self, paths, timeout=1800, allow=()):
         return [self.texts[str(p)] for p in paths]
 
