@@ -94,11 +94,11 @@ on a machine with two cores it would not finish within CI's 120 minutes.
 
 ![tuning curves at tt](doc/img/tuning_tt.png) ![lock transient at tt](doc/img/lock_tt.png)
 
-The plots are drawn by benches/plot_tuning.py and benches/plot_lock.py from
-the outputs of the clean-clone run at 6abd708 (vco at tt; the loop's settling
-run at tt) and were not redrawn from the run above.
-doc/img/phase_noise_tt.png is drawn by benches/plot_noise.py from that
-run's bench noise at tt (an estimate). Block figures from each cell's own benches are in
+The lock transient is drawn by benches/plot_lock.py in `make lock` on a clean
+clone of 9c4b47e (the settling run at tt with the extracted cp_sampler). The
+tuning curves are drawn by benches/plot_tuning.py from bench vco at tt in the
+clean-clone run at 6abd708, and doc/img/phase_noise_tt.png by
+benches/plot_noise.py from that run's bench noise at tt (an estimate, schematic). Block figures from each cell's own benches are in
 doc/datasheet.rst.
 
 ## Running it
