@@ -27,13 +27,14 @@ bias (beta multiplier): 20 uA to cp, v2i, cml blocks; buffered presets vlo / vmi
 ## Results
 
 The figures below are from one clean-clone run of `.ci/run` (`make test`) at
-commit 78a098b, with `../shared` beside it and an empty HOME: the unit tests
-passed (402), the planted faults were caught, `signoff run
+commit 3d6157d, with `../shared` beside it and an empty HOME: the unit tests
+passed (406), the planted faults were caught, `signoff run
 signoff/cp_sampler.toml` ended **SIGNOFF PASS** and `signoff run
 signoff/euclase.toml` ended **SIGNOFF OPEN**: every failing item is on
 signoff/pending. "Schematic" means transistors of the kit with estimated wire
 loads, nothing drawn or extracted; "extracted" means the drawn cp_sampler's
-Magic extraction (capacitance); "model" means the loop's equations or the
+Magic extraction (capacitance) in place of the pump, sampler and phase
+generator, with every other block a schematic; "model" means the loop's equations or the
 real-number model with block figures measured in the same bench at that
 corner. Random jitter is an estimate from sensitivities and device noise.
 
@@ -50,20 +51,20 @@ corner. Random jitter is an estimate from sensitivities and device noise.
 | cold_start, lock, worst of M = 4..8 | ≤ 40 us | 19.02 | 19.01 | 19.02 | blocks; real-number model around the RTL |
 | cold_start_ppm (the project's), to 100 ppm | ≤ 40 us | 19.02 | 19.43 | 18.98 | blocks; model |
 | late_either_sign (the project's), 0.5/0.7/1.3/4 ns | 0 cases | 0 | 0 | 0 | blocks; schematic |
-| lock and lock_typical, last 30 cycles | ≤ 100 ps | 46.95 | 53.33 | 55.49 | loop, settling run under the logic; schematic |
-| handover_step (the project's) | ≤ 20 mV | 0.22 | 2.09 | 0.19 | loop; schematic |
-| model_agreement, 500 ps step | ≤ 20 % | 5.86 | 11.64 | 5.04 | loop; model against schematic |
-| lock_count, lock_sign | 0, 1 | 0, 1 | 0, 1 | 0, 1 | loop, ten cycles on transistors; schematic |
-| power at 3.2 GHz | ≤ 65 mW (tt) | 45.48 | 47.38 | 46.05 | loop, ten cycles; schematic |
-| spur_ref, ten cycles (spur_100m_schematic_dbc) | ≤ -35 dBc | -44.29 | -45.83 | -41.33 | loop, ten cycles on transistors; schematic, pending: the row reads the extracted cell |
-| 100 MHz spur of the settling run (spur_100m_settling_dbc) | | -65.95 | -67.29 | -64.92 | loop; schematic |
-| spur_half, worst of five mismatch samples | ≤ -35 dBc | -68.88 | -66.91 | -59.45 | sampler; schematic |
+| lock and lock_typical, last 30 cycles | ≤ 100 ps | 14.21 | 29.92 | 29.38 | loop, settling run under the logic; extracted |
+| handover_step (the project's) | ≤ 20 mV | 4.65 | 2.68 | 3.83 | loop; extracted |
+| model_agreement, 500 ps step | ≤ 20 % | 15.35 | 24.21 | 13.66 | loop; model against extracted; missed at ss, pending |
+| lock_count, lock_sign | 0, 1 | 0, 1 | 0, 1 | 0, 1 | loop, ten cycles on transistors; extracted |
+| power at 3.2 GHz | ≤ 65 mW (tt) | 46.18 | 48.01 | 46.81 | loop, ten cycles; extracted |
+| spur_ref, ten cycles on transistors | ≤ -35 dBc | -48.57 | -45.16 | -44.48 | loop, ten cycles at the calibrated pump code; extracted |
+| 100 MHz spur of the settling run (spur_100m_settling_dbc) | | -68.49 | -64.59 | -70.63 | loop; extracted |
+| spur_half, worst of five mismatch samples | ≤ -35 dBc | -49.04 | -49.43 | -46.44 | sampler; extracted |
 | jitter, 100 kHz-50 MHz | ≤ 8 ps | 10.67 | 10.87 | 10.17 | noise; estimate, schematic; missed after three recorded attempts |
-| standby_leak (the project's), 105 C | ≤ 100 pA | 5.86 | 5.06 | 8.46 | standby; schematic |
+| standby_leak (the project's), 105 C | ≤ 100 pA | 4.79 | 4.11 | 6.32 | standby; extracted |
 | standby_leak of the drawn cp_sampler alone, 105 C | ≤ 100 pA | 5.15 | 4.39 | 7.07 | leak (signoff/cp_sampler.toml); extracted |
 | wake_error (the project's), ring at the release, 105 C | ≤ 1,000 ppm | 2.21 | 2.77 | 1.68 | standby; schematic, tails' currents times the ring's sensitivities |
 | wake_step (the project's), filtered nodes, 105 C | ≤ 0.023 mV | 0.0070 | 0.0077 | 0.0061 | standby; schematic |
-| standby_relock (relock_schematic_us), 105 C | ≤ 3 us | 1.425 | 1.515 | 1.335 | standby; model with the measured wake, schematic leakage; pending: the row reads the extracted cell |
+| standby_relock, 105 C | ≤ 3 us | 1.455 | 1.515 | 1.335 | standby; model with the measured wake and the extracted cell's leakage |
 | pump_offset (the project's) | ≤ 20 ps | 7.68 | 13.03 | 11.74 | pump; schematic |
 | pump_linearity (the project's) | ≤ 10 % | 1.52 | 1.90 | 2.38 | pumpdet; schematic |
 | pump_dead_zone (the project's) | 0 points | 0 | 0 | 0 | pumpdet; schematic |
@@ -84,12 +85,15 @@ lpf_zero_resistor_short (the filter's zero resistor drawn a tenth of its
 length; caught by benches/loopcheck.py, the loop's phase margin at tt from
 the pump, filter, sampler and three bands).
 
-Cost: `make test` took 3,728 s on 8 cores (62 minutes) and 423 CPU-minutes,
-of which the benches printed 407: loop 121, blocks 92, vco 52, standby 47 (the
-wake run and its oscillator points included), noise 44, sampler 31 (fifteen
-runs), pumpdet 13, pump 5, logic 1 and leak 1. That is far over the 200
-CPU-minutes and 30 minutes aimed at, after three recorded attempts
-(signoff/pending, run_cost; doc/attempts/run_cost_1.rst to run_cost_3.rst), and
+Cost: `make test` took 4,019 s on 8 cores (67 minutes, beside other runs on
+the same machine) and 433 CPU-minutes, of which the benches printed 423: loop
+134, blocks 90, vco 63, noise 41, standby 40 (the wake run and its oscillator
+points included), sampler 39 (fifteen runs), pumpdet 10, pump 5, logic 1 and
+leak 0.5. The extraction in the loop's benches added about 13 CPU-minutes to
+loop and 8 to sampler against the run at 78a098b (loop 121, sampler 31). That
+is far over the 200 CPU-minutes and 30 minutes aimed at, after three recorded
+attempts (signoff/pending, run_cost; doc/attempts/run_cost_1.rst to
+run_cost_3.rst), and
 on a machine with two cores it would not finish within CI's 120 minutes.
 
 ![tuning curves at tt](doc/img/tuning_tt.png) ![lock transient at tt](doc/img/lock_tt.png)
