@@ -66,6 +66,7 @@ lock: netlist layout
 # Unit tests, then sign-off on every configuration, then the pending list.
 # Each bench prints its wall time; they are gathered after the run.
 test: netlist layout
+	@echo "load average before the run (1, 5, 15 min): $$(cut -d' ' -f1-3 /proc/loadavg) on $$(nproc) cores"
 	$(PYTHON) -m pytest -q tests
 	@set -e; for c in $(CONFIGS); do \
 	  n=$$(basename $$c .toml); start=$$(date +%s); \
@@ -76,6 +77,7 @@ test: netlist layout
 	    awk '{for (i = 1; i < NF; i++) if ($$i == "cpu") cpu += $$(i + 1)} END {printf "cpu time of the benches: %.1f min\n", cpu / 60}'; \
 	  tail -1 build/signoff-$$n.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' ; \
 	done
+	@echo "load average at the end (1, 5, 15 min): $$(cut -d' ' -f1-3 /proc/loadavg) (a figure above the core count means that other work shared the machine)"
 	@echo "--- signoff/pending: what is not met or not built yet"; cat signoff/pending
 
 # The all-transistor loop at tt, settling from preset codes: too long for CI; its

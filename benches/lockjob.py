@@ -1,7 +1,11 @@
 #!/usr/bin/env python3
+import os
 import pathlib
+import shutil
 import subprocess
 import sys
+import threading
+import time
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -90,31 +94,76 @@ def summary(sim_text, log_text, rows, pending=None):
     return locked, lines
 
 
+class LogFollower:
+    """The complete lines that a growing log has gained since the last call."""
+
+    def __init__(self, path):
+        self.path = pathlib.Path(path)
+        self.offset = 0
+
+    def new_lines(self):
+        try:
+            with open(self.path, "rb") as handle:
+                handle.seek(self.offset)
+                data = handle.read()
+        except FileNotFoundError:
+            return []
+        end = data.rfind(b"\n") + 1
+        self.offset += end
+        return data[:end].decode(errors="replace").splitlines()
+
+
 def start_sim():
+    # the bench's log is followed while it runs, so its prints must not wait in a buffer
+    shutil.rmtree(BUILD / "signoff" / f"euclase.sim.{BENCH}", ignore_errors=True)
     command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), BENCH, "--corner", CORNER]
-    return subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    return subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                            env=dict(os.environ, PYTHONUNBUFFERED="1"))
+
+
+def follow(sim, log, poll=5.0):
+    """signoff sim's own lines, printed as they come, with the bench's log
+    printed line by line as it grows (each with the minutes since the start)."""
+    printed = []
+
+    def read_sim():
+        for line in sim.stdout:
+            print(line, end="", flush=True)
+            printed.append(line)
+
+    reader = threading.Thread(target=read_sim)
+    reader.start()
+    follower, start = LogFollower(log), time.time()
+    while True:
+        reader.join(poll)
+        for line in follower.new_lines():
+            print(f"  [{(time.time() - start) / 60:5.1f} min] {line}", flush=True)
+        if not reader.is_alive():
+            break
+    sim.wait()
+    return "".join(printed)
 
 
 def main():
     folder = BUILD / "signoff" / f"euclase.sim.{BENCH}"
+    log = folder / "spec" / BENCH / CORNER / "command.log"
+    print(f"lock job: signoff sim {CONFIG.relative_to(ROOT)} {BENCH} --corner {CORNER}: the extraction of the drawn "
+          f"cp_sampler, the blocks measured at {CORNER}, then the settling run under the logic and ten reference "
+          f"cycles on transistors (about 15 minutes on 8 cores); the bench's log follows as it is written", flush=True)
     sim = start_sim()
-    printed = []
-    for line in sim.stdout:
-        print(line, end="", flush=True)
-        printed.append(line)
-    sim.wait()
+    printed = follow(sim, log)
 
     # signoff sim ends non-zero while any of the bench's rows prints no value, so
     # whether the loop locked is read from its table, row by row
-    log = folder / "spec" / BENCH / CORNER / "command.log"
     try:
-        locked, lines = summary("".join(printed), log.read_text() if log.exists() else "", bench_rows(),
+        locked, lines = summary(printed, log.read_text() if log.exists() else "", bench_rows(),
                                 pending_reasons())
     except JobError as exc:
         print(f"lock job failed: {exc} (signoff sim ended {sim.returncode}; see {log})")
         return 1
     sys.path.insert(0, str(ROOT / "benches"))
     import plot_lock
+    print(f"lock job: drawing {PLOT}", flush=True)
     plot_lock.draw(log.parent, PLOT)
     print(f"rows of bench {BENCH} at {CORNER} (signoff sim ended {sim.returncode}):")
     print("\n".join(lines))

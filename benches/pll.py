@@ -186,14 +186,35 @@ def standby(ctx, log):
             f"droop {row['droop_mv']:.1f} mV, within 100 ppm after {row['relock_us']:.3f} us")
     print(f"run: wake at {ctx.corner}, {ctx.temp:g} C after 10 ms of standby with that leakage "
           f"(real-number model around the RTL, parameters from the block benches, {ctx.view()})")
-    # the row reads leakage from the extracted cell; with the schematic cell the figure goes by another name
-    print(f"{relock_figure(benchenv.drawn_cell_extracted(ctx.netlist.read_text()))} = {wake['relock_us']:.3f}")
+    worst_case = max(wake["cases"], key=lambda row: abs(row["first_error_ps"]) / half_ring_period_ps(row["m"]))
+    realigned = divider_realigned(wake["cases"])
+    log(f"  divider release: worst first compared error {worst_case['first_error_ps']:.0f} ps at M {worst_case['m']} "
+        f"(half a ring period {half_ring_period_ps(worst_case['m']):.1f} ps): "
+        + ("realigned" if realigned else "not realigned"))
+    # the row reads leakage from the extracted cell with the divider realigned; otherwise the
+    # relock time goes by another name
+    extracted = benchenv.drawn_cell_extracted(ctx.netlist.read_text())
+    print(f"{relock_figure(extracted, realigned)} = {wake['relock_us']:.3f}")
 
 
-def relock_figure(extracted):
+def half_ring_period_ps(m):
+    return 1e12 / (2 * 4 * m * 100e6)
+
+
+def divider_realigned(cases):
+    """Whether every wake case's first compared error lies within half a ring
+    period of the reference edge (inside the late flag's threshold too)."""
+    if not cases:
+        raise BenchError("the model's wake gave no case")
+    return all(abs(row["first_error_ps"]) <= half_ring_period_ps(row["m"]) for row in cases)
+
+
+def relock_figure(extracted, realigned):
     """The name of the model's relock after standby: the row's own name only
-    when the leakage came from the extracted cell."""
-    return "relock_us" if extracted else "relock_schematic_us"
+    when the leakage came from the extracted cell and the divider was realigned."""
+    if not extracted:
+        return "relock_schematic_us"
+    return "relock_us" if realigned else "relock_unaligned_us"
 
 
 def wake_estimate(ctx, band, vc, tag="wake"):

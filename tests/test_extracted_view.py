@@ -35,8 +35,9 @@ def test_a_cut_off_extraction_fails():
 
 
 def test_the_relock_row_only_with_the_extraction():
-    assert pll.relock_figure(benchenv.drawn_cell_extracted(EXTRACTED)) == "relock_us"
-    assert pll.relock_figure(benchenv.drawn_cell_extracted(SCHEMATIC)) == "relock_schematic_us"
+    assert pll.relock_figure(benchenv.drawn_cell_extracted(EXTRACTED), True) == "relock_us"
+    assert pll.relock_figure(benchenv.drawn_cell_extracted(EXTRACTED), False) == "relock_unaligned_us"
+    assert pll.relock_figure(benchenv.drawn_cell_extracted(SCHEMATIC), True) == "relock_schematic_us"
 
 
 def test_the_run_lines_name_the_view(tmp_path):
@@ -45,3 +46,21 @@ def test_the_run_lines_name_the_view(tmp_path):
         ctx.netlist = tmp_path / "cells.spice"
         ctx.netlist.write_text(text)
         assert ctx.view() == view
+
+
+def test_the_divider_counts_as_realigned_within_half_a_ring_period():
+    # half a ring period is 312.5 ps at M = 4 (1.6 GHz) and 156.25 ps at M = 8 (3.2 GHz)
+    assert pll.half_ring_period_ps(4) == pytest.approx(312.5)
+    assert pll.half_ring_period_ps(8) == pytest.approx(156.25)
+    inside = [dict(m=4, first_error_ps=-300.0), dict(m=8, first_error_ps=150.0)]
+    assert pll.divider_realigned(inside)
+    # 200 ps is inside at M = 4 but not at M = 8, whichever comes first
+    for cases in ([dict(m=4, first_error_ps=200.0), dict(m=8, first_error_ps=-200.0)],
+                  [dict(m=8, first_error_ps=-200.0), dict(m=4, first_error_ps=200.0)]):
+        assert not pll.divider_realigned(cases)
+    assert not pll.divider_realigned([dict(m=4, first_error_ps=1113.0)])
+
+
+def test_a_wake_without_cases_fails():
+    with pytest.raises(pll.BenchError):
+        pll.divider_realigned([])

@@ -113,3 +113,24 @@ def test_main_ends_1_when_the_bench_did_not_finish(monkeypatch, tmp_path, capsys
     monkeypatch.setattr(lockjob, "start_sim", lambda: FakeSim(saved(), 1))
     assert lockjob.main() == 1
     assert "did not run to its end" in capsys.readouterr().out
+
+
+def test_the_log_is_followed_by_whole_lines(tmp_path):
+    log = tmp_path / "command.log"
+    follower = lockjob.LogFollower(log)
+    assert follower.new_lines() == []
+    log.write_text("presets at tt: vlo 1.249 V\nsettling ru")
+    assert follower.new_lines() == ["presets at tt: vlo 1.249 V"]
+    assert follower.new_lines() == []
+    with open(log, "a") as handle:
+        handle.write("n: lock at 1.2 us\nlock_phase_ps = 14\n")
+    assert follower.new_lines() == ["settling run: lock at 1.2 us", "lock_phase_ps = 14"]
+
+
+def test_follow_prints_the_bench_log_and_keeps_signoffs_lines(tmp_path, capsys):
+    log = tmp_path / "command.log"
+    log.write_text("presets at tt: vlo 1.249 V\n" + LOG_END)
+    text = lockjob.follow(FakeSim("row lock, met\nSIGNOFF line\n", 0), log, poll=0.01)
+    assert text == "row lock, met\nSIGNOFF line\n"
+    out = capsys.readouterr().out
+    assert "min] presets at tt: vlo 1.249 V" in out and "row lock, met" in out
