@@ -170,7 +170,7 @@ set kinds [dict create \
 set pairs {
     low {base 12 tracks 18}
     mid {base 49 tracks 21}
-    top {base 89.5 tracks 32}
+    top {base 89.5 tracks 41}
 }
 
 set segments {
@@ -619,32 +619,45 @@ set tracks {
         1 {out/n}
         3 {vctrl/n}
         5 {vss}
-        6 {pmaw shan sha sel}
-        7 {shaw pmbn shb sbhbc tl}
-        8 {pmbw shbn pre zd o1}
-        9 {shbw pma nwh zs}
-        10 {tr pmbb dum}
-        11 {pman pmb gdn_o xn}
-        12 {shab xp}
-        13 {pmab cd yn}
-        14 {shbb cu yp}
-        15 {sbh}
-        16 {sbhb gdn_d}
-        17 {preb}
-        18 {pin}
-        19 {plo}
-        20 {plob c1n}
-        21 {pmid gup_o}
-        22 {pmidb}
-        23 {phi gup_d}
-        24 {phib}
-        25 {vlo vmid vhi}
-        26 {vdd}
-        28 {vctrl/p}
-        30 {out/p}
-        31 {csa/p csb/p}
+        6 {pmaw shab sel}
+        7 {sbhbc tl}
+        8 {shaw pmab zd o1}
+        9 {zs}
+        10 {pmbw shbb dum}
+        11 {gdn_o xn}
+        12 {shbw pmbb xp}
+        13 {cd yn}
+        14 {pman pma cu yp}
+        16 {shan sha gdn_d}
+        18 {pmbn pmb}
+        20 {shbn shb c1n}
+        21 {gup_o}
+        22 {tr pre}
+        23 {sbhb gup_d}
+        24 {sbh}
+        25 {preb}
+        26 {pin}
+        27 {nwh}
+        28 {plo}
+        29 {plob}
+        30 {pmid}
+        31 {pmidb}
+        32 {phi}
+        33 {phib}
+        34 {vlo vmid vhi}
+        35 {vdd}
+        37 {vctrl/p}
+        39 {out/p}
+        40 {csa/p csb/p}
     }
 }
+
+# The eight phase lines of the top pair take every other track, with a vss
+# shield on each track between them and above the last, over their whole run.
+# Neighbouring phase lines coupled 7 to 13 fF, unequally in the two paths, and
+# put a 50 MHz spur on vctrl. Each shield is tied to vss beside the last
+# driver and at the sampler's axis.
+set shields {top {7 9 11 13 15 17 19 21} 4.0 193.5 92.2}
 
 set track_of {}
 dict for {pair table} $tracks {
@@ -846,6 +859,19 @@ dict for {pair table} $spans {
         if {![is_local $pair $key]} { draw_track $pair $key 0 }
     }
 }
+
+# shields
+lassign $shields pair indices x0 x1 tie
+set ys [list [track_y $pair vss]]
+foreach index $indices {
+    set ty [pair_y $pair track $index]
+    paint_box metal3 [expr {$x0 - 0.15}] [expr {$ty - 0.1}] [expr {$x1 + 0.15}] [expr {$ty + 0.1}]
+    via_stack $tie $ty via3
+    via_stack $axis $ty via3
+    lappend ys $ty
+}
+via_stack $tie [track_y $pair vss] via3
+vertical metal4 $tie [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
 
 # ports, labelled at the left end of the first track of their net
 set ports {vdd vddl vss ib up dn t0 t1 t2 t3 ref m1 m0 ps1 ps0 vlo vmid vhi vctrl c1n}
