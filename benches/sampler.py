@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
 import argparse
+import copy
 import math
+import os
+import re
 import sys
 import time
 
@@ -25,6 +28,8 @@ BAND_SPREAD = 1.1         # how far a band's frequency may fall below the first 
 K_GUESS = 500e6           # Hz/V, places the second point on the chosen band
 CHORD_MIN = 0.1           # V
 SHORT = 0.85
+# signoff numbers the samples of a draw from 1 after its base, a multiple of 10000
+SAMPLE_BASE = 10000
 
 
 def half_rate_peak(t, v, f_half, start, stop):
@@ -257,6 +262,31 @@ def ripple(ctx, v_lock):
     return peak, drift, found["up_width"], found["dn_width"]
 
 
+def nominal_header(text):
+    """The header with every model section that draws mismatch (a name ending
+    in _mismatch) replaced by its plain section, and whether it drew any."""
+    lines, found = [], 0
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0].lower() == ".lib" and words[2].lower().endswith("_mismatch"):
+            line = f"{words[0]} {words[1]} {words[2][:-len('_mismatch')]}"
+            found += 1
+        lines.append(line)
+    if not any(re.match(r"(?i)\.lib\s+\S+\s+mos_", line) for line in lines):
+        raise measure.MeasureError("the header loads no transistor models")
+    return "\n".join(lines) + "\n", found > 0
+
+
+def first_sample(seed_text):
+    """Whether a run is the first sample of its draw (SIGNOFF_SEED). A run
+    without a seed draws no mismatch and is not a sample."""
+    if not seed_text:
+        return False
+    if not seed_text.isdigit() or int(seed_text) < 1:
+        raise measure.MeasureError(f"SIGNOFF_SEED must be a positive whole number, not {seed_text!r}")
+    return int(seed_text) % SAMPLE_BASE == 1
+
+
 def run(ctx, log):
     """The bench at ctx's corner and sample: prints its figures."""
     vlo, vmid, vhi = pll.measure_presets(ctx)
@@ -270,6 +300,24 @@ def run(ctx, log):
     print(f"kvco_mhz_per_v = {kvco/1e6:.2f}")
     print(f"dv_half_uv = {peak*1e6:.3f}")
     print(f"spur_50m_dbc = {spur_dbc(kvco, peak, F_HALF):.2f}")
+
+    # The first sample of a draw runs the ripple deck once more without mismatch,
+    # so that the drawn cell's own part shows beside the samples. A run without
+    # mismatch already is that part.
+    text, drew = nominal_header(ctx.header.read_text())
+    if drew and not first_sample(os.environ.get("SIGNOFF_SEED", "")):
+        return
+    if drew:
+        nominal = copy.copy(ctx)
+        nominal.folder = ctx.folder / "nominal"
+        nominal.folder.mkdir(parents=True, exist_ok=True)
+        nominal.header = nominal.folder / "header.spice"
+        nominal.header.write_text(text)
+        peak, drift, up_w, dn_w = ripple(nominal, v_lock)
+        log(f"run: ripple at {ctx.corner} without mismatch ({ctx.view()}; the sample's lock voltage and Kvco): "
+            f"UP {up_w*1e12:.0f} ps, DN {dn_w*1e12:.0f} ps, vctrl drift {drift*1e-3:.2f} mV/us")
+    print(f"dv_half_nominal_uv = {peak*1e6:.3f}")
+    print(f"spur_50m_nominal_dbc = {spur_dbc(kvco, peak, F_HALF):.2f}")
 
 
 def main():

@@ -137,3 +137,48 @@ def test_point_deck_sizes_its_run_from_the_expected_frequency():
     short = sampler.point_deck(25, 1.6, 3.2e9)
     assert f"let tstop = {periods / (sampler.SHORT * 3.2e9):.4e}" in short
     assert f"let tstop = {periods / (decks.SLOWEST * decks.band_guess(25)):.4e}" in sampler.point_deck(25, 1.6)
+
+
+HEADER = """.lib /kit/models/cornerMOSlv.lib mos_ss_mismatch
+.lib /kit/models/cornerMOShv.lib mos_ss_mismatch
+.lib /kit/models/cornerRES.lib res_wcs_mismatch
+.lib /kit/models/cornerDIO.lib dio_ss
+.option seed=3 reltol=1e-4
+.param vdd=3.135
+"""
+
+
+def test_nominal_header_drops_every_mismatch_section():
+    text, drew = sampler.nominal_header(HEADER)
+    assert drew
+    assert "_mismatch" not in text
+    assert ".lib /kit/models/cornerMOShv.lib mos_ss\n" in text
+    assert ".lib /kit/models/cornerRES.lib res_wcs\n" in text
+    assert ".lib /kit/models/cornerDIO.lib dio_ss\n" in text
+    assert ".param vdd=3.135" in text
+
+
+def test_nominal_header_of_a_plain_header_is_unchanged():
+    plain, _ = sampler.nominal_header(HEADER)
+    again, drew = sampler.nominal_header(plain)
+    assert not drew
+    assert again == plain
+
+
+def test_nominal_header_without_models_fails():
+    with pytest.raises(measure.MeasureError):
+        sampler.nominal_header(".option seed=1\n.param vdd=3.3\n")
+    with pytest.raises(measure.MeasureError):
+        sampler.nominal_header("")
+
+
+def test_first_sample_of_each_draw():
+    assert sampler.first_sample("1")
+    assert sampler.first_sample("70001")
+    assert not sampler.first_sample("2")
+    assert not sampler.first_sample("5")
+    assert not sampler.first_sample("70002")
+    assert not sampler.first_sample("")
+    for garbled in ("x", "-1", "0", "1.5"):
+        with pytest.raises(measure.MeasureError):
+            sampler.first_sample(garbled)
