@@ -119,6 +119,9 @@ set kinds [dict create \
     shift [dict create locals {xb 0} \
         n [list "s1 $hvn 4 0.45 2 xb a vss vss" "s2 $hvn 4 0.45 2 h ab vss vss"] \
         p [list "s1 $hvp 0.5 1 1 xb h vdd vdd" "s2 $hvp 0.5 1 1 h xb vdd vdd"]] \
+    shift_ref [dict create locals {xb 0} \
+        n [list "s1 $hvn 6 0.45 2 xb a vss vss" "s2 $hvn 6 0.45 2 h ab vss vss"] \
+        p [list "s1 $hvp 0.5 1 1 xb h vdd vdd" "s2 $hvp 0.5 1 1 h xb vdd vdd"]] \
     trim [dict create locals {} \
         n [list "a $hvn 1 0.45 1 a in vss vss" "b $hvn 1 0.45 1 h inb vss vss"] \
         p [list "c $hvp 0.3 1 1 a h vdd vdd" "d $hvp 0.3 1 1 h a vdd vdd"]] \
@@ -129,12 +132,19 @@ set kinds [dict create \
     inv_b [dict create locals {} n "{n $hvn 1 0.45 1 y a vss vss}" p "{p $hvp 2.5 0.4 1 y a vdd vdd}"] \
     inv_c [dict create locals {} n "{n $hvn 1.5 0.45 1 y a vss vss}" p "{p $hvp 3 0.4 1 y a vdd vdd}"] \
     inv_d [dict create locals {} n "{n $hvn 1.5 0.45 1 y a vss vss}" p "{p $hvp 2 0.4 1 y a vdd vdd}"] \
+    inv_clock [dict create locals {} n "{n $hvn 2 0.45 1 y a vss vss}" p "{p $hvp 5 0.4 1 y a vdd vdd}"] \
     nand2 [dict create locals {x 0} \
         n [list "a $hvn 1.2 0.45 1 y a x vss" "b $hvn 1.2 0.45 1 x b vss vss"] \
         p [list "a $hvp 1.5 0.4 1 y a vdd vdd" "b $hvp 1.5 0.4 1 y b vdd vdd"]] \
     nand2_wide [dict create locals {x 0} \
         n [list "a $hvn 3 0.45 1 y a x vss" "b $hvn 3 0.45 1 x b vss vss"] \
         p [list "a $hvp 4 0.4 1 y a vdd vdd" "b $hvp 4 0.4 1 y b vdd vdd"]] \
+    nand2_decode [dict create locals {x 0} \
+        n [list "a $hvn 2.4 0.45 1 y a x vss" "b $hvn 2.4 0.45 1 x b vss vss"] \
+        p [list "a $hvp 3 0.4 1 y a vdd vdd" "b $hvp 3 0.4 1 y b vdd vdd"]] \
+    nor2_decode [dict create locals {z top} \
+        n [list "a $hvn 1.2 0.45 1 y a vss vss" "b $hvn 1.2 0.45 1 y b vss vss"] \
+        p [list "a $hvp 6 0.4 1 z a vdd vdd" "b $hvp 6 0.4 1 y b z vdd"]] \
     nand3 [dict create locals {x 0 u 1} \
         n [list "a $hvn 1.2 0.45 1 y a x vss" "b $hvn 1.2 0.45 1 x b u vss" "c $hvn 1.2 0.45 1 u c vss vss"] \
         p [list "a $hvp 1.5 0.4 1 y a vdd vdd" "b $hvp 1.5 0.4 1 y b vdd vdd" "c $hvp 1.5 0.4 1 y c vdd vdd"]] \
@@ -142,22 +152,27 @@ set kinds [dict create \
         n [list "a $hvn 0.6 0.45 1 y a vss vss" "b $hvn 0.6 0.45 1 y b vss vss"] \
         p [list "a $hvp 3 0.4 1 z a vdd vdd" "b $hvp 3 0.4 1 y b z vdd"]] \
     oai [dict create locals {x 0 z top} \
-        n [list "a $hvn 3.2 0.45 1 y a x vss" "b $hvn 3.2 0.45 1 x b vss vss" "c $hvn 3.2 0.45 1 x c vss vss"] \
-        p [list "a $hvp 4 0.4 1 y a vdd vdd" "b $hvp 3 0.4 1 z b vdd vdd" "c $hvp 3 0.4 1 y c z vdd"]] \
+        n [list "a $hvn 4.8 0.45 1 y a x vss" "b $hvn 4.8 0.45 1 x b vss vss" "c $hvn 4.8 0.45 1 x c vss vss"] \
+        p [list "a $hvp 6 0.4 1 y a vdd vdd" "b $hvp 4.5 0.4 1 z b vdd vdd" "c $hvp 4.5 0.4 1 y c z vdd"]] \
     drive [dict create locals {w 0 v 1} \
         n [list "t $hvn 1.2 0.45 1 a vdd w vss" "v $hvn 2.4 0.45 1 v a vss vss" \
                "x $hvn 3 0.45 1 y w vss vss" "xb $hvn 3 0.45 1 yb v vss vss"] \
         p [list "t $hvp 3 0.4 1 a vss w vdd" "v $hvp 6 0.4 1 v a vdd vdd" \
                "x $hvp 7.5 0.4 1 y w vdd vdd" "xb $hvp 7.5 0.4 1 yb v vdd vdd"]] \
+    drive_phase [dict create locals {w 0 v 1} \
+        n [list "t $hvn 1.8 0.45 1 a vdd w vss" "v $hvn 3.6 0.45 1 v a vss vss" \
+               "x $hvn 6 0.45 1 y w vss vss" "xb $hvn 6 0.45 1 yb v vss vss"] \
+        p [list "t $hvp 4.5 0.4 1 a vss w vdd" "v $hvp 9 0.4 1 v a vdd vdd" \
+               "x $hvp 15 0.4 1 y w vdd vdd" "xb $hvp 15 0.4 1 yb v vdd vdd"]] \
     toggle [dict create locals {a 0 ab 1 af top s top-1} \
         n [list "tm $hvn 0.6 0.45 1 tb ckb a vss" "m1 $hvn 0.6 0.45 1 ab a vss vss" \
                "m2 $hvn 0.3 0.45 1 af ab vss vss" "tmf $hvn 0.3 0.45 1 af ck a vss" \
-               "ts $hvn 0.6 0.45 1 ab ck s vss" "s1 $hvn 0.6 0.45 1 t s vss vss" \
-               "s2 $hvn 0.6 0.45 1 tb t vss vss" "tsf $hvn 0.3 0.45 1 tb ckb s vss"] \
+               "ts $hvn 0.6 0.45 1 ab ck s vss" "s1 $hvn 1.2 0.45 1 t s vss vss" \
+               "s2 $hvn 2.4 0.45 1 tb t vss vss" "tsf $hvn 0.3 0.45 1 tb ckb s vss"] \
         p [list "tm $hvp 1.5 0.4 1 tb ck a vdd" "m1 $hvp 1.5 0.4 1 ab a vdd vdd" \
                "m2 $hvp 0.6 0.4 1 af ab vdd vdd" "tmf $hvp 0.6 0.4 1 af ckb a vdd" \
-               "ts $hvp 1.5 0.4 1 ab ckb s vdd" "s1 $hvp 1.5 0.4 1 t s vdd vdd" \
-               "s2 $hvp 1.5 0.4 1 tb t vdd vdd" "tsf $hvp 0.6 0.4 1 tb ck s vdd"]] \
+               "ts $hvp 1.5 0.4 1 ab ckb s vdd" "s1 $hvp 3 0.4 1 t s vdd vdd" \
+               "s2 $hvp 6 0.4 1 tb t vdd vdd" "tsf $hvp 0.6 0.4 1 tb ck s vdd"]] \
 ]
 
 # floorplan
@@ -175,18 +190,18 @@ set pairs {
 
 set segments {
     {low 0 {
-        {gate lr inv_lv {a ref y lr_ab}}
+        {gate lr inv_lv2 {a ref y lr_ab}}
         {gate lm1 inv_lv {a m1 y lm1_ab}}
         {gate lm0 inv_lv {a m0 y lm0_ab}}
         {gate lps1 inv_lv {a ps1 y lps1_ab}}
         {gate lps0 inv_lv {a ps0 y lps0_ab}}
-        {gate sr shift {a ref ab lr_ab h refh}}
+        {gate sr shift_ref {a ref ab lr_ab h refh}}
         {gate sm1 shift {a m1 ab lm1_ab h m1h}}
         {gate sm0 shift {a m0 ab lm0_ab h m0h}}
         {gate sps1 shift {a ps1 ab lps1_ab h ps1h}}
         {gate sps0 shift {a ps0 ab lps0_ab h ps0h}}
-        {gate ck inv_b {a refh y ck}}
-        {gate ckb inv_b {a ck y ckb}}
+        {gate ck inv_clock {a refh y ck}}
+        {gate ckb inv_clock {a ck y ckb}}
         {gate ft toggle {ck ck ckb ckb t T tb Tb}}
     }}
     {low 102 {
@@ -212,16 +227,16 @@ set segments {
         {gate sdn pulse {in dn inb dnb_l ib ib h dn_h}}
     }}
     {mid 0 {
-        {gate shaw nand2 {a qm1 b n2 y shaw}}
-        {gate pmaw nand2 {a qm0b b n1 y pmaw}}
-        {gate shbw nand2 {a qm1 b n3 y shbw}}
-        {gate pmbw nor2 {a qm1b b n4 y pmbw}}
+        {gate shaw nand2_decode {a qm1 b n2 y shaw}}
+        {gate pmaw nand2_decode {a qm0b b n1 y pmaw}}
+        {gate shbw nand2_decode {a qm1 b n3 y shbw}}
+        {gate pmbw nor2_decode {a qm1b b n4 y pmbw}}
         {gate tr inv_a {a trb y tr}}
         {gate trb nand2 {a qm1b b qm0 y trb}}
-        {gate n2 nand2 {a qm0b b T y n2}}
-        {gate n1 nand2 {a qm1 b Tb y n1}}
-        {gate n3 nand2 {a qm0b b Tb y n3}}
-        {gate n4 nor2 {a qm0 b T y n4}}
+        {gate n2 nand2_decode {a qm0b b T y n2}}
+        {gate n1 nand2_decode {a qm1 b Tb y n1}}
+        {gate n3 nand2_decode {a qm0b b Tb y n3}}
+        {gate n4 nor2_decode {a qm0 b T y n4}}
         {gate sbhn nand2 {a qm1 b qm0 y sbhn}}
         {gate sbh inv_b {a sbhn y sbh}}
         {gate sbhb inv_a {a sbh y sbhb}}
@@ -273,10 +288,10 @@ set segments {
         {gate shan oai {a shaw b pmab c tr y shan}}
         {gate pmbn oai {a pmbw b shbb c vss y pmbn}}
         {gate shbn oai {a shbw b pmbb c vss y shbn}}
-        {gate dpa drive {a pman y pma yb pmab}}
-        {gate dsa drive {a shan y sha yb shab}}
-        {gate dpb drive {a pmbn y pmb yb pmbb}}
-        {gate dsb drive {a shbn y shb yb shbb}}
+        {gate dpa drive_phase {a pman y pma yb pmab}}
+        {gate dsa drive_phase {a shan y sha yb shab}}
+        {gate dpb drive_phase {a pmbn y pmb yb pmbb}}
+        {gate dsb drive_phase {a shbn y shb yb shbb}}
     }}
     {top 102 {
         {col {{MNLO sg13_hv_nmos 16 0.45 4 vlo plo pin vss}} {{MPLO sg13_hv_pmos 40 0.4 8 vlo plob pin vdd}}}
