@@ -716,6 +716,19 @@ foreach link $links {
 # The capacitors' risers come down through slots in the top PMOS row: CsA's
 # and CsB's beside the axis to both tracks of their plates, the Metal5 sheet's
 # at the axis, and the pump's dummy's to the right of its slot.
+# vctrl's tracks run out past CsA's columns as far as they run past CsB's on
+# the way to the pump, so that the phase risers of both paths cross them
+# alike. Path B's risers alone crossed them, and the share lines' kick into
+# vctrl differed by 0.033 fF between the paths.
+foreach device $placed {
+    lassign $device pair side ox owner name model w l nf
+    if {$name eq "MPDPBout"} {
+        set outer [expr {$ox + [lindex [dict get [device_cell $model $w $l $nf] bbox] 2]}]
+    }
+}
+set reach [expr {2 * $axis - $outer}]
+attach top vctrl n $reach
+attach top vctrl p $reach
 set dummy [lindex [dict get $slots dummy] 1]
 foreach side {n p} {
     attach top csa $side [expr {$axis - 0.8}]
