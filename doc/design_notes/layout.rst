@@ -18,7 +18,7 @@ top pair. The blocks sit as follows.
      - left (x from 0)
      - middle (x from 102)
      - right
-   * - top, 32 tracks
+   * - top, 41 tracks
      - the phase generator's OAI gates and the drivers of pma to shbb
      - the sampler's presets, its two paths A B B A about the axis, the pump's
        output switches and current sources, its output buffer
@@ -63,17 +63,23 @@ logic (up_h and dn_h) and right of the cell (the pump's bias). The UP and DN
 nets of the pump never take neighbouring tracks or links.
 
 In the top pair the sampling capacitors' plates, out and vctrl each have a
-track at either edge of the channel, csa and csb outermost, then out, an
-empty track, vctrl, another empty track and vss or vdd. NMOS terminals use
-the lower track and PMOS terminals the upper one, and jumpers beside the
-capacitors' risers at the axis join them, so that no phase line runs beside
-a held node. The sampler's columns are mirror images about the axis, with
-the single-finger B switches drawn with drain and source exchanged. Wells are
-split by bulk net (vdd, vddl, the sampler's nwh and the pump's tl), each with
-its own tap and tie at the start of its group, and thin-oxide devices stand
-apart from thick-oxide ones. Every NMOS group has a substrate tap below it
-and another between its devices and the channel, so the switches of the held
-nodes are guarded above and below.
+track at either edge of the channel, csa and csb outermost, then out, an empty
+track, vctrl, another empty track and vss or vdd. NMOS terminals use the lower
+track and PMOS terminals the upper one, and jumpers beside the capacitors'
+risers at the axis join them, so that no phase line runs beside a held node.
+Above vss the eight phase lines take every other track, each with a vss shield
+on the track above it, so that no phase line runs beside another or beside
+pre, sbh or nwh. The shields run from the gap gates to the last of CsB's
+columns and are tied to vss beside the last phase driver and at the axis.
+vctrl's tracks reach as far left of the axis as they reach right of it past
+CsB's columns, so that both paths' risers cross them alike. The sampler's
+columns are mirror images about the axis, with the single-finger B switches
+drawn with drain and source exchanged. Wells are split by bulk net (vdd, vddl,
+the sampler's nwh and the pump's tl), each with its own tap and tie at the
+start of its group, and thin-oxide devices stand apart from thick-oxide ones.
+Every NMOS group has a substrate tap below it and another between its devices
+and the channel, so the switches of the held nodes are guarded above and
+below.
 
 CsA and CsB are drawn as two 10 by 20 um halves each, A B B A on one Metal5
 sheet (vss). CsB's inner halves are joined on TopMetal1 and CsA's outer halves
@@ -283,15 +289,58 @@ CsA heavier than CsB
   Fix: CsB's inner halves rise to a bar of the same size above the sheet
   (CsA 38.8 fF, CsB 39.2 fF).
 
+Phase lines beside each other
+  On the folded cell bench sampler read -49.0, -49.4 and -46.4 dBc at tt, ss
+  and ff at worst over five mismatch samples (the schematic -59.4, -65.9 and
+  -59.3), within 1.7 dB from sample to sample at tt. The kick of each phase
+  line into the held nodes was balanced, so the ripple deck was run by hand
+  at tt without mismatch, with parts of the extraction moved to ground one
+  group at a time (table in the design note of the sampler). No single group
+  explained the 724 uV of 50 MHz ripple, but the three together did: the
+  phase lines coupled into one another by up to 13.0 fF (pmab to shab 13.0,
+  pmb to pmbb 12.6, pmab to shbb 11.9, pma to pmbb 9.8, pmb to shab 8.7, sha
+  to shb 7.4 fF, against 0.9 fF from pma to pmab), into pre, sbh and nwh by
+  up to 8.7 fF (shb and pma into pre 8.6 and 5.1 fF, shbb into sbh 8.7 fF,
+  pmbb into nwh 3.8 fF), and into the held nodes. Neighbouring tracks
+  in the shared channel set these couplings, and they differed between the
+  paths, so each swap bent the other path's gate edges and kicked the
+  weakly held nwh differently. Making the lines' loads equal between the
+  paths changed nothing (714 uV). Fix: the channel grew from 32 to 41
+  tracks, the phase lines take every other track with a vss shield between
+  them, and pre, sbh, nwh and the preset lines moved above the last shield.
+  The phase lines now couple into each other by at most 1.0 fF and into pre,
+  sbh and nwh by at most 1.0 fF, and the ripple fell from 724 to 142 uV
+  (126 uV after the phase generator was sized for its wire). An order with
+  each path's lines beside the other's of the same role read 185 uV and was
+  not kept.
+
+vctrl's tracks crossed by one path
+  With the shields the ripple deck still read 126 uV (tt) and 242 uV (ss)
+  without mismatch, and 50 uV at tt with the phase lines' coupling into the
+  held nodes moved to ground. vctrl's tracks started at CsA's share switch
+  and ran on past all of CsB's columns to the pump, so path B's gate risers
+  crossed them and path A's mostly did not: pmb and pmbb coupled 0.13 fF
+  each into vctrl and pma and pmab none, and the share lines' true less
+  complement kick into vctrl was 0.261 fF on path A and 0.294 fF on path B.
+  Fix: vctrl's two tracks run out to the left of the axis as far as they
+  reach right of it past CsB's outer column, which gives 0.284 and 0.294 fF
+  and 0.085 against 0.128 fF. The ripple fell to 81 uV at tt and 201 uV at
+  ss. It costs 3.7 fF on vctrl (53.5 fF) and raises out's coupling into
+  vctrl from 6.85 to 9.20 fF, a path of the pump's pulses past the sampling
+  delay.
+
 Not done
 --------
-The complement phase lines carry more wire than the true ones
-(pmab 45.0 against pma 34.2 fF) because they reach the OAI gates as well, but
-the coupling into the held nodes is balanced: true less complement line into
-out is under 0.02 fF, into csa and csb 0.11 fF on each path, and into vctrl
-0.33 fF (A) and 0.39 fF (B) of opposite sign. The n-well of nwh is no longer
-loaded by the 100 fF that its schematic carried, since the extraction holds no
-well capacitance.
+The complement phase lines carry more wire than the true ones (pmab 50.7
+against pma 38.8 fF) because they reach the gap gates as well. The coupling
+into the held nodes is nearly balanced but not quite. True less complement
+line into out is under 0.02 fF, into csa and csb 0.07 (share side) and
+0.11 fF (pump side) on each path, and into vctrl 0.284 fF on path A and
+0.294 fF on path B. Path B's pump-side lines still couple 0.128 fF each
+into vctrl and path A's 0.085 fF. Bench sampler's own part is still larger
+than on the schematic, most of all at ss (design note of the sampler). The
+n-well of nwh is no longer loaded by the 100 fF that its schematic carried,
+since the extraction holds no well capacitance.
 
 The folded cell in the loop's benches
 -------------------------------------

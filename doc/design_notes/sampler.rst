@@ -204,8 +204,107 @@ search asks three bands. The 45 s that fifteen runs in every sign-off run
 need is not met, because the ripple run must still cover the 45 ns of
 start-up.
 
+Half-rate spur of the drawn cell
+--------------------------------
+On the extraction of the folded cell (9c5c483) the bench read -49.0, -49.4
+and -46.4 dBc at tt, ss and ff, the worst of five mismatch samples, where
+the schematic read -59.4, -65.9 and -59.3 dBc. The five samples at tt lay
+within 1.7 dB, so most of the ripple came from the drawing itself.
+
+The kick of every phase line into the held nodes, true line less
+complement, was already small and alike in the two paths (extraction at 9c5c483,
+charge at 3.3 V for one edge of each line):
+
+====== ================== ================== ================== ==================
+node   pma less pmab      sha less shab      pmb less pmbb      shb less shbb
+====== ================== ================== ================== ==================
+out    -0.020 fF -0.07 fC +0.000 fF +0.00 fC -0.002 fF -0.01 fC -0.005 fF -0.02 fC
+vctrl  +0.000 fF +0.00 fC +0.332 fF +1.10 fC +0.008 fF +0.03 fC +0.392 fF +1.29 fC
+csa    +0.110 fF +0.36 fC +0.068 fF +0.22 fC +0.003 fF +0.01 fC -0.001 fF -0.00 fC
+csb    +0.000 fF +0.00 fC +0.000 fF +0.00 fC +0.115 fF +0.38 fC +0.073 fF +0.24 fC
+c1n    none               none               none               none
+====== ================== ================== ================== ==================
+
+Every charge on the held nodes reaches the filter, at the swap or one swap
+later, so these kicks give path A's swap and path B's swap nearly the same
+net charge. To find what does differ, the bench's ripple deck was run by
+hand at tt without mismatch (cp_sampler extracted, the rest schematic, the
+filter starting at 1.617 V), each time with one part of the extraction
+changed. The figure is the peak of vctrl's 50 MHz part over 45 to 85 ns.
+
+======================================================================== ===========
+extraction                                                               50 MHz
+======================================================================== ===========
+schematic, for comparison                                                16.5 uV
+as drawn (9c5c483)                                                       724 uV
+phase lines into out, vctrl, csa, csb and c1n moved to ground            571 uV
+phase lines into pre, preb, sbh, sbhb, nwh and pin moved to ground       563 uV
+the same, nwh alone                                                      568 uV
+phase lines into each other moved to ground                              522 uV
+the three groups above together                                          44.8 uV
+each path's lines loaded alike (2.1 to 3.7 fF added to ground)           714 uV
+the phase generator's own nets without their wire                        674 uV
+phase lines without any capacitor but those to the held nodes            180 uV
+shielded phase lines (7b40e2d)                                           142 uV
+the same with the phase lines' coupling into the held nodes grounded     50.1 uV
+shielded, each path's lines beside the other path's (not kept)           185 uV
+shielded, the phase generator sized for its wire (547a12a)               126 uV
+the same with vctrl's tracks out past CsA's columns (0622084)            81.1 uV
+======================================================================== ===========
+
+At ss (lock at 1.670 V) the same deck read 242 uV at 547a12a, 130 uV with
+the phase lines' coupling into the held nodes moved to ground, and 201 uV at
+0622084.
+
+So the phase lines disturbed one another and the static lines beside them,
+unequally in the two paths, and the fix is in the layout (design note of
+the layout, Phase lines beside each other, and vctrl's tracks crossed by one
+path). After both fixes the kick per edge reads:
+
+====== ================== ================== ================== ==================
+node   pma less pmab      sha less shab      pmb less pmbb      shb less shbb
+====== ================== ================== ================== ==================
+out    -0.019 fF -0.06 fC -0.000 fF -0.00 fC -0.008 fF -0.03 fC -0.001 fF -0.00 fC
+vctrl  +0.001 fF +0.00 fC +0.284 fF +0.94 fC +0.001 fF +0.00 fC +0.294 fF +0.97 fC
+csa    +0.109 fF +0.36 fC +0.068 fF +0.22 fC -0.000 fF -0.00 fC -0.000 fF -0.00 fC
+csb    +0.000 fF +0.00 fC +0.000 fF +0.00 fC +0.112 fF +0.37 fC +0.075 fF +0.25 fC
+c1n    none               none               none               none
+====== ================== ================== ================== ==================
+
+The phase lines now couple into one another by at most 1.0 fF (13.0 fF
+before) and into pre, sbh and nwh by at most 1.0 fF (8.7 fF before).
+
+Bench sampler now also prints ``dv_half_nominal_uv`` and
+``spur_50m_nominal_dbc``. The first sample of each draw runs the ripple deck
+once more with the kit's plain model sections and the same lock voltage and
+gain. signoff's summary lists the two as none, since the other four samples
+do not print them, and they stand in the first sample's log. Runs of
+``signoff sim signoff/euclase.toml sampler --corner C``, five samples each,
+cp_sampler extracted, the worst of five and the run without mismatch:
+
+====== ========== ========== ========== ========== ========== ==========
+corner schematic  9c5c483    547a12a    547a12a    0622084    0622084
+       worst      worst      worst      nominal    worst      nominal
+====== ========== ========== ========== ========== ========== ==========
+tt     -59.4 dBc  -49.0 dBc  -57.23 dBc -62.64 dBc -58.93 dBc -66.15 dBc
+ss     -65.9 dBc  -49.4 dBc  -61.93 dBc -61.71 dBc -63.54 dBc -63.35 dBc
+ff     -59.3 dBc  -46.4 dBc  -60.61 dBc -63.56 dBc -58.08 dBc -69.81 dBc
+====== ========== ========== ========== ========== ========== ==========
+
+At 0622084 the five samples read -79.27 to -58.93 dBc at tt, -71.51 to
+-63.54 dBc at ss and -85.65 to -58.08 dBc at ff, so the worst sample lies within
+0.5, 2.4 and 1.2 dB of the schematic's. The drawn cell's own part is
+92 uV at tt, 200 uV at ss and 52 uV at ff, and at ss it still sets the
+worst sample.
+
 Open
 ----
+* The drawn cell's own 50 MHz part (92, 200 and 52 uV at tt, ss and ff
+  without mismatch) is still well over the schematic's (16.5 uV at tt). At ss
+  130 uV of it stays with every phase line's coupling into the held nodes
+  moved to ground, and that part was not traced.
+* out couples 9.20 fF into vctrl since vctrl's tracks were lengthened (6.85 fF
+  before). Bench loop's spur_ref was not run on this drawing.
 * Bench ``sampler`` costs 85 to 160 s of CPU a run. A start that cancels the
   settling of vctrl onto C1's node would let the ripple run end earlier.
 * Gap over 300 ps at ss (346 ps); power 0.69 mW against 0.5 mW.
