@@ -44,6 +44,65 @@ Model: modes unknown before the logic's reset (bench logic)
   passes on a level only when it is known, starting from preset at vmid as
   the flip-flops did.
 
+Sized for the drawn wire
+------------------------
+On the drawn cell the phase generator ended the swap only 0.81 ns before UP
+at ss (make cellcheck at 9c5c483), because each node of its chain carries 16
+to 53 fF of wire on stages sized for the schematic's 4 to 10 fF. Traced on
+bench sampler's ripple deck at ss by hand (cp_sampler extracted), ref's
+falling edge reached refh after 0.63 ns, ck 0.97, ckb 1.17, T 1.66, Tb 2.28
+and the last phase edge 4.34 ns, 0.77 ns before UP (with the shielded phase
+lines of 7b40e2d). Tb alone took 0.62 ns from T, on a 0.6/1.5 um inverter
+into 36 fF, and the make waits for the other path's break through a gap gate
+and a driver twice over.
+
+The stages that drive the chain's wire grew, with the same topology, in the
+schematic and in the drawing. The mode, preset and standby gates keep their
+sizes, and the drawing gives the resized gates kinds of their own.
+
+=============================== ============== ==============
+stage                           before (n/p)   now (n/p)
+=============================== ============== ==============
+ref shifter's pull-downs        4 um           6 um
+ref shifter's input inverter    0.5/1 um       1/2 um
+ck and ckb                      1/2.5 um       2/5 um
+toggle's T inverter             0.6/1.5 um     1.2/3 um
+toggle's Tb inverter            0.6/1.5 um     2.4/6 um
+decode NAND2 (six)              1.2/1.5 um     2.4/3 um
+decode NOR2 (two)               0.6/3 um       1.2/6 um
+gap gates (four)                3.2/3-4 um     4.8/4.5-6 um
+phase drivers, first stages     1.2/3, 2.4/6   1.8/4.5, 3.6/9
+phase drivers, output stages    3/7.5 um       6/15 um
+=============================== ============== ==============
+
+On the same deck at ss ref's falling edge now reaches refh after 0.46 ns, ck
+0.69, ckb 0.82, T 1.31, Tb 1.56 and the last phase edge 3.09 ns, 2.02 ns
+before UP. The gaps there are 0.46 to 0.48 ns and true and complement lines
+cross within 16 ps. ``nov_modes.sp`` on the schematic gives the mode table's
+switch states in every mode as before, gaps of 249 to 251, 338 to 340 and
+191 to 194 ps at tt, ss and ff (the gap gates' one stage sets them on both
+sizes), the lower gate of each capacitor under 15 mV through the swaps, the
+swap 1.16 to 1.44 ns after ref falls at tt, and 1.06, 0.92 and 1.24 mW at tt,
+ss and ff (0.65 mW at tt before). The power is the price of the speed, and
+the drawn wire adds to it.
+
+``make cellcheck CORNER=ss`` on the drawing of 0622084 (435 CPU-seconds,
+the same figures as at 0acb90b) ends the swap 3.08 ns after ref falls and 2.02 ns before the next UP, against
+2.11 and 2.99 ns on the schematic (0.81 ns before UP at 9c5c483). The same
+run gives the drawn pump 1.416 and 1.253 times the schematic's charge for a
+100 ps and a 500 ps error (1.65 and 1.21 before); the pump's pulse path is
+not changed here.
+
+Notes without their positions (LVS of cp_sampler)
+  The first commit of these sizes rewrote the resized devices' notes in
+  ``cells/nonoverlap.sch`` without the coordinates that follow each text,
+  and xschem then netlisted 149 of the 228 devices. ``signoff extract
+  signoff/cp_sampler.toml`` failed LVS (179 NMOS in the layout, 139 in the
+  schematic, parallel ones as one). Fix: each note's position restored from
+  the version before; the netlist has 228 devices and ``signoff run
+  signoff/cp_sampler.toml`` ends SIGNOFF PASS (leak 5.14, 4.38 and 7.07 pA at
+  tt, ss and ff).
+
 Benches without the flip-flops
 ------------------------------
 The decks that loaded the flip-flops no longer do. The loop's transistor deck
