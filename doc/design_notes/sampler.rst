@@ -307,7 +307,9 @@ Open
   before). Bench loop's spur_ref was not run on this drawing.
 * Bench ``sampler`` costs 85 to 160 s of CPU a run. A start that cancels the
   settling of vctrl onto C1's node would let the ripple run end earlier.
-* Gap over 300 ps at ss (346 ps); power 0.69 mW against 0.5 mW.
+* Gap over 300 ps at ss (338 to 340 ps on the schematic). The phase
+  generator takes 1.06 mW at tt since it was sized for its drawn wire
+  (0.65 mW before), against 0.5 mW planned.
 * Switch resistance 1.14 kOhm at ss (1 kOhm asked).
 * The well ``nwh`` moves from vdd to vctrl at standby entry and back at
   wake and couples charge into the filter through the p+ junctions.
