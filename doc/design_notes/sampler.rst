@@ -295,7 +295,9 @@ At 0622084 the five samples read -79.27 to -58.93 dBc at tt, -71.51 to
 -63.54 dBc at ss and -85.65 to -58.08 dBc at ff, so the worst sample lies within
 0.5, 2.4 and 1.2 dB of the schematic's. The drawn cell's own part is
 92 uV at tt, 200 uV at ss and 52 uV at ff, and at ss it still sets the
-worst sample.
+worst sample. Bench standby at tt on 0622084 (105 C, cp_sampler extracted)
+reads 4.78 pA of leakage into the held filter, a wake error of 2.21 ppm, a
+wake step of 0.00703 mV and a relock in 1.455 us.
 
 Open
 ----
