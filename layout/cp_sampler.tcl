@@ -119,6 +119,9 @@ set kinds [dict create \
     shift [dict create locals {xb 0} \
         n [list "s1 $hvn 4 0.45 2 xb a vss vss" "s2 $hvn 4 0.45 2 h ab vss vss"] \
         p [list "s1 $hvp 0.5 1 1 xb h vdd vdd" "s2 $hvp 0.5 1 1 h xb vdd vdd"]] \
+    shift_ref [dict create locals {xb 0} \
+        n [list "s1 $hvn 6 0.45 2 xb a vss vss" "s2 $hvn 6 0.45 2 h ab vss vss"] \
+        p [list "s1 $hvp 0.5 1 1 xb h vdd vdd" "s2 $hvp 0.5 1 1 h xb vdd vdd"]] \
     trim [dict create locals {} \
         n [list "a $hvn 1 0.45 1 a in vss vss" "b $hvn 1 0.45 1 h inb vss vss"] \
         p [list "c $hvp 0.3 1 1 a h vdd vdd" "d $hvp 0.3 1 1 h a vdd vdd"]] \
@@ -129,12 +132,19 @@ set kinds [dict create \
     inv_b [dict create locals {} n "{n $hvn 1 0.45 1 y a vss vss}" p "{p $hvp 2.5 0.4 1 y a vdd vdd}"] \
     inv_c [dict create locals {} n "{n $hvn 1.5 0.45 1 y a vss vss}" p "{p $hvp 3 0.4 1 y a vdd vdd}"] \
     inv_d [dict create locals {} n "{n $hvn 1.5 0.45 1 y a vss vss}" p "{p $hvp 2 0.4 1 y a vdd vdd}"] \
+    inv_clock [dict create locals {} n "{n $hvn 2 0.45 1 y a vss vss}" p "{p $hvp 5 0.4 1 y a vdd vdd}"] \
     nand2 [dict create locals {x 0} \
         n [list "a $hvn 1.2 0.45 1 y a x vss" "b $hvn 1.2 0.45 1 x b vss vss"] \
         p [list "a $hvp 1.5 0.4 1 y a vdd vdd" "b $hvp 1.5 0.4 1 y b vdd vdd"]] \
     nand2_wide [dict create locals {x 0} \
         n [list "a $hvn 3 0.45 1 y a x vss" "b $hvn 3 0.45 1 x b vss vss"] \
         p [list "a $hvp 4 0.4 1 y a vdd vdd" "b $hvp 4 0.4 1 y b vdd vdd"]] \
+    nand2_decode [dict create locals {x 0} \
+        n [list "a $hvn 2.4 0.45 1 y a x vss" "b $hvn 2.4 0.45 1 x b vss vss"] \
+        p [list "a $hvp 3 0.4 1 y a vdd vdd" "b $hvp 3 0.4 1 y b vdd vdd"]] \
+    nor2_decode [dict create locals {z top} \
+        n [list "a $hvn 1.2 0.45 1 y a vss vss" "b $hvn 1.2 0.45 1 y b vss vss"] \
+        p [list "a $hvp 6 0.4 1 z a vdd vdd" "b $hvp 6 0.4 1 y b z vdd"]] \
     nand3 [dict create locals {x 0 u 1} \
         n [list "a $hvn 1.2 0.45 1 y a x vss" "b $hvn 1.2 0.45 1 x b u vss" "c $hvn 1.2 0.45 1 u c vss vss"] \
         p [list "a $hvp 1.5 0.4 1 y a vdd vdd" "b $hvp 1.5 0.4 1 y b vdd vdd" "c $hvp 1.5 0.4 1 y c vdd vdd"]] \
@@ -142,22 +152,27 @@ set kinds [dict create \
         n [list "a $hvn 0.6 0.45 1 y a vss vss" "b $hvn 0.6 0.45 1 y b vss vss"] \
         p [list "a $hvp 3 0.4 1 z a vdd vdd" "b $hvp 3 0.4 1 y b z vdd"]] \
     oai [dict create locals {x 0 z top} \
-        n [list "a $hvn 3.2 0.45 1 y a x vss" "b $hvn 3.2 0.45 1 x b vss vss" "c $hvn 3.2 0.45 1 x c vss vss"] \
-        p [list "a $hvp 4 0.4 1 y a vdd vdd" "b $hvp 3 0.4 1 z b vdd vdd" "c $hvp 3 0.4 1 y c z vdd"]] \
+        n [list "a $hvn 4.8 0.45 1 y a x vss" "b $hvn 4.8 0.45 1 x b vss vss" "c $hvn 4.8 0.45 1 x c vss vss"] \
+        p [list "a $hvp 6 0.4 1 y a vdd vdd" "b $hvp 4.5 0.4 1 z b vdd vdd" "c $hvp 4.5 0.4 1 y c z vdd"]] \
     drive [dict create locals {w 0 v 1} \
         n [list "t $hvn 1.2 0.45 1 a vdd w vss" "v $hvn 2.4 0.45 1 v a vss vss" \
                "x $hvn 3 0.45 1 y w vss vss" "xb $hvn 3 0.45 1 yb v vss vss"] \
         p [list "t $hvp 3 0.4 1 a vss w vdd" "v $hvp 6 0.4 1 v a vdd vdd" \
                "x $hvp 7.5 0.4 1 y w vdd vdd" "xb $hvp 7.5 0.4 1 yb v vdd vdd"]] \
+    drive_phase [dict create locals {w 0 v 1} \
+        n [list "t $hvn 1.8 0.45 1 a vdd w vss" "v $hvn 3.6 0.45 1 v a vss vss" \
+               "x $hvn 6 0.45 1 y w vss vss" "xb $hvn 6 0.45 1 yb v vss vss"] \
+        p [list "t $hvp 4.5 0.4 1 a vss w vdd" "v $hvp 9 0.4 1 v a vdd vdd" \
+               "x $hvp 15 0.4 1 y w vdd vdd" "xb $hvp 15 0.4 1 yb v vdd vdd"]] \
     toggle [dict create locals {a 0 ab 1 af top s top-1} \
         n [list "tm $hvn 0.6 0.45 1 tb ckb a vss" "m1 $hvn 0.6 0.45 1 ab a vss vss" \
                "m2 $hvn 0.3 0.45 1 af ab vss vss" "tmf $hvn 0.3 0.45 1 af ck a vss" \
-               "ts $hvn 0.6 0.45 1 ab ck s vss" "s1 $hvn 0.6 0.45 1 t s vss vss" \
-               "s2 $hvn 0.6 0.45 1 tb t vss vss" "tsf $hvn 0.3 0.45 1 tb ckb s vss"] \
+               "ts $hvn 0.6 0.45 1 ab ck s vss" "s1 $hvn 1.2 0.45 1 t s vss vss" \
+               "s2 $hvn 2.4 0.45 1 tb t vss vss" "tsf $hvn 0.3 0.45 1 tb ckb s vss"] \
         p [list "tm $hvp 1.5 0.4 1 tb ck a vdd" "m1 $hvp 1.5 0.4 1 ab a vdd vdd" \
                "m2 $hvp 0.6 0.4 1 af ab vdd vdd" "tmf $hvp 0.6 0.4 1 af ckb a vdd" \
-               "ts $hvp 1.5 0.4 1 ab ckb s vdd" "s1 $hvp 1.5 0.4 1 t s vdd vdd" \
-               "s2 $hvp 1.5 0.4 1 tb t vdd vdd" "tsf $hvp 0.6 0.4 1 tb ck s vdd"]] \
+               "ts $hvp 1.5 0.4 1 ab ckb s vdd" "s1 $hvp 3 0.4 1 t s vdd vdd" \
+               "s2 $hvp 6 0.4 1 tb t vdd vdd" "tsf $hvp 0.6 0.4 1 tb ck s vdd"]] \
 ]
 
 # floorplan
@@ -170,23 +185,23 @@ set kinds [dict create \
 set pairs {
     low {base 12 tracks 18}
     mid {base 49 tracks 21}
-    top {base 89.5 tracks 32}
+    top {base 89.5 tracks 41}
 }
 
 set segments {
     {low 0 {
-        {gate lr inv_lv {a ref y lr_ab}}
+        {gate lr inv_lv2 {a ref y lr_ab}}
         {gate lm1 inv_lv {a m1 y lm1_ab}}
         {gate lm0 inv_lv {a m0 y lm0_ab}}
         {gate lps1 inv_lv {a ps1 y lps1_ab}}
         {gate lps0 inv_lv {a ps0 y lps0_ab}}
-        {gate sr shift {a ref ab lr_ab h refh}}
+        {gate sr shift_ref {a ref ab lr_ab h refh}}
         {gate sm1 shift {a m1 ab lm1_ab h m1h}}
         {gate sm0 shift {a m0 ab lm0_ab h m0h}}
         {gate sps1 shift {a ps1 ab lps1_ab h ps1h}}
         {gate sps0 shift {a ps0 ab lps0_ab h ps0h}}
-        {gate ck inv_b {a refh y ck}}
-        {gate ckb inv_b {a ck y ckb}}
+        {gate ck inv_clock {a refh y ck}}
+        {gate ckb inv_clock {a ck y ckb}}
         {gate ft toggle {ck ck ckb ckb t T tb Tb}}
     }}
     {low 102 {
@@ -212,16 +227,16 @@ set segments {
         {gate sdn pulse {in dn inb dnb_l ib ib h dn_h}}
     }}
     {mid 0 {
-        {gate shaw nand2 {a qm1 b n2 y shaw}}
-        {gate pmaw nand2 {a qm0b b n1 y pmaw}}
-        {gate shbw nand2 {a qm1 b n3 y shbw}}
-        {gate pmbw nor2 {a qm1b b n4 y pmbw}}
+        {gate shaw nand2_decode {a qm1 b n2 y shaw}}
+        {gate pmaw nand2_decode {a qm0b b n1 y pmaw}}
+        {gate shbw nand2_decode {a qm1 b n3 y shbw}}
+        {gate pmbw nor2_decode {a qm1b b n4 y pmbw}}
         {gate tr inv_a {a trb y tr}}
         {gate trb nand2 {a qm1b b qm0 y trb}}
-        {gate n2 nand2 {a qm0b b T y n2}}
-        {gate n1 nand2 {a qm1 b Tb y n1}}
-        {gate n3 nand2 {a qm0b b Tb y n3}}
-        {gate n4 nor2 {a qm0 b T y n4}}
+        {gate n2 nand2_decode {a qm0b b T y n2}}
+        {gate n1 nand2_decode {a qm1 b Tb y n1}}
+        {gate n3 nand2_decode {a qm0b b Tb y n3}}
+        {gate n4 nor2_decode {a qm0 b T y n4}}
         {gate sbhn nand2 {a qm1 b qm0 y sbhn}}
         {gate sbh inv_b {a sbhn y sbh}}
         {gate sbhb inv_a {a sbh y sbhb}}
@@ -273,10 +288,10 @@ set segments {
         {gate shan oai {a shaw b pmab c tr y shan}}
         {gate pmbn oai {a pmbw b shbb c vss y pmbn}}
         {gate shbn oai {a shbw b pmbb c vss y shbn}}
-        {gate dpa drive {a pman y pma yb pmab}}
-        {gate dsa drive {a shan y sha yb shab}}
-        {gate dpb drive {a pmbn y pmb yb pmbb}}
-        {gate dsb drive {a shbn y shb yb shbb}}
+        {gate dpa drive_phase {a pman y pma yb pmab}}
+        {gate dsa drive_phase {a shan y sha yb shab}}
+        {gate dpb drive_phase {a pmbn y pmb yb pmbb}}
+        {gate dsb drive_phase {a shbn y shb yb shbb}}
     }}
     {top 102 {
         {col {{MNLO sg13_hv_nmos 16 0.45 4 vlo plo pin vss}} {{MPLO sg13_hv_pmos 40 0.4 8 vlo plob pin vdd}}}
@@ -619,32 +634,45 @@ set tracks {
         1 {out/n}
         3 {vctrl/n}
         5 {vss}
-        6 {pmaw shan sha sel}
-        7 {shaw pmbn shb sbhbc tl}
-        8 {pmbw shbn pre zd o1}
-        9 {shbw pma nwh zs}
-        10 {tr pmbb dum}
-        11 {pman pmb gdn_o xn}
-        12 {shab xp}
-        13 {pmab cd yn}
-        14 {shbb cu yp}
-        15 {sbh}
-        16 {sbhb gdn_d}
-        17 {preb}
-        18 {pin}
-        19 {plo}
-        20 {plob c1n}
-        21 {pmid gup_o}
-        22 {pmidb}
-        23 {phi gup_d}
-        24 {phib}
-        25 {vlo vmid vhi}
-        26 {vdd}
-        28 {vctrl/p}
-        30 {out/p}
-        31 {csa/p csb/p}
+        6 {pmaw shab sel}
+        7 {sbhbc tl}
+        8 {shaw pmab zd o1}
+        9 {zs}
+        10 {pmbw shbb dum}
+        11 {gdn_o xn}
+        12 {shbw pmbb xp}
+        13 {cd yn}
+        14 {pman pma cu yp}
+        16 {shan sha gdn_d}
+        18 {pmbn pmb}
+        20 {shbn shb c1n}
+        21 {gup_o}
+        22 {tr pre}
+        23 {sbhb gup_d}
+        24 {sbh}
+        25 {preb}
+        26 {pin}
+        27 {nwh}
+        28 {plo}
+        29 {plob}
+        30 {pmid}
+        31 {pmidb}
+        32 {phi}
+        33 {phib}
+        34 {vlo vmid vhi}
+        35 {vdd}
+        37 {vctrl/p}
+        39 {out/p}
+        40 {csa/p csb/p}
     }
 }
+
+# The eight phase lines of the top pair take every other track, with a vss
+# shield on each track between them and above the last, over their whole run.
+# Neighbouring phase lines coupled 7 to 13 fF, unequally in the two paths, and
+# put a 50 MHz spur on vctrl. Each shield is tied to vss beside the last
+# driver and at the sampler's axis.
+set shields {top {7 9 11 13 15 17 19 21} 4.0 193.5 92.2}
 
 set track_of {}
 dict for {pair table} $tracks {
@@ -688,6 +716,19 @@ foreach link $links {
 # The capacitors' risers come down through slots in the top PMOS row: CsA's
 # and CsB's beside the axis to both tracks of their plates, the Metal5 sheet's
 # at the axis, and the pump's dummy's to the right of its slot.
+# vctrl's tracks run out past CsA's columns as far as they run past CsB's on
+# the way to the pump, so that the phase risers of both paths cross them
+# alike. Path B's risers alone crossed them, and the share lines' kick into
+# vctrl differed by 0.033 fF between the paths.
+foreach device $placed {
+    lassign $device pair side ox owner name model w l nf
+    if {$name eq "MPDPBout"} {
+        set outer [expr {$ox + [lindex [dict get [device_cell $model $w $l $nf] bbox] 2]}]
+    }
+}
+set reach [expr {2 * $axis - $outer}]
+attach top vctrl n $reach
+attach top vctrl p $reach
 set dummy [lindex [dict get $slots dummy] 1]
 foreach side {n p} {
     attach top csa $side [expr {$axis - 0.8}]
@@ -846,6 +887,19 @@ dict for {pair table} $spans {
         if {![is_local $pair $key]} { draw_track $pair $key 0 }
     }
 }
+
+# shields
+lassign $shields pair indices x0 x1 tie
+set ys [list [track_y $pair vss]]
+foreach index $indices {
+    set ty [pair_y $pair track $index]
+    paint_box metal3 [expr {$x0 - 0.15}] [expr {$ty - 0.1}] [expr {$x1 + 0.15}] [expr {$ty + 0.1}]
+    via_stack $tie $ty via3
+    via_stack $axis $ty via3
+    lappend ys $ty
+}
+via_stack $tie [track_y $pair vss] via3
+vertical metal4 $tie [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
 
 # ports, labelled at the left end of the first track of their net
 set ports {vdd vddl vss ib up dn t0 t1 t2 t3 ref m1 m0 ps1 ps0 vlo vmid vhi vctrl c1n}
