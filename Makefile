@@ -48,10 +48,11 @@ build/lvs/cp_sampler.spice: $(DRAWN)
 	grep -hv '^cw_' $^ > $@
 
 # The drawn cp_sampler against its schematic in the loop's own deck, outside CI:
-# the pump's charge for one late feedback edge and the capacitors' swap.
+# the pump's charge against phase error and the capacitors' swap, at every corner.
+CELLCHECK_CORNERS ?= tt ss ff
 cellcheck: netlist layout
 	signoff extract signoff/cp_sampler.toml
-	$(PYTHON) benches/cellcheck.py --corner $(CORNER)
+	@set -e; for c in $(CELLCHECK_CORNERS); do $(PYTHON) benches/cellcheck.py --corner $$c; done
 
 # One unit deck at one corner: make unit DECK=benches/unit/ring_tb.sp CORNER=tt
 CORNER ?= tt

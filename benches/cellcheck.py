@@ -8,12 +8,13 @@ import time
 import numpy as np
 
 import benchenv
+import ladder
 import measure
 import modelmeas
+import pll
 import sampler
 import spicerun
 
-ERRORS = (100e-12, 500e-12)
 PERIOD = 10e-9
 FIRST = 1e-9                 # the first rising edge of refin and fdiv
 STEP_CYCLE = 5
@@ -122,42 +123,68 @@ def figures(lates, zero, vddl, vdd):
     return steps, delay, margin
 
 
+def ratio_rows(ladders):
+    """(error, schematic step, extraction step, their ratio) at every ladder error but the aligned one."""
+    rows = []
+    for (e, _, sch), (e_ext, _, ext) in zip(ladders["schematic"]["rows"], ladders["extraction"]["rows"]):
+        if e != e_ext:
+            raise CheckError("the two ladders are not at the same errors")
+        if e == 0:
+            continue
+        if sch == 0 or (sch > 0) != (e > 0):
+            raise CheckError(f"the schematic's charge at {e * 1e12:+.0f} ps has the wrong sign or none")
+        rows.append((e, sch, ext, ext / sch))
+    return rows
+
+
 def main():
     ap = argparse.ArgumentParser(description="cp_sampler as drawn against its schematic in the loop's own deck")
     ap.add_argument("--corner", required=True)
+    ap.add_argument("--finer", action="store_true", help="the ladder with finer steps, to check that it has converged")
     args = ap.parse_args()
     start = time.time()
     ctx = benchenv.Context(args.corner)
     cells = {"schematic": ctx.netlist.read_text(), "extraction": extracted_cells()}
+    stepping = ladder.STEPPING.finer() if args.finer else ladder.STEPPING
+    vmid = pll.measure_presets(ctx)[1]
 
     paths = {}
     for cell, text in cells.items():
         ctx.netlist = ctx.folder / f"cells_{cell}.spice"
         ctx.netlist.write_text(text)
-        guess = ctx.deck(f"{cell}_op", check_deck(ctx.vddl, None, 0.0), levels=("cp_sampler",))
-        paths[cell] = guess
+        paths[cell] = ctx.deck(f"{cell}_op", check_deck(ctx.vddl, None, 0.0), levels=("cp_sampler",))
     ctx.run_many(list(paths.values()))
     runs = {}
     for cell in cells:
         ctx.netlist = ctx.folder / f"cells_{cell}.spice"
         nodeset = sampler.nodeset_lines(paths[cell].parent)
-        for error in ERRORS + (0.0,):
-            name = f"{cell}_{error * 1e12:.0f}ps"
-            runs[(cell, error)] = ctx.deck(name, check_deck(ctx.vddl, nodeset, error), levels=("cp_sampler",))
+        runs[cell] = ctx.deck(f"{cell}_aligned", check_deck(ctx.vddl, nodeset, 0.0), levels=("cp_sampler",))
     ctx.run_many(list(runs.values()))
 
-    def read(cell, error):
-        return measure.read_columns(runs[(cell, error)].parent / "check.txt", list(SAVED))
-
-    found = {}
+    ladders = {}
     for cell in cells:
-        steps, delay, margin = figures([read(cell, e) for e in ERRORS], read(cell, 0.0), ctx.vddl, ctx.vdd)
-        found[cell] = steps
-        print(f"{cell}: c1n " + ", ".join(f"{v * 1e3:.3f} mV for {e * 1e12:.0f} ps" for v, e in zip(steps, ERRORS))
-              + f"; swap done {delay * 1e9:.2f} ns after ref falls, {margin * 1e9:.2f} ns before the next UP")
-    print(f"run: cellcheck at {ctx.corner} (pfd, cp_sampler, lpf, v2i and bias; trim {sampler.RESET_CODE})")
-    for k, error in enumerate(ERRORS):
-        print(f"charge_ratio_{error * 1e12:.0f}ps = {found['extraction'][k] / found['schematic'][k]:.3f}")
+        ctx.netlist = ctx.folder / f"cells_{cell}.spice"
+        zero = measure.read_columns(runs[cell].parent / "check.txt", list(SAVED))
+        _, delay, margin = figures([], zero, ctx.vddl, ctx.vdd)
+        ladders[cell] = ladder.measure_ladder(ctx, vmid, sampler.RESET_CODE, tag=f"{cell}_ladder", stepping=stepping)
+        found = ladders[cell]
+        print(f"{cell}: swap done {delay * 1e9:.2f} ns after ref falls, {margin * 1e9:.2f} ns before the next UP; "
+              f"ladder slope {found['slope'] * 1e6:.2f} uA within +-{ladder.SLOPE_SPAN * 1e12:.0f} ps, signs differ "
+              f"by {100 * found['odd']:.2f} % from {ladder.ODD_FROM * 1e12:.0f} ps and {found['floor'] * 1e15:.3f} fC "
+              f"below; carry {100 * found['carry']:.1f} %; aligned charge {np.mean(found['aligned']) * 1e15:+.3f} fC; "
+              f"CsA {found['csa'] * 1e15:.1f} fF, CsB {found['csb'] * 1e15:.1f} fF, share switch {found['ron']:.0f} Ohm")
+    print("fdiv late (ps), charge beside the aligned run on the schematic and the extraction (fC), ratio:")
+    for e, sch, ext, ratio in ratio_rows(ladders):
+        print(f"  {e * 1e12:+5.0f}  {sch * 1e15:+8.3f}  {ext * 1e15:+8.3f}  {ratio:.3f}")
+    print(f"run: cellcheck at {ctx.corner} (pfd, cp_sampler, lpf, v2i and bias; trim {sampler.RESET_CODE}; "
+          f"vctrl held at vmid {vmid:.3f} V for the ladder; {stepping})")
+    by_error = {row[0]: row[3] for row in ratio_rows(ladders)}
+    print(f"charge_ratio_slope = {ladders['extraction']['slope'] / ladders['schematic']['slope']:.3f}")
+    for e in (100e-12, -100e-12, 500e-12, -500e-12):
+        sign = "late" if e > 0 else "early"
+        print(f"charge_ratio_{abs(e) * 1e12:.0f}ps_{sign} = {by_error[e]:.3f}")
+    print(f"odd_schematic_pct = {100 * ladders['schematic']['odd']:.2f}")
+    print(f"odd_schematic_floor_fc = {ladders['schematic']['floor'] * 1e15:.3f}")
     print(spicerun.cost_line("cellcheck", ctx.corner, time.time() - start))
     return 0
 

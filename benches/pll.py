@@ -8,6 +8,7 @@ import numpy as np
 
 import benchenv
 import decks
+import ladder
 import leakmeas
 import modelmeas
 import modelrun
@@ -94,7 +95,7 @@ def late_flag_misses(ctx, log):
     return misses
 
 
-def loop_over_bands(curves, vcs, icp, r, c1, c2, cs, ron, log):
+def loop_over_bands(curves, vcs, icp, r, c1, c2, cs, ron, log, cout=0.0):
     """Every band and N whose target lies between vlo and vhi on that band, at
     every trim code the logic can pick from its counts at vlo and vhi: the loop
     figures at the local slope where it locks. The code that the ratio of the
@@ -110,7 +111,7 @@ def loop_over_bands(curves, vcs, icp, r, c1, c2, cs, ron, log):
             by_ratio = tuning.trim_code(icp, chord / n, TARGET_GAIN)
             codes = tuning.rtl_trim_codes(fs[0], fs[-1], n)
             for code in codes:
-                lp = loopmodel.Loop(icp=icp[code], kvco_n=slope / n, r=r, c1=c1, c2=c2, cs=cs, ron=ron)
+                lp = loopmodel.Loop(icp=icp[code], kvco_n=slope / n, r=r, c1=c1, c2=c2, cs=cs, ron=ron, cout=cout)
                 fc, pm, bw = lp.figures()
                 rows.append((b, n, v, slope / n, code, icp[code], fc, pm, bw))
                 log(f"  band {b:2d} N {n}: lock {v:.3f} V, Kvco/N {slope/n/1e6:6.2f} MHz/V, trim {code:2d} "
@@ -121,6 +122,66 @@ def loop_over_bands(curves, vcs, icp, r, c1, c2, cs, ron, log):
     if not rows:
         raise BenchError("no band reaches any target between vlo and vhi")
     return rows
+
+
+def lock_code(curves, vcs):
+    """The trim code the logic picks most often over every band and N that
+    locks between vlo and vhi (the lower of a tie)."""
+    count = {}
+    for b in sorted(curves):
+        fs = curves[b]
+        for n, target in tuning.targets():
+            if fs[0] <= target <= fs[-1]:
+                for code in tuning.rtl_trim_codes(fs[0], fs[-1], n):
+                    count[code] = count.get(code, 0) + 1
+    if not count:
+        raise BenchError("no band reaches any target between vlo and vhi")
+    return min(count, key=lambda code: (-count[code], code))
+
+
+def drawn_pump(ctx, icp_dc, v_lock, code, log, tag="ladder"):
+    """The pump's gain where the loop sits, read on the cells as ctx gives
+    them (the extracted cp_sampler when it is drawn): the ladder of net charge
+    against phase error at code and v_lock. Every code's DC current is scaled
+    by the ladder's slope over the DC current at that code. Returns the
+    scaled currents and the ladder (ladder.measure_ladder)."""
+    found = ladder.measure_ladder(ctx, v_lock, code, tag=tag)
+    log(f"ladder at {ctx.corner}, code {code}, vctrl held at {v_lock:.3f} V (pfd and cp_sampler, {ctx.view()}):")
+    for e, q, step in found["rows"]:
+        chord = f", {found['chords'][e] * 1e6:.1f} uA" if e else ""
+        log(f"  fdiv {e * 1e12:+5.0f} ps: {q * 1e15:+8.3f} fC, {step * 1e15:+8.3f} fC beside the aligned cycles{chord}")
+    scale = found["slope"] / icp_dc[code]
+    log(f"ladder slope within +-{ladder.SLOPE_SPAN * 1e12:.0f} ps {found['slope'] * 1e6:.2f} uA, "
+        f"{scale:.3f} times the schematic cp's DC current at code {code} ({icp_dc[code] * 1e6:.1f} uA); "
+        f"the two signs differ by at most {100 * found['odd']:.2f} % of the slope's charge from "
+        f"{ladder.ODD_FROM * 1e12:.0f} ps, {found['floor'] * 1e15:.3f} fC below")
+    log(f"sampling capacitors as they share: CsA {found['csa'] * 1e15:.1f} fF, CsB {found['csb'] * 1e15:.1f} fF, "
+        f"cell's own on vctrl {found['wire'] * 1e15:.1f} fF; share switch {found['ron']:.0f} Ohm "
+        f"(vctrl stepped {ladder.STEP_V * 1e3:.0f} mV, {ctx.view()})")
+    log(f"pump's output node keeps {100 * found['carry']:.1f} % of a cycle's charge for the next path "
+        f"({output_cap(found) * 1e15:.0f} fF beside the mean Cs; {found['output'] * 1e15:.0f} fF from vctrl's step)")
+    return icp_dc * scale, found
+
+
+def output_cap(found):
+    """The pump's output node (F) that keeps found's carry of the charge when
+    it shares with a sampling capacitor of their mean."""
+    return found["carry"] / (1 - found["carry"]) * (found["csa"] + found["csb"]) / 2
+
+
+def drawn_offset(measured, found, icp, code, log):
+    """The model's offset charges with the drawn cell's aligned charge at the
+    ladder's voltage in place of the schematic pump's at vmid, brought to the
+    offset's code by the ratio of the currents; vlo and vhi keep their
+    difference from vmid (the mirror's output resistance, which the wire does
+    not change)."""
+    aligned = np.array(found["aligned"])
+    q = float(np.mean(aligned)) * icp[modelmeas.TRIM_CODE] / icp[code]
+    shift = q - measured["q_offset_vmid"]
+    log(f"pump offset charge on the drawn cell {q * 1e15:+.3f} fC at code {modelmeas.TRIM_CODE} "
+        f"(aligned cycles {aligned.min() * 1e15:+.3f} to {aligned.max() * 1e15:+.3f} fC at code {code}); "
+        f"the model's offsets move by {shift * 1e15:+.3f} fC")
+    return dict(measured, **{name: measured[name] + shift for name in ("q_offset_vlo", "q_offset_vmid", "q_offset_vhi")})
 
 
 def model_blocks(ctx, presets, ron, log, leak_pa=None):
@@ -148,22 +209,24 @@ def blocks(ctx, log):
     vlo, vmid, vhi = measure_presets(ctx)
     log(f"presets at {ctx.corner}: vlo {vlo:.3f} V, vmid {vmid:.3f} V, vhi {vhi:.3f} V (bias, schematic)")
     vcs = (vlo, vmid, vhi)     # the lock range the calibration allows
-    icp, iup, idn = measure_pump(ctx, vmid)
-    log("pump codes (uA, mean of UP and DN at vmid): " + " ".join(f"{x*1e6:.1f}" for x in icp))
-    log(f"pump UP/DN mismatch worst {100*np.max(np.abs(iup-idn)/icp):.2f} % (cp, schematic)")
+    icp_dc, iup, idn = measure_pump(ctx, vmid)
+    log("pump codes (uA, mean of UP and DN at vmid): " + " ".join(f"{x*1e6:.1f}" for x in icp_dc) + " (cp, schematic)")
+    log(f"pump UP/DN mismatch worst {100*np.max(np.abs(iup-idn)/icp_dc):.2f} % (cp, schematic)")
     r, c1, c2 = measure_filter(ctx, vmid)
-    csa, csb, ron, ron_pump = leakmeas.sampling_caps(ctx, vmid)
-    cs = (csa + csb) / 2
-    log(f"sampler: CsA {csa*1e15:.1f} fF, CsB {csb*1e15:.1f} fF, Ron share side {ron:.0f} Ohm, "
-        f"pump side {ron_pump:.0f} Ohm (cp_sampler, schematic)")
     log(f"filter: R {r/1e3:.2f} kOhm, C1 {c1*1e12:.2f} pF, C2 {c2*1e12:.3f} pF (lpf, schematic)")
+    csa, csb, ron_schematic, ron_pump = leakmeas.sampling_caps(ctx, vmid)
+    log(f"sampler alone: CsA {csa*1e15:.1f} fF, CsB {csb*1e15:.1f} fF, Ron share side {ron_schematic:.0f} Ohm, "
+        f"pump side {ron_pump:.0f} Ohm (sampler, schematic)")
     curves, _ = oscbench.measure_bands(ctx, list(range(32)), vcs, tag="blk")
-    rows = loop_over_bands(curves, vcs, icp, r, c1, c2, cs, ron, log)
+    code = lock_code(curves, vcs)
+    icp, found = drawn_pump(ctx, icp_dc, vmid, code, log)
+    cs, ron = (found["csa"] + found["csb"]) / 2, found["ron"]
+    rows = loop_over_bands(curves, vcs, icp, r, c1, c2, cs, ron, log, output_cap(found))
     codes = [row[4] for row in rows]
     if 0 in codes or 15 in codes:
         log("  note: a trim code sits at an end of its range")
     misses = late_flag_misses(ctx, log)
-    model = model_blocks(ctx, (vlo, vmid, vhi), ron, log)
+    model = drawn_offset(model_blocks(ctx, (vlo, vmid, vhi), ron, log), found, icp, code, log)
     return dict(presets=(vlo, vmid, vhi), vcs=vcs, icp=icp, filter=(r, c1, c2, cs), ron=ron, curves=curves, rows=rows,
                 late_misses=misses, model=model)
 
@@ -274,9 +337,8 @@ def held_codes(ctx, log, presets, leak_pa):
     parameters (tables of the measured bands only, with the standby leakage
     leak_pa) and {M: (band, trim)}."""
     vlo, vmid, vhi = presets
-    icp, _, _ = measure_pump(ctx, vmid)
+    icp_dc, _, _ = measure_pump(ctx, vmid)
     r, c1, c2 = measure_filter(ctx, vmid)
-    csa, csb, ron, _ = leakmeas.sampling_caps(ctx, vmid)
     f_at_vmid, at_vmid = oscbench.at_one_voltage(ctx, vmid, "sby_search")
 
     chosen, start = {}, None
@@ -307,10 +369,14 @@ def held_codes(ctx, log, presets, leak_pa):
     for m, b in chosen.items():
         codes[m] = (b, tuning.rtl_trim_code(curves[b][0], curves[b][2], 4 * m))
         log(f"  held codes at {ctx.temp:g} C, M {m}: band {b} ({curves[b][1]/1e9:.3f} GHz at vmid), trim {codes[m][1]}")
+    trims = [trim for _, trim in codes.values()]
+    code = min(set(trims), key=lambda c: (-trims.count(c), c))
+    icp, found = drawn_pump(ctx, icp_dc, vmid, code, log)
+    cs, ron = (found["csa"] + found["csb"]) / 2, found["ron"]
     log(f"blocks at {ctx.temp:g} C: Icp at code 7 {icp[7]*1e6:.1f} uA, R {r/1e3:.2f} kOhm, C1 {c1*1e12:.2f} pF, "
-        f"Cs {(csa+csb)/2*1e15:.0f} fF, Ron {ron:.0f} Ohm; {len(at_vmid)} bands searched at vmid")
-    params = modelrun.params_for_bands(presets, icp, (r, c1, c2, (csa + csb) / 2), curves,
-                                       **model_blocks(ctx, presets, ron, log, leak_pa))
+        f"Cs {cs*1e15:.0f} fF, Ron {ron:.0f} Ohm; {len(at_vmid)} bands searched at vmid")
+    measured = drawn_offset(model_blocks(ctx, presets, ron, log, leak_pa), found, icp, code, log)
+    params = modelrun.params_for_bands(presets, icp, (r, c1, c2, cs), curves, **measured)
     log_params(params, ctx.folder / f"model_{ctx.corner}.params", log)
     return params, codes
 
@@ -331,7 +397,8 @@ def main():
     if args.stage == "blocks":
         res = blocks(ctx, log)
         rows = res["rows"]
-        print("run: blocks at " + ctx.corner + " (gains from the block benches, schematic; loop figures from model/loop.py)")
+        print(f"run: blocks at {ctx.corner} (pump gain, Cs and Ron from the ladder on {ctx.view()}, filter and ring "
+              "from the schematic blocks; loop figures from model/loop.py)")
         print(f"bw_min_mhz = {min(r[8] for r in rows)/1e6:.3f}")
         print(f"bw_max_mhz = {max(r[8] for r in rows)/1e6:.3f}")
         print(f"pm_min_deg = {min(r[7] for r in rows):.2f}")
@@ -343,7 +410,8 @@ def main():
         for row in cold["cases"]:
             log(f"  model cold start, M {row['m']}: band {row['band']}, trim {row['trim']}, "
                 f"lock {row['lock_us']:.2f} us, 100 ppm {row['ppm_us']:.2f} us")
-        print("run: cold start at " + ctx.corner + " (real-number model around the RTL, parameters from the block benches, schematic)")
+        print(f"run: cold start at {ctx.corner} (real-number model around the RTL, parameters from the block benches, "
+              f"pump and sampler from {ctx.view()})")
         print(f"coldstart_us = {cold['coldstart_us']:.3f}")
         print(f"coldstart_ppm_us = {cold['ppm_us']:.3f}")
     elif args.stage == "standby":

@@ -457,18 +457,19 @@ def run(ctx, log):
     vlo, vmid, vhi = pll.measure_presets(ctx)
     log(f"presets at {ctx.corner}: vlo {vlo:.3f} V, vmid {vmid:.3f} V, vhi {vhi:.3f} V (bias, schematic)")
     band, vcs, fs, points = choose_band(ctx, vlo, vmid, vhi, log)
-    icp, iup, idn = pll.measure_pump(ctx, vmid)
+    icp_dc, iup, idn = pll.measure_pump(ctx, vmid)
     code = tuning.rtl_trim_code(fs[1], fs[3], N_LOOP)
     v_lock, slope = tuning.lock_point(vcs, fs, N_LOOP * F_REF)
-    log(f"trim code {code}: Icp {icp[code]*1e6:.1f} uA (UP {iup[code]*1e6:.1f}, DN {idn[code]*1e6:.1f}); "
+    log(f"trim code {code}: Icp {icp_dc[code]*1e6:.1f} uA (UP {iup[code]*1e6:.1f}, DN {idn[code]*1e6:.1f}; cp, schematic); "
         f"lock expected at {v_lock:.3f} V, Kvco/N {slope/N_LOOP/1e6:.2f} MHz/V")
+    icp, found = pll.drawn_pump(ctx, icp_dc, v_lock, code, log)
     coef, dlo, dhi, resid = fit_tuning([p["va"] for p in points], [p["vb"] for p in points], fs)
     log(f"phase-domain ring fitted on {len(fs)} points, worst error {100*resid:.3f} %")
     diodes = ring_inputs(ctx.netlist.read_text())
     r, c1, c2 = pll.measure_filter(ctx, vmid)
-    csa, csb, ron, _ = leakmeas.sampling_caps(ctx, vmid)
-    cs = (csa + csb) / 2
-    lp = loopmodel.Loop(icp=icp[code], kvco_n=slope / N_LOOP, r=r, c1=c1, c2=c2, cs=cs, ron=ron)
+    cs, ron = (found["csa"] + found["csb"]) / 2, found["ron"]
+    lp = loopmodel.Loop(icp=icp[code], kvco_n=slope / N_LOOP, r=r, c1=c1, c2=c2, cs=cs, ron=ron,
+                        cout=pll.output_cap(found))
     before, after = run_lengths(lp, vmid - v_lock)
     log(f"settling run: the {STEP*1e12:.0f} ps step {before} cycles after the divider's release (at least {LAST + 10} "
         f"after lock), then {after} cycles (the loop's equations settle within {SETTLED*STEP*1e12:.0f} ps in "
@@ -510,6 +511,7 @@ def run(ctx, log):
     response, offset = write_step(deck.parent / "step_errors.txt", t_err, err, t_step)
     log(f"settling run: offset before the step {offset*1e12:.1f} ps; after it (ps): "
         + " ".join(f"{e*1e12:.0f}" for e in response[:60:5]))
+    measured = pll.drawn_offset(measured, found, icp, code, log)
     params = modelrun.params_for_bands((vlo, vmid, vhi), icp, (r, c1, c2, cs), {band: fs[1:4]},
                                        **measured)
     pll.log_params(params, ctx.folder / f"model_{ctx.corner}.params", log)

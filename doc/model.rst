@@ -143,16 +143,21 @@ corner.
 parameter                              nominal              source, at the bench's corner
 ====================================== ==================== ==============================================
 ``f_vlo_b``, ``f_vmid_b``, ``f_vhi_b`` plan (Hz)            transistor ring with its loads, at the presets
-``icp_k``, k = 0 to 15                 24 µA × 1.097^k      pump, mean of UP and DN at vmid
+``icp_k``, k = 0 to 15                 24 µA × 1.097^k      pump, mean of UP and DN at vmid, each scaled
+                                                            by the ladder's slope over the DC current at
+                                                            the lock code (see below)
 ``vlo``, ``vmid``, ``vhi``             1.25, 1.65, 2.05 V   bias (presets)
 ``r``, ``c1``, ``c2``                  14 kΩ, 30 pF, 0.7 pF filter admittance at 1 kHz and 1 GHz
-``cs``, ``ron``                        0.6 pF, 1 kΩ         sampler admittance: mean of CsA and CsB, the
-                                                            larger share-side switch resistance
+``cs``, ``ron``                        0.6 pF, 1 kΩ         the ladder's run: mean of CsA and CsB as each
+                                                            takes a 50 mV step of vctrl, the larger
+                                                            share time constant over its capacitor
 ``r_preset``                           1 kΩ                 bias and sampler in preset, both filter nodes
                                                             driven together at 10 kHz: 2/Re(*Y*), the
                                                             largest of vlo, vmid and vhi
 ``q_offset_vlo``, ``_vmid``, ``_vhi``  0 C                  pump with its bias, equal 250 ps UP and DN
-                                                            pulses at code 7, out at each preset
+                                                            pulses at code 7, out at each preset, all
+                                                            three moved so that vmid's is the ladder's
+                                                            aligned charge (brought to code 7)
 ``leak_a``                             100 pA               cp_sampler in standby, filter nodes forced,
                                                             worst magnitude over the presets
 ``pfd_reset_s``                        246 ps               detector run: UP and DN width at vddl/2 with
@@ -208,6 +213,50 @@ and frequency error after a wake, measured by bench standby at 105 C; where no
 wake is run they stay at 2 ns and zero. The divider's hold and release are the model's
 ``cml_div4`` and ``tspc_div`` behaviour, taken from the divider's own benches,
 and have no parameter here.
+
+Pump gain and sampler from the drawn cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pump's gain, the sampling capacitors and the share switch come from one
+run on the cells as the bench is given them, so from the extracted cp_sampler
+once it is drawn (``benches/ladder.py``, ``pll.drawn_pump``). The real detector
+drives cp_sampler, fed by the bias, with vctrl held at the lock voltage through
+a meter that copies the current out of vctrl and c1n onto an ideal 1 pF
+capacitor. After five aligned cycles, fdiv comes late or early by 0, 5, 10, 25,
+50, 100, 250 and 500 ps, one error a cycle. A cycle's charge is read from 1 ns
+before its edge pair to 1 ns before the next, less the aligned charge of the
+same path. The pump's output node keeps a share *r* of what it holds at each
+swap and hands it to the other path, so the charge of cycle *k* is
+(*W*\ :sub:`k` − *r* *W*\ :sub:`k−1`)/(1 − *r*), with *r* read from the aligned
+cycle after the last error. The slope of the least-squares line within ±50 ps
+is the gain where the loop sits: the lock error stays within about 20 ps of
+zero, and bandwidth and phase margin are small-signal figures. Every code's DC
+current is scaled by that slope over the DC current at the code the logic
+picks most often (bench blocks, standby) or at the loop's own code (bench
+loop). Two steps of vctrl then give each path's capacitor, the cell's own
+capacitance on vctrl, the output node (``cout`` of ``model/loop.py``) and the
+share's time constant.
+
+Bench blocks at tt (``signoff sim signoff/euclase.toml blocks --corner tt``,
+extracted cp_sampler, code 5, vctrl held at vmid, 1.649 V):
+
+============================== =================
+figure                         tt
+============================== =================
+slope within ±50 ps            55.15 µA
+schematic cp's DC current      37.7 µA (1.464 ×)
+chord at +500 / −500 ps        42.5 / 38.4 µA
+carry *r*                      29.2 %
+CsA, CsB as shared             643.1, 645.4 fF
+cell's own on vctrl            144.1 fF
+share switch                   681 Ω
+aligned charge, the two paths  −5.34, +2.54 fC
+============================== =================
+
+The drawn pump gives more charge for a small error than its DC current times
+the error, and about its DC current for a 500 ps error. Its two paths take
+unequal charge in an aligned cycle, whose mean (−1.4 fC at code 5, −1.69 fC
+brought to code 7) is the offset that the model now takes.
 
 Runs and figures
 ----------------
@@ -294,6 +343,12 @@ Not modelled
 * The pump's UP to DN current mismatch, its output compliance, and its own
   settling after a trim change. Only the net charge of equal pulses
   (*Q*\ :sub:`0`) is modelled.
+* The pump's charge against error beyond ±50 ps. The model's pump is linear at
+  the ladder's slope, while the transistor pump gives 0.7 to 0.8 of it for
+  500 ps (a phase step's first cycles).
+* The pump's output node, which keeps 18 % (schematic) to 30 % (extraction)
+  of each cycle's charge for the next path. ``model/loop.py`` takes it
+  (``cout``); the real-number model's filter does not.
 * The ring's start-up beyond a fixed delay, the dependence of its
   frequency on supply and temperature within a run, and the bias settling
   after reset (the logic's BIAS_WAIT is trusted).

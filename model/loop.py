@@ -32,6 +32,7 @@ class Loop:
     ron: float = 1e3      # share-side switch, ohm
     t_ref: float = T_REF  # reference period, s
     swap: float = 0.5     # share starts this share of T after the pump's edge
+    cout: float = 0.0     # the pump's output node, F: it pumps with the capacitor and stays at the swap
 
     def matrices(self):
         """A (5x5) and B (5x1) of x = [v2, vs, v1, e, vp], with input q (C)."""
@@ -47,12 +48,15 @@ class Loop:
         first[:4, :4] = expm(ac * self.swap * self.t_ref)
         second = np.eye(5)
         second[:4, :4] = expm(ac * (1 - self.swap) * self.t_ref)
+        pumped = cs + self.cout
         swap = np.zeros((5, 5))
         swap[0, 0] = swap[2, 2] = swap[3, 3] = 1.0
         swap[1, 4] = 1.0      # vp joins as the sharing capacitor
-        swap[4, 1] = 1.0      # the sharing capacitor leaves to pump next
+        # the sharing capacitor leaves to pump next, and shares with the output node
+        swap[4, 1] = cs / pumped
+        swap[4, 4] = self.cout / pumped
         a = second @ swap @ first
-        b = second @ swap @ first @ np.array([0, 0, 0, 0, 1 / cs])
+        b = second @ swap @ first @ np.array([0, 0, 0, 0, 1 / pumped])
         return a, b.reshape(5, 1)
 
     def open_loop(self, f):

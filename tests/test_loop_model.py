@@ -56,3 +56,12 @@ def test_unstable_loop_is_refused():
     assert max(abs(loop.Loop(icp=10e-3, kvco_n=13.3e6).poles())) > 1
     with pytest.raises(ValueError):
         loop.Loop(icp=10e-3, kvco_n=13.3e6).figures()
+
+
+def test_the_output_node_delays_charge_and_costs_phase():
+    # a third of each cycle's charge handed to the next path lags by about a cycle
+    bare = loop.Loop(icp=48e-6, kvco_n=13.3e6).figures()
+    held = loop.Loop(icp=48e-6, kvco_n=13.3e6, cout=0.3e-12).figures()
+    assert held[1] < bare[1] - 1.0
+    assert held[1] > bare[1] - 10.0
+    assert held[0] == pytest.approx(bare[0], rel=0.1)

@@ -312,3 +312,41 @@ Settling run under the logic, first full run (bench loop, tt)
   485, 384, 211, 63, -39, -92, -113 and -116 ps at every fifth edge.
   lock_phase_ps 39.59, spur_100m_dbc -67.58, handover_step_mv 0.69, and no
   step back in the Icarus shim. The whole bench took 3,036 CPU-seconds.
+
+The pump's gain read on the drawn cell (ladder, tt)
+  Bench blocks took the pump's gain from the schematic cp's DC current, and
+  make cellcheck compared the two views by the step that one late edge left on
+  c1n, which at ss gave +0.036 and -0.127 mV for +25 and -25 ps on the
+  schematic: no odd response, so the reading sat near the deck's floor. Fix:
+  a ladder (benches/ladder.py) with vctrl held at the lock voltage through a
+  meter, which copies the current out of vctrl and c1n onto an ideal 1 pF
+  capacitor, and one error a cycle from 5 to 500 ps either way.
+  Four failures on the way, all at tt on the schematic unless named:
+
+  * A 40 GHz decaying sine as the step guide, restarted before every edge
+    pair, left millivolts of ripple into the quiet part of each cycle at
+    reltol 1e-4 and held every step near a picosecond. The guide is now a PWL
+    source whose corners fall every 4 ps through the pulses and nowhere else.
+  * At reltol 1e-3 (10 ps guide, 100 ps elsewhere) the aligned cycles'
+    charge wandered from -0.55 to +0.43 fC, more than the 5 ps points
+    themselves (0.28 fC). reltol 1e-4 with 25 ps steps between the pulses
+    holds the aligned cycles of one path within 0.01 fC.
+  * Read cycle by cycle, the late side gave 43.7 uA and the early side
+    38.6 uA at 50 ps, and the cycle after the 500 ps early point still
+    passed -2.57 fC, 17 % of that point's charge. Cause: the pump's output
+    node keeps its share of the charge at each swap and hands it to the
+    other path, which passes it a cycle later. The next cycle after that
+    passed 3.2 % (17.5 % squared). Fix: the ladder reads that share from the
+    cycle after its last error and takes it off each cycle, (W_k - r W_k-1)
+    / (1 - r). Late and early then give 56.1 and 54.5 uA at 50 ps, and differ
+    by at most 2.9 % of the slope's charge at 25 and 50 ps and by 0.04 fC
+    below (code 7, vctrl 1.65 V).
+    The output node is 151 fF on the schematic and 317 fF on the extraction
+    (carry 17.5 and 29.9 %); ``model/loop.py`` now takes it (``cout``).
+  * vctrl's two steps, which read the sampling capacitors, were first put
+    in an aligned run beside the ladder's run as well, and cancelled in the
+    difference. The ladder is now one run, its baseline the two aligned
+    cycles before the first error.
+
+  The single run costs 418 CPU-seconds on the schematic and 496 on the
+  extraction at tt, on a shared machine.

@@ -129,9 +129,9 @@ temperature extreme to the other; records in doc/runs/), `make loop-full` (the
 all-transistor loop at tt, too long for CI; its result goes to doc/runs/), `make
 wake` (the ring's whole wake from standby on transistors at 105 C, tt, ss and
 ff, set against bench standby's estimate; record in doc/runs/wake.rst), `make
-cellcheck CORNER=tt` (the drawn cp_sampler against its schematic in the loop's
-own deck: the pump's charge for a late edge and when the sampler's swap is
-done), and
+cellcheck` (the drawn cp_sampler against its schematic at tt, ss and ff, or
+`CELLCHECK_CORNERS=ss`: the pump's net charge against phase error from 500 ps
+early to 500 ps late and when the sampler's swap is done), and
 `python3 benches/loopcheck.py --corner tt` (the loop's gains at tt from the
 pump, filter, sampler and three bands, about 2 CPU-minutes).
 
