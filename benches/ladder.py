@@ -8,7 +8,7 @@ import measure
 PERIOD = 10e-9
 FIRST = 1e-9                 # refin's first rising edge
 WARM = 5                     # aligned cycles before the ladder; the last two are its baseline
-AFTER = 3                    # aligned cycles after it, the first of which reads the carry
+AFTER = 5                    # aligned cycles after it, the first of which reads the carry
 ERRORS = (0.0, 5e-12, -5e-12, 10e-12, -10e-12, 25e-12, -25e-12, 50e-12, -50e-12,
           100e-12, -100e-12, 250e-12, -250e-12, 500e-12, -500e-12)
 # the slope where the loop sits: its lock offset (within about 20 ps) and the
@@ -17,7 +17,19 @@ SLOPE_SPAN = 50e-12
 ODD_FROM = 25e-12            # below this the two signs are judged in charge, near the run's floor
 STEP_V = 0.05                # vctrl's steps that read the sampling capacitors
 METER = 1e-12
-BOUNDARY = 1e-9              # a cycle's charge is read from this long before its edge pair
+# A cycle's charge is read from EARLY before its edge pair to as long before
+# the next, which holds its pulse, the charge that the pulse couples into vctrl
+# and the swap that takes it back, when the swap comes well before the next
+# edge pair (2.6 ns after ref falls at tt); what its share passes after the
+# reading goes with the carry. Otherwise (4.3 ns at ss on the drawn cell) it
+# is read from LATE after the edge pair, and each cycle's reading also holds
+# the next pulse's coupled charge, about a sixth of it.
+EARLY = -1e-9
+LATE = 3e-9
+BOUNDARY = LATE
+SWAP_MARGIN = 0.5e-9
+STEP_AT = 1.5e-9             # vctrl steps this long after an edge pair, with a share well under way
+SWAP_AFTER = 5e-9            # no swap comes before ref falls
 GUIDE_BEFORE = 0.15e-9
 GUIDE_AFTER = 0.6e-9
 LOAD_CODE_BITS = 4
@@ -39,23 +51,38 @@ def baseline_cycles():
 
 
 def step_cycles(errors=ERRORS):
-    """vctrl steps up in the first cycle and back down in the sixth, each in
-    the middle of a share: one on either path."""
+    """vctrl steps up in the first cycle and back down in the eighth, each
+    during a share: one on either path. Each step's same part of the cycle two
+    cycles before serves as its baseline, by then within a few tenths of a
+    percent of aligned."""
     first = WARM + len(errors) + AFTER
-    return first, first + 5
+    return first, first + 7
 
 
 def cycles(errors=ERRORS):
     return step_cycles(errors)[1] + 3
 
 
-def boundary(cycle):
-    return FIRST + cycle * PERIOD - BOUNDARY
+def boundary(cycle, offset=BOUNDARY):
+    return FIRST + cycle * PERIOD + offset
 
 
-def share_end(cycle):
-    """Just before the share that starts in cycle ends (the next cycle's swap)."""
-    return FIRST + (cycle + 1) * PERIOD + 4.5e-9
+def swap_time(run):
+    """When the swap comes in the last aligned cycle before the ladder (s from
+    its edge pair): the fastest move of the meter after ref falls."""
+    k = baseline_cycles()[-1]
+    start = FIRST + k * PERIOD
+    t = run["time"]
+    inside = (t >= start + SWAP_AFTER) & (t <= start + PERIOD + SWAP_AFTER)
+    if np.count_nonzero(inside) < 3:
+        raise LadderError("the run has no samples in its last aligned cycle")
+    rate = np.abs(np.diff(run["mq"][inside]) / np.diff(t[inside]))
+    return float(t[inside][np.argmax(rate)] - start)
+
+
+def reading(run):
+    """The offset of each cycle's reading from its edge pair (s)."""
+    return EARLY if swap_time(run) + SWAP_MARGIN <= PERIOD + EARLY else LATE
 
 
 def fdiv_starts(errors=ERRORS):
@@ -74,7 +101,7 @@ def vctrl_source(v_lock, errors=ERRORS):
     up, down = step_cycles(errors)
     points = [f"0 {v_lock:.5f}"]
     for cycle, level in ((up, v_lock + STEP_V), (down, v_lock)):
-        t = FIRST + cycle * PERIOD + 7.5e-9
+        t = FIRST + cycle * PERIOD + STEP_AT
         points.append(f"{t:.5e} {points[-1].split()[-1]} {t + 50e-12:.5e} {level:.5f}")
     return "pwl(" + " ".join(points) + ")"
 
@@ -184,7 +211,7 @@ def read_run(path, errors=ERRORS):
     t = cols["time"]
     if not (np.all(np.isfinite(cols["mq"])) and np.all(np.diff(t) > 0)):
         raise LadderError(f"{path}: the run's output is garbled")
-    if t[-1] < boundary(cycles(errors)):
+    if t[-1] < boundary(cycles(errors) - 1):
         raise LadderError(f"{path}: the run ends at {t[-1] * 1e9:.1f} ns, before its last reading")
     return cols
 
@@ -197,41 +224,41 @@ def window(run, a, b):
     return charge_at(run, b) - charge_at(run, a)
 
 
-def baselines(run):
+def baselines(run, offset=BOUNDARY):
     """The aligned charge of one cycle (C) on the path that pumps in even
     cycles and on the one that pumps in odd cycles, from the two cycles before
     the ladder. The two differ by their paths' unequal kicks, which cancel
     over two cycles."""
-    return {k % 2: window(run, boundary(k), boundary(k + 1)) for k in baseline_cycles()}
+    return {k % 2: window(run, boundary(k, offset), boundary(k + 1, offset)) for k in baseline_cycles()}
 
 
-def beside(run, k):
+def beside(run, k, offset=BOUNDARY):
     """Cycle k's charge less the aligned charge of its path (C)."""
-    return window(run, boundary(k), boundary(k + 1)) - baselines(run)[k % 2]
+    return window(run, boundary(k, offset), boundary(k + 1, offset)) - baselines(run, offset)[k % 2]
 
 
-def carry(run, errors=ERRORS):
+def carry(run, errors=ERRORS, offset=BOUNDARY):
     """The share of the charge on the pump's side that its output node keeps
     and hands to the other path at the swap: the aligned cycle after the
     ladder's last error passes this share of what that error's cycle passed."""
     last = error_cycles(errors)[-1]
-    r = beside(run, last + 1) / beside(run, last)
+    r = beside(run, last + 1, offset) / beside(run, last, offset)
     if not 0 <= r < 0.5:
         raise LadderError(f"the cycle after the last error passes {r:.3g} of its charge")
     return r
 
 
-def ladder_charges(run, r, errors=ERRORS):
+def ladder_charges(run, r, errors=ERRORS, offset=BOUNDARY):
     """(error, net charge, charge less the aligned one) for every error, in
     the order of errors. Each cycle is read from just before its edge pair to
     just before the next. Cycle k's path shares all that it holds but the share
     r left on the pump's output node, which the next path takes over, so
     W_k = (1 - r) (Q_k + r W_(k-1) / (1 - r)), and Q_k = (W_k - r W_(k-1)) / (1 - r)."""
-    base = baselines(run)
+    base = baselines(run, offset)
     rows = []
     before = 0.0
     for k, e in zip(error_cycles(errors), errors):
-        w = beside(run, k)
+        w = beside(run, k, offset)
         step = (w - r * before) / (1 - r)
         rows.append((e, base[k % 2] + step, step))
         before = w
@@ -273,54 +300,92 @@ def ladder_figures(rows, span=SLOPE_SPAN):
     return float(slope), zero, float(odd), float(floor), chords
 
 
+def beside_earlier(run, a, b, cycles_before=2):
+    """The charge over a to b less the same span some cycles before (C)."""
+    shift = cycles_before * PERIOD
+    return window(run, a, b) - window(run, a - shift, b - shift)
+
+
 def sampling_steps(run, r, errors=ERRORS):
     """The held filter's charge for vctrl's two steps: each path's sampling
     capacitor (F) as it shares, the cell's own capacitance on vctrl (F), the
-    pump's output node (F, from the charge it hands over two cycles after
-    the step, with carry r) and the share switch's resistance (Ohm) from the
-    share's time constant."""
+    pump's output node (F, from the charge it hands over a cycle after the
+    step, with carry r) and the share switch's resistance (Ohm) from the
+    share's time constant. Each step lands in one path's share (its capacitor
+    and the cell's own wire take it before ref falls), and the other path
+    takes it at the swap that follows."""
     up, down = step_cycles(errors)
-    # the step lands in one path's share (its capacitor and the cell's own
-    # wire take it), the other path takes it when it next shares
-    first_with_wire = -beside(run, up) / STEP_V
-    second = -beside(run, up + 1) / STEP_V
-    second_with_wire = beside(run, down) / STEP_V
-    first = beside(run, down + 1) / STEP_V
+
+    def spans(cycle):
+        start = FIRST + cycle * PERIOD
+        return (start + STEP_AT - 0.3e-9, start + SWAP_AFTER), (start + SWAP_AFTER, boundary(cycle + 1))
+
+    (a0, a1), (b0, b1) = spans(up)
+    first_with_wire = -beside_earlier(run, a0, a1) / STEP_V
+    second = -beside_earlier(run, b0, b1) / STEP_V
+    (c0, c1), (d0, d1) = spans(down)
+    second_with_wire = beside_earlier(run, c0, c1) / STEP_V
+    first = beside_earlier(run, d0, d1) / STEP_V
     wire = ((first_with_wire - first) + (second_with_wire - second)) / 2
-    output = -beside(run, up + 2) / ((1 - r) * STEP_V)
+    # two cycles before, the span would hold the step itself
+    output = -beside_earlier(run, boundary(up + 1), boundary(up + 2), 4) / ((1 - r) * STEP_V)
     if not (first > 0 and second > 0):
         raise LadderError(f"vctrl's steps drew {first:.3g} and {second:.3g} F: no sampling capacitor shares")
-    # the path that took the step first has moved by it before the other's next edge pair
-    t = boundary(up + 1)
+    # the path that took the step first has moved by it before ref falls
+    t = a1
     moved = abs(np.interp(t, run["time"], run["csa"]) - np.interp(t - 2 * PERIOD, run["time"], run["csa"]))
     caps = dict(csa=first, csb=second) if moved > STEP_V / 2 else dict(csa=second, csb=first)
-    taus = [share_time_constant(run, up + 1, -1), share_time_constant(run, down + 1, 1)]
+    taus = [share_time_constant(run, b0, b1, -1), share_time_constant(run, d0, d1, 1)]
     ron = max(taus[0] / second, taus[1] / first)
     return caps["csa"], caps["csb"], wire, output, ron
 
 
-def share_time_constant(run, cycle, sign):
-    """The share's time constant in cycle (s), from the times its step charge
-    passes 40 % and 80 % of its total (an exponential gives ln 3 between
-    them). The same path's share two cycles before, with no step, is taken
-    off, so that the switches' own kicks do not count."""
-    a, b = boundary(cycle), share_end(cycle)
+def share_time_constant(run, a, b, sign):
+    """The time constant (s) of the share that takes vctrl's step between a
+    and b, from the times its charge passes 40 % and 80 % of its total (an
+    exponential gives ln 3 between them). The same span two cycles before,
+    with no step, is taken off, so that the switches' own kicks do not count."""
     t = run["time"]
     inside = (t >= a) & (t <= b)
     ts = t[inside]
     shifted = np.interp(ts - 2 * PERIOD, t, run["mq"]) - np.interp(a - 2 * PERIOD, t, run["mq"])
     q = sign * ((run["mq"][inside] - np.interp(a, t, run["mq"])) - shifted) * METER
+    if not q.size:
+        raise LadderError(f"no samples between {a * 1e9:.2f} and {b * 1e9:.2f} ns")
     total = q[-1]
     if not total > 0:
-        raise LadderError(f"cycle {cycle}: vctrl's step drew no charge")
+        raise LadderError(f"vctrl's step drew no charge between {a * 1e9:.2f} and {b * 1e9:.2f} ns")
     times = []
     for share in (0.4, 0.8):
         past = np.nonzero(q >= share * total)[0]
         if not past.size or past[0] == 0:
-            raise LadderError(f"cycle {cycle}: the share's charge does not cross {share:.0%}")
+            raise LadderError(f"the share's charge does not cross {share:.0%} after {a * 1e9:.2f} ns")
         k = past[0]
         times.append(ts[k - 1] + (share * total - q[k - 1]) * (ts[k] - ts[k - 1]) / (q[k] - q[k - 1]))
     return (times[1] - times[0]) / math.log(3)
+
+
+SHAPE_EDGES = (50e-12, 100e-12, 250e-12, 500e-12)
+
+
+def pump_shape(rows, slope, dc):
+    """The pump's current from 50, 100, 250 and 500 ps into a lone switch's
+    pulse as a share of the slope: each span's charge over its length, the
+    mean of late and early, and the DC current dc (A) past the last."""
+    step = {float(e): q for e, _, q in rows}
+    shares = []
+    for low, high in zip(SHAPE_EDGES, SHAPE_EDGES[1:]):
+        spans = []
+        for sign in (1, -1):
+            a, b = step.get(sign * low), step.get(sign * high)
+            if a is None or b is None:
+                raise LadderError(f"the shape needs the ladder at {low * 1e12:.0f} and {high * 1e12:.0f} ps either way")
+            spans.append(sign * (b - a) / (high - low))
+        shares.append(float(np.mean(spans)) / slope)
+    shares.append(dc / slope)
+    if not all(0 < x < 2 for x in shares):
+        raise LadderError("the pump's shape is out of reach: " + ", ".join(f"{x:.3g}" for x in shares))
+    return shares
 
 
 def measure_ladder(ctx, v_lock, code, tag="ladder", stepping=STEPPING, errors=ERRORS):
@@ -337,13 +402,14 @@ def measure_ladder(ctx, v_lock, code, tag="ladder", stepping=STEPPING, errors=ER
 
 
 def figures(run, errors=ERRORS):
-    r = carry(run, errors)
+    offset = reading(run)
+    r = carry(run, errors, offset)
     csa, csb, wire, output, ron = sampling_steps(run, r, errors)
-    rows = ladder_charges(run, r, errors)
+    rows = ladder_charges(run, r, errors, offset)
     slope, q0, odd, floor, chords = ladder_figures([(e, d) for e, _, d in rows])
-    base = baselines(run)
+    base = baselines(run, offset)
     return dict(rows=rows, slope=slope, zero=q0, odd=odd, floor=floor, chords=chords, carry=r, csa=csa, csb=csb, wire=wire,
-                output=output, ron=ron, aligned=[base[0], base[1]])
+                output=output, ron=ron, aligned=[base[0], base[1]], swap=swap_time(run), reading=offset)
 
 
 def nodeset_lines(folder):

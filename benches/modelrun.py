@@ -20,7 +20,9 @@ SCALARS = ("ref_period_s", "ref_skew_s", "ref_jitter_s", "seed", "pfd_reset_s", 
            "tspc_delay_s", "r", "c1", "c2", "cs", "ron", "r_preset", "vlo", "vmid", "vhi",
            "q_offset_vlo", "q_offset_vmid", "q_offset_vhi", "leak_a", "ring_scale",
            "wake_start_s", "time_step_s", "lock_bound_s", "m", "start_phase")
-TABLES = (("icp_", 16), ("f_vlo_", 32), ("f_vmid_", 32), ("f_vhi_", 32), ("wake_ppm_", 8))
+TABLES = (("icp_", 16), ("pump_shape_", 4), ("f_vlo_", 32), ("f_vmid_", 32), ("f_vhi_", 32), ("wake_ppm_", 8))
+# the pump's current from these times into a lone switch's pulse, as a share of icp
+SHAPE_TIMES_S = (50e-12, 100e-12, 250e-12, 500e-12)
 # the model's wake table: the ring's frequency error (ppm) at these times after sb falls
 WAKE_TIMES_S = (10e-9, 20e-9, 50e-9, 100e-9, 200e-9, 300e-9, 500e-9, 1000e-9)
 
@@ -29,7 +31,8 @@ WAKE_TIMES_S = (10e-9, 20e-9, 50e-9, 100e-9, 200e-9, 300e-9, 500e-9, 1000e-9)
 # falls, exactly on frequency; bench standby gives its measured wake (relock_us).
 SETTINGS = dict(ref_period_s=10e-9, ref_jitter_s=0.0, seed=1, ring_scale=1.0, wake_start_s=2e-9,
                 time_step_s=0.25e-9, lock_bound_s=1.5e-9, m=8, start_phase=0,
-                **{f"wake_ppm_{k}": 0.0 for k in range(len(WAKE_TIMES_S))})
+                **{f"wake_ppm_{k}": 0.0 for k in range(len(WAKE_TIMES_S))},
+                **{f"pump_shape_{k}": 1.0 for k in range(len(SHAPE_TIMES_S))})
 
 # Measured at the bench's own corner and given by name to params_from_blocks
 MEASURED = ("pfd_reset_s", "late_after_s", "ref_skew_s", "tspc_delay_s", "ron", "r_preset",
@@ -92,6 +95,14 @@ def _with_curves(params, curves, measured):
         params[f"f_vlo_{b}"], params[f"f_vmid_{b}"], params[f"f_vhi_{b}"] = (float(f) for f in fs)
     params.update(measured)
     return params
+
+
+def with_pump_shape(params, shape):
+    """params with the pump's shape (pump_shape_k at SHAPE_TIMES_S) in place of
+    a straight line."""
+    if len(shape) != len(SHAPE_TIMES_S) or not all(math.isfinite(x) and x > 0 for x in shape):
+        raise ModelError(f"the pump's shape needs {len(SHAPE_TIMES_S)} positive shares, not {shape}")
+    return dict(params, **{f"pump_shape_{k}": float(x) for k, x in enumerate(shape)})
 
 
 def write_params(params, path):

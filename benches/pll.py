@@ -146,7 +146,9 @@ def drawn_pump(ctx, icp_dc, v_lock, code, log, tag="ladder"):
     by the ladder's slope over the DC current at that code. Returns the
     scaled currents and the ladder (ladder.measure_ladder)."""
     found = ladder.measure_ladder(ctx, v_lock, code, tag=tag)
-    log(f"ladder at {ctx.corner}, code {code}, vctrl held at {v_lock:.3f} V (pfd and cp_sampler, {ctx.view()}):")
+    log(f"ladder at {ctx.corner}, code {code}, vctrl held at {v_lock:.3f} V (pfd and cp_sampler, {ctx.view()}); "
+        f"swap {found['swap'] * 1e9:.2f} ns after the edge pair, each cycle read from {found['reading'] * 1e9:+.0f} ns"
+        + ("" if found["reading"] == ladder.EARLY else ", with the next pulse's coupled charge in it") + ":")
     for e, q, step in found["rows"]:
         chord = f", {found['chords'][e] * 1e6:.1f} uA" if e else ""
         log(f"  fdiv {e * 1e12:+5.0f} ps: {q * 1e15:+8.3f} fC, {step * 1e15:+8.3f} fC beside the aligned cycles{chord}")
@@ -160,6 +162,9 @@ def drawn_pump(ctx, icp_dc, v_lock, code, log, tag="ladder"):
         f"(vctrl stepped {ladder.STEP_V * 1e3:.0f} mV, {ctx.view()})")
     log(f"pump's output node keeps {100 * found['carry']:.1f} % of a cycle's charge for the next path "
         f"({output_cap(found) * 1e15:.0f} fF beside the mean Cs; {found['output'] * 1e15:.0f} fF from vctrl's step)")
+    found["shape"] = ladder.pump_shape(found["rows"], found["slope"], icp_dc[code])
+    log("pump's current into a lone pulse as a share of the slope, from "
+        + ", ".join(f"{t * 1e12:.0f} ps {x:.3f}" for t, x in zip(ladder.SHAPE_EDGES, found["shape"])))
     return icp_dc * scale, found
 
 
@@ -201,7 +206,8 @@ def model_blocks(ctx, presets, ron, log, leak_pa=None):
 def log_params(params, path, log):
     """Write the model's parameter file and log its measured scalars."""
     modelrun.write_params(params, path)
-    names = ("r", "c1", "c2", "cs", "vlo", "vmid", "vhi") + modelrun.MEASURED
+    names = ("r", "c1", "c2", "cs", "vlo", "vmid", "vhi") + modelrun.MEASURED + tuple(
+        f"pump_shape_{k}" for k in range(len(modelrun.SHAPE_TIMES_S)))
     log("model parameters (" + str(path.name) + "): " + ", ".join(f"{n} {params[n]:.4g}" for n in names))
 
 
@@ -228,7 +234,7 @@ def blocks(ctx, log):
     misses = late_flag_misses(ctx, log)
     model = drawn_offset(model_blocks(ctx, (vlo, vmid, vhi), ron, log), found, icp, code, log)
     return dict(presets=(vlo, vmid, vhi), vcs=vcs, icp=icp, filter=(r, c1, c2, cs), ron=ron, curves=curves, rows=rows,
-                late_misses=misses, model=model)
+                late_misses=misses, model=model, shape=found["shape"])
 
 
 def standby(ctx, log):
@@ -376,14 +382,16 @@ def held_codes(ctx, log, presets, leak_pa):
     log(f"blocks at {ctx.temp:g} C: Icp at code 7 {icp[7]*1e6:.1f} uA, R {r/1e3:.2f} kOhm, C1 {c1*1e12:.2f} pF, "
         f"Cs {cs*1e15:.0f} fF, Ron {ron:.0f} Ohm; {len(at_vmid)} bands searched at vmid")
     measured = drawn_offset(model_blocks(ctx, presets, ron, log, leak_pa), found, icp, code, log)
-    params = modelrun.params_for_bands(presets, icp, (r, c1, c2, cs), curves, **measured)
+    params = modelrun.with_pump_shape(modelrun.params_for_bands(presets, icp, (r, c1, c2, cs), curves, **measured),
+                                      found["shape"])
     log_params(params, ctx.folder / f"model_{ctx.corner}.params", log)
     return params, codes
 
 
 def model_params(res):
     """The real-number model's parameters from the blocks measured at this corner."""
-    return modelrun.params_from_blocks(res["presets"], res["icp"], res["filter"], res["curves"], **res["model"])
+    params = modelrun.params_from_blocks(res["presets"], res["icp"], res["filter"], res["curves"], **res["model"])
+    return modelrun.with_pump_shape(params, res["shape"])
 
 
 def main():

@@ -514,6 +514,7 @@ def run(ctx, log):
     measured = pll.drawn_offset(measured, found, icp, code, log)
     params = modelrun.params_for_bands((vlo, vmid, vhi), icp, (r, c1, c2, cs), {band: fs[1:4]},
                                        **measured)
+    params = modelrun.with_pump_shape(params, found["shape"])
     pll.log_params(params, ctx.folder / f"model_{ctx.corner}.params", log)
     model = modelrun.phase_step(params, ctx.folder / "model_step", STEP, response.size, band=band, trim=code)
     model_pct = model_error_pct(response, offset, model["error_s"])

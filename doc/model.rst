@@ -30,11 +30,13 @@ Detector (``pfd``)
   ``ref_skew_s``.
 
 Pump (``charge_pump``)
-  *i* = *I*\ :sub:`cp`\ (trim) (up − dn). While both switches are on the
-  current is *Q*\ :sub:`0`\ (*v*\ :sub:`ctrl`)/``pfd_reset_s``, so every
-  compare delivers *I*\ :sub:`cp` *e* + *Q*\ :sub:`0`, with *Q*\ :sub:`0`
-  piecewise linear through ``q_offset_vlo``, ``q_offset_vmid`` and
-  ``q_offset_vhi``.
+  *i* = *I*\ :sub:`cp`\ (trim) *s*\ (*τ*) (up − dn), where *τ* is the time
+  since the lone switch turned on and *s* is 1 for the first 50 ps, then
+  ``pump_shape_0`` to ``pump_shape_3`` from 50, 100, 250 and 500 ps. While
+  both switches are on the current is *Q*\ :sub:`0`\ (*v*\ :sub:`ctrl`)/``pfd_reset_s``,
+  so a compare of error *e* below 50 ps delivers *I*\ :sub:`cp` *e* +
+  *Q*\ :sub:`0`, with *Q*\ :sub:`0` piecewise linear through
+  ``q_offset_vlo``, ``q_offset_vmid`` and ``q_offset_vhi``.
 
 Phase generator (``nonoverlap``)
   Mode and preset select pass straight through, because the logic changes
@@ -146,6 +148,9 @@ parameter                              nominal              source, at the bench
 ``icp_k``, k = 0 to 15                 24 µA × 1.097^k      pump, mean of UP and DN at vmid, each scaled
                                                             by the ladder's slope over the DC current at
                                                             the lock code (see below)
+``pump_shape_k``, k = 0 to 3           1                    the ladder: its charge over 50-100, 100-250 and
+                                                            250-500 ps, mean of late and early, then the
+                                                            DC current, each over the slope
 ``vlo``, ``vmid``, ``vhi``             1.25, 1.65, 2.05 V   bias (presets)
 ``r``, ``c1``, ``c2``                  14 kΩ, 30 pF, 0.7 pF filter admittance at 1 kHz and 1 GHz
 ``cs``, ``ron``                        0.6 pF, 1 kΩ         the ladder's run: mean of CsA and CsB as each
@@ -223,9 +228,10 @@ once it is drawn (``benches/ladder.py``, ``pll.drawn_pump``). The real detector
 drives cp_sampler, fed by the bias, with vctrl held at the lock voltage through
 a meter that copies the current out of vctrl and c1n onto an ideal 1 pF
 capacitor. After five aligned cycles, fdiv comes late or early by 0, 5, 10, 25,
-50, 100, 250 and 500 ps, one error a cycle. A cycle's charge is read from 1 ns
-before its edge pair to 1 ns before the next, less the aligned charge of the
-same path. The pump's output node keeps a share *r* of what it holds at each
+50, 100, 250 and 500 ps, one error a cycle. A cycle's charge is read from 3 ns
+after its edge pair to 3 ns after the next, which holds its path's share
+whether the swap comes 1.5 ns after ref falls (tt) or 4.3 ns (ss), less the
+aligned charge of the same path. The pump's output node keeps a share *r* of what it holds at each
 swap and hands it to the other path, so the charge of cycle *k* is
 (*W*\ :sub:`k` − *r* *W*\ :sub:`k−1`)/(1 − *r*), with *r* read from the aligned
 cycle after the last error. The slope of the least-squares line within ±50 ps
@@ -233,9 +239,9 @@ is the gain where the loop sits: the lock error stays within about 20 ps of
 zero, and bandwidth and phase margin are small-signal figures. Every code's DC
 current is scaled by that slope over the DC current at the code the logic
 picks most often (bench blocks, standby) or at the loop's own code (bench
-loop). Two steps of vctrl then give each path's capacitor, the cell's own
-capacitance on vctrl, the output node (``cout`` of ``model/loop.py``) and the
-share's time constant.
+loop). The ladder's larger errors give the pump's shape. Two steps of vctrl
+then give each path's capacitor, the cell's own capacitance on vctrl, the
+output node (``cout`` of ``model/loop.py``) and the share's time constant.
 
 Bench blocks at tt (``signoff sim signoff/euclase.toml blocks --corner tt``,
 extracted cp_sampler, code 5, vctrl held at vmid, 1.649 V):
@@ -343,9 +349,6 @@ Not modelled
 * The pump's UP to DN current mismatch, its output compliance, and its own
   settling after a trim change. Only the net charge of equal pulses
   (*Q*\ :sub:`0`) is modelled.
-* The pump's charge against error beyond ±50 ps. The model's pump is linear at
-  the ladder's slope, while the transistor pump gives 0.7 to 0.8 of it for
-  500 ps (a phase step's first cycles).
 * The pump's output node, which keeps 18 % (schematic) to 30 % (extraction)
   of each cycle's charge for the next path. ``model/loop.py`` takes it
   (``cout``); the real-number model's filter does not.

@@ -21,6 +21,7 @@ module euclase_model (
   real leak_a, ring_scale, wake_start_s, time_step_s, lock_bound_s;
   real seed_value, m_value, start_phase_value;
   real icp_table [0:15];
+  real shape_table [0:3];
   real f_vlo_table [0:31];
   real f_vmid_table [0:31];
   real f_vhi_table [0:31];
@@ -51,7 +52,9 @@ module euclase_model (
 
   charge_pump u_cp (.up(up), .dn(dn), .icp(icp), .vctrl(vctrl), .vlo(vlo), .vmid(vmid), .vhi(vhi),
                     .q_offset_vlo(q_offset_vlo), .q_offset_vmid(q_offset_vmid),
-                    .q_offset_vhi(q_offset_vhi), .reset_s(pfd_reset_s), .i_out(i_pump));
+                    .q_offset_vhi(q_offset_vhi), .reset_s(pfd_reset_s), .shape_50ps(shape_table[0]),
+                    .shape_100ps(shape_table[1]), .shape_250ps(shape_table[2]), .shape_500ps(shape_table[3]),
+                    .i_out(i_pump));
 
   nonoverlap u_nov (.ref_buf(ref_buf), .mode(mode), .preset_sel(preset_sel), .qmode(qmode),
                     .qpreset(qpreset), .toggle(toggle));
@@ -153,6 +156,7 @@ module euclase_model (
     if (was_given(name)) fail($sformatf("parameter %s given twice", name));
     given.push_back(name);
     if (indexed(name, "icp_", 16) >= 0) icp_table[indexed(name, "icp_", 16)] = value;
+    else if (indexed(name, "pump_shape_", 4) >= 0) shape_table[indexed(name, "pump_shape_", 4)] = value;
     else if (indexed(name, "f_vlo_", 32) >= 0) f_vlo_table[indexed(name, "f_vlo_", 32)] = value;
     else if (indexed(name, "f_vmid_", 32) >= 0) f_vmid_table[indexed(name, "f_vmid_", 32)] = value;
     else if (indexed(name, "f_vhi_", 32) >= 0) f_vhi_table[indexed(name, "f_vhi_", 32)] = value;
@@ -204,6 +208,7 @@ module euclase_model (
               "q_offset_vlo", "q_offset_vmid", "q_offset_vhi", "leak_a", "ring_scale",
               "wake_start_s", "time_step_s", "lock_bound_s", "m", "start_phase"};
     for (int k = 0; k < 16; k++) names.push_back($sformatf("icp_%0d", k));
+    for (int k = 0; k < 4; k++) names.push_back($sformatf("pump_shape_%0d", k));
     for (int k = 0; k < 8; k++) names.push_back($sformatf("wake_ppm_%0d", k));
     for (int k = 0; k < 32; k++) begin
       names.push_back($sformatf("f_vlo_%0d", k));
@@ -213,6 +218,7 @@ module euclase_model (
     foreach (names[k])
       if (!was_given(names[k])) fail($sformatf("parameter %s missing from %s", names[k], path));
     foreach (icp_table[k]) positive($sformatf("icp_%0d", k), icp_table[k]);
+    foreach (shape_table[k]) positive($sformatf("pump_shape_%0d", k), shape_table[k]);
     for (int k = 0; k < 32; k++)
       if (!(f_vlo_table[k] == 0.0 && f_vmid_table[k] == 0.0 && f_vhi_table[k] == 0.0)
           && !(f_vlo_table[k] > 0.0 && f_vlo_table[k] < f_vmid_table[k] && f_vmid_table[k] < f_vhi_table[k]))

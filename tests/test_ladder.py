@@ -19,12 +19,14 @@ def share(t, at, charge, tau=TAU):
     return charge * (1 - np.exp(-np.clip(t - at, 0.0, None) / tau))
 
 
-def runs(response, csa=CSA, csb=CSB, tau=TAU, carry=0.2):
-    """A ladder run as the meter would read it. Each cycle's path shares what
-    it holds at the swap but the carry, which the pump's output node hands to
-    the next path; the aligned charge differs between the paths, and vctrl's
-    steps draw each path's capacitor (path A pumps in even cycles), the cell's
-    wire, and later the output node's deficit."""
+def runs(response, csa=CSA, csb=CSB, tau=TAU, carry=0.2, swap_at=6.5e-9):
+    """A ladder run as the meter would read it. The path pumped in a cycle
+    shares from swap_at after its edge pair to the next swap, all that it
+    holds but the carry, which the pump's output node hands to the next path;
+    the aligned charge differs between the paths. vctrl's steps draw the
+    sharing path's capacitor (path A pumps in even cycles) and the cell's
+    wire at once, the other path's at its swap, and the output node's deficit
+    a cycle later."""
     t = np.arange(0, ladder.cycles() * ladder.PERIOD + ladder.FIRST, 5e-12)
     errors = dict(zip(ladder.error_cycles(), ladder.ERRORS))
     run = np.zeros_like(t)
@@ -33,24 +35,24 @@ def runs(response, csa=CSA, csb=CSB, tau=TAU, carry=0.2):
     output = carry / (1 - carry) * (csa + csb) / 2
     held = 0.0
     for k in range(ladder.cycles()):
-        swap = ladder.FIRST + k * ladder.PERIOD + 6.5e-9
+        swap = ladder.FIRST + k * ladder.PERIOD + swap_at
         aligned = (0.3e-15 if k % 2 else -0.3e-15)
         held += response(errors.get(k, 0.0))
-        if k == up + 2:
+        if k == up + 1:
             held -= output * ladder.STEP_V
-        if k == down + 2:
+        if k == down + 1:
             held += output * ladder.STEP_V
         run += share(t, swap, aligned + (1 - carry) * held, tau=tau)
         held *= carry
     for cycle, dv in ((up, ladder.STEP_V), (down, -ladder.STEP_V)):
-        at = ladder.FIRST + cycle * ladder.PERIOD + 7.5e-9
-        run -= share(t, at, (caps[cycle % 2] + WIRE) * dv, tau=0.05e-9)
-        swap = ladder.FIRST + (cycle + 1) * ladder.PERIOD + 6.5e-9
-        run -= share(t, swap, caps[(cycle + 1) % 2] * dv, tau=tau)
-    holds_a = up % 2 == 0          # A took the step at once
-    t_up = ladder.FIRST + up * ladder.PERIOD + 7.5e-9
-    t_down = ladder.FIRST + down * ladder.PERIOD + 7.5e-9
-    a_from = t_up if holds_a else ladder.FIRST + (up + 1) * ladder.PERIOD + 6.5e-9
+        at = ladder.FIRST + cycle * ladder.PERIOD + ladder.STEP_AT
+        run -= share(t, at, (caps[(cycle - 1) % 2] + WIRE) * dv, tau=0.05e-9)
+        swap = ladder.FIRST + cycle * ladder.PERIOD + swap_at
+        run -= share(t, swap, caps[cycle % 2] * dv, tau=tau)
+    t_up = ladder.FIRST + up * ladder.PERIOD + ladder.STEP_AT
+    t_down = ladder.FIRST + down * ladder.PERIOD + ladder.STEP_AT
+    a_first = (up - 1) % 2 == 0          # A shares when the step comes
+    a_from = t_up if a_first else ladder.FIRST + up * ladder.PERIOD + swap_at
     csa_wave = 1.65 + ladder.STEP_V * ((t > a_from) & (t < t_down))
     return dict(time=t, mq=run / ladder.METER, csa=csa_wave, csb=np.full_like(t, 1.65))
 
@@ -68,6 +70,14 @@ def test_ladder_reads_a_known_slope_and_offset():
     assert found["carry"] == pytest.approx(0.2, rel=1e-2)
     assert found["odd"] < 1e-2
     assert found["chords"][500e-12] == pytest.approx(SLOPE, rel=3e-3)
+
+
+def test_a_late_swap_is_read_the_same():
+    # at ss the drawn cell swaps 4.3 ns after ref falls, just before the next edge pair
+    found = ladder.figures(runs(linear, swap_at=9.3e-9))
+    assert found["slope"] == pytest.approx(SLOPE, rel=3e-3)
+    assert found["csa"] == pytest.approx(CSA, rel=5e-3)
+    assert found["csb"] == pytest.approx(CSB, rel=5e-3)
 
 
 def test_the_carry_is_read_not_assumed():
@@ -146,7 +156,9 @@ def test_sampling_caps_follow_the_paths_in_both_orders():
 def test_share_time_constant_is_read_not_assumed():
     for tau in (0.3e-9, 0.45e-9):
         up, _ = ladder.step_cycles()
-        assert ladder.share_time_constant(runs(linear, tau=tau), up + 1, -1) == pytest.approx(tau, rel=2e-2)
+        start = ladder.FIRST + up * ladder.PERIOD
+        got = ladder.share_time_constant(runs(linear, tau=tau), start + ladder.SWAP_AFTER, ladder.boundary(up + 1), -1)
+        assert got == pytest.approx(tau, rel=2e-2)
 
 
 def test_a_missing_short_or_garbled_run_output_raises(tmp_path):
@@ -163,3 +175,29 @@ def test_a_missing_short_or_garbled_run_output_raises(tmp_path):
     still = runs(linear, csa=0.0, csb=0.0)
     with pytest.raises(ladder.LadderError):
         ladder.sampling_steps(still, 0.2)
+
+
+def test_pump_shape_of_a_known_curve():
+    # 60 uA for the first 100 ps, then 40 uA: the spans read 60, 40 and 40 uA
+    def bent(e):
+        a = abs(e)
+        q = 60e-6 * min(a, 100e-12) + 40e-6 * max(0.0, a - 100e-12)
+        return q if e >= 0 else -q
+    rows = [(e, bent(e), bent(e)) for e in ladder.ERRORS]
+    shape = ladder.pump_shape(rows, 60e-6, 36e-6)
+    assert shape == pytest.approx([1.0, 40 / 60, 40 / 60, 36 / 60], rel=1e-9)
+    larger = ladder.pump_shape([(e, 1.5 * q, 1.5 * s) for e, q, s in rows], 60e-6, 36e-6)
+    assert larger[:2] == pytest.approx([1.5, 1.0], rel=1e-9)
+    with pytest.raises(ladder.LadderError):
+        ladder.pump_shape([r for r in rows if r[0] != -250e-12], 60e-6, 36e-6)
+    with pytest.raises(ladder.LadderError):
+        ladder.pump_shape([(e, -q, -s) for e, q, s in rows], 60e-6, 36e-6)
+
+
+def test_reading_follows_the_swap():
+    early = runs(linear, swap_at=6.5e-9)
+    late = runs(linear, swap_at=9.3e-9)
+    assert ladder.swap_time(early) == pytest.approx(6.5e-9, abs=20e-12)
+    assert ladder.swap_time(late) == pytest.approx(9.3e-9, abs=20e-12)
+    assert ladder.reading(early) == ladder.EARLY
+    assert ladder.reading(late) == ladder.LATE

@@ -312,3 +312,20 @@ def test_params_from_block_measurements(tmp_path):
                                     {b: curves[b] for b in range(31)})
     with pytest.raises(modelrun.ModelError, match="16 needed"):
         modelrun.params_from_blocks((1.25, 1.65, 2.05), icp[:15], (14e3, 30e-12, 0.7e-12, 0.6e-12), curves)
+
+
+def test_pump_shape_slows_a_large_step_only(tmp_path):
+    params = nominal()
+    weak = modelrun.with_pump_shape(params, [0.5, 0.5, 0.5, 0.5])
+    large = [modelrun.phase_step(p, tmp_path / name, 500e-12, 10, band=BAND, trim=TRIM)["error_s"]
+             for p, name in ((params, "large_linear"), (weak, "large_weak"))]
+    # a 500 ps error keeps 50 ps at the slope and 450 ps at half of it
+    first = [e[0] - e[1] for e in large]
+    assert first[1] == pytest.approx(first[0] * (50 + 0.5 * 450) / 500, rel=0.1)
+    small = [modelrun.phase_step(p, tmp_path / name, 40e-12, 10, band=BAND, trim=TRIM)["error_s"]
+             for p, name in ((params, "small_linear"), (weak, "small_weak"))]
+    assert small[1] == pytest.approx(small[0], abs=0.5e-12)
+    with pytest.raises(modelrun.ModelError):
+        modelrun.with_pump_shape(params, [1.0, 1.0, -0.5, 1.0])
+    with pytest.raises(modelrun.ModelError):
+        modelrun.with_pump_shape(params, [1.0, 1.0])

@@ -350,3 +350,22 @@ The pump's gain read on the drawn cell (ladder, tt)
 
   The single run costs 418 CPU-seconds on the schematic and 496 on the
   extraction at tt, on a shared machine.
+
+Ladder read across the swap (bench blocks, ss, extracted cp_sampler)
+  The first ladder read each cycle from 1 ns before its edge pair to 1 ns
+  before the next. At ss the drawn phase generator swaps 4.3 ns after ref
+  falls, 0.7 ns before the next edge pair, so each error's share fell into
+  the next cycle's reading and the carry came out -0.853. Read instead from
+  3 ns after each edge pair (bench loop at tt), the slope fell from 55.65
+  to 50.05 uA and the two signs differed by 13.8 % against 8.7 % on the same
+  run: a pulse couples charge into vctrl while it lasts (+2.9 fC for the
+  500 ps early point, a sixth of its charge), which the swap takes back, so
+  a reading that ends inside the next pulse holds part of the next error.
+  Fix: the ladder finds the swap in its last aligned cycle and reads from
+  1 ns before each edge pair when the swap comes 0.5 ns or more before that
+  (tt: 7.6 ns after the edge pair), from 3 ns after it otherwise (ss), and
+  says which in the log. vctrl steps 1.5 ns after an edge pair, so that the
+  sharing path takes the step before ref falls and the other path at the
+  swap, at any corner. At ss the reading still holds a part of the next
+  pulse's coupled charge; errors apart by an aligned cycle, summed over the
+  pair, would remove it at the cost of about 15 more cycles.

@@ -93,3 +93,19 @@ Trim judged at a code the logic does not pick (bench blocks, tt)
   4, and the rows stay met there too: 1.984 to 2.842 MHz and 58.48 degrees
   at ss, 1.666 to 2.136 MHz and 56.93 degrees at ff (bench blocks by
   ``signoff sim``, 1,418, 1,842 and 1,143 CPU-seconds on a loaded machine).
+
+Pump linear at the ladder's slope (bench loop, tt, extracted cp_sampler)
+  With every code's current scaled to the drawn pump's slope within 50 ps
+  (55.65 uA at code 5, 1.477 times the schematic cp's DC current), the
+  model settled faster than the transistor loop after the 500 ps step: at
+  every fifth edge 500, 330, 120, -11, -70 and -86 ps against 493, 395,
+  211, 47, -63 and -115 ps, 18.30 % of the step at the worst edge. The
+  ladder gives 45, 41 and 37 uA over 50-100, 100-250 and 250-500 ps, so a
+  long pulse delivers less than the slope. Fix: the model's pump takes the
+  ladder's shape (``pump_shape_k``); with 0.812, 0.735, 0.660 and 0.677 it
+  gives 500, 375, 202, 65, -23 and -66 ps, 11.87 %. Both figures come from
+  the model run by hand on that bench run's parameters and response
+  (``modelrun.phase_step``), since the bench stopped before its own model
+  run. The transistor loop still overshoots further (-133 ps at the 30th
+  edge against -79); the output node's carry, which the model's filter does
+  not take, lags the loop by about 3 degrees at its crossover.
