@@ -468,7 +468,10 @@ def run(ctx, log):
     diodes = ring_inputs(ctx.netlist.read_text())
     r, c1, c2 = pll.measure_filter(ctx, vmid)
     cs, ron = (found["csa"] + found["csb"]) / 2, found["ron"]
-    lp = loopmodel.Loop(icp=icp[code], kvco_n=slope / N_LOOP, r=r, c1=c1, c2=c2, cs=cs, ron=ron,
+    # The runs are sized on the DC current, the least that the pump gives for a long
+    # error: on the ladder's slope the equations settled in 38 cycles at ss, where
+    # the transistor loop still swung 150 ps at 20, and lock was read on that swing.
+    lp = loopmodel.Loop(icp=icp_dc[code], kvco_n=slope / N_LOOP, r=r, c1=c1, c2=c2, cs=cs, ron=ron,
                         cout=pll.output_cap(found))
     before, after = run_lengths(lp, vmid - v_lock)
     log(f"settling run: the {STEP*1e12:.0f} ps step {before} cycles after the divider's release (at least {LAST + 10} "

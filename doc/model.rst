@@ -243,26 +243,33 @@ loop). The ladder's larger errors give the pump's shape. Two steps of vctrl
 then give each path's capacitor, the cell's own capacitance on vctrl, the
 output node (``cout`` of ``model/loop.py``) and the share's time constant.
 
-Bench blocks at tt (``signoff sim signoff/euclase.toml blocks --corner tt``,
-extracted cp_sampler, code 5, vctrl held at vmid, 1.649 V):
+Bench blocks (``signoff sim signoff/euclase.toml blocks --corner C``, extracted
+cp_sampler, vctrl held at vmid, the code the logic picks most often; at tt
+each cycle read from 1 ns before its edge pair, at ss from 3 ns after it):
 
-============================== =================
-figure                         tt
-============================== =================
-slope within ±50 ps            55.15 µA
-schematic cp's DC current      37.7 µA (1.464 ×)
-chord at +500 / −500 ps        42.5 / 38.4 µA
-carry *r*                      29.2 %
-CsA, CsB as shared             643.1, 645.4 fF
-cell's own on vctrl            144.1 fF
-share switch                   681 Ω
-aligned charge, the two paths  −5.34, +2.54 fC
-============================== =================
+============================== ================= =================
+figure                         tt                ss
+============================== ================= =================
+code                           5                 6
+slope within ±50 ps            55.15 µA          82.25 µA
+schematic cp's DC current      37.7 µA (1.464 ×) 44.4 µA (1.854 ×)
+chord at +500 / −500 ps        42.5 / 38.4 µA    54.1 / 51.7 µA
+carry *r*                      29.2 %            18.4 %
+CsA, CsB as shared             643.1, 645.4 fF   737.0, 736.4 fF
+cell's own on vctrl            144.1 fF          136.9 fF
+share switch                   681 Ω             1,055 Ω
+pump shape from 50 to 500 ps   not yet taken     0.741, 0.616,
+                                                 0.571, 0.539
+aligned charge, the two paths  −5.34, +2.54 fC   −2.38, +1.73 fC
+============================== ================= =================
 
 The drawn pump gives more charge for a small error than its DC current times
-the error, and about its DC current for a 500 ps error. Its two paths take
-unequal charge in an aligned cycle, whose mean (−1.4 fC at code 5, −1.69 fC
-brought to code 7) is the offset that the model now takes.
+the error, and close to its DC current for a 500 ps error. Its two paths take
+unequal charge in an aligned cycle, whose mean (−1.4 fC at code 5 at tt,
+−1.69 fC brought to code 7) is the offset that the model now takes. The ss
+column's carry and slope hold a part of the next pulse's coupled charge (see
+the design notes on the loop); bench loop at tt read the same way gave
+50.05 µA against 55.65 µA from before the edge pair.
 
 Runs and figures
 ----------------

@@ -449,15 +449,14 @@ def test_deck_refuses_an_unknown_solver(tmp_path, monkeypatch):
 
 def test_only_the_loops_long_runs_take_klu():
     """KLU failed an oscillator point's operating point at ss and breaks .noise:
-    the settling run, the ten cycles and the pump's ladder (a transient from
-    a nodeset) ask for it, nothing else does."""
+    the settling run and the ten cycles ask for it, nothing else does."""
     asking = {}
     for path in sorted(BENCHES.glob("*.py")):
         text = path.read_text()
         count = text.count('solver="klu"')
         if count:
             asking[path.name] = count
-    assert asking == {"pllloop.py": 2, "ladder.py": 1}
+    assert asking == {"pllloop.py": 2}
     text = (BENCHES / "pllloop.py").read_text()
     for name in ('ctx.deck("settle", ', 'ctx.deck("tenc", '):
         call = text[text.index(name):]
