@@ -369,3 +369,12 @@ Ladder read across the swap (bench blocks, ss, extracted cp_sampler)
   swap, at any corner. At ss the reading still holds a part of the next
   pulse's coupled charge; errors apart by an aligned cycle, summed over the
   pair, would remove it at the cost of about 15 more cycles.
+
+Lock read on the step's swing (bench loop, ss, extracted cp_sampler)
+  With the run's length sized by the loop's equations at the ladder's slope
+  (119.83 uA at code 10, 1.858 times the DC current), the equations settled
+  within 25 ps in 38 cycles after the step, so the run stopped 45 cycles
+  after it. The transistor loop swung to -151 ps 20 cycles after the step,
+  and lock_phase_ps, read over the last 30 cycles, came out 157.01 ps. The
+  pump gives its slope only for short pulses (0.54 of it past 500 ps).
+  Fix: the runs are sized on the DC current, as before the ladder.

@@ -72,6 +72,28 @@ corner. Random jitter is an estimate from sensitivities and device noise.
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | logic: Icarus runs around the model; reset test |
 | flow_route, flow_setup, flow_hold | | pending | | | the OpenROAD flow is not built yet |
 
+
+Since that run, bench blocks and bench loop take the pump's gain, Cs and Ron
+from a ladder of net charge against phase error on the extracted cp_sampler
+(doc/model.rst). With it, `signoff sim signoff/euclase.toml blocks --corner C`
+at cdd6a67 (tt at 1b8fb88, whose ladder reads tt the same way) and `signoff
+sim signoff/euclase.toml loop --corner C` (tt and ss; ff not run) gave:
+
+| row | limit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| drawn pump's slope within ±50 ps over the schematic cp's DC current | | 1.464 | 1.854 | 1.092 | blocks, ladder at the most common code |
+| bandwidth_min | ≥ 1 MHz | 2.582 | 3.534 | 1.749 | blocks; model (loop equations) |
+| bandwidth_max | ≤ 4 MHz | 3.558 | 4.970 | 2.243 | blocks; model; missed at ss, pending |
+| phase_margin | ≥ 45 deg | 54.27 | 46.69 | 55.81 | blocks; model |
+| cold_start, cold_start_ppm | ≤ 40 us | 19.02, 18.98 | 19.01, 19.20 | 19.02, 18.94 | blocks; real-number model |
+| model_agreement | ≤ 20 % | 14.54 | 9.31 | not run | loop; model against extracted |
+
+The loop's ladder at tt in that run read each cycle from 3 ns after its edge
+pair and gave 50.05 µA; read from before the edge pair, as the ladder now
+does at tt, its run gives 55.65 µA, and the model run by hand on that run's
+parameters with that gain and shape follows the step within 11.72 %. The ss
+loop run was sized on the ladder's slope and stopped 45 cycles after the
+step, where lock read 157.01 ps; its runs are now sized on the DC current.
 The ss and ff columns of the standby rows are at 105 C, as are all three of
 its corners. signoff/pending lists each open item with its reason, among them
 the crossings' misses (doc/runs/crossings.rst) and the run's cost.
