@@ -86,14 +86,18 @@ sim signoff/euclase.toml loop --corner C` (tt and ss; ff not run) gave:
 | bandwidth_max | ≤ 4 MHz | 3.558 | 4.970 | 2.243 | blocks; model; missed at ss, pending |
 | phase_margin | ≥ 45 deg | 54.27 | 46.69 | 55.81 | blocks; model |
 | cold_start, cold_start_ppm | ≤ 40 us | 19.02, 18.98 | 19.01, 19.20 | 19.02, 18.94 | blocks; real-number model |
-| model_agreement | ≤ 20 % | 14.54 | 9.31 | not run | loop; model against extracted |
+| model_agreement | ≤ 20 % | 14.54 | 11.89 | not run | loop; model against extracted (ss at 3800092, lock 30.71 ps) |
 
 The loop's ladder at tt in that run read each cycle from 3 ns after its edge
 pair and gave 50.05 µA; read from before the edge pair, as the ladder now
 does at tt, its run gives 55.65 µA, and the model run by hand on that run's
-parameters with that gain and shape follows the step within 11.72 %. The ss
-loop run was sized on the ladder's slope and stopped 45 cycles after the
-step, where lock read 157.01 ps; its runs are now sized on the DC current.
+parameters with that gain and shape follows the step within 11.72 %. An
+earlier ss loop run, sized on the ladder's slope, stopped 45 cycles after the
+step and read lock 157.01 ps on the step's swing (and 9.31 %); the runs are
+now sized on the DC current. make cellcheck at tt (3800092) gives the drawn
+cell 1.196 times the schematic's slope, 1.189 and 1.112 times its charge at
+100 ps late and early, 1.134 and 1.048 at 500 ps, and the schematic's two
+signs within 2.96 % from 25 ps and 0.037 fC below.
 The ss and ff columns of the standby rows are at 105 C, as are all three of
 its corners. signoff/pending lists each open item with its reason, among them
 the crossings' misses (doc/runs/crossings.rst) and the run's cost.
