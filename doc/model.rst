@@ -30,11 +30,13 @@ Detector (``pfd``)
   ``ref_skew_s``.
 
 Pump (``charge_pump``)
-  *i* = *I*\ :sub:`cp`\ (trim) (up − dn). While both switches are on the
-  current is *Q*\ :sub:`0`\ (*v*\ :sub:`ctrl`)/``pfd_reset_s``, so every
-  compare delivers *I*\ :sub:`cp` *e* + *Q*\ :sub:`0`, with *Q*\ :sub:`0`
-  piecewise linear through ``q_offset_vlo``, ``q_offset_vmid`` and
-  ``q_offset_vhi``.
+  *i* = *I*\ :sub:`cp`\ (trim) *s*\ (*τ*) (up − dn), where *τ* is the time
+  since the lone switch turned on and *s* is 1 for the first 50 ps, then
+  ``pump_shape_0`` to ``pump_shape_3`` from 50, 100, 250 and 500 ps. While
+  both switches are on the current is *Q*\ :sub:`0`\ (*v*\ :sub:`ctrl`)/``pfd_reset_s``,
+  so a compare of error *e* below 50 ps delivers *I*\ :sub:`cp` *e* +
+  *Q*\ :sub:`0`, with *Q*\ :sub:`0` piecewise linear through
+  ``q_offset_vlo``, ``q_offset_vmid`` and ``q_offset_vhi``.
 
 Phase generator (``nonoverlap``)
   Mode and preset select pass straight through, because the logic changes
@@ -143,16 +145,24 @@ corner.
 parameter                              nominal              source, at the bench's corner
 ====================================== ==================== ==============================================
 ``f_vlo_b``, ``f_vmid_b``, ``f_vhi_b`` plan (Hz)            transistor ring with its loads, at the presets
-``icp_k``, k = 0 to 15                 24 µA × 1.097^k      pump, mean of UP and DN at vmid
+``icp_k``, k = 0 to 15                 24 µA × 1.097^k      pump, mean of UP and DN at vmid, each scaled
+                                                            by the ladder's slope over the DC current at
+                                                            the lock code (see below)
+``pump_shape_k``, k = 0 to 3           1                    the ladder: its charge over 50-100, 100-250 and
+                                                            250-500 ps, mean of late and early, then the
+                                                            DC current, each over the slope
 ``vlo``, ``vmid``, ``vhi``             1.25, 1.65, 2.05 V   bias (presets)
 ``r``, ``c1``, ``c2``                  14 kΩ, 30 pF, 0.7 pF filter admittance at 1 kHz and 1 GHz
-``cs``, ``ron``                        0.6 pF, 1 kΩ         sampler admittance: mean of CsA and CsB, the
-                                                            larger share-side switch resistance
+``cs``, ``ron``                        0.6 pF, 1 kΩ         the ladder's run: mean of CsA and CsB as each
+                                                            takes a 50 mV step of vctrl, the larger
+                                                            share time constant over its capacitor
 ``r_preset``                           1 kΩ                 bias and sampler in preset, both filter nodes
                                                             driven together at 10 kHz: 2/Re(*Y*), the
                                                             largest of vlo, vmid and vhi
 ``q_offset_vlo``, ``_vmid``, ``_vhi``  0 C                  pump with its bias, equal 250 ps UP and DN
-                                                            pulses at code 7, out at each preset
+                                                            pulses at code 7, out at each preset, all
+                                                            three moved so that vmid's is the ladder's
+                                                            aligned charge (brought to code 7)
 ``leak_a``                             100 pA               cp_sampler in standby, filter nodes forced,
                                                             worst magnitude over the presets
 ``pfd_reset_s``                        246 ps               detector run: UP and DN width at vddl/2 with
@@ -208,6 +218,58 @@ and frequency error after a wake, measured by bench standby at 105 C; where no
 wake is run they stay at 2 ns and zero. The divider's hold and release are the model's
 ``cml_div4`` and ``tspc_div`` behaviour, taken from the divider's own benches,
 and have no parameter here.
+
+Pump gain and sampler from the drawn cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pump's gain, the sampling capacitors and the share switch come from one
+run on the cells as the bench is given them, so from the extracted cp_sampler
+once it is drawn (``benches/ladder.py``, ``pll.drawn_pump``). The real detector
+drives cp_sampler, fed by the bias, with vctrl held at the lock voltage through
+a meter that copies the current out of vctrl and c1n onto an ideal 1 pF
+capacitor. After five aligned cycles, fdiv comes late or early by 0, 5, 10, 25,
+50, 100, 250 and 500 ps, one error a cycle. A cycle's charge is read from 3 ns
+after its edge pair to 3 ns after the next, which holds its path's share
+whether the swap comes 1.5 ns after ref falls (tt) or 4.3 ns (ss), less the
+aligned charge of the same path. The pump's output node keeps a share *r* of what it holds at each
+swap and hands it to the other path, so the charge of cycle *k* is
+(*W*\ :sub:`k` − *r* *W*\ :sub:`k−1`)/(1 − *r*), with *r* read from the aligned
+cycle after the last error. The slope of the least-squares line within ±50 ps
+is the gain where the loop sits: the lock error stays within about 20 ps of
+zero, and bandwidth and phase margin are small-signal figures. Every code's DC
+current is scaled by that slope over the DC current at the code the logic
+picks most often (bench blocks, standby) or at the loop's own code (bench
+loop). The ladder's larger errors give the pump's shape. Two steps of vctrl
+then give each path's capacitor, the cell's own capacitance on vctrl, the
+output node (``cout`` of ``model/loop.py``) and the share's time constant.
+
+Bench blocks (``signoff sim signoff/euclase.toml blocks --corner C``, extracted
+cp_sampler, vctrl held at vmid, the code the logic picks most often; at tt
+each cycle read from 1 ns before its edge pair, at ss from 3 ns after it):
+
+============================== ================= =================
+figure                         tt                ss
+============================== ================= =================
+code                           5                 6
+slope within ±50 ps            55.15 µA          82.25 µA
+schematic cp's DC current      37.7 µA (1.464 ×) 44.4 µA (1.854 ×)
+chord at +500 / −500 ps        42.5 / 38.4 µA    54.1 / 51.7 µA
+carry *r*                      29.2 %            18.4 %
+CsA, CsB as shared             643.1, 645.4 fF   737.0, 736.4 fF
+cell's own on vctrl            144.1 fF          136.9 fF
+share switch                   681 Ω             1,055 Ω
+pump shape from 50 to 500 ps   not yet taken     0.741, 0.616,
+                                                 0.571, 0.539
+aligned charge, the two paths  −5.34, +2.54 fC   −2.38, +1.73 fC
+============================== ================= =================
+
+The drawn pump gives more charge for a small error than its DC current times
+the error, and close to its DC current for a 500 ps error. Its two paths take
+unequal charge in an aligned cycle, whose mean (−1.4 fC at code 5 at tt,
+−1.69 fC brought to code 7) is the offset that the model now takes. The ss
+column's carry and slope hold a part of the next pulse's coupled charge (see
+the design notes on the loop); bench loop at tt read the same way gave
+50.05 µA against 55.65 µA from before the edge pair.
 
 Runs and figures
 ----------------
@@ -294,6 +356,9 @@ Not modelled
 * The pump's UP to DN current mismatch, its output compliance, and its own
   settling after a trim change. Only the net charge of equal pulses
   (*Q*\ :sub:`0`) is modelled.
+* The pump's output node, which keeps 18 % (schematic) to 30 % (extraction)
+  of each cycle's charge for the next path. ``model/loop.py`` takes it
+  (``cout``); the real-number model's filter does not.
 * The ring's start-up beyond a fixed delay, the dependence of its
   frequency on supply and temperature within a run, and the bias settling
   after reset (the logic's BIAS_WAIT is trusted).
