@@ -13,7 +13,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist layout layout-plot lock test unit loop-full clean lint cosim cosim-demo model crossings drift noise wake cellcheck
+.PHONY: all netlist layout layout-plot lock test unit loop-full clean lint cosim cosim-demo model crossings drift noise wake cellcheck spur-step
 all: netlist
 
 netlist: $(NETLISTS)
@@ -82,6 +82,12 @@ test: netlist layout
 # result (a failure too) and CPU time go to doc/runs/loop_full_tt.txt.
 loop-full: netlist
 	cd benches && $(PYTHON) loopfull.py --corner tt
+
+# The in-lock spur and its floor again at half the largest step, from the state that
+# bench loop left at CORNER (signoff sim first; FOLDER names its run folder if signoff
+# sim had --out); the record goes to doc/runs/spur_step_CORNER.txt.
+spur-step:
+	cd benches && $(PYTHON) spurstep.py --corner $(CORNER) $(if $(FOLDER),--folder $(abspath $(FOLDER)))
 
 # The ring's whole wake from standby on transistors, 105 C, tt, ss and ff, set against
 # bench standby's cheap estimate: too long for CI; the record goes to doc/runs/wake.rst.

@@ -166,10 +166,14 @@ def ring_spur_dbc(osc_edges, start, periods, period, f_offset):
     `periods` reference periods from start.
 
     The phase (in cycles) is the edge count, interpolated at the window's two
-    ends. Its trend (a quadratic in time: the frequency and its drift while
-    the loop corrects) is removed, and the component at f_offset, of peak
-    phi_p radians, makes a sideband of phi_p/2 (narrow band). The window must
-    hold a whole number of periods of f_offset and at least four edges each."""
+    ends. A quadratic in time (the frequency and its drift while the loop
+    corrects), a tone at f_offset and one at f_offset / 2 whose amplitude may
+    change linearly are fitted to it together by least squares; the tone at
+    f_offset, of peak phi_p radians, makes a sideband of phi_p/2 (narrow
+    band). The half-rate tone is fitted because the ping-pong sampler's spur
+    there is some 20 dB stronger and its amplitude still moves while the loop
+    settles, which a projection on f_offset alone lets through. The window must hold a whole number of
+    periods of f_offset and at least four edges each."""
     e = np.asarray(osc_edges, dtype=float)
     if e.ndim != 1 or e.size < 2 or not np.all(np.isfinite(e)) or np.any(np.diff(e) <= 0):
         raise MeasureError("the oscillator's edges must be two or more rising times")
@@ -191,11 +195,12 @@ def ring_spur_dbc(osc_edges, start, periods, period, f_offset):
     grid = np.linspace(start, end, n, endpoint=False)
     x = (grid - start) / (end - start)
     ph = np.interp(grid, t, phase)
-    dev = ph - np.polyval(np.polyfit(x, ph, 2), x)
     w = 2 * math.pi * f_offset * (grid - start)
-    a = 2 * np.mean(dev * np.cos(w))
-    b = 2 * np.mean(dev * np.sin(w))
-    phi_peak = 2 * math.pi * math.hypot(a, b)
+    half = w / 2
+    columns = [np.ones_like(x), x, x * x, np.cos(w), np.sin(w),
+               np.cos(half), np.sin(half), x * np.cos(half), x * np.sin(half)]
+    coef, *_ = np.linalg.lstsq(np.vstack(columns).T, ph, rcond=None)
+    phi_peak = 2 * math.pi * math.hypot(coef[3], coef[4])
     if phi_peak <= 0:
         return -400.0
     return 20 * math.log10(phi_peak / 2)

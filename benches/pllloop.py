@@ -36,6 +36,7 @@ HANDOVER_SHARES = 4            # swaps of the sampling capacitors read after the
 # so the phase error falls more slowly, but the count, the sign and the power came out
 # the same at tt, ss and ff for a third less CPU.
 TENC_STEP = 10e-12
+LATE_START = 0.5e-9            # the ten cycles' feedback error at their first compared edge
 
 
 def ring_inputs(netlist_text):
@@ -118,7 +119,7 @@ set num_threads=1
 * bias's HBT, in the sign-off run at tt even with KLU, where a hand run of nearly
 * the same deck had gone to the end
 set xtrtol=3
-save v(refin) v(ref) v(fdiv) v(late) v(vctrl) v(c1n) v(xosc.phi) v(m1) v(lock) v(runs) i(vdd) i(vddl)
+save v(refin) v(ref) v(fdiv) v(late) v(vctrl) v(c1n) v(xcps.{xs}.csa) v(xcps.{xs}.csb) v(xosc.phi) v(m1) v(lock) v(runs) i(vdd) i(vddl)
 * steps up to 0.2 ns between edges (with 1 ns steps, Newton failed on the phase-domain
 * divider's edges at tt: 'timestep too small'); the edges themselves set shorter ones
 stop when v(lock) > {half:.4f}
@@ -146,6 +147,7 @@ else
 end
 rusage time totiter traniter tranpoints accept rejected
 wrdata settle.txt v(refin) v(fdiv) v(vctrl) v(xosc.phi) v(m1) v(lock) v(ref) v(late)
+wrdata held.txt v(vctrl) v(c1n) v(xcps.{xs}.csa) v(xcps.{xs}.csb)
 """
 
 
@@ -192,7 +194,7 @@ def settling_deck(ctx, band, code, coef, dlo, dhi, diodes, before, after, nodese
         control = ".control\nset num_threads=1\nop\nwrnodev nodeset.txt\n"
     else:
         logic = LOGIC.format(band=band, code=code, m=N_LOOP // 4, outputs=" ".join(outputs)) + f".include {nodeset}\n"
-        control = CONTROL.format(half=half, t_cap=t_cap * 1e9, t_stop=t_stop * 1e9, before=before, least=LAST + 10,
+        control = CONTROL.format(xs=sampler_instance(), half=half, t_cap=t_cap * 1e9, t_stop=t_stop * 1e9, before=before, least=LAST + 10,
                                  period=T_REF * 1e9, step_at=STEP_AT * 1e9, shift=shift, cap=ACQUIRE_CAP,
                                  span=(after - 1) * T_REF * 1e9 + 2 - STEP_AT * 1e9)
     return f"""
@@ -480,15 +482,23 @@ def run(ctx, log):
     deck = ctx.deck("settle", settling_deck(*args, nodeset=spicerun.nodeset_file(guess.parent)), levels=("cp_sampler",),
                     solver="klu")
     build_logic(deck.parent)
-    # The two runs are independent: the transistor run starts at the lock voltage
-    # that the fitted curve predicts, so both run side by side, one thread each.
-    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+    # The ten cycles start at the lock voltage that the fitted curve predicts and
+    # the free ring runs there, so both run beside the settling run; the in-lock
+    # run starts from the settling run's end and follows it.
+    with concurrent.futures.ThreadPoolExecutor(4) as pool:
         settle_job = pool.submit(ctx.run, deck, 3600, (REVERSAL,))
         ten_job = pool.submit(ten_cycles, ctx, log, band, code, v_lock, c1, c2, cs)
+        floor_job = pool.submit(floor_spur, ctx, band, v_lock)
         model_job = pool.submit(pll.model_blocks, ctx, (vlo, vmid, vhi), ron, log)
         settle_out = settle_job.result()
+        floor, f_free = floor_job.result()
+        state = settled_state(deck.parent, run_events(settle_out)[1], band, code, v_lock, slope, f_free, log)
+        state["floor"] = floor
+        write_state(ctx.folder / "inlock_state.txt", state)
+        lock_job = pool.submit(in_lock, ctx, log, band, code, state)
         ten_figures = ten_job.result()
         measured = model_job.result()
+        spur_lock, lock_errors = lock_job.result()
     t_lock, t_step = run_events(settle_out)
     cols, ref_e, div_e = read_settling(deck.parent / "settle.txt")
     t = cols["time"]
@@ -530,13 +540,54 @@ def run(ctx, log):
     print(f"model_error_pct = {model_pct:.2f}")
     count_error, sign, power, spur_ten = ten_figures
     extracted = benchenv.drawn_cell_extracted(ctx.netlist.read_text())
-    print(f"run: ten reference cycles at {ctx.corner}, every block on transistors ({ctx.view()}), band {band}, trim {code}")
+    print(f"run: ten reference cycles at {ctx.corner}, every block on transistors ({ctx.view()}), band {band}, trim {code}, "
+          f"started {LATE_START*1e12:.0f} ps late")
     print(f"count_error = {count_error}")
     print(f"correction_sign = {sign}")
     print(f"power_mw = {power:.3f}")
+    print(f"spur_100m_late_start_dbc = {spur_ten:.2f}")
+    log(f"in-lock run: errors (ps) " + " ".join(f"{e*1e12:.0f}" for e in lock_errors[:SETTLE_FIRST + READ + 1])
+        + f"; read over edges {SETTLE_FIRST + 1} to {SETTLE_FIRST + READ + 1}")
+    state["spur"] = spur_lock
+    write_state(ctx.folder / "inlock_state.txt", state)
+    print(f"run: in lock at {ctx.corner}, every block on transistors ({ctx.view()}), band {band}, trim {code}, "
+          f"from the settling run's end, {SETTLE_FIRST} cycles settled, then {READ} read; largest step {TENC_STEP*1e12:g} ps")
     # the row reads the extracted pump and sampler in this run; with the schematic cell the
     # figure goes by another name
-    print(f"{spur_figure(extracted)} = {spur_ten:.2f}")
+    print(f"{spur_figure(extracted)} = {spur_lock:.2f}")
+    print(f"run: the method's floor at {ctx.corner}, the free ring at {v_lock:.4f} V with the reference's breakpoints")
+    print(f"spur_100m_floor_dbc = {floor:.2f}")
+
+
+def settled_state(folder, t_step, band, code, v_lock, slope, f_free, log):
+    """The in-lock run's start from the settling run in folder: its held nodes
+    at the end, moved by start_shift for the free ring's frequency f_free at
+    the run's step, and its lock offset, the mean error over the edges before
+    its phase step at t_step. Its last edges still hold the step's tail (at tt
+    -3 ps against 40 ps before the step), from which the transistor loop
+    crept back by 4 ps a cycle."""
+    _, ref_e, div_e = read_settling(folder / "settle.txt")
+    t_err, err = measure.phase_errors(ref_e, div_e, T_REF)
+    _, offset = step_errors(t_err, err, t_step, before=OFFSET_EDGES)
+    state = {"band": band, "code": code, "v_lock": v_lock, "slope": slope, **read_held(folder / "held.txt"),
+             "offset": offset}
+    state["shift"] = start_shift(state, f_free)
+    log(f"settling run's end: vctrl {state['vctrl']:.5f} V (the fitted curve's lock {v_lock:.5f} V), c1n {state['c1n']:.5f}, "
+        f"csa {state['csa']:.5f}, csb {state['csb']:.5f} V; feedback {offset*1e12:.1f} ps late over the {OFFSET_EDGES} edges "
+        f"before the step, {lock_offset(err)*1e12:.1f} ps over the last {OFFSET_EDGES}")
+    log(f"free ring at {v_lock:.5f} V with {TENC_STEP*1e12:g} ps steps: {f_free/1e9:.5f} GHz; the in-lock run starts "
+        f"the filter's nodes {state['shift']*1e3:+.2f} mV from the settling run's end")
+    return state
+
+
+def start_shift(state, f_free):
+    """The move of the filter's nodes from the settling run's end (V) that
+    starts the transistor ring on its own lock voltage at the run's step:
+    the fitted lock voltage, corrected by step_shift for the free ring's
+    frequency f_free there, less the settling run's final vctrl. The
+    phase-domain ring locks a few mV away from the transistor ring (5.4 mV
+    at tt), 0.1 % of frequency."""
+    return state["v_lock"] + step_shift(f_free, state["slope"]) - state["vctrl"]
 
 
 def spur_figure(extracted):
@@ -555,7 +606,7 @@ def sampler_instance():
     raise pll.BenchError("cp_sampler has no sampler instance")
 
 
-def transistor_deck(band, code, v_lock, vddl, lead, span, release=T_RELEASE):
+def transistor_deck(band, code, v_lock, vddl, lead, span, release=T_RELEASE, held=None, step=TENC_STEP):
     """The whole synthesizer on transistors, its filter and sampling capacitors
     started at v_lock, in one run. The divider is released at `release`; the
     run stops at the feedback's first rising edge after that (printed as
@@ -565,8 +616,11 @@ def transistor_deck(band, code, v_lock, vddl, lead, span, release=T_RELEASE):
     1 kOhm with 100 ps edges; only their start is set during the run. vddl is
     the corner's supply, used as the level at which fdiv is read. A divider
     that gives no edge within 40 ns of its release leaves too few edges, which
-    the reader refuses."""
+    the reader refuses. held, if given, starts C1's node and the sampling
+    capacitors apart from vctrl ({'c1n', 'csa', 'csb'} in V); step is the
+    largest time step."""
     xs = sampler_instance()
+    held = {"c1n": v_lock, "csa": v_lock, "csb": v_lock, **(held or {})}
     s = 8 - 4                                    # M = 8: N = 32
     half = vddl / 2
     return f"""
@@ -600,8 +654,8 @@ cfdiv fdiv 0 10f
 clate late 0 5f
 * the ring starts from a 100 uA, 100 ps kick
 ikick 0 op pwl(0 0 10p 100u 110p 100u 120p 0)
-.ic v(vctrl)={v_lock:.5f} v(xpll.c1n)={v_lock:.5f} v(xpll.xcps.out)={v_lock:.5f}
-+ v(xpll.xcps.{xs}.csa)={v_lock:.5f} v(xpll.xcps.{xs}.csb)={v_lock:.5f}
+.ic v(vctrl)={v_lock:.5f} v(xpll.c1n)={held["c1n"]:.5f} v(xpll.xcps.out)={v_lock:.5f}
++ v(xpll.xcps.{xs}.csa)={held["csa"]:.5f} v(xpll.xcps.{xs}.csb)={held["csb"]:.5f}
 * rshunt: 1 Gohm from every node to ground. With 1 Tohm the whole synthesizer found no
 * operating point at tt (gmin and source stepping failed at the bias's HBT); 1 nS
 * takes at most 3 nA from any node, under a thousandth of the pump's charge a cycle.
@@ -611,7 +665,7 @@ set num_threads=1
 save v(refin) v(ref) v(fdiv) v(op) v(on) v(vctrl) v(xpll.c1n) v(xpll.xcps.{xs}.csa) v(xpll.xcps.{xs}.csb) i(vdd) i(vddl)
 * the reference and the detector's release are placed once the divider's first edge is known
 stop when time > {release*1e9+0.2:.3f}n
-tran 5p {(release + 40e-9 + T_REF + span) * 1e9:.3f}n 0 {TENC_STEP * 1e12:g}p
+tran 5p {(release + 40e-9 + T_REF + span) * 1e9:.3f}n 0 {step * 1e12:g}p
 delete all
 let last = length(time) - 1
 if v(fdiv)[last] > {half:.4f}
@@ -651,7 +705,7 @@ def first_edge(text):
 def ten_cycles(ctx, log, band, code, v_lock, c1, c2, cs):
     """Ten reference cycles on transistors alone, started in lock with the feedback late."""
     names = ["ref", "fdiv", "osc", "vctrl", "c1n", "csa", "csb", "idd", "iddl"]
-    e0 = 0.5e-9
+    e0 = LATE_START
     # eleven feedback edges after the reference starts: the run goes one period past the tenth
     # KLU: an eighth less CPU than ngspice's default solver, the same time points
     deck = ctx.deck("tenc", transistor_deck(band, code, v_lock, ctx.vddl, e0, 11 * T_REF + 1.5e-9),
@@ -688,3 +742,171 @@ def ten_cycles(ctx, log, band, code, v_lock, c1, c2, cs):
     log(f"ten cycles: 100 MHz spur of the ring's phase over the ten reference periods {spur:.2f} dBc, "
         f"with the loop correcting its {start_err*1e12:.0f} ps start error")
     return count_error, sign, p * 1e3, spur
+
+
+# The in-lock run: the settling run's end state, SETTLE_FIRST cycles to let the
+# transistor ring take over from the phase-domain one and the sampling capacitors'
+# half-rate pattern build up, then READ whole periods.
+SETTLE_FIRST = 8
+READ = 10
+OFFSET_EDGES = 10          # edges before the settling run's step whose mean error is its lock offset
+FLOOR_START = 20e-9        # the free ring's first reference edge, its tails settled
+STATE_KEYS = ("band", "code", "vctrl", "c1n", "csa", "csb", "offset", "v_lock", "slope", "shift", "floor", "spur")
+STARTED = STATE_KEYS[:-1]  # written once the in-lock run starts; its spur follows at the end
+
+
+def read_held(path):
+    """The filter's and sampler's nodes where the settling run ended: vctrl,
+    c1n, csa and csb (V) at its last time point, from held.txt."""
+    cols = measure.read_columns(path, ["vctrl", "c1n", "csa", "csb"])
+    return {name: float(cols[name][-1]) for name in ("vctrl", "c1n", "csa", "csb")}
+
+
+def lock_offset(err, edges=OFFSET_EDGES):
+    """The feedback's mean phase error (s, positive late) over the last `edges`
+    reference edges of a run."""
+    err = np.asarray(err, dtype=float)
+    if edges < 1 or err.size < edges or not np.all(np.isfinite(err[-edges:])):
+        raise measure.MeasureError(f"needs {edges} finite phase errors at the run's end, has {err.size}")
+    return float(np.mean(err[-edges:]))
+
+
+def read_window(ref_edges, after, skip=SETTLE_FIRST):
+    """The reference's rising edge that opens the read: the (skip + 1)th at or
+    after `after`."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    found = ref_edges[ref_edges >= after]
+    if found.size < skip + READ + 1:
+        raise measure.MeasureError(f"{found.size} reference edges after {after*1e9:.3f} ns, "
+                                   f"needs {skip + READ + 1} to settle {skip} and read {READ} periods")
+    return float(found[skip])
+
+
+def in_lock(ctx, log, band, code, state, step=TENC_STEP, tag="inlock"):
+    """The whole synthesizer on transistors started where the settling run
+    ended: vctrl, c1n and the sampling capacitors at their end values, all
+    moved by state's shift (V, if any), and the feedback as late as the
+    settling run's lock offset. Returns the 100 MHz spur (dBc) over READ whole
+    periods after SETTLE_FIRST, and the phase errors (s) from the first
+    compared edge."""
+    names = ["ref", "fdiv", "osc", "vctrl", "c1n", "csa", "csb", "idd", "iddl"]
+    lead = state["offset"]
+    shift = state.get("shift", 0.0)
+    held = {name: state[name] + shift for name in ("c1n", "csa", "csb")}
+    span = (SETTLE_FIRST + READ) * T_REF + 1.5e-9
+    deck = ctx.deck(tag, transistor_deck(band, code, state["vctrl"] + shift, ctx.vddl, lead, span, held=held, step=step),
+                    levels=("cp_sampler", "pll_core"), solver="klu")
+    out = ctx.run(deck, timeout=3600)
+    t1 = first_edge(out) + T_REF - lead
+    cols = measure.read_columns(deck.parent / "tenc.txt", names)
+    t = cols["time"]
+    ref_e = measure.edges(t, cols["ref"], ctx.vddl / 2, rising=True)
+    div_e = measure.edges(t, cols["fdiv"], ctx.vddl / 2, rising=True)
+    osc_e = measure.edges(t, cols["osc"], 0.0, rising=True)
+    start = read_window(ref_e, t1 - 1e-9)
+    tr, er = measure.phase_errors(ref_e, div_e, T_REF)
+    er = er[tr >= t1 - 1e-9]
+    spur = measure.ring_spur_dbc(osc_e, start, READ, T_REF, F_REF)
+    return spur, er
+
+
+def free_ring_deck(band, vc, vddl, nodeset=None, step=TENC_STEP):
+    """The ring with v2i, the bias and its real loads, its control voltage held
+    at vc through 1 kOhm, with no loop around it. A reference source into
+    50 Ohm and 10 fF drives nothing else; it only puts its edges' breakpoints
+    into the time steps, as in the loop's run. Writes freering.txt."""
+    include = f".include {nodeset}\n" if nodeset else ""
+    stop = FLOOR_START + (READ + 1) * T_REF
+    return f"""
+vdd vdd 0 {{vdd}}
+vddl vddl 0 {{vddl}}
+vsb sb_s 0 0
+rsb sb_s sb 1k
+xbias vdd vddl 0 sb ib_cp ib_v2i ib_ring ib_div ib_buf ib_c2c1 ib_c2c2 vlo vmid vhi bias
+xdcp ib_cp ib_cp 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+xdrg ib_ring ib_ring 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+vctl vcs 0 {vc:.6f}
+rctl vcs vctrl 1k
+{decks.bits("b", band, 5)}
+xv2i vdd 0 vctrl vmid ib_v2i ita itb v2i
+xring vdd vddl 0 ita itb b0 b1 b2 b3 b4 sb op on ring
+xdiv vdd 0 ib_div op on d4p d4n cml_div4
+xc2c1 vdd vddl 0 ib_c2c1 d4p d4n dclk cml2cmos
+cdclk dclk 0 15f
+xbuf vdd 0 ib_buf op on clkp clkn cml_buf
+{decks.CLOCK_NET}xc2c2 vdd vddl 0 ib_c2c2 op on clkcmos cml2cmos
+{decks.TREE_LOAD}vref refs 0 pulse(0 {vddl:.4f} {FLOOR_START * 1e9:.3f}n 100p 100p 4.9n 10n)
+rref refs refin 50
+cref refin 0 10f
+ikick 0 op pwl(0 0 10p {decks.KICK} 110p {decks.KICK} 120p 0)
+{include}.options method=trap rshunt=1e9
+.control
+set num_threads=1
+save v(refin) v(op) v(on)
+tran 5p {stop * 1e9:.3f}n 0 {step * 1e12:g}p
+rusage time totiter traniter tranpoints accept rejected
+wrdata freering.txt v(refin) v(op)-v(on)
+.endc
+"""
+
+
+def floor_spur(ctx, band, vc, step=TENC_STEP, tag="floor"):
+    """The method's floor: the 100 MHz spur read, as in the loop's runs, on the
+    free ring at vc over READ whole periods from the reference's first edge.
+    Returns it (dBc) and the ring's frequency (Hz) over the same periods."""
+    deck = ctx.deck(tag, free_ring_deck(band, vc, ctx.vddl, oscbench.nodeset(ctx), step))
+    ctx.run(deck)
+    cols = measure.read_columns(deck.parent / "freering.txt", ["ref", "osc"])
+    t = cols["time"]
+    ref_e = measure.edges(t, cols["ref"], ctx.vddl / 2, rising=True)
+    osc_e = measure.edges(t, cols["osc"], 0.0, rising=True)
+    if ref_e.size < 1:
+        raise measure.MeasureError("the free ring's run has no reference edge")
+    start = float(ref_e[0])
+    spur = measure.ring_spur_dbc(osc_e, start, READ, T_REF, F_REF)
+    inside = osc_e[(osc_e >= start) & (osc_e <= start + READ * T_REF)]
+    return spur, measure.frequency(inside)
+
+
+def step_shift(f_free, slope):
+    """The move of the filter's nodes (V) that brings the ring, as the run's
+    largest step integrates it, to N_LOOP reference periods: the free ring's
+    frequency f_free (Hz) at the fitted lock voltage against the target, over
+    the ring's gain slope (Hz/V). The settling run's ring is fitted on points
+    run with shorter steps, and at 10 ps the transistor ring runs about 0.3 %
+    slower (tt), 30 ps of feedback a period."""
+    if not (f_free > 0 and slope > 0):
+        raise measure.MeasureError("the free ring's frequency and the ring's gain must be positive")
+    return (N_LOOP * F_REF - f_free) / slope
+
+
+def write_state(path, state):
+    """The in-lock run's start and figures, for a later run at another step:
+    every key of STARTED, and the spur once there is one."""
+    missing = set(STARTED) - set(state)
+    if missing:
+        raise measure.MeasureError(f"the in-lock state lacks {', '.join(sorted(missing))}")
+    text = {key: str(int(state[key])) if key in ("band", "code") else repr(float(state[key])) for key in STATE_KEYS if key in state}
+    path.write_text("".join(f"{key} {value}\n" for key, value in text.items()))
+
+
+def read_state(path):
+    """The state that write_state wrote, band and code as integers; the spur
+    may be missing while bench loop's in-lock run goes on."""
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as exc:
+        raise measure.MeasureError(f"can't read {path}: {exc}") from exc
+    state = {}
+    for line in lines:
+        w = line.split()
+        if len(w) != 2 or w[0] not in STATE_KEYS:
+            raise measure.MeasureError(f"{path}: unreadable line {line!r}")
+        try:
+            state[w[0]] = int(w[1]) if w[0] in ("band", "code") else float(w[1])
+        except ValueError as exc:
+            raise measure.MeasureError(f"{path}: unreadable value in {line!r}") from exc
+    missing = set(STARTED) - set(state)
+    if missing:
+        raise measure.MeasureError(f"{path}: no {', '.join(sorted(missing))}")
+    return state

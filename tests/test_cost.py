@@ -449,15 +449,15 @@ def test_deck_refuses_an_unknown_solver(tmp_path, monkeypatch):
 
 def test_only_the_loops_long_runs_take_klu():
     """KLU failed an oscillator point's operating point at ss and breaks .noise:
-    the settling run and the ten cycles ask for it, nothing else does."""
+    the settling run, the ten cycles and the in-lock run ask for it, nothing else does."""
     asking = {}
     for path in sorted(BENCHES.glob("*.py")):
         text = path.read_text()
         count = text.count('solver="klu"')
         if count:
             asking[path.name] = count
-    assert asking == {"pllloop.py": 2}
+    assert asking == {"pllloop.py": 3}
     text = (BENCHES / "pllloop.py").read_text()
-    for name in ('ctx.deck("settle", ', 'ctx.deck("tenc", '):
+    for name in ('ctx.deck("settle", ', 'ctx.deck("tenc", ', 'ctx.deck(tag, transistor_deck('):
         call = text[text.index(name):]
         assert 'solver="klu"' in call[:call.index(")\n")]

@@ -153,13 +153,23 @@ def ring_edges(beta, drift=2e14, f0=3.2e9, phase=0.3, span=140e-9):
 
 def test_ring_spur_known_answer_with_a_trend():
     got = measure.ring_spur_dbc(ring_edges(0.02), 3e-9, 10, 10e-9, 100e6)
-    assert got == pytest.approx(20 * np.log10(0.01), abs=1.0)
+    assert got == pytest.approx(20 * np.log10(0.01), abs=0.2)
 
 
 def test_ring_spur_twice_the_modulation_is_6_db():
     one = measure.ring_spur_dbc(ring_edges(0.01), 3e-9, 10, 10e-9, 100e6)
     two = measure.ring_spur_dbc(ring_edges(0.02), 3e-9, 10, 10e-9, 100e6)
     assert two - one == pytest.approx(6.02, abs=0.3)
+
+
+def test_ring_spur_ignores_a_strong_half_rate_tone_that_grows():
+    t = np.linspace(-10e-9, 140e-9, 1500001)
+    beta = 0.02 * (1 + t / 100e-9)
+    ph = 3.2e9 * t + 1e14 * t ** 2 + 0.001 / (2 * np.pi) * np.sin(2 * np.pi * 1e8 * t + 0.3) \
+        + beta / (2 * np.pi) * np.sin(2 * np.pi * 5e7 * t + 1.1)
+    edges = np.interp(np.arange(np.ceil(ph[0]), np.floor(ph[-1])), ph, t)
+    got = measure.ring_spur_dbc(edges, 3e-9, 10, 10e-9, 100e6)
+    assert got == pytest.approx(20 * np.log10(0.0005), abs=0.5)
 
 
 def test_ring_spur_refuses_short_or_garbled_input():
