@@ -156,10 +156,14 @@ nodes alone give 6.3-6.5 ps at tt. The 50 MHz spur, from the sampler bench's
 five mismatch samples a corner scaled by the ring's gain at the 3.2 GHz band,
 was -59.38, -65.93 and -59.27 dBc at worst at tt, ss and ff in the same run;
 the 100 MHz spur of the settling run was -69 to -74 dBc (schematic pump and
-sampler). The row reads that spur from the ten cycles on transistors, which
-at tt (bench loop alone at 7df3bce, schematic, trim 5) give -43.4 dBc while
-the pump corrects their 516 ps start error in every cycle, so the figure is
-pessimistic for a locked loop.
+sampler). The row reads that spur from a run of the whole synthesizer on
+transistors started in lock from the settling run's end, over ten whole
+reference periods after eight: -76.83, -76.82 and -64.95 dBc at tt, ss and
+ff, against a floor of the reading on the free ring of -82.16, -91.68 and
+-84.62 dBc (``signoff sim`` of bench loop with the code of a881b09, extracted
+cp_sampler). The ten cycles that start 500 ps late, which the lock rows read,
+give -51.03, -46.68 and -45.92 dBc in the same runs while the pump corrects
+that error in every cycle.
 
 .. image:: img/phase_noise_tt.png
    :alt: phase noise by source at tt, drawn by benches/plot_noise.py from the

@@ -312,3 +312,96 @@ Settling run under the logic, first full run (bench loop, tt)
   485, 384, 211, 63, -39, -92, -113 and -116 ps at every fifth edge.
   lock_phase_ps 39.59, spur_100m_dbc -67.58, handover_step_mv 0.69, and no
   step back in the Icarus shim. The whole bench took 3,036 CPU-seconds.
+
+The 100 MHz spur in lock
+------------------------
+
+Row spur_ref is read from a run of the whole synthesizer on transistors that
+starts in lock (``pllloop.in_lock``). It takes the settling run's end: vctrl,
+c1n, csa and csb at its last point, all moved by the same shift onto the
+transistor ring's own lock voltage (below), and the feedback as late as the
+settling run's lock offset, the mean error over the ten edges before its
+phase step. Eight reference cycles let the transistor ring take over from the
+phase-domain one and the sampling capacitors' half-rate pattern build up, and
+the spur is read over the next ten whole periods. The run follows the
+settling run, since it needs its end. The ten cycles that start 500 ps late
+keep count_error, correction_sign and power_mw, and their spur is printed as
+spur_100m_late_start_dbc.
+
+The method's floor, spur_100m_floor_dbc, is the same reading on the free
+ring (ring, v2i, bias and the ring's loads, no loop) at the fitted lock
+voltage, with the same 10 ps largest step and a reference source whose only
+load is 50 Ohm and 10 fF, so that its edges put their breakpoints into the
+time steps as in the loop. The same run gives the free ring's frequency at
+that step, from which the in-lock run's shift is taken.
+
+In-lock run started 0.3 % slow (bench loop, tt)
+  The first in-lock run started from the settling run's end voltages as they
+  were. Its feedback fell behind by about 20 ps a cycle (19, 41, 64, ...,
+  209 ps over 14 edges) and spur_100m_dbc read -61.96 dBc (``signoff sim``
+  loop at tt, extracted cp_sampler, three cycles settled). Two causes add.
+  The settling run's ring is fitted on oscillator points run with steps of
+  about 5 ps, while the transistor runs use 10 ps, at which the free ring at
+  1.72109 V runs at 3.19037 GHz, 0.30 % slow (3.19880 GHz at 5 ps). The
+  phase-domain ring also locks 5.4 mV above the fitted curve's lock voltage
+  (1.72648 against 1.72109 V). Fix: every held node moves by the fitted lock
+  voltage plus (N fref - f_free) / Kvco, less the settling run's final vctrl,
+  with f_free read on the floor's free-ring run at the same step: +11.01 mV
+  at tt, +26.20 mV at ss and +6.12 mV at ff. By hand from the same settling
+  run the errors then went 1.5, 5.6, 10.4, ..., 42.0 ps, and the spur read
+  -76.87 dBc.
+
+Lock offset read from the step's tail (bench loop, tt)
+  The feedback's start was first the mean error over the settling run's last
+  ten edges, -3.3 ps, which still holds the tail of the 500 ps step; the
+  transistor loop crept from there by about 4 ps a cycle towards 45 ps. Fix:
+  the mean over the ten edges before the step, 40.4 ps. By hand from the
+  same settling run the errors then stayed between 45 and 57 ps.
+
+Spur reading moved with the window (in-lock run, tt)
+  With three cycles settled, windows of ten periods starting at edges 1 to 4
+  of the run read -68.0, -68.5, -69.1 and -70.8 dBc, and windows of nine
+  periods -65.5 to -77.1 dBc (by hand, extracted cp_sampler). vctrl stepped
+  by 0.9 mV and then 1.8 mV from one cycle to the next with alternating
+  sign: the ping-pong sampler's half-rate ripple, about 20 dB above the
+  100 MHz tone, was still building up, and a projection on 100 MHz alone
+  takes in part of a half-rate tone whose amplitude moves. Fix: eight
+  cycles settled, and ``measure.ring_spur_dbc`` fits the quadratic trend,
+  the 100 MHz tone and a half-rate tone of linearly changing amplitude
+  together by least squares. The same four ten-period windows then read
+  -69.3, -70.2, -71.2 and -72.6 dBc.
+
+Results
+  ``signoff sim signoff/euclase.toml loop --corner X --out
+  build/signoff/loop_X`` with the code of a881b09, tt, ss and ff side by side
+  with three other sign-off runs on the machine, cp_sampler extracted and the
+  rest schematic:
+
+  ======================================  ========  ========  ========
+  figure                                  tt        ss        ff
+  ======================================  ========  ========  ========
+  spur_100m_dbc (in lock, the row)        -76.83    -76.82    -64.95
+  spur_100m_floor_dbc (free ring)         -82.16    -91.68    -84.62
+  spur_100m_settling_dbc                  -68.49    -64.59    -70.63
+  spur_100m_late_start_dbc                -51.03    -46.68    -45.92
+  feedback in the read (ps)               55 to 37  -18, -15  113, 104
+  ======================================  ========  ========  ========
+
+  Before, the row read the late-start ten cycles: -48.57, -45.16 and
+  -44.48 dBc with the projection on 100 MHz alone (sign-off run at 9c5c483);
+  the joint fit reads the same runs at -51.03, -46.68 and -45.92. At ss and
+  ff the in-lock reading moves by under 0.5 dB as the window's start goes
+  from edge 5 to edge 9; at tt it falls from -73.78 to -76.83 dBc over those
+  starts, as the half-rate steps of vctrl settle from 2.42 / -1.26 mV to
+  1.69 / -1.86 mV, so at tt the figure may still fall a little with a longer
+  run. The same fit puts the half-rate tone of the in-lock run at -52, -55
+  and -49 dBc, against -49.04, -49.43 and -46.44 dBc for bench sampler's
+  worst mismatch sample. At ff the transistor loop sits 104 to 113 ps late,
+  against 80 ps before the settling run's step; the cause of the higher
+  spur there is not traced.
+
+  The in-lock run costs 519, 550 and 691 CPU-seconds (ngspice's own time)
+  at tt, ss and ff, and the free ring 106 to 142. The bench's wall time
+  grows by the in-lock run, since it follows the settling run (838 to 903
+  CPU-seconds): loop took 1,599, 1,593 and 1,676 s of wall time and 1,917,
+  2,038 and 2,222 CPU-seconds on the loaded machine.
