@@ -405,3 +405,36 @@ Results
   grows by the in-lock run, since it follows the settling run (838 to 903
   CPU-seconds): loop took 1,599, 1,593 and 1,676 s of wall time and 1,917,
   2,038 and 2,222 CPU-seconds on the loaded machine.
+
+In-lock spur at half the largest step (tt, ss, ff), open
+  ``make spur-step`` reran the in-lock run and the free ring with a 5 ps
+  largest step from the state of each corner's run above (doc/runs/
+  spur_step_tt.txt, spur_step_ss.txt, spur_step_ff.txt; 1,307, 1,401 and
+  1,754 CPU-seconds beside other runs):
+
+  ======================================  ========  ========  ========
+  figure at 10 ps / 5 ps                  tt        ss        ff
+  ======================================  ========  ========  ========
+  spur_100m_dbc                           -76.83    -76.82    -64.95
+                                          -78.62    -77.85    -73.02
+  spur_100m_floor_dbc                     -82.16    -91.68    -84.62
+                                          -93.11    -98.15    -83.26
+  feedback over the read at 5 ps (ps)     38 to 16  -16, -12  81 to 58
+  ======================================  ========  ========  ========
+
+  The figure moves by 1.79, 1.03 and 8.07 dB, over the 1 dB aimed at, while
+  the floor stays 5 dB or more below it. The step moves the ring's frequency
+  (0.30 % at 10 ps against 0.04 % at tt), so the shift and the start differ,
+  and the loop's offset then drifts by 1 to 3 ps a cycle through the read at
+  tt and ff. The 100 MHz reading follows that offset: at ff it stays at
+  -65 dBc at 10 ps, where the feedback holds at 104 to 113 ps late, and falls
+  from -63.6 to -73.0 dBc as the window's start moves over eight cycles at
+  5 ps, where the feedback falls from 89 to 58 ps. At ss, where the feedback
+  stays within 5 ps of -15 ps at both steps, the ten-period windows from
+  edges 5 to 9 read -77.31 to -76.83 dBc at 10 ps and -77.48 to -77.86 dBc at
+  5 ps. A likely path from offset to spur is the pump's pulse on out, as wide
+  as the offset, coupling into vctrl once a cycle, but it is not confirmed.
+  Not fixed: the in-lock run needs to start at the transistor loop's own
+  offset, or to run until it stops drifting, before the figure can hold
+  within 1 dB. The row (-35 dBc) and its stretch (-45 dBc) hold at every
+  corner at both steps.

@@ -17,6 +17,14 @@ loop_full_tt.txt
   settling run needs would take about 5 hours of CPU at tt (about 1900 s for the 0.28 us): the reason the
   loop rows use the specification's two-run form (design review, R9).
 
+spur_step_tt.txt, spur_step_ss.txt, spur_step_ff.txt
+  ``make spur-step CORNER=X FOLDER=...`` (benches/spurstep.py): bench loop's
+  in-lock run and its free-ring floor again at half the largest step (5 ps),
+  started from the state that bench loop's run at that corner left in its
+  folder, against the figures that run printed, with the CPU time. The
+  records here were run side by side with other sign-off runs on the
+  machine.
+
 crossings.rst
   ``python3 benches/crossings.py`` (``make crossings``): each block's shortest
   unit bench at the four crossings, with its criterion, result and CPU time.
