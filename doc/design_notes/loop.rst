@@ -434,7 +434,17 @@ In-lock spur at half the largest step (tt, ss, ff), open
   edges 5 to 9 read -77.31 to -76.83 dBc at 10 ps and -77.48 to -77.86 dBc at
   5 ps. A likely path from offset to spur is the pump's pulse on out, as wide
   as the offset, coupling into vctrl once a cycle, but it is not confirmed.
-  Not fixed: the in-lock run needs to start at the transistor loop's own
-  offset, or to run until it stops drifting, before the figure can hold
-  within 1 dB. The row (-35 dBc) and its stretch (-45 dBc) hold at every
-  corner at both steps.
+  By hand at tt, the same in-lock run with 20 cycles settled in place of 8
+  (30 in all, from the same state) showed that the 10 ps step itself is too
+  coarse once the loop has settled. At 10 ps the feedback settled towards
+  27 ps late and the ten-period reading stayed between -76.6 and -77.1 dBc
+  for window starts at edges 9 to 18, then -78.10 dBc at edge 21 (1,148
+  CPU-seconds). At 5 ps the feedback stopped at 13 to 14 ps late from edge
+  22 on, and the reading fell on to -86.10 to -86.88 dBc for starts at edges
+  18 to 21 (1,715 CPU-seconds). Settled, the two steps differ by about 8 dB
+  at tt, and the 10 ps reading lies within 5 dB of its own floor there.
+  Not fixed: the in-lock run needs a 5 ps step (or shorter) and about 16
+  cycles settled before its figure can be judged at half the step, which
+  about triples its CPU; whether 5 ps holds within 1 dB at 2.5 ps is not
+  run. The row (-35 dBc) and its stretch (-45 dBc) hold at every corner at
+  both steps.
