@@ -323,6 +323,60 @@ ib, which the bias lets rise by up to 45 % at these crossings (bias notes). Not 
 by the trim steps of cp_dc at tt, code 0 would give about 38 uA at fast_hot, where 24 uA was
 planned for the lowest code.
 
+Pulse path with equal edges: not found
+--------------------------------------
+The mirror shifter gives UP and DN a fast leading edge and a slow trailing one, so every pulse
+comes out stretched, and by an amount that depends on the pulse's width and on the wire the
+shifter drives. ``benches/unit/cp_edges.sp`` (lone pulses of 150 to 1000 ps, code 7, out at
+1.65 V, schematic) measures each edge from the input at vddl/2 to the switch gate that it moves
+at vdd/2. The pump in this tree:
+
+========== ============== ============== ============== ==============
+corner     start, UP      end, UP        start, DN      end, DN
+========== ============== ============== ============== ==============
+tt         297-303 ps     515-610 ps     352-358 ps     566-665 ps
+ss         418-420 ps     886-962 ps     493-495 ps     961-1037 ps
+========== ============== ============== ============== ==============
+
+The end's spread over the widths (150 to 1000 ps) is the stretch's dependence on width. A 150 ps
+pulse gives 12.7 fC at tt and none at ss; 250 ps gives 21.5 fC at tt and 27.5 fC at ss. At ss the
+deck stops at the 150 ps pulse's measure, since that pulse moves no switch; the ss row is from the
+same deck with the measures of that pulse left out.
+
+Every edge of the pulse path was then made a pull-down of its own node by an NMOS driven from the
+1.2 V input, and the two switch-drive nands were used as a set-reset latch: the set node (upn)
+falls on UP's rising edge and the reset node (upe) on its falling edge, through identical
+circuits, each disabled by the latch once its edge has passed and pulled back up by a PMOS that
+the latch turns on. Both edges then run through the same devices, and the same deck gave start
+and end delays within 10 to 75 ps of each other at every width that passed (the 1.2 V inverter
+that makes the complement sits in one path only). No version passed
+the detector's shortest pulse at ss (330 ps, pfd notes), and most lost 250 ps at tt:
+
+=================================================== ============ ============ ===========================
+pull-down of upn and upe (set and reset)            start tt     start ss     shortest pulse passed
+=================================================== ============ ============ ===========================
+sg13_lv 4u under a sg13_hv cascode 10u (gate vddl)  494 ps       755 ps       500 ps tt, 1 ns ss
+the same, cascode 20u                               not run      661 ps       1 ns ss
+sg13_hv 20u at the 1.2 V input, enable below it     384-415 ps   570-612 ps   500 ps tt, 1 ns ss
+mirror shifter on each node, enabled by the latch   356 ps       502 ps       500 ps tt and ss
+sg13_hv 40u, input gated in the 1.2 V domain        280 ps       572 ps       250 ps tt, 500 ps ss
+=================================================== ============ ============ ===========================
+
+Cause: a sg13_hv NMOS with 1.2 V on its gate carries about 30 uA per um at ss (12 to 16 uA per
+um behind an enable or cascode), against 35 to 55 fF on each 3.3 V node (a latch nand's input, the
+restore PMOS, the pull-down's own drain and about 10 fF of wire): the node falls at 4 to 7 V/ns
+at ss. A cascode at vddl over a thin-oxide input fares worse, since its source sits at 0.2 V and
+its body effect takes the rest of the 1.14 V. Widening the pull-down adds drain capacitance as
+fast as current. The mirror version recovers the speed (a PMOS at full gate drive), but its
+keep-alives and the sinks that hold the idle nodes against them raised the pump's idle power
+from 0.41 to 0.75 mW at tt. A version fed by 1.2 V edge detectors (a short pulse at each edge,
+no level drive) had no defined operating point: with both latch inputs idle high, the latch
+kept whichever state the operating point found, and the first cycles carried hundreds of fC.
+
+None of these is in the tree, and the layout is unchanged. What remains to be tried is the
+level shift moved to the detector's inputs, where the shifter has half a reference cycle to
+settle and its rising-edge delay is the same for refin and fdiv.
+
 Still open
 ----------
 * A 150 ps pulse (the PFD's shortest) gives no charge at ss (both sides alike): a
