@@ -422,3 +422,107 @@ the fix and the test or run that covers each.
        a missing or failed stepping, a bare line and a line with no pause
        each fail); every log of benches blocks and loop at tt and of the
        oscillator decks at ss holds only the recovered form
+
+Review of the layout
+--------------------
+
+The drawn cp_sampler, its extraction in the loop's benches and the records of
+a clean-clone sign-off run were read as a design review. Its cases are kept
+here with the fix and the test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - D1
+     - bench blocks took the pump's gain, Cs and Ron from the schematics while
+       the loop ran the drawn cell, which gives 1.65 times the schematic's
+       charge for a 100 ps error at ss; at that gain the loop's equations put
+       the bandwidth at ss at 4.75 MHz, and model_agreement was missed at ss
+     - risks bandwidth_max; blocks model_agreement
+     - benches/ladder.py: the real detector drives the extracted cp_sampler
+       with fdiv 0, 5, 10, 25, 50, 100, 250 and 500 ps late and early in one
+       run, and the net charge into vctrl and c1n is metered; the slope
+       within 50 ps scales every code's DC current in the loop's equations
+       and the model, Cs and Ron come from two steps of vctrl in the same
+       run, and the charge that the pump's output node carries into the
+       next cycle is read and modelled; make cellcheck runs the ladder on
+       both views at tt, ss and ff
+     - tests/test_ladder.py (a known slope and offset, a factor of two and
+       a swapped sign refused, both orders, garbled and one-sided runs
+       refused); benches blocks and loop at tt, ss and ff (README). With
+       the drawn gain bandwidth_max is missed at ss (4.970 MHz on the cell
+       before its phase lines were shielded) and stands on signoff/pending,
+       since the trim still aims at the schematic pump's DC current
+   * - D2
+     - the pump's rows judged a schematic whose pulse path carries a tenth
+       of the drawing's wire; the level shifters' rising and falling delays
+       differ by about 400 ps, so the stretch follows the pulse's width
+     - risks pump_offset and the loop's gain
+     - not fixed: five symmetric pulse paths kept their edges within 10 to
+       75 ps of each other on the schematic, but none passed 330 ps at ss,
+       because a thick-oxide NMOS with 1.2 V on its gate is too weak for the
+       3.3 V nodes; read inside the drawn cell the present pump gave
+       pump_offset 50.04 ps at tt and 579.18 ps at ss (row 20 ps); the next
+       design moves the level shift to the detector's inputs
+     - benches/unit/cp_edges.sp (each edge's delay to its switch gate);
+       signoff/pending, pump_drawn, with the drawn pump's figures; benches
+       pump and pumpdet still read the schematic
+   * - D3
+     - spur_ref was read from the ten cycles that start 0.5 ns late for
+       lock_count and lock_sign, so it held each cycle's correction, not the
+       locked ripple
+     - a binding row read off its point
+     - a transistor run started in lock from the settling run's end (held
+       nodes moved onto the transistor ring's own lock voltage, feedback at
+       the measured offset), eight cycles settled, then ten whole periods,
+       read with the trend and the half-rate tone fitted beside the 100 MHz
+       one; the late start keeps lock_count and lock_sign and prints its
+       spur as spur_100m_late_start_dbc; the free ring with the reference's
+       breakpoints prints the method's floor, spur_100m_floor_dbc
+     - tests/test_spur_lock.py, tests/test_measure.py; bench loop at tt, ss
+       and ff (README); make spur-step repeats the run at half the largest
+       step: the figure moved by 1.79, 1.03 and 8.07 dB at tt, ss and ff
+       (doc/runs/spur_step_*.txt), so the step check stands on
+       signoff/pending (spur_step)
+   * - D4
+     - standby_relock was shown as met while the divider is not realigned
+       after the wake (first compared error at M = 4 past the late
+       threshold)
+     - a binding row read without its condition
+     - bench standby prints the row's figure only when every wake case's
+       first compared error lies within half a ring period; otherwise the
+       relock time is printed as relock_unaligned_us and the row stands on
+       signoff/pending with divider_release's reason
+     - tests/test_extracted_view.py (the figure's name from view and
+       alignment, 200 ps judged at M = 4 and M = 8 in both orders, a wake
+       without cases refused); bench standby at tt, ss and ff
+   * - D5
+     - the cost figures were read from runs beside other work
+     - misstates run_cost
+     - cost figures come from a clean-clone run alone on the machine; make
+       test prints the load average before and after the run, so a loaded
+       run shows as one
+     - the clean-clone run's cost lines (README, run_cost on
+       signoff/pending)
+   * - D6
+     - the drawn cell added a systematic half-rate spur, 13 to 20 dB over
+       the schematic's, with the five mismatch samples at tt within 1.7 dB
+     - margin of spur_half and its stretch
+     - the phase lines coupled into one another by up to 13 fF and into
+       pre, sbh and nwh by up to 8.7 fF, unequally in the two paths, and
+       only path B's risers crossed vctrl's tracks: the eight phase lines
+       now take every other track of the top channel with vss between them,
+       vctrl's tracks run past both paths alike, and the phase generator's
+       wire-driving stages are larger (the swap ends 2.02 ns before UP at
+       ss, against 0.81 ns)
+     - bench sampler at tt, ss and ff, five samples and one without
+       mismatch (spur_50m_nominal_dbc): worst of five -58.93, -63.54 and
+       -58.08 dBc against the schematic's -59.4, -65.9 and -59.3 (signoff sim
+       by hand, cp_sampler extracted); tests/test_sampler.py; make cellcheck
+       CORNER=ss
