@@ -404,7 +404,15 @@ def measure_ladder(ctx, v_lock, code, tag="ladder", stepping=STEPPING, errors=ER
 
 def figures(run, errors=ERRORS):
     offset = reading(run)
-    r = carry(run, errors, offset)
+    try:
+        r = carry(run, errors, offset)
+    except LadderError:
+        # a share still under way at the next reading's start leaves the
+        # early reading's cycles unequal; the late reading holds it whole
+        if offset == LATE:
+            raise
+        offset = LATE
+        r = carry(run, errors, offset)
     csa, csb, wire, output, ron = sampling_steps(run, r, errors)
     rows = ladder_charges(run, r, errors, offset)
     slope, q0, odd, floor, chords = ladder_figures([(e, d) for e, _, d in rows])

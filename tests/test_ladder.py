@@ -201,3 +201,15 @@ def test_reading_follows_the_swap():
     assert ladder.swap_time(late) == pytest.approx(9.3e-9, abs=20e-12)
     assert ladder.reading(early) == ladder.EARLY
     assert ladder.reading(late) == ladder.LATE
+
+
+def test_a_share_still_under_way_is_read_late():
+    # the swap leaves room for the early reading, but a slow share runs on past it
+    run = runs(linear, swap_at=8.3e-9, tau=1.0e-9)
+    assert ladder.reading(run) == ladder.EARLY
+    with pytest.raises(ladder.LadderError):
+        ladder.carry(run, offset=ladder.EARLY)
+    found = ladder.figures(run)
+    assert found["reading"] == ladder.LATE
+    assert found["slope"] == pytest.approx(SLOPE, rel=1e-2)
+    assert found["carry"] == pytest.approx(0.2, rel=0.1)
