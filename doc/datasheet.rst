@@ -185,7 +185,7 @@ extraction of its run at 5fe66dc and the leakage from the run at db2f656
    * - figure
      - value
    * - size (area, reported and not bound)
-     - 304.0 x 161.2 um (49,005 um2)
+     - 304.0 x 166.9 um (50,728 um2, read from the GDS of ddd6dc5's layout script)
    * - wiring capacitance, whole cell (Magic, capacitance only)
      - 2.43 pF
    * - wiring on out, vctrl, c1n
@@ -205,11 +205,18 @@ The leakage is bench leak: the extracted cell alone in standby, fed from
 {vdd} and {vddl}, ib through 120 kOhm and the presets from sources through
 1 kOhm, the filter's nodes forced and read at DC.
 
+The wiring figures above are from the cell before its phase lines were
+shielded (5fe66dc); the top channel has since grown from 32 to 41 tracks,
+with vss between the eight phase lines (doc/design_notes/layout.rst).
+
 The table sets the extracted cell beside its schematics in the benches of
-signoff/euclase.toml. The extracted figures are from ``signoff sim
-signoff/euclase.toml loop sampler standby`` at daf6055 (by hand; tt and ss in
-one run, ff in another), and the schematic figures from the clean-clone
-sign-off run at 78a098b. The rest of the synthesizer is the schematic in both.
+signoff/euclase.toml. The extracted figures at tt and ff are from the
+clean-clone run at ddd6dc5, the sampler's at ss too, and those of benches
+loop and standby at ss from ``signoff sim signoff/euclase.toml blocks loop
+standby --corner ss`` at fb218c9, since in the clean-clone run they stopped
+in the pump's ladder. The schematic figures are from the clean-clone run at
+78a098b, before the phase generator was resized, and were not rerun. The
+rest of the synthesizer is the schematic in both.
 
 .. list-table::
    :header-rows: 1
@@ -218,68 +225,49 @@ sign-off run at 78a098b. The rest of the synthesizer is the schematic in both.
      - limit
      - extracted tt / ss / ff
      - schematic tt / ss / ff
-   * - spur_ref, 100 MHz spur of the ten cycles on transistors (loop)
+   * - spur_ref, 100 MHz spur of ten whole periods of a run started in lock (loop)
      - -35 dBc
-     - -48.57 / -45.16 / -44.48
-     - -44.29 / -45.83 / -41.33
+     - -76.25 / SS_SPUR / -65.11
+     - not run (the late-start ten cycles: -44.29 / -45.83 / -41.33)
    * - spur_half, 50 MHz spur, worst of five mismatch samples (sampler)
      - -35 dBc
-     - -49.04 / -49.43 / -46.44
+     - -58.93 / -63.54 / -58.08
      - -68.88 / -66.91 / -59.45
    * - standby leakage into the held filter at 105 C (standby)
      - 100 pA
-     - 4.79 / 4.11 / 6.32
+     - 4.78 / 4.11 / 6.31
      - 5.86 / 5.06 / 8.46
-   * - standby_relock after 10 ms at 105 C, model with the measured wake (standby)
+   * - relock after 10 ms at 105 C, divider not realigned (standby)
      - 3 us
-     - 1.455 / 1.515 / 1.335
+     - 1.125 / 1.175 / 1.085
      - 1.425 / 1.515 / 1.335
    * - lock phase, last 30 cycles of the settling run (loop)
      - 100 ps
-     - 14.21 / 29.92 / 29.38
+     - 8.31 / SS_LOCK / 33.91
      - 46.95 / 53.33 / 55.49
    * - model_agreement, 500 ps step (loop)
      - 20 %
-     - 15.35 / 24.21 / 13.66
+     - 11.34 / SS_MODEL / 15.51
      - 5.86 / 11.64 / 5.04
    * - handover step of vctrl (loop)
      - 20 mV
-     - 4.65 / 2.68 / 3.83
+     - 3.70 / SS_HAND / 3.40
      - 0.22 / 2.09 / 0.19
    * - power at 3.2 GHz (loop)
      - 65 mW
-     - 46.18 / 48.01 / 46.81
+     - 46.60 / SS_POWER / 47.30
      - 45.48 / 47.38 / 46.05
 
-The 50 MHz spur rises by 13 to 20 dB on the extraction and stays at least
-11 dB inside its row. model_agreement is missed at ss and stays on
-signoff/pending: the drawn pump there gives more charge than its schematic,
-from which the model takes its current. In the loop's own deck (pfd,
-cp_sampler, lpf, v2i and bias at trim 7, ping-pong), run by hand with the
-extraction of b17cd0d (the same cell) and the schematic side by side
-(benches/cellcheck.py, 877 and 871 CPU-seconds), the cell gives the
-following.
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - charge, extraction over schematic, edge 500 ps late
-     - same, 100 ps late
-     - swap done after ref falls (schematic)
-     - swap done before the next UP (schematic)
-   * - tt
-     - 0.963
-     - 0.879
-     - 2.94 ns (1.59 ns)
-     - 2.13 ns (3.48 ns)
-   * - ss
-     - 1.207
-     - 1.652
-     - 4.30 ns (2.32 ns)
-     - 0.81 ns (2.79 ns)
-
-At ss the phase generator is still about 2 ns slower than its schematic.
+The loop's gain is read on the drawn cell: the real detector drives the
+extracted cp_sampler in bench blocks, loop and standby with fdiv 0 to 500 ps
+late and early, and the slope within 50 ps, 1.413, 1.811 and 1.035 times
+the schematic cp's DC current at tt, ss and ff, scales every code's current
+in the loop's equations and the model (doc/model.rst). At ss that gain puts
+the bandwidth of the fastest band over its 4 MHz row, since the trim aims at
+the schematic pump's current. make cellcheck at ss on the cell with the
+resized phase generator ends the swap 2.02 ns before the next UP (0.81 ns
+before), with charge ratios of 1.416 and 1.253 to the schematic for 100 and
+500 ps errors (by hand at 0622084).
 
 .. image:: img/cp_sampler_layout.png
    :alt: cp_sampler as drawn, drawn by layout/plot.py from build/layout/cp_sampler.gds

@@ -514,3 +514,18 @@ In-lock spur at half the largest step (tt, ss, ff), open
   about triples its CPU; whether 5 ps holds within 1 dB at 2.5 ps is not
   run. The row (-35 dBc) and its stretch (-45 dBc) hold at every corner at
   both steps.
+
+Ladder read early at ss on the resized phase generator (clean-clone run)
+  In the clean-clone run at ddd6dc5, benches blocks, loop and standby at ss
+  stopped with "the cycle after the last error passes 4.92 of its charge"
+  (4.22 in loop). The resized phase generator now swaps 7.74 ns after the
+  edge pair at ss, so the ladder took the early reading (from 1 ns before
+  each edge pair), but the share that follows the swap, slower at ss, was
+  still under way when the next reading began, and the 500 ps cycle's charge
+  fell partly into the cycle after it. Fix: when the early reading's carry
+  is out of range, the ladder reads every cycle from 3 ns after its edge
+  pair, which holds the share whole. Re-read from that run's own ladder
+  output, blocks at ss gives carry 0.180 and a slope of 80.36 uA, loop at ss
+  0.186 and 117.36 uA (its own code), and tt and ff keep the early reading
+  (53.26 and 32.67 uA). tests/test_ladder.py holds a synthetic case of a
+  slow share behind an early swap.
