@@ -227,7 +227,7 @@ rest of the synthesizer is the schematic in both.
      - schematic tt / ss / ff
    * - spur_ref, 100 MHz spur of ten whole periods of a run started in lock (loop)
      - -35 dBc
-     - -76.25 / SS_SPUR / -65.11
+     - -76.25 / -87.31 / -65.11
      - not run (the late-start ten cycles: -44.29 / -45.83 / -41.33)
    * - spur_half, 50 MHz spur, worst of five mismatch samples (sampler)
      - -35 dBc
@@ -243,19 +243,19 @@ rest of the synthesizer is the schematic in both.
      - 1.425 / 1.515 / 1.335
    * - lock phase, last 30 cycles of the settling run (loop)
      - 100 ps
-     - 8.31 / SS_LOCK / 33.91
+     - 8.31 / 23.04 / 33.91
      - 46.95 / 53.33 / 55.49
    * - model_agreement, 500 ps step (loop)
      - 20 %
-     - 11.34 / SS_MODEL / 15.51
+     - 11.34 / 10.24 / 15.51
      - 5.86 / 11.64 / 5.04
    * - handover step of vctrl (loop)
      - 20 mV
-     - 3.70 / SS_HAND / 3.40
+     - 3.70 / 3.53 / 3.40
      - 0.22 / 2.09 / 0.19
    * - power at 3.2 GHz (loop)
      - 65 mW
-     - 46.60 / SS_POWER / 47.30
+     - 46.60 / 48.38 / 47.30
      - 45.48 / 47.38 / 46.05
 
 The loop's gain is read on the drawn cell: the real detector drives the

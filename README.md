@@ -55,15 +55,15 @@ corner. Random jitter is an estimate from sensitivities and device noise.
 | bandwidth_max | ≤ 4 MHz | 3.436 | 4.885 | 2.130 | blocks; model |
 | phase_margin, sampling delay included | ≥ 45 deg | 55.76 | 47.14 | 55.35 | blocks; model |
 | cold_start, lock, worst of M = 4..8 | ≤ 40 us | 19.02 | 19.01 | 19.02 | blocks; real-number model around the RTL |
-| lock and lock_typical, last 30 cycles | ≤ 100 ps | 8.31 | SS_LOCK | 33.91 | loop, settling run under the logic; extracted |
-| handover_step (the project's) | ≤ 20 mV | 3.70 | SS_HAND | 3.40 | loop; extracted |
-| model_agreement, 500 ps step | ≤ 20 % | 11.34 | SS_MODEL | 15.51 | loop; model against extracted |
-| lock_count, lock_sign | 0, 1 | 0, 1 | SS_COUNT | 0, 1 | loop, ten cycles on transistors started 500 ps late; extracted |
-| power at 3.2 GHz | ≤ 65 mW (tt) | 46.60 | SS_POWER | 47.30 | loop, the same ten cycles; extracted |
-| spur_ref, ten whole periods of a run started in lock | ≤ -35 dBc | -76.25 | SS_SPUR | -65.11 | loop; extracted |
-| the method's floor, the free ring read the same way | | -82.16 | SS_FLOOR | -84.62 | loop; schematic ring |
-| 100 MHz spur of the ten cycles started 500 ps late | | -48.70 | SS_LATE | -44.89 | loop; extracted |
-| 100 MHz spur of the settling run | | -72.40 | SS_SETTLE | -69.10 | loop; phase-domain ring |
+| lock and lock_typical, last 30 cycles | ≤ 100 ps | 8.31 | 23.04 | 33.91 | loop, settling run under the logic; extracted |
+| handover_step (the project's) | ≤ 20 mV | 3.70 | 3.53 | 3.40 | loop; extracted |
+| model_agreement, 500 ps step | ≤ 20 % | 11.34 | 10.24 | 15.51 | loop; model against extracted |
+| lock_count, lock_sign | 0, 1 | 0, 1 | 0, 1 | 0, 1 | loop, ten cycles on transistors started 500 ps late; extracted |
+| power at 3.2 GHz | ≤ 65 mW (tt) | 46.60 | 48.38 | 47.30 | loop, the same ten cycles; extracted |
+| spur_ref, ten whole periods of a run started in lock | ≤ -35 dBc | -76.25 | -87.31 | -65.11 | loop; extracted |
+| the method's floor, the free ring read the same way | | -82.16 | -91.68 | -84.62 | loop; schematic ring |
+| 100 MHz spur of the ten cycles started 500 ps late | | -48.70 | -48.35 | -44.89 | loop; extracted |
+| 100 MHz spur of the settling run | | -72.40 | -75.19 | -69.10 | loop; phase-domain ring |
 | spur_half, worst of five mismatch samples | ≤ -35 dBc | -58.93 | -63.54 | -58.08 | sampler; extracted |
 | 50 MHz spur without mismatch (spur_50m_nominal_dbc) | | -66.15 | -63.35 | -69.81 | sampler; extracted |
 | jitter, 100 kHz-50 MHz | ≤ 8 ps | 10.67 | 10.87 | 10.17 | noise; estimate, schematic; missed after three recorded attempts |
