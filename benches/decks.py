@@ -89,15 +89,31 @@ def oscillator(band, vcs=VCTRL_POINTS, nodeset=None, span=None):
     converge without gmin stepping. span, if given, sets the first run's
     length (s), which then runs whole, with no early stop.
     """
-    f_max = 1.3 * band_guess(band)
-    tmax = f"{min(7.0, 1e12 / (50 * f_max)):.2f}p"
+    tmax = oscillator_step(band)
     first = span or (START_PERIODS + READ_PERIODS + 1) / (SLOWEST * band_guess(band))
     guess = None if span else (START_PERIODS + READ_PERIODS + 2) / (FAST_GUESS * band_guess(band))
     rising = all(b > a for a, b in zip(vcs, vcs[1:]))
-    include = f".include {nodeset}\n" if nodeset else ""
     return f"""
 .param vc={vcs[0]}
-vdd vdd 0 {{vdd}}
+{oscillator_circuit(band, "{vc}", nodeset)}.control
+set num_threads=1
+{_points(vcs, first, tmax, rising, guess)}
+.endc
+"""
+
+
+def oscillator_step(band):
+    """The oscillator decks' largest time step at band: a fiftieth of the
+    shortest period the band can have, never over 7 ps."""
+    return f"{min(7.0, 1e12 / (50 * 1.3 * band_guess(band))):.2f}p"
+
+
+def oscillator_circuit(band, vctl, nodeset=None):
+    """The ring with v2i, the bias and its three real loads at one band, its
+    control from the source value vctl through 1 kOhm, kicked into op at the
+    start; nodeset names a file of .nodeset lines."""
+    include = f".include {nodeset}\n" if nodeset else ""
+    return f"""vdd vdd 0 {{vdd}}
 vddl vddl 0 {{vddl}}
 vsb sb_s 0 0
 rsb sb_s sb 1k
@@ -106,7 +122,7 @@ xbias vdd vddl 0 sb ib_cp ib_v2i ib_ring ib_div ib_buf ib_c2c1 ib_c2c2 vlo vmid 
 xdcp ib_cp ib_cp 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
 xdrg ib_ring ib_ring 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
 * control voltage through 1 kOhm, as from the filter
-vctl vcs 0 {{vc}}
+vctl vcs 0 {vctl}
 rctl vcs vctrl 1k
 {bits("b", band, 5)}
 xv2i vdd 0 vctrl vmid ib_v2i ita itb v2i
@@ -120,10 +136,6 @@ xbuf vdd 0 ib_buf op on clkp clkn cml_buf
 {TREE_LOAD}* start-up kick: {KICK} for 100 ps into op
 ikick 0 op pwl(0 0 10p {KICK} 110p {KICK} 120p 0)
 {include}.options method=trap rshunt=1e12
-.control
-set num_threads=1
-{_points(vcs, first, tmax, rising, guess)}
-.endc
 """
 
 

@@ -18,7 +18,7 @@ TIMEOUT_S = 600
 
 SCALARS = ("ref_period_s", "ref_skew_s", "ref_jitter_s", "seed", "pfd_reset_s", "late_after_s",
            "tspc_delay_s", "r", "c1", "c2", "cs", "ron", "r_preset", "vlo", "vmid", "vhi",
-           "q_offset_vlo", "q_offset_vmid", "q_offset_vhi", "leak_a", "ring_scale",
+           "q_offset_vlo", "q_offset_vmid", "q_offset_vhi", "leak_a", "ring_scale", "tune_tau_s",
            "wake_start_s", "time_step_s", "lock_bound_s", "m", "start_phase")
 TABLES = (("icp_", 16), ("pump_shape_", 4), ("f_vlo_", 32), ("f_vmid_", 32), ("f_vhi_", 32), ("wake_ppm_", 8))
 # the pump's current from these times into a lone switch's pulse, as a share of icp
@@ -36,7 +36,7 @@ SETTINGS = dict(ref_period_s=10e-9, ref_jitter_s=0.0, seed=1, ring_scale=1.0, wa
 
 # Measured at the bench's own corner and given by name to params_from_blocks
 MEASURED = ("pfd_reset_s", "late_after_s", "ref_skew_s", "tspc_delay_s", "ron", "r_preset",
-            "q_offset_vlo", "q_offset_vmid", "q_offset_vhi", "leak_a")
+            "q_offset_vlo", "q_offset_vmid", "q_offset_vhi", "leak_a", "tune_tau_s")
 
 
 class ModelError(RuntimeError):

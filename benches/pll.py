@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import concurrent.futures
 import math
 import sys
 import time
@@ -15,6 +16,7 @@ import modelrun
 import oscbench
 import spicerun
 import tuning
+import tunestep
 import wakemeas
 
 sys.path.insert(0, str(benchenv.ROOT / "model"))
@@ -95,11 +97,13 @@ def late_flag_misses(ctx, log):
     return misses
 
 
-def loop_over_bands(curves, vcs, icp, r, c1, c2, cs, ron, log, cout=0.0):
+def loop_over_bands(curves, vcs, icp, r, c1, c2, cs, ron, log, cout=0.0, delays=None):
     """Every band and N whose target lies between vlo and vhi on that band, at
     every trim code the logic can pick from its counts at vlo and vhi: the loop
-    figures at the local slope where it locks. The code that the ratio of the
-    measured currents would pick is logged where it differs."""
+    figures at the local slope where it locks, with the tuning path's delay
+    at the lock voltage (delays, {vctrl: s}, straight between the points
+    measured). The code that the ratio of the measured currents would pick is
+    logged where it differs."""
     rows = []
     for b in sorted(curves):
         fs = curves[b]           # at vlo, vmid, vhi
@@ -110,18 +114,69 @@ def loop_over_bands(curves, vcs, icp, r, c1, c2, cs, ron, log, cout=0.0):
             chord = (fs[-1] - fs[0]) / (vcs[-1] - vcs[0])
             by_ratio = tuning.trim_code(icp, chord / n, TARGET_GAIN)
             codes = tuning.rtl_trim_codes(fs[0], fs[-1], n)
+            lag = delay_at(delays, v) if delays else 0.0
             for code in codes:
-                lp = loopmodel.Loop(icp=icp[code], kvco_n=slope / n, r=r, c1=c1, c2=c2, cs=cs, ron=ron, cout=cout)
+                lp = loopmodel.Loop(icp=icp[code], kvco_n=slope / n, r=r, c1=c1, c2=c2, cs=cs, ron=ron, cout=cout,
+                                    tune_tau=tunestep.tau(lag))
                 fc, pm, bw = lp.figures()
                 rows.append((b, n, v, slope / n, code, icp[code], fc, pm, bw))
                 log(f"  band {b:2d} N {n}: lock {v:.3f} V, Kvco/N {slope/n/1e6:6.2f} MHz/V, trim {code:2d} "
-                    f"({icp[code]*1e6:5.1f} uA), fc {fc/1e6:.2f} MHz, PM {pm:.1f} deg, bw {bw/1e6:.2f} MHz")
+                    f"({icp[code]*1e6:5.1f} uA), delay {lag*1e9:.2f} ns, fc {fc/1e6:.2f} MHz, PM {pm:.1f} deg, "
+                    f"bw {bw/1e6:.2f} MHz")
             if by_ratio not in codes:
                 log(f"  band {b:2d} N {n}: the logic picks trim {'/'.join(str(c) for c in codes)} from its counts, "
                     f"the ratio of the currents would pick {by_ratio}")
     if not rows:
         raise BenchError("no band reaches any target between vlo and vhi")
     return rows
+
+
+def delay_at(delays, v):
+    """The tuning path's delay at vctrl v from {vctrl: delay}, straight
+    between the points measured and held beyond them."""
+    vs = sorted(delays)
+    return float(np.interp(v, vs, [delays[x] for x in vs]))
+
+
+def picked_bands(curves):
+    """{N: band} as the calibration picks them: the band search at vmid,
+    then one band on where the target lies outside that band's vlo to vhi."""
+    out = {}
+    for n, target in tuning.targets():
+        b, _ = tuning.band_search(lambda k: curves[k][1], target)
+        if not curves[b][0] <= target <= curves[b][-1]:
+            b = b + 1 if target > curves[b][-1] else b - 1
+        if not 0 <= b <= 31 or not curves[b][0] <= target <= curves[b][-1]:
+            raise BenchError(f"N {n}: no band reaches {target / 1e9:.1f} GHz between vlo and vhi")
+        out[n] = b
+    return out
+
+
+def tuning_delays(ctx, curves, vcs, log, tag="tune"):
+    """The tuning path's delay at the band of each N that the calibration
+    picks, at its lock voltage: {vctrl: delay (s)}."""
+    points = {}
+    for n, b in picked_bands(curves).items():
+        v, _ = tuning.lock_point(vcs, curves[b], n * tuning.F_REF)
+        points[n] = (b, v)
+    found = tunestep.measure_delays(ctx, points, tag)
+    for n, (b, v) in points.items():
+        d = found[n]
+        log(f"  tuning path at N {n}, band {b}, {v:.3f} V: delay {d['delay_s'] * 1e9:.2f} ns, Kvco "
+            f"{d['kvco'] / 1e6:.0f} MHz/V; normalised response " + ", ".join(
+                f"{x * 1e9:.0f} ns {y:.3f}" for x, y in zip(tunestep.SHOWN_AT, d["shown"]))
+            + f" (ring, v2i, bias and the ring's loads, vctrl stepped {tunestep.STEP_V * 1e3:.0f} mV each way; schematic)")
+    return {points[n][1]: found[n]["delay_s"] for n in points}
+
+
+def model_delay(ctx, band, vcs, fs, n, log):
+    """The model's tune_tau_s: each of two equal poles for the tuning path's
+    delay at band and the lock voltage of N = n."""
+    v, _ = tuning.lock_point(vcs, fs, n * tuning.F_REF)
+    d = tunestep.measure_delays(ctx, {n: (band, v)}, "tune_model")[n]
+    log(f"tuning path for the model at band {band}, {v:.3f} V: delay {d['delay_s'] * 1e9:.2f} ns, "
+        f"Kvco {d['kvco'] / 1e6:.0f} MHz/V (schematic)")
+    return tunestep.tau(d["delay_s"])
 
 
 def lock_code(curves, vcs):
@@ -225,16 +280,22 @@ def blocks(ctx, log):
         f"pump side {ron_pump:.0f} Ohm (sampler, schematic)")
     curves, _ = oscbench.measure_bands(ctx, list(range(32)), vcs, tag="blk")
     code = lock_code(curves, vcs)
-    icp, found = drawn_pump(ctx, icp_dc, vmid, code, log)
+    # the ladder is one long run: the step runs go beside it
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        delay_job = pool.submit(tuning_delays, ctx, curves, vcs, log)
+        icp, found = drawn_pump(ctx, icp_dc, vmid, code, log)
+        delays = delay_job.result()
     cs, ron = (found["csa"] + found["csb"]) / 2, found["ron"]
-    rows = loop_over_bands(curves, vcs, icp, r, c1, c2, cs, ron, log, output_cap(found))
+    rows = loop_over_bands(curves, vcs, icp, r, c1, c2, cs, ron, log, output_cap(found), delays)
     codes = [row[4] for row in rows]
     if 0 in codes or 15 in codes:
         log("  note: a trim code sits at an end of its range")
     misses = late_flag_misses(ctx, log)
     model = drawn_offset(model_blocks(ctx, (vlo, vmid, vhi), ron, log), found, icp, code, log)
+    # the model's ring takes the longest delay measured, one for every band
+    model["tune_tau_s"] = tunestep.tau(max(delays.values()))
     return dict(presets=(vlo, vmid, vhi), vcs=vcs, icp=icp, filter=(r, c1, c2, cs), ron=ron, curves=curves, rows=rows,
-                late_misses=misses, model=model, shape=found["shape"])
+                late_misses=misses, model=model, shape=found["shape"], delays=delays)
 
 
 def standby(ctx, log):
@@ -398,11 +459,15 @@ def held_codes(ctx, log, presets, leak_pa):
         log(f"  held codes at {ctx.temp:g} C, M {m}: band {b} ({curves[b][1]/1e9:.3f} GHz at vmid), trim {codes[m][1]}")
     trims = [trim for _, trim in codes.values()]
     code = min(set(trims), key=lambda c: (-trims.count(c), c))
-    icp, found = drawn_pump(ctx, icp_dc, vmid, code, log)
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        delay_job = pool.submit(model_delay, ctx, codes[4][0], presets, curves[codes[4][0]], 16, log)
+        icp, found = drawn_pump(ctx, icp_dc, vmid, code, log)
+        tune_tau = delay_job.result()
     cs, ron = (found["csa"] + found["csb"]) / 2, found["ron"]
     log(f"blocks at {ctx.temp:g} C: Icp at code 7 {icp[7]*1e6:.1f} uA, R {r/1e3:.2f} kOhm, C1 {c1*1e12:.2f} pF, "
         f"Cs {cs*1e15:.0f} fF, Ron {ron:.0f} Ohm; {len(at_vmid)} bands searched at vmid")
     measured = drawn_offset(model_blocks(ctx, presets, ron, log, leak_pa), found, icp, code, log)
+    measured["tune_tau_s"] = tune_tau
     params = modelrun.with_pump_shape(modelrun.params_for_bands(presets, icp, (r, c1, c2, cs), curves, **measured),
                                       found["shape"])
     log_params(params, ctx.folder / f"model_{ctx.corner}.params", log)
@@ -427,10 +492,13 @@ def main():
         res = blocks(ctx, log)
         rows = res["rows"]
         print(f"run: blocks at {ctx.corner} (pump gain, Cs and Ron from the ladder on {ctx.view()}, filter and ring "
-              "from the schematic blocks; loop figures from model/loop.py)")
+              "from the schematic blocks, the tuning path's delay from its step response; loop figures from model/loop.py)")
         print(f"bw_min_mhz = {min(r[8] for r in rows)/1e6:.3f}")
         print(f"bw_max_mhz = {max(r[8] for r in rows)/1e6:.3f}")
         print(f"pm_min_deg = {min(r[7] for r in rows):.2f}")
+        print(f"run: the tuning path's step response at {ctx.corner}, at the band of each N at its lock voltage "
+              "(ring, v2i, bias and the ring's loads, schematic)")
+        print(f"tuning_delay_ns = {max(res['delays'].values()) * 1e9:.3f}")
         print("run: late flag at " + ctx.corner + " (pfd, schematic)")
         print(f"late_flag_misses = {res['late_misses']}")
         params = model_params(res)

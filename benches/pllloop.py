@@ -489,11 +489,12 @@ def run(ctx, log):
     # The ten cycles start at the lock voltage that the fitted curve predicts and
     # the free ring runs there, so both run beside the settling run; the in-lock
     # run starts from the settling run's end and follows it.
-    with concurrent.futures.ThreadPoolExecutor(4) as pool:
+    with concurrent.futures.ThreadPoolExecutor(5) as pool:
         settle_job = pool.submit(ctx.run, deck, 3600, (REVERSAL,))
         ten_job = pool.submit(ten_cycles, ctx, log, band, code, v_lock, c1, c2, cs)
         floor_job = pool.submit(floor_spur, ctx, band, v_lock)
         model_job = pool.submit(pll.model_blocks, ctx, (vlo, vmid, vhi), ron, log)
+        delay_job = pool.submit(pll.model_delay, ctx, band, vcs, fs, N_LOOP, log)
         settle_out = settle_job.result()
         floor, f_free = floor_job.result()
         state = settled_state(deck.parent, run_events(settle_out)[1], band, code, v_lock, slope, f_free, log)
@@ -501,7 +502,7 @@ def run(ctx, log):
         write_state(ctx.folder / "inlock_state.txt", state)
         lock_job = pool.submit(in_lock, ctx, log, band, code, state)
         ten_figures = ten_job.result()
-        measured = model_job.result()
+        measured = dict(model_job.result(), tune_tau_s=delay_job.result())
         spur_lock, lock_errors = lock_job.result()
     t_lock, t_step = run_events(settle_out)
     cols, ref_e, div_e = read_settling(deck.parent / "settle.txt")

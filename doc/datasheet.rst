@@ -227,7 +227,9 @@ rest of the synthesizer is the schematic in both.
      - schematic tt / ss / ff
    * - spur_ref, 100 MHz spur of ten whole periods of a run started in lock (loop)
      - -35 dBc
-     - -76.25 / -87.31 / -65.11
+     - -76.25 / -87.31 / -65.11, not settled within 1 dB: the step check fails
+       (spur_step, pending), and halving the step moved the reading by up to
+       8 dB
      - not run (the late-start ten cycles: -44.29 / -45.83 / -41.33)
    * - spur_half, 50 MHz spur, worst of five mismatch samples (sampler)
      - -35 dBc

@@ -526,3 +526,26 @@ here with the fix and the test or run that covers each.
        -58.08 dBc against the schematic's -59.4, -65.9 and -59.3 (signoff sim
        by hand, cp_sampler extracted); tests/test_sampler.py; make cellcheck
        CORNER=ss
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - L1
+     - phase margin judged without the tuning path's 5-6 ns delay
+     - phase_margin at ss
+     - delay measured and in the equations and model; row pending
+     - bench blocks (tuning_delay_ns); tests/test_tunestep.py
+   * - L2
+     - spur_ref documented to 0.01 dB, unsettled
+     - documents only
+     - tables say it moved up to 8 dB
+     - make spur-step (spur_step, pending)

@@ -74,11 +74,18 @@ V-to-I converter and ring (``ring_vco``)
   Per band, *f*\ (*v*) is the quadratic through (vlo, ``f_vlo_b``), (vmid,
   ``f_vmid_b``) and (vhi, ``f_vhi_b``), continued in a straight line with the
   end slope outside vlo..vhi, with *v* clamped to 0.9-2.4 V, and multiplied by
-  ``ring_scale``. The ring's phase advances by *f* Δ\ *t* with *f* held from
-  one filter update to the next. Each ring cycle is an edge at its
-  interpolated time *t* + (*k* − φ)/*f*, given out a constant
-  ``time_step_s`` later. The ring stops while ``sb`` is high and starts from
-  phase zero ``wake_start_s`` after ``sb`` falls. While its tails settle, *f*
+  ``ring_scale``. The ring's frequency follows this target through the tuning
+  path's two equal poles, each of time constant ``tune_tau_s``, because v2i
+  and the tail mirrors do not move the frequency at once. ``tune_tau_s`` is
+  measured at each corner by benches blocks, loop and standby from a small
+  vctrl step on the transistor ring with v2i, the bias and its real loads.
+  The target is held from one update to the next, and over each interval
+  both poles and the phase are solved exactly. Each ring cycle is an edge at
+  its time interpolated with the interval's mean frequency, given out a
+  constant ``time_step_s`` later. With ``tune_tau_s`` zero the frequency is
+  the target at once. The ring stops while ``sb`` is high and starts from
+  phase zero ``wake_start_s`` after ``sb`` falls, with both poles at the
+  target. While its tails settle, the target
   is multiplied by 1 + *e*\ (*t*) · 10\ :sup:`-6`, where *e* is the measured
   wake error ``wake_ppm_k`` at 10, 20, 50, 100, 200, 300, 500 and 1000 ns
   after ``sb`` falls, taken straight between those times, held at the first
@@ -131,7 +138,8 @@ The file gives one ``name value`` pair a line, ``#`` starting a comment. A
 missing, repeated, unknown or unreadable parameter stops the run
 (``model error``). ``tests/cases/model_nominal.params`` holds the plan's
 values, with bands spaced 3.7 % apart from 1.25 GHz (band 0 at vlo) to 4.3 GHz
-(band 31 at vhi) and a gain of 13.3 %/V at vmid.
+(band 31 at vhi) and a gain of 13.3 %/V at vmid. Its ``tune_tau_s`` is the
+schematic's figure at tt.
 ``modelrun.params_from_blocks`` builds a set from the measurements of the
 bench that runs the model, at that bench's corner, and refuses a set in which
 any measured parameter is missing. Benches blocks, loop and standby gather
@@ -173,6 +181,10 @@ parameter                              nominal              source, at the bench
 ``ref_skew_s``                         113 ps               detector run: refin to ref, rising, vddl/2
 ``tspc_delay_s``                       342 ps               tspc_div at M = 8 clocked at 800 MHz: clock
                                                             rise to fdiv rise, mean of three edges
+``tune_tau_s``                         2.65 ns              transistor ring with v2i, bias and its real
+                                                            loads: each of two equal poles from a small
+                                                            vctrl step (2τ is the area above the
+                                                            normalised step)
 ``wake_start_s``                       2 ns                 bench standby at 105 C: the ring's measured wake;
                                                             2 ns on frequency where no wake is run
 ``wake_ppm_k``, k = 0 to 7             0                    bench standby at 105 C: the ring's error at
@@ -206,6 +218,10 @@ late flag sets, late / early   0.900 / 0.900 ns     1.200 / 1.200 ns     0.700 /
 ``r_preset``                   1,496 Ω              2,045 Ω              1,091 Ω
 ``q_offset`` at vlo/vmid/vhi   -0.27/-0.34/-0.03 fC +0.12/+0.15/+0.63 fC -0.47/-0.54/-0.46 fC
 ============================== ==================== ==================== ====================
+
+The tuning path's delay (2 ``tune_tau_s``) on the schematic is about 5.3 ns at
+tt, 6 ns at ss and 4.7 ns at ff. At ss the normalised step reaches 11 % at
+2 ns, 47 % at 5 ns, 76 % at 8 ns and 97 % at 15 ns, as two equal poles do.
 
 The run settings are not properties of a block. ``ref_period_s`` is the
 specified reference, and ``ref_jitter_s`` is zero because the reference is
@@ -329,7 +345,7 @@ every cycle stays in band to the end of the run, which must leave at least
 1 µs in band.
 
 Figures with the nominal parameters (model, ``tests/cases/model_nominal.params``,
-plan values, no block measured), from ``python3 benches/modelrun.py
+plan values and the schematic's ``tune_tau_s`` at tt), from ``python3 benches/modelrun.py
 tests/cases/model_nominal.params --workers 4`` and, for the step,
 ``tests/test_modelrun.py``. CPU times were read with ``getrusage`` on a shared
 machine.
@@ -338,13 +354,17 @@ machine.
 figure                                       value    CPU (one core)
 ============================================ ======== ====================
 cold start to lock, worst (M = 4 and 5)      18.98 µs 18 s for 5 cases
-cold start to 100 ppm, worst (M = 5)         18.80 µs
-relock after 10 ms at 100 pA, worst          1.47 µs  35 s for 20 cases
-200 ps step, worst difference from loop.py   0.39 %   0.6 s
+cold start to 100 ppm, worst (M = 5)         18.95 µs
+relock after 10 ms at 100 pA, worst          1.45 µs  35 s for 20 cases
+200 ps step, worst difference from loop.py   0.41 %   0.6 s
 ============================================ ======== ====================
 
+The CPU times were read with ``tune_tau_s`` zero. The two poles add about a
+quarter (48 against 62 s for the cold starts, side by side on a loaded
+machine).
+
 The worst relock is at M = 4 with start phase 1, where the first compare after
-the wake shows the feedback 2.99 ns late.
+the wake shows the feedback 3.00 ns late.
 
 Not modelled
 ------------

@@ -18,7 +18,7 @@ module euclase_model (
   real r, c1, c2, cs, ron, r_preset;
   real vlo, vmid, vhi;
   real q_offset_vlo, q_offset_vmid, q_offset_vhi;
-  real leak_a, ring_scale, wake_start_s, time_step_s, lock_bound_s;
+  real leak_a, ring_scale, tune_tau_s, wake_start_s, time_step_s, lock_bound_s;
   real seed_value, m_value, start_phase_value;
   real icp_table [0:15];
   real shape_table [0:3];
@@ -67,8 +67,8 @@ module euclase_model (
 
   ring_vco u_ring (.ready(ready), .sb(sb), .tick(tick), .vctrl(vctrl), .vlo(vlo), .vmid(vmid),
                    .vhi(vhi), .f_vlo(f_vlo), .f_vmid(f_vmid), .f_vhi(f_vhi), .scale(ring_scale),
-                   .start_s(wake_start_s), .wake_ppm(wake_ppm), .latency_s(time_step_s), .ring_clk(ring_clk),
-                   .freq(freq));
+                   .start_s(wake_start_s), .wake_ppm(wake_ppm), .latency_s(time_step_s), .tune_tau_s(tune_tau_s),
+                   .ring_clk(ring_clk), .freq(freq));
 
   // the ring's measured wake: its error at fixed times after sb falls, straight between them
   function automatic real wake_time_ns(input int k);
@@ -181,6 +181,7 @@ module euclase_model (
     else if (name == "q_offset_vhi") q_offset_vhi = value;
     else if (name == "leak_a") leak_a = value;
     else if (name == "ring_scale") ring_scale = value;
+    else if (name == "tune_tau_s") tune_tau_s = value;
     else if (indexed(name, "wake_ppm_", 8) >= 0) wake_ppm_table[indexed(name, "wake_ppm_", 8)] = value;
     else if (name == "wake_start_s") wake_start_s = value;
     else if (name == "time_step_s") time_step_s = value;
@@ -205,7 +206,7 @@ module euclase_model (
     string names [$];
     names = '{"ref_period_s", "ref_skew_s", "ref_jitter_s", "seed", "pfd_reset_s", "late_after_s",
               "tspc_delay_s", "r", "c1", "c2", "cs", "ron", "r_preset", "vlo", "vmid", "vhi",
-              "q_offset_vlo", "q_offset_vmid", "q_offset_vhi", "leak_a", "ring_scale",
+              "q_offset_vlo", "q_offset_vmid", "q_offset_vhi", "leak_a", "ring_scale", "tune_tau_s",
               "wake_start_s", "time_step_s", "lock_bound_s", "m", "start_phase"};
     for (int k = 0; k < 16; k++) names.push_back($sformatf("icp_%0d", k));
     for (int k = 0; k < 4; k++) names.push_back($sformatf("pump_shape_%0d", k));
@@ -238,6 +239,7 @@ module euclase_model (
     if (!(vlo > 0.0 && vlo < vmid && vmid < vhi)) fail("vlo < vmid < vhi does not hold");
     if (ref_skew_s < 0.0 || ref_jitter_s < 0.0 || tspc_delay_s < 0.0 || leak_a < 0.0 || wake_start_s < 0.0)
       fail("a delay, jitter or leakage is negative");
+    if (!(tune_tau_s >= 0.0)) fail($sformatf("parameter tune_tau_s = %g must be zero or positive", tune_tau_s));
     if (time_step_s > ref_period_s / 20.0) fail("time_step_s must be at most a twentieth of the reference period");
     whole("seed", seed_value, 0, 2147483647, seed);
     whole("m", m_value, 4, 8, m);

@@ -33,47 +33,61 @@ class Loop:
     t_ref: float = T_REF  # reference period, s
     swap: float = 0.5     # share starts this share of T after the pump's edge
     cout: float = 0.0     # the pump's output node, F: it pumps with the capacitor and stays at the swap
+    tune_tau: float = 0.0  # each of two equal poles from vctrl to the ring's frequency, s
 
     def matrices(self):
-        """A (5x5) and B (5x1) of x = [v2, vs, v1, e, vp], with input q (C)."""
+        """A and B of x = [v2, vs, v1, e, w1, w2, vp] with input q (C); w1 and
+        w2, the tuning path's two poles, are left out when tune_tau is zero."""
         c2, cs, c1, r, ron = self.c2, self.cs, self.c1, self.r, self.ron
         k = self.kvco_n * self.t_ref
-        ac = np.array([
-            [-1 / (ron * c2) - 1 / (r * c2), 1 / (ron * c2), 1 / (r * c2), 0.0],
-            [1 / (ron * cs), -1 / (ron * cs), 0.0, 0.0],
-            [1 / (r * c1), 0.0, -1 / (r * c1), 0.0],
-            [-k, 0.0, 0.0, 0.0],
-        ])
-        first = np.eye(5)
-        first[:4, :4] = expm(ac * self.swap * self.t_ref)
-        second = np.eye(5)
-        second[:4, :4] = expm(ac * (1 - self.swap) * self.t_ref)
+        lag = 2 if self.tune_tau > 0 else 0
+        n = 4 + lag
+        ac = np.zeros((n, n))
+        ac[:3, :3] = [
+            [-1 / (ron * c2) - 1 / (r * c2), 1 / (ron * c2), 1 / (r * c2)],
+            [1 / (ron * cs), -1 / (ron * cs), 0.0],
+            [1 / (r * c1), 0.0, -1 / (r * c1)],
+        ]
+        if lag:
+            a = 1 / self.tune_tau
+            ac[4, 0], ac[4, 4] = a, -a
+            ac[5, 4], ac[5, 5] = a, -a
+            ac[3, 5] = -k
+        else:
+            ac[3, 0] = -k
+        first = np.eye(n + 1)
+        first[:n, :n] = expm(ac * self.swap * self.t_ref)
+        second = np.eye(n + 1)
+        second[:n, :n] = expm(ac * (1 - self.swap) * self.t_ref)
         pumped = cs + self.cout
-        swap = np.zeros((5, 5))
-        swap[0, 0] = swap[2, 2] = swap[3, 3] = 1.0
-        swap[1, 4] = 1.0      # vp joins as the sharing capacitor
-        # the sharing capacitor leaves to pump next, and shares with the output node
-        swap[4, 1] = cs / pumped
-        swap[4, 4] = self.cout / pumped
+        swap = np.eye(n + 1)
+        # vp joins as the sharing capacitor, which leaves to pump next and shares with the output node
+        swap[1, 1], swap[1, n] = 0.0, 1.0
+        swap[n, n], swap[n, 1] = self.cout / pumped, cs / pumped
         a = second @ swap @ first
-        b = second @ swap @ first @ np.array([0, 0, 0, 0, 1 / pumped])
-        return a, b.reshape(5, 1)
+        q = np.zeros(n + 1)
+        q[n] = 1 / pumped
+        b = a @ q
+        return a, b.reshape(n + 1, 1)
+
+    def size(self):
+        return 7 if self.tune_tau > 0 else 5
 
     def open_loop(self, f):
         """L at frequencies f (Hz): the loop gain, positive real at low f."""
         a, b = self.matrices()
-        c = np.zeros((1, 5))
+        c = np.zeros((1, self.size()))
         c[0, 3] = 1.0
         out = []
         for fi in np.atleast_1d(f):
             z = np.exp(1j * 2 * math.pi * fi * self.t_ref)
-            h = (c @ np.linalg.solve(z * np.eye(5) - a, b))[0, 0]
+            h = (c @ np.linalg.solve(z * np.eye(self.size()) - a, b))[0, 0]
             out.append(-self.icp * h)
         return np.array(out)
 
     def poles(self):
         a, b = self.matrices()
-        c = np.zeros((1, 5))
+        c = np.zeros((1, self.size()))
         c[0, 3] = 1.0
         return np.linalg.eigvals(a + b @ c * self.icp)
 
@@ -122,7 +136,7 @@ def step_response(loop, e0, cycles):
     """Phase error at each reference edge after a phase error e0 (s) at edge 0,
     the loop otherwise at rest: the sampled loop's own time response."""
     a, b = loop.matrices()
-    x = np.zeros((5, 1))
+    x = np.zeros((loop.size(), 1))
     x[3, 0] = e0
     out = []
     for _ in range(cycles):
@@ -150,6 +164,12 @@ def filter_transfer(loop, f):
     return z2 / (z2 + z1 + loop.r)
 
 
+def tuning_lag(loop, f):
+    """The tuning path's two poles, from vctrl to the ring's frequency, at f."""
+    w = 2 * math.pi * np.asarray(f, dtype=float)
+    return 1 / (1 + 1j * w * loop.tune_tau) ** 2
+
+
 def output_phase_noise(loop, f, n, vco=None, pump=None, resistor=None, timing=None):
     """Output phase noise by source (rad^2/Hz at the carrier) at offsets f.
 
@@ -173,7 +193,7 @@ def output_phase_noise(loop, f, n, vco=None, pump=None, resistor=None, timing=No
         out["pump"] = (2 * math.pi * f_out) ** 2 * s_e * np.abs(low) ** 2
     if resistor is not None:
         kvco = loop.kvco_n * n
-        s_v = np.asarray(resistor, dtype=float) * np.abs(filter_transfer(loop, f)) ** 2
+        s_v = np.asarray(resistor, dtype=float) * np.abs(filter_transfer(loop, f) * tuning_lag(loop, f)) ** 2
         out["filter resistor"] = (kvco / f) ** 2 * s_v * np.abs(high) ** 2
     for name, s in (timing or {}).items():
         out[name] = (2 * math.pi * f_out) ** 2 * np.asarray(s, dtype=float) * np.abs(low) ** 2

@@ -15,6 +15,7 @@ module ring_vco (
   input  real  start_s,
   input  real  wake_ppm,
   input  real  latency_s,
+  input  real  tune_tau_s,
   output logic ring_clk,
   output real  freq
 );
@@ -23,6 +24,8 @@ module ring_vco (
 
   real  phase;
   real  t_last;
+  real  target;
+  real  lag;
   int   next_cycle;
   int   emitted;
   logic running;
@@ -38,9 +41,34 @@ module ring_vco (
     return f_vlo + b * (vc - vlo) + c * (vc - vlo) * (vc - vmid);
   endfunction
 
-  function real phase_now();
-    return running ? phase + freq * ($realtime - t_last) * 1.0e-9 : phase;
+  // freq follows the target through the tuning path's two equal poles, lag being the
+  // first; with the target held since t_last both poles and the phase are exact
+  function real decay(input real dt);
+    return tune_tau_s > 0.0 ? $exp(-dt / tune_tau_s) : 0.0;
   endfunction
+
+  function real gained(input real dt, input real kept);
+    if (tune_tau_s == 0.0) return freq * dt;
+    return target * dt + tune_tau_s * (1.0 - kept) * (lag + freq - 2.0 * target) - (lag - target) * dt * kept;
+  endfunction
+
+  task settle(input real dt, input real kept);
+    if (tune_tau_s == 0.0) return;
+    freq = target + (freq - target + (lag - target) * dt / tune_tau_s) * kept;
+    lag = target + (lag - target) * kept;
+  endtask
+
+  function real phase_now();
+    real dt;
+    dt = ($realtime - t_last) * 1.0e-9;
+    return running ? phase + gained(dt, decay(dt)) : phase;
+  endfunction
+
+  task hold(input real value);
+    target = value;
+    lag = value;
+    freq = value;
+  endtask
 
   // each ring cycle is a toggle of ring_clk, latency_s after its interpolated time
   task emit(input real t_cross);
@@ -51,21 +79,29 @@ module ring_vco (
     next_cycle++;
   endtask
 
-  // frequency held since the last update, so the phase is exact between updates
+  // edges inside an interval are placed with its mean frequency
   task advance();
-    real phase_end;
+    real dt, kept, phase_end, rate;
     if (running) begin
-      phase_end = phase_now();
+      dt = ($realtime - t_last) * 1.0e-9;
+      kept = decay(dt);
+      phase_end = phase + gained(dt, kept);
+      rate = (tune_tau_s > 0.0 && dt > 0.0) ? (phase_end - phase) / dt : freq;
       while (next_cycle <= phase_end)
-        emit(t_last + (next_cycle - phase) / freq * 1.0e9);
+        emit(t_last + (next_cycle - phase) / rate * 1.0e9);
       phase = phase_end;
+      settle(dt, kept);
     end
     t_last = $realtime;
   endtask
 
   task retune();
     advance();
-    freq = running ? scale * tuning(vctrl) * (1.0 + wake_ppm * 1.0e-6) : 0.0;
+    if (!running) hold(0.0);
+    else begin
+      target = scale * tuning(vctrl) * (1.0 + wake_ppm * 1.0e-6);
+      if (tune_tau_s == 0.0) hold(target);
+    end
   endtask
 
   // phase step in ring cycles: a negative step delays the following edges
@@ -80,7 +116,7 @@ module ring_vco (
   initial begin
     ring_clk = 1'b0;
     running = 1'b0;
-    freq = 0.0;
+    hold(0.0);
     phase = 0.0;
     next_cycle = 1;
     emitted = 0;
@@ -97,14 +133,14 @@ module ring_vco (
     if (running) advance();
   end
 
-  // off in standby; from sb low the ring starts after start_s with phase zero, its
-  // frequency off by wake_ppm while its tails settle
+  // off in standby; from sb low the ring starts after start_s with phase zero and both
+  // poles at the target, its frequency off by wake_ppm while its tails settle
   always @(sb or ready)
     if (ready) begin
       if (sb !== 1'b0) begin
         advance();
         running = 1'b0;
-        freq = 0.0;
+        hold(0.0);
       end else if (!running) begin
         #(start_s * 1.0e9);
         if (sb === 1'b0 && !running) begin
@@ -112,7 +148,7 @@ module ring_vco (
           next_cycle = 1;
           t_last = $realtime;
           running = 1'b1;
-          freq = scale * tuning(vctrl) * (1.0 + wake_ppm * 1.0e-6);
+          hold(scale * tuning(vctrl) * (1.0 + wake_ppm * 1.0e-6));
         end
       end
     end

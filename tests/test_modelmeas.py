@@ -135,8 +135,10 @@ def test_each_corner_takes_its_own_blocks(monkeypatch):
     for name, scale, leak in (("tt", 1.0, 6.0), ("ss", 1.4, 5.0)):
         ctx, presets = corner(name, scale, leak)
         found[name] = pll.model_blocks(ctx, presets, 600.0 * scale, lambda text: None)
-    assert set(found["tt"]) == set(modelrun.MEASURED)
-    for key in modelrun.MEASURED:
+    # the benches add tune_tau_s from their own step of the ring
+    blocks = set(modelrun.MEASURED) - {"tune_tau_s"}
+    assert set(found["tt"]) == blocks
+    for key in blocks:
         assert found["ss"][key] != found["tt"][key], key
     tt = found["tt"]
     assert tt["pfd_reset_s"] == pytest.approx(250e-12 * 0.985)

@@ -38,7 +38,8 @@ def equations_for(params, band, trim, m):
     _, slope = tuning.lock_point(vs, fs, 4 * m / params["ref_period_s"])
     return loop.Loop(icp=params[f"icp_{trim}"], kvco_n=params["ring_scale"] * slope / (4 * m),
                      r=params["r"], c1=params["c1"], c2=params["c2"], cs=params["cs"], ron=params["ron"],
-                     t_ref=params["ref_period_s"], swap=0.5 + params["ref_skew_s"] / params["ref_period_s"])
+                     t_ref=params["ref_period_s"], swap=0.5 + params["ref_skew_s"] / params["ref_period_s"],
+                     tune_tau=params["tune_tau_s"])
 
 
 # parameter files
@@ -69,20 +70,26 @@ def test_reader_refuses_garbled_lines(tmp_path):
             modelrun.read_params(tmp_path / "p.params")
 
 
-def test_model_stops_on_a_missing_parameter(compiled):
+@pytest.mark.parametrize("name", ["cs", "tune_tau_s"])
+def test_model_stops_on_a_missing_parameter(compiled, name):
     vvp, folder = compiled
-    lines = [l for l in NOMINAL.read_text().splitlines() if not l.startswith("cs ")]
-    (folder / "missing.params").write_text("\n".join(lines) + "\n")
-    with pytest.raises(modelrun.ModelError, match="parameter cs missing"):
-        modelrun.run_case(vvp, folder, "missing", ["+scenario=coldstart", "+run_us=1"])
+    lines = [l for l in NOMINAL.read_text().splitlines() if not l.startswith(name + " ")]
+    (folder / f"missing_{name}.params").write_text("\n".join(lines) + "\n")
+    with pytest.raises(modelrun.ModelError, match=f"parameter {name} missing"):
+        modelrun.run_case(vvp, folder, f"missing_{name}", ["+scenario=coldstart", "+run_us=1"])
 
 
-def test_model_stops_on_a_garbled_value(compiled):
+@pytest.mark.parametrize("line, bad, message", [
+    ("c1 30e-12", "c1 30e-12F", "not a number"),
+    ("tune_tau_s 2.65e-9", "tune_tau_s 2.65ns", "not a number"),
+    ("tune_tau_s 2.65e-9", "tune_tau_s -2.65e-9", "tune_tau_s = .* must be zero or positive"),
+])
+def test_model_stops_on_a_garbled_value(compiled, line, bad, message):
     vvp, folder = compiled
-    text = NOMINAL.read_text().replace("\nc1 30e-12\n", "\nc1 30e-12F\n")
-    assert "c1 30e-12F" in text
+    text = NOMINAL.read_text().replace(f"\n{line}\n", f"\n{bad}\n")
+    assert f"\n{bad}\n" in text
     (folder / "garbled.params").write_text(text)
-    with pytest.raises(modelrun.ModelError, match="not a number"):
+    with pytest.raises(modelrun.ModelError, match=message):
         modelrun.run_case(vvp, folder, "garbled", ["+scenario=coldstart", "+run_us=1"])
 
 
@@ -119,6 +126,20 @@ def test_phase_step_agrees_with_the_loop_equations(tmp_path):
         other.icp = wrong["icp"]
         assert modelrun.step_difference_pct(got["error_s"], loop.step_response(other, step, cycles), step) > 10
     assert got["error_s"][10] < got["error_s"][0]
+
+
+def test_phase_step_follows_the_tuning_lag(tmp_path):
+    """With 3 ns poles the model agrees with the equations to 0.4 %, and differs
+    from them by 4.4 % with the poles left out and 3.6 % with tau doubled."""
+    params = dict(nominal(), tune_tau_s=3e-9)
+    step, cycles = 200e-12, 80
+    got = modelrun.phase_step(params, tmp_path, step, cycles, band=BAND, trim=TRIM)
+    want = equations_for(params, BAND, TRIM, M)
+    assert want.tune_tau == 3e-9
+    assert modelrun.step_difference_pct(got["error_s"], loop.step_response(want, step, cycles), step) < 2.0
+    for tau in (0.0, 6e-9):
+        other = equations_for(dict(params, tune_tau_s=tau), BAND, TRIM, M)
+        assert modelrun.step_difference_pct(got["error_s"], loop.step_response(other, step, cycles), step) > 3.0
 
 
 def test_offset_charge_sets_the_static_phase(tmp_path):

@@ -529,3 +529,21 @@ Ladder read early at ss on the resized phase generator (clean-clone run)
   0.186 and 117.36 uA (its own code), and tt and ff keep the early reading
   (53.26 and 32.67 uA). tests/test_ladder.py holds a synthetic case of a
   slow share behind an early swap.
+
+Phase margin judged without the tuning path's delay
+  model/loop.py took the oscillator as a static gain, and the real-number
+  model's ring followed vctrl at once, while on transistors v2i's diode
+  nodes and the ring's tail gate lines move the frequency only after a
+  few nanoseconds. Bench blocks passed phase_margin at ss with 2.1 degrees
+  to spare. The step runs of benches/tunestep.py (vctrl 20 mV each way on
+  the schematic ring with v2i, the bias and its loads) give 6.21 ns at ss,
+  band 30, 1.571 V, where pd1 and pd2 lag 2.1 to 2.3 ns, itb 5.4 ns, and
+  the ring adds about 0.6 ns. At a crossover near 2.9 MHz that costs about
+  6.5 degrees, and the least margin at ss falls from 47.1 to 40.6 degrees
+  over the rows of ``signoff sim`` of bench blocks at 27b9c97. Fix: bench
+  blocks measures the delay at the band of each N at its lock voltage and
+  the loop's equations take it as two equal poles, as does the model's
+  ring (tune_tau_s, measured in benches loop and standby too). The row now
+  shows the fault at ss. Faster tail mirrors and a lower trim target were
+  tried and left out (doc/attempts/phase_margin_1.rst to
+  phase_margin_3.rst); the row stays on signoff/pending.

@@ -60,7 +60,7 @@ corner. Random jitter is an estimate from sensitivities and device noise.
 | model_agreement, 500 ps step | ≤ 20 % | 11.34 | 10.24 | 15.51 | loop; model against extracted |
 | lock_count, lock_sign | 0, 1 | 0, 1 | 0, 1 | 0, 1 | loop, ten cycles on transistors started 500 ps late; extracted |
 | power at 3.2 GHz | ≤ 65 mW (tt) | 46.60 | 48.38 | 47.30 | loop, the same ten cycles; extracted |
-| spur_ref, ten whole periods of a run started in lock | ≤ -35 dBc | -76.25 | -87.31 | -65.11 | loop; extracted |
+| spur_ref, ten whole periods of a run started in lock | ≤ -35 dBc | -76.25 | -87.31 | -65.11 | loop; extracted; not settled within 1 dB: the step check fails (spur_step, pending), and halving the step moved the reading by up to 8 dB |
 | the method's floor, the free ring read the same way | | -82.16 | -91.68 | -84.62 | loop; schematic ring |
 | 100 MHz spur of the ten cycles started 500 ps late | | -48.70 | -48.35 | -44.89 | loop; extracted |
 | 100 MHz spur of the settling run | | -72.40 | -75.19 | -69.10 | loop; phase-domain ring |
