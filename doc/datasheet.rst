@@ -161,7 +161,8 @@ transistors started in lock from the settling run's end, over ten whole
 reference periods after eight: -76.83, -76.82 and -64.95 dBc at tt, ss and
 ff, against a floor of the reading on the free ring of -82.16, -91.68 and
 -84.62 dBc (``signoff sim`` of bench loop with the code of a881b09, extracted
-cp_sampler). The ten cycles that start 500 ps late, which the lock rows read,
+cp_sampler). These figures are not settled within 1 dB: the step check fails
+(spur_step, pending), and halving the largest step moved them by up to 8 dB. The ten cycles that start 500 ps late, which the lock rows read,
 give -51.03, -46.68 and -45.92 dBc in the same runs while the pump corrects
 that error in every cycle.
 
@@ -270,6 +271,21 @@ the schematic pump's current. make cellcheck at ss on the cell with the
 resized phase generator ends the swap 2.02 ns before the next UP (0.81 ns
 before), with charge ratios of 1.416 and 1.253 to the schematic for 100 and
 500 ps errors (by hand at 0622084).
+
+The tuning path does not move the ring's frequency at once. After a 20 mV
+step of vctrl either way, on the schematic ring with v2i, the bias and the
+ring's loads, the frequency follows with a delay (the area above the
+normalised step) of 5.36 to 5.66 ns at tt, 6.21 to 6.58 ns at ss and 4.69 to
+4.89 ns at ff, at the band that the calibration picks for each N at its lock
+voltage (bench blocks in the clean-clone run at d59ca17). The delay lies in
+v2i's diode nodes and in the ring's tail gate lines. The loop's equations and
+the real-number model take it as two equal poles. With it the phase margin
+is 51.46 degrees at tt and 53.44 at ff at worst over every band and N (bench
+blocks in the same run) and 40.23 degrees at ss (the equations over the rows
+of ``signoff sim`` of bench blocks at ss at 27b9c97, since blocks at ss ran
+past its time-out in the run at d59ca17), so the row is missed at ss
+(signoff/pending, phase_margin, after three recorded attempts). The bench now
+measures the delay at N = 16 and 32 only.
 
 .. image:: img/cp_sampler_layout.png
    :alt: cp_sampler as drawn, drawn by layout/plot.py from build/layout/cp_sampler.gds

@@ -219,9 +219,12 @@ late flag sets, late / early   0.900 / 0.900 ns     1.200 / 1.200 ns     0.700 /
 ``q_offset`` at vlo/vmid/vhi   -0.27/-0.34/-0.03 fC +0.12/+0.15/+0.63 fC -0.47/-0.54/-0.46 fC
 ============================== ==================== ==================== ====================
 
-The tuning path's delay (2 ``tune_tau_s``) on the schematic is about 5.3 ns at
-tt, 6 ns at ss and 4.7 ns at ff. At ss the normalised step reaches 11 % at
-2 ns, 47 % at 5 ns, 76 % at 8 ns and 97 % at 15 ns, as two equal poles do.
+The tuning path's delay (2 ``tune_tau_s``) on the schematic is 5.36 to 5.66 ns
+at tt, 6.21 to 6.58 ns at ss and 4.69 to 4.89 ns at ff over the bands of
+N = 16 to 32 (bench blocks in the clean-clone run at d59ca17). At ss, band 30,
+the normalised step reaches 9 % at 2 ns and 50 % at 5 ns, where two equal
+poles of the same delay give 14 % and 48 %. Near the loop's crossover the
+phase is set by the delay, which the poles keep.
 
 The run settings are not properties of a block. ``ref_period_s`` is the
 specified reference, and ``ref_jitter_s`` is zero because the reference is

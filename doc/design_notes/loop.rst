@@ -540,10 +540,19 @@ Phase margin judged without the tuning path's delay
   band 30, 1.571 V, where pd1 and pd2 lag 2.1 to 2.3 ns, itb 5.4 ns, and
   the ring adds about 0.6 ns. At a crossover near 2.9 MHz that costs about
   6.5 degrees, and the least margin at ss falls from 47.1 to 40.6 degrees
-  over the rows of ``signoff sim`` of bench blocks at 27b9c97. Fix: bench
-  blocks measures the delay at the band of each N at its lock voltage and
-  the loop's equations take it as two equal poles, as does the model's
-  ring (tune_tau_s, measured in benches loop and standby too). The row now
-  shows the fault at ss. Faster tail mirrors and a lower trim target were
-  tried and left out (doc/attempts/phase_margin_1.rst to
-  phase_margin_3.rst); the row stays on signoff/pending.
+  over the rows of ``signoff sim`` of bench blocks at 27b9c97. Fix of the
+  judgement: bench blocks measures the delay at the band of N at its lock
+  voltage and the loop's equations take it as two equal poles, as does the model's
+  ring (tune_tau_s, measured in benches loop and standby too). In the
+  clean-clone run at d59ca17 the delay was 5.36-5.66, 6.21-6.58 and
+  4.69-4.89 ns at tt, ss and ff over the bands of N = 16 to 32, the margin
+  51.46 and 53.44 degrees at tt and ff, and 40.23 degrees at ss by the
+  equations, so the row shows the fault at ss. Ten step runs a corner beside
+  the pump's ladder pushed blocks at ss, loop at tt and noise at ss past
+  their time-outs in that run; the middle three N lay within the ends' range
+  or 0.2 ns of it, so the bench now measures N = 16 and 32 only. Faster
+  tail mirrors and a lower trim target were tried and left out
+  (doc/attempts/phase_margin_1.rst to phase_margin_3.rst), and the row
+  stays on signoff/pending. The settling run's phase-domain ring reads
+  v2i's outputs through the ring's diodes only, without the tails' gate
+  lines, so it carries part of the delay that the model's ring takes.

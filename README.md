@@ -36,7 +36,16 @@ pump's ladder (its early reading took a share still under way, see
 doc/design_notes/loop.rst). The ladder was mended in the next commit, and the
 ss column of those three benches comes from `signoff sim
 signoff/euclase.toml blocks loop standby --corner ss` on the mended tree
-(fb218c9). "Schematic" means transistors of the kit with estimated wire
+(fb218c9). The loop's equations and the real-number model now take the tuning
+path's delay. The rows of bench blocks at tt and ff and of bench loop's
+model_agreement at ss and ff come from a second clean-clone run, at d59ca17,
+alone on the machine, in which `signoff run signoff/euclase.toml` ended
+**SIGNOFF FAIL** because blocks at ss, loop at tt and noise at ss ran past
+their time-outs (see the cost below). The ss figures of the bandwidth and
+phase margin are the loop's equations over the rows of `signoff sim
+signoff/euclase.toml blocks --corner ss` at 27b9c97 with the delays measured
+at ss in the run at d59ca17, and were not read from bench blocks itself.
+"Schematic" means transistors of the kit with estimated wire
 loads; "extracted" means the drawn cp_sampler's Magic extraction
 (capacitance) in place of the pump, sampler and phase generator, with every
 other block a schematic; "model" means the loop's equations or the
@@ -51,13 +60,14 @@ corner. Random jitter is an estimate from sensitivities and device noise.
 | clkcmos_duty, distance from 50 % at 3.2 GHz | ≤ 5 % | 1.15 | 1.66 | 0.52 | vco; schematic |
 | clkcmos_edge, 20-80 % | ≤ 60 ps | 31.2 | 42.8 | 23.7 | vco; schematic |
 | pump's slope within 50 ps over the schematic cp's DC current | | 1.413 | 1.811 | 1.035 | blocks, ladder on the extraction |
-| bandwidth_min, every band and N | ≥ 1 MHz | 2.478 | 3.462 | 1.666 | blocks; model (loop equations), pump's gain, Cs and Ron from the extraction |
-| bandwidth_max | ≤ 4 MHz | 3.436 | 4.885 | 2.130 | blocks; model |
-| phase_margin, sampling delay included | ≥ 45 deg | 55.76 | 47.14 | 55.35 | blocks; model |
-| cold_start, lock, worst of M = 4..8 | ≤ 40 us | 19.02 | 19.01 | 19.02 | blocks; real-number model around the RTL |
+| bandwidth_min, every band and N | ≥ 1 MHz | 2.626 | 3.67 | 1.726 | blocks; model (loop equations), pump's gain, Cs and Ron from the extraction, the tuning path's delay from step runs (schematic) |
+| bandwidth_max | ≤ 4 MHz | 3.667 | 5.11 | 2.237 | blocks; model; missed at ss (pending) |
+| phase_margin, sampling and tuning delays included | ≥ 45 deg | 51.46 | 40.23 | 53.44 | blocks; model; missed at ss after three recorded attempts (pending) |
+| tuning path's delay, vctrl to frequency, bands of N = 16 to 32 | | 5.36-5.66 ns | 6.21-6.58 ns | 4.69-4.89 ns | blocks, step runs; schematic |
+| cold_start, lock, worst of M = 4..8 | ≤ 40 us | 19.02 | 19.01 | 19.02 | blocks; real-number model around the RTL (ss without the tuning path's poles) |
 | lock and lock_typical, last 30 cycles | ≤ 100 ps | 8.31 | 23.04 | 33.91 | loop, settling run under the logic; extracted |
 | handover_step (the project's) | ≤ 20 mV | 3.70 | 3.53 | 3.40 | loop; extracted |
-| model_agreement, 500 ps step | ≤ 20 % | 11.34 | 10.24 | 15.51 | loop; model against extracted |
+| model_agreement, 500 ps step | ≤ 20 % | 11.34 | 7.26 | 14.25 | loop; model against extracted (tt without the tuning path's poles) |
 | lock_count, lock_sign | 0, 1 | 0, 1 | 0, 1 | 0, 1 | loop, ten cycles on transistors started 500 ps late; extracted |
 | power at 3.2 GHz | ≤ 65 mW (tt) | 46.60 | 48.38 | 47.30 | loop, the same ten cycles; extracted |
 | spur_ref, ten whole periods of a run started in lock | ≤ -35 dBc | -76.25 | -87.31 | -65.11 | loop; extracted; not settled within 1 dB: the step check fails (spur_step, pending), and halving the step moved the reading by up to 8 dB |
@@ -94,19 +104,20 @@ lpf_zero_resistor_short (the filter's zero resistor drawn a tenth of its
 length; caught by benches/loopcheck.py, the loop's phase margin at tt from
 the pump, filter, sampler and three bands).
 
-Cost: in the clean-clone run at ddd6dc5, alone on the machine (load average
-0.49 before it), `signoff run signoff/euclase.toml` took 2,882 s (48
-minutes) and its benches 270.8 CPU-minutes, without the ss runs of blocks,
-loop and standby, which stopped early. By bench (CPU-minutes, the corners
-that finished): loop 48 at tt and 55 at ff, blocks 26 at tt and ff, standby
-21 at tt and ff, vco 27, sampler 20, noise 18, pumpdet 6, pump 2, logic 1.
-The pump's ladder added about 8 CPU-minutes to each run of blocks, loop and
-standby, and the run started in lock about 10 to loop, which now follows
-the settling run, so bench loop at ff took 45 minutes of wall time. With
-the ss runs a whole run takes about 330 CPU-minutes and over 50 minutes,
-over the 200 CPU-minutes and 30 minutes aimed at (signoff/pending, run_cost;
-doc/attempts/run_cost_1.rst to run_cost_3.rst), and a machine with two cores
-would not finish within CI's 120 minutes.
+Cost: in the clean-clone run at d59ca17, alone on the machine (load average
+0.19 before it), `signoff run signoff/euclase.toml` took 6,724 s for its
+benches, which used 613 CPU-minutes; blocks at ss (60 minutes), loop at tt
+(100 minutes) and noise at ss (45 minutes) were stopped at their time-outs.
+That run measured the tuning path's delay at the bands of all five N in
+bench blocks (ten step runs a corner) beside the pump's 25-minute ladder,
+and every run waited for one of the 8 cores. By bench (CPU-minutes): loop 99
+at ss and 108 at ff, blocks 62 at tt and 67 at ff, standby 38 to 42 a corner,
+vco 19 to 25 a corner, noise 12 to 14, sampler 3 to 4 a sample. The bench
+now measures the delay at N = 16 and 32 only, with 75 minutes for blocks and
+60 for noise; the whole run has not been repeated with that. The run before
+the tuning path's delay (ddd6dc5) took 48 minutes and about 330 CPU-minutes.
+Both are over the 200 CPU-minutes and 30 minutes aimed at (signoff/pending,
+run_cost; doc/attempts/run_cost_1.rst to run_cost_3.rst).
 
 ![tuning curves at tt](doc/img/tuning_tt.png) ![lock transient at tt](doc/img/lock_tt.png)
 
