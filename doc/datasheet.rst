@@ -281,9 +281,9 @@ voltage (bench blocks in the clean-clone run at d59ca17). The delay lies in
 v2i's diode nodes and in the ring's tail gate lines. The loop's equations and
 the real-number model take it as two equal poles. With it the phase margin
 is 51.46 degrees at tt and 53.44 at ff at worst over every band and N (bench
-blocks in the same run) and 40.23 degrees at ss (the equations over the rows
-of ``signoff sim`` of bench blocks at ss at 27b9c97, since blocks at ss ran
-past its time-out in the run at d59ca17), so the row is missed at ss
+blocks in the same run) and 40.21 degrees at ss (``signoff sim`` of bench
+blocks at ss at 9d4c33a, since blocks at ss ran past its time-out in the run
+at d59ca17), so the row is missed at ss
 (signoff/pending, phase_margin, after three recorded attempts). The bench now
 measures the delay at N = 16 and 32 only.
 

@@ -546,8 +546,9 @@ Phase margin judged without the tuning path's delay
   ring (tune_tau_s, measured in benches loop and standby too). In the
   clean-clone run at d59ca17 the delay was 5.36-5.66, 6.21-6.58 and
   4.69-4.89 ns at tt, ss and ff over the bands of N = 16 to 32, the margin
-  51.46 and 53.44 degrees at tt and ff, and 40.23 degrees at ss by the
-  equations, so the row shows the fault at ss. Ten step runs a corner beside
+  51.46 and 53.44 degrees at tt and ff, and 40.21 degrees at ss in
+  ``signoff sim`` of bench blocks at 9d4c33a, so the row shows the fault at
+  ss. Ten step runs a corner beside
   the pump's ladder pushed blocks at ss, loop at tt and noise at ss past
   their time-outs in that run; the middle three N lay within the ends' range
   or 0.2 ns of it, so the bench now measures N = 16 and 32 only. Faster

@@ -42,9 +42,8 @@ model_agreement at ss and ff come from a second clean-clone run, at d59ca17,
 alone on the machine, in which `signoff run signoff/euclase.toml` ended
 **SIGNOFF FAIL** because blocks at ss, loop at tt and noise at ss ran past
 their time-outs (see the cost below). The ss figures of the bandwidth and
-phase margin are the loop's equations over the rows of `signoff sim
-signoff/euclase.toml blocks --corner ss` at 27b9c97 with the delays measured
-at ss in the run at d59ca17, and were not read from bench blocks itself.
+phase margin come from `signoff sim signoff/euclase.toml blocks --corner ss`
+at 9d4c33a, alone on the machine, with the delay measured at N = 16 and 32.
 "Schematic" means transistors of the kit with estimated wire
 loads; "extracted" means the drawn cp_sampler's Magic extraction
 (capacitance) in place of the pump, sampler and phase generator, with every
@@ -60,9 +59,9 @@ corner. Random jitter is an estimate from sensitivities and device noise.
 | clkcmos_duty, distance from 50 % at 3.2 GHz | ≤ 5 % | 1.15 | 1.66 | 0.52 | vco; schematic |
 | clkcmos_edge, 20-80 % | ≤ 60 ps | 31.2 | 42.8 | 23.7 | vco; schematic |
 | pump's slope within 50 ps over the schematic cp's DC current | | 1.413 | 1.811 | 1.035 | blocks, ladder on the extraction |
-| bandwidth_min, every band and N | ≥ 1 MHz | 2.626 | 3.67 | 1.726 | blocks; model (loop equations), pump's gain, Cs and Ron from the extraction, the tuning path's delay from step runs (schematic) |
-| bandwidth_max | ≤ 4 MHz | 3.667 | 5.11 | 2.237 | blocks; model; missed at ss (pending) |
-| phase_margin, sampling and tuning delays included | ≥ 45 deg | 51.46 | 40.23 | 53.44 | blocks; model; missed at ss after three recorded attempts (pending) |
+| bandwidth_min, every band and N | ≥ 1 MHz | 2.626 | 3.667 | 1.726 | blocks; model (loop equations), pump's gain, Cs and Ron from the extraction, the tuning path's delay from step runs (schematic) |
+| bandwidth_max | ≤ 4 MHz | 3.667 | 5.114 | 2.237 | blocks; model; missed at ss (pending) |
+| phase_margin, sampling and tuning delays included | ≥ 45 deg | 51.46 | 40.21 | 53.44 | blocks; model; missed at ss after three recorded attempts (pending) |
 | tuning path's delay, vctrl to frequency, bands of N = 16 to 32 | | 5.36-5.66 ns | 6.21-6.58 ns | 4.69-4.89 ns | blocks, step runs; schematic |
 | cold_start, lock, worst of M = 4..8 | ≤ 40 us | 19.02 | 19.01 | 19.02 | blocks; real-number model around the RTL (ss without the tuning path's poles) |
 | lock and lock_typical, last 30 cycles | ≤ 100 ps | 8.31 | 23.04 | 33.91 | loop, settling run under the logic; extracted |
