@@ -554,6 +554,19 @@ Phase margin judged without the tuning path's delay
   or 0.2 ns of it, so the bench now measures N = 16 and 32 only. Faster
   tail mirrors and a lower trim target were tried and left out
   (doc/attempts/phase_margin_1.rst to phase_margin_3.rst), and the row
-  stays on signoff/pending. The settling run's phase-domain ring reads
+  stayed on signoff/pending. The settling run's phase-domain ring reads
   v2i's outputs through the ring's diodes only, without the tails' gate
   lines, so it carries part of the delay that the model's ring takes.
+  Fix of the gain at ss: the loop's gain at ss was the drawn pump's
+  current a reset pulse into its pulse, 1.811 times its DC current.
+  An inverter pair in the detector's reset path lengthens the reset pulse
+  from 339 to 434 ps at ss (246 to 313 ps at tt, 181 to 229 ps at ff), so
+  the loop sits where the drawn pump's current has come near its DC value,
+  and the same pair in the late lines keeps the late threshold
+  (doc/design_notes/pfd.rst; doc/attempts/phase_margin_4.rst). The
+  detector's fdb dummy was resized so that UP and DN are equal at zero
+  error, which keeps pump_detector_offset inside its 20 ps at ss with the
+  longer overlap. ``signoff sim`` of bench blocks at ss
+  on the working tree gave a ladder slope of 0.974 times the DC current,
+  phase margin 51.78 degrees and bandwidth 2.027 to 3.094 MHz, with the
+  delays unchanged (6.58 and 6.21 ns).
