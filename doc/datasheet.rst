@@ -41,13 +41,11 @@ Blocks at the typical corner (schematic, unit benches in benches/unit/)
        1.649, 2.049 V (ss 1.241, 1.639, 2.029; ff 1.283, 1.694, 2.105); 0.76 mW
      - bias_dc, bias_preset
    * - pfd
-     - reset pulse 313 ps (ss 434, ff 229); UP and DN within 1.5 ps at zero
-       error; late flag clear at 0.9 ns and set at 1.0 ns, either sign (ss 1.2
-       and 1.3, ff 0.7 and 0.8; read before the reset pulse was lengthened,
-       and pfd_dz's points set it at the same errors after), from an rppd and
-       cap_cmim delay line; 56 uW locked
-     - pfd_late, pfd_dz (by hand), pumpmeas (late scan, before the flag's
-       cases moved into bench blocks)
+     - reset pulse 246 ps (ss 339, ff 181); late flag clear at 0.9 ns and set
+       at 1.0 ns, either sign (ss 1.2 and 1.3, ff 0.7 and 0.8), from an rppd
+       and cap_cmim delay line; 63 uW
+     - pfd_late, pumpmeas (late scan, before the flag's cases moved into
+       bench blocks)
    * - cp
      - Icp 23.6 to 97.0 uA over codes 0-15, 8.9-10.3 % a step; within 3.4 %
        over out 0.6-2.7 V (tt); net charge of equal 250 ps pulses at 0.9,
@@ -265,18 +263,14 @@ rest of the synthesizer is the schematic in both.
 
 The loop's gain is read on the drawn cell: the real detector drives the
 extracted cp_sampler in bench blocks, loop and standby with fdiv 0 to 500 ps
-late and early, and the slope within 50 ps, as a share of the schematic cp's
-DC current, scales every code's current in the loop's equations and the model
-(doc/model.rst). In lock UP and DN each last a reset pulse, and the slope is
-the drawn pump's current at that point of its pulse; with the detector's
-earlier reset pulse (339 ps at ss) it was 1.811 times the DC current at ss,
-1.413 at tt and 1.035 at ff, and the bandwidth at ss was over its row. The
-detector's reset pulse is now 313, 434 and 229 ps at tt, ss and ff, and
-``signoff sim`` of bench blocks at ss reads 0.974 (SLOPES_CI). make cellcheck
-at ss on the cell with the
+late and early, and the slope within 50 ps, 1.413, 1.811 and 1.035 times
+the schematic cp's DC current at tt, ss and ff, scales every code's current
+in the loop's equations and the model (doc/model.rst). At ss that gain puts
+the bandwidth of the fastest band over its 4 MHz row, since the trim aims at
+the schematic pump's current. make cellcheck at ss on the cell with the
 resized phase generator ends the swap 2.02 ns before the next UP (0.81 ns
 before), with charge ratios of 1.416 and 1.253 to the schematic for 100 and
-500 ps errors (by hand at 0622084, with the earlier detector).
+500 ps errors (by hand at 0622084).
 
 The tuning path does not move the ring's frequency at once. After a 20 mV
 step of vctrl either way, on the schematic ring with v2i, the bias and the
@@ -285,11 +279,13 @@ normalised step) of 5.36 to 5.66 ns at tt, 6.21 to 6.58 ns at ss and 4.69 to
 4.89 ns at ff, at the band that the calibration picks for each N at its lock
 voltage (bench blocks in the clean-clone run at d59ca17). The delay lies in
 v2i's diode nodes and in the ring's tail gate lines. The loop's equations and
-the real-number model take it as two equal poles. With it, and with the
-detector's longer reset pulse, the phase margin at ss is 51.78 degrees at
-worst over every band and N, and the bandwidth 2.027 to 3.094 MHz
-(``signoff sim`` of bench blocks at ss before the commit that holds the
-change; PM_CI). The bench measures the delay at N = 16 and 32 only.
+the real-number model take it as two equal poles. With it the phase margin
+is 51.46 degrees at tt and 53.44 at ff at worst over every band and N (bench
+blocks in the same run) and 40.21 degrees at ss (``signoff sim`` of bench
+blocks at ss at 9d4c33a, since blocks at ss ran past its time-out in the run
+at d59ca17), so the row is missed at ss
+(signoff/pending, phase_margin, after four recorded attempts). The bench now
+measures the delay at N = 16 and 32 only.
 
 .. image:: img/cp_sampler_layout.png
    :alt: cp_sampler as drawn, drawn by layout/plot.py from build/layout/cp_sampler.gds

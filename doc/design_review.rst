@@ -457,10 +457,8 @@ here with the fix and the test or run that covers each.
        a swapped sign refused, both orders, garbled and one-sided runs
        refused); benches blocks and loop at tt, ss and ff (README). With
        the drawn gain bandwidth_max is missed at ss (4.970 MHz on the cell
-       before its phase lines were shielded) and stood on signoff/pending,
-       since the trim still aims at the schematic pump's DC current; with
-       the detector's longer reset pulse (L1) the slope at ss is near that
-       current and the row is met (README)
+       before its phase lines were shielded) and stands on signoff/pending,
+       since the trim still aims at the schematic pump's DC current
    * - D2
      - the pump's rows judged a schematic whose pulse path carries a tenth
        of the drawing's wire; the level shifters' rising and falling delays
@@ -544,11 +542,9 @@ Later findings
    * - L1
      - phase margin judged without the tuning path's 5-6 ns delay
      - phase_margin at ss
-     - delay measured and in the equations and model; the detector's
-       reset pulse lengthened so the drawn pump's gain at ss comes near
-       its DC current (doc/attempts/phase_margin_4.rst)
-     - bench blocks (tuning_delay_ns, phase_margin, bandwidth_max);
-       tests/test_tunestep.py
+     - delay measured and in the equations and model; row pending after
+       four attempts (a longer reset pulse met it but slowed the relock)
+     - bench blocks (tuning_delay_ns); tests/test_tunestep.py
    * - L2
      - spur_ref documented to 0.01 dB, unsettled
      - documents only

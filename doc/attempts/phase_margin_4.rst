@@ -22,8 +22,8 @@ Change
 cells/pfd.sch: an inverter pair (gd1, gd2) between g and the reset's
 inverter g1, and the same pair in each late line (eu5, eu6 and ed5, ed6),
 so that the late threshold keeps its distance from the reset pulse. Each new
-node carries its 2 fF wire estimate. Two sizes were run; the larger is the
-one kept.
+node carries its 2 fF wire estimate. Two sizes were run. The change was
+committed as 0f1fa93 and taken back out in the next commit (Outcome).
 
 Results
 -------
@@ -36,7 +36,7 @@ pair                                     tt        ss        ff
 none (before)                            246 ps    339 ps    181 ps
 0.6/0.3 um                               347 ps    484 ps    251 ps
 1.2/0.6 um                               318 ps    441 ps    232 ps
-1.2/0.6 um, fdb dummy 3/1.5 um (kept)    313 ps    434 ps    229 ps
+1.2/0.6 um, fdb dummy 3/1.5 um           313 ps    434 ps    229 ps
 ======================================== ========= ========= =========
 
 The ladder at code 7 with vctrl held at 1.65 V (pfd and extracted
@@ -53,7 +53,7 @@ and at ff on the working tree (extracted cp_sampler): the ladder's slope
 1.768 MHz at ff. ``signoff sim`` of bench pumpdet then missed
 pump_detector_offset at ss, 20.07 ps against its 20 ps (15.63 before; tt
 2.59, ff -7.36): the pump's own UP-DN mismatch grows with the time both
-currents flow. The 1.2/0.6 um pair, with a shorter pulse, is the one kept.
+currents flow. The 1.2/0.6 um pair, with a shorter pulse, was run next.
 
 With the 1.2/0.6 um pair: ``signoff sim signoff/euclase.toml pumpdet`` gave
 pump_detector_offset 1.54, 19.53 and -7.30 ps at tt, ss and ff, inside the
@@ -67,14 +67,47 @@ and not its slope): the ladder's slope 0.974 times the schematic cp's DC
 current at code 6; phase margin 51.78 degrees, bandwidth 2.027 to 3.094 MHz,
 with the tuning path's delay of 6.58 and 6.21 ns at N = 16 and 32.
 
+The clean-clone run of ``.ci/run`` at 0f1fa93 (the 1.2/0.6 um pair, the
+3/1.5 um dummy), alone on the machine:
+
+=============================================== ============ ============ ============
+figure                                          tt           ss           ff
+=============================================== ============ ============ ============
+ladder's slope over the DC current              0.921        0.982        0.797
+phase_margin, least of every band and N         55.04 deg    51.69 deg    50.95 deg
+bandwidth, every band and N                     1.709-2.399  2.044-3.117  1.370-1.740
+jitter estimate (bench noise)                   10.68 ps     10.88 ps     10.17 ps
+pump_detector_offset                            -6.58 ps     6.92 ps      -13.76 ps
+lock phase, last 30 cycles                      30.15 ps     48.93 ps     not read
+model_agreement                                 13.70 %      8.11 %       not read
+relock_unaligned_us after 10 ms at 105 C        1.355        1.505        1.265
+=============================================== ============ ============ ============
+
+At ff, bench loop's in-lock run stopped on a time step too small (KLU, an
+HBT of cml_div4, 191 ns in), and bench standby's ladder found no operating
+point at 105 C. By hand, the same in-lock deck ran through with Sparse and
+with Gear, and the ladder's operating point was found at every corner with
+``.options noopiter``; standby at ff with that option gave the ff column of
+the last row (``signoff sim``). Bench loop at ff was not run again.
+
+``signoff sim signoff/euclase.toml standby --corner tt --at temp=105`` at
+8a4db73, the tree before the change, gave relock_unaligned_us 1.105 us.
+
 Outcome
 -------
 
-Kept. phase_margin and bandwidth_max are met at ss in that run, and both
-rows left signoff/pending. The tuning path's delay is unchanged; the row
-holds because the loop's gain at ss is back near the gain that the trim
-aims at. Bench noise closes its loop on the schematic pump's DC current at
-the trim's code, so its jitter estimate did not count the stretch's extra
-gain before and does not count the slope now; the pump's own noise lasts
-longer with the longer pulse. The figures at every corner are those of the
-README.
+Not kept. phase_margin and bandwidth_max were met at every corner, and the
+jitter estimate did not move (bench noise closes its loop on the schematic
+pump's DC current, so it counted neither the stretch's extra gain before nor
+the lower slope after). But the lower gain slows the relock after standby:
+relock_unaligned_us, the figure of the listed standby_relock miss, rose from
+1.105 to 1.355 us at tt (23 %), and at ss and ff from 1.175 and 1.085 us
+(bench standby at fb218c9 and ddd6dc5) to 1.505 and 1.265 us. A change that
+worsens a listed miss's figure by over a tenth is left out, so the detector
+and the benches are back as at 8a4db73.
+
+By analysis, relock time went as about the gain's -0.4th power here
+(1.811 to 0.982 at ss gave 28 %), so a tenth allows the gain at ss to fall
+to about 0.8 of 1.811, where the loop's equations give about 45.4 degrees
+at ss (attempt 3's table): too narrow a window to be met at every corner by
+a reset pulse alone. Not run.

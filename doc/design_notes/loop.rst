@@ -554,19 +554,15 @@ Phase margin judged without the tuning path's delay
   or 0.2 ns of it, so the bench now measures N = 16 and 32 only. Faster
   tail mirrors and a lower trim target were tried and left out
   (doc/attempts/phase_margin_1.rst to phase_margin_3.rst), and the row
-  stayed on signoff/pending. The settling run's phase-domain ring reads
+  stays on signoff/pending. The settling run's phase-domain ring reads
   v2i's outputs through the ring's diodes only, without the tails' gate
   lines, so it carries part of the delay that the model's ring takes.
-  Fix of the gain at ss: the loop's gain at ss was the drawn pump's
-  current a reset pulse into its pulse, 1.811 times its DC current.
-  An inverter pair in the detector's reset path lengthens the reset pulse
-  from 339 to 434 ps at ss (246 to 313 ps at tt, 181 to 229 ps at ff), so
-  the loop sits where the drawn pump's current has come near its DC value,
-  and the same pair in the late lines keeps the late threshold
-  (doc/design_notes/pfd.rst; doc/attempts/phase_margin_4.rst). The
-  detector's fdb dummy was resized so that UP and DN are equal at zero
-  error, which keeps pump_detector_offset inside its 20 ps at ss with the
-  longer overlap. ``signoff sim`` of bench blocks at ss
-  on the working tree gave a ladder slope of 0.974 times the DC current,
-  phase margin 51.78 degrees and bandwidth 2.027 to 3.094 MHz, with the
-  delays unchanged (6.58 and 6.21 ns).
+  A fourth attempt lengthened the detector's reset pulse (246 to 313 ps at
+  tt, 339 to 434 ps at ss), so that the loop sits where the drawn pump's
+  current is near its DC value: in the clean-clone run at 0f1fa93 the
+  margin was 55.04, 51.69 and 50.95 degrees and the bandwidth at most
+  3.117 MHz, but the relock after standby slowed from 1.105 to 1.355 us at
+  tt, and the change was taken out (doc/attempts/phase_margin_4.rst). Its
+  side failures at ff (bench standby's ladder without an operating point
+  at 105 C, bench loop's in-lock run stopped on a time step under KLU) are
+  recorded there.

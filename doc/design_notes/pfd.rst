@@ -16,20 +16,16 @@ input is low and the reset is off; the rising input edge discharges y through th
 still high makes no pulse; this is also what makes ``rst`` (standby) release clean. Weak
 long-channel keepers hold y between edges.
 
-Reset loop: g = !(up dn), g1 = !g after an inverter pair (gd1, gd2), rb = !(g1 | rst),
-r = !(g !rst): seven stages from the second edge to the outputs falling, which keeps both
-outputs at full swing for 313 ps at tt, 434 ps at ss and 229 ps at ff (pfd_late). The pair
-was added for the drawn pump (Reset pulse lengthened for the drawn pump, below); before it the
-loop had five stages and a pulse of 246 ps at tt. ``rst`` = 1 holds r high and rb low, so
-up = dn = 0.
+Reset loop: g = !(up dn), g1 = !g, rb = !(g1 | rst), r = !(g !rst): five stages from the second
+edge to the outputs falling, which keeps both outputs at full swing for 240 ps at tt (no dead
+zone). ``rst`` = 1 holds r high and rb low, so up = dn = 0.
 
 refin passes two inverters to the detector (ri1, ri3) and fdiv two equal ones (fi1, fi2); ref for
 the other blocks comes from ri1 through ri2. Dummy inverters on fdb and fp give the fdiv path the
 same loads as the ref path.
 
 late: each output goes through a minimum inverter into the late line, an inverter that drives
-about 35 kOhm of rppd into 21 fF of cap_cmim, then four minimum inverters and the same pair
-as the reset's; s = (up and up
+about 35 kOhm of rppd into 21 fF of cap_cmim, then four minimum inverters; s = (up and up
 delayed) or (dn and dn delayed) sets a NOR latch. A falling-edge
 master-slave flip-flop clocked by the detector's ref takes the latch at the next falling edge of
 ref and holds late for that reference cycle; a pulse from two to five inverter delays after that
@@ -87,38 +83,6 @@ so the two partly cancel. The figures above come from ``python3 benches/pumpmeas
 (errors of 0.6 to 1.6 ns in steps of 0.1 ns, both signs, one detector a point); pfd_late checks
 0.7 ns (clear) and 1.3 ns (set) for both signs. Up and dn overshoot vddl by about 60 mV for
 some 50 ps as y rises at reset (gate-drain coupling of the output inverter).
-
-Reset pulse lengthened for the drawn pump
------------------------------------------
-In lock UP and DN each last about one reset pulse, and a small phase error lengthens one of
-them, so the loop's gain is the pump's current at that point of its pulse. On the drawn
-cp_sampler that current is still well above its DC value a reset pulse into the pulse at ss:
-the ladder of bench blocks read 1.811 times the schematic cp's DC current at ss, 1.413 at tt
-and 1.035 at ff, which put the bandwidth at ss over 4 MHz and, with the tuning path's delay,
-its phase margin under 45 degrees (doc/attempts/phase_margin_4.rst). An inverter pair before
-g1 lengthens the reset pulse, and the same pair in each late line keeps the late threshold
-where it was. Sized at 1.2/0.6 um with 2 fF of wire a node; the minimum pair (0.6/0.3 um) gave
-484 ps at ss and missed pump_detector_offset at ss by 0.07 ps, since the pump's own UP-DN
-mismatch grows with the time both currents flow.
-
-pfd_late and pfd_dz by hand with the pair, schematic:
-
-=========================================== ========= ========= =========
-figure                                      tt        ss        ff
-=========================================== ========= ========= =========
-reset pulse, up / dn at 0.6 V               313/314ps 434/435ps 229/229ps
-UP-DN slope, -2 to +2 ns                    1.000     1.000     1.000
-zero of UP-DN (fdiv late by)                +0.9 ps   +1.5 ps   +0.6 ps
-late set, fdiv late or early (pfd_dz rows)  1.0 ns    1.5 ns    0.8 ns
-pfd power, locked                           56 uW     50 uW     63 uW
-=========================================== ========= ========= =========
-
-The errors that set late are the same as without the pair at every corner (pfd_dz's points:
-1.0, 1.5 and 0.8 ns are the smallest of its errors that set it), and pfd_late's late cases
-read as before. The zero of UP-DN was -7, -10 and -5 ps (UP 5 to 10 ps wider at zero error);
-the dummy on fdb, 4/2 um as ri2, is now 3/1.5 um, sized on pfd_dz so that UP and DN are equal
-within 1.5 ps, which took pump_detector_offset at ss from 19.53 to 6.92 ps (pumpdet, ``signoff
-sim`` by hand; tt -6.58, ff -13.76).
 
 Failures on the way
 -------------------

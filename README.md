@@ -61,7 +61,7 @@ corner. Random jitter is an estimate from sensitivities and device noise.
 | pump's slope within 50 ps over the schematic cp's DC current | | 1.413 | 1.811 | 1.035 | blocks, ladder on the extraction |
 | bandwidth_min, every band and N | ≥ 1 MHz | 2.626 | 3.667 | 1.726 | blocks; model (loop equations), pump's gain, Cs and Ron from the extraction, the tuning path's delay from step runs (schematic) |
 | bandwidth_max | ≤ 4 MHz | 3.667 | 5.114 | 2.237 | blocks; model; missed at ss (pending) |
-| phase_margin, sampling and tuning delays included | ≥ 45 deg | 51.46 | 40.21 | 53.44 | blocks; model; missed at ss after three recorded attempts (pending) |
+| phase_margin, sampling and tuning delays included | ≥ 45 deg | 51.46 | 40.21 | 53.44 | blocks; model; missed at ss after four recorded attempts (pending) |
 | tuning path's delay, vctrl to frequency, bands of N = 16 to 32 | | 5.36-5.66 ns | 6.21-6.58 ns | 4.69-4.89 ns | blocks, step runs; schematic |
 | cold_start, lock, worst of M = 4..8 | ≤ 40 us | 19.02 | 19.01 | 19.02 | blocks; real-number model around the RTL (ss without the tuning path's poles) |
 | lock and lock_typical, last 30 cycles | ≤ 100 ps | 8.31 | 23.04 | 33.91 | loop, settling run under the logic; extracted |
