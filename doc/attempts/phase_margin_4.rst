@@ -47,7 +47,7 @@ within 50 ps): 87.6 uA before and 50.6 uA with the minimum pair at ss,
 DC current, so the pulse was not made longer.
 
 With the 0.6/0.3 um pair, ``signoff sim signoff/euclase.toml blocks`` at ss
-and at ff on the working tree (extracted cp_sampler): the ladder's slope
+and at ff on the working tree before 0f1fa93 (extracted cp_sampler): the ladder's slope
 0.891 (ss) and 0.811 (ff) times the schematic cp's DC current; phase margin
 52.9 and 51.14 degrees; bandwidth 1.852 to 2.845 MHz at ss and 1.39 to
 1.768 MHz at ff. ``signoff sim`` of bench pumpdet then missed
@@ -55,7 +55,7 @@ pump_detector_offset at ss, 20.07 ps against its 20 ps (15.63 before; tt
 2.59, ff -7.36): the pump's own UP-DN mismatch grows with the time both
 currents flow. The 1.2/0.6 um pair, with a shorter pulse, was run next.
 
-With the 1.2/0.6 um pair: ``signoff sim signoff/euclase.toml pumpdet`` gave
+With the 1.2/0.6 um pair, on the same working tree: ``signoff sim signoff/euclase.toml pumpdet`` (schematic) gave
 pump_detector_offset 1.54, 19.53 and -7.30 ps at tt, ss and ff, inside the
 row with 0.47 ps to spare at ss. The detector's own zero (UP wider by 5 to
 10 ps at zero error, pfd_dz) was then removed by sizing the dummy on fdb at
@@ -83,6 +83,13 @@ model_agreement                                 13.70 %      8.11 %       not re
 relock_unaligned_us after 10 ms at 105 C        1.355        1.505        1.265
 =============================================== ============ ============ ============
 
+The slope is the ladder on the extracted cp_sampler. Phase margin and bandwidth
+are the loop's equations (model) with that gain. The jitter is an estimate on
+the schematic, and pump_detector_offset is read on the schematic. The lock phase
+and model_agreement are read on the loop with the extracted cell. The relock is
+the real-number model with the extracted cell's leakage. The relock at ff comes
+from a ``signoff sim`` run.
+
 At ff, bench loop's in-lock run stopped on a time step too small (KLU, an
 HBT of cml_div4, 191 ns in), and bench standby's ladder found no operating
 point at 105 C. By hand, the same in-lock deck ran through with Sparse and
@@ -107,7 +114,8 @@ worsens a listed miss's figure by over a tenth is left out, so the detector
 and the benches are back as at 8a4db73.
 
 By analysis, relock time went as about the gain's -0.4th power here
-(1.811 to 0.982 at ss gave 28 %), so a tenth allows the gain at ss to fall
+(1.811 to 0.982 at ss gave 28 %, against an ss figure from before the tuning
+path's delay was modelled, so the power is rough), so a tenth allows the gain at ss to fall
 to about 0.8 of 1.811, where the loop's equations give about 45.4 degrees
 at ss (attempt 3's table): too narrow a window to be met at every corner by
 a reset pulse alone. Not run.

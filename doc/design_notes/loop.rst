@@ -561,8 +561,8 @@ Phase margin judged without the tuning path's delay
   tt, 339 to 434 ps at ss), so that the loop sits where the drawn pump's
   current is near its DC value: in the clean-clone run at 0f1fa93 the
   margin was 55.04, 51.69 and 50.95 degrees and the bandwidth at most
-  3.117 MHz, but the relock after standby slowed from 1.105 to 1.355 us at
-  tt, and the change was taken out (doc/attempts/phase_margin_4.rst). Its
+  3.117 MHz, but the relock after standby (model) slowed from 1.105 us
+  (``signoff sim`` of bench standby at tt at 8a4db73) to 1.355 us at tt, and the change was taken out (doc/attempts/phase_margin_4.rst). Its
   side failures at ff (bench standby's ladder without an operating point
   at 105 C, bench loop's in-lock run stopped on a time step under KLU) are
   recorded there.
